@@ -1,0 +1,3 @@
+"""wearpath: fresh and BTI-aged characterisation of sky130_fd_sc_hd cells."""
+
+__version__ = "0.1.0"

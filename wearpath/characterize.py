@@ -1,0 +1,393 @@
+"""Cell characterisation"""
+
+from __future__ import annotations
+
+import csv
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from wearpath import arcs as arcs_module
+from wearpath import decks, netlist
+from wearpath.kit import Cell, Header, Kit
+from wearpath.liberty import CellModel, InputPin, OutputPin, TimingGroup
+from wearpath.ngspice import Job, MeasureFailed, Runner, SimulationError
+from wearpath.table import Table, slowest
+
+# Start each axis with this many points, spaced geometrically over the kit's range.
+GRID_POINTS = 7
+MAX_AXIS_POINTS = 12
+
+# Add a midpoint where interpolation misses it by more than this.
+REFINE_PERCENT = 2.0
+# Floor of 0.8 ps: the same share of signoff's 2 ps floor as 2 % is of its 5 %.
+REFINE_FLOOR_NS = 0.0008
+
+# Keep axis values short, so that the written index is the simulated point.
+SIGNIFICANT = 4
+
+QUANTITIES = ("delay_first", "delay_second", "transition_first", "transition_second")
+SHIFT_MV = 50.0
+
+
+def rounded(value: float) -> float:
+    """Round to the axis precision."""
+    return float(f"{value:.{SIGNIFICANT}g}")
+
+
+def geometric_axis(low: float, high: float, count: int) -> list[float]:
+    """Space points geometrically from low to high."""
+    return [rounded(low * (high / low) ** (k / (count - 1))) for k in range(count)]
+
+
+def midpoints(axis: list[float]) -> list[float]:
+    """Give the geometric midpoint of every interval."""
+    return [rounded(math.sqrt(a * b)) for a, b in zip(axis, axis[1:])]
+
+
+@dataclass
+class ArcWork:
+    """One arc under characterisation, with its grid and simulated points."""
+
+    cell: Cell
+    arc: arcs_module.Arc
+    slews: list[float]
+    loads: list[float]
+    centre: tuple[float, float]
+    # (slew, load) -> (state, condition) -> values in ns and pF
+    points: dict[tuple[float, float], dict[tuple[int, str], dict[str, float]]] = field(default_factory=dict)
+    rounds: int = 0
+    done: bool = False
+    rejected: str = ""
+    note: str = ""
+
+    @property
+    def label(self) -> str:
+        return f"{self.cell.base} {self.arc.related_pin}-{self.arc.output}"
+
+    def missing(self, points, conditions) -> list[tuple[float, float]]:
+        """List the points that lack a condition."""
+        wanted = []
+        for point in points:
+            have = self.points.get(point, {})
+            if any((state, c[0]) not in have for state in range(len(self.arc.states)) for c in conditions):
+                wanted.append(point)
+        return wanted
+
+    def grid_wanted(self) -> list[tuple[float, float]]:
+        """List grid points not yet simulated in every condition."""
+        return self.missing([(s, l) for s in self.slews for l in self.loads], decks.CONDITIONS)
+
+    def centres_wanted(self) -> list[tuple[float, float]]:
+        """List cell centres not yet simulated fresh."""
+        centres = [(s, l) for s in midpoints(self.slews) for l in midpoints(self.loads)]
+        return self.missing(centres, (decks.FRESH,))
+
+    def value(self, slew: float, load: float, state: int, condition: str, quantity: str) -> float:
+        return self.points[(slew, load)][(state, condition)][quantity]
+
+
+def miss_ratio(predicted: float, simulated: float) -> float:
+    """Compare an interpolated value with the simulated one, as a share of the allowance."""
+    allowed = max(REFINE_PERCENT / 100.0 * abs(simulated), REFINE_FLOOR_NS)
+    return abs(predicted - simulated) / allowed
+
+
+def refine(work: ArcWork) -> bool:
+    """Split the intervals around every cell centre that bilinear interpolation misses.
+
+    Each centre is simulated fresh and compared with the bilinear value of its
+    four corners, in every side state, for both delays and both transitions. A
+    miss splits both of its intervals, worst first, up to 12 points per axis.
+    Returns True when the grid grew.
+    """
+    slews, loads = work.slews, work.loads
+    slew_mids, load_mids = midpoints(slews), midpoints(loads)
+    slew_worst = [0.0] * len(slew_mids)
+    load_worst = [0.0] * len(load_mids)
+
+    # Compare every centre with its bilinear value.
+    for i, slew_middle in enumerate(slew_mids):
+        x = (slew_middle - slews[i]) / (slews[i + 1] - slews[i])
+        for k, load_middle in enumerate(load_mids):
+            y = (load_middle - loads[k]) / (loads[k + 1] - loads[k])
+            for state in range(len(work.arc.states)):
+                for quantity in QUANTITIES:
+                    def f(s, l):
+                        return work.value(s, l, state, "fresh", quantity)
+
+                    predicted = (
+                        (1 - x) * (1 - y) * f(slews[i], loads[k])
+                        + x * (1 - y) * f(slews[i + 1], loads[k])
+                        + (1 - x) * y * f(slews[i], loads[k + 1])
+                        + x * y * f(slews[i + 1], loads[k + 1])
+                    )
+                    ratio = miss_ratio(predicted, f(slew_middle, load_middle))
+                    slew_worst[i] = max(slew_worst[i], ratio)
+                    load_worst[k] = max(load_worst[k], ratio)
+
+    # Split missed intervals, worst first, within the cap.
+    grew = False
+    left = []
+    for axis, mids, worst, name in ((work.slews, slew_mids, slew_worst, "slew"), (work.loads, load_mids, load_worst, "load")):
+        room = MAX_AXIS_POINTS - len(axis)
+        for index in sorted((j for j, ratio in enumerate(worst) if ratio > 1.0), key=lambda j: -worst[j]):
+            if room <= 0:
+                left.append(f"{name} {mids[index]:g} misses by {worst[index] * REFINE_PERCENT:.1f} %")
+                continue
+            axis.append(mids[index])
+            room -= 1
+            grew = True
+        axis.sort()
+    work.note = ("refinement stopped at 12 points per axis: " + "; ".join(left)) if left else ""
+    return grew
+
+
+class Characterizer:
+    """Characterise cells of one flavour and corner."""
+
+    def __init__(self, kit: Kit, flavour: str, corner: str, runner: Runner, build: Path):
+        self.kit = kit
+        self.flavour = flavour
+        self.corner = corner
+        self.runner = runner
+        self.build = Path(build)
+        self.header: Header = kit.header(corner)
+        self.process = corner.split("_")[0]
+        netlist.flavour(flavour)
+
+    def arcs(self, cell: Cell) -> list[arcs_module.Arc]:
+        """Derive the cell's arcs from its functions."""
+        found = []
+        for output in cell.outputs:
+            pin = cell.pins[output]
+            if pin.function is None:
+                raise SimulationError(f"{cell.name} output {output} has no function")
+            if pin.three_state:
+                raise SimulationError(f"{cell.name} output {output} is three-state, which this stage does not build yet")
+            found += arcs_module.arcs_for(pin.function, cell.inputs, output)
+        return found
+
+    def deck(self, work: ArcWork, points, conditions=decks.CONDITIONS, fixed_step=None) -> decks.ArcDeck:
+        """Describe the deck of one arc over some points."""
+        cell = work.cell
+        arc = work.arc
+        side = [p for p in cell.inputs if p != arc.related_pin]
+        header = self.header
+        if header.fraction("slew_lower_threshold_pct_rise") != header.fraction("slew_lower_threshold_pct_fall") or header.fraction(
+            "slew_upper_threshold_pct_rise"
+        ) != header.fraction("slew_upper_threshold_pct_fall"):
+            raise SimulationError("rise and fall slew thresholds differ, which the arc deck does not support")
+        if header.fraction("output_threshold_pct_rise") != header.fraction("output_threshold_pct_fall"):
+            raise SimulationError("rise and fall output thresholds differ, which the arc deck does not support")
+        states = [{pin: state.values.get(pin, 0) for pin in side} for state in arc.states]
+        return decks.ArcDeck(
+            cell_name=netlist.cell_name(cell, self.flavour),
+            flavour=self.flavour,
+            corner=self.corner,
+            related_pin=arc.related_pin,
+            output=arc.output,
+            subcircuit=netlist.subcircuit(cell, self.flavour),
+            ports=cell.ports,
+            side_pins=side,
+            states=states,
+            points=list(points),
+            model_library=str(self.kit.model_library),
+            process=self.process,
+            temperature=header.temperature,
+            vdd=header.voltage,
+            slew_low=header.fraction("slew_lower_threshold_pct_rise"),
+            slew_high=header.fraction("slew_upper_threshold_pct_rise"),
+            input_mid=header.fraction("input_threshold_pct_rise"),
+            output_mid=header.fraction("output_threshold_pct_rise"),
+            nmos_sources=netlist.sources(cell, "n"),
+            pmos_sources=netlist.sources(cell, "p"),
+            conditions=conditions,
+            charge=True,
+            fixed_step=fixed_step,
+        )
+
+    def store(self, work: ArcWork, deck: decks.ArcDeck, rows: list[dict[str, float]]) -> None:
+        """File the rows of a deck under their points, checking the loop order."""
+        vdd = self.header.voltage
+        index = 0
+        for state_index, state in enumerate(work.arc.states):
+            for condition in deck.conditions:
+                for position, point_index in enumerate(deck.order):
+                    row = rows[index]
+                    index += 1
+                    slew, load = deck.points[point_index]
+                    expected = (state_index, deck.conditions.index(condition), position)
+                    found = (int(row["state"]), int(row["condition"]), int(row["point"]))
+                    if found != expected:
+                        raise SimulationError(f"{work.label}: row {index} is {found}, expected {expected}")
+                    if not math.isclose(row["slew"], slew * 1e-9, rel_tol=1e-4) or not math.isclose(
+                        row["load"], load * 1e-12, rel_tol=1e-4
+                    ):
+                        raise SimulationError(f"{work.label}: row {index} echoes another slew or load")
+
+                    # Check that the output moves as the function says.
+                    rises_first = row["transition_first"] > 0
+                    if rises_first != (state.sense == "positive_unate") or (row["transition_second"] > 0) == rises_first:
+                        raise MeasureFailed(
+                            f"{work.label}: in state {state.when or 'none'} the output moves against the function"
+                        )
+                    values = {
+                        "delay_first": row["delay_first"] * 1e9,
+                        "delay_second": row["delay_second"] * 1e9,
+                        "transition_first": abs(row["transition_first"]) * 1e9,
+                        "transition_second": abs(row["transition_second"]) * 1e9,
+                        "capacitance_first": abs(row["charge_first"]) / vdd * 1e12,
+                        "capacitance_second": abs(row["charge_second"]) / vdd * 1e12,
+                    }
+                    work.points.setdefault((slew, load), {})[(state_index, condition[0])] = values
+
+    def characterize(self, names: list[str]) -> tuple[list[CellModel], list[ArcWork]]:
+        """Characterise cells and return their models and the work of every arc."""
+        cells = [self.kit.cell(name, self.corner) for name in names]
+        works = []
+        for cell in cells:
+            slews = geometric_axis(*cell.slew_range, GRID_POINTS)
+            loads = geometric_axis(*cell.load_range, GRID_POINTS)
+            for arc in self.arcs(cell):
+                centre = (slews[GRID_POINTS // 2], loads[GRID_POINTS // 2])
+                works.append(ArcWork(cell, arc, list(slews), list(loads), centre))
+        print(f"characterize: {len(cells)} cells, {len(works)} arcs, {self.flavour}, {self.corner}", flush=True)
+
+        # Simulate and refine in rounds until no arc grows.
+        while True:
+            active = [w for w in works if not w.done and not w.rejected]
+            if not active:
+                break
+            jobs, pending = [], []
+            for work in active:
+                for points, conditions, kind in (
+                    (work.grid_wanted(), decks.CONDITIONS, "grid"),
+                    (work.centres_wanted(), (decks.FRESH,), "centres"),
+                ):
+                    if not points:
+                        continue
+                    deck = self.deck(work, points, conditions)
+                    text = decks.render_arc(deck)
+                    jobs.append(Job(f"{work.label} round {work.rounds + 1} {kind}", text, deck.row_count))
+                    pending.append((work, deck))
+            print(f"characterize: round with {len(jobs)} decks", flush=True)
+            results = self.runner.run(jobs)
+            for (work, deck), result in zip(pending, results):
+                if isinstance(result, MeasureFailed):
+                    work.rejected = str(result)
+                    continue
+                if isinstance(result, SimulationError):
+                    raise result
+                try:
+                    self.store(work, deck, result)
+                except MeasureFailed as problem:
+                    work.rejected = str(problem)
+            for work in active:
+                if work.rejected:
+                    print(f"characterize: {work.label} rejected: {work.rejected}", flush=True)
+                    continue
+                work.rounds += 1
+                grew = refine(work)
+                if not grew:
+                    work.done = True
+                print(
+                    f"characterize: {work.label} grid {len(work.slews)}x{len(work.loads)}"
+                    f"{' grows' if grew else ' done'}{'; ' + work.note if work.note else ''}",
+                    flush=True,
+                )
+
+        models = [self.model(cell, [w for w in works if w.cell is cell]) for cell in cells]
+        return models, works
+
+    def tables(self, work: ArcWork, state: int, condition: str = "fresh") -> dict[str, Table]:
+        """Form the four tables of one state from the first and second edges."""
+        slews = np.array(work.slews)
+        loads = np.array(work.loads)
+
+        def grid(quantity):
+            return np.array([[work.value(s, l, state, condition, quantity) for l in work.loads] for s in work.slews])
+
+        first_rises = work.arc.states[state].sense == "positive_unate"
+        first, second = ("rise", "fall") if first_rises else ("fall", "rise")
+        return {
+            f"cell_{first}": Table(slews, loads, grid("delay_first")),
+            f"cell_{second}": Table(slews, loads, grid("delay_second")),
+            f"{first}_transition": Table(slews, loads, grid("transition_first")),
+            f"{second}_transition": Table(slews, loads, grid("transition_second")),
+        }
+
+    def groups(self, work: ArcWork) -> list[TimingGroup]:
+        """Write one group per side state and a group without when that takes the slowest."""
+        arc = work.arc
+        per_state = [self.tables(work, k) for k in range(len(arc.states))]
+        groups = []
+        if len(arc.states) > 1:
+            for state, tables in zip(arc.states, per_state):
+                groups.append(
+                    TimingGroup(arc.related_pin, state.sense, arc.timing_type, state.when, state.sdf_cond, **tables)
+                )
+        merged = {kind: slowest([tables[kind] for tables in per_state]) for kind in per_state[0]}
+        groups.append(TimingGroup(arc.related_pin, arc.timing_sense, arc.timing_type, **merged))
+        return groups
+
+    def model(self, cell: Cell, works: list[ArcWork]) -> CellModel:
+        """Build the Liberty model of a cell from its arcs."""
+        inputs = []
+        for pin in cell.inputs:
+            rise = fall = 0.0
+            for work in works:
+                if work.arc.related_pin != pin or work.rejected:
+                    continue
+                point = work.points[work.centre]
+                for state in range(len(work.arc.states)):
+                    values = point[(state, "fresh")]
+                    rise = max(rise, values["capacitance_first"])
+                    fall = max(fall, values["capacitance_second"])
+            if rise <= 0.0 or fall <= 0.0:
+                raise SimulationError(f"{cell.name} pin {pin} has no measured capacitance (all its arcs rejected)")
+            inputs.append(InputPin(pin, max(rise, fall), rise, fall))
+
+        outputs = []
+        for output in cell.outputs:
+            groups = []
+            for work in works:
+                if work.arc.output == output and not work.rejected:
+                    groups += self.groups(work)
+            outputs.append(
+                OutputPin(output, cell.pins[output].function, max_capacitance=cell.load_range[1], timing=groups)
+            )
+        notes = [f"{w.label}: {w.note}" for w in works if w.note]
+        return CellModel(netlist.cell_name(cell, self.flavour), cell.area, inputs, outputs, "; ".join(notes))
+
+    def write_sensitivity(self, works: list[ArcWork], folder: Path) -> list[Path]:
+        """Write alpha and beta tables in ps per mV, one CSV per cell."""
+        folder.mkdir(parents=True, exist_ok=True)
+        written = []
+        for cell_name in dict.fromkeys(w.cell.name for w in works):
+            cell_works = [w for w in works if w.cell.name == cell_name and not w.rejected]
+            path = folder / f"{netlist.cell_name(cell_works[0].cell, self.flavour) if cell_works else cell_name}.csv"
+            with path.open("w", newline="") as stream:
+                writer = csv.writer(stream)
+                writer.writerow(
+                    ["related_pin", "output", "when", "table", "slew_ns", "load_pf", "fresh_ns", "alpha_ps_per_mv", "beta_ps_per_mv"]
+                )
+                for work in cell_works:
+                    for state_index, state in enumerate(work.arc.states):
+                        fresh = self.tables(work, state_index, "fresh")
+                        nmos = self.tables(work, state_index, decks.NMOS_50[0])
+                        pmos = self.tables(work, state_index, decks.PMOS_50[0])
+                        for kind, table in fresh.items():
+                            for i, slew in enumerate(work.slews):
+                                for k, load in enumerate(work.loads):
+                                    base = table.values[i, k]
+                                    alpha = (nmos[kind].values[i, k] - base) * 1e3 / SHIFT_MV
+                                    beta = (pmos[kind].values[i, k] - base) * 1e3 / SHIFT_MV
+                                    writer.writerow(
+                                        [work.arc.related_pin, work.arc.output, state.when, kind, f"{slew:g}", f"{load:g}",
+                                         f"{base:.6g}", f"{alpha:.6g}", f"{beta:.6g}"]
+                                    )
+            written.append(path)
+        return written

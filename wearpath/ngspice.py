@@ -1,0 +1,310 @@
+"""ngspice runner and row parser"""
+
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import queue
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+# Allow the measured input slew this far from the request.
+SLEW_TOLERANCE = 0.005
+
+ERROR_PATTERNS = [
+    re.compile(r"\berror\b", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"could not find", re.IGNORECASE),
+    re.compile(r"simulation interrupted", re.IGNORECASE),
+    re.compile(r"\baborted\b", re.IGNORECASE),
+]
+MEASURE_FAILED = [
+    re.compile(r"^\s*meas\b.*\bfailed!", re.IGNORECASE),
+    re.compile(r"error:\s*measure\b", re.IGNORECASE),
+    re.compile(r"^UNSETTLED\b"),
+]
+# A .lib line with one word opens a section; with a file and a section it includes.
+# A tran may end in "Timestep too small" at its very last step, after every
+# measured instant. Such an abort is let pass only when the row that follows
+# shows that its window closed before the failing time.
+LATE_ABORT = re.compile(r"timestep too small; time = ([0-9.eE+-]+)", re.IGNORECASE)
+ABORTED = re.compile(r"^\s*tran simulation\(s\) aborted\s*$")
+INCLUDE = re.compile(r"""^\s*\.(?:include|inc)\s+["']?([^"'\s]+)["']?""", re.IGNORECASE)
+LIBRARY = re.compile(r"""^\s*\.lib\s+["']?([^"'\s]+)["']?\s+\S+""", re.IGNORECASE)
+
+
+class SimulationError(Exception):
+    """A deck that ngspice did not run cleanly; nothing of it is kept."""
+
+
+class MeasureFailed(SimulationError):
+    """A measurement that found no value; the arc it belongs to is rejected."""
+
+
+@dataclass
+class Job:
+    """One deck to run, with the number of rows its loops imply."""
+
+    label: str
+    text: str
+    rows: int
+
+
+def ngspice_command() -> str:
+    """Find ngspice on PATH, or stop."""
+    path = shutil.which("ngspice")
+    if path is None:
+        raise SimulationError("ngspice is not on PATH")
+    return path
+
+
+_version_line: str | None = None
+
+
+def version() -> str:
+    """Return ngspice's version line."""
+    global _version_line
+    if _version_line is None:
+        result = subprocess.run([ngspice_command(), "-v"], capture_output=True, text=True, check=False)
+        lines = [line.strip() for line in result.stdout.splitlines() if "ngspice" in line.lower()]
+        if result.returncode != 0 or not lines:
+            raise SimulationError(f"ngspice -v gave no version line (exit {result.returncode})")
+        _version_line = lines[0]
+    return _version_line
+
+
+_file_digests: dict[Path, str] = {}
+
+
+def included_files(text: str, folder: Path | None = None, seen: set[Path] | None = None) -> list[Path]:
+    """List every file that a deck includes, following includes inside them."""
+    seen = set() if seen is None else seen
+    found = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line) or LIBRARY.match(line)
+        if not match:
+            continue
+        path = Path(match.group(1))
+        if not path.is_absolute():
+            if folder is None:
+                raise SimulationError(f"deck includes a relative path: {line.strip()}")
+            path = folder / path
+        path = path.resolve()
+        if path in seen:
+            continue
+        if not path.is_file():
+            raise SimulationError(f"deck includes a missing file: {path}")
+        seen.add(path)
+        found.append(path)
+        found.extend(included_files(path.read_text(errors="replace"), path.parent, seen))
+    return found
+
+
+def file_digest(path: Path) -> str:
+    """Hash one included file, once per process."""
+    if path not in _file_digests:
+        _file_digests[path] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _file_digests[path]
+
+
+def cache_key(text: str) -> str:
+    """Hash the deck, every file it includes and the ngspice version."""
+    digest = hashlib.sha256()
+    digest.update(text.encode())
+    for path in included_files(text):
+        digest.update(str(path).encode())
+        digest.update(file_digest(path).encode())
+    digest.update(version().encode())
+    return digest.hexdigest()
+
+
+def parse_value(text: str) -> float:
+    """Read one number that ngspice printed."""
+    return float(text)
+
+
+def parse_rows(output: str, expected: int, label: str = "deck") -> list[dict[str, float]]:
+    """Read the ROW lines of a run and reject anything unclean."""
+    rows: list[dict[str, float]] = []
+    failed_measures = []
+    errors = []
+    unparsed = []
+    late_abort = None
+    for number, line in enumerate(output.splitlines(), start=1):
+        if line.startswith("ROW "):
+            row = {}
+            for token in line.split()[1:]:
+                key, sign, value = token.partition("=")
+                try:
+                    if not sign or not key:
+                        raise ValueError(token)
+                    row[key] = parse_value(value)
+                except ValueError:
+                    unparsed.append(f"line {number}: {line.strip()}")
+                    break
+            if late_abort is not None:
+                time_failed, where = late_abort
+                if "stop" not in row or not row["stop"] < time_failed:
+                    errors.append(f"{where} (inside the measured window)")
+                late_abort = None
+            rows.append(row)
+            continue
+        abort = LATE_ABORT.search(line)
+        if abort:
+            if late_abort is not None:
+                errors.append(late_abort[1])
+            late_abort = (float(abort.group(1)), f"line {number}: {line.strip()}")
+            continue
+        if ABORTED.match(line) and late_abort is not None:
+            continue
+        if any(pattern.search(line) for pattern in MEASURE_FAILED):
+            failed_measures.append(f"line {number} after row {len(rows)}: {line.strip()}")
+        elif any(pattern.search(line) for pattern in ERROR_PATTERNS):
+            errors.append(f"line {number}: {line.strip()}")
+    if late_abort is not None:
+        errors.append(late_abort[1])
+
+    # Report a failed measurement first, since its follow-on errors name the missing vector.
+    if failed_measures:
+        raise MeasureFailed(f"{label}: measurement failed, {failed_measures[0]}")
+    if errors:
+        raise SimulationError(f"{label}: ngspice error, {errors[0]}")
+    if unparsed:
+        raise SimulationError(f"{label}: unparsed row at {unparsed[0]}")
+    if len(rows) != expected:
+        raise SimulationError(f"{label}: {len(rows)} rows where its loops imply {expected}")
+
+    # Check the measured input slew against the request.
+    for index, row in enumerate(rows):
+        if "slew" not in row:
+            continue
+        for key in ("input_rise", "input_fall"):
+            if key not in row:
+                raise SimulationError(f"{label}: row {index} has no {key}")
+            error = abs(row[key] - row["slew"]) / row["slew"]
+            if not error <= SLEW_TOLERANCE:
+                raise SimulationError(
+                    f"{label}: row {index} measured input slew {row[key]:.6g} s against {row['slew']:.6g} s "
+                    f"requested ({100 * error:.3f} %, allowed {100 * SLEW_TOLERANCE:g} %)"
+                )
+    return rows
+
+
+class Cache:
+    """Parsed rows kept by deck hash, written by atomic rename."""
+
+    def __init__(self, folder: Path):
+        self.folder = Path(folder)
+
+    def path(self, key: str) -> Path:
+        return self.folder / key[:2] / f"{key}.json"
+
+    @staticmethod
+    def digest(rows: list[dict[str, float]]) -> str:
+        return hashlib.sha256(json.dumps(rows, sort_keys=True).encode()).hexdigest()
+
+    def load(self, key: str, expected: int) -> list[dict[str, float]] | None:
+        """Return cached rows, or None; a corrupt entry is removed."""
+        path = self.path(key)
+        if not path.exists():
+            return None
+        try:
+            entry = json.loads(path.read_text())
+            rows = entry["rows"]
+            if entry["key"] != key or len(rows) != expected or entry["digest"] != self.digest(rows):
+                raise ValueError("entry does not match its key, row count or digest")
+        except (ValueError, KeyError, TypeError) as problem:
+            print(f"cache: refused entry {path.name} ({problem}); running the deck again", flush=True)
+            path.unlink(missing_ok=True)
+            return None
+        return rows
+
+    def store(self, key: str, rows: list[dict[str, float]]) -> None:
+        """Write rows by atomic rename."""
+        path = self.path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        entry = {"key": key, "rows": rows, "digest": self.digest(rows)}
+        handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".part")
+        with os.fdopen(handle, "w") as stream:
+            json.dump(entry, stream)
+        os.replace(temporary, path)
+
+
+def run_in(folder: Path, job: Job) -> list[dict[str, float]]:
+    """Run one deck in a run folder and parse its rows."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text(job.text)
+    # Keep stderr in step with stdout, so that an error line sits beside its row.
+    result = subprocess.run(
+        ["stdbuf", "-oL", "-eL", ngspice_command(), "-b", "deck.sp"],
+        cwd=folder,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+        check=False,
+        env={**os.environ, "OMP_NUM_THREADS": "1"},
+    )
+    output = result.stdout
+    (folder / "deck.out").write_text(output)
+    rows = parse_rows(output, job.rows, job.label)
+    if result.returncode != 0:
+        raise SimulationError(f"{job.label}: ngspice exited with {result.returncode}")
+    return rows
+
+
+class Runner:
+    """A pool of workers, each with one run folder and one ngspice at a time."""
+
+    def __init__(self, build: Path, jobs: int | None = None):
+        self.build = Path(build)
+        self.jobs = max(1, jobs or os.cpu_count() or 1)
+        self.cache = Cache(self.build / "cache")
+
+    def run(self, jobs: list[Job]) -> list[list[dict[str, float]] | SimulationError]:
+        """Run decks; each result is its rows or the error that rejected it."""
+        folders: queue.Queue[Path] = queue.Queue()
+        for worker in range(self.jobs):
+            folders.put(self.build / "run" / f"worker{worker}")
+        lock = threading.Lock()
+        done = [0]
+
+        def one(job: Job):
+            key = cache_key(job.text)
+            rows = self.cache.load(key, job.rows)
+            started = time.monotonic()
+            source = "cache"
+            if rows is None:
+                folder = folders.get()
+                try:
+                    rows = run_in(folder, job)
+                except SimulationError as problem:
+                    rows = problem
+                finally:
+                    folders.put(folder)
+                source = "ngspice"
+                if not isinstance(rows, SimulationError):
+                    self.cache.store(key, rows)
+            with lock:
+                done[0] += 1
+                state = "rejected" if isinstance(rows, SimulationError) else f"{job.rows} rows"
+                print(
+                    f"  [{done[0]}/{len(jobs)}] {job.label}: {state} from {source}, "
+                    f"{time.monotonic() - started:.1f} s",
+                    flush=True,
+                )
+                sys.stdout.flush()
+            return rows
+
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            return list(pool.map(one, jobs))
