@@ -93,10 +93,15 @@ while state < state_count
       let ramp = slew / {{ "%.6g"|format(slew_span) }}
       alter cload = $&load
 
-      * Take the neighbour's output transitions, or the input slew for the first point
+      * Take the neighbour's output transitions, or the first guess for the first point
       let neighbour = point_neighbour[point]
+{%- if initial_transition %}
+      let near_fast = {{ "%.6g"|format(initial_transition * 1e-9) }}
+      let near_slow = {{ "%.6g"|format(initial_transition * 1e-9) }}
+{%- else %}
       let near_fast = slew
       let near_slow = slew
+{%- endif %}
       if neighbour ge 0
         let near_fast = fastest[neighbour]
         let near_slow = slowest[neighbour]

@@ -170,7 +170,7 @@ class Characterizer:
             found += arcs_module.arcs_for(pin.function, cell.inputs, output)
         return found
 
-    def deck(self, work: ArcWork, points, conditions=decks.CONDITIONS, fixed_step=None) -> decks.ArcDeck:
+    def deck(self, work: ArcWork, points, conditions=decks.CONDITIONS, fixed_step=None, initial_transition=None) -> decks.ArcDeck:
         """Describe the deck of one arc over some points."""
         cell = work.cell
         arc = work.arc
@@ -207,6 +207,7 @@ class Characterizer:
             conditions=conditions,
             charge=True,
             fixed_step=fixed_step,
+            initial_transition=initial_transition,
         )
 
     def store(self, work: ArcWork, deck: decks.ArcDeck, rows: list[dict[str, float]]) -> None:

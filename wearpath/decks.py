@@ -61,6 +61,8 @@ class ArcDeck:
     conditions: tuple = CONDITIONS
     charge: bool = False
     fixed_step: float | None = None
+    # Guess the first point's output transition in ns; the input slew when None.
+    initial_transition: float | None = None
     order: list[int] = field(default_factory=list)
 
     @property
@@ -142,6 +144,7 @@ def render_arc(deck: ArcDeck) -> str:
         pmos_sources=deck.pmos_sources,
         charge=deck.charge,
         fixed_step=deck.fixed_step,
+        initial_transition=deck.initial_transition,
         start=f"{START_SECONDS:.6g}",
         step_divisor=STEP_DIVISOR,
         window_transitions=WINDOW_TRANSITIONS,
