@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 from wearpath.kit import KitError
+from wearpath.ngspice import SimulationError
 
 
 def characterize(args: argparse.Namespace) -> int:
@@ -90,6 +91,9 @@ def main(argv: list[str] | None = None) -> int:
     except KitError as problem:
         print(f"wearpath: {problem}", file=sys.stderr)
         return 2
+    except SimulationError as problem:
+        print(f"wearpath: simulation failed: {problem}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":
