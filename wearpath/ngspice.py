@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import math
 import os
 import queue
 import re
@@ -83,9 +84,6 @@ def version() -> str:
     return _version_line
 
 
-_file_digests: dict[Path, str] = {}
-
-
 def included_files(text: str, folder: Path | None = None, seen: set[Path] | None = None) -> list[Path]:
     """List every file that a deck includes, following includes inside them."""
     seen = set() if seen is None else seen
@@ -111,10 +109,9 @@ def included_files(text: str, folder: Path | None = None, seen: set[Path] | None
 
 
 def file_digest(path: Path) -> str:
-    """Hash one included file, once per process."""
-    if path not in _file_digests:
-        _file_digests[path] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return _file_digests[path]
+    """Hash one included file as it is now."""
+    # Hash on every call, since a digest kept per process hides a file changed since.
+    return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
 def cache_key(text: str) -> str:
@@ -129,8 +126,12 @@ def cache_key(text: str) -> str:
 
 
 def parse_value(text: str) -> float:
-    """Read one number that ngspice printed."""
-    return float(text)
+    """Read one finite number that ngspice printed."""
+    value = float(text)
+    # Refuse INF and NaN. ngspice prints -INF for ln(0), and float() reads it.
+    if not math.isfinite(value):
+        raise ValueError(text)
+    return value
 
 
 def parse_rows(output: str, expected: int, label: str = "deck") -> list[dict[str, float]]:
@@ -188,6 +189,8 @@ def parse_rows(output: str, expected: int, label: str = "deck") -> list[dict[str
     for index, row in enumerate(rows):
         if "slew" not in row:
             continue
+        if not row["slew"] > 0:
+            raise SimulationError(f"{label}: row {index} requests a slew of {row['slew']:.6g} s")
         for key in ("input_rise", "input_fall"):
             if key not in row:
                 raise SimulationError(f"{label}: row {index} has no {key}")
