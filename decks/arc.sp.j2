@@ -22,6 +22,9 @@ CLOAD out 0 1f
 .control
 set num_threads=1
 
+* Keep only the probed nodes
+save v(in) v(out) i(vin)
+
 * Points, states and conditions
 * compose makes a scalar of one value, which ngspice will not index, so each list ends in an unused 0.
 compose point_slew values {% for p in points %} {{ "%.6g"|format(p[0] * 1e-9) }}{% endfor %} 0

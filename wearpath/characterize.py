@@ -229,6 +229,14 @@ class Characterizer:
                     ):
                         raise SimulationError(f"{work.label}: row {index} echoes another slew or load")
 
+                    # Check that the step kept to its rule on the final try.
+                    fastest = min(row["slew"], abs(row["transition_first"]), abs(row["transition_second"]))
+                    if deck.fixed_step is None and row["step"] > fastest / decks.STEP_DIVISOR * 1.001:
+                        raise MeasureFailed(
+                            f"{work.label}: the step at slew {slew:g} ns, load {load:g} pF stayed above a "
+                            f"{decks.STEP_DIVISOR}th of its fastest transition after {int(row['tries'])} tries"
+                        )
+
                     # Check that the output moves as the function says.
                     rises_first = row["transition_first"] > 0
                     if rises_first != (state.sense == "positive_unate") or (row["transition_second"] > 0) == rises_first:

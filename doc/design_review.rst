@@ -1,0 +1,108 @@
+Design review
+=============
+
+This page keeps every finding of the design review of the architecture and every case of the second review of the plan (issue 4), with the fix and what covers it. Where a part is not built yet, its row of ``signoff/pending`` is named, and the finding stands open until that part and its test are in. The method is described in the document Method, and the budget table stands in the README, section Budget.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The ebufn_2 disable delay, taken as Z leaving its rail against 10 kOhm, never triggers, and its failed ``meas`` rejected the whole deck.
+     - high
+     - Measure the output stack current falling to 10 %, in its own deck, and check it against a 100 kOhm pull from Z's own level. A failed ``meas`` rejects one arc.
+     - The parser tells a failed ``meas`` from other errors, in ``tests/test_ngspice.py`` (``test_failed_measure``), and ``wearpath/characterize.py`` then rejects only that arc. The disable arc is not built yet and stands as ``disable:ebufn_2``.
+   * - 2
+     - OpenSTA adds Z's own pin capacitance to its net load, so ebufn_2 tables that take the index as external load count it twice.
+     - high
+     - Simulate the index minus Z's capacitance, and start the index at Z's capacitance plus 0.5 fF.
+     - Not built yet. ebufn_2 stands as ``fresh:liberty:sky130_fd_sc_hd__ebufn_2/*`` and the load test with ``paths:P2-enable``.
+   * - 3
+     - P4's min delay taken from the replays fails a correct fresh hold or passes a wrong aged one when OpenSTA sits a few percent off.
+     - high
+     - Place the min delay midway between OpenSTA's own fresh and earliest aged arrivals, and require a replay speed-up larger than twice P4's error.
+     - Not built yet. It stands as ``paths:P4-hold`` and ``fault:min_max_exchanged``.
+   * - 4
+     - One alpha and beta per arc is wrong where the slowest side state changes with the shift.
+     - medium
+     - Keep fresh, alpha and beta tables per side state, and let the group without ``when`` take the slowest state.
+     - Per-state tables and the group that holds the slowest state, in ``tests/test_characterize.py`` (``test_group_without_when_takes_the_slowest_state``, both orders) and ``tests/test_table.py`` (``test_slowest_both_orders``). The sensitivity check per state is not built yet and stands as ``sensitivity:hvt``.
+   * - 5
+     - A lifetime of zero gives zero mean and sigma, and the spread check passes 0 within 3 times 0.
+     - medium
+     - Refuse a lifetime of zero or less, and fail the spread check on a zero sigma or too few distinct samples.
+     - Not built yet. The aged stages stand as ``age:tt`` and the spread check as ``spread:monte-carlo``.
+   * - 6
+     - One deck per cell runs on one core, so fa_1 alone takes most of the CI time.
+     - high
+     - Let one deck cover one arc with its states, edges and conditions, and drive both edges in each transient.
+     - One deck per arc in ``wearpath/characterize.py`` and ``decks/arc.sp.j2``, and the characterize line of the README's budget table.
+   * - 7
+     - The inverted-size fault changes every drawn shift, so its copy reruns the whole Monte Carlo and CI overruns.
+     - high
+     - List faults in ``signoff/aged.toml`` alone, let each command run only its part, and keep project paths out of decks.
+     - Decks hold no project path (see the method, section Cache). Fault timing is not built yet and stands as ``fault:size_scaling_inverted`` with the other ``fault:`` rows.
+   * - 8
+     - A print step taken from the input slew alone puts buf_8's transition well off at slow input and light load.
+     - medium
+     - Take at most a fifteenth of the smaller of the input slew and the neighbouring output transition.
+     - The step test, ``tests/test_step.py`` (``test_step_rule_bound`` and ``test_step_against_reference``), at the fastest and at the slow-input, lightest-load point of each cell.
+   * - 9
+     - ngspice keeps every plot of a loop, so a fa_1 deck grows to gigabytes.
+     - medium
+     - Run ``destroy all`` after each point and save only the probed nodes.
+     - ``destroy all`` after every point in ``decks/arc.sp.j2``, and the peak memory column of the README's budget table. The deck has no ``save`` line, so saving only the probed nodes is not built yet.
+   * - 10
+     - A 2.5 % refinement threshold leaves too little room for the errors that the aged tables add.
+     - medium
+     - Refine at 2 % and check the aged models at the run's shifts.
+     - Refinement at 2 %, in ``tests/test_characterize.py`` (a miss just past and just inside 2 %, and the 0.8 ps floor). The check of the aged models at the run's shifts is not built yet and stands as ``sensitivity:hvt`` and ``age:tt``.
+   * - 11
+     - The path spread check cannot see an inverted size law, and an ordered merge splits buf_8's fingers.
+     - high
+     - Judge sigma per stage arc with lone buf_8 and nor4_1 arcs, and merge fingers with drain and source unordered.
+     - Not built yet. It stands as ``spread:monte-carlo`` and ``fault:size_scaling_inverted``.
+   * - 12
+     - Stressing every device at once is not the worst case and can flip the sign of an arc's ageing.
+     - medium
+     - Write four ages (fresh, nbti, pbti and bti), with setup at the latest and hold at the earliest.
+     - Not built yet. It stands as ``age:tt`` and ``paths:P4-hold``.
+   * - 13
+     - The characterisation budget of the plan was at least twice too low.
+     - medium
+     - Measure whole decks, keep a budget table, and end CI within 45 minutes on two cores.
+     - The README's budget table, from the run named there.
+
+Second review of the plan
+-------------------------
+
+The second review of the plan gave three cases. Each is entered here in short, with its rule in the method, section "Rules for parts not built yet".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 22 34
+
+   * - no.
+     - case
+     - holds
+     - where it stands
+   * - 1
+     - In two inverter stages, such as those inside buf_8, let the device that drives an edge add 0.3 ps per mV and the one that opposes it remove 0.1 ps per mV, at 50 mV shifts. The four ages give 0, +10, +10 and +20 ps. An input parked low makes the next rising edge 10 ps early and one parked high makes it 30 ps late, so hold at 0 and setup at +20 both pass real violations.
+     - @@HOLDS1@@
+     - The rule Ages in the method, and the pending row ``age:tt``.
+   * - 2
+     - With a path of 1000 ps fresh and 1060 ps in its aged replay, OpenSTA given the fresh tables at an aged age reports 1000 ps, and doubled ageing reports 1120 ps. Both lie 5.7 % from the replay and pass the 10 % path limit, and no other planned check looks at the change in the library that OpenSTA reads.
+     - It holds by the arithmetic of the case. It was not simulated, since the paths are not built.
+     - The rule Paths in the method, and the pending rows ``paths:P1-mixed`` to ``paths:P4-hold``.
+   * - 3
+     - The size-law fault changes every drawn shift, so all 200 sample decks miss the cache. At 6.3 s of model loading per deck that is 10.5 minutes on two cores before any transient. A fault command that runs fewer decks fails on the sample count, so the fault looks caught without the size law being tested.
+     - It holds by the arithmetic of the case. It was not simulated, since the spread is not built.
+     - The rule Spread in the method, and the pending rows ``spread:monte-carlo`` and ``fault:size_scaling_inverted``.
