@@ -96,7 +96,7 @@ The second review of the plan gave three cases. Each is entered here in short, w
      - where it stands
    * - 1
      - In two inverter stages, such as those inside buf_8, let the device that drives an edge add 0.3 ps per mV and the one that opposes it remove 0.1 ps per mV, at 50 mV shifts. The four ages give 0, +10, +10 and +20 ps. An input parked low makes the next rising edge 10 ps early and one parked high makes it 30 ps late, so hold at 0 and setup at +20 both pass real violations.
-     - @@HOLDS1@@
+     - It holds. The run ``python tools/parked_stress.py`` shifts the devices of buf_8 by 50 mV as a parked input would, at tt_025C_1v80 and hvt. At 1.5 ns and 200 fF an input parked low makes the rising edge 7.46 ps earlier than fresh and the falling edge 8.98 ps later than bti, and one parked high makes the rising edge 5.58 ps later than bti and the falling edge 11.64 ps earlier than fresh. At lighter points the gaps shrink to about 0.1 ps but keep their sign.
      - The rule Ages in the method, and the pending row ``age:tt``.
    * - 2
      - With a path of 1000 ps fresh and 1060 ps in its aged replay, OpenSTA given the fresh tables at an aged age reports 1000 ps, and doubled ageing reports 1120 ps. Both lie 5.7 % from the replay and pass the 10 % path limit, and no other planned check looks at the change in the library that OpenSTA reads.

@@ -110,7 +110,7 @@ Rules for parts not built yet
 The second review of the plan (issue 4) gave three cases that the parts below must handle. Each part follows its rule when it is built, and until then stands on the pending list.
 
 Ages
-   BTI stresses a transistor while it conducts, so the level at which a net rests decides which devices age. Besides fresh, nbti, pbti and bti, each arc edge therefore gets an early and a late age. The early age shifts only the transistors that conduct before the edge, which oppose it, and the late age shifts only those that conduct after it, which drive it. Hold is judged at the early age and setup at the late one. The aged libraries stand as ``age:tt``.
+   BTI stresses a transistor while it conducts, so the level at which a net rests decides which devices age. Besides fresh, nbti, pbti and bti, each arc edge therefore gets an early and a late age. The early age shifts only the transistors that conduct before the edge, which oppose it, and the late age shifts only those that conduct after it, which drive it. Hold is judged at the early age and setup at the late one. The run ``python tools/parked_stress.py`` shows the need on buf_8, where both parked levels leave the span of the four ages by up to 11.64 ps at 1.5 ns and 200 fF (the design review, second table, case 1). The aged libraries stand as ``age:tt``.
 
 Paths
    A wrong library path or a writer fault can hand OpenSTA the fresh tables at an aged age, and a fault can double the ageing. Both pass the 10 % limit on the whole delay whenever ageing adds less than about a tenth to the path's delay. For every path and age, the change from fresh to aged in OpenSTA is therefore compared with the change in the ngspice replay, beside the limit on the whole delay. A missing or doubled change misses by the whole change and a wrong sign by twice it, so the limit on the change lies well below the change itself. The paths stand as ``paths:P1-mixed`` to ``paths:P4-hold``.
