@@ -143,7 +143,7 @@ while state < state_count
         end
         let again = 0
         if settled lt 0.5
-          let near_slow = 2 * near_slow
+          let near_slow = 4 * near_slow
           let again = 1
         end
         if tries ge {{ max_tries }}

@@ -29,7 +29,6 @@ REFINE_FLOOR_NS = 0.0008
 SIGNIFICANT = 4
 
 QUANTITIES = ("delay_first", "delay_second", "transition_first", "transition_second")
-SHIFT_MV = 50.0
 
 
 def rounded(value: float) -> float:
@@ -135,13 +134,19 @@ def refine(work: ArcWork) -> bool:
         room = MAX_AXIS_POINTS - len(axis)
         for index in sorted((j for j, ratio in enumerate(worst) if ratio > 1.0), key=lambda j: -worst[j]):
             if room <= 0:
-                left.append(f"{name} {mids[index]:g} misses by {worst[index] * REFINE_PERCENT:.1f} %")
+                left.append(f"{name} {mids[index]:g} misses {worst[index]:.2f} times its allowance")
                 continue
             axis.append(mids[index])
             room -= 1
             grew = True
         axis.sort()
-    work.note = ("refinement stopped at 12 points per axis: " + "; ".join(left)) if left else ""
+    if left:
+        work.note = (
+            f"refinement stopped at {MAX_AXIS_POINTS} points per axis, with an allowance of "
+            f"{REFINE_PERCENT:g} % or {REFINE_FLOOR_NS * 1e3:g} ps: " + "; ".join(left)
+        )
+    else:
+        work.note = ""
     return grew
 
 
@@ -392,8 +397,8 @@ class Characterizer:
                             for i, slew in enumerate(work.slews):
                                 for k, load in enumerate(work.loads):
                                     base = table.values[i, k]
-                                    alpha = (nmos[kind].values[i, k] - base) * 1e3 / SHIFT_MV
-                                    beta = (pmos[kind].values[i, k] - base) * 1e3 / SHIFT_MV
+                                    alpha = (nmos[kind].values[i, k] - base) / decks.NMOS_50[1]
+                                    beta = (pmos[kind].values[i, k] - base) / decks.PMOS_50[2]
                                     writer.writerow(
                                         [work.arc.related_pin, work.arc.output, state.when, kind, f"{slew:g}", f"{load:g}",
                                          f"{base:.6g}", f"{alpha:.6g}", f"{beta:.6g}"]

@@ -13,7 +13,7 @@ DECK_FOLDER = Path(__file__).resolve().parent.parent / "decks"
 # Set the step rule and the window of each point.
 STEP_DIVISOR = 15
 WINDOW_TRANSITIONS = 10
-MAX_TRIES = 4
+MAX_TRIES = 5
 
 # Start the first edge after the operating point has settled in the source.
 START_SECONDS = 20e-12

@@ -1,0 +1,86 @@
+"""Sensitivity tables against a second simulation"""
+
+import csv
+import os
+from pathlib import Path
+
+import pytest
+
+from wearpath import characterize, decks, netlist
+from wearpath.characterize import ArcWork, Characterizer
+from wearpath.kit import Kit
+from wearpath.ngspice import Job, Runner
+
+CORNER = "tt_025C_1v80"
+
+# Allow this share between the table's alpha or beta and the second simulation.
+# A factor of 2 or a swapped alpha and beta misses it by far.
+AGREEMENT = 0.03
+
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory):
+    """Characterise inv_1 on a 2 by 2 grid and read its sensitivity CSV."""
+    build = tmp_path_factory.mktemp("sensitivity")
+    saved = characterize.GRID_POINTS, characterize.MAX_AXIS_POINTS
+    characterize.GRID_POINTS, characterize.MAX_AXIS_POINTS = 2, 2
+    try:
+        kit = Kit()
+        runner = Runner(build, os.cpu_count())
+        characterizer = Characterizer(kit, "hvt", CORNER, runner, build)
+        print("characterising inv_1 on a 2 by 2 grid")
+        models, works = characterizer.characterize(["inv_1"])
+        paths = characterizer.write_sensitivity(works, build / "sensitivity")
+    finally:
+        characterize.GRID_POINTS, characterize.MAX_AXIS_POINTS = saved
+    with paths[0].open() as stream:
+        rows = list(csv.DictReader(stream))
+    return kit, characterizer, works[0], rows
+
+
+def second_simulation(kit, characterizer, work, point, polarity):
+    """Simulate one point with every device of one polarity shifted in the netlist itself.
+
+    The gate sources carry the shift as written values, and the deck alters
+    no source, so this path shares no condition handling with the tables.
+    """
+    cell = work.cell
+    shifted = {t.name: 0.05 for t in cell.transistors if t.polarity == polarity}
+    delays = {}
+    for name, shifts in (("fresh", {}), ("shifted", shifted)):
+        deck = characterizer.deck(work, [point], conditions=(("written", 0.0, 0.0),))
+        deck.subcircuit = netlist.subcircuit(cell, "hvt", shifts)
+        deck.nmos_sources = []
+        deck.pmos_sources = []
+        text = decks.render_arc(deck)
+        assert "alter v.xdut" not in text
+        rows = characterizer.runner.run([Job(f"inv_1 {name} {polarity}", text, deck.row_count)])[0]
+        assert not isinstance(rows, Exception), rows
+        delays[name] = rows[0]
+    return delays
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_alpha_and_beta_match_second_simulation(inverter, polarity):
+    kit, characterizer, work, rows = inverter
+    slew, load = work.slews[0], work.loads[-1]
+    print(f"compare {'alpha' if polarity == 'n' else 'beta'} of inv_1 at {slew} ns, {load} pF")
+    delays = second_simulation(kit, characterizer, work, (slew, load), polarity)
+
+    # inv_1 falls on a rising input, so cell_fall is the first edge.
+    column = "alpha_ps_per_mv" if polarity == "n" else "beta_ps_per_mv"
+    for kind, key in (("cell_fall", "delay_first"), ("cell_rise", "delay_second")):
+        row = next(r for r in rows if r["table"] == kind and float(r["slew_ns"]) == slew and float(r["load_pf"]) == load)
+        table = float(row[column])
+        simulated = (delays["shifted"][key] - delays["fresh"][key]) * 1e12 / 50.0
+        print(f"  {kind}: table {table:.5f} ps/mV, second simulation {simulated:.5f} ps/mV")
+        assert table == pytest.approx(simulated, rel=AGREEMENT, abs=1e-4)
+
+
+def test_alpha_and_beta_differ_by_edge(inverter):
+    kit, characterizer, work, rows = inverter
+    print("check that the NMOS moves the falling edge most and the PMOS the rising edge")
+    slew, load = work.slews[0], work.loads[-1]
+    pick = {(r["table"]): r for r in rows if float(r["slew_ns"]) == slew and float(r["load_pf"]) == load}
+    assert float(pick["cell_fall"]["alpha_ps_per_mv"]) > 5 * abs(float(pick["cell_fall"]["beta_ps_per_mv"]))
+    assert float(pick["cell_rise"]["beta_ps_per_mv"]) > 5 * abs(float(pick["cell_rise"]["alpha_ps_per_mv"]))
