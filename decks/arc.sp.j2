@@ -8,7 +8,7 @@
 VPWR vpwr 0 {{ vdd }}
 VGND vgnd 0 0
 
-* Driven input, both edges in one pulse
+* Driven input, one edge a transient
 VIN in 0 pulse(0 {{ vdd }} {{ start }} 10p 10p 100p 1)
 
 * Side inputs, set per state
@@ -19,6 +19,38 @@ VSIDE_{{ pin }} side_{{ pin }} 0 0
 XDUT {{ connections }} {{ cell_name }}
 CLOAD out 0 1f
 
+{#- One edge from its own operating point. A failed meas leaves its keep_ vector
+    stale, but the failure line then rejects the whole deck in the parser. -#}
+{% macro edge(name, low, high, sense) %}
+        * Drive the {{ name }} edge from its own operating point
+        alter @vin[pulse] = [ {{ low }} {{ high }} $&rise_at $&ramp $&ramp 1 2 ]
+        tran $&step $&finish 0 $&step
+        meas tran start_level find v(out) at=$&rise_at
+        meas tran end_level find v(out) at=$&stop
+        let keep_start_{{ name }} = start_level
+        let keep_end_{{ name }} = end_level
+        let settled_{{ name }} = 1
+        if abs(end_level - start_level) lt {{ settled }}
+          let settled_{{ name }} = 0
+        end
+        if settled_{{ name }} gt 0.5
+{%- if sense == "rise" %}
+          meas tran input_slew trig v(in) val={{ slew_low }} rise=1 targ v(in) val={{ slew_high }} rise=1
+{%- else %}
+          meas tran input_slew trig v(in) val={{ slew_high }} fall=1 targ v(in) val={{ slew_low }} fall=1
+{%- endif %}
+          meas tran delay trig v(in) val={{ input_mid }} {{ sense }}=1 targ v(out) val={{ output_mid }} td=$&rise_at cross=1
+          meas tran transition trig v(out) val={{ slew_low }} td=$&rise_at cross=1 targ v(out) val={{ slew_high }} td=$&rise_at cross=1
+          let keep_input_{{ name }} = input_slew
+          let keep_delay_{{ name }} = delay
+          let keep_transition_{{ name }} = transition
+{%- if charge %}
+          meas tran charge integ i(vin) from=$&charge_from to=$&stop
+          let keep_charge_{{ name }} = charge
+{%- endif %}
+        end
+        destroy all
+{%- endmacro %}
 .control
 set num_threads=1
 
@@ -64,10 +96,23 @@ let near_slow = 0
 let step = 0
 let hold = 0
 let rise_at = 0
-let fall_at = 0
 let stop = 0
 let finish = 0
-let settled = 0
+let charge_from = 0
+let keep_start_first = 0
+let keep_end_first = 0
+let keep_input_first = 0
+let keep_delay_first = 0
+let keep_transition_first = 0
+let keep_charge_first = 0
+let settled_first = 0
+let keep_start_second = 0
+let keep_end_second = 0
+let keep_input_second = 0
+let keep_delay_second = 0
+let keep_transition_second = 0
+let keep_charge_second = 0
+let settled_second = 0
 let own_fast = 0
 let own_slow = 0
 
@@ -124,55 +169,33 @@ while state < state_count
 {%- endif %}
         let hold = {{ window_transitions }} * near_slow
         let rise_at = {{ start }}
-        let fall_at = rise_at + ramp + hold
-        let stop = fall_at + ramp + hold
+        let stop = rise_at + ramp + hold
         let finish = stop + 2 * step
-        alter @vin[pulse] = [ 0 {{ vdd }} $&rise_at $&ramp $&ramp $&hold 1 ]
-        tran $&step $&finish 0 $&step
-
-        * Measure only once the output has settled after both edges
-        meas tran start_level find v(out) at=$&rise_at
-        meas tran first_level find v(out) at=$&fall_at
-        meas tran last_level find v(out) at=$&stop
-        let settled = 1
-        if abs(first_level - start_level) lt {{ settled }}
-          let settled = 0
-        end
-        if abs(last_level - start_level) gt {{ unsettled }}
-          let settled = 0
-        end
+        let charge_from = rise_at / 2
+{{ edge("first", 0, vdd, "rise") }}
+{{ edge("second", vdd, 0, "fall") }}
+        * Widen the window where an edge has not settled
         let again = 0
-        if settled lt 0.5
+        if settled_first * settled_second lt 0.5
           let near_slow = 4 * near_slow
           let again = 1
         end
         if tries ge {{ max_tries }}
           let again = 0
         end
-        if settled lt 0.5
+        if settled_first * settled_second lt 0.5
           if again lt 0.5
             echo UNSETTLED state=$&state condition=$&condition point=$&point tries=$&tries
           end
         end
 
-        if settled gt 0.5
-          meas tran input_rise trig v(in) val={{ slew_low }} rise=1 targ v(in) val={{ slew_high }} rise=1
-          meas tran input_fall trig v(in) val={{ slew_high }} fall=1 targ v(in) val={{ slew_low }} fall=1
-          meas tran delay_first trig v(in) val={{ input_mid }} rise=1 targ v(out) val={{ output_mid }} td=$&rise_at cross=1
-          meas tran delay_second trig v(in) val={{ input_mid }} fall=1 targ v(out) val={{ output_mid }} td=$&fall_at cross=1
-          meas tran transition_first trig v(out) val={{ slew_low }} td=$&rise_at cross=1 targ v(out) val={{ slew_high }} td=$&rise_at cross=1
-          meas tran transition_second trig v(out) val={{ slew_low }} td=$&fall_at cross=1 targ v(out) val={{ slew_high }} td=$&fall_at cross=1
-{%- if charge %}
-          meas tran charge_first integ i(vin) from=$&rise_at to=$&fall_at
-          meas tran charge_second integ i(vin) from=$&fall_at to=$&stop
-{%- endif %}
-
+        if settled_first * settled_second gt 0.5
           * Rerun with a finer step where the output is faster than the step allows
-          let own_fast = abs(transition_first)
-          let own_slow = abs(transition_second)
+          let own_fast = abs(keep_transition_first)
+          let own_slow = abs(keep_transition_second)
           if own_slow lt own_fast
-            let own_fast = abs(transition_second)
-            let own_slow = abs(transition_first)
+            let own_fast = abs(keep_transition_second)
+            let own_slow = abs(keep_transition_first)
           end
 {%- if not fixed_step %}
           if own_fast lt step * {{ step_divisor }} * 0.999
@@ -184,10 +207,9 @@ while state < state_count
             let again = 0
           end
           if again lt 0.5
-            echo ROW state=$&state condition=$&condition point=$&point slew=$&slew load=$&load step=$&step stop=$&stop tries=$&tries start_level=$&start_level first_level=$&first_level last_level=$&last_level input_rise=$&input_rise input_fall=$&input_fall delay_first=$&delay_first delay_second=$&delay_second transition_first=$&transition_first transition_second=$&transition_second{% if charge %} charge_first=$&charge_first charge_second=$&charge_second{% endif %}
+            echo ROW state=$&state condition=$&condition point=$&point slew=$&slew load=$&load step=$&step stop=$&stop tries=$&tries start_first=$&keep_start_first end_first=$&keep_end_first start_second=$&keep_start_second end_second=$&keep_end_second input_rise=$&keep_input_first input_fall=$&keep_input_second delay_first=$&keep_delay_first delay_second=$&keep_delay_second transition_first=$&keep_transition_first transition_second=$&keep_transition_second{% if charge %} charge_first=$&keep_charge_first charge_second=$&keep_charge_second{% endif %}
           end
         end
-        destroy all
       end
 
       let fastest[point] = own_fast

@@ -150,5 +150,4 @@ def render_arc(deck: ArcDeck) -> str:
         window_transitions=WINDOW_TRANSITIONS,
         max_tries=MAX_TRIES,
         settled=f"{0.98 * deck.vdd:.6g}",
-        unsettled=f"{0.02 * deck.vdd:.6g}",
     )

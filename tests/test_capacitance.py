@@ -1,0 +1,125 @@
+"""Input capacitance against a known capacitor"""
+
+from __future__ import annotations
+
+import dataclasses
+import os
+
+import pytest
+
+from wearpath import decks
+from wearpath.characterize import GRID_POINTS, ArcWork, Characterizer, geometric_axis
+from wearpath.kit import Kit
+from wearpath.ngspice import Job, Runner, SimulationError
+
+CORNER = "tt_025C_1v80"
+FLAVOUR = "hvt"
+CELL = "inv_1"
+
+# Hold the measured charge over swing within 0.5 % of the capacitor.
+TOLERANCE = 0.005
+
+# Expect inv_1's input between 1 and 4 fF. This range only catches a gross fault and is not a tolerance.
+SANITY_PF = (0.001, 0.004)
+
+KNOWN_PF = (0.002, 0.003)
+
+
+def stand_in(name: str, ports: list[str], farads: float) -> str:
+    """Make a cell whose input is one capacitor and whose output follows the input."""
+    assert ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], f"unexpected inv_1 ports {ports}"
+    return "\n".join(
+        [
+            f".subckt {name} {' '.join(ports)}",
+            f"C1 A VGND {farads:.6g}",
+            "E1 Y VGND A VGND 1",
+            ".ends",
+        ]
+    )
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    """Run inv_1's bench with each known capacitor in place of the cell, and with the cell."""
+    build = tmp_path_factory.mktemp("capacitance")
+    kit = Kit()
+    characterizer = Characterizer(kit, FLAVOUR, CORNER, Runner(build, os.cpu_count()), build)
+    cell = kit.cell(CELL, CORNER)
+    arc = characterizer.arcs(cell)[0]
+    slews = geometric_axis(*cell.slew_range, GRID_POINTS)
+    loads = geometric_axis(*cell.load_range, GRID_POINTS)
+    point = (slews[GRID_POINTS // 2], loads[GRID_POINTS // 2])
+    print(f"capacitance: {CELL} bench at {point[0]:g} ns, {point[1]:g} pF", flush=True)
+
+    # Render the real cell's deck.
+    work = ArcWork(cell, arc, [point[0]], [point[1]], point)
+    deck = characterizer.deck(work, [point], conditions=(decks.FRESH,))
+    jobs = [Job(f"{CELL} cell", decks.render_arc(deck), deck.row_count)]
+    runs = [(work, deck)]
+
+    # Render the same bench with a capacitor in place of the cell.
+    # The stand-in has no gate sources to alter, and its output rises with its input.
+    for farads in KNOWN_PF:
+        state = dataclasses.replace(arc.states[0], sense="positive_unate")
+        test_arc = dataclasses.replace(arc, states=[state], timing_sense="positive_unate")
+        test_work = ArcWork(cell, test_arc, [point[0]], [point[1]], point)
+        test_deck = characterizer.deck(test_work, [point], conditions=(decks.FRESH,))
+        test_deck.nmos_sources = []
+        test_deck.pmos_sources = []
+        text = decks.render_arc(test_deck)
+        original = test_deck.subcircuit.strip()
+        assert text.count(original) == 1, "the rendered deck does not hold the cell's subcircuit once"
+        text = text.replace(original, stand_in(test_deck.cell_name, cell.ports, farads * 1e-12))
+        assert "sky130_fd_pr__" not in text, "a transistor of the cell is left in the bench"
+        jobs.append(Job(f"{CELL} bench with {farads * 1000:g} fF", text, test_deck.row_count))
+        runs.append((test_work, test_deck))
+
+    # Run all three and file the rows as the characteriser does.
+    results = characterizer.runner.run(jobs)
+    values = {}
+    for job, (run_work, run_deck), result in zip(jobs, runs, results):
+        if isinstance(result, SimulationError):
+            raise AssertionError(f"{job.label}: {result}")
+        characterizer.store(run_work, run_deck, result)
+        values[job.label] = (run_work.points[point][(0, "fresh")], result[0])
+    return values
+
+
+def test_subcircuit_replacement_is_whole():
+    print("check that the stand-in keeps the cell's name and ports", flush=True)
+    text = stand_in("sky130_fd_sc_hd__inv_1", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], 2e-15)
+    assert text.splitlines()[0] == ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y"
+    assert "C1 A VGND 2e-15" in text
+    with pytest.raises(AssertionError):
+        stand_in("sky130_fd_sc_hd__inv_1", ["A", "VGND", "VPWR", "Y"], 2e-15)
+
+
+@pytest.mark.parametrize("farads", KNOWN_PF, ids=[f"{f * 1000:g}fF" for f in KNOWN_PF])
+def test_known_capacitor(measured, farads):
+    values, row = measured[f"{CELL} bench with {farads * 1000:g} fF"]
+    print(f"known {farads * 1000:g} fF: charges {row['charge_first']:.6g} C, {row['charge_second']:.6g} C", flush=True)
+    for key in ("capacitance_first", "capacitance_second"):
+        error = abs(values[key] - farads) / farads
+        print(f"  {key}: {values[key] * 1000:.5f} fF, {error * 100:.4f} % from the capacitor", flush=True)
+        assert error <= TOLERANCE, f"{key} {values[key] * 1000:.5f} fF against {farads * 1000:g} fF"
+
+
+def test_capacitor_ratio(measured):
+    print("check that 3 fF reads one and a half times 2 fF", flush=True)
+    two = measured[f"{CELL} bench with 2 fF"][0]
+    three = measured[f"{CELL} bench with 3 fF"][0]
+    for key in ("capacitance_first", "capacitance_second"):
+        ratio = three[key] / two[key]
+        print(f"  {key}: ratio {ratio:.5f}", flush=True)
+        assert ratio == pytest.approx(1.5, rel=TOLERANCE)
+
+
+def test_cell_input(measured):
+    values, row = measured[f"{CELL} cell"]
+    print(f"{CELL} input: charge {row['charge_first']:.6g} C rising, {row['charge_second']:.6g} C falling", flush=True)
+
+    # Check that the source gives charge on the rising edge and takes it back on the falling one.
+    assert row["charge_first"] < 0.0 < row["charge_second"]
+    for key in ("capacitance_first", "capacitance_second"):
+        print(f"  {key}: {values[key] * 1000:.4f} fF", flush=True)
+        assert SANITY_PF[0] < values[key] < SANITY_PF[1], f"{key} {values[key] * 1000:.4f} fF outside 1 to 4 fF"
