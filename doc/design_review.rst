@@ -43,7 +43,7 @@ Findings of the design review
    * - 6
      - One deck per cell runs on one core, so fa_1 alone takes most of the CI time.
      - high
-     - Let one deck cover one arc with its states, edges and conditions, and drive both edges in each transient.
+     - Let one deck cover one arc with its states, edges and conditions. Each edge now runs in its own transient from its own operating point, because a second edge in the same transient depends on the hold before it (the method, section on decks).
      - One deck per arc in ``wearpath/characterize.py`` and ``decks/arc.sp.j2``, and the characterize line of the README's budget table.
    * - 7
      - The inverted-size fault changes every drawn shift, so its copy reruns the whole Monte Carlo and CI overruns.
@@ -59,7 +59,7 @@ Findings of the design review
      - ngspice keeps every plot of a loop, so a fa_1 deck grows to gigabytes.
      - medium
      - Run ``destroy all`` after each point and save only the probed nodes.
-     - ``destroy all`` after every point in ``decks/arc.sp.j2``, and the peak memory column of the README's budget table. The deck has no ``save`` line, so saving only the probed nodes is not built yet.
+     - ``destroy all`` after every point and ``save v(in) v(out) i(vin)`` in ``decks/arc.sp.j2``, and the peak memory column of the README's budget table.
    * - 10
      - A 2.5 % refinement threshold leaves too little room for the errors that the aged tables add.
      - medium
@@ -106,3 +106,25 @@ The second review of the plan gave three cases. Each is entered here in short, w
      - The size-law fault changes every drawn shift, so all 200 sample decks miss the cache. At 6.3 s of model loading per deck that is 10.5 minutes on two cores before any transient. A fault command that runs fewer decks fails on the sample count, so the fault looks caught without the size law being tested.
      - It holds by the arithmetic of the case. It was not simulated, since the spread is not built.
      - The rule Spread in the method, and the pending rows ``spread:monte-carlo`` and ``fault:size_scaling_inverted``.
+
+Found while building
+--------------------
+
+These cases came up while the first cells were built. Each is fixed, and the test named beside it stays in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - failing case
+     - fix
+     - covered by
+   * - With both edges in one transient, the second edge starts from a state that depends on the hold before it. nor4_1's rising output at 10 ps and 0.5 fF read 126 ps after a 0.4 ns hold and 143 ps after a 100 ns hold.
+     - Each edge runs in its own transient from its own operating point.
+     - ``test_window_does_not_move_results`` in ``tests/test_step.py``
+   * - ngspice can abort a transient with "Timestep too small" on its tiny last step, after every measured instant, which rejected a whole nor4_1 deck.
+     - The parser lets such an abort pass only when the row after it shows a window that closed before the failing time.
+     - the late-abort tests in ``tests/test_ngspice.py``
+   * - Charge integrated from the exact start of the input edge read a known 2 fF capacitor 0.4 % low on the falling edge.
+     - The integral starts at half the start delay.
+     - ``tests/test_capacitance.py``

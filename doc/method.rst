@@ -53,11 +53,11 @@ pmos50     every PMOS source at +50 mV
 
 A deck loads the kit's combined model library once for the corner's process section and takes ``.temp`` from the library header. Its control block runs ``set num_threads=1`` and loops over states, conditions and points. The lists it loops over are made with ``compose``, and side inputs, gate sources, load and input ramp are set with ``alter``. No deck uses ``alterparam`` or ``reset``. Every point ends with ``destroy all``, because ngspice otherwise keeps every plot and a long deck grows without bound.
 
-Each transient drives the input up and then down, so one run gives both edges. Delays run from the input's crossing of the header's input threshold to the output's crossing of the output threshold, and transitions between the header's slew thresholds.
+Each point runs two transients, one for the rising input and one for the falling input, and each starts from its own operating point. The architecture drove both edges in one transient, but then the second edge starts from a state that depends on how long the input was held. In nor4_1 the inner nodes of the PMOS stack drift for a long time while the output is low, and the rising output at 10 ps and 0.5 fF came out 126 ps after a 0.4 ns hold and 143 ps after a 100 ns hold (the test ``test_window_does_not_move_results`` in ``tests/test_step.py`` failed on it at 4.2 %). Starting each edge from the operating point makes the table entry independent of the window. Delays run from the input's crossing of the header's input threshold to the output's crossing of the output threshold, and transitions between the header's slew thresholds.
 
 Points run in order of slew and then load. A point's neighbour is the previous point of the same slew, or else the nearest point already simulated. The time step is at most one fifteenth of the smaller of the input slew and the neighbour's faster output transition. The first point of a deck, which has no neighbour, takes its input slew in place of the neighbour's transitions. Where a point's own faster transition comes out shorter than fifteen steps, the point runs again with its own transition.
 
-The window after each edge is the input ramp plus ten times the neighbour's slower output transition. The output has settled when it has moved by at least 98 % of the supply at the second edge and is back within 2 % of the supply of its starting level at the end. Where it has not settled, the point doubles the transition that its window allows for and runs again. A point gets at most four tries in all. A point that has still not settled after its fourth try prints an ``UNSETTLED`` line, which rejects its arc. A point whose own transition still calls for a finer step after its fourth try keeps the row of that try.
+The window of each edge is the input ramp plus ten times the neighbour's slower output transition. The output has settled when it has moved by at least 98 % of the supply by the end of the window. Where an edge has not settled, the point quadruples the transition that its window allows for and runs again. A point gets at most five tries in all. A point that has still not settled after its fifth try prints an ``UNSETTLED`` line, which rejects its arc. A point whose own transition still calls for a finer step after its fifth try also rejects its arc, when its rows are filed.
 
 Each point prints one line that starts with ``ROW``. It echoes the state, condition, point, requested slew and load, and gives the step, the end of the window, the number of tries, the output levels, the measured input slews, both delays, both transitions and the charge drawn from the input source.
 
@@ -92,7 +92,7 @@ Each round simulates every cell centre of the grid fresh, at the geometric midpo
 Capacitance
 -----------
 
-Input capacitance is the charge drawn from the driving source divided by the supply, measured at the centre point of the first grid in the fresh condition. The rising input gives ``rise_capacitance`` and the falling input ``fall_capacitance``. Each takes the larger value over the side states, and the pin's ``capacitance`` is the larger of the two.
+Input capacitance is the charge drawn from the driving source divided by the supply, measured at the centre point of the first grid in the fresh condition. The charge is integrated from half the start delay to the end of the window, so that the integral does not begin on the source's breakpoint, which read 0.4 % low in the test with a known capacitor. The rising input gives ``rise_capacitance`` and the falling input ``fall_capacitance``. Each takes the larger value over the side states, and the pin's ``capacitance`` is the larger of the two.
 
 Sensitivity tables
 ------------------
