@@ -7,6 +7,9 @@ FLAVOURS ?= hvt
 CELLS ?= nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1
 LIBRARY = build/lib/fresh/$(CORNER)
 
+# Report each stage's seconds and the peak memory of its largest process.
+MEASURE = /usr/bin/time -f "budget: $@ %e s, peak %M KiB"
+
 .PHONY: setup library characterize vth pytest signoff pending test clean
 
 # Make the virtual environment with the project and its dependencies.
@@ -14,7 +17,7 @@ setup: .venv/.installed
 
 .venv/.installed: pyproject.toml
 	sh tools/python.sh -m venv .venv
-	.venv/bin/pip install --quiet --disable-pip-version-check -e .
+	$(MEASURE) .venv/bin/pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
 # Characterise the built cells at every flavour in FLAVOURS.
@@ -24,19 +27,19 @@ library: setup
 	done
 
 characterize: setup
-	$(WEARPATH) characterize --cells $(CELLS) --flavour hvt --corner $(CORNER) --jobs $(JOBS)
+	$(MEASURE) $(WEARPATH) characterize --cells $(CELLS) --flavour hvt --corner $(CORNER) --jobs $(JOBS)
 
 vth: setup
-	$(WEARPATH) vth --flavour hvt --corner $(CORNER) --jobs $(JOBS)
+	$(MEASURE) $(WEARPATH) vth --flavour hvt --corner $(CORNER) --jobs $(JOBS)
 
 pytest: setup
-	$(PYTHON) -m pytest -s tests
+	$(MEASURE) $(PYTHON) -m pytest -s tests
 
 signoff:
-	signoff run signoff/fresh.toml
+	$(MEASURE) signoff run signoff/fresh.toml
 
 pending: setup
-	$(PYTHON) -m wearpath.pending signoff/pending --rejected $(LIBRARY)/rejected_hvt.txt
+	$(MEASURE) $(PYTHON) -m wearpath.pending signoff/pending --rejected $(LIBRARY)/rejected_hvt.txt
 
 # Build the CI sample, then run every test and check.
 test: characterize vth pytest signoff pending
