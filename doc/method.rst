@@ -53,7 +53,7 @@ pmos50     every PMOS source at +50 mV
 
 A deck loads the kit's combined model library once for the corner's process section and takes ``.temp`` from the library header. Its control block runs ``set num_threads=1`` and loops over states, conditions and points. The lists it loops over are made with ``compose``, and side inputs, gate sources, load and input ramp are set with ``alter``. No deck uses ``alterparam`` or ``reset``. Every point ends with ``destroy all``, because ngspice otherwise keeps every plot and a long deck grows without bound.
 
-Each point runs two transients, one for the rising input and one for the falling input, and each starts from its own operating point. The architecture drove both edges in one transient, but then the second edge starts from a state that depends on how long the input was held. In nor4_1 the inner nodes of the PMOS stack drift for a long time while the output is low, and the rising output at 10 ps and 0.5 fF came out 126 ps after a 0.4 ns hold and 143 ps after a 100 ns hold (the test ``test_window_does_not_move_results`` in ``tests/test_step.py`` failed on it at 4.2 %). Starting each edge from the operating point makes the table entry independent of the window. Delays run from the input's crossing of the header's input threshold to the output's crossing of the output threshold, and transitions between the header's slew thresholds.
+Each point runs two transients, one for the rising input and one for the falling input, and each starts from its own operating point. The architecture drove both edges in one transient, but then the second edge starts from a state that depends on how long the input was held. In nor4_1 the inner nodes of the PMOS stack drift for a long time while the output is low, and the rising output's delay at 10 ps and 0.5 fF moved by 4.2 % when only the hold before it was lengthened (the test ``test_window_does_not_move_results`` in ``tests/test_step.py``, run on the two-edge deck). Starting each edge from the operating point makes the table entry independent of the window. Delays run from the input's crossing of the header's input threshold to the output's crossing of the output threshold, and transitions between the header's slew thresholds.
 
 Points run in order of slew and then load. A point's neighbour is the previous point of the same slew, or else the nearest point already simulated. The time step is at most one fifteenth of the smaller of the input slew and the neighbour's faster output transition. The first point of a deck, which has no neighbour, takes its input slew in place of the neighbour's transitions. Where a point's own faster transition comes out shorter than fifteen steps, the point runs again with its own transition.
 
