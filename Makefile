@@ -10,7 +10,7 @@ LIBRARY = build/lib/fresh/$(CORNER)
 # Report each stage's seconds and the peak memory of its largest process.
 MEASURE = /usr/bin/time -f "budget: $@ %e s, peak %M KiB"
 
-.PHONY: setup library characterize vth pytest signoff pending test clean
+.PHONY: setup library characterize vth pytest signoff pending test report clean
 
 # Make the virtual environment with the project and its dependencies.
 setup: .venv/.installed
@@ -43,6 +43,10 @@ pending: setup
 
 # Build the CI sample, then run every test and check.
 test: characterize vth pytest signoff pending
+
+# Write the accuracy page from the last signoff run; RUN names that run.
+report: setup
+	$(PYTHON) -m wearpath.report build/signoff/fresh/report.json --run "$(RUN)" --output doc/results/fresh_$(CORNER)_hvt.rst
 
 clean:
 	rm -rf build
