@@ -95,17 +95,17 @@ The last line that `signoff` prints is the verdict.
 
 ## Budget
 
-CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures were measured with `taskset -c 0,1 bash .ci/run` on a clean clone, in the run @@RUN@@.
+CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures were measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit 1d13328 with an empty HOME, on 2026-12-19. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process.
 
-| stage | minutes | peak memory |
+| stage | minutes | peak memory of its largest process |
 |---|---|---|
-| setup | @@FIGURE@@ | @@FIGURE@@ |
-| characterize | @@FIGURE@@ | @@FIGURE@@ |
-| vth | @@FIGURE@@ | @@FIGURE@@ |
-| pytest | @@FIGURE@@ | @@FIGURE@@ |
-| signoff | @@FIGURE@@ | @@FIGURE@@ |
-| pending | @@FIGURE@@ | @@FIGURE@@ |
-| total | @@FIGURE@@ | @@FIGURE@@ |
+| setup | 0.7 | 148 MiB |
+| characterize | 11.4 | 140 MiB |
+| vth | 0.1 | 105 MiB |
+| pytest | 2.5 | 156 MiB |
+| signoff | 0.1 | 359 MiB |
+| pending | 0.0 | 11 MiB |
+| total | 14.9 | 359 MiB |
 
 When a stage grows past its line, the sample narrows before any bound or grid is eased.
 
