@@ -161,6 +161,7 @@ class Characterizer:
         self.build = Path(build)
         self.header: Header = kit.header(corner)
         self.process = corner.split("_")[0]
+        self.left_out: dict[str, str] = {}
         netlist.flavour(flavour)
 
     def arcs(self, cell: Cell) -> list[arcs_module.Arc]:
@@ -313,7 +314,15 @@ class Characterizer:
                     flush=True,
                 )
 
-        models = [self.model(cell, [w for w in works if w.cell is cell]) for cell in cells]
+        # Leave out a cell that cannot be modelled, such as one whose pin lost every arc.
+        models = []
+        self.left_out = {}
+        for cell in cells:
+            try:
+                models.append(self.model(cell, [w for w in works if w.cell is cell]))
+            except SimulationError as problem:
+                self.left_out[cell.name] = str(problem)
+                print(f"characterize: {cell.name} left out of the library: {problem}", flush=True)
         return models, works
 
     def tables(self, work: ArcWork, state: int, condition: str = "fresh") -> dict[str, Table]:

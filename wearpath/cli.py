@@ -34,12 +34,16 @@ def characterize(args: argparse.Namespace) -> int:
         shlex.quote(c) for c in args.cells
     )
     write_library(folder / f"{name}.lib", name, characterizer.header, models, command)
+    for stale in (folder / "cells").glob("*.lib"):
+        stale.unlink()
     for model in models:
         write_library(folder / "cells" / f"{model.name}.lib", name, characterizer.header, [model], command)
     characterizer.write_sensitivity(works, build / "sensitivity" / args.corner / args.flavour)
 
-    # List rejected arcs in the pending list's form.
+    # List rejected arcs in the pending list's form; a cell left out shows in signoff as missing.
     rejected = [w for w in works if w.rejected]
+    for cell_name, reason in characterizer.left_out.items():
+        print(f"characterize: {cell_name} is not in the library: {reason}", flush=True)
     listing = folder / f"rejected_{args.flavour}.txt"
     listing.write_text(
         "".join(f"arc:{w.cell.name}/{w.arc.related_pin}-{w.arc.output}  {w.rejected}\n" for w in rejected)
