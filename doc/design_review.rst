@@ -19,7 +19,7 @@ Findings of the design review
      - The ebufn_2 disable delay, taken as Z leaving its rail against 10 kOhm, never triggers, and its failed ``meas`` rejected the whole deck.
      - high
      - Measure the output stack current falling to 10 %, in its own deck, and check it against a 100 kOhm pull from Z's own level. A failed ``meas`` rejects one arc.
-     - The parser tells a failed ``meas`` from other errors, in ``tests/test_ngspice.py`` (``test_failed_measure``), and ``wearpath/characterize.py`` then rejects only that arc. The disable arc is not built yet and stands as ``disable:ebufn_2``.
+     - The parser tells a failed ``meas`` from other errors, in ``tests/test_ngspice.py`` (``test_failed_measure``), and ``tests/test_rejection.py`` shows that the characteriser then rejects only that arc. The disable arc is not built yet and stands as ``disable:ebufn_2``.
    * - 2
      - OpenSTA adds Z's own pin capacitance to its net load, so ebufn_2 tables that take the index as external load count it twice.
      - high

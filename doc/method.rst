@@ -73,7 +73,7 @@ The parser rejects a whole deck, and the run stops, for any of these.
 * A row's echo of state, condition, point, slew or load does not match the deck.
 * ngspice exits with a code other than 0.
 
-A failed ``meas`` and an unsettled point reject only the arc that they belong to, and so does an output that moves against the function. A rejected arc is left out of the library and listed in ``rejected_hvt.txt`` with its reason, and the pending-list check fails unless a row of ``signoff/pending`` covers it. Nothing is ever given a default value.
+A failed ``meas`` and an unsettled point reject only the arc that they belong to, and so does an output that moves against the function. A rejected arc is left out of the library and listed in ``rejected_hvt.txt`` with its reason, and the pending-list check fails unless a row of ``signoff/pending`` covers it. Where an input pin loses every arc, its capacitance has no measurement, so the whole cell is left out and ``characterize`` names it. signoff then finds the cell missing, which fails unless the pending list holds it. Nothing is ever given a default value. The tests in ``tests/test_rejection.py`` plant a failed measurement on nand2_1's A arc and check that only that arc is rejected and only nand2_1 is left out.
 
 There is one exception to the error lines. ngspice can fail with "Timestep too small" on the tiny last step of a transient, after everything has been measured. The parser lets such an abort pass only when the row printed after it gives a window end (``stop``) that lies before the failing time. An abort inside the window, an abort with no row after it and a row without ``stop`` are all rejected.
 
