@@ -1,5 +1,4 @@
 * wearpath arc deck {{ cell_name }} {{ related_pin }} to {{ output }}, {{ flavour }}, {{ corner }}
-* Rendered by wearpath.decks; loops over {{ states|length }} side states, {{ conditions|length }} conditions and {{ points|length }} points.
 .lib "{{ model_library }}" {{ process }}
 .temp {{ temperature }}
 

@@ -1,5 +1,4 @@
 * wearpath threshold deck {{ model }} w={{ width }} l={{ length }} um, {{ flavour }}, {{ corner }}
-* Rendered by wearpath.vth; sweeps |Vgs| at |Vds| = {{ drain_bias }} V once for each of {{ shifts|length }} shifts.
 .lib "{{ model_library }}" {{ process }}
 .temp {{ temperature }}
 

@@ -1,10 +1,12 @@
 Design review
 =============
 
-This page keeps every finding of the design review of the architecture and every case of the second review of the plan (issue 4), with the fix and what covers it. Where a part is not built yet, its row of ``signoff/pending`` is named, and the finding stands open until that part and its test are in. The method is described in the document Method, and the budget table stands in the README, section Budget.
+This page lists every finding of the design review of the architecture and every case of the second review of the plan (issue 4), with its fix and where it stands. Where a part is built, you find the test that checks it. Where a part is not built yet, you find its row of ``signoff/pending``, and the finding stays open until that part and its test are in. You find the method in the document Method, and the budget table in the user guide wearpath, section Budget.
 
 Findings of the design review
 -----------------------------
+
+Each finding gives the failing case, its severity, the fix and where it stands.
 
 .. list-table::
    :header-rows: 1
@@ -14,12 +16,12 @@ Findings of the design review
      - failing case
      - severity
      - fix
-     - covered by
+     - where it stands
    * - 1
      - The ebufn_2 disable delay, taken as Z leaving its rail against 10 kOhm, never triggers, and its failed ``meas`` rejected the whole deck.
      - high
      - Measure the output stack current falling to 10 %, in its own deck, and check it against a 100 kOhm pull from Z's own level. A failed ``meas`` rejects one arc.
-     - The parser tells a failed ``meas`` from other errors, in ``tests/test_ngspice.py`` (``test_failed_measure``), and ``tests/test_rejection.py`` shows that the characteriser then rejects only that arc. The disable arc is not built yet and stands as ``disable:ebufn_2``.
+     - The parser tells a failed ``meas`` from other errors, in ``tests/test_ngspice.py`` (``test_failed_measure_rejects_its_arc``), and ``tests/test_rejection.py`` shows that the characteriser then rejects only that arc. The disable arc is not built yet and stands as ``disable:ebufn_2``.
    * - 2
      - OpenSTA adds Z's own pin capacitance to its net load, so ebufn_2 tables that take the index as external load count it twice.
      - high
@@ -43,23 +45,23 @@ Findings of the design review
    * - 6
      - One deck per cell runs on one core, so fa_1 alone takes most of the CI time.
      - high
-     - Let one deck cover one arc with its states, edges and conditions. Each edge now runs in its own transient from its own operating point, because a second edge in the same transient depends on the hold before it (the method, section on decks).
-     - One deck per arc in ``wearpath/characterize.py`` and ``decks/arc.sp.j2``, and the characterize line of the README's budget table.
+     - Let one deck cover one arc with its states, edges and conditions. Each edge now runs in its own transient from its own operating point, because a second edge in the same transient depends on the hold before it (Method, section Decks).
+     - One deck per arc in ``wearpath/characterize.py`` and ``decks/arc.sp.j2``, and the characterize line of the budget table in the user guide.
    * - 7
      - The inverted-size fault changes every drawn shift, so its copy reruns the whole Monte Carlo and CI overruns.
      - high
      - List faults in ``signoff/aged.toml`` alone, let each command run only its part, and keep project paths out of decks.
-     - Decks hold no project path (see the method, section Cache). Fault timing is not built yet and stands as ``fault:size_scaling_inverted`` with the other ``fault:`` rows.
+     - Decks hold no project path (Method, section Cache). Fault timing is not built yet and stands as ``fault:size_scaling_inverted`` with the other ``fault:`` rows.
    * - 8
      - A print step taken from the input slew alone puts buf_8's transition well off at slow input and light load.
      - medium
      - Take at most a fifteenth of the smaller of the input slew and the neighbouring output transition.
-     - The step test, ``tests/test_step.py`` (``test_step_rule_bound`` and ``test_step_against_reference``), at the fastest and at the slow-input, lightest-load point of each cell.
+     - The step test, ``tests/test_step.py`` (``test_every_step_keeps_to_the_rule`` and ``test_step_rule_matches_the_reference``), at the fastest and at the slow-input, lightest-load point of each cell.
    * - 9
      - ngspice keeps every plot of a loop, so a fa_1 deck grows to gigabytes.
      - medium
      - Run ``destroy all`` after each point and save only the probed nodes.
-     - ``destroy all`` after every point and ``save v(in) v(out) i(vin)`` in ``decks/arc.sp.j2``, and the peak memory column of the README's budget table.
+     - ``destroy all`` after every point and ``save v(in) v(out) i(vin)`` in ``decks/arc.sp.j2``, and the peak memory column of the budget table in the user guide.
    * - 10
      - A 2.5 % refinement threshold leaves too little room for the errors that the aged tables add.
      - medium
@@ -79,12 +81,12 @@ Findings of the design review
      - The characterisation budget of the plan was at least twice too low.
      - medium
      - Measure whole decks, keep a budget table, and end CI within 45 minutes on two cores.
-     - The README's budget table, from the run named there.
+     - The budget table in the user guide, from the run named there.
 
 Second review of the plan
 -------------------------
 
-The second review of the plan gave three cases. Each is entered here in short, with its rule in the method, section "Rules for parts not built yet".
+The second review of the plan gave three cases. Each stands here in short, and you find its rule in Method, section Rules for parts not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -97,20 +99,20 @@ The second review of the plan gave three cases. Each is entered here in short, w
    * - 1
      - In two inverter stages, such as those inside buf_8, let the device that drives an edge add 0.3 ps per mV and the one that opposes it remove 0.1 ps per mV, at 50 mV shifts. The four ages give 0, +10, +10 and +20 ps. An input parked low makes the next rising edge 10 ps early and one parked high makes it 30 ps late, so hold at 0 and setup at +20 both pass real violations.
      - It holds. The run ``python tools/parked_stress.py`` shifts the devices of buf_8 by 50 mV as a parked input would, at tt_025C_1v80 and hvt. At 1.5 ns and 200 fF an input parked low makes the rising edge 7.46 ps earlier than fresh and the falling edge 8.98 ps later than bti, and one parked high makes the rising edge 5.58 ps later than bti and the falling edge 11.64 ps earlier than fresh. At lighter points the gaps shrink to about 0.1 ps but keep their sign.
-     - The rule Ages in the method, and the pending row ``age:tt``.
+     - The rule Ages in Method, and the pending row ``age:tt``.
    * - 2
      - With a path of 1000 ps fresh and 1060 ps in its aged replay, OpenSTA given the fresh tables at an aged age reports 1000 ps, and doubled ageing reports 1120 ps. Both lie 5.7 % from the replay and pass the 10 % path limit, and no other planned check looks at the change in the library that OpenSTA reads.
      - It holds by the arithmetic of the case. It was not simulated, since the paths are not built.
-     - The rule Paths in the method, and the pending rows ``paths:P1-mixed`` to ``paths:P4-hold``.
+     - The rule Paths in Method, and the pending rows ``paths:P1-mixed`` to ``paths:P4-hold``.
    * - 3
      - The size-law fault changes every drawn shift, so all 200 sample decks miss the cache. At 6.3 s of model loading per deck that is 10.5 minutes on two cores before any transient. A fault command that runs fewer decks fails on the sample count, so the fault looks caught without the size law being tested.
      - It holds by the arithmetic of the case. It was not simulated, since the spread is not built.
-     - The rule Spread in the method, and the pending rows ``spread:monte-carlo`` and ``fault:size_scaling_inverted``.
+     - The rule Spread in Method, and the pending rows ``spread:monte-carlo`` and ``fault:size_scaling_inverted``.
 
 Found while building
 --------------------
 
-These cases came up while the first cells were built. Each is fixed, and the test named beside it stays in.
+These cases came up while the first cells were built. Each is fixed, and the test named beside it stays in the suite.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +120,7 @@ These cases came up while the first cells were built. Each is fixed, and the tes
 
    * - failing case
      - fix
-     - covered by
+     - test
    * - With both edges in one transient, the second edge starts from a state that depends on the hold before it. nor4_1's rising output at 10 ps and 0.5 fF moved by 4.2 % when only the hold before it was lengthened.
      - Each edge runs in its own transient from its own operating point.
      - ``test_window_does_not_move_results`` in ``tests/test_step.py``

@@ -1,7 +1,7 @@
 Method
 ======
 
-wearpath feeds every transistor's gate through its own DC source, so that any set of threshold shifts can be applied without touching the kit's models. It derives each cell's arcs from the cell's function, simulates every arc with ngspice fresh and with every NMOS or every PMOS shifted by 50 mV, and forms per-state tables from the rows that ngspice prints. This page describes that method as it is built, so that you can judge how far the tables can be trusted. The last section holds the rules that the parts not built yet must follow.
+wearpath feeds every transistor's gate through its own DC source, so that you can apply any set of threshold shifts without touching the kit's models. It derives each cell's arcs from the cell's function, simulates every arc with ngspice fresh and with every NMOS or every PMOS shifted by 50 mV, and forms per-state tables from the rows that ngspice prints. This page describes that method as it is built, so that you can judge how far the tables can be trusted. The last section holds the rules that the parts not built yet must follow.
 
 Gate sources
 ------------
@@ -18,7 +18,7 @@ PMOS          inner gate to gate           the inner gate sits dV above the gate
 Threshold-shift check
 ---------------------
 
-``wearpath vth`` shows that the sources move the threshold as intended. It takes one transistor of each model from the kit's inv_1, drawn as the flavour draws it, and places it on a bench with its bulk tied to its source. At each shift of 0, 10, 50 and 100 mV it sweeps \|Vgs\| from 0 to the supply in 1 mV steps with \|Vds\| held at 0.05 V. The threshold is the \|Vgs\| at which the drain current first reaches 100 nA times W/L, found by linear interpolation between the last point below that current and the first point at or above it.
+``wearpath vth`` shows you that the sources move the threshold as intended. It takes one transistor of each model from the kit's inv_1, drawn as the flavour draws it, and places it on a bench with its bulk tied to its source. At each shift of 0, 10, 50 and 100 mV it sweeps \|Vgs\| from 0 to the supply in 1 mV steps with \|Vds\| held at 0.05 V. The threshold is the \|Vgs\| at which the drain current first reaches 100 nA times W/L. The check finds it by linear interpolation between the last point below that current and the first point at or above it.
 
 Each shift must move \|Vth\| by its own size to within 2 mV, in the degrading direction. A source of the wrong sign moves \|Vth\| the other way, twice the step from where it should be, and fails. The hvt devices are these.
 
@@ -34,9 +34,9 @@ The check writes ``build/vth/CORNER/FLAVOUR.csv`` and exits with 1 when any shif
 Arcs and side states
 --------------------
 
-Arcs come from the function of each output, as the kit's Liberty gives it. For each input that the function reads, wearpath tries every assignment of the other inputs that it reads. The assignments in which the output follows the input are the arc's side states. A state is ``positive_unate`` when the output rises with the input and ``negative_unate`` when it falls, and an arc whose states differ in sense is ``non_unate``.
+wearpath takes the arcs from the function of each output, as the kit's Liberty gives it. For each input that the function reads, it tries every assignment of the other inputs that the function reads. The assignments in which the output follows the input are the arc's side states. A state is ``positive_unate`` when the output rises with the input and ``negative_unate`` when it falls, and an arc whose states differ in sense is ``non_unate``.
 
-Tables are kept per side state. Where an arc has more than one state, each state gets its own timing group with ``when`` and ``sdf_cond`` (for example ``B1&!B2`` and ``B1 == 1'b1 && B2 == 1'b0``). One more group without ``when`` holds, at every point, the slowest state. Each of its four tables (``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``) takes its own maximum, so a delay and a transition at one point may come from different states. An arc with one state gets a single group without ``when``.
+Each side state keeps its own tables. Where an arc has more than one state, each state gets its own timing group with ``when`` and ``sdf_cond`` (for example ``B1&!B2`` and ``B1 == 1'b1 && B2 == 1'b0``). One more group without ``when`` holds, at every point, the slowest state. Each of its four tables (``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``) takes its own maximum, so a delay and a transition at one point may come from different states. An arc with one state gets a single group without ``when``.
 
 Decks
 -----
@@ -51,9 +51,9 @@ nmos50     every NMOS source at +50 mV
 pmos50     every PMOS source at +50 mV
 =========  ============================================
 
-A deck loads the kit's combined model library once for the corner's process section and takes ``.temp`` from the library header. Its control block runs ``set num_threads=1`` and loops over states, conditions and points. The lists it loops over are made with ``compose``, and side inputs, gate sources, load and input ramp are set with ``alter``. No deck uses ``alterparam`` or ``reset``. Every point ends with ``destroy all``, because ngspice otherwise keeps every plot and a long deck grows without bound.
+A deck loads the kit's combined model library once for the corner's process section and takes ``.temp`` from the library header. Its control block runs ``set num_threads=1`` and loops over states, conditions and points. It makes the lists it loops over with ``compose``, and it sets side inputs, gate sources, load and input ramp with ``alter``. No deck uses ``alterparam`` or ``reset``. Every point ends with ``destroy all``, because ngspice otherwise keeps every plot and a long deck grows without bound.
 
-Each point runs two transients, one for the rising input and one for the falling input, and each starts from its own operating point. The architecture drove both edges in one transient, but then the second edge starts from a state that depends on how long the input was held. In nor4_1 the inner nodes of the PMOS stack drift for a long time while the output is low, and the rising output's delay at 10 ps and 0.5 fF moved by 4.2 % when only the hold before it was lengthened (the test ``test_window_does_not_move_results`` in ``tests/test_step.py``, run on the two-edge deck). Starting each edge from the operating point makes the table entry independent of the window. Delays run from the input's crossing of the header's input threshold to the output's crossing of the output threshold, and transitions between the header's slew thresholds.
+Each point runs two transients, one for the rising input and one for the falling input, and each starts from its own operating point. The architecture drove both edges in one transient, but then the second edge starts from a state that depends on how long the input was held. In nor4_1 the inner nodes of the PMOS stack drift for a long time while the output is low. The rising output's delay at 10 ps and 0.5 fF moved by 4.2 % when only the hold before it was lengthened (the test ``test_window_does_not_move_results`` in ``tests/test_step.py``, run on the two-edge deck). Starting each edge from the operating point makes the table entry independent of the window. Delays run from the input's crossing of the header's input threshold to the output's crossing of the output threshold, and transitions between the header's slew thresholds.
 
 Points run in order of slew and then load. A point's neighbour is the previous point of the same slew, or else the nearest point already simulated. The time step is at most one fifteenth of the smaller of the input slew and the neighbour's faster output transition. The first point of a deck, which has no neighbour, takes its input slew in place of the neighbour's transitions. Where a point's own faster transition comes out shorter than fifteen steps, the point runs again with its own transition.
 
@@ -64,40 +64,50 @@ Each point prints one line that starts with ``ROW``. It echoes the state, condit
 Row parser
 ----------
 
-The parser rejects a whole deck, and the run stops, for any of these.
+The runner judges how ngspice ended before it reads any row. When ngspice ends by a signal or with an exit code other than 0, the runner rejects the deck with a message that says so, such as "ngspice ended by signal SIGKILL" or "ngspice ended with exit code 1, after:" and the first error line. A killed ngspice is therefore never reported as a short deck.
+
+The parser then rejects a whole deck, and the run stops, for any of these.
 
 * The number of rows differs from states times conditions times points.
 * A row does not parse, or holds a value that is not a finite number.
 * ngspice prints a line that reports an error, a timestep too small, a singular matrix, a file or model it could not find, an interrupted simulation or an aborted analysis.
-* A row's measured input slew, on either edge, lies more than 0.5 % from the request.
+* A row requests a slew that is not positive, lacks a measured input slew, or measures one, on either edge, more than 0.5 % from the request.
 * A row's echo of state, condition, point, slew or load does not match the deck.
-* ngspice exits with a code other than 0.
 
 A failed ``meas`` and an unsettled point reject only the arc that they belong to, and so does an output that moves against the function. A rejected arc is left out of the library and listed in ``rejected_hvt.txt`` with its reason, and the pending-list check fails unless a row of ``signoff/pending`` covers it. Where an input pin loses every arc, its capacitance has no measurement, so the whole cell is left out and ``characterize`` names it. signoff then finds the cell missing, which fails unless the pending list holds it. Nothing is ever given a default value. The tests in ``tests/test_rejection.py`` plant a failed measurement on nand2_1's A arc and check that only that arc is rejected and only nand2_1 is left out.
+
+You can read each deck that the runner rejects, one with a failed ``meas`` or an ``UNSETTLED`` line included. The runner copies the deck and ngspice's output to ``build/rejected/LABEL-HASH/`` as ``deck.sp`` and ``deck.out``, and the rejection message names that folder. LABEL is the deck's label with every character other than a letter, digit, ``.``, ``-`` or ``_`` turned into ``_``, and HASH is the first 12 hex digits of the deck's cache key. The test of the planted failed measurement in ``tests/test_rejection.py`` also checks that the decks of the rejected arc are kept with their output.
 
 There is one exception to the error lines. ngspice can fail with "Timestep too small" on the tiny last step of a transient, after everything has been measured. The parser lets such an abort pass only when the row printed after it gives a window end (``stop``) that lies before the failing time. An abort inside the window, an abort with no row after it and a row without ``stop`` are all rejected.
 
 Cache
 -----
 
-The cache key is the SHA-256 of the rendered deck, the path and contents of every file that it includes (following includes inside included files) and the version line of ``ngspice -v``. An entry holds the key, the rows and a digest of the rows, and is written to a temporary file and moved into place by an atomic rename. An entry whose key, row count or digest does not match is refused and removed, and its deck runs again. A rejected deck writes nothing. Rendered decks name the kit's files but hold no path of the project, so a copy of the project hits the same cache.
+The cache key is the SHA-256 of the rendered deck, the path and contents of every file that it includes (following includes inside included files) and the version line of ``ngspice -v``. An entry holds the key, the rows and a digest of the rows. The runner writes it to a temporary file and moves it into place by an atomic rename. An entry whose key, row count or digest does not match is refused and removed, and its deck runs again. A rejected deck writes nothing. Rendered decks name the kit's files but hold no path of the project, so a copy of the project hits the same cache.
+
+Runs and signals
+----------------
+
+A pool of workers runs the decks, one ngspice per worker at a time. The number of workers is ``--jobs``, which by default is the number of cores that the process may use, so it follows ``taskset``. Each run of a stage gets its own run folder, ``build/run/PID-SUFFIX/``, named after its process id with a random suffix. In it each worker has a ``workerN/`` folder that holds the deck it is running and ngspice's output. The command removes its run folder when it ends. Two runs into one build folder therefore never share a deck file, and neither can cache the other's rows under its own key.
+
+ngspice runs in its own session, so a terminal's Ctrl-C reaches only wearpath, which ends its children itself. On SIGINT or SIGTERM wearpath kills its own ngspice runs at once and leaves the queued decks unstarted. It caches nothing from the interrupted decks and keeps none of them under ``build/rejected/``. It prints one line, such as ``wearpath: interrupted by SIGTERM; ended 2 ngspice runs and cached none of them``, and exits with 130 after SIGINT or 143 after SIGTERM.
 
 Grid
 ----
 
 Each axis starts with 7 points spaced geometrically over the kit's index range for that cell, the smallest to the largest index value of its timing tables. Axis values are rounded to 4 significant digits, so the index written in the Liberty is the point that was simulated.
 
-Each round simulates every cell centre of the grid fresh, at the geometric midpoint of its slew interval and of its load interval. It compares both delays and both transitions of every state with the bilinear value of the four corners. A centre misses when the difference exceeds 2 % of the simulated value or 0.8 ps, whichever is larger. The 0.8 ps floor is the same share of ``signoff``'s 2 ps as 2 % is of its 5 %. Where a centre misses, both of its intervals are split at their midpoints, worst first, up to 12 points per axis. Rounds continue until no arc's grid grows. A grid that stops at 12 points with a miss left is noted in ``grids_hvt.txt`` and in a comment above the cell in the Liberty.
+Each round simulates every cell centre of the grid fresh, at the geometric midpoint of its slew interval and of its load interval. It compares both delays and both transitions of every state with the bilinear value of the four corners. A centre misses when the difference exceeds 2 % of the simulated value or 0.8 ps, whichever is larger. The 0.8 ps floor is the same share of ``signoff``'s 2 ps as 2 % is of its 5 %. Where a centre misses, both of its intervals are split at their midpoints, worst first, up to 12 points per axis. Rounds continue until no arc's grid grows. A grid that stops at 12 points with a miss left is noted in ``grids_hvt.txt`` and in a comment above the cell in the Liberty. The note names the midpoint of each interval left unsplit and its worst miss as a multiple of the allowance.
 
 Capacitance
 -----------
 
-Input capacitance is the charge drawn from the driving source divided by the supply, measured at the centre point of the first grid in the fresh condition. The charge is integrated from half the start delay to the end of the window, so that the integral does not begin on the source's breakpoint, which read 0.4 % low in the test with a known capacitor. The rising input gives ``rise_capacitance`` and the falling input ``fall_capacitance``. Each takes the larger value over the side states, and the pin's ``capacitance`` is the larger of the two.
+Input capacitance is the charge drawn from the driving source divided by the supply, measured at the centre point of the first grid in the fresh condition. The integral runs from half the start delay to the end of the window, so that it does not begin on the source's breakpoint, which read 0.4 % low in the test with a known capacitor. The rising input gives ``rise_capacitance`` and the falling input ``fall_capacitance``. Each takes the larger value over the side states, and the pin's ``capacitance`` is the larger of the two.
 
 Sensitivity tables
 ------------------
 
-alpha is the change of a table value when every NMOS is shifted by 50 mV, divided by 50 mV, and beta the same for every PMOS. Both are given in ps per mV at every grid point, per arc, side state and table, in one CSV per cell under ``build/sensitivity/CORNER/FLAVOUR/``. The columns are ``related_pin``, ``output``, ``when``, ``table``, ``slew_ns``, ``load_pf``, ``fresh_ns``, ``alpha_ps_per_mv`` and ``beta_ps_per_mv``. The check of these tables and the aged libraries stand on the pending list.
+alpha is the change of a table value when every NMOS is shifted by 50 mV, divided by 50 mV, and beta the same for every PMOS. You find both in ps per mV at every grid point, per arc, side state and table, in one CSV per cell under ``build/sensitivity/CORNER/FLAVOUR/``. The columns are ``related_pin``, ``output``, ``when``, ``table``, ``slew_ns``, ``load_pf``, ``fresh_ns``, ``alpha_ps_per_mv`` and ``beta_ps_per_mv``. The check of these tables and the aged libraries stand on the pending list.
 
 Liberty header
 --------------
@@ -110,7 +120,7 @@ Rules for parts not built yet
 The second review of the plan (issue 4) gave three cases that the parts below must handle. Each part follows its rule when it is built, and until then stands on the pending list.
 
 Ages
-   BTI stresses a transistor while it conducts, so the level at which a net rests decides which devices age. Besides fresh, nbti, pbti and bti, each arc edge therefore gets an early and a late age. The early age shifts only the transistors that conduct before the edge, which oppose it, and the late age shifts only those that conduct after it, which drive it. Hold is judged at the early age and setup at the late one. The run ``python tools/parked_stress.py`` shows the need on buf_8, where both parked levels leave the span of the four ages by up to 11.64 ps at 1.5 ns and 200 fF (the design review, second table, case 1). The aged libraries stand as ``age:tt``.
+   BTI stresses a transistor while it conducts, so the level at which a net rests decides which devices age. Besides fresh, nbti, pbti and bti, each arc edge therefore gets an early and a late age. The early age shifts only the transistors that conduct before the edge, which oppose it, and the late age shifts only those that conduct after it, which drive it. Hold is judged at the early age and setup at the late one. The run ``python tools/parked_stress.py`` shows the need on buf_8, where both parked levels leave the span of the four ages by up to 11.64 ps at 1.5 ns and 200 fF (Design review, section Second review of the plan, case 1). The aged libraries stand as ``age:tt``.
 
 Paths
    A wrong library path or a writer fault can hand OpenSTA the fresh tables at an aged age, and a fault can double the ageing. Both pass the 10 % limit on the whole delay whenever ageing adds less than about a tenth to the path's delay. For every path and age, the change from fresh to aged in OpenSTA is therefore compared with the change in the ngspice replay, beside the limit on the whole delay. A missing or doubled change misses by the whole change and a wrong sign by twice it, so the limit on the change lies well below the change itself. The paths stand as ``paths:P1-mixed`` to ``paths:P4-hold``.

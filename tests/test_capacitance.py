@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import dataclasses
-import os
 
 import pytest
 
@@ -43,7 +42,7 @@ def measured(tmp_path_factory):
     """Run inv_1's bench with each known capacitor in place of the cell, and with the cell."""
     build = tmp_path_factory.mktemp("capacitance")
     kit = Kit()
-    characterizer = Characterizer(kit, FLAVOUR, CORNER, Runner(build, os.cpu_count()), build)
+    characterizer = Characterizer(kit, FLAVOUR, CORNER, Runner(build), build)
     cell = kit.cell(CELL, CORNER)
     arc = characterizer.arcs(cell)[0]
     slews = geometric_axis(*cell.slew_range, GRID_POINTS)
@@ -51,13 +50,13 @@ def measured(tmp_path_factory):
     point = (slews[GRID_POINTS // 2], loads[GRID_POINTS // 2])
     print(f"capacitance: {CELL} bench at {point[0]:g} ns, {point[1]:g} pF", flush=True)
 
-    # Render the real cell's deck.
+    # Render the real cell's deck
     work = ArcWork(cell, arc, [point[0]], [point[1]], point)
     deck = characterizer.deck(work, [point], conditions=(decks.FRESH,))
     jobs = [Job(f"{CELL} cell", decks.render_arc(deck), deck.row_count)]
     runs = [(work, deck)]
 
-    # Render the same bench with a capacitor in place of the cell.
+    # Render the same bench with a capacitor in place of the cell
     # The stand-in has no gate sources to alter, and its output rises with its input.
     for farads in KNOWN_PF:
         state = dataclasses.replace(arc.states[0], sense="positive_unate")
@@ -74,7 +73,7 @@ def measured(tmp_path_factory):
         jobs.append(Job(f"{CELL} bench with {farads * 1000:g} fF", text, test_deck.row_count))
         runs.append((test_work, test_deck))
 
-    # Run all three and file the rows as the characteriser does.
+    # Run all three and file the rows as the characteriser does
     results = characterizer.runner.run(jobs)
     values = {}
     for job, (run_work, run_deck), result in zip(jobs, runs, results):
@@ -85,17 +84,21 @@ def measured(tmp_path_factory):
     return values
 
 
-def test_subcircuit_replacement_is_whole():
+def test_stand_in_keeps_the_cell_name_and_ports():
     print("check that the stand-in keeps the cell's name and ports", flush=True)
     text = stand_in("sky130_fd_sc_hd__inv_1", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], 2e-15)
     assert text.splitlines()[0] == ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y"
     assert "C1 A VGND 2e-15" in text
+
+
+def test_stand_in_for_other_ports_is_refused():
+    print("check that a stand-in for other ports is refused", flush=True)
     with pytest.raises(AssertionError):
         stand_in("sky130_fd_sc_hd__inv_1", ["A", "VGND", "VPWR", "Y"], 2e-15)
 
 
 @pytest.mark.parametrize("farads", KNOWN_PF, ids=[f"{f * 1000:g}fF" for f in KNOWN_PF])
-def test_known_capacitor(measured, farads):
+def test_known_capacitor_is_measured_within_tolerance(measured, farads):
     values, row = measured[f"{CELL} bench with {farads * 1000:g} fF"]
     print(f"known {farads * 1000:g} fF: charges {row['charge_first']:.6g} C, {row['charge_second']:.6g} C", flush=True)
     for key in ("capacitance_first", "capacitance_second"):
@@ -104,7 +107,7 @@ def test_known_capacitor(measured, farads):
         assert error <= TOLERANCE, f"{key} {values[key] * 1000:.5f} fF against {farads * 1000:g} fF"
 
 
-def test_capacitor_ratio(measured):
+def test_3_ff_reads_one_and_a_half_times_2_ff(measured):
     print("check that 3 fF reads one and a half times 2 fF", flush=True)
     two = measured[f"{CELL} bench with 2 fF"][0]
     three = measured[f"{CELL} bench with 3 fF"][0]
@@ -114,12 +117,15 @@ def test_capacitor_ratio(measured):
         assert ratio == pytest.approx(1.5, rel=TOLERANCE)
 
 
-def test_cell_input(measured):
-    values, row = measured[f"{CELL} cell"]
+def test_source_gives_charge_on_the_rising_edge_and_takes_it_back(measured):
+    _, row = measured[f"{CELL} cell"]
     print(f"{CELL} input: charge {row['charge_first']:.6g} C rising, {row['charge_second']:.6g} C falling", flush=True)
-
-    # Check that the source gives charge on the rising edge and takes it back on the falling one.
     assert row["charge_first"] < 0.0 < row["charge_second"]
+
+
+def test_cell_input_lies_in_the_sanity_range(measured):
+    values, _ = measured[f"{CELL} cell"]
+    print(f"check that {CELL}'s input lies between 1 and 4 fF", flush=True)
     for key in ("capacitance_first", "capacitance_second"):
         print(f"  {key}: {values[key] * 1000:.4f} fF", flush=True)
         assert SANITY_PF[0] < values[key] < SANITY_PF[1], f"{key} {values[key] * 1000:.4f} fF outside 1 to 4 fF"

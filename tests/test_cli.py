@@ -1,6 +1,12 @@
-"""Command line error tests"""
+"""Command line tests"""
 
 from __future__ import annotations
+
+import os
+import subprocess
+import sys
+from contextlib import contextmanager
+from pathlib import Path
 
 import pytest
 
@@ -8,12 +14,20 @@ from wearpath import cli
 
 CORNER = "tt_025C_1v80"
 
-# Give each wrong input, its command line and the word that its message must name.
-CASES = {
+# Give each refused input and the word its message names
+REFUSALS = {
     "kit": (["--kit", "nokit", "characterize", "--cells", "inv_1"], "nokit"),
     "cell": (["characterize", "--cells", "nand9_1"], "nand9_1"),
     "corner": (["characterize", "--cells", "inv_1", "--corner", "xx_000C_0v00"], "xx_000C_0v00"),
     "flavour": (["characterize", "--cells", "inv_1", "--flavour", "xvt"], "xvt"),
+    "zero jobs": (["characterize", "--cells", "inv_1", "--jobs", "0"], "at least 1"),
+    "negative jobs": (["--jobs", "-1", "characterize", "--cells", "inv_1"], "at least 1"),
+    "jobs not a number": (["characterize", "--cells", "inv_1", "--jobs", "two"], "two"),
+    "jobs given twice unlike": (["--jobs", "1", "characterize", "--cells", "inv_1", "--jobs", "2"], "--jobs"),
+    "three-state cell": (["characterize", "--cells", "ebufn_2"], "three-state"),
+    "cell named twice": (["characterize", "--cells", "inv_1", "inv_1"], "inv_1"),
+    "stage missing": (["--jobs", "1"], "stage"),
+    "cells missing": (["characterize"], "--cells"),
 }
 
 
@@ -23,9 +37,8 @@ def say(capsys, text: str) -> None:
         print(text, flush=True)
 
 
-def run(arguments: list[str], tmp_path, capsys) -> tuple[int, str]:
-    """Run the command line in a scratch folder and return its status and stderr."""
-    build = tmp_path / "build"
+def run(arguments: list[str], build: Path, capsys) -> tuple[int, str]:
+    """Run the command line on a build folder and return its status and stderr."""
     capsys.readouterr()
     status = cli.main(["--build", str(build)] + arguments)
     captured = capsys.readouterr()
@@ -33,36 +46,108 @@ def run(arguments: list[str], tmp_path, capsys) -> tuple[int, str]:
     return status, captured.err
 
 
-def check_message(status: int, error: str, word: str) -> None:
-    """Check a non-zero exit with one clear line that names the wrong input."""
-    assert status != 0, "a wrong input must give a non-zero exit"
-    assert "Traceback" not in error, f"a wrong input must not give a traceback: {error}"
+def check_refusal(status: int, error: str, word: str) -> None:
+    """Check exit 2 with one line that names the refused input."""
+    assert status == 2, "a refused input must exit with 2"
+    assert "Traceback" not in error, f"a refused input must not give a traceback: {error}"
     lines = [line for line in error.splitlines() if line.strip()]
     assert len(lines) == 1, f"expected one message line, got: {error!r}"
     assert lines[0].startswith("wearpath: "), f"the message must name the program: {lines[0]!r}"
     assert word in lines[0], f"the message must name {word}: {lines[0]!r}"
 
 
-def test_missing_pdk_root(tmp_path, capsys, monkeypatch):
+@contextmanager
+def unwritable(folder: Path):
+    """Make a folder that even root cannot write into, for the length of a block."""
+    folder.mkdir(parents=True, exist_ok=True)
+    if os.geteuid() == 0:
+        subprocess.run(["chattr", "+i", str(folder)], check=True)
+    else:
+        folder.chmod(0o555)
+    try:
+        yield folder
+    finally:
+        if os.geteuid() == 0:
+            subprocess.run(["chattr", "-i", str(folder)], check=True)
+        else:
+            folder.chmod(0o755)
+
+
+def test_missing_pdk_root_is_refused(tmp_path, capsys, monkeypatch):
     say(capsys, "run characterize without PDK_ROOT")
     monkeypatch.chdir(tmp_path)
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    status, error = run(["characterize", "--cells", "inv_1"], tmp_path, capsys)
-    check_message(status, error, "PDK_ROOT")
+    status, error = run(["characterize", "--cells", "inv_1"], tmp_path / "build", capsys)
+    check_refusal(status, error, "PDK_ROOT")
 
 
-@pytest.mark.parametrize("case", list(CASES))
-def test_wrong_input(case, tmp_path, capsys, monkeypatch):
-    arguments, word = CASES[case]
-    say(capsys, f"run characterize with an unknown {case}: {' '.join(arguments)}")
+@pytest.mark.parametrize("case", list(REFUSALS))
+def test_wrong_input_is_refused(case, tmp_path, capsys, monkeypatch):
+    arguments, word = REFUSALS[case]
+    say(capsys, f"run with a refused input, {case}: {' '.join(arguments)}")
     monkeypatch.chdir(tmp_path)
-    status, error = run(arguments, tmp_path, capsys)
-    check_message(status, error, word)
+    status, error = run(arguments, tmp_path / "build", capsys)
+    check_refusal(status, error, word)
 
 
-def test_wrong_input_writes_nothing(tmp_path, capsys, monkeypatch):
+def test_refused_cell_writes_no_library(tmp_path, capsys, monkeypatch):
     say(capsys, "check that a refused cell leaves no library behind")
     monkeypatch.chdir(tmp_path)
-    status, error = run(["characterize", "--cells", "nand9_1"], tmp_path, capsys)
-    check_message(status, error, "nand9_1")
+    status, error = run(["characterize", "--cells", "nand9_1"], tmp_path / "build", capsys)
+    check_refusal(status, error, "nand9_1")
     assert not list((tmp_path / "build").glob("lib/**/*.lib")), "a refused run must write no Liberty"
+
+
+def test_unwritable_build_folder_is_refused(tmp_path, capsys):
+    say(capsys, "run characterize into a build folder inside a folder that cannot be written")
+    with unwritable(tmp_path / "locked") as locked:
+        status, error = run(["characterize", "--cells", "inv_1"], locked / "build", capsys)
+    check_refusal(status, error, str(locked / "build"))
+
+
+def test_read_only_cache_is_refused(tmp_path, capsys):
+    say(capsys, "run characterize with a cache folder that cannot be written")
+    build = tmp_path / "build"
+    with unwritable(build / "cache"):
+        status, error = run(["characterize", "--cells", "inv_1"], build, capsys)
+    check_refusal(status, error, str(build / "cache"))
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        ["--jobs", "1", "characterize", "--cells", "inv_1"],
+        ["characterize", "--cells", "inv_1", "--jobs", "1"],
+        ["--jobs", "1", "characterize", "--cells", "inv_1", "--jobs", "1"],
+    ],
+    ids=["before", "after", "both"],
+)
+def test_jobs_is_taken_where_given(arguments):
+    print(f"parse {' '.join(arguments)}")
+    assert cli.parse(arguments).jobs == 1
+
+
+def test_build_is_taken_after_the_stage():
+    print("parse a build folder given after the stage")
+    assert cli.parse(["characterize", "--cells", "inv_1", "--build", "elsewhere"]).build == "elsewhere"
+
+
+def test_default_jobs_follows_pinning():
+    print("read the default worker count in a process pinned to one core")
+    result = subprocess.run(
+        ["taskset", "-c", "0", sys.executable, "-c",
+         "from wearpath import cli; print(cli.parse(['characterize', '--cells', 'inv_1']).jobs)"],
+        capture_output=True, text=True, check=True,
+    )
+    print(f"  default jobs: {result.stdout.strip()}")
+    assert result.stdout.strip() == "1"
+
+
+def test_missing_ngspice_is_a_failed_simulation(tmp_path, capsys, monkeypatch):
+    say(capsys, "run characterize with no ngspice on PATH")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setattr("wearpath.ngspice._version_line", None)
+    status, error = run(["--jobs", "1", "characterize", "--cells", "inv_1"], tmp_path / "build", capsys)
+    assert status == 1
+    lines = [line for line in error.splitlines() if line.strip()]
+    assert lines == ["wearpath: simulation failed: ngspice is not on PATH"]

@@ -5,6 +5,11 @@ from __future__ import annotations
 import contextlib
 import io
 import json
+import os
+import signal
+import threading
+import time
+from pathlib import Path
 
 import pytest
 
@@ -17,6 +22,9 @@ from wearpath.ngspice import (
     cache_key,
     parse_rows,
 )
+
+# Poll at most this many times, 0.05 s apart
+POLLS = 1200
 
 HEADER = [
     "Note: No compatibility mode selected!",
@@ -91,7 +99,7 @@ def cache_files(build) -> list:
 # Row parser
 
 
-def test_good_output():
+def test_clean_rows_are_read():
     print("parse three clean rows")
     rows = parse_rows(output(*ROWS), 3, "good")
     assert len(rows) == 3
@@ -100,7 +108,7 @@ def test_good_output():
     assert all(isinstance(value, float) for row in rows for value in row.values())
 
 
-def test_row_count_short_and_long():
+def test_wrong_row_count_is_refused():
     print("refuse two rows where three are expected")
     with pytest.raises(SimulationError, match="2 rows where its loops imply 3"):
         parse_rows(output(*ROWS[:2]), 3, "short")
@@ -122,14 +130,14 @@ def test_row_count_short_and_long():
         "ROW point=2 delay=nan stop=2e-08",
     ],
 )
-def test_garbled_row(row):
+def test_garbled_row_is_refused(row):
     print(f"refuse a garbled row: {row}")
     with pytest.raises(SimulationError, match="unparsed row") as caught:
         parse_rows(output(*ROWS[:2], row), 3, "garbled")
     assert not isinstance(caught.value, MeasureFailed)
 
 
-def test_error_line():
+def test_error_line_is_refused():
     print("refuse an ngspice error line as an error, not a failed measurement")
     with pytest.raises(SimulationError, match="unknown subckt") as caught:
         parse_rows(output("Error: unknown subckt: x1", *ROWS), 3, "error")
@@ -141,13 +149,13 @@ def test_error_line():
     [FAILED_MEASURE, FAILED_MEASURE[:1], FAILED_MEASURE[1:], ["UNSETTLED state=0 condition=0 point=1 tries=4"]],
     ids=["both", "error", "failed", "unsettled"],
 )
-def test_failed_measure(lines):
+def test_failed_measure_rejects_its_arc(lines):
     print(f"refuse a failed measurement: {lines[0].strip()}")
     with pytest.raises(MeasureFailed):
         parse_rows(output(ROWS[0], *lines, *ROWS[1:]), 3, "measure")
 
 
-def test_measured_slew_inside():
+def test_measured_slew_inside_tolerance_is_accepted():
     print("pass a measured input slew 0.49 % above and below the request")
     rows = parse_rows(output(slew_row(0, 1.0049, 0.9951), slew_row(1, 0.9951, 1.0049)), 2, "slew")
     assert rows[0]["input_rise"] > SLEW > rows[0]["input_fall"]
@@ -159,13 +167,13 @@ def test_measured_slew_inside():
     [(1.0051, 1.002), (0.9949, 1.002), (1.002, 1.0051), (1.002, 0.9949)],
     ids=["rise-above", "rise-below", "fall-above", "fall-below"],
 )
-def test_measured_slew_outside(rise, fall):
+def test_measured_slew_outside_tolerance_is_refused(rise, fall):
     print(f"refuse a measured input slew at {rise:g} and {fall:g} of the request")
     with pytest.raises(SimulationError, match="measured input slew"):
         parse_rows(output(slew_row(0, 1.0, 1.0), slew_row(1, rise, fall)), 2, "slew")
 
 
-def test_measured_slew_missing():
+def test_missing_measured_slew_is_refused():
     print("refuse a row with a requested slew and no measured fall")
     row = f"ROW point=0 slew={SLEW:.6e} input_rise={SLEW:.6e} delay=2e-11 stop=1e-08"
     with pytest.raises(SimulationError, match="no input_fall"):
@@ -173,35 +181,35 @@ def test_measured_slew_missing():
 
 
 @pytest.mark.parametrize("slew", ["0", "-1e-10"])
-def test_requested_slew_not_positive(slew):
+def test_non_positive_slew_is_refused(slew):
     print(f"refuse a row that requests a slew of {slew} s")
     row = f"ROW point=0 slew={slew} input_rise=1e-10 input_fall=1e-10 delay=2e-11 stop=1e-08"
     with pytest.raises(SimulationError, match="requests a slew"):
         parse_rows(output(row), 1, "slew")
 
 
-def test_late_abort_after_window():
+def test_late_abort_after_window_is_accepted():
     print("pass an abort at 25.0755 ns after a window that closed at 25.0737 ns")
     rows = parse_rows(output(*ROWS[:2], *ABORT, ROWS[2]), 3, "late")
     assert rows[2]["stop"] == 2.50737e-08
 
 
 @pytest.mark.parametrize("stop", ["2.6e-08", "2.50755e-08"])
-def test_late_abort_inside_window(stop):
+def test_late_abort_inside_window_is_refused(stop):
     print(f"refuse an abort at 25.0755 ns inside a window that closes at {stop} s")
     row = ROWS[2].replace("stop=2.50737e-08", f"stop={stop}")
     with pytest.raises(SimulationError, match="inside the measured window"):
         parse_rows(output(*ROWS[:2], *ABORT, row), 3, "late")
 
 
-def test_late_abort_without_stop():
+def test_late_abort_without_stop_is_refused():
     print("refuse an abort followed by a row with no stop")
     row = ROWS[2].replace(" stop=2.50737e-08", "")
     with pytest.raises(SimulationError, match="inside the measured window"):
         parse_rows(output(*ROWS[:2], *ABORT, row), 3, "late")
 
 
-def test_late_abort_without_row():
+def test_late_abort_without_row_is_refused():
     print("refuse an abort that no row follows")
     with pytest.raises(SimulationError, match="Timestep too small"):
         parse_rows(output(*ROWS, *ABORT), 3, "late")
@@ -210,7 +218,7 @@ def test_late_abort_without_row():
 # Cache
 
 
-def test_cache_round_trip(tmp_path):
+def test_cache_returns_stored_rows(tmp_path):
     print("store two rows and load them back")
     cache = Cache(tmp_path)
     key = "ab" + "0" * 62
@@ -241,7 +249,7 @@ def corrupt_count(path):
 
 
 @pytest.mark.parametrize("corrupt", [corrupt_truncated, corrupt_value, corrupt_count])
-def test_cache_refuses_corrupt_entry(tmp_path, corrupt):
+def test_corrupt_cache_entry_is_refused(tmp_path, corrupt):
     print(f"store two rows, then {corrupt.__name__.replace('_', ' ')}")
     cache = Cache(tmp_path)
     key = "cd" + "1" * 62
@@ -255,7 +263,7 @@ def test_cache_refuses_corrupt_entry(tmp_path, corrupt):
     assert not cache.path(key).exists()
 
 
-def test_cache_refuses_other_count(tmp_path):
+def test_cache_entry_of_other_count_is_refused(tmp_path):
     print("load a sound entry of two rows where three are expected")
     cache = Cache(tmp_path)
     key = "ef" + "2" * 62
@@ -266,7 +274,7 @@ def test_cache_refuses_other_count(tmp_path):
     assert not cache.path(key).exists()
 
 
-def test_runner_caches_and_reruns(tmp_path):
+def test_runner_reuses_cached_rows(tmp_path):
     build = tmp_path / "build"
     runner = Runner(build, jobs=1)
 
@@ -291,7 +299,7 @@ def test_runner_caches_and_reruns(tmp_path):
     assert cache_files(build) == files
 
 
-def test_runner_rejects_and_caches_nothing(tmp_path):
+def test_rejected_deck_is_not_cached(tmp_path):
     build = tmp_path / "build"
     runner = Runner(build, jobs=1)
 
@@ -306,6 +314,95 @@ def test_runner_rejects_and_caches_nothing(tmp_path):
 
     print("find no cache entry")
     assert cache_files(build) == []
+
+
+def test_rejected_deck_is_kept_with_its_output(tmp_path):
+    build = tmp_path / "build"
+    runner = Runner(build, jobs=1)
+
+    print("run a deck with an unknown subcircuit")
+    results, text = echoed(runner.run, [Job("unknown subcircuit", UNKNOWN_SUBCIRCUIT, 1)])
+    kept = build / "rejected" / f"unknown_subcircuit-{cache_key(UNKNOWN_SUBCIRCUIT)[:12]}"
+    print(f"  message: {results[0]}")
+
+    # Check the message and the kept files
+    assert isinstance(results[0], SimulationError)
+    assert str(kept) in str(results[0])
+    assert (kept / "deck.sp").read_text() == UNKNOWN_SUBCIRCUIT
+    assert "unknown subckt" in (kept / "deck.out").read_text()
+
+
+def test_second_rejection_keeps_the_first(tmp_path):
+    build = tmp_path / "build"
+    runner = Runner(build, jobs=1)
+
+    print("run two different failing decks on one worker")
+    short = DECK.replace("1k", "2k")
+    results, _ = echoed(runner.run, [Job("short", short, 2), Job("unknown", UNKNOWN_SUBCIRCUIT, 1)])
+    assert all(isinstance(result, SimulationError) for result in results)
+
+    # Check that each deck kept its own files
+    assert (build / "rejected" / f"short-{cache_key(short)[:12]}" / "deck.sp").read_text() == short
+    assert (build / "rejected" / f"unknown-{cache_key(UNKNOWN_SUBCIRCUIT)[:12]}" / "deck.sp").read_text() == UNKNOWN_SUBCIRCUIT
+
+
+def test_killed_ngspice_is_named_before_its_rows(tmp_path):
+    build = tmp_path / "build"
+    runner = Runner(build, jobs=1)
+    endless = DECK.replace("op\n", "tran 1p 1m\n")
+    results = []
+
+    print("start a long transient in a thread")
+    worker = threading.Thread(target=lambda: results.extend(runner.run([Job("long", endless, 1)])))
+    worker.start()
+
+    # Find the ngspice in the run folder and kill it
+    killed = None
+    for _ in range(POLLS):
+        for entry in Path("/proc").iterdir():
+            if entry.name.isdigit():
+                try:
+                    if runner.folder in Path(os.readlink(entry / "cwd")).parents:
+                        killed = int(entry.name)
+                except OSError:
+                    continue
+        if killed:
+            break
+        time.sleep(0.05)
+    assert killed, "no ngspice started"
+    print(f"  kill ngspice {killed}")
+    os.kill(killed, signal.SIGKILL)
+    worker.join()
+
+    # Check that the message names the signal and nothing was cached
+    print(f"  message: {results[0]}")
+    assert isinstance(results[0], SimulationError)
+    assert "ngspice ended by signal SIGKILL" in str(results[0])
+    assert "rows where" not in str(results[0])
+    assert cache_files(build) == []
+
+
+def test_run_folders_are_removed_on_close(tmp_path):
+    print("run one deck and close the runner")
+    build = tmp_path / "build"
+    with Runner(build, jobs=1) as runner:
+        echoed(runner.run, [Job("rc", DECK, 1)])
+        assert runner.folder.parent == build / "run"
+        assert runner.folder.name.startswith(f"{os.getpid()}-")
+    assert list((build / "run").iterdir()) == []
+
+
+def test_two_runners_have_their_own_folders(tmp_path):
+    print("open two runners on one build folder")
+    with Runner(tmp_path, jobs=1) as first, Runner(tmp_path, jobs=1) as second:
+        assert first.folder != second.folder
+
+
+@pytest.mark.parametrize("jobs", [0, -1])
+def test_runner_without_workers_is_refused(jobs, tmp_path):
+    print(f"open a runner with {jobs} workers")
+    with pytest.raises(ValueError, match="at least one worker"):
+        Runner(tmp_path, jobs=jobs)
 
 
 # Cache key
@@ -337,7 +434,7 @@ def test_key_follows_included_files(tmp_path):
     assert cache_key(deck) not in (first, second)
 
 
-def test_key_refuses_relative_and_missing_include(tmp_path):
+def test_relative_or_missing_include_is_refused(tmp_path):
     print("include a file by relative path")
     (tmp_path / "models.spice").write_text("* models\n")
     with pytest.raises(SimulationError, match="relative path"):

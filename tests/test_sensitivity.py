@@ -1,7 +1,6 @@
 """Sensitivity tables against a second simulation"""
 
 import csv
-import os
 from pathlib import Path
 
 import pytest
@@ -26,7 +25,7 @@ def inverter(tmp_path_factory):
     characterize.GRID_POINTS, characterize.MAX_AXIS_POINTS = 2, 2
     try:
         kit = Kit()
-        runner = Runner(build, os.cpu_count())
+        runner = Runner(build)
         characterizer = Characterizer(kit, "hvt", CORNER, runner, build)
         print("characterising inv_1 on a 2 by 2 grid")
         models, works = characterizer.characterize(["inv_1"])

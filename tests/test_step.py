@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import dataclasses
 import math
-import os
 
 import pytest
 
@@ -24,6 +23,9 @@ COMPARED = ("delay_first", "delay_second", "transition_first", "transition_secon
 
 # Allow the step this much over its bound, for the six digits that ngspice prints.
 ROUNDING = 0.001
+
+# Give every quantity a positive reference value
+POSITIVE_REFERENCE = {"delay_first": 0.1, "delay_second": 0.2, "transition_first": 0.05, "transition_second": 0.07}
 
 
 def relative_errors(normal: dict[str, float], reference: dict[str, float]) -> dict[str, float]:
@@ -81,10 +83,10 @@ def runs(tmp_path_factory):
     """
     build = tmp_path_factory.mktemp("step")
     kit = Kit()
-    runner = Runner(build, os.cpu_count())
+    runner = Runner(build)
     characterizer = Characterizer(kit, FLAVOUR, CORNER, runner, build)
 
-    # Build one deck per cell over its fastest and its slow-input, lightest-load point.
+    # Build one deck per cell over its fastest and its slow-input, lightest-load point
     works, normal_decks, slow_points, jobs = {}, {}, {}, []
     for name in CELLS:
         cell = kit.cell(name, CORNER)
@@ -103,7 +105,7 @@ def runs(tmp_path_factory):
     for name, job, rows in zip(CELLS, jobs, run_all(runner, jobs)):
         normal[name] = point_rows(normal_decks[name], rows, job.label)
 
-    # Build the second wave, each window set from the normal run's slower transition.
+    # Build the second wave, each window set from the normal run's slower transition
     keys, jobs, second_decks = [], [], []
     for name in CELLS:
         for point, row in normal[name].items():
@@ -129,7 +131,7 @@ def runs(tmp_path_factory):
     return normal, second
 
 
-def test_relative_error_limit():
+def test_comparison_misses_only_past_the_limit():
     print("check the comparison just inside and just past 0.3 %", flush=True)
     reference = {"delay_first": -0.1, "delay_second": 0.2, "transition_first": -0.05, "transition_second": 0.07}
     inside = {key: value * 1.0029 for key, value in reference.items()}
@@ -140,18 +142,25 @@ def test_relative_error_limit():
         assert misses(relative_errors(past, reference)) == [key]
 
 
-def test_relative_error_refuses_missing_and_zero():
-    print("check that a missing quantity or a zero reference fails and that NaN misses", flush=True)
-    reference = {"delay_first": 0.1, "delay_second": 0.2, "transition_first": 0.05, "transition_second": 0.07}
-    partial = dict(reference)
+def test_missing_quantity_is_refused():
+    print("check that a missing quantity fails", flush=True)
+    partial = dict(POSITIVE_REFERENCE)
     del partial["transition_second"]
     with pytest.raises(KeyError):
-        relative_errors(partial, reference)
-    zero = dict(reference, delay_first=0.0)
+        relative_errors(partial, POSITIVE_REFERENCE)
+
+
+def test_zero_reference_is_refused():
+    print("check that a zero reference fails", flush=True)
+    zero = dict(POSITIVE_REFERENCE, delay_first=0.0)
     with pytest.raises(ZeroDivisionError):
-        relative_errors(reference, zero)
-    nan = dict(reference, delay_first=float("nan"))
-    assert misses(relative_errors(nan, reference)) == ["delay_first"]
+        relative_errors(POSITIVE_REFERENCE, zero)
+
+
+def test_nan_value_misses():
+    print("check that NaN misses", flush=True)
+    nan = dict(POSITIVE_REFERENCE, delay_first=float("nan"))
+    assert misses(relative_errors(nan, POSITIVE_REFERENCE)) == ["delay_first"]
 
 
 def error_table(title: str, pairs) -> list[str]:
@@ -170,7 +179,7 @@ def error_table(title: str, pairs) -> list[str]:
     return failed
 
 
-def test_step_rule_bound(runs):
+def test_every_step_keeps_to_the_rule(runs):
     normal, second = runs
     print("check each step against min(slew, own fastest transition) / 15", flush=True)
     rows = [(f"{name} pair", point, row) for name, points in normal.items() for point, row in points.items()]
@@ -185,7 +194,7 @@ def test_step_rule_bound(runs):
     assert not over, "\n".join(over)
 
 
-def test_step_against_reference(runs):
+def test_step_rule_matches_the_reference(runs):
     normal, second = runs
     print(f"compare the step rule with a {REFERENCE_STEP * 1e12:g} ps step, limit {TOLERANCE * 100:g} %", flush=True)
     pairs = []

@@ -18,7 +18,7 @@ CORNER = "tt_025C_1v80"
 LEVELS = [0.0, 0.001, 0.002, 0.003, 0.004]
 CURRENTS = [1e-9, 1e-8, 1e-7, 1e-6, 1e-5]
 
-# Give every shift a threshold that moved by exactly its step.
+# Give every shift a threshold that moved by exactly its step
 EXACT = {0.0: 0.5, 0.01: 0.51, 0.05: 0.55, 0.1: 0.6}
 
 
@@ -46,46 +46,48 @@ def reverse_gate_source(text: str) -> str:
 # Interpolation
 
 
-def test_crossing_off_the_grid():
+def test_crossing_between_points_is_interpolated():
     print("interpolate a crossing between sweep points")
 
-    # Take 4e-7 A between 1e-7 A at 2 mV and 1e-6 A at 3 mV: 2 mV + 3/9 mV.
+    # Expect 2 mV + 3/9 mV for 4e-7 A between 1e-7 A at 2 mV and 1e-6 A at 3 mV
     assert vth.threshold_voltage(LEVELS, CURRENTS, 4e-7) == pytest.approx(0.0023333333333, abs=1e-12)
 
 
-def test_crossing_in_first_and_last_interval():
+def test_crossing_in_the_first_or_last_interval_is_interpolated():
     print("interpolate in the first and in the last interval")
 
-    # Take 5.5e-9 A halfway between 1e-9 and 1e-8 A.
+    # Take 5.5e-9 A halfway between 1e-9 and 1e-8 A
     assert vth.threshold_voltage(LEVELS, CURRENTS, 5.5e-9) == pytest.approx(0.0005, abs=1e-12)
 
-    # Take 5.5e-6 A halfway between 1e-6 and 1e-5 A.
+    # Take 5.5e-6 A halfway between 1e-6 and 1e-5 A
     assert vth.threshold_voltage(LEVELS, CURRENTS, 5.5e-6) == pytest.approx(0.0035, abs=1e-12)
 
 
-def test_crossing_on_a_point():
+def test_current_equal_to_the_target_lands_on_its_point():
     print("a current equal to the target lands on its point")
     assert vth.threshold_voltage(LEVELS, CURRENTS, 1e-7) == pytest.approx(0.002, abs=1e-12)
     assert vth.threshold_voltage(LEVELS, CURRENTS, 1e-5) == pytest.approx(0.004, abs=1e-12)
 
 
-def test_crossing_takes_the_first():
+def test_first_of_two_crossings_is_taken():
     print("a current that falls back and rises again crosses first")
     currents = [1e-9, 1e-6, 1e-9, 1e-6, 1e-5]
     assert vth.threshold_voltage(LEVELS, currents, 1e-7) == pytest.approx(0.001 * (1e-7 - 1e-9) / (1e-6 - 1e-9))
 
 
-def test_no_crossing_raises():
+def test_sweep_that_never_reaches_the_target_is_refused():
     print("a sweep that never reaches the target raises")
     with pytest.raises(vth.ThresholdError, match="never reaches"):
         vth.threshold_voltage(LEVELS, CURRENTS, 1.1e-5)
 
+
+def test_sweep_that_starts_at_the_target_is_refused():
     print("a sweep that starts at the target raises")
     with pytest.raises(vth.ThresholdError, match="already at or above"):
         vth.threshold_voltage(LEVELS, CURRENTS, 1e-9)
 
 
-def test_garbled_currents_raise():
+def test_garbled_current_is_refused():
     print("a NaN, an infinity, a text or a missing current raises")
     for bad in (math.nan, math.inf, "1e-7", None):
         currents = list(CURRENTS)
@@ -93,12 +95,15 @@ def test_garbled_currents_raise():
         with pytest.raises(vth.ThresholdError, match="not a finite number"):
             vth.threshold_voltage(LEVELS, currents, 4e-7)
 
-    # Refuse a NaN past the crossing too.
+    # Refuse a NaN past the crossing too
     currents = list(CURRENTS)
     currents[4] = math.nan
     with pytest.raises(vth.ThresholdError, match="not a finite number"):
         vth.threshold_voltage(LEVELS, currents, 4e-7)
 
+
+def test_malformed_sweep_is_refused():
+    print("a sweep with too few currents, levels that do not rise or one point raises")
     with pytest.raises(vth.ThresholdError, match="4 currents"):
         vth.threshold_voltage(LEVELS, CURRENTS[:4], 4e-7)
     with pytest.raises(vth.ThresholdError, match="do not rise"):
@@ -107,7 +112,7 @@ def test_garbled_currents_raise():
         vth.threshold_voltage([0.0], [1e-9], 4e-7)
 
 
-def test_garbled_rows_raise():
+def test_garbled_or_missing_row_is_refused():
     print("a row with a missing, extra or wrong entry raises")
     levels = vth.sweep_levels(1.8)
     assert len(levels) == 1801
@@ -115,7 +120,7 @@ def test_garbled_rows_raise():
     row.update({f"i{index}": 1e-9 * 1.01**index for index in range(1801)})
     rows = [dict(row, shift=shift) for shift in vth.SHIFTS_V]
 
-    # Check that the clean rows read.
+    # Read the clean rows
     found = vth.thresholds(rows, 1.8, 1e-6)
     assert list(found) == list(vth.SHIFTS_V)
 
@@ -151,36 +156,40 @@ def test_garbled_rows_raise():
 # Judge
 
 
-def test_judge_exact_passes():
+def test_exact_shifts_pass():
     print("thresholds moved by exactly each step pass")
     assert vth.check_shifts(EXACT) == []
 
 
-def test_judge_at_10_mv():
+def test_10_mv_shift_passes_only_within_2_mv():
     print("judge a 10 mV shift on both sides of the 2 mV limit")
     assert vth.check_shifts(with_shift(0.01, 11.9)) == []
     assert vth.check_shifts(with_shift(0.01, 8.1)) == []
     assert len(vth.check_shifts(with_shift(0.01, 12.1))) == 1
     assert len(vth.check_shifts(with_shift(0.01, 7.9))) == 1
 
+
+def test_10_mv_shift_the_wrong_way_fails():
     print("judge a 10 mV shift that moves the wrong way")
     problems = vth.check_shifts(with_shift(0.01, -10.0))
     assert len(problems) == 1 and "wrong way" in problems[0]
 
 
-def test_judge_at_100_mv():
+def test_100_mv_shift_passes_only_within_2_mv():
     print("judge a 100 mV shift on both sides of the 2 mV limit")
     assert vth.check_shifts(with_shift(0.1, 101.9)) == []
     assert vth.check_shifts(with_shift(0.1, 98.1)) == []
     assert len(vth.check_shifts(with_shift(0.1, 102.1))) == 1
     assert len(vth.check_shifts(with_shift(0.1, 97.9))) == 1
 
+
+def test_100_mv_shift_the_wrong_way_fails():
     print("judge a 100 mV shift that moves the wrong way")
     problems = vth.check_shifts(with_shift(0.1, -100.0))
     assert len(problems) == 1 and "wrong way" in problems[0]
 
 
-def test_judge_missing_or_garbled():
+def test_missing_or_garbled_threshold_fails():
     print("a missing or NaN threshold fails")
     missing = dict(EXACT)
     del missing[0.05]
@@ -198,11 +207,14 @@ def test_judge_missing_or_garbled():
     garbled[0.0] = math.nan
     assert len(vth.check_shifts(garbled)) == 1
 
+    assert vth.check_shifts({}) == ["no unshifted threshold"]
+
+
+def test_unexpected_shift_fails():
+    print("a threshold at a shift that was not asked for fails")
     extra = dict(EXACT)
     extra[0.02] = 0.52
     assert vth.check_shifts(extra) == ["unexpected shift 20 mV"]
-
-    assert vth.check_shifts({}) == ["no unshifted threshold"]
 
 
 # Decks
@@ -226,7 +238,10 @@ def test_decks_orient_the_gate_source():
         assert "alter v.xdut.vsh_x1 dc = $&shift" in text
         assert "compose shift_values values  0 0.01 0.05 0.1 0\n" in text
 
+
+def test_lvt_pmos_is_drawn_at_its_longer_length():
     print("render lvt and check the PMOS length")
+    kit = Kit()
     devices = {device.polarity: device for device in vth.devices(kit, "lvt", CORNER)}
     assert devices["p"].model == "sky130_fd_pr__pfet_01v8_lvt"
     assert devices["p"].length_um == pytest.approx(0.35)
@@ -234,7 +249,7 @@ def test_decks_orient_the_gate_source():
     assert "l=350000u" in vth.render_deck(devices["p"], kit, CORNER)
 
 
-def test_unknown_kit_stops():
+def test_unknown_kit_is_refused():
     print("an unknown kit stops before any run")
     with pytest.raises(KitError):
         vth.main(arguments("unused", kit="nokit"))
@@ -246,6 +261,12 @@ class FailingRunner:
     result: object = None
 
     def __init__(self, build, jobs):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
         pass
 
     def run(self, jobs: list[Job]):
@@ -286,7 +307,7 @@ def hvt_build(tmp_path_factory):
     return build, vth.main(arguments(build))
 
 
-def test_hvt_passes(hvt_build):
+def test_hvt_stage_passes_every_shift(hvt_build):
     build, status = hvt_build
     print("check the hvt stage result and its CSV")
     assert status == 0
@@ -299,7 +320,9 @@ def test_hvt_passes(hvt_build):
         assert abs(float(row["error_mV"])) <= 2.0
 
 
-def test_wrong_sign_fails(hvt_build):
+@pytest.fixture(scope="module")
+def reversed_source(hvt_build):
+    """Run the PMOS deck with its gate source reversed, and give |Vth| of the right and the reversed deck."""
     build, _ = hvt_build
     kit = Kit()
     supply = kit.header(CORNER).voltage
@@ -314,7 +337,11 @@ def test_wrong_sign_fails(hvt_build):
         assert not isinstance(result, SimulationError), result
     right_vth = vth.thresholds(results[0], supply, pmos.target_current)
     wrong_vth = vth.thresholds(results[1], supply, pmos.target_current)
+    return right_vth, wrong_vth
 
+
+def test_wrong_sign_moves_the_threshold_the_other_way(reversed_source):
+    right_vth, wrong_vth = reversed_source
     print("check that the reversed source moves |Vth| by minus the step")
     assert wrong_vth[0.0] == pytest.approx(right_vth[0.0], abs=1e-9)
     for shift in vth.SHIFTS_V[1:]:
@@ -322,6 +349,9 @@ def test_wrong_sign_fails(hvt_build):
         assert abs(1000 * (moved + shift)) <= 2.0
         assert abs(1000 * (wrong_vth[shift] - right_vth[shift] + 2 * shift)) <= 2.0
 
+
+def test_wrong_sign_fails_every_shift(reversed_source):
+    right_vth, wrong_vth = reversed_source
     print("check that the judge fails every reversed shift")
     problems = vth.check_shifts(wrong_vth)
     assert len(problems) == 3

@@ -1,10 +1,5 @@
 """Parked-input stress on buf_8"""
 
-# Simulates the first case of the second review of the plan: the two stages of
-# buf_8 aged as an input parked low or high would age them, against the four
-# ages fresh, nbti, pbti and bti. Run it from the project's root with the
-# project's Python: python tools/parked_stress.py [--jobs N] [--build DIR]
-
 from __future__ import annotations
 
 import argparse
@@ -15,7 +10,8 @@ from wearpath import decks
 from wearpath.characterize import ArcWork, Characterizer
 from wearpath.kit import Kit
 from wearpath.netlist import source_name
-from wearpath.ngspice import Job, Runner
+from wearpath.cli import job_count
+from wearpath.ngspice import Job, Runner, available_cores
 
 CORNER = "tt_025C_1v80"
 SHIFT_V = 0.05
@@ -23,8 +19,11 @@ POINTS = [(0.05, 0.005), (0.3, 0.05), (1.5, 0.2)]
 
 
 def main() -> int:
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=2)
+    parser = argparse.ArgumentParser(
+        description="Age the two stages of buf_8 as an input parked low or high would age them, and compare "
+        "the delays with the four ages fresh, nbti, pbti and bti. Run it from the project's root."
+    )
+    parser.add_argument("--jobs", type=job_count, default=available_cores())
     parser.add_argument("--build", default="build")
     args = parser.parse_args()
 
@@ -62,6 +61,7 @@ def main() -> int:
         jobs.append(Job(f"buf_8 {name}", text, deck.row_count))
         shapes.append(deck.order)
     results = runner.run(jobs)
+    runner.close()
 
     # Collect rising and falling delays in ps at each point.
     delays = {}

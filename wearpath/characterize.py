@@ -11,7 +11,7 @@ import numpy as np
 
 from wearpath import arcs as arcs_module
 from wearpath import decks, netlist
-from wearpath.kit import Cell, Header, Kit
+from wearpath.kit import Cell, Header, InputError, Kit
 from wearpath.liberty import CellModel, InputPin, OutputPin, TimingGroup
 from wearpath.ngspice import Job, MeasureFailed, Runner, SimulationError
 from wearpath.table import Table, slowest
@@ -22,7 +22,7 @@ MAX_AXIS_POINTS = 12
 
 # Add a midpoint where interpolation misses it by more than this.
 REFINE_PERCENT = 2.0
-# Floor of 0.8 ps: the same share of signoff's 2 ps floor as 2 % is of its 5 %.
+# Floor the allowance at 0.8 ps, the same share of signoff's 2 ps floor as 2 % is of its 5 %.
 REFINE_FLOOR_NS = 0.0008
 
 # Keep axis values short, so that the written index is the simulated point.
@@ -107,7 +107,7 @@ def refine(work: ArcWork) -> bool:
     slew_worst = [0.0] * len(slew_mids)
     load_worst = [0.0] * len(load_mids)
 
-    # Compare every centre with its bilinear value.
+    # Compare every centre with its bilinear value
     for i, slew_middle in enumerate(slew_mids):
         x = (slew_middle - slews[i]) / (slews[i + 1] - slews[i])
         for k, load_middle in enumerate(load_mids):
@@ -127,7 +127,7 @@ def refine(work: ArcWork) -> bool:
                     slew_worst[i] = max(slew_worst[i], ratio)
                     load_worst[k] = max(load_worst[k], ratio)
 
-    # Split missed intervals, worst first, within the cap.
+    # Split missed intervals, worst first, within the cap
     grew = False
     left = []
     for axis, mids, worst, name in ((work.slews, slew_mids, slew_worst, "slew"), (work.loads, load_mids, load_worst, "load")):
@@ -170,9 +170,9 @@ class Characterizer:
         for output in cell.outputs:
             pin = cell.pins[output]
             if pin.function is None:
-                raise SimulationError(f"{cell.name} output {output} has no function")
+                raise InputError(f"{cell.name} output {output} has no function")
             if pin.three_state:
-                raise SimulationError(f"{cell.name} output {output} is three-state, which this stage does not build yet")
+                raise InputError(f"{cell.name} output {output} is three-state, which this stage does not build yet")
             found += arcs_module.arcs_for(pin.function, cell.inputs, output)
         return found
 
@@ -185,9 +185,9 @@ class Characterizer:
         if header.fraction("slew_lower_threshold_pct_rise") != header.fraction("slew_lower_threshold_pct_fall") or header.fraction(
             "slew_upper_threshold_pct_rise"
         ) != header.fraction("slew_upper_threshold_pct_fall"):
-            raise SimulationError("rise and fall slew thresholds differ, which the arc deck does not support")
+            raise InputError("rise and fall slew thresholds differ, which the arc deck does not support")
         if header.fraction("output_threshold_pct_rise") != header.fraction("output_threshold_pct_fall"):
-            raise SimulationError("rise and fall output thresholds differ, which the arc deck does not support")
+            raise InputError("rise and fall output thresholds differ, which the arc deck does not support")
         states = [{pin: state.values.get(pin, 0) for pin in side} for state in arc.states]
         return decks.ArcDeck(
             cell_name=netlist.cell_name(cell, self.flavour),
@@ -235,7 +235,7 @@ class Characterizer:
                     ):
                         raise SimulationError(f"{work.label}: row {index} echoes another slew or load")
 
-                    # Check that the step kept to its rule on the final try.
+                    # Check the final step against its rule
                     fastest = min(row["slew"], abs(row["transition_first"]), abs(row["transition_second"]))
                     if deck.fixed_step is None and row["step"] > fastest / decks.STEP_DIVISOR * 1.001:
                         raise MeasureFailed(
@@ -243,7 +243,7 @@ class Characterizer:
                             f"{decks.STEP_DIVISOR}th of its fastest transition after {int(row['tries'])} tries"
                         )
 
-                    # Check that the output moves as the function says.
+                    # Check the output against the function
                     rises_first = row["transition_first"] > 0
                     if rises_first != (state.sense == "positive_unate") or (row["transition_second"] > 0) == rises_first:
                         raise MeasureFailed(
@@ -271,7 +271,7 @@ class Characterizer:
                 works.append(ArcWork(cell, arc, list(slews), list(loads), centre))
         print(f"characterize: {len(cells)} cells, {len(works)} arcs, {self.flavour}, {self.corner}", flush=True)
 
-        # Simulate and refine in rounds until no arc grows.
+        # Simulate and refine until no arc grows
         while True:
             active = [w for w in works if not w.done and not w.rejected]
             if not active:

@@ -12,7 +12,11 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString, Group
 
 
-class KitError(Exception):
+class InputError(Exception):
+    """An input that a command refuses before it simulates anything."""
+
+
+class KitError(InputError):
     """A kit, cell or corner that cannot be read."""
 
 
@@ -90,7 +94,7 @@ class Header:
         return float(self.attributes[key]) / 100.0
 
 
-# List the simple header attributes that are copied as the kit writes them.
+# List the simple header attributes that are copied as the kit writes them
 HEADER_ATTRIBUTES = (
     "delay_model",
     "time_unit",
@@ -114,16 +118,16 @@ HEADER_ATTRIBUTES = (
     "nom_voltage",
 )
 
-# Name the tables whose indices give a cell's range.
+# Name the tables whose indices give a cell's range
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
 
-# Map SPICE scale suffixes to powers of ten.
+# Map SPICE scale suffixes to powers of ten
 SPICE_EXPONENTS = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9, "t": 12}
 SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
 
-# Match the Liberty tokens that matter for brace counting.
+# Match the Liberty tokens that matter for brace counting
 LIBERTY_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]', re.DOTALL)
 SIMPLE_ATTRIBUTE = re.compile(r"^[ \t]*(\w+)[ \t]*:[ \t]*(.*?)[ \t]*;[ \t]*$", re.MULTILINE)
 
@@ -263,7 +267,7 @@ def _transistor(line: str, what: str) -> Transistor:
     if "nfet" not in model and "pfet" not in model:
         raise KitError(f"{what}: {name} instantiates {model}, which is not a transistor")
 
-    # Read the parameters, which must all be name=value.
+    # Read the name=value parameters
     values = {}
     for item in parameters.split():
         key, equals, value = item.partition("=")
@@ -294,7 +298,7 @@ class Kit:
         self.library = library
         self.prefix = f"{library}__"
 
-        # Check the kit and library folders.
+        # Check the kit and library folders
         self.root = Path(pdk_root) / kit
         if not self.root.is_dir():
             raise KitError(f"kit {kit} not found: {self.root} does not exist")
@@ -302,7 +306,7 @@ class Kit:
         if not self.library_root.is_dir():
             raise KitError(f"library {library} not found in kit {kit}: {self.library_root} does not exist")
 
-        # Keep each file's text and each reading once per instance.
+        # Keep each file's text and each reading once per instance
         self._liberty_texts: dict[str, str] = {}
         self._headers: dict[str, tuple[Header, Group, dict[str, dict[str, str]]]] = {}
         self._cells: dict[tuple[str, str], Cell] = {}
@@ -423,13 +427,13 @@ class Kit:
                 raise KitError(f"the header of {path} writes {key} as {written[key][0]}, which liberty-parser reads as {parsed[0]}")
             attributes[key] = written[key][0]
 
-        # Read the capacitance unit.
+        # Read the capacitance unit
         unit = group.get_attributes("capacitive_load_unit")
         if len(unit) != 1 or not isinstance(unit[0], list) or len(unit[0]) != 2:
             raise KitError(f"the header of {path} has no single capacitive_load_unit (value, unit)")
         capacitive_load_unit = (_number(unit[0][0], f"capacitive_load_unit in {path}"), _plain(unit[0][1]))
 
-        # Read the default operating conditions.
+        # Read the default operating conditions
         default = _plain(group.get_attribute("default_operating_conditions"))
         found = [g for g in group.get_groups("operating_conditions") if g.args and _plain(g.args[0]) == default]
         if len(found) != 1:
@@ -444,7 +448,7 @@ class Kit:
         for key in ("voltage", "process", "temperature"):
             conditions[key] = _number(conditions[key], f"{key} of operating_conditions {default} in {path}")
 
-        # Read the voltage map.
+        # Read the voltage map
         voltage_map: dict[str, float] = {}
         for entry in group.get_attributes("voltage_map"):
             if not isinstance(entry, list) or len(entry) != 2:
@@ -453,7 +457,7 @@ class Kit:
         if not voltage_map:
             raise KitError(f"the header of {path} has no voltage_map")
 
-        # Keep the variables of each table template.
+        # Keep the variables of each table template
         templates = {}
         for template in group.get_groups("lu_table_template"):
             if template.args:
@@ -481,7 +485,7 @@ class Kit:
         if end is None:
             raise KitError(f"subcircuit {full} in {self.cell_spice} has no .ends")
 
-        # Read the ports, then one transistor per line.
+        # Read the ports, then one transistor per line
         what = f"subcircuit {full} in {self.cell_spice}"
         lines = _logical_lines(text[start.start() : end.start()], what)
         ports = lines[0].split()[2:]
@@ -525,7 +529,7 @@ class Kit:
         if any(g.group_name in ("bus", "bundle") for g in group.groups):
             raise KitError(f"cell {full} in {path} has bus or bundle pins, which are not read")
 
-        # Read the signal pins.
+        # Read the signal pins
         pins: dict[str, Pin] = {}
         for pin in group.get_groups("pin"):
             direction = pin.get_attribute("direction")
@@ -546,7 +550,7 @@ class Kit:
         if not pins:
             raise KitError(f"cell {full} in {path} has no signal pins")
 
-        # Gather the index of every timing table.
+        # Gather the index of every timing table
         slews: list[float] = []
         loads: list[float] = []
         for pin in group.get_groups("pin"):
@@ -559,7 +563,7 @@ class Kit:
                         raise KitError(f"{where} names no template")
                     template = _plain(table.args[0])
 
-                    # Skip scalar tables, which have no index.
+                    # Skip scalar tables
                     if template == "scalar":
                         continue
                     if template not in templates:

@@ -9,8 +9,8 @@ import os
 import queue
 import re
 import shutil
+import signal
 import subprocess
-import sys
 import tempfile
 import threading
 import time
@@ -18,9 +18,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-# Allow the measured input slew this far from the request.
+# Allow the measured input slew this far from the request
 SLEW_TOLERANCE = 0.005
 
+# Match ngspice's error lines
 ERROR_PATTERNS = [
     re.compile(r"\berror\b", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
@@ -29,27 +30,32 @@ ERROR_PATTERNS = [
     re.compile(r"simulation interrupted", re.IGNORECASE),
     re.compile(r"\baborted\b", re.IGNORECASE),
 ]
+
+# Match failed measurements
 MEASURE_FAILED = [
     re.compile(r"^\s*meas\b.*\bfailed!", re.IGNORECASE),
     re.compile(r"error:\s*measure\b", re.IGNORECASE),
     re.compile(r"^UNSETTLED\b"),
 ]
-# A .lib line with one word opens a section; with a file and a section it includes.
+
 # A tran may end in "Timestep too small" at its very last step, after every
 # measured instant. Such an abort is let pass only when the row that follows
 # shows that its window closed before the failing time.
 LATE_ABORT = re.compile(r"timestep too small; time = ([0-9.eE+-]+)", re.IGNORECASE)
 ABORTED = re.compile(r"^\s*tran simulation\(s\) aborted\s*$")
+
+# Match the lines that include a file. A .lib line with one word opens a section,
+# and one with a file and a section includes the file.
 INCLUDE = re.compile(r"""^\s*\.(?:include|inc)\s+["']?([^"'\s]+)["']?""", re.IGNORECASE)
 LIBRARY = re.compile(r"""^\s*\.lib\s+["']?([^"'\s]+)["']?\s+\S+""", re.IGNORECASE)
 
 
 class SimulationError(Exception):
-    """A deck that ngspice did not run cleanly; nothing of it is kept."""
+    """A deck that ngspice did not run cleanly, of which nothing is kept."""
 
 
 class MeasureFailed(SimulationError):
-    """A measurement that found no value; the arc it belongs to is rejected."""
+    """A measurement that found no value, which rejects the arc it belongs to."""
 
 
 @dataclass
@@ -185,7 +191,7 @@ def parse_rows(output: str, expected: int, label: str = "deck") -> list[dict[str
     if len(rows) != expected:
         raise SimulationError(f"{label}: {len(rows)} rows where its loops imply {expected}")
 
-    # Check the measured input slew against the request.
+    # Check the measured input slew against the request
     for index, row in enumerate(rows):
         if "slew" not in row:
             continue
@@ -217,7 +223,7 @@ class Cache:
         return hashlib.sha256(json.dumps(rows, sort_keys=True).encode()).hexdigest()
 
     def load(self, key: str, expected: int) -> list[dict[str, float]] | None:
-        """Return cached rows, or None; a corrupt entry is removed."""
+        """Return cached rows, or None after removing a corrupt entry."""
         path = self.path(key)
         if not path.exists():
             return None
@@ -243,27 +249,110 @@ class Cache:
         os.replace(temporary, path)
 
 
+class Interrupted(Exception):
+    """A signal that ended the command and its ngspice runs."""
+
+    def __init__(self, number: int, ended: int):
+        self.number = number
+        self.ended = ended
+        super().__init__(f"interrupted by {signal.Signals(number).name}")
+
+
+class Children:
+    """The ngspice processes of this command, ended together on a signal."""
+
+    def __init__(self) -> None:
+        self.lock = threading.Lock()
+        self.live: set[subprocess.Popen] = set()
+        self.stopping: int | None = None
+
+    def reset(self) -> None:
+        """Forget an earlier stop, for the next command in this process."""
+        with self.lock:
+            self.stopping = None
+
+    def start(self, command: list[str], **options) -> subprocess.Popen:
+        """Start one child, unless the command is stopping."""
+        with self.lock:
+            if self.stopping is not None:
+                raise Interrupted(self.stopping, 0)
+            process = subprocess.Popen(command, **options)
+            self.live.add(process)
+            return process
+
+    def finished(self, process: subprocess.Popen) -> None:
+        with self.lock:
+            self.live.discard(process)
+
+    def end_all(self, number: int) -> int:
+        """Refuse new children, kill the running ones and return how many were killed."""
+        with self.lock:
+            self.stopping = number
+            for process in self.live:
+                process.kill()
+            return len(self.live)
+
+
+CHILDREN = Children()
+
+
+def available_cores() -> int:
+    """Count the cores that this process may run on."""
+    # os.cpu_count() ignores taskset and cgroup pinning.
+    return len(os.sched_getaffinity(0))
+
+
+def first_error(output: str) -> str:
+    """Give ngspice's first error line, or an empty string."""
+    for line in output.splitlines():
+        if any(pattern.search(line) for pattern in ERROR_PATTERNS):
+            return line.strip()
+    return ""
+
+
 def run_in(folder: Path, job: Job) -> list[dict[str, float]]:
     """Run one deck in a run folder and parse its rows."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
     deck.write_text(job.text)
-    # Keep stderr in step with stdout, so that an error line sits beside its row.
-    result = subprocess.run(
+
+    # Start ngspice in its own session, so that a terminal's Ctrl-C reaches only
+    # this command, which then ends its children itself.
+    process = CHILDREN.start(
         ["stdbuf", "-oL", "-eL", ngspice_command(), "-b", "deck.sp"],
         cwd=folder,
         stdout=subprocess.PIPE,
         stderr=subprocess.STDOUT,
         text=True,
-        check=False,
         env={**os.environ, "OMP_NUM_THREADS": "1"},
+        start_new_session=True,
     )
-    output = result.stdout
+    try:
+        output, _ = process.communicate()
+    finally:
+        CHILDREN.finished(process)
     (folder / "deck.out").write_text(output)
-    rows = parse_rows(output, job.rows, job.label)
-    if result.returncode != 0:
-        raise SimulationError(f"{job.label}: ngspice exited with {result.returncode}")
-    return rows
+
+    # Judge the exit before any row
+    code = process.returncode
+    if code != 0:
+        how = f"by signal {signal.Signals(-code).name}" if code < 0 else f"with exit code {code}"
+        error = first_error(output)
+        raise SimulationError(f"{job.label}: ngspice ended {how}" + (f", after: {error}" if error else ""))
+    return parse_rows(output, job.rows, job.label)
+
+
+def keep_rejected(folder: Path, kept: Path) -> None:
+    """Copy a rejected deck and its output out of the run folder."""
+    kept.mkdir(parents=True, exist_ok=True)
+    for name in ("deck.sp", "deck.out"):
+        if (folder / name).exists():
+            shutil.copyfile(folder / name, kept / name)
+
+
+def slug(label: str) -> str:
+    """Turn a deck label into a folder name."""
+    return re.sub(r"[^A-Za-z0-9_.-]+", "_", label).strip("_")
 
 
 class Runner:
@@ -271,14 +360,31 @@ class Runner:
 
     def __init__(self, build: Path, jobs: int | None = None):
         self.build = Path(build)
-        self.jobs = max(1, jobs or os.cpu_count() or 1)
+        self.jobs = available_cores() if jobs is None else jobs
+        if self.jobs < 1:
+            raise ValueError(f"a runner needs at least one worker, not {self.jobs}")
         self.cache = Cache(self.build / "cache")
+        self.rejected = self.build / "rejected"
+
+        # Name the run folder after the process
+        (self.build / "run").mkdir(parents=True, exist_ok=True)
+        self.folder = Path(tempfile.mkdtemp(prefix=f"{os.getpid()}-", dir=self.build / "run"))
+
+    def close(self) -> None:
+        """Remove this run's folders."""
+        shutil.rmtree(self.folder, ignore_errors=True)
+
+    def __enter__(self) -> Runner:
+        return self
+
+    def __exit__(self, *exception) -> None:
+        self.close()
 
     def run(self, jobs: list[Job]) -> list[list[dict[str, float]] | SimulationError]:
-        """Run decks; each result is its rows or the error that rejected it."""
+        """Run decks and return each one's rows or the error that rejected it."""
         folders: queue.Queue[Path] = queue.Queue()
         for worker in range(self.jobs):
-            folders.put(self.build / "run" / f"worker{worker}")
+            folders.put(self.folder / f"worker{worker}")
         lock = threading.Lock()
         done = [0]
 
@@ -293,9 +399,17 @@ class Runner:
                     rows = run_in(folder, job)
                 except SimulationError as problem:
                     rows = problem
+                    if CHILDREN.stopping is None:
+                        kept = self.rejected / f"{slug(job.label)}-{key[:12]}"
+                        keep_rejected(folder, kept)
+                        rows = type(problem)(f"{problem} (deck and output kept in {kept})")
                 finally:
                     folders.put(folder)
                 source = "ngspice"
+
+                # Cache nothing once stopping
+                if CHILDREN.stopping is not None:
+                    raise Interrupted(CHILDREN.stopping, 0)
                 if not isinstance(rows, SimulationError):
                     self.cache.store(key, rows)
             with lock:
@@ -306,8 +420,15 @@ class Runner:
                     f"{time.monotonic() - started:.1f} s",
                     flush=True,
                 )
-                sys.stdout.flush()
             return rows
 
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            return list(pool.map(one, jobs))
+        # Leave queued decks unstarted when a signal stops the command. The running
+        # ones end as soon as their killed ngspice does.
+        pool = ThreadPoolExecutor(max_workers=self.jobs)
+        try:
+            results = list(pool.map(one, jobs))
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+        pool.shutdown()
+        return results

@@ -17,29 +17,29 @@ from wearpath.kit import Cell, Kit, KitError, Transistor, spice_number
 from wearpath.netlist import cell_name, device_model, flavour, sources, subcircuit
 from wearpath.ngspice import Job, Runner, SimulationError
 
-# Set the shifts, the bias and the current criterion.
+# Set the shifts, the bias and the current criterion
 SHIFTS_V = (0.0, 0.010, 0.050, 0.100)
 DRAIN_BIAS_V = 0.05
 STEP_V = 0.001
 CURRENT_PER_SQUARE_A = 100e-9
 TOLERANCE_MV = 2.0
 
-# Take one transistor of each model from this kit cell.
+# Take one transistor of each model from this kit cell
 SOURCE_CELL = "inv_1"
 
-# Name the bench nodes and the device as the deck does.
+# Name the bench nodes and the device as the deck does
 BENCH_NAME = "X1"
 BENCH_PORTS = ["drain", "gate", "source", "bulk"]
 
-# Allow this much rounding in the printed sweep ends.
+# Allow this much rounding in the printed sweep ends
 LEVEL_ROUNDING_V = 1e-6
 
-# Name the CSV columns; width and length are in um.
+# Name the CSV columns, with width and length in um
 CSV_COLUMNS = ["model", "width", "length", "shift_mV", "vth_V", "moved_mV", "error_mV", "pass"]
 
 
 class ThresholdError(Exception):
-    """A sweep that gives no threshold: no crossing, or a garbled or missing value."""
+    """A sweep that gives no threshold, with no crossing or with a garbled or missing value."""
 
 
 @dataclass(frozen=True)
@@ -82,7 +82,7 @@ def threshold_voltage(levels: Sequence[float], currents: Sequence[float], target
     if not (math.isfinite(target) and target > 0):
         raise ThresholdError(f"target current {target} is not a positive number")
 
-    # Refuse any value that is not a finite number.
+    # Refuse values that are not finite numbers
     for index, (level, current) in enumerate(zip(levels, currents)):
         if not (isinstance(level, (int, float)) and math.isfinite(level)):
             raise ThresholdError(f"sweep level {index} is {level!r}, not a finite number")
@@ -92,7 +92,7 @@ def threshold_voltage(levels: Sequence[float], currents: Sequence[float], target
         if not levels[index] > levels[index - 1]:
             raise ThresholdError(f"sweep levels do not rise at point {index}: {levels[index - 1]} then {levels[index]}")
 
-    # Find the first point at or above the target.
+    # Find the first point at or above the target
     if currents[0] >= target:
         raise ThresholdError(
             f"the current is {currents[0]:.6g} A at |Vgs| = {levels[0]:g} V, already at or above {target:.6g} A"
@@ -136,7 +136,7 @@ def thresholds(rows: list[dict[str, float]], supply: float, target: float) -> di
     for shift, row in zip(SHIFTS_V, rows):
         where = f"row of shift {1000 * shift:g} mV"
 
-        # Check the echoed shift and the sweep's ends and length.
+        # Check the echoed shift and the sweep's ends and length
         for key in ("shift", "count", "first", "last"):
             if key not in row:
                 raise ThresholdError(f"{where} has no {key}")
@@ -190,19 +190,19 @@ def check_shifts(
         raise ValueError("the expected shifts do not include 0")
     problems = []
 
-    # Match a given shift to an expected one.
+    # Match a given shift to an expected one
     def find(shift: float) -> float | None:
         for key in vth_by_shift:
             if abs(key - shift) <= 1e-12:
                 return key
         return None
 
-    # Refuse shifts that were not asked for.
+    # Refuse shifts that were not asked for
     for key in vth_by_shift:
         if not any(abs(key - shift) <= 1e-12 for shift in shifts):
             problems.append(f"unexpected shift {1000 * key:g} mV")
 
-    # Take the unshifted threshold.
+    # Take the unshifted threshold
     zero = find(0.0)
     if zero is None:
         problems.append("no unshifted threshold")
@@ -212,7 +212,7 @@ def check_shifts(
         problems.append(f"unshifted |Vth| is {fresh}")
         return problems
 
-    # Judge each shift against the unshifted threshold.
+    # Judge each shift against the unshifted threshold
     for shift in shifts:
         if shift == 0:
             continue
@@ -243,7 +243,7 @@ def devices(kit: Kit, flavour_name: str, corner: str) -> list[Device]:
         if not chosen:
             raise KitError(f"{cell.name} has no {kit_model} transistor")
 
-        # Move the transistor onto the bench nodes under the deck's name.
+        # Move the transistor onto the bench nodes under the deck's name
         transistor = dataclasses.replace(
             chosen[0], name=BENCH_NAME, drain="drain", gate="gate", source="source", bulk="bulk"
         )
@@ -284,7 +284,7 @@ def render_deck(device: Device, kit: Kit, corner: str) -> str:
     header = kit.header(corner)
     supply = header.voltage
 
-    # Refuse a supply that is no whole number of sweep steps.
+    # Refuse a supply that is no whole number of sweep steps
     sweep_levels(supply)
     cell = bench_cell(device)
     if device.polarity == "n":
@@ -320,7 +320,7 @@ def _fixed(value: float) -> str:
 
 
 def table_rows(device: Device, vth_by_shift: dict[float, float] | None) -> list[dict[str, object]]:
-    """Give the CSV rows of one device; a device without thresholds fails at every shift."""
+    """Give the CSV rows of one device, which fails at every shift when it has no thresholds."""
     rows = []
     for shift in SHIFTS_V:
         row: dict[str, object] = {
@@ -362,7 +362,7 @@ def print_table(rows: list[dict[str, object]]) -> None:
 
 
 def main(args: argparse.Namespace) -> int:
-    """Measure |Vth| of each device of a flavour at every shift; 0 when all pass, 1 otherwise."""
+    """Measure |Vth| of each device of a flavour at every shift, and return 0 when all pass and 1 otherwise."""
     started = time.monotonic()
     kit = Kit(args.kit)
     supply = kit.header(args.corner).voltage
@@ -373,11 +373,12 @@ def main(args: argparse.Namespace) -> int:
         flush=True,
     )
 
-    # Run one deck per device.
+    # Run one deck per device
     jobs = [Job(device.label, render_deck(device, kit, args.corner), len(SHIFTS_V)) for device in found]
-    results = Runner(Path(args.build), args.jobs).run(jobs)
+    with Runner(Path(args.build), args.jobs) as runner:
+        results = runner.run(jobs)
 
-    # Judge each device.
+    # Judge each device
     failures = []
     table = []
     for device, result in zip(found, results):
@@ -393,7 +394,7 @@ def main(args: argparse.Namespace) -> int:
                 failures.extend(f"{device.label}: {p}" for p in check_shifts(vth_by_shift))
         table.extend(table_rows(device, vth_by_shift))
 
-    # Report and write the CSV.
+    # Report and write the CSV
     print_table(table)
     path = Path(args.build) / "vth" / args.corner / f"{args.flavour}.csv"
     path.parent.mkdir(parents=True, exist_ok=True)

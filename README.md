@@ -4,7 +4,7 @@ wearpath characterises sky130_fd_sc_hd cells with ngspice, fresh and aged by bia
 
 ## What is built now
 
-You can build the fresh library of the shipped threshold flavour (hvt) at the corner tt_025C_1v80 for the five cells below. inv_1 and nand2_1 are support cells, which ABC needs to map a design onto the others.
+You can build the fresh library of the shipped threshold flavour (hvt) at the corner tt_025C_1v80 for the five cells below.
 
 | cell | inputs | output | function in the kit | role |
 |---|---|---|---|---|
@@ -14,7 +14,9 @@ You can build the fresh library of the shipped threshold flavour (hvt) at the co
 | inv_1 | A | Y | `(!A)` | support cell |
 | nand2_1 | A, B | Y | `(!A) \| (!B)` | support cell |
 
-Besides the library, the build runs the threshold-shift check for the two hvt devices and writes the alpha and beta sensitivity tables of every arc as CSV. The method, listed at the end of this guide, describes how all three are made.
+inv_1 and nand2_1 are support cells. ABC, which Yosys calls to map a design, stops on a library with no inverter and asserts in `&nf` on one with an inverter but no two-input gate, so the design cells need both. ABC also needs at least three cell classes, so you cannot map a design onto inv_1 and nand2_1 alone. Yosys's `abc` then stops with "Library with only 2 cell classes cannot be used".
+
+Besides the library, the build runs the threshold-shift check for the two hvt devices and writes the alpha and beta sensitivity tables of every arc as CSV. The document Method, listed at the end of this guide, describes how all three are made.
 
 Everything else stands on `signoff/pending`, which is the one list of open items. It holds mux2i_2, fa_1 and ebufn_2, the svt and lvt flavours, the aged libraries, the paths, the local spread, the planted faults and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected arc has no row.
 
@@ -30,14 +32,24 @@ You need a machine of the `chip` kind, which carries these tools.
 | `signoff` | judging the library |
 | sky130A under `$PDK_ROOT` | cell netlists, cell functions, the library header and the transistor models |
 
-You also need Python 3.11 and make. `PDK_ROOT` defaults to `/opt/pdk` in CI. `.ci/run` installs the Debian packages it needs when they are missing (make, and coreutils for `stdbuf`). `make setup` installs the Python packages of `pyproject.toml` into `.venv`, and both commands below run it first.
+You also need Python 3.11 and make.
+
+Set `PDK_ROOT` to the folder that holds `sky130A`, not to `sky130A` itself. On a chip machine that folder is `/opt/pdk`, and `.ci/run` takes `/opt/pdk` when `PDK_ROOT` is unset. `make` and `wearpath` take no default, so set it before you call them.
+
+```sh
+export PDK_ROOT=/opt/pdk
+```
+
+`make setup` makes the virtual environment `.venv` with Python 3.11 and installs the project with the Python packages that `pyproject.toml` lists (numpy, scipy, pandas, matplotlib, liberty-parser, jinja2 and pytest). pip fetches them from the Python package registry (PyPI), or from the index that your pip configuration names, so the first setup needs access to it. Both commands below run `make setup` first. `.ci/run` also installs the Debian packages it needs when they are missing (make, coreutils for `stdbuf`, and time).
 
 ## The two commands
 
 | command | what it does |
 |---|---|
-| `make library` | The main job. It characterises the built cells at every flavour in `FLAVOURS` and writes the library, the one-cell samples, the sensitivity CSVs, the grid summary and the rejected-arc list (see Outputs). |
+| `make library` | The main job. It characterises the cells in `CELLS` at every flavour in `FLAVOURS` and writes the library, the one-cell samples, the sensitivity CSVs, the grid summary and the rejected-arc list (see Outputs). |
 | `make test` | Builds the CI sample (the cells in `CELLS` at hvt), runs the threshold-shift check, pytest, `signoff run signoff/fresh.toml` and the pending-list check, and fails when any of them fails. |
+
+<!-- make library time: filled from a measured run -->
 
 For CI, run `bash .ci/run`. It checks that the tools and the kit are present, runs `make setup` and then `make test` with one worker per core.
 
@@ -45,10 +57,12 @@ You can set these variables on the make command line.
 
 | variable | default | meaning |
 |---|---|---|
-| `JOBS` | the number of cores | ngspice workers |
-| `CELLS` | `nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1` | cells to characterise |
+| `JOBS` | the cores that make may use (`nproc`, which follows `taskset`) | ngspice workers |
+| `CELLS` | `nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1` | cells to characterise, each named once |
 | `FLAVOURS` | `hvt` | flavours that `make library` builds |
 | `CORNER` | `tt_025C_1v80` | kit corner |
+
+You can narrow a run, as in `make library CELLS=buf_8`. The cache stays across runs, so a narrowed run after a wider one reruns nothing that is cached. The section Outputs says what a narrowed run leaves in the build folder.
 
 ## The command line
 
@@ -59,25 +73,69 @@ wearpath characterize --cells nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1 --flavour hvt
 wearpath vth --flavour hvt --corner tt_025C_1v80 --jobs 2
 ```
 
-Give `--build DIR` (default `build`) and `--kit NAME` (default `sky130A`) before the stage name, as in `wearpath --build /tmp/wp characterize ...`. Each stage prints its progress as it runs. A kit problem, such as an unset `PDK_ROOT` or an unknown cell or corner, stops the command with exit code 2, and a failed simulation stops it with exit code 1. `wearpath vth` exits with 1 when any shift misses its step.
+Each stage prints its progress as it runs. These options apply to every stage.
+
+| option | default | meaning |
+|---|---|---|
+| `--kit NAME` | `sky130A` | kit folder under `$PDK_ROOT` |
+| `--build DIR` | `build` | build folder |
+| `--jobs N` | the cores that the process may use | ngspice workers, a whole number of at least 1 |
+
+You can give each of them before or after the stage name, so `wearpath --jobs 2 characterize ...` and `wearpath characterize --jobs 2 ...` do the same. When you give one in both places with different values, the command refuses. The default of `--jobs` follows `taskset` and other pinning of the process, so `taskset -c 0,1 wearpath ...` starts two workers on a machine of any size.
+
+`characterize` does not build three-state outputs yet, so it refuses a cell such as ebufn_2 before it simulates anything.
+
+| exit code | meaning |
+|---|---|
+| 0 | The stage succeeded. An arc rejected on its own, by a failed measurement or an unsettled point, is left out of the library and listed, and the stage still ends with 0. |
+| 1 | A simulation failed. This covers a deck rejected for any reason other than a failed measurement or an unsettled point, ngspice missing from PATH, a run in which no cell could be modelled, and a shift that missed its step in `wearpath vth`. |
+| 2 | The command refused its input. |
+| 130 | SIGINT interrupted the run. |
+| 143 | SIGTERM interrupted the run. |
+
+A refused input is always one line that starts with `wearpath: `, never a traceback. The command refuses an unknown kit, cell, corner or flavour, an unset `PDK_ROOT`, a `--jobs` that is zero, negative or not a whole number, an option given twice with different values, a three-state cell, a cell named twice in `--cells`, a build folder or cache folder that cannot be written, and any other argument error.
+
+On SIGINT or SIGTERM the command kills its own ngspice runs at once, leaves the queued decks unstarted and caches nothing from the interrupted decks. It then prints one line and exits with 130 or 143.
+
+```
+wearpath: interrupted by SIGTERM; ended 2 ngspice runs and cached none of them
+```
+
+ngspice runs in its own session, so Ctrl-C in a terminal reaches only `wearpath`, which then ends its children itself. SIGKILL cannot be caught, so after it you end the ngspice runs yourself and remove the run folder.
 
 ## Outputs
 
-All paths are under the build folder. The table shows them at tt_025C_1v80 and hvt.
+All paths are under the build folder. The table shows them at tt_025C_1v80 and hvt. CELLNAME is the full cell name, such as `sky130_fd_sc_hd__inv_1`.
 
 | path | written by | holds |
 |---|---|---|
 | `lib/fresh/tt_025C_1v80/wearpath_hvt.lib` | `characterize` | the library of every characterised cell |
-| `lib/fresh/tt_025C_1v80/cells/CELL.lib` | `characterize` | one library per cell, as a sample |
+| `lib/fresh/tt_025C_1v80/cells/CELLNAME.lib` | `characterize` | one library per cell, as a sample |
 | `lib/fresh/tt_025C_1v80/grids_hvt.txt` | `characterize` | each arc's final grid, its refinement rounds and any miss left where an axis reached its limit |
 | `lib/fresh/tt_025C_1v80/rejected_hvt.txt` | `characterize` | each rejected arc with its reason, one row each in the pending list's form |
-| `sensitivity/tt_025C_1v80/hvt/CELL.csv` | `characterize` | fresh value, alpha and beta in ps per mV at every grid point of every arc, state and table |
+| `sensitivity/tt_025C_1v80/hvt/CELLNAME.csv` | `characterize` | fresh value, alpha and beta in ps per mV at every grid point of every arc, state and table |
+| `.outputs.lock` | `characterize` | the lock under which a run writes the five outputs above as one set |
 | `vth/tt_025C_1v80/hvt.csv` | `vth` | the threshold of each device at each shift and its error from the step |
 | `cache/` | both | parsed rows of every clean deck, by deck hash |
-| `run/workerN/` | both | the last deck of each worker and ngspice's output |
+| `run/PID-SUFFIX/workerN/` | both | the deck that each worker is running and ngspice's output, while the command runs |
+| `rejected/LABEL-HASH/` | both | `deck.sp` and `deck.out` of each deck that ngspice did not run cleanly |
 | `signoff/fresh/report.json` | `signoff` | the verdict and every item that `signoff` judged |
 
-`lib/samples/` holds committed copies of the inv_1 and nand2_1 samples, and sign-off holds them to the build.
+`characterize` writes the library, the samples, the sensitivity CSVs, `grids_hvt.txt` and `rejected_hvt.txt` under the lock, so they always come from one run. It removes the samples and sensitivity CSVs of its own flavour that it did not write. After `make library CELLS=buf_8` that follows the five cells, you therefore find a library, samples and CSVs of buf_8 alone. Samples of other flavours stay.
+
+Each run of a stage gets its own run folder, named after its process id with a random suffix, and one `workerN/` folder in it per worker. The command removes its run folder when it ends, also after SIGINT or SIGTERM. Two runs into one build folder never share a deck file.
+
+A deck that ngspice did not run cleanly is rejected. That covers an error line, a wrong row count, a measured input slew off its request, a failed measurement and a non-zero exit. Its deck and output are copied to `rejected/LABEL-HASH/`, where LABEL is the deck's label with every character other than a letter, digit, `.`, `-` or `_` turned into `_`, and HASH is the first 12 hex digits of its cache key. The message of the rejection names that folder, and nothing of a rejected deck is cached. When ngspice ends by a signal or with a non-zero exit code, the message says so before any row is judged, as in "ngspice ended by signal SIGKILL" or "ngspice ended with exit code 1, after: " followed by the first error line.
+
+### Reading the grid summary
+
+Each line of `grids_hvt.txt` gives an arc, its final grid of slews by loads and its refinement rounds, as in `inv_1 A-Y: 12x12 after R rounds`. A rejected arc shows `rejected` in place of its grid. Where refinement stopped with a miss left, the line goes on in this form.
+
+```
+refinement stopped at 12 points per axis, with an allowance of 2 % or 0.8 ps: slew S misses N times its allowance; load L misses N times its allowance
+```
+
+Each refinement round simulates the centre of every grid cell and compares it with the bilinear value of the four corners. The allowance is 2 % of the simulated value or 0.8 ps, whichever is larger. Each entry names an axis and the midpoint of one of its intervals, S in ns and L in pF. N is the worst miss, in allowances, of the centres on that interval, over every side state, both delays and both transitions. That axis already had 12 points, or reached 12 in the same round, so the interval was not split. Only misses above 1 are listed (1.00 is a rounded value just above 1), so each entry is a miss left in the table. The same text stands in a comment above the cell in the library and in its sample.
 
 ## Sign-off
 
@@ -92,6 +150,8 @@ The last line that `signoff` prints is the verdict.
 | `SIGNOFF FAIL` | Something failed that the pending list does not hold. |
 
 `signoff/fresh.toml` lists all 24 cells of the design (eight cells at hvt, svt and lvt), so every cell not built yet shows as missing and stands on the pending list. It includes the locked `signoff/wearpath.limits.toml`, which is copied unchanged from the project's locked files and holds the accuracy limits. Never edit the limits file.
+
+The committed samples `lib/samples/sky130_fd_sc_hd__inv_1.lib` and `lib/samples/sky130_fd_sc_hd__nand2_1.lib` are held to the build by the `[[rebuilt]]` entries of `signoff/fresh.toml`. Sign-off compares them with the samples under `lib/fresh/tt_025C_1v80/cells/`, so run it on a build that includes inv_1 and nand2_1.
 
 ## Budget
 
@@ -114,5 +174,5 @@ When a stage grows past its line, the sample narrows before any bound or grid is
 | document | where | what it gives you |
 |---|---|---|
 | Method | `doc/method.rst` | the method as built, and the rules that later parts must follow |
-| Design review | `doc/design_review.rst` | the findings of the design review and the cases of the second review of the plan, with what covers each |
-| accuracy pages | `doc/results/` | pages generated from the report of a `signoff` run, each naming its run |
+| Design review | `doc/design_review.rst` | the findings of the design review and the cases of the second review of the plan, with the fix of each and the test or pending row that stands for it |
+| accuracy pages | `doc/results/` | pages that `make report RUN="..."` writes from the report of a `signoff` run, each naming its run |
