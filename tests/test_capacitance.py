@@ -15,7 +15,7 @@ CORNER = "tt_025C_1v80"
 FLAVOUR = "hvt"
 CELL = "inv_1"
 
-# Hold the measured charge over swing within 0.5 % of the capacitor.
+# Hold the measured charge over swing within 0.5 % of the capacitor
 TOLERANCE = 0.005
 
 # Expect inv_1's input between 1 and 4 fF. This range only catches a gross fault and is not a tolerance.

@@ -40,14 +40,14 @@ ROWS = [
     "ROW point=2 delay=-2.5e-12 transition=1.5e-10 stop=2.50737e-08",
 ]
 
-# Use the line that ngspice 45 printed for a tran that could not go on.
+# Use the line that ngspice 45 printed for a tran that could not go on
 ABORT = [
     'doAnalyses: TRAN:  Timestep too small; time = 2.50755e-08, timestep = 1.25e-22: trouble with node "x1.a"',
     "",
     "tran simulation(s) aborted",
 ]
 
-# Use the two lines that ngspice 45 printed for a meas that found no crossing.
+# Use the two lines that ngspice 45 printed for a meas that found no crossing
 FAILED_MEASURE = [
     "Error: measure  delay_first  trig(TARG) : out of interval",
     " meas tran delay_first trig v(in) val=0.9 fall=1 targ v(out) val=0.9 rise=1 failed!",
@@ -55,7 +55,7 @@ FAILED_MEASURE = [
 
 SLEW = 1e-10
 
-# Build a resistor and capacitor deck that includes no file.
+# Build a resistor and capacitor deck that includes no file
 DECK = """* rc deck
 v1 in 0 dc 1
 r1 in out 1k

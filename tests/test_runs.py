@@ -14,7 +14,7 @@ CORNER = "tt_025C_1v80"
 LIBRARY = Path("lib") / "fresh" / CORNER
 SENSITIVITY = Path("sensitivity") / CORNER / "hvt"
 
-# Run the command on a 2 by 2 grid with no refinement, to keep each run to a few decks.
+# Run the command on a 2 by 2 grid with no refinement, to keep each run to a few decks
 SMALL_GRID = (
     "import sys; from wearpath import characterize, cli; "
     "characterize.GRID_POINTS = 2; characterize.MAX_AXIS_POINTS = 2; "

@@ -12,7 +12,7 @@ from wearpath.ngspice import Job, Runner
 
 CORNER = "tt_025C_1v80"
 
-# Allow this share between the table's alpha or beta and the second simulation.
+# Allow this share between the table's alpha or beta and the second simulation
 # A factor of 2 or a swapped alpha and beta misses it by far.
 AGREEMENT = 0.03
 

@@ -16,7 +16,7 @@ CORNER = "tt_025C_1v80"
 FLAVOUR = "hvt"
 CELLS = ("nor4_1", "o2bb2ai_1", "buf_8", "inv_1", "nand2_1")
 
-# Hold both delays and both transitions within 0.3 % of a 0.1 ps fixed step.
+# Hold both delays and both transitions within 0.3 % of a 0.1 ps fixed step
 REFERENCE_STEP = 1e-13
 TOLERANCE = 0.003
 COMPARED = ("delay_first", "delay_second", "transition_first", "transition_second")

@@ -14,7 +14,7 @@ from wearpath.ngspice import Job, Runner, SimulationError
 
 CORNER = "tt_025C_1v80"
 
-# Build a sweep whose currents rise tenfold per 1 mV, so no two intervals are alike.
+# Build a sweep whose currents rise tenfold per 1 mV, so no two intervals are alike
 LEVELS = [0.0, 0.001, 0.002, 0.003, 0.004]
 CURRENTS = [1e-9, 1e-8, 1e-7, 1e-6, 1e-5]
 

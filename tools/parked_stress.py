@@ -27,7 +27,7 @@ def main() -> int:
     parser.add_argument("--build", default="build")
     args = parser.parse_args()
 
-    # Read buf_8 and sort its devices into the two stages by gate.
+    # Read buf_8 and sort its devices into the two stages by gate
     kit = Kit()
     cell = kit.cell("buf_8", CORNER)
     runner = Runner(Path(args.build), args.jobs)
@@ -37,7 +37,7 @@ def main() -> int:
     first = [t for t in cell.transistors if t.gate == "A"]
     second = [t for t in cell.transistors if t.gate != "A"]
 
-    # Name the devices that each pattern shifts.
+    # Name the devices that each pattern shifts
     def pick(devices, polarity):
         return [f"v.xdut.{source_name(t).lower()}" for t in devices if t.polarity == polarity]
 
@@ -51,7 +51,7 @@ def main() -> int:
         "parked high": (pick(first, "n"), pick(second, "p")),
     }
 
-    # Run one deck per pattern; its one condition shifts only the pattern's devices.
+    # Run one deck per pattern
     jobs, shapes = [], []
     for name, (nmos, pmos) in patterns.items():
         deck = characterizer.deck(work, POINTS, conditions=((name.replace(" ", "_"), SHIFT_V, SHIFT_V),))
@@ -63,7 +63,7 @@ def main() -> int:
     results = runner.run(jobs)
     runner.close()
 
-    # Collect rising and falling delays in ps at each point.
+    # Collect rising and falling delays in ps at each point
     delays = {}
     for (name, _), order, rows in zip(patterns.items(), shapes, results):
         if isinstance(rows, Exception):
@@ -72,7 +72,7 @@ def main() -> int:
         for position, index in enumerate(order):
             delays[(name, POINTS[index])] = (rows[position]["delay_first"] * 1e12, rows[position]["delay_second"] * 1e12)
 
-    # Print each pattern's change from fresh, and how far the parked ones leave the ages.
+    # Print each pattern's change from fresh
     print(f"buf_8 A to X, {CORNER}, hvt, {SHIFT_V * 1e3:.0f} mV on each shifted device; change from fresh in ps")
     print(f"{'pattern':12s}" + "".join(f"  rise {s:g} ns {l * 1e3:g} fF  fall {s:g} ns {l * 1e3:g} fF" for s, l in POINTS))
     for name in patterns:

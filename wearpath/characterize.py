@@ -16,16 +16,16 @@ from wearpath.liberty import CellModel, InputPin, OutputPin, TimingGroup
 from wearpath.ngspice import Job, MeasureFailed, Runner, SimulationError
 from wearpath.table import Table, slowest
 
-# Start each axis with this many points, spaced geometrically over the kit's range.
+# Start each axis with this many points, spaced geometrically over the kit's range
 GRID_POINTS = 7
 MAX_AXIS_POINTS = 12
 
-# Add a midpoint where interpolation misses it by more than this.
+# Add a midpoint where interpolation misses it by more than this
 REFINE_PERCENT = 2.0
 # Floor the allowance at 0.8 ps, the same share of signoff's 2 ps floor as 2 % is of its 5 %.
 REFINE_FLOOR_NS = 0.0008
 
-# Keep axis values short, so that the written index is the simulated point.
+# Keep axis values short, so that the written index is the simulated point
 SIGNIFICANT = 4
 
 QUANTITIES = ("delay_first", "delay_second", "transition_first", "transition_second")
@@ -314,7 +314,7 @@ class Characterizer:
                     flush=True,
                 )
 
-        # Leave out a cell that cannot be modelled, such as one whose pin lost every arc.
+        # Leave out cells that cannot be modelled
         models = []
         self.left_out = {}
         for cell in cells:
