@@ -346,6 +346,24 @@ def test_second_rejection_keeps_the_first(tmp_path):
     assert (build / "rejected" / f"unknown-{cache_key(UNKNOWN_SUBCIRCUIT)[:12]}" / "deck.sp").read_text() == UNKNOWN_SUBCIRCUIT
 
 
+def test_deck_that_never_ran_keeps_no_earlier_output(tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    runner = Runner(build, jobs=1)
+
+    print("run one deck, then a second one with ngspice gone from PATH")
+    echoed(runner.run, [Job("rc", DECK, 1)])
+    other = DECK.replace("1k", "3k")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    results, _ = echoed(runner.run, [Job("other", other, 1)])
+    print(f"  message: {results[0]}")
+
+    # Check that the kept folder holds the new deck and no output
+    kept = build / "rejected" / f"other-{cache_key(other)[:12]}"
+    assert "ngspice is not on PATH" in str(results[0])
+    assert (kept / "deck.sp").read_text() == other
+    assert not (kept / "deck.out").exists()
+
+
 def test_killed_ngspice_is_named_before_its_rows(tmp_path):
     build = tmp_path / "build"
     runner = Runner(build, jobs=1)

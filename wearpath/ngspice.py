@@ -316,6 +316,9 @@ def run_in(folder: Path, job: Job) -> list[dict[str, float]]:
     deck = folder / "deck.sp"
     deck.write_text(job.text)
 
+    # Drop the last deck's output, so that a deck that never ran keeps none
+    (folder / "deck.out").unlink(missing_ok=True)
+
     # Start ngspice in its own session, so that a terminal's Ctrl-C reaches only
     # this command, which then ends its children itself.
     process = CHILDREN.start(
