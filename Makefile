@@ -33,7 +33,7 @@ vth: setup
 	$(MEASURE) $(WEARPATH) vth --flavour hvt --corner $(CORNER) --jobs $(JOBS)
 
 pytest: setup
-	$(MEASURE) $(PYTHON) -m pytest -s tests
+	$(MEASURE) $(PYTHON) -m pytest -s -rxX tests
 
 signoff:
 	$(MEASURE) signoff run signoff/fresh.toml

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page lists every finding of the design review of the architecture and every case of the second review of the plan (issue 4), with its fix and where it stands. Where a part is built, you find the test that checks it. Where a part is not built yet, you find its row of ``signoff/pending``, and the finding stays open until that part and its test are in. You find the method in the document Method, and the budget table in the user guide wearpath, section Budget.
+This page lists every finding of the design review of the architecture and of the review of the changed architecture, and every case of the second review of the plan (issue 4), with its fix and where it stands. Where a part is built, you find the test that checks it. Where a part is not built yet, you find its row of ``signoff/pending``, and the finding stays open until that part and its test are in. You find the method in the document Method, and the budget table in the user guide wearpath, section Budget.
 
 Findings of the design review
 -----------------------------
@@ -83,6 +83,46 @@ Each finding gives the failing case, its severity, the fix and where it stands.
      - Measure whole decks, keep a budget table, and end CI within 45 minutes on two cores.
      - The budget table in the user guide, from the run named there.
 
+Findings of the review of the changed architecture
+--------------------------------------------------
+
+The review of the changed architecture, which gave each arc edge an early and a late age and set the step and window by measurement, added five findings. Findings 16 and 18 are covered by the deck template and the budget. Findings 14, 15 and 17 belong to the early and late ages, which are not built yet, so they stand under ``age:tt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - where it stands
+   * - 14
+     - An early set taken as the devices stressed before the edge keeps a driver that a side input holds on. With B high, nand2_1's bottom NMOS is stressed before and after the edge, so its early Y fall at 0.01 ns and 100 fF comes out 9.6 ps slower than fresh, while parking B low gives -0.2 ps. The hold library is then slower than a reachable state.
+     - high
+     - The early age shifts only the devices that the edge turns off, and the late age every device that conducts after the edge.
+     - Not built yet. It stands as ``age:tt``, and its test is nand2_1 with B high, early no slower than fresh at the two points of the case.
+   * - 15
+     - Taking \|Vgs\| against the netlist's fourth field marks devices as stressed wrongly, because the kit writes drain and source in either order. inv_1's NMOS ``X0 VGND A Y`` reads -1.8 V with A low, so early equals late equals bti, +57.2 ps where -7.1 ps is right (Y fall, 1.5 ns, 5 fF).
+     - high
+     - A device conducts when its gate lies more than half the supply beyond the lower channel terminal (NMOS) or below the higher one (PMOS), whichever of them the netlist writes as source.
+     - Not built yet. It stands as ``age:tt``, and its test is that every inv_1 vector has exactly one conducting device.
+   * - 16
+     - Seven conditions at every grid point cost about 2.2 core-minutes per arc state, about 60 minutes for fa_1 alone on two cores.
+     - high
+     - Grid decks keep three conditions. The early and late tables get decks of their own, two conditions each, at the run's shifts.
+     - Covered for the grid. ``decks.CONDITIONS`` holds fresh, nmos50 and pmos50, and each arc gets one deck per round, which the section Budget of the user guide times. The early and late decks are not built yet and stand as ``age:tt``.
+   * - 17
+     - In ebufn_2's disabled vectors the operating point leaves Z floating at 0.45 or 1.34 V by leakage. That marks the output PMOS as stressed and puts it in the early set of the enable arc, 3.6 to 19.5 ps slower than fresh.
+     - medium
+     - Hold a floating output at each rail in turn, and let each age take the level that bounds it.
+     - Not built yet. It stands as ``age:tt`` and ``fresh:liberty:sky130_fd_sc_hd__ebufn_2/*``, and its test is the stress map of ebufn_2.
+   * - 18
+     - A deck that includes only part of the corner's model files no longer loads the kit through ``libs.tech/combined/sky130.lib.spice``, as the specification requires, even where its rows match at one point.
+     - medium
+     - Every deck loads the combined file's section, and the budget counts the model loading of every deck.
+     - Covered. The template ``decks/arc.sp.j2`` loads the section of the combined file, which ``test_deck_loads_the_combined_library`` in ``tests/test_decks.py`` checks, and the section Budget of the user guide counts each deck's loading.
+
 Second review of the plan
 -------------------------
 
@@ -125,7 +165,7 @@ These cases came up while the first cells were built. Each is fixed, and the tes
      - Each edge runs in its own transient from its own operating point.
      - ``test_window_does_not_move_results`` in ``tests/test_step.py``
    * - ngspice can abort a transient with "Timestep too small" on its tiny last step, after every measured instant, which rejected a whole nor4_1 deck.
-     - The parser lets such an abort pass only when the row after it shows a window that closed before the failing time.
+     - The parser lets such an abort pass only when the window line that the deck prints after the transient shows a window that closed before the failing time.
      - the late-abort tests in ``tests/test_ngspice.py``
    * - Charge integrated from the exact start of the input edge read a known 2 fF capacitor 0.4 % low on the falling edge.
      - The integral starts at half the start delay.

@@ -15,13 +15,17 @@ CORNER = "tt_025C_1v80"
 FLAVOUR = "hvt"
 CELL = "inv_1"
 
-# Hold the measured charge over swing within 0.5 % of the capacitor
+# Hold the measured charge over swing within 0.5 % of the capacitor, and of a 0.1 ps reference
 TOLERANCE = 0.005
+REFERENCE_STEP = 1e-13
 
 # Expect inv_1's input between 1 and 4 fF. This range only catches a gross fault and is not a tolerance.
 SANITY_PF = (0.001, 0.004)
 
 KNOWN_PF = (0.002, 0.003)
+
+# Hold the charge of every built cell at its capacitance point against the reference
+CHARGE_CELLS = ("nor4_1", "o2bb2ai_1", "buf_8", "inv_1", "nand2_1")
 
 
 def stand_in(name: str, ports: list[str], farads: float) -> str:
@@ -81,6 +85,7 @@ def measured(tmp_path_factory):
             raise AssertionError(f"{job.label}: {result}")
         characterizer.store(run_work, run_deck, result)
         values[job.label] = (run_work.points[point][(0, "fresh")], result[0])
+
     return values
 
 
@@ -129,3 +134,74 @@ def test_cell_input_lies_in_the_sanity_range(measured):
     for key in ("capacitance_first", "capacitance_second"):
         print(f"  {key}: {values[key] * 1000:.4f} fF", flush=True)
         assert SANITY_PF[0] < values[key] < SANITY_PF[1], f"{key} {values[key] * 1000:.4f} fF outside 1 to 4 fF"
+
+
+@pytest.fixture(scope="module")
+def charges(tmp_path_factory):
+    """Run each cell's capacitance point at the rule, then again at a fixed step of 0.1 ps."""
+    build = tmp_path_factory.mktemp("charges")
+    kit = Kit()
+    characterizer = Characterizer(kit, FLAVOUR, CORNER, Runner(build), build)
+
+    # Run the first arc of each cell at its capacitance point
+    works, jobs, shapes = [], [], []
+    for name in CHARGE_CELLS:
+        cell = kit.cell(name, CORNER)
+        arc = characterizer.arcs(cell)[0]
+        slews = geometric_axis(*cell.slew_range, GRID_POINTS)
+        loads = geometric_axis(*cell.load_range, GRID_POINTS)
+        point = (slews[GRID_POINTS // 2], loads[GRID_POINTS // 2])
+        work = ArcWork(cell, arc, [point[0]], [point[1]], point)
+        deck = characterizer.deck(work, [point], conditions=(decks.FRESH,))
+        assert deck.charge_point == point
+        works.append(work)
+        shapes.append(deck)
+        jobs.append(Job(f"{name} capacitance point", decks.render_arc(deck), deck.row_count))
+    print(f"capacitance: {len(jobs)} cells at their capacitance points", flush=True)
+    rule = characterizer.runner.run(jobs)
+
+    # Run each again at 0.1 ps, from the transitions just found
+    found = {}
+    references, jobs, filed = [], [], []
+    for name, work, deck, rows in zip(CHARGE_CELLS, works, shapes, rule):
+        if isinstance(rows, SimulationError):
+            raise AssertionError(f"{name} at the rule: {rows}")
+        characterizer.store(work, deck, rows)
+        point = work.centre
+        fine_work = ArcWork(work.cell, work.arc, [point[0]], [point[1]], point)
+        fine = characterizer.deck(fine_work, [point], conditions=(decks.FRESH,), fixed_step=REFERENCE_STEP)
+        fine.guesses = {
+            (state, 0, point): (abs(row["transition_first"]) * 1e9, abs(row["transition_second"]) * 1e9,
+                                row["delay_first"] * 1e9, row["delay_second"] * 1e9)
+            for state, row in enumerate(rows)
+        }
+        references.append((fine_work, fine))
+        jobs.append(Job(f"{name} capacitance point at {REFERENCE_STEP * 1e12:g} ps", decks.render_arc(fine), fine.row_count))
+        found[name] = [work, rows]
+    print(f"capacitance: {len(jobs)} references", flush=True)
+    for name, (fine_work, fine), rows in zip(CHARGE_CELLS, references, characterizer.runner.run(jobs)):
+        if isinstance(rows, SimulationError):
+            raise AssertionError(f"{name} at the reference: {rows}")
+        characterizer.store(fine_work, fine, rows)
+        found[name] += [fine_work, rows]
+    characterizer.runner.close()
+    return found
+
+
+@pytest.mark.parametrize("name", CHARGE_CELLS)
+def test_charge_matches_the_reference(charges, name):
+    work, rows, fine_work, fine_rows = charges[name]
+    print(f"compare {name}'s capacitance at the rule's step with a {REFERENCE_STEP * 1e12:g} ps step, "
+          f"limit {TOLERANCE * 100:g} %", flush=True)
+    failed = []
+    for state in range(len(work.arc.states)):
+        rule = work.points[work.centre][(state, "fresh")]
+        fine = fine_work.points[work.centre][(state, "fresh")]
+        for key, edge in (("capacitance_first", "first"), ("capacitance_second", "second")):
+            assert fine_rows[state][f"step_{edge}"] == pytest.approx(REFERENCE_STEP, rel=1e-4)
+            error = abs(rule[key] - fine[key]) / fine[key]
+            print(f"  state {state} {key}: {rule[key] * 1000:.5f} fF at {rows[state][f'step_{edge}'] * 1e12:.3f} ps, "
+                  f"{fine[key] * 1000:.5f} fF at the reference, {error * 100:.4f} %", flush=True)
+            if not error <= TOLERANCE:
+                failed.append(f"state {state} {key} {rule[key] * 1000:.5f} fF against {fine[key] * 1000:.5f} fF")
+    assert not failed, "\n".join(failed)

@@ -5,8 +5,10 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
+from wearpath import decks
 from wearpath.arcs import Arc, SideState
 from wearpath.characterize import (
+    FIRST_ROW_POINTS,
     MAX_AXIS_POINTS,
     QUANTITIES,
     ArcWork,
@@ -15,8 +17,8 @@ from wearpath.characterize import (
     midpoints,
     refine,
 )
-from wearpath.kit import Cell, Kit, Pin
-from wearpath.ngspice import Runner
+from wearpath.kit import Cell, Kit, Pin, Transistor
+from wearpath.ngspice import MeasureFailed, Runner, SimulationError
 
 CORNER = "tt_025C_1v80"
 SLEW_RANGE = (0.01, 1.5)
@@ -286,3 +288,494 @@ def test_group_without_when_takes_the_slowest_state(tmp_path, swapped):
         np.testing.assert_array_equal(getattr(groups[2], kind).values, slowest, err_msg=f"{kind} without when")
         print(f"  {kind}: slowest taken from state 0 at {int((slowest == per_state[0]).sum())} points, "
               f"state 1 at {int((slowest == per_state[1]).sum())}", flush=True)
+
+
+# Check the guesses from the simulated grid
+
+GUESS_SLEWS = [0.1, 0.2, 0.4]
+GUESS_LOADS = [0.01, 0.02, 0.05]
+
+# Scale each condition's transitions, so that a guess shows which condition it read
+CONDITION_SCALE = {"fresh": 1.0, "nmos50": 1.1, "pmos50": 0.95}
+
+
+def first_transition(slew: float, load: float) -> float:
+    """Give a curved surface, which bilinear interpolation does not reproduce."""
+    return 1 + 2 * slew + 3 * load + 5 * slew * load + slew * slew
+
+
+def second_transition(slew: float, load: float) -> float:
+    return 0.5 + 4 * slew + 9 * load + 30 * slew * load + 40 * load * load
+
+
+def first_delay(slew: float, load: float) -> float:
+    return 0.3 + 0.5 * slew + 6 * load + 2 * slew * load + 3 * slew * slew
+
+
+def second_delay(slew: float, load: float) -> float:
+    """Give a delay that turns negative at slow slews and light loads, as a slow input can make it."""
+    return -0.1 + 0.2 * slew + 20 * load + 7 * slew * load - 0.5 * slew * slew
+
+
+def both_transitions(slew: float, load: float, condition: str = "fresh") -> tuple[float, float, float, float]:
+    """Give both transitions and both delays, in the order that a guess takes."""
+    scale = CONDITION_SCALE[condition]
+    return (
+        scale * first_transition(slew, load),
+        scale * second_transition(slew, load),
+        scale * first_delay(slew, load),
+        scale * second_delay(slew, load),
+    )
+
+
+def guess_work() -> ArcWork:
+    """Make a work whose 3 x 3 grid is simulated in every condition."""
+    work = ArcWork(made_up_cell(), one_state_arc(), list(GUESS_SLEWS), list(GUESS_LOADS), (0.2, 0.02))
+    for slew in GUESS_SLEWS:
+        for load in GUESS_LOADS:
+            for condition in CONDITION_SCALE:
+                first, second, delay_first, delay_second = both_transitions(slew, load, condition)
+                work.points.setdefault((slew, load), {})[(0, condition)] = {
+                    "transition_first": first,
+                    "transition_second": second,
+                    "delay_first": delay_first,
+                    "delay_second": delay_second,
+                }
+    work.simulated_slews = list(GUESS_SLEWS)
+    work.simulated_loads = list(GUESS_LOADS)
+    return work
+
+
+def blend(corners: list[tuple[float, tuple[float, float]]], condition: str = "fresh") -> tuple[float, ...]:
+    """Weigh grid nodes by hand-computed bilinear weights."""
+    return tuple(sum(weight * both_transitions(*node, condition)[k] for weight, node in corners) for k in range(4))
+
+
+@pytest.mark.parametrize("condition", list(CONDITION_SCALE))
+def test_guess_inside_a_cell_is_bilinear(condition):
+    print(f"guess the {condition} transitions at slew 0.15 ns, load 0.03 pF", flush=True)
+    work = guess_work()
+
+    # Weigh the corners of cell (0, 1) at x = 1/2, y = 1/3
+    expected = blend(
+        [(1 / 3, (0.1, 0.02)), (1 / 3, (0.2, 0.02)), (1 / 6, (0.1, 0.05)), (1 / 6, (0.2, 0.05))], condition
+    )
+    found = work.guess(0, condition, (0.15, 0.03))
+    surface = both_transitions(0.15, 0.03, condition)
+    print(f"  guessed {found[0]:.6f}, {found[1]:.6f} ns; bilinear {expected[0]:.6f}, {expected[1]:.6f} ns; "
+          f"surface {surface[0]:.6f}, {surface[1]:.6f} ns", flush=True)
+    assert found == pytest.approx(expected, rel=1e-12)
+
+    # Check that the guess is the interpolation and not the surface itself
+    assert abs(found[0] - surface[0]) > 1e-3 and abs(found[1] - surface[1]) > 1e-3
+
+
+def test_guess_in_the_last_interval_of_both_axes():
+    print("guess the nmos50 transitions at slew 0.3 ns, load 0.04 pF", flush=True)
+    work = guess_work()
+
+    # Weigh the corners of cell (1, 1) at x = 1/2, y = 2/3
+    expected = blend(
+        [(1 / 6, (0.2, 0.02)), (1 / 6, (0.4, 0.02)), (1 / 3, (0.2, 0.05)), (1 / 3, (0.4, 0.05))], "nmos50"
+    )
+    found = work.guess(0, "nmos50", (0.3, 0.04))
+    print(f"  guessed {found[0]:.6f}, {found[1]:.6f} ns; bilinear {expected[0]:.6f}, {expected[1]:.6f} ns", flush=True)
+    assert found == pytest.approx(expected, rel=1e-12)
+
+
+def test_guess_on_a_grid_line_and_a_grid_node():
+    print("guess the pmos50 transitions on the slew line 0.2 ns and at the node 0.4 ns, 0.05 pF", flush=True)
+    work = guess_work()
+
+    # Blend the two loads of the slew line alone
+    expected = blend([(2 / 3, (0.2, 0.02)), (1 / 3, (0.2, 0.05))], "pmos50")
+    found = work.guess(0, "pmos50", (0.2, 0.03))
+    print(f"  line: guessed {found[0]:.6f}, {found[1]:.6f} ns; expected {expected[0]:.6f}, {expected[1]:.6f} ns", flush=True)
+    assert found == pytest.approx(expected, rel=1e-12)
+
+    # Take a node's own value
+    found = work.guess(0, "pmos50", (0.4, 0.05))
+    print(f"  node: guessed {found[0]:.6f}, {found[1]:.6f} ns", flush=True)
+    assert found == pytest.approx(both_transitions(0.4, 0.05, "pmos50"), rel=1e-12)
+
+
+@pytest.mark.parametrize("point", [(0.5, 0.03), (0.15, 0.005), (0.05, 0.06), (0.15, 0.06)])
+def test_guess_outside_the_axes_is_none(point):
+    print(f"guess the transitions at slew {point[0]:g} ns, load {point[1]:g} pF, outside the simulated axes", flush=True)
+    work = guess_work()
+    assert work.guess(0, "fresh", point) is None
+    assert work.guess(0, "nmos50", point) is None
+
+
+@pytest.mark.parametrize("condition", list(CONDITION_SCALE))
+def test_guess_of_a_fresh_point_is_its_own(condition):
+    print(f"guess the {condition} transitions of a point simulated fresh", flush=True)
+    work = guess_work()
+    work.points[(0.15, 0.03)] = {
+        (0, "fresh"): {"transition_first": 7.0, "transition_second": 8.0, "delay_first": 5.0, "delay_second": -0.5}
+    }
+    found = work.guess(0, condition, (0.15, 0.03))
+    print(f"  guessed {found}", flush=True)
+    assert found == (7.0, 8.0, 5.0, -0.5)
+
+
+@pytest.mark.parametrize("axis", ["slews", "loads"])
+def test_guess_without_simulated_axes_is_none(axis):
+    print(f"guess with no simulated {axis}, then with one", flush=True)
+    work = guess_work()
+    setattr(work, f"simulated_{axis}", [])
+    assert work.guess(0, "fresh", (0.15, 0.03)) is None
+    setattr(work, f"simulated_{axis}", [0.2] if axis == "slews" else [0.02])
+    assert work.guess(0, "fresh", (0.2, 0.02)) == pytest.approx(both_transitions(0.2, 0.02))
+    assert work.guess(0, "fresh", (0.15, 0.03)) is None
+
+
+def test_refine_keeps_the_axes_before_it_grows_them():
+    print("refine a 3 x 3 table that grows, and read its simulated axes", flush=True)
+    work = work_with(3, 3)
+    slews, loads = list(work.slews), list(work.loads)
+    fill(work, exact)
+    missed(work, 1, 0, "transition_first", 0.03)
+    assert refine(work)
+    print(f"  slews {work.slews}, simulated {work.simulated_slews}", flush=True)
+    assert work.simulated_slews == slews and work.simulated_loads == loads
+    assert len(work.slews) == 4 and len(work.loads) == 4
+
+
+# Check the split of the wanted grid points
+
+
+def test_split_wanted_sends_fresh_points_to_the_shifted_list():
+    print("split the wanted points of a two-state 3 x 3 grid", flush=True)
+    work = work_with(3, 3, two_state_arc())
+    slews, loads = work.slews, work.loads
+    fresh_only = (slews[0], loads[2])
+    new = (slews[1], loads[0])
+    half_shifted = (slews[2], loads[1])
+    half_fresh = (slews[2], loads[2])
+
+    # Simulate the grid in every condition but at the four marked points
+    for slew in slews:
+        for load in loads:
+            point = (slew, load)
+            if point == new:
+                continue
+            for state in range(2):
+                for condition in CONDITION_SCALE:
+                    if point == fresh_only and condition != "fresh":
+                        continue
+                    if point == half_shifted and condition == "pmos50":
+                        continue
+                    if point == half_fresh and (state == 1 or condition != "fresh"):
+                        continue
+                    work.points.setdefault(point, {})[(state, condition)] = {"transition_first": 0.1}
+
+    every, shifted = work.split_wanted()
+    print(f"  every condition: {every}", flush=True)
+    print(f"  shifted conditions: {shifted}", flush=True)
+    assert every == [new, half_fresh]
+    assert shifted == [fresh_only, half_shifted]
+
+
+def test_split_wanted_of_a_new_grid():
+    print("split the wanted points of a 3 x 3 grid not simulated", flush=True)
+    work = work_with(3, 3)
+    every, shifted = work.split_wanted()
+    assert every == [(s, l) for s in work.slews for l in work.loads]
+    assert shifted == []
+
+
+# Check the rows that store files
+
+CHARGE_COULOMBS = 3.6e-15
+FIRST_POINTS, SECOND_POINTS = 300.0, 500.0
+
+
+@pytest.fixture(scope="module")
+def characterizer(tmp_path_factory):
+    build = tmp_path_factory.mktemp("store")
+    return Characterizer(Kit(), "hvt", CORNER, Runner(build, 1), build)
+
+
+def made_up_transistors(count: int) -> list[Transistor]:
+    """Make alternating NMOS and PMOS devices; they are never simulated."""
+    found = []
+    for index in range(count):
+        model = "sky130_fd_pr__nfet_01v8" if index % 2 == 0 else "sky130_fd_pr__pfet_01v8_hvt"
+        bulk = "VNB" if index % 2 == 0 else "VPB"
+        found.append(Transistor(f"X{index}", "Y", "A", "VGND", bulk, model, 0.65, 0.15, "w=650000u l=150000u"))
+    return found
+
+
+def made_up_rows(deck: decks.ArcDeck, transitions=(0.05, 0.08), charge="charge point") -> list[dict[str, float]]:
+    """Make up the rows of a negative-unate deck, each step on its edge's bound.
+
+    The charge goes into the charge point's row, into every row, or into none.
+    """
+    first, second = transitions
+    rows = []
+    for state in range(len(deck.states)):
+        for position, (condition, (slew, load)) in enumerate(deck.entries()):
+            charge_here = condition == 0 and (slew, load) == deck.charge_point
+            bound_first = min(first, slew) if charge_here else first
+            bound_second = min(second, slew) if charge_here else second
+            row = {
+                "state": float(state),
+                "condition": float(condition),
+                "point": float(position),
+                "slew": slew * 1e-9,
+                "load": load * 1e-12,
+                "step_first": bound_first * 1e-9 / deck.step_divisor,
+                "step_second": bound_second * 1e-9 / deck.step_divisor,
+                "tries_first": 2.0,
+                "tries_second": 1.0,
+                "points_first": FIRST_POINTS,
+                "points_second": SECOND_POINTS,
+                "delay_first": 0.04e-9,
+                "delay_second": 0.06e-9,
+                "transition_first": -first * 1e-9,
+                "transition_second": second * 1e-9,
+            }
+            if charge == "every row" or (charge == "charge point" and charge_here):
+                row["charge_first"] = -CHARGE_COULOMBS
+                row["charge_second"] = CHARGE_COULOMBS
+            rows.append(row)
+    return rows
+
+
+def off_centre_deck(characterizer: Characterizer) -> tuple[ArcWork, decks.ArcDeck]:
+    """Make a fresh deck of one point away from the capacitance point."""
+    work = work_with(3, 3)
+    deck = characterizer.deck(work, [(work.slews[0], work.loads[0])], conditions=(decks.FRESH,))
+    assert deck.charge_point is None
+    return work, deck
+
+
+@pytest.mark.parametrize("factor, passes", [(1.0, True), (1.0009, True), (1.002, False)])
+@pytest.mark.parametrize("faster", ["first", "second"], ids=["first_faster", "second_faster"])
+@pytest.mark.parametrize("edge", ["first", "second"])
+def test_step_check_of_each_edge(characterizer, edge, faster, factor, passes):
+    transitions = (0.05, 0.08) if faster == "first" else (0.08, 0.05)
+    own = transitions[0] if edge == "first" else transitions[1]
+    print(f"store a row whose {edge} edge steps {factor:g} times 1/{decks.STEP_DIVISOR} of its {own:g} ns transition, "
+          f"the {faster} edge faster", flush=True)
+    work, deck = off_centre_deck(characterizer)
+    rows = made_up_rows(deck, transitions)
+    rows[0][f"step_{edge}"] = own * 1e-9 / deck.step_divisor * factor
+    if passes:
+        characterizer.store(work, deck, rows)
+        assert (work.slews[0], work.loads[0]) in work.points
+        print("  stored", flush=True)
+    else:
+        with pytest.raises(MeasureFailed, match=f"the {edge} edge's step") as problem:
+            characterizer.store(work, deck, rows)
+        print(f"  refused: {problem.value}", flush=True)
+        assert work.points == {}
+
+
+def test_step_check_is_skipped_with_a_fixed_step(characterizer):
+    print("store a row of a fixed-step deck whose step is over the rule", flush=True)
+    work = work_with(3, 3)
+    deck = characterizer.deck(work, [(work.slews[0], work.loads[0])], conditions=(decks.FRESH,), fixed_step=1e-12)
+    rows = made_up_rows(deck)
+    rows[0]["step_first"] = rows[0]["step_second"] = 1e-9
+    characterizer.store(work, deck, rows)
+    assert (work.slews[0], work.loads[0]) in work.points
+
+
+def charge_deck(characterizer: Characterizer, points=None) -> tuple[ArcWork, decks.ArcDeck]:
+    """Make a three-condition deck that holds the work's capacitance point."""
+    work = work_with(3, 3)
+    deck = characterizer.deck(work, points or [work.centre])
+    assert deck.charge_point == work.centre
+    return work, deck
+
+
+@pytest.mark.parametrize("factor, passes", [(1.0, True), (1.002, False)])
+@pytest.mark.parametrize("edge", ["first", "second"])
+def test_step_check_at_the_charge_point_takes_the_slew(characterizer, edge, factor, passes):
+    work, deck = charge_deck(characterizer)
+    slew = work.centre[0]
+    transitions = (2.5 * slew, 3.0 * slew)
+    print(f"store a charge-point row whose {edge} edge steps {factor:g} times 1/{decks.STEP_DIVISOR} of its "
+          f"{slew:g} ns slew, under transitions of {transitions[0]:g} and {transitions[1]:g} ns", flush=True)
+    rows = made_up_rows(deck, transitions)
+    assert [int(row["condition"]) for row in rows] == [0, 1, 2]
+    rows[0][f"step_{edge}"] = slew * 1e-9 / deck.step_divisor * factor
+    if passes:
+        characterizer.store(work, deck, rows)
+        print("  stored, with the shifted rows stepped by their transitions", flush=True)
+    else:
+        with pytest.raises(MeasureFailed, match=f"the {edge} edge's step") as problem:
+            characterizer.store(work, deck, rows)
+        print(f"  refused: {problem.value}", flush=True)
+
+
+@pytest.mark.parametrize("edge", ["first", "second"])
+def test_step_of_the_transition_fails_at_the_charge_point(characterizer, edge):
+    print(f"store a charge-point row whose {edge} edge steps by its transition, not its slew", flush=True)
+    work, deck = charge_deck(characterizer)
+    slew = work.centre[0]
+    transitions = (2.5 * slew, 3.0 * slew)
+    rows = made_up_rows(deck, transitions)
+    own = transitions[0] if edge == "first" else transitions[1]
+    rows[0][f"step_{edge}"] = own * 1e-9 / deck.step_divisor
+    with pytest.raises(MeasureFailed, match=f"the {edge} edge's step") as problem:
+        characterizer.store(work, deck, rows)
+    print(f"  refused: {problem.value}", flush=True)
+
+
+def test_charge_point_row_without_charge_fails(characterizer):
+    print("store a charge-point row without its charge", flush=True)
+    work, deck = charge_deck(characterizer)
+    rows = made_up_rows(deck, charge="none")
+    with pytest.raises(SimulationError, match="no charge") as problem:
+        characterizer.store(work, deck, rows)
+    print(f"  refused: {problem.value}", flush=True)
+    assert not isinstance(problem.value, MeasureFailed)
+
+
+def test_capacitance_is_filed_at_the_charge_point_alone(characterizer):
+    print("store rows that all carry a charge, of a deck with its charge point and one more point", flush=True)
+    work = work_with(3, 3)
+    other = (work.slews[2], work.loads[0])
+    work, deck = charge_deck(characterizer, [work.centre, other])
+    characterizer.store(work, deck, made_up_rows(deck, charge="every row"))
+
+    # Check the capacitance of every filed entry
+    vdd = characterizer.header.voltage
+    filed = 0
+    for point, by_key in work.points.items():
+        for (state, condition), values in by_key.items():
+            has = "capacitance_first" in values or "capacitance_second" in values
+            print(f"  {point} {condition}: {'capacitance' if has else 'no capacitance'}", flush=True)
+            if point == work.centre and condition == "fresh":
+                assert values["capacitance_first"] == pytest.approx(CHARGE_COULOMBS / vdd * 1e12)
+                assert values["capacitance_second"] == pytest.approx(CHARGE_COULOMBS / vdd * 1e12)
+                filed += 1
+            else:
+                assert not has
+    assert filed == 1
+    assert len(work.points) == 2 and all(len(by_key) == 3 for by_key in work.points.values())
+
+
+# Check the weight of each deck
+
+
+def costed_work(transistors: int, arc: Arc | None = None) -> ArcWork:
+    work = work_with(3, 3, arc)
+    work.cell.transistors = made_up_transistors(transistors)
+    return work
+
+
+def test_cost_of_an_arc_with_rows_is_its_mean_per_row(characterizer):
+    print("weigh a deck of an arc with rows stored", flush=True)
+    work = costed_work(4)
+    stored = characterizer.deck(work, [work.centre])
+    characterizer.store(work, stored, made_up_rows(stored))
+    assert work.rows_stored == 3
+    assert work.time_points == pytest.approx(3 * (FIRST_POINTS + SECOND_POINTS))
+
+    # Weigh the next deck by the mean per row, whatever its slews
+    deck = characterizer.deck(work, [(work.slews[0], work.loads[0]), (work.slews[2], work.loads[2])])
+    expected = 4 * 1 * len(deck.entries()) * (FIRST_POINTS + SECOND_POINTS)
+    found = characterizer.cost(work, deck)
+    print(f"  {found:g} against {expected:g}", flush=True)
+    assert found == pytest.approx(expected)
+
+
+def test_cost_of_an_unsimulated_arc_follows_the_slew(characterizer):
+    print("weigh a deck of an arc not simulated yet", flush=True)
+    work = costed_work(4)
+    deck = characterizer.deck(work, [(work.slews[0], work.loads[0]), (work.slews[2], work.loads[2])])
+    expected = 4 * 1 * sum(FIRST_ROW_POINTS * (1.0 + slew) for _, (slew, _) in deck.entries())
+    found = characterizer.cost(work, deck)
+    print(f"  {found:g} against {expected:g}", flush=True)
+    assert found == pytest.approx(expected)
+
+    # Check that a slower slew weighs more
+    slow = characterizer.deck(work, [(work.slews[2], work.loads[0])])
+    fast = characterizer.deck(work, [(work.slews[0], work.loads[0])])
+    assert characterizer.cost(work, slow) > characterizer.cost(work, fast)
+
+
+def test_cost_grows_with_transistors_and_states(characterizer):
+    print("weigh one grid for cells of 2 and 4 transistors, and arcs of one and two states", flush=True)
+    points = [(s, l) for s in geometric_axis(*SLEW_RANGE, 3) for l in geometric_axis(*LOAD_RANGE, 3)]
+    costs = {}
+    for transistors in (2, 4):
+        for arc in (one_state_arc(), two_state_arc()):
+            work = costed_work(transistors, arc)
+            costs[(transistors, len(arc.states))] = characterizer.cost(work, characterizer.deck(work, points))
+    for key, cost in costs.items():
+        print(f"  {key[0]} transistors, {key[1]} states: {cost:g}", flush=True)
+    assert costs[(4, 1)] == pytest.approx(2 * costs[(2, 1)])
+    assert costs[(2, 2)] == pytest.approx(2 * costs[(2, 1)])
+    assert costs[(4, 2)] == pytest.approx(4 * costs[(2, 1)])
+
+
+class StandInKit:
+    """Give made-up inverters by name, with the real kit's header."""
+
+    model_library = "/made/up/models/sky130.lib.spice"
+
+    def __init__(self, cells: dict[str, Cell]):
+        self.kit = Kit()
+        self.cells = cells
+
+    def header(self, corner: str):
+        return self.kit.header(corner)
+
+    def cell(self, name: str, corner: str) -> Cell:
+        return self.cells[name]
+
+
+class RecordingRunner:
+    """Record the decks in the order they start, and reject every one."""
+
+    def __init__(self):
+        self.labels: list[str] = []
+        self.jobs = []
+
+    def run(self, jobs):
+        self.labels += [job.label for job in jobs]
+        self.jobs += jobs
+        return [MeasureFailed(f"{job.label}: not run") for job in jobs]
+
+
+def made_up_inverter(base: str, transistors: int) -> Cell:
+    pins = {"A": Pin("A", "input"), "Y": Pin("Y", "output", "!A")}
+    return Cell(
+        name=f"wearpath_test__{base}",
+        base=base,
+        ports=["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+        pins=pins,
+        transistors=made_up_transistors(transistors),
+        area=1.0,
+        slew_range=SLEW_RANGE,
+        load_range=LOAD_RANGE,
+    )
+
+
+@pytest.mark.parametrize("names", [["small", "large"], ["large", "small"]], ids=["small_first", "large_first"])
+def test_characterize_starts_the_costliest_deck_first(tmp_path, names):
+    print(f"characterise made-up inverters named in the order {', '.join(names)}", flush=True)
+    cells = {"small": made_up_inverter("small", 2), "large": made_up_inverter("large", 6)}
+    runner = RecordingRunner()
+    characterizer = Characterizer(StandInKit(cells), "hvt", CORNER, runner, tmp_path)
+    models, works = characterizer.characterize(names)
+    print(f"  decks started: {runner.labels}", flush=True)
+    assert runner.labels == ["large A-Y round 1", "small A-Y round 1"]
+    assert models == [] and all(work.rejected for work in works)
+
+    # Check that the order follows the cost of each deck
+    by_label = {work.label: work for work in works}
+    costs = []
+    for job in runner.jobs:
+        work = by_label[job.label.removesuffix(" round 1")]
+        every, shifted = work.split_wanted()
+        deck = characterizer.deck(work, every, fresh_points=work.centres_wanted(), shifted_points=shifted)
+        costs.append(characterizer.cost(work, deck))
+        assert deck.row_count == job.rows
+    print(f"  costs in run order: {costs}", flush=True)
+    assert costs[0] > costs[1]

@@ -40,6 +40,9 @@ ROWS = [
     "ROW point=2 delay=-2.5e-12 transition=1.5e-10 stop=2.50737e-08",
 ]
 
+# Print the window of the tran that ends in the abort below
+WINDOW = "WINDOW edge=second stop=2.50737e-08"
+
 # Use the line that ngspice 45 printed for a tran that could not go on
 ABORT = [
     'doAnalyses: TRAN:  Timestep too small; time = 2.50755e-08, timestep = 1.25e-22: trouble with node "x1.a"',
@@ -190,27 +193,39 @@ def test_non_positive_slew_is_refused(slew):
 
 def test_late_abort_after_window_is_accepted():
     print("pass an abort at 25.0755 ns after a window that closed at 25.0737 ns")
-    rows = parse_rows(output(*ROWS[:2], *ABORT, ROWS[2]), 3, "late")
+    rows = parse_rows(output(*ROWS[:2], *ABORT, WINDOW, ROWS[2]), 3, "late")
     assert rows[2]["stop"] == 2.50737e-08
 
 
 @pytest.mark.parametrize("stop", ["2.6e-08", "2.50755e-08"])
 def test_late_abort_inside_window_is_refused(stop):
     print(f"refuse an abort at 25.0755 ns inside a window that closes at {stop} s")
-    row = ROWS[2].replace("stop=2.50737e-08", f"stop={stop}")
+    window = WINDOW.replace("stop=2.50737e-08", f"stop={stop}")
     with pytest.raises(SimulationError, match="inside the measured window"):
-        parse_rows(output(*ROWS[:2], *ABORT, row), 3, "late")
+        parse_rows(output(*ROWS[:2], *ABORT, window, ROWS[2]), 3, "late")
 
 
-def test_late_abort_without_stop_is_refused():
-    print("refuse an abort followed by a row with no stop")
-    row = ROWS[2].replace(" stop=2.50737e-08", "")
+@pytest.mark.parametrize("window", ["WINDOW edge=second", "WINDOW edge=second stop=abc", "WINDOW edge=second stop=nan"])
+def test_late_abort_without_stop_is_refused(window):
+    print(f"refuse an abort followed by the window line '{window}'")
     with pytest.raises(SimulationError, match="inside the measured window"):
-        parse_rows(output(*ROWS[:2], *ABORT, row), 3, "late")
+        parse_rows(output(*ROWS[:2], *ABORT, window, ROWS[2]), 3, "late")
+
+
+def test_garbled_window_line_is_refused():
+    print("refuse a window line without a stop, with no abort before it")
+    with pytest.raises(SimulationError, match="unparsed"):
+        parse_rows(output(ROWS[0], "WINDOW edge=first stop=", ROWS[1], ROWS[2]), 3, "garbled")
+
+
+def test_late_abort_with_a_row_before_its_window_is_refused():
+    print("refuse an abort that a row follows before any window line")
+    with pytest.raises(SimulationError, match="no window line after it"):
+        parse_rows(output(*ROWS[:2], *ABORT, ROWS[2], WINDOW), 3, "late")
 
 
 def test_late_abort_without_row_is_refused():
-    print("refuse an abort that no row follows")
+    print("refuse an abort that no window line or row follows")
     with pytest.raises(SimulationError, match="Timestep too small"):
         parse_rows(output(*ROWS, *ABORT), 3, "late")
 

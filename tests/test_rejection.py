@@ -52,7 +52,7 @@ def test_failed_measurement_rejects_only_its_arc(tmp_path, small_grid):
     assert states["inv_1 A-Y"] == ""
 
     # Find the rejected decks kept with their output
-    kept = sorted((tmp_path / "rejected").glob("nand2_1_A-Y_round_1_*"))
+    kept = sorted((tmp_path / "rejected").glob("nand2_1_A-Y_round_1-*"))
     print(f"  kept: {[folder.name for folder in kept]}")
     assert kept, "a rejected deck must be kept"
     for folder in kept:

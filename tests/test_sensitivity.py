@@ -42,12 +42,16 @@ def second_simulation(kit, characterizer, work, point, polarity):
 
     The gate sources carry the shift as written values, and the deck alters
     no source, so this path shares no condition handling with the tables.
+    Each run holds the steps of the table's own run of the same condition,
+    so that the comparison sees the shift and not a change of step.
     """
     cell = work.cell
     shifted = {t.name: 0.05 for t in cell.transistors if t.polarity == polarity}
     delays = {}
-    for name, shifts in (("fresh", {}), ("shifted", shifted)):
-        deck = characterizer.deck(work, [point], conditions=(("written", 0.0, 0.0),))
+    for name, shifts, condition in (("fresh", {}, "fresh"), ("shifted", shifted, f"{polarity}mos50")):
+        table = work.points[point][(0, condition)]
+        steps = (table["step_first"], table["step_second"])
+        deck = characterizer.deck(work, [point], conditions=(("written", 0.0, 0.0),), fixed_step=steps)
         deck.subcircuit = netlist.subcircuit(cell, "hvt", shifts)
         deck.nmos_sources = []
         deck.pmos_sources = []

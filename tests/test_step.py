@@ -1,4 +1,4 @@
-"""Print step against a fine reference"""
+"""Step and window against a fine reference"""
 
 from __future__ import annotations
 
@@ -10,16 +10,28 @@ import pytest
 from wearpath import decks
 from wearpath.characterize import ArcWork, Characterizer
 from wearpath.kit import Kit
-from wearpath.ngspice import Job, Runner, SimulationError
+from wearpath.ngspice import Job, MeasureFailed, Runner, SimulationError
 
 CORNER = "tt_025C_1v80"
 FLAVOUR = "hvt"
 CELLS = ("nor4_1", "o2bb2ai_1", "buf_8", "inv_1", "nand2_1")
+POINTS = ("fastest", "slow input, lightest load", "fast input, heaviest load")
 
 # Hold both delays and both transitions within 0.3 % of a 0.1 ps fixed step
 REFERENCE_STEP = 1e-13
 TOLERANCE = 0.003
 COMPARED = ("delay_first", "delay_second", "transition_first", "transition_second")
+
+# Give the reference a window of ten transitions, twice the rule's
+REFERENCE_WINDOW = 10
+
+# Try one notch coarser than the rule on each axis
+COARSER_DIVISOR = 13
+SHORTER_WINDOW = 4
+
+# Start each run 5 % above the first pass's transitions, and at its delays, so that
+# its first try is coarser than the rule and the second lands on the rule's bound.
+ABOVE = 1.05
 
 # Allow the step this much over its bound, for the six digits that ngspice prints.
 ROUNDING = 0.001
@@ -38,97 +50,132 @@ def misses(errors: dict[str, float]) -> list[str]:
     return [key for key, error in errors.items() if not error <= TOLERANCE]
 
 
-def step_bound(row: dict[str, float]) -> float:
-    """Give the largest step the rule allows for a row's slew and own transitions."""
-    fastest = min(abs(row["transition_first"]), abs(row["transition_second"]))
-    return min(row["slew"], fastest) / decks.STEP_DIVISOR
+def step_bounds(row: dict[str, float], divisor: float) -> dict[str, float]:
+    """Give each edge's largest step under the rule, from the edge's own transition."""
+    return {edge: abs(row[f"transition_{edge}"]) / divisor for edge in ("first", "second")}
 
 
-def point_rows(deck: decks.ArcDeck, rows: list[dict[str, float]], label: str) -> dict[tuple[float, float], dict]:
-    """File the rows of a one-state, fresh deck under their points."""
-    assert len(rows) == len(deck.points), f"{label}: {len(rows)} rows for {len(deck.points)} points"
-    filed = {}
-    for position, row in enumerate(rows):
-        slew, load = deck.points[deck.order[position]]
-        assert int(row["point"]) == position, f"{label}: row {position} is point {row['point']}"
-        assert math.isclose(row["slew"], slew * 1e-9, rel_tol=1e-4), f"{label}: row {position} echoes another slew"
-        assert math.isclose(row["load"], load * 1e-12, rel_tol=1e-4), f"{label}: row {position} echoes another load"
-        filed[(slew, load)] = row
-    return filed
+def corner_points(cell) -> dict[str, tuple[float, float]]:
+    """Name the three points of a cell that the rule must hold at."""
+    (fast, slow), (light, heavy) = cell.slew_range, cell.load_range
+    return dict(zip(POINTS, ((fast, light), (slow, light), (fast, heavy))))
 
 
-def run_all(runner: Runner, jobs: list[Job]) -> list[list[dict[str, float]]]:
-    """Run decks and stop on the first that ngspice rejected."""
+def run_all(runner: Runner, jobs: list[Job]) -> list[list[dict[str, float]] | MeasureFailed]:
+    """Run decks, keep an unsettled or failed measurement as its result and stop on any other error."""
     results = runner.run(jobs)
     for job, result in zip(jobs, results):
-        if isinstance(result, SimulationError):
+        if isinstance(result, SimulationError) and not isinstance(result, MeasureFailed):
             raise AssertionError(f"{job.label}: {result}")
     return results
 
 
-def one_point_job(characterizer, work, point, label, **options) -> tuple[Job, decks.ArcDeck]:
-    """Build the fresh deck of one point."""
-    deck = characterizer.deck(work, [point], conditions=(decks.FRESH,), **options)
-    return Job(label, decks.render_arc(deck), deck.row_count), deck
+def point_rows(deck: decks.ArcDeck, rows: list[dict[str, float]], label: str) -> dict[tuple[float, float], dict]:
+    """File the rows of a one-state, one-condition deck under their points."""
+    entries = deck.entries()
+    assert len(rows) == len(entries), f"{label}: {len(rows)} rows for {len(entries)} points"
+    filed = {}
+    for position, (row, (_, point)) in enumerate(zip(rows, entries)):
+        assert int(row["point"]) == position, f"{label}: row {position} is point {row['point']}"
+        assert math.isclose(row["slew"], point[0] * 1e-9, rel_tol=1e-4), f"{label}: row {position} echoes another slew"
+        assert math.isclose(row["load"], point[1] * 1e-12, rel_tol=1e-4), f"{label}: row {position} echoes another load"
+        filed[point] = row
+    return filed
 
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """Run each cell at its two points with the step rule, then each point again.
+    """Run every cell's three points at the rule, one notch off the rule on each axis, and at 0.1 ps.
 
-    The second wave holds, for every point, a reference at 0.1 ps and a run at
-    the normal run's own step, both with the window that the normal run's
-    slower transition gives. The slow point also runs alone, where the rule
-    sets its step from its own transition, the largest step that it allows.
+    A first pass finds each point's transitions with the rule. Every later
+    deck holds one cell's three points and starts each from those
+    transitions, 5 % high, so that its step comes down to the bound of its
+    divisor. The reference takes a fixed step of 0.1 ps and a window of ten
+    transitions, and a last deck holds the rule's steps in the reference's
+    window. A deck rejected for an unsettled point or a failed measurement
+    keeps its error in place of its rows.
     """
     build = tmp_path_factory.mktemp("step")
     kit = Kit()
     runner = Runner(build)
     characterizer = Characterizer(kit, FLAVOUR, CORNER, runner, build)
 
-    # Build one deck per cell over its fastest and its slow-input, lightest-load point
-    works, normal_decks, slow_points, jobs = {}, {}, {}, []
+    # Take each cell's first arc in its first state, away from its capacitance point
+    works, points = {}, {}
     for name in CELLS:
         cell = kit.cell(name, CORNER)
         arc = characterizer.arcs(cell)[0]
         arc = dataclasses.replace(arc, states=arc.states[:1])
-        points = [(cell.slew_range[0], cell.load_range[0]), (cell.slew_range[1], cell.load_range[0])]
-        work = ArcWork(cell, arc, [p[0] for p in points], [cell.load_range[0]], points[0])
-        deck = characterizer.deck(work, points, conditions=(decks.FRESH,))
-        label = f"{name} {arc.related_pin}-{arc.output} step rule"
-        jobs.append(Job(label, decks.render_arc(deck), deck.row_count))
-        works[name] = work
-        normal_decks[name] = deck
-        slow_points[name] = points[1]
-    print(f"step: {len(jobs)} decks with the step rule", flush=True)
-    normal = {}
-    for name, job, rows in zip(CELLS, jobs, run_all(runner, jobs)):
-        normal[name] = point_rows(normal_decks[name], rows, job.label)
+        works[name] = ArcWork(cell, arc, [], [], (0.0, 0.0))
+        points[name] = corner_points(cell)
 
-    # Build the second wave, each window set from the normal run's slower transition
-    keys, jobs, second_decks = [], [], []
-    for name in CELLS:
-        for point, row in normal[name].items():
-            slower = max(abs(row["transition_first"]), abs(row["transition_second"])) * 1e9
-            where = f"{name} at {point[0]:g} ns, {point[1]:g} pF"
-            runs_of_point = [
-                ("reference", f"{where}, 0.1 ps", {"fixed_step": REFERENCE_STEP}),
-                ("same step", f"{where}, own step, longer window", {"fixed_step": row["step"]}),
-            ]
-            if point == slow_points[name]:
-                runs_of_point.append(("at bound", f"{where}, step rule alone", {}))
-            for kind, label, options in runs_of_point:
-                job, deck = one_point_job(
-                    characterizer, works[name], point, label, initial_transition=slower, **options
-                )
-                jobs.append(job)
-                second_decks.append(deck)
-                keys.append((kind, name, point))
-    print(f"step: {len(jobs)} single-point decks", flush=True)
-    second = {"reference": {}, "same step": {}, "at bound": {}}
-    for (kind, name, point), deck, job, rows in zip(keys, second_decks, jobs, run_all(runner, jobs)):
-        second[kind][(name, point)] = point_rows(deck, rows, job.label)[point]
-    return normal, second
+    def run(kinds: dict, guesses) -> dict:
+        """Run one deck per cell and kind of run, and file its rows by point name."""
+        jobs, keys, shapes = [], [], []
+        for name in CELLS:
+            for run_name, options in kinds.items():
+                options = dict(options)
+                if callable(options.get("fixed_step")):
+                    options["fixed_step"] = options["fixed_step"](name)
+                deck = characterizer.deck(works[name], list(points[name].values()), conditions=(decks.FRESH,), **options)
+                deck.guesses = guesses(name)
+                jobs.append(Job(f"{name} {run_name}", decks.render_arc(deck), deck.row_count))
+                keys.append((run_name, name))
+                shapes.append(deck)
+        filed = {run_name: {} for run_name in kinds}
+        for (run_name, name), job, deck, rows in zip(keys, jobs, shapes, run_all(runner, jobs)):
+            if isinstance(rows, SimulationError):
+                for kind in POINTS:
+                    filed[run_name][(name, kind)] = rows
+                continue
+            by_point = point_rows(deck, rows, job.label)
+            for kind, point in points[name].items():
+                filed[run_name][(name, kind)] = by_point[point]
+        return filed
+
+    # Find each point's transitions with the rule
+    print("step: first pass at the rule", flush=True)
+    first = run({"first pass": {}}, lambda name: {})["first pass"]
+    for key, row in first.items():
+        assert not isinstance(row, SimulationError), f"{key}: {row}"
+
+    def above(name):
+        found = {}
+        for kind, point in points[name].items():
+            row = first[(name, kind)]
+            found[(0, 0, point)] = (
+                abs(row["transition_first"]) * 1e9 * ABOVE,
+                abs(row["transition_second"]) * 1e9 * ABOVE,
+                row["delay_first"] * 1e9,
+                row["delay_second"] * 1e9,
+            )
+        return found
+
+    # Run each point at the rule, one notch off it and at the reference
+    print("step: the rule, one notch off it and the reference", flush=True)
+    second = run(
+        {
+            "rule": {},
+            "coarser step": {"step_divisor": COARSER_DIVISOR},
+            "shorter window": {"window_transitions": SHORTER_WINDOW},
+            "reference": {"fixed_step": REFERENCE_STEP, "window_transitions": REFERENCE_WINDOW},
+        },
+        above,
+    )
+    for key, row in second["rule"].items():
+        assert not isinstance(row, SimulationError), f"{key} at the rule: {row}"
+
+    # Hold the rule's smallest step of each cell in the reference's window
+    def rule_step(name):
+        return min(min(second["rule"][(name, kind)]["step_first"], second["rule"][(name, kind)]["step_second"]) for kind in POINTS)
+
+    print("step: the rule's step in the reference's window", flush=True)
+    longer = run({"longer window": {"fixed_step": rule_step, "window_transitions": REFERENCE_WINDOW}}, above)
+    second.update(longer)
+    for key, row in second["longer window"].items():
+        assert not isinstance(row, SimulationError), f"{key} in the longer window: {row}"
+    runner.close()
+    return second
 
 
 def test_comparison_misses_only_past_the_limit():
@@ -163,58 +210,92 @@ def test_nan_value_misses():
     assert misses(relative_errors(nan, POSITIVE_REFERENCE)) == ["delay_first"]
 
 
+def test_bounds_follow_each_edge():
+    print("check that each edge's bound follows its own transition, in both orders", flush=True)
+    row = {"transition_first": -3e-11, "transition_second": 1.5e-10}
+    assert step_bounds(row, 15) == {"first": pytest.approx(2e-12), "second": pytest.approx(1e-11)}
+    swapped = {"transition_first": 1.5e-10, "transition_second": -3e-11}
+    assert step_bounds(swapped, 15) == {"first": pytest.approx(1e-11), "second": pytest.approx(2e-12)}
+
+
 def error_table(title: str, pairs) -> list[str]:
     """Print the errors of (label, run, reference) triples and list the misses."""
     print(f"  {title}", flush=True)
     columns = " ".join(f"{key:>18s}" for key in COMPARED)
-    print(f"  {'point':34s} {'step ps':>8s} {'stop ns':>19s}  {columns}", flush=True)
+    print(f"  {'point':44s} {'steps ps':>17s}  {columns}", flush=True)
     failed = []
     for label, row, fine in pairs:
         errors = relative_errors(row, fine)
-        window = f"{row['stop'] * 1e9:.3f} / {fine['stop'] * 1e9:.3f}"
-        print(f"  {label:34s} {row['step'] * 1e12:8.4f} {window:>19s}  "
-              + " ".join(f"{errors[key] * 100:17.4f}%" for key in COMPARED), flush=True)
+        steps = f"{row['step_first'] * 1e12:.3f}/{row['step_second'] * 1e12:.3f}"
+        print(f"  {label:44s} {steps:>17s}  " + " ".join(f"{errors[key] * 100:17.4f}%" for key in COMPARED), flush=True)
         for key in misses(errors):
             failed.append(f"{label}: {key} {row[key]:.6g} s against {fine[key]:.6g} s ({errors[key] * 100:.3f} %)")
     return failed
 
 
 def test_every_step_keeps_to_the_rule(runs):
-    normal, second = runs
-    print("check each step against min(slew, own fastest transition) / 15", flush=True)
-    rows = [(f"{name} pair", point, row) for name, points in normal.items() for point, row in points.items()]
-    rows += [(f"{name} alone", point, row) for (name, point), row in second["at bound"].items()]
+    print(f"check each edge's step against its own transition / {decks.STEP_DIVISOR}", flush=True)
     over = []
-    for label, (slew, load), row in rows:
-        bound = step_bound(row)
-        print(f"  {label:16s} {slew:6g} ns {load:8g} pF  step {row['step'] * 1e12:8.4f} ps  "
-              f"bound {bound * 1e12:8.4f} ps", flush=True)
-        if not row["step"] <= bound * (1 + ROUNDING):
-            over.append(f"{label} at {slew:g} ns, {load:g} pF: step {row['step']:.6g} s over {bound:.6g} s")
+    for (name, kind), row in runs["rule"].items():
+        bounds = step_bounds(row, decks.STEP_DIVISOR)
+        for edge, bound in bounds.items():
+            step = row[f"step_{edge}"]
+            print(f"  {name:10s} {kind:27s} {edge:6s} step {step * 1e12:8.4f} ps  bound {bound * 1e12:8.4f} ps", flush=True)
+            if not step <= bound * (1 + ROUNDING):
+                over.append(f"{name} {kind} {edge}: step {step:.6g} s over {bound:.6g} s")
+            if not step >= bound * (1 - 0.01):
+                over.append(f"{name} {kind} {edge}: step {step:.6g} s more than 1 % under the bound {bound:.6g} s")
     assert not over, "\n".join(over)
 
 
 def test_step_rule_matches_the_reference(runs):
-    normal, second = runs
     print(f"compare the step rule with a {REFERENCE_STEP * 1e12:g} ps step, limit {TOLERANCE * 100:g} %", flush=True)
-    pairs = []
-    for (name, point), fine in second["reference"].items():
-        assert fine["step"] == pytest.approx(REFERENCE_STEP, rel=1e-4), f"{name}: reference step {fine['step']}"
-        pairs.append((f"{name} {point[0]:g} ns {point[1]:g} pF pair", normal[name][point], fine))
-        if (name, point) in second["at bound"]:
-            pairs.append((f"{name} {point[0]:g} ns {point[1]:g} pF alone", second["at bound"][(name, point)], fine))
-    failed = error_table("error against the reference; stop is run / reference", pairs)
+    pairs = [
+        (f"{name} {kind}", row, runs["reference"][(name, kind)])
+        for (name, kind), row in runs["rule"].items()
+    ]
+    failed = error_table("error against the reference", pairs)
     assert not failed, "step rule misses the reference:\n" + "\n".join(failed)
 
 
+def test_coarser_step_misses_somewhere(runs):
+    print(f"run the step one notch coarser, 1/{COARSER_DIVISOR} of the transition, and expect a miss", flush=True)
+    pairs = [
+        (f"{name} {kind}", row, runs["reference"][(name, kind)])
+        for (name, kind), row in runs["coarser step"].items()
+    ]
+    failed = error_table("error against the reference at the coarser step", pairs)
+    if not failed:
+        pytest.xfail(f"listed: a step of 1/{COARSER_DIVISOR} of the transition held {TOLERANCE * 100:g} % at every point")
+    print("  misses: " + "; ".join(failed), flush=True)
+
+
 def test_window_does_not_move_results(runs):
-    normal, second = runs
-    print(f"rerun each point at its own step in the reference's window, limit {TOLERANCE * 100:g} %", flush=True)
+    print(f"rerun each point at a step no coarser than the rule in a window of {REFERENCE_WINDOW} transitions", flush=True)
     pairs = []
-    for (name, point), longer in second["same step"].items():
-        row = normal[name][point]
-        assert longer["step"] == pytest.approx(row["step"], rel=1e-4), f"{name}: step {longer['step']}"
-        assert longer["stop"] == pytest.approx(second["reference"][(name, point)]["stop"], rel=1e-4)
-        pairs.append((f"{name} {point[0]:g} ns {point[1]:g} pF", row, longer))
-    failed = error_table("change from the window alone; stop is normal / reference", pairs)
+    for (name, kind), longer in runs["longer window"].items():
+        row = runs["rule"][(name, kind)]
+        for edge in ("first", "second"):
+            assert longer[f"step_{edge}"] <= row[f"step_{edge}"] * (1 + ROUNDING), f"{name} {kind}: coarser {edge} step"
+        pairs.append((f"{name} {kind}", longer, runs["reference"][(name, kind)]))
+    failed = error_table("error against the reference in the longer window", pairs)
     assert not failed, "results move with the window:\n" + "\n".join(failed)
+
+
+def test_shorter_window_needs_retries_or_misses(runs):
+    print(f"run a window of {SHORTER_WINDOW} transitions and expect a retry, an unsettled point or a miss", flush=True)
+    found = []
+    pairs = []
+    for (name, kind), row in runs["shorter window"].items():
+        if isinstance(row, SimulationError):
+            found.append(f"{name} {kind}: {row}")
+            continue
+        rule = runs["rule"][(name, kind)]
+        extra = row["tries_first"] + row["tries_second"] - rule["tries_first"] - rule["tries_second"]
+        if extra > 0:
+            found.append(f"{name} {kind}: {int(extra)} more tries than at the rule's window")
+        pairs.append((f"{name} {kind}", row, runs["reference"][(name, kind)]))
+    found += error_table("error against the reference in the shorter window", pairs)
+    if not found:
+        pytest.xfail(f"listed: a window of {SHORTER_WINDOW} transitions needed no retry and held at every point")
+    print("  found: " + "; ".join(found), flush=True)

@@ -59,18 +59,18 @@ def main() -> int:
         deck.pmos_sources = pmos
         text = decks.render_arc(deck)
         jobs.append(Job(f"buf_8 {name}", text, deck.row_count))
-        shapes.append(deck.order)
+        shapes.append(deck.entries())
     results = runner.run(jobs)
     runner.close()
 
     # Collect rising and falling delays in ps at each point
     delays = {}
-    for (name, _), order, rows in zip(patterns.items(), shapes, results):
+    for (name, _), entries, rows in zip(patterns.items(), shapes, results):
         if isinstance(rows, Exception):
             print(f"parked_stress: {name} failed: {rows}", file=sys.stderr)
             return 1
-        for position, index in enumerate(order):
-            delays[(name, POINTS[index])] = (rows[position]["delay_first"] * 1e12, rows[position]["delay_second"] * 1e12)
+        for position, (_, point) in enumerate(entries):
+            delays[(name, point)] = (rows[position]["delay_first"] * 1e12, rows[position]["delay_second"] * 1e12)
 
     # Print each pattern's change from fresh
     print(f"buf_8 A to X, {CORNER}, hvt, {SHIFT_V * 1e3:.0f} mV on each shifted device; change from fresh in ps")

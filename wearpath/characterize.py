@@ -28,7 +28,14 @@ REFINE_FLOOR_NS = 0.0008
 # Keep axis values short, so that the written index is the simulated point
 SIGNIFICANT = 4
 
+# Weigh a row of an arc not simulated yet as this many time points and as many again per ns of input slew,
+# close to what the first cells' rows took. The figure only orders the decks of a round.
+FIRST_ROW_POINTS = 400.0
+
 QUANTITIES = ("delay_first", "delay_second", "transition_first", "transition_second")
+
+# Guess these of a new point, in the order that a deck's guesses take
+GUESSED = ("transition_first", "transition_second", "delay_first", "delay_second")
 
 
 def rounded(value: float) -> float:
@@ -57,6 +64,12 @@ class ArcWork:
     centre: tuple[float, float]
     # (slew, load) -> (state, condition) -> values in ns and pF
     points: dict[tuple[float, float], dict[tuple[int, str], dict[str, float]]] = field(default_factory=dict)
+    # Axes whose every point is simulated in every condition
+    simulated_slews: list[float] = field(default_factory=list)
+    simulated_loads: list[float] = field(default_factory=list)
+    # Count the time points of the arc's rows so far, to weigh its next deck
+    time_points: float = 0.0
+    rows_stored: int = 0
     rounds: int = 0
     done: bool = False
     rejected: str = ""
@@ -78,6 +91,48 @@ class ArcWork:
     def grid_wanted(self) -> list[tuple[float, float]]:
         """List grid points not yet simulated in every condition."""
         return self.missing([(s, l) for s in self.slews for l in self.loads], decks.CONDITIONS)
+
+    def split_wanted(self) -> tuple[list[tuple[float, float]], list[tuple[float, float]]]:
+        """Split the wanted grid points into those wanted in every condition and those simulated fresh already."""
+        wanted = self.grid_wanted()
+        fresh_missing = self.missing(wanted, (decks.FRESH,))
+        every = [p for p in wanted if p in fresh_missing]
+        shifted = [p for p in wanted if p not in fresh_missing]
+        return every, shifted
+
+    def guess(self, state: int, condition: str, point: tuple[float, float]) -> tuple[float, ...] | None:
+        """Guess a point's two output transitions and two delays in ns from what is simulated already.
+
+        A point simulated fresh gives its own fresh values. Any other point
+        inside the simulated axes takes the bilinear value of its grid cell
+        in its own condition. None where neither applies.
+        """
+        have = self.points.get(point, {})
+        for name in (condition, decks.FRESH[0]):
+            if (state, name) in have:
+                return tuple(have[(state, name)][quantity] for quantity in GUESSED)
+        slews, loads = self.simulated_slews, self.simulated_loads
+        if len(slews) < 2 or len(loads) < 2:
+            return None
+        slew, load = point
+        if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+            return None
+        i = min(max(np.searchsorted(slews, slew) - 1, 0), len(slews) - 2)
+        k = min(max(np.searchsorted(loads, load) - 1, 0), len(loads) - 2)
+        x = (slew - slews[i]) / (slews[i + 1] - slews[i])
+        y = (load - loads[k]) / (loads[k + 1] - loads[k])
+        found = []
+        for quantity in GUESSED:
+            def f(s, l):
+                return self.value(s, l, state, condition, quantity)
+
+            found.append(
+                (1 - x) * (1 - y) * f(slews[i], loads[k])
+                + x * (1 - y) * f(slews[i + 1], loads[k])
+                + (1 - x) * y * f(slews[i], loads[k + 1])
+                + x * y * f(slews[i + 1], loads[k + 1])
+            )
+        return tuple(found)
 
     def centres_wanted(self) -> list[tuple[float, float]]:
         """List cell centres not yet simulated fresh."""
@@ -103,6 +158,7 @@ def refine(work: ArcWork) -> bool:
     Returns True when the grid grew.
     """
     slews, loads = work.slews, work.loads
+    work.simulated_slews, work.simulated_loads = list(slews), list(loads)
     slew_mids, load_mids = midpoints(slews), midpoints(loads)
     slew_worst = [0.0] * len(slew_mids)
     load_worst = [0.0] * len(load_mids)
@@ -176,8 +232,16 @@ class Characterizer:
             found += arcs_module.arcs_for(pin.function, cell.inputs, output)
         return found
 
-    def deck(self, work: ArcWork, points, conditions=decks.CONDITIONS, fixed_step=None, initial_transition=None) -> decks.ArcDeck:
-        """Describe the deck of one arc over some points."""
+    def deck(
+        self, work: ArcWork, points, conditions=decks.CONDITIONS, fresh_points=(), shifted_points=(), **options
+    ) -> decks.ArcDeck:
+        """Describe the deck of one arc over some points, with its capacitance point where the deck holds it.
+
+        The points run in every condition, the fresh points in the first
+        condition alone and the shifted points in every other. The options go
+        to the deck as they are, such as a fixed step or a first guess of the
+        output transition.
+        """
         cell = work.cell
         arc = work.arc
         side = [p for p in cell.inputs if p != arc.related_pin]
@@ -189,6 +253,8 @@ class Characterizer:
         if header.fraction("output_threshold_pct_rise") != header.fraction("output_threshold_pct_fall"):
             raise InputError("rise and fall output thresholds differ, which the arc deck does not support")
         states = [{pin: state.values.get(pin, 0) for pin in side} for state in arc.states]
+        points, fresh_points = list(points), list(fresh_points)
+        charge_point = work.centre if work.centre in points + fresh_points else None
         return decks.ArcDeck(
             cell_name=netlist.cell_name(cell, self.flavour),
             flavour=self.flavour,
@@ -199,7 +265,10 @@ class Characterizer:
             ports=cell.ports,
             side_pins=side,
             states=states,
-            points=list(points),
+            points=points,
+            fresh_points=fresh_points,
+            shifted_points=list(shifted_points),
+            charge_point=charge_point,
             model_library=str(self.kit.model_library),
             process=self.process,
             temperature=header.temperature,
@@ -211,53 +280,85 @@ class Characterizer:
             nmos_sources=netlist.sources(cell, "n"),
             pmos_sources=netlist.sources(cell, "p"),
             conditions=conditions,
-            charge=True,
-            fixed_step=fixed_step,
-            initial_transition=initial_transition,
+            **options,
         )
+
+    def cost(self, work: ArcWork, deck: decks.ArcDeck) -> float:
+        """Estimate a deck's work as transistors times time points."""
+        if work.rows_stored:
+            per_row = [work.time_points / work.rows_stored] * len(deck.entries())
+        else:
+            per_row = [FIRST_ROW_POINTS * (1.0 + slew) for _, (slew, _) in deck.entries()]
+        return len(work.cell.transistors) * len(work.arc.states) * sum(per_row)
+
+    def guesses(self, work: ArcWork, deck: decks.ArcDeck) -> dict:
+        """Guess the output transitions of every entry that earlier rounds bracket."""
+        found = {}
+        for state in range(len(work.arc.states)):
+            for condition, point in deck.entries():
+                guess = work.guess(state, deck.conditions[condition][0], point)
+                if guess is not None:
+                    found[(state, condition, point)] = guess
+        return found
 
     def store(self, work: ArcWork, deck: decks.ArcDeck, rows: list[dict[str, float]]) -> None:
         """File the rows of a deck under their points, checking the loop order."""
         vdd = self.header.voltage
+        entries = deck.entries()
+        if len(rows) != len(work.arc.states) * len(entries):
+            raise SimulationError(f"{work.label}: {len(rows)} rows for {len(work.arc.states)} states of {len(entries)} points")
         index = 0
         for state_index, state in enumerate(work.arc.states):
-            for condition in deck.conditions:
-                for position, point_index in enumerate(deck.order):
-                    row = rows[index]
-                    index += 1
-                    slew, load = deck.points[point_index]
-                    expected = (state_index, deck.conditions.index(condition), position)
-                    found = (int(row["state"]), int(row["condition"]), int(row["point"]))
-                    if found != expected:
-                        raise SimulationError(f"{work.label}: row {index} is {found}, expected {expected}")
-                    if not math.isclose(row["slew"], slew * 1e-9, rel_tol=1e-4) or not math.isclose(
-                        row["load"], load * 1e-12, rel_tol=1e-4
-                    ):
-                        raise SimulationError(f"{work.label}: row {index} echoes another slew or load")
+            for position, (condition_index, (slew, load)) in enumerate(entries):
+                row = rows[index]
+                index += 1
+                expected = (state_index, condition_index, position)
+                found = (int(row["state"]), int(row["condition"]), int(row["point"]))
+                if found != expected:
+                    raise SimulationError(f"{work.label}: row {index} is {found}, expected {expected}")
+                if not math.isclose(row["slew"], slew * 1e-9, rel_tol=1e-4) or not math.isclose(
+                    row["load"], load * 1e-12, rel_tol=1e-4
+                ):
+                    raise SimulationError(f"{work.label}: row {index} echoes another slew or load")
+                charge_here = condition_index == 0 and (slew, load) == deck.charge_point
 
-                    # Check the final step against its rule
-                    fastest = min(row["slew"], abs(row["transition_first"]), abs(row["transition_second"]))
-                    if deck.fixed_step is None and row["step"] > fastest / decks.STEP_DIVISOR * 1.001:
-                        raise MeasureFailed(
-                            f"{work.label}: the step at slew {slew:g} ns, load {load:g} pF stayed above a "
-                            f"{decks.STEP_DIVISOR}th of its fastest transition after {int(row['tries'])} tries"
-                        )
+                # Check each edge's final step against its rule
+                if deck.fixed_step is None:
+                    for edge in ("first", "second"):
+                        bound, what = abs(row[f"transition_{edge}"]), "transition"
+                        if charge_here and row["slew"] < bound:
+                            bound, what = row["slew"], "input slew"
+                        if row[f"step_{edge}"] > bound / deck.step_divisor * 1.001:
+                            raise MeasureFailed(
+                                f"{work.label}: the {edge} edge's step at slew {slew:g} ns, load {load:g} pF stayed "
+                                f"above 1/{deck.step_divisor:g} of its {what} after {int(row[f'tries_{edge}'])} tries"
+                            )
 
-                    # Check the output against the function
-                    rises_first = row["transition_first"] > 0
-                    if rises_first != (state.sense == "positive_unate") or (row["transition_second"] > 0) == rises_first:
-                        raise MeasureFailed(
-                            f"{work.label}: in state {state.when or 'none'} the output moves against the function"
-                        )
-                    values = {
-                        "delay_first": row["delay_first"] * 1e9,
-                        "delay_second": row["delay_second"] * 1e9,
-                        "transition_first": abs(row["transition_first"]) * 1e9,
-                        "transition_second": abs(row["transition_second"]) * 1e9,
-                        "capacitance_first": abs(row["charge_first"]) / vdd * 1e12,
-                        "capacitance_second": abs(row["charge_second"]) / vdd * 1e12,
-                    }
-                    work.points.setdefault((slew, load), {})[(state_index, condition[0])] = values
+                # Check the output against the function
+                rises_first = row["transition_first"] > 0
+                if rises_first != (state.sense == "positive_unate") or (row["transition_second"] > 0) == rises_first:
+                    raise MeasureFailed(
+                        f"{work.label}: in state {state.when or 'none'} the output moves against the function"
+                    )
+                values = {
+                    "delay_first": row["delay_first"] * 1e9,
+                    "delay_second": row["delay_second"] * 1e9,
+                    "transition_first": abs(row["transition_first"]) * 1e9,
+                    "transition_second": abs(row["transition_second"]) * 1e9,
+                    "step_first": row["step_first"],
+                    "step_second": row["step_second"],
+                }
+
+                # Take the capacitance from the charge point alone, whose step resolves the input ramp
+                if charge_here:
+                    if "charge_first" not in row or "charge_second" not in row:
+                        raise SimulationError(f"{work.label}: row {index} at the capacitance point has no charge")
+                    values["capacitance_first"] = abs(row["charge_first"]) / vdd * 1e12
+                    values["capacitance_second"] = abs(row["charge_second"]) / vdd * 1e12
+                condition = deck.conditions[condition_index][0]
+                work.points.setdefault((slew, load), {})[(state_index, condition)] = values
+                work.time_points += row["points_first"] + row["points_second"]
+                work.rows_stored += 1
 
     def characterize(self, names: list[str]) -> tuple[list[CellModel], list[ArcWork]]:
         """Characterise cells and return their models and the work of every arc."""
@@ -276,18 +377,24 @@ class Characterizer:
             active = [w for w in works if not w.done and not w.rejected]
             if not active:
                 break
+            # Put the round's new grid points and its cell centres in one deck
             jobs, pending = [], []
             for work in active:
-                for points, conditions, kind in (
-                    (work.grid_wanted(), decks.CONDITIONS, "grid"),
-                    (work.centres_wanted(), (decks.FRESH,), "centres"),
-                ):
-                    if not points:
-                        continue
-                    deck = self.deck(work, points, conditions)
-                    text = decks.render_arc(deck)
-                    jobs.append(Job(f"{work.label} round {work.rounds + 1} {kind}", text, deck.row_count))
-                    pending.append((work, deck))
+                every, shifted = work.split_wanted()
+                centres = work.centres_wanted()
+                if not every and not shifted and not centres:
+                    continue
+                deck = self.deck(work, every, decks.CONDITIONS, fresh_points=centres, shifted_points=shifted)
+                deck.guesses = self.guesses(work, deck)
+                text = decks.render_arc(deck)
+                jobs.append(Job(f"{work.label} round {work.rounds + 1}", text, deck.row_count))
+                pending.append((work, deck))
+
+            # Start the costliest decks first, so that no worker is left with a long one at the end
+            costs = [self.cost(work, deck) for work, deck in pending]
+            order = sorted(range(len(jobs)), key=lambda k: -costs[k])
+            jobs = [jobs[k] for k in order]
+            pending = [pending[k] for k in order]
             print(f"characterize: round with {len(jobs)} decks", flush=True)
             results = self.runner.run(jobs)
             for (work, deck), result in zip(pending, results):

@@ -10,10 +10,23 @@ import jinja2
 
 DECK_FOLDER = Path(__file__).resolve().parent.parent / "decks"
 
-# Set the step rule and the window of each point.
-STEP_DIVISOR = 15
-WINDOW_TRANSITIONS = 10
+# Set the step rule and the window of each point
+STEP_DIVISOR = 14
+WINDOW_TRANSITIONS = 5
 MAX_TRIES = 5
+
+# Take each first step this much under the guessed transition, since a shift can shorten a transition by a few percent
+STEP_MARGIN = 0.97
+
+# Give the capacitance point a longer window, since the input still draws charge while the output settles
+CHARGE_WINDOW_TRANSITIONS = 10
+
+# Break an input ramp shorter than this many steps into as many equal segments, each a
+# breakpoint that ngspice must land on. The maximum step follows the output, so the
+# segments and the tight truncation error below resolve a fast input edge and the
+# fast inner nodes that follow it. A longer ramp already holds that many steps.
+RAMP_SEGMENTS = 10
+TRUNCATION = 0.1
 
 # Start the first edge after the operating point has settled in the source.
 START_SECONDS = 20e-12
@@ -59,48 +72,90 @@ class ArcDeck:
     nmos_sources: list[str]
     pmos_sources: list[str]
     conditions: tuple = CONDITIONS
-    charge: bool = False
-    fixed_step: float | None = None
+    # Run these points in the first condition alone, such as a round's cell centres.
+    fresh_points: list[tuple[float, float]] = field(default_factory=list)
+    # Run these points in every condition but the first, such as centres that became grid points.
+    shifted_points: list[tuple[float, float]] = field(default_factory=list)
+    # Guess both output transitions and both delays of some entries in ns, keyed by (state index, condition index, point).
+    guesses: dict[tuple[int, int, tuple[float, float]], tuple[float, float, float, float]] = field(default_factory=dict)
+    # Measure the input charge at this point's first-condition entry, with a step bound by the input ramp.
+    charge_point: tuple[float, float] | None = None
+    # Hold the step fixed in seconds, one value for both edges or a pair (first, second).
+    fixed_step: float | tuple[float, float] | None = None
+    step_divisor: float = STEP_DIVISOR
+    window_transitions: float = WINDOW_TRANSITIONS
+    charge_window_transitions: float = CHARGE_WINDOW_TRANSITIONS
     # Guess the first point's output transition in ns; the input slew when None.
     initial_transition: float | None = None
-    order: list[int] = field(default_factory=list)
+
+    def entries(self) -> list[tuple[int, tuple[float, float]]]:
+        """List (condition index, point) in the deck's run order, condition by condition."""
+        every = set(self.points)
+        fresh_only = set(self.fresh_points) - every
+        shifted_only = set(self.shifted_points) - every
+        found = []
+        for index in range(len(self.conditions)):
+            block = every | (fresh_only if index == 0 else shifted_only)
+            found += [(index, point) for point in sorted(block)]
+        return found
 
     @property
     def row_count(self) -> int:
-        return len(self.states) * len(self.conditions) * len(self.points)
+        return len(self.states) * len(self.entries())
 
 
-def order_points(points: list[tuple[float, float]]) -> tuple[list[int], list[int]]:
-    """Sort points by slew then load, and give each the neighbour simulated before it.
+def neighbours(points: list[tuple[float, float]]) -> list[int]:
+    """Give each point in run order the earlier point whose output transitions are likely closest.
 
-    The neighbour is the previous point of the same slew, or else the point of
-    the nearest earlier slew at the nearest load, so that its output transition
-    is close to the one that the point will show.
+    That is the same point in the first condition, or else the previous point
+    of the same slew, or else the point of the nearest earlier slew at the
+    nearest load that is no heavier. A lighter load or a faster slew gives
+    shorter transitions, so the step taken from such a neighbour rarely needs
+    a second try.
     """
-    order = sorted(range(len(points)), key=lambda i: (points[i][0], points[i][1]))
-    neighbours = []
-    for position, index in enumerate(order):
-        slew, load = points[index]
+    found = []
+    for position, (slew, load) in enumerate(points):
+        if (slew, load) in points[:position]:
+            found.append(points.index((slew, load)))
+            continue
         best = -1
         best_distance = math.inf
         for earlier in range(position):
-            other_slew, other_load = points[order[earlier]]
+            other_slew, other_load = points[earlier]
             distance = abs(math.log(load / other_load)) + abs(math.log(slew / other_slew))
             if other_slew == slew:
                 distance -= 100.0
+            if other_load > load:
+                distance += 50.0
             if distance <= best_distance:
                 best, best_distance = earlier, distance
-        neighbours.append(best)
-    return order, neighbours
+        found.append(best)
+    return found
 
 
 def render_arc(deck: ArcDeck) -> str:
-    """Render an arc deck; rows come back in the deck's point order."""
-    if not deck.points:
+    """Render an arc deck; rows come back state by state in the order of deck.entries()."""
+    entries = deck.entries()
+    if not entries:
         raise ValueError(f"arc deck {deck.cell_name} {deck.related_pin} has no points")
-    order, neighbours = order_points(deck.points)
-    deck.order = order
-    ordered = [(deck.points[i][0], deck.points[i][1], neighbours[k]) for k, i in enumerate(order)]
+    if deck.charge_point is not None and (0, deck.charge_point) not in entries:
+        raise ValueError(f"arc deck {deck.cell_name} {deck.related_pin} lacks its charge point {deck.charge_point}")
+    near = neighbours([point for _, point in entries])
+
+    # Give each point a second neighbour where both lie below it on its slew, to extrapolate its window
+    rows = []
+    for k, (condition, point) in enumerate(entries):
+        j = near[k]
+        i = near[j] if j >= 0 else -1
+        line = [entries[n] for n in (i, j)] if i >= 0 else []
+        below = len(line) == 2 and all(c == condition and p[0] == point[0] for c, p in line)
+        second = i if below and line[0][1][1] < line[1][1][1] < point[1] else -1
+        rows.append((point[0], point[1], j, condition, int(condition == 0 and point == deck.charge_point), second))
+    guesses = []
+    for state in range(len(deck.states)):
+        for condition, point in entries:
+            first, second, delay_first, delay_second = deck.guesses.get((state, condition, point), (0.0, 0.0, 0.0, 0.0))
+            guesses.append((first, second, max(delay_first, 0.0), max(delay_second, 0.0)))
 
     # Connect the cell's ports to the bench nodes.
     nodes = []
@@ -130,7 +185,8 @@ def render_arc(deck: ArcDeck) -> str:
         side_pins=deck.side_pins,
         states=deck.states,
         conditions=deck.conditions,
-        points=ordered,
+        points=rows,
+        guesses=guesses,
         model_library=deck.model_library,
         process=deck.process,
         temperature=f"{deck.temperature:g}",
@@ -142,12 +198,16 @@ def render_arc(deck: ArcDeck) -> str:
         output_mid=f"{deck.output_mid * deck.vdd:.6g}",
         nmos_sources=deck.nmos_sources,
         pmos_sources=deck.pmos_sources,
-        charge=deck.charge,
-        fixed_step=deck.fixed_step,
+        charge=deck.charge_point is not None,
+        fixed_step=(deck.fixed_step, deck.fixed_step) if isinstance(deck.fixed_step, (int, float)) else deck.fixed_step,
         initial_transition=deck.initial_transition,
         start=f"{START_SECONDS:.6g}",
-        step_divisor=STEP_DIVISOR,
-        window_transitions=WINDOW_TRANSITIONS,
+        step_divisor=f"{deck.step_divisor:g}",
+        window_transitions=f"{deck.window_transitions:g}",
+        charge_window_transitions=f"{deck.charge_window_transitions:g}",
         max_tries=MAX_TRIES,
+        step_margin=f"{STEP_MARGIN:g}",
+        ramp_segments=RAMP_SEGMENTS,
+        truncation=f"{TRUNCATION:g}",
         settled=f"{0.98 * deck.vdd:.6g}",
     )

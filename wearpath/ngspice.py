@@ -39,10 +39,11 @@ MEASURE_FAILED = [
 ]
 
 # A tran may end in "Timestep too small" at its very last step, after every
-# measured instant. Such an abort is let pass only when the row that follows
-# shows that its window closed before the failing time.
+# measured instant. Such an abort is let pass only when the WINDOW line that the
+# deck prints after each tran shows that its window closed before the failing time.
 LATE_ABORT = re.compile(r"timestep too small; time = ([0-9.eE+-]+)", re.IGNORECASE)
 ABORTED = re.compile(r"^\s*tran simulation\(s\) aborted\s*$")
+WINDOW = re.compile(r"^WINDOW\b.*\bstop=(\S+)")
 
 # Match the lines that include a file. A .lib line with one word opens a section,
 # and one with a file and a section includes the file.
@@ -148,6 +149,20 @@ def parse_rows(output: str, expected: int, label: str = "deck") -> list[dict[str
     unparsed = []
     late_abort = None
     for number, line in enumerate(output.splitlines(), start=1):
+        if line.startswith("WINDOW "):
+            window = WINDOW.match(line)
+            try:
+                stop = parse_value(window.group(1)) if window else None
+            except ValueError:
+                stop = None
+            if stop is None:
+                unparsed.append(f"line {number}: {line.strip()}")
+            if late_abort is not None:
+                time_failed, where = late_abort
+                if stop is None or not stop < time_failed:
+                    errors.append(f"{where} (inside the measured window)")
+                late_abort = None
+            continue
         if line.startswith("ROW "):
             row = {}
             for token in line.split()[1:]:
@@ -160,9 +175,7 @@ def parse_rows(output: str, expected: int, label: str = "deck") -> list[dict[str
                     unparsed.append(f"line {number}: {line.strip()}")
                     break
             if late_abort is not None:
-                time_failed, where = late_abort
-                if "stop" not in row or not row["stop"] < time_failed:
-                    errors.append(f"{where} (inside the measured window)")
+                errors.append(f"{late_abort[1]} (no window line after it)")
                 late_abort = None
             rows.append(row)
             continue

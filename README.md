@@ -137,6 +137,28 @@ refinement stopped at 12 points per axis, with an allowance of 2 % or 0.8 ps: sl
 
 Each refinement round simulates the centre of every grid cell and compares it with the bilinear value of the four corners. The allowance is 2 % of the simulated value or 0.8 ps, whichever is larger. Each entry names an axis and the midpoint of one of its intervals, S in ns and L in pF. N is the worst miss, in allowances, of the centres on that interval, over every side state, both delays and both transitions. That axis already had 12 points, or reached 12 in the same round, so the interval was not split. Only misses above 1 are listed (1.00 is a rounded value just above 1), so each entry is a miss left in the table. The same text stands in a comment above the cell in the library and in its sample.
 
+## Measuring the cost of a cell
+
+`tools/deck_cost.py` characterises one cell as `wearpath characterize` does, in a new build folder with no cache, and prints where the ngspice time goes. Run it from the project's root with the virtual environment's Python.
+
+```sh
+.venv/bin/python tools/deck_cost.py --cell nor4_1 --jobs 2
+```
+
+It takes `--flavour`, `--corner`, `--jobs` and `--build` as the stages do, and refuses a build folder that holds a cache, since a cached deck shows no CPU. For each refinement round and in total it prints these columns.
+
+| column | meaning |
+|---|---|
+| decks | decks that ngspice ran |
+| rows | rows that they printed |
+| CPU s | user and system seconds of those ngspice runs |
+| loading s | decks times the median CPU of three runs that only load the models |
+| transients s | the CPU that is left |
+| mean points, most points | time points of a row, both edges' last tries together |
+| retried rows | rows whose slower edge took more than one try |
+
+Compare two versions of the method by running the script on each, back to back on one machine, since timings on a shared machine drift from run to run. The time points do not drift, so they compare across machines.
+
 ## Sign-off
 
 The project needs the `signoff` tool, which the chip machine carries. The project never edits, wraps or copies its checks. `make test` runs it as `signoff run signoff/fresh.toml`, and it judges the library as read by OpenSTA and Yosys, its function, its delay and slew on and off the grid against fresh ngspice runs, its capacitance and its median against the kit's tables.
