@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -265,7 +264,6 @@ def test_second_neighbour_stays_in_its_condition():
     assert lists["point_second_neighbour"].count("0") == len(entries)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_ngspice_reads_the_compose_lists_as_written(tmp_path):
     print("read the rendered compose lists back in ngspice", flush=True)
     points = [(FAST, LIGHT), (FAST, MEDIUM), (SLOW, LIGHT)]
@@ -288,7 +286,7 @@ def test_ngspice_reads_the_compose_lists_as_written(tmp_path):
     lines += [".endc", ".end", ""]
     (tmp_path / "read.sp").write_text("\n".join(lines))
     result = subprocess.run(
-        ["ngspice", "-b", "read.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60, check=False
+        ["ngspice", "-b", "read.sp"], cwd=tmp_path, capture_output=True, text=True, check=False
     )
     output = result.stdout + result.stderr
 

@@ -72,15 +72,15 @@ class ArcDeck:
     nmos_sources: list[str]
     pmos_sources: list[str]
     conditions: tuple = CONDITIONS
-    # Run these points in the first condition alone, such as a round's cell centres.
+    # Run these in the first condition alone
     fresh_points: list[tuple[float, float]] = field(default_factory=list)
-    # Run these points in every condition but the first, such as centres that became grid points.
+    # Run these in every condition but the first
     shifted_points: list[tuple[float, float]] = field(default_factory=list)
-    # Guess both output transitions and both delays of some entries in ns, keyed by (state index, condition index, point).
+    # Guess transitions and delays in ns, by (state, condition, point)
     guesses: dict[tuple[int, int, tuple[float, float]], tuple[float, float, float, float]] = field(default_factory=dict)
-    # Measure the input charge at this point's first-condition entry, with a step bound by the input ramp.
+    # Measure the input charge here, fresh
     charge_point: tuple[float, float] | None = None
-    # Hold the step fixed in seconds, one value for both edges or a pair (first, second).
+    # Fix the step in s, for both edges or as (first, second)
     fixed_step: float | tuple[float, float] | None = None
     step_divisor: float = STEP_DIVISOR
     window_transitions: float = WINDOW_TRANSITIONS
