@@ -41,7 +41,7 @@ Each side state keeps its own tables. Where an arc has more than one state, each
 Decks
 -----
 
-The deck template is ``decks/arc.sp.j2``. One deck covers one cell, flavour, corner and arc, with all its side states, so the worker pool stays balanced. Each arc gets one deck per refinement round. It holds the round's new grid points in all three conditions and the round's cell centres fresh. A centre that has become a grid point keeps its fresh rows and runs only in the two shifted conditions. The runner starts the decks of a round in order of their estimated work, the transistors of the cell times the time points that the arc's rows have taken so far, so that no worker is left with a long deck at the end.
+The deck template is ``decks/arc.sp.j2``. One deck covers one cell, flavour, corner and arc, with all its side states, so the worker pool stays balanced. Each arc gets one deck per refinement round. It holds the round's new grid points in all three conditions and the round's cell centres fresh. A centre that has become a grid point keeps its fresh rows and runs only in the two shifted conditions. The characteriser starts the decks of a round in order of their estimated work, the transistors of the cell times the time points that the arc's rows have taken so far, so that no worker is left with a long deck at the end.
 
 =========  ============================================
 condition  shifts
@@ -86,7 +86,7 @@ After each transient the deck prints a ``WINDOW`` line with the end of that edge
 Measured step and window
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``tests/test_step.py`` runs the first arc of each of the five cells, in its first state and fresh, at three points: the fastest (smallest slew and load), the slow input at the lightest load, and the fast input at the heaviest load. It compares each rule with a fixed step of 0.1 ps in a window of ten transitions. The figures below come from that test on the tree of this change, at tt_025C_1v80 and hvt, with the divisor at 14.
+``tests/test_step.py`` runs the first arc of each of the five cells, in its first state and fresh, at three points: the fastest (smallest slew and load), the slow input at the lightest load, and the fast input at the heaviest load. It compares each rule with a fixed step of 0.1 ps in a window of ten transitions. The figures below come from that test in the CI run on a clean clone of commit 69c2a07, at tt_025C_1v80 and hvt, with the divisor at 14.
 
 ==============================================  ================================  ==============================================
 run                                             worst error against 0.1 ps        where
@@ -97,7 +97,23 @@ the cell's smallest step, ten transitions       0.212 %                         
 a window of four transitions                    one more try at two points        nor4_1 and o2bb2ai_1 at the fastest point
 ==============================================  ================================  ==============================================
 
-The divisor is the smallest that held the 0.3 % limit at all fifteen points. The errors move by several hundredths of a percent with the placement of time points, so a thirteenth sits on the limit. In the same test with the divisor at 13, o2bb2ai_1's rising transition at the slow input and lightest load read 0.313 % long, and at 12 it read 0.376 % long. The run one notch coarser in the test above held, so ``test_coarser_step_misses_somewhere`` stands as a listed case that does not fail CI. At the rule's window of five transitions every point settled, and a window of four needed a second try at two points. The charge at each cell's capacitance point, in ``tests/test_capacitance.py``, lay within 0.18 % of the same point at 0.1 ps, against a limit of 0.5 %.
+The divisor is the smallest that held the 0.3 % limit at all fifteen points. The errors move by several hundredths of a percent with the placement of time points, so a thirteenth sits on the limit. In runs of the same test while the divisor was chosen, the rule at 13 read o2bb2ai_1's rising transition at the slow input and lightest load 0.313 % long, and the run at 12 read it 0.376 % long. The run one notch coarser in the test above held, so ``test_coarser_step_misses_somewhere`` stands as a listed case that does not fail CI. At the rule's window of five transitions every point settled, and a window of four needed a second try at two points. The charge at each cell's capacitance point, in ``tests/test_capacitance.py``, lay within 0.17 % of the same point at 0.1 ps, against a limit of 0.5 %.
+
+Cost
+----
+
+Every deck loads the models once, which costs about 1.7 s of CPU on the machine of the runs below, and then spends its time in transients. One deck per arc and round halves the decks of the five cells from 66 to 33, and the step and window above cut the time points of a row. You can see the split for one cell with ``tools/deck_cost.py``, which the user guide describes.
+
+The characterise stage of the five cells at tt_025C_1v80 and hvt was timed before and after this change, in two pairs run in turn, each in an empty build folder and pinned to two cores of one machine, on 2026-12-20. Before is commit 26de656, and after is commit 3e0bb12.
+
+=====  ==========  ===========  ===========
+pair   before (s)  after (s)    after/before
+=====  ==========  ===========  ===========
+1      371.2       141.9        0.382
+2      389.3       133.7        0.343
+=====  ==========  ===========  ===========
+
+On the median of the two pairs, 0.363, the stage ran 2.8 times faster, short of the threefold cut that the plan expects. The machine's speed drifted between runs, so compare only figures taken in turn like these.
 
 Row parser
 ----------

@@ -323,3 +323,35 @@ def test_empty_deck_fails():
     with pytest.raises(ValueError, match="no points") as problem:
         decks.render_arc(deck)
     print(f"  {problem.value}", flush=True)
+
+
+# Check the model loading of a real deck
+
+
+def test_deck_loads_the_combined_library(tmp_path):
+    print("render inv_1's deck and check that it loads the kit through the combined library alone", flush=True)
+    from wearpath.characterize import ArcWork, Characterizer
+    from wearpath.kit import Kit
+    from wearpath.ngspice import Runner, included_files
+
+    kit = Kit()
+    with Runner(tmp_path) as runner:
+        characterizer = Characterizer(kit, "hvt", CORNER, runner, tmp_path)
+        cell = kit.cell("inv_1", CORNER)
+        arc = characterizer.arcs(cell)[0]
+        point = (cell.slew_range[0], cell.load_range[0])
+        deck = characterizer.deck(ArcWork(cell, arc, [point[0]], [point[1]], point), [point])
+        text = decks.render_arc(deck)
+
+    # Find every line that reads a file
+    reading = [line.strip() for line in text.splitlines() if re.match(r"^\s*\.(lib|include|inc)\b", line, re.IGNORECASE)]
+    print(f"  {reading}", flush=True)
+    combined = kit.model_library
+    assert combined.parts[-3:] == ("libs.tech", "combined", "sky130.lib.spice")
+    assert reading == [f'.lib "{combined}" tt'], reading
+
+    # Check that the combined file's section brings in the kit's device models
+    files = included_files(text)
+    print(f"  the deck reads {len(files)} files through it", flush=True)
+    assert files[0] == combined.resolve()
+    assert any("sky130_fd_pr__nfet_01v8" in path.read_text(errors="replace") for path in files[1:])

@@ -49,7 +49,7 @@ export PDK_ROOT=/opt/pdk
 | `make library` | The main job. It characterises the cells in `CELLS` at every flavour in `FLAVOURS` and writes the library, the one-cell samples, the sensitivity CSVs, the grid summary and the rejected-arc list (see Outputs). |
 | `make test` | Builds the CI sample (the cells in `CELLS` at hvt), runs the threshold-shift check, pytest, `signoff run signoff/fresh.toml` and the pending-list check, and fails when any of them fails. |
 
-`make library` on the five cells at hvt took 6.1 minutes on two cores, with a peak of 140 MiB in its largest process. That was `taskset -c 2,3 make library` on a clean clone of commit 543c2f9 with an empty build folder and an empty HOME, on 2026-12-20, while the CI run of the section Budget used two other cores. Each further flavour in `FLAVOURS` adds a run of its own.
+`make library` on the five cells at hvt took 2.5 minutes on two cores, with a peak of 148 MiB in its largest process. That was `taskset -c 2,3 make library` on a clean clone of commit 69c2a07 with an empty build folder and an empty HOME, on 2026-12-20, while the CI run of the section Budget used two other cores. Each further flavour in `FLAVOURS` adds a run of its own.
 
 For CI, run `bash .ci/run`. It checks that the tools and the kit are present, runs `make setup` and then `make test` with one worker per core.
 
@@ -177,19 +177,19 @@ The committed samples `lib/samples/sky130_fd_sc_hd__inv_1.lib` and `lib/samples/
 
 ## Budget
 
-CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit 543c2f9 with an empty HOME, on 2026-12-20. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end.
+CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit 69c2a07 with an empty HOME, on 2026-12-20. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end.
 
 | stage | minutes | peak memory of its largest process |
 |---|---|---|
 | setup | 0.5 | 148 MiB |
-| characterize | 6.1 | 140 MiB |
-| vth | 0.0 | 105 MiB |
-| pytest | 1.6 | 131 MiB |
-| signoff | 0.1 | 364 MiB |
+| characterize | 2.5 | 148 MiB |
+| vth | 0.1 | 105 MiB |
+| pytest | 5.0 | 154 MiB |
+| signoff | 0.1 | 358 MiB |
 | pending | 0.0 | 12 MiB |
-| total | 8.4 | 364 MiB |
+| total | 8.2 | 358 MiB |
 
-The same stages took 14.9 minutes in all at commit 1d13328 on 2026-12-19, with characterize at 11.4. Both runs simulated the same decks apart from one comment line, so compare budget figures only between runs made back to back on one machine.
+The previous budget, from the same command on a clean clone of commit 543c2f9, gave 6.1 minutes for characterize, 1.6 for pytest and 8.4 in all. Characterize now runs one deck per arc and round with a coarser step where the output allows it (document Method, section Cost). pytest grew because the step and capacitance tests now simulate every cell's fast-input, heaviest-load point and capacitance point at a fixed step of 0.1 ps. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine.
 
 When a stage grows past its line, the sample narrows before any bound or grid is eased.
 
