@@ -102,7 +102,7 @@ The divisor is the smallest that held the 0.3 % limit at all fifteen points. The
 Cost
 ----
 
-Every deck loads the models once, which costs about 1.7 s of CPU on the machine of the runs below, and then spends its time in transients. One deck per arc and round halves the decks of the five cells from 66 to 33, and the step and window above cut the time points of a row. You can see the split for one cell with ``tools/deck_cost.py``, which the user guide describes.
+Every deck loads the models once and then spends its time in transients. ``tools/deck_cost.py`` on nor4_1 measured the loading at 1.56 s of CPU per deck (the median of three loads) on the machine of the runs below. One deck per arc and round halves the decks of the five cells from 66 to 33, and the step and window above cut the time points of a row. You can see the split for one cell with ``tools/deck_cost.py``, which the user guide describes.
 
 The characterise stage of the five cells at tt_025C_1v80 and hvt was timed before and after this change, in two pairs run in turn, each in an empty build folder and pinned to two cores of one machine, on 2026-12-20. Before is commit 26de656, and after is commit 3e0bb12.
 
