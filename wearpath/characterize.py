@@ -292,7 +292,7 @@ class Characterizer:
         return len(work.cell.transistors) * len(work.arc.states) * sum(per_row)
 
     def guesses(self, work: ArcWork, deck: decks.ArcDeck) -> dict:
-        """Guess the output transitions of every entry that earlier rounds bracket."""
+        """Guess the transitions and delays of every entry that earlier rounds bracket or simulate."""
         found = {}
         for state in range(len(work.arc.states)):
             for condition, point in deck.entries():
