@@ -248,23 +248,20 @@ def test_every_step_keeps_to_the_rule(runs):
     assert not over, "\n".join(over)
 
 
+def against_reference(runs, run: str) -> list[tuple[str, dict, dict]]:
+    """Pair every point of one kind of run with its reference."""
+    return [(f"{name} {kind}", row, runs["reference"][(name, kind)]) for (name, kind), row in runs[run].items()]
+
+
 def test_step_rule_matches_the_reference(runs):
     print(f"compare the step rule with a {REFERENCE_STEP * 1e12:g} ps step, limit {TOLERANCE * 100:g} %", flush=True)
-    pairs = [
-        (f"{name} {kind}", row, runs["reference"][(name, kind)])
-        for (name, kind), row in runs["rule"].items()
-    ]
-    failed = error_table("error against the reference", pairs)
+    failed = error_table("error against the reference", against_reference(runs, "rule"))
     assert not failed, "step rule misses the reference:\n" + "\n".join(failed)
 
 
 def test_coarser_step_misses_somewhere(runs):
     print(f"run the step one notch coarser, 1/{COARSER_DIVISOR} of the transition, and expect a miss", flush=True)
-    pairs = [
-        (f"{name} {kind}", row, runs["reference"][(name, kind)])
-        for (name, kind), row in runs["coarser step"].items()
-    ]
-    failed = error_table("error against the reference at the coarser step", pairs)
+    failed = error_table("error against the reference at the coarser step", against_reference(runs, "coarser step"))
     if not failed:
         pytest.xfail(f"listed: a step of 1/{COARSER_DIVISOR} of the transition held {TOLERANCE * 100:g} % at every point")
     print("  misses: " + "; ".join(failed), flush=True)
