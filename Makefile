@@ -1,16 +1,21 @@
 # wearpath targets
 PYTHON ?= .venv/bin/python
-WEARPATH ?= .venv/bin/wearpath
+# Run the package through Python, so that a copy of the project runs its own source
+WEARPATH ?= $(PYTHON) -m wearpath.cli
 JOBS ?= $(shell nproc)
 CORNER ?= tt_025C_1v80
 FLAVOURS ?= hvt
 CELLS ?= nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1
 LIBRARY = build/lib/fresh/$(CORNER)
+# Age the libraries by this stress file and lifetime; make test takes the CI's test input
+STRESS ?=
+LIFETIME ?= 10y
+TEST_STRESS = tests/cases/stress_test.toml
 
 # Report each stage's seconds and the peak memory of its largest process.
 MEASURE = /usr/bin/time -f "budget: $@ %e s, peak %M KiB"
 
-.PHONY: setup library characterize vth pytest signoff pending test report clean
+.PHONY: setup library characterize vth aged sensitivity age pytest signoff signoff-fresh signoff-aged pending test report clean
 
 # Make the virtual environment with the project and its dependencies.
 setup: .venv/.installed
@@ -20,14 +25,28 @@ setup: .venv/.installed
 	$(MEASURE) .venv/bin/pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
-# Characterise the built cells at every flavour in FLAVOURS.
+# Characterise the built cells at every flavour in FLAVOURS, and age them when STRESS names a stress file.
 library: setup
 	for flavour in $(FLAVOURS); do \
 	  $(WEARPATH) characterize --cells $(CELLS) --flavour $$flavour --corner $(CORNER) --jobs $(JOBS) || exit 1; \
+	  if [ -n "$(STRESS)" ]; then \
+	    $(WEARPATH) sensitivity --stress $(STRESS) --lifetime $(LIFETIME) --flavour $$flavour --corner $(CORNER) --pending signoff/pending --jobs $(JOBS) || exit 1; \
+	    $(WEARPATH) age --stress $(STRESS) --lifetime $(LIFETIME) --flavour $$flavour --corner $(CORNER) || exit 1; \
+	  fi; \
 	done
 
 characterize: setup
 	$(MEASURE) $(WEARPATH) characterize --cells $(CELLS) --flavour hvt --corner $(CORNER) --jobs $(JOBS)
+
+# Check the sensitivity tables at unseen points, then write the aged libraries, on the characterised build.
+# The fault of signoff/aged.toml runs these in a copy, so they need no set-up step.
+aged: sensitivity age
+
+sensitivity:
+	$(MEASURE) $(WEARPATH) sensitivity --stress $(or $(STRESS),$(TEST_STRESS)) --lifetime $(LIFETIME) --flavour hvt --corner $(CORNER) --pending signoff/pending --jobs $(JOBS)
+
+age:
+	$(MEASURE) $(WEARPATH) age --stress $(or $(STRESS),$(TEST_STRESS)) --lifetime $(LIFETIME) --flavour hvt --corner $(CORNER)
 
 vth: setup
 	$(MEASURE) $(WEARPATH) vth --flavour hvt --corner $(CORNER) --jobs $(JOBS)
@@ -35,18 +54,26 @@ vth: setup
 pytest: setup
 	$(MEASURE) $(PYTHON) -m pytest -s -rxX tests
 
-signoff:
+signoff: signoff-fresh signoff-aged
+
+signoff-fresh:
 	$(MEASURE) signoff run signoff/fresh.toml
 
+signoff-aged:
+	$(MEASURE) signoff run signoff/aged.toml
+
 pending: setup
-	$(MEASURE) $(PYTHON) -m wearpath.pending signoff/pending --rejected $(LIBRARY)/rejected_hvt.txt
+	$(MEASURE) $(PYTHON) -m wearpath.pending signoff/pending --rejected $(LIBRARY)/rejected_hvt.txt build/sensitivity/$(CORNER)/hvt/check/left_out.txt
 
 # Build the CI sample, then run every test and check.
-test: characterize vth pytest signoff pending
+test: characterize vth aged pytest signoff pending
 
-# Write the accuracy page from the last signoff run; RUN names that run.
+# Write the accuracy, derate and sensitivity pages from the last build and signoff run; RUN names that run.
 report: setup
 	$(PYTHON) -m wearpath.report build/signoff/fresh/report.json --run "$(RUN)" --output doc/results/fresh_$(CORNER)_hvt.rst
+	$(PYTHON) -m wearpath.report build/signoff/aged/report.json --run "$(RUN)" --output doc/results/aged_$(CORNER)_hvt.rst
+	$(PYTHON) -m wearpath.pages derates --build build --corner $(CORNER) --flavour hvt --run "$(RUN)" --output doc/results/derates_$(CORNER)_hvt.rst
+	$(PYTHON) -m wearpath.pages sensitivity --build build --corner $(CORNER) --flavour hvt --run "$(RUN)" --output doc/results/sensitivity_$(CORNER)_hvt.rst
 
 clean:
 	rm -rf build

@@ -228,16 +228,26 @@ while state < state_count
   let point = 0
   while point < point_count
 
-    * Shift every gate source of the point's condition
+    * Shift every gate source of the point's condition on top of the netlist's own shift
     if point_condition[point] ne condition
       let condition = point_condition[point]
       let shift_n = condition_n[condition]
       let shift_p = condition_p[condition]
-{%- for name in nmos_sources %}
+{%- for name, written in nmos_sources %}
+{%- if written == "0" %}
       alter {{ name }} dc = $&shift_n
+{%- else %}
+      let level = shift_n + {{ written }}
+      alter {{ name }} dc = $&level
+{%- endif %}
 {%- endfor %}
-{%- for name in pmos_sources %}
+{%- for name, written in pmos_sources %}
+{%- if written == "0" %}
       alter {{ name }} dc = $&shift_p
+{%- else %}
+      let level = shift_p + {{ written }}
+      alter {{ name }} dc = $&level
+{%- endif %}
 {%- endfor %}
     end
 

@@ -36,12 +36,12 @@ Each finding gives the failing case, its severity, the fix and where it stands.
      - One alpha and beta per arc is wrong where the slowest side state changes with the shift.
      - medium
      - Keep fresh, alpha and beta tables per side state, and let the group without ``when`` take the slowest state.
-     - Per-state tables and the group that holds the slowest state, in ``tests/test_characterize.py`` (``test_group_without_when_takes_the_slowest_state``, both orders) and ``tests/test_table.py`` (``test_slowest_both_orders``). The sensitivity check per state is not built yet and stands as ``sensitivity:hvt``.
+     - Per-state tables and the group that holds the slowest state, in ``tests/test_characterize.py`` (``test_group_without_when_takes_the_slowest_state``, both orders) and ``tests/test_table.py`` (``test_slowest_both_orders``). Each state is aged on its own and the group without ``when`` takes the slowest aged state, in ``tests/test_ageing.py`` (``test_group_without_when_takes_the_slowest_aged_state``, both orders, with a state that becomes the slowest only when aged). The sensitivity check compares every state, in ``wearpath sensitivity``.
    * - 5
      - A lifetime of zero gives zero mean and sigma, and the spread check passes 0 within 3 times 0.
      - medium
      - Refuse a lifetime of zero or less, and fail the spread check on a zero sigma or too few distinct samples.
-     - Not built yet. The aged stages stand as ``age:tt`` and the spread check as ``spread:monte-carlo``.
+     - The stress file reader refuses a lifetime of zero or less and accepts one just above zero, in ``tests/test_stress.py``. The spread check is not built yet and stands as ``spread:monte-carlo``.
    * - 6
      - One deck per cell runs on one core, so fa_1 alone takes most of the CI time.
      - high
@@ -66,7 +66,7 @@ Each finding gives the failing case, its severity, the fix and where it stands.
      - A 2.5 % refinement threshold leaves too little room for the errors that the aged tables add.
      - medium
      - Refine at 2 % and check the aged models at the run's shifts.
-     - Refinement at 2 %, in ``tests/test_characterize.py`` (a miss just past and just inside 2 %, and the 0.8 ps floor). The check of the aged models at the run's shifts is not built yet and stands as ``sensitivity:hvt`` and ``age:tt``.
+     - Refinement at 2 %, in ``tests/test_characterize.py`` (a miss just past and just inside 2 %, and the 0.8 ps floor), now over the fresh values and their changes in both shifted conditions. The sensitivity check runs the run's own shifts beside the three fixed pairs, and a miss leaves the arc out of the aged libraries. Its bound is tested just past and just inside both regimes in ``tests/test_sensitivity_check.py`` (``test_bound``), and its simulated change against a second simulation in ``tests/test_aged.py`` (``test_check_change_matches_a_second_simulation``).
    * - 11
      - The path spread check cannot see an inverted size law, and an ordered merge splits buf_8's fingers.
      - high
@@ -76,7 +76,7 @@ Each finding gives the failing case, its severity, the fix and where it stands.
      - Stressing every device at once is not the worst case and can flip the sign of an arc's ageing.
      - medium
      - Write four ages (fresh, nbti, pbti and bti), with setup at the latest and hold at the earliest.
-     - Not built yet. It stands as ``age:tt`` and ``paths:P4-hold``.
+     - The nbti, pbti and bti libraries, judged by ``signoff/aged.toml`` on the aged netlists. ``tests/test_ageing.py`` checks the shifts of each age by hand (``test_age_shifts_follow_the_stress_law``) and a negative change that stays negative in the written Liberty (``test_negative_beta_stays_negative_in_the_library_and_derates``), and ``tests/test_aged.py`` holds a derate against the aged netlist in ngspice (``test_derate_matches_the_aged_netlist``). Setup at the latest and hold at the earliest age belong to the paths and stand as ``paths:P4-hold``.
    * - 13
      - The characterisation budget of the plan was at least twice too low.
      - medium
@@ -86,7 +86,7 @@ Each finding gives the failing case, its severity, the fix and where it stands.
 Findings of the review of the changed architecture
 --------------------------------------------------
 
-The review of the changed architecture, which gave each arc edge an early and a late age and set the step and window by measurement, added five findings. Findings 16 and 18 are covered by the deck template and the budget. Findings 14, 15 and 17 belong to the early and late ages, which are not built yet, so they stand under ``age:tt``.
+The review of the changed architecture, which gave each arc edge an early and a late age and set the step and window by measurement, added five findings. Findings 16 and 18 are covered by the deck template and the budget. Findings 14, 15 and 17 belong to the early and late ages, which are not built yet, so they stand under ``age:tt:early`` and ``age:tt:late``.
 
 .. list-table::
    :header-rows: 1
@@ -101,22 +101,22 @@ The review of the changed architecture, which gave each arc edge an early and a 
      - An early set taken as the devices stressed before the edge keeps a driver that a side input holds on. With B high, nand2_1's bottom NMOS is stressed before and after the edge, so its early Y fall at 0.01 ns and 100 fF comes out 9.6 ps slower than fresh, while parking B low gives -0.2 ps. The hold library is then slower than a reachable state.
      - high
      - The early age shifts only the devices that the edge turns off, and the late age every device that conducts after the edge.
-     - Not built yet. It stands as ``age:tt``, and its test is nand2_1 with B high, early no slower than fresh at the two points of the case.
+     - Not built yet. It stands as ``age:tt:early`` and ``age:tt:late``, and its test is nand2_1 with B high, early no slower than fresh at the two points of the case.
    * - 15
      - Taking \|Vgs\| against the netlist's fourth field marks devices as stressed wrongly, because the kit writes drain and source in either order. inv_1's NMOS ``X0 VGND A Y`` reads -1.8 V with A low, so early equals late equals bti, +57.2 ps where -7.1 ps is right (Y fall, 1.5 ns, 5 fF).
      - high
      - A device conducts when its gate lies more than half the supply beyond the lower channel terminal (NMOS) or below the higher one (PMOS), whichever of them the netlist writes as source.
-     - Not built yet. It stands as ``age:tt``, and its test is that every inv_1 vector has exactly one conducting device.
+     - Not built yet. It stands as ``age:tt:early`` and ``age:tt:late``, and its test is that every inv_1 vector has exactly one conducting device.
    * - 16
      - Seven conditions at every grid point cost about 2.2 core-minutes per arc state, about 60 minutes for fa_1 alone on two cores.
      - high
      - Grid decks keep three conditions. The early and late tables get decks of their own, two conditions each, at the run's shifts.
-     - Covered for the grid. ``decks.CONDITIONS`` holds fresh, nmos50 and pmos50, and each arc gets one deck per round, which the section Budget of the user guide times. The early and late decks are not built yet and stand as ``age:tt``.
+     - Covered for the grid. ``decks.CONDITIONS`` holds fresh, nmos50 and pmos50, and each arc gets one deck per round, which the section Budget of the user guide times. The early and late decks are not built yet and stand as ``age:tt:early`` and ``age:tt:late``.
    * - 17
      - In ebufn_2's disabled vectors the operating point leaves Z floating at 0.45 or 1.34 V by leakage. That marks the output PMOS as stressed and puts it in the early set of the enable arc, 3.6 to 19.5 ps slower than fresh.
      - medium
      - Hold a floating output at each rail in turn, and let each age take the level that bounds it.
-     - Not built yet. It stands as ``age:tt`` and ``fresh:liberty:sky130_fd_sc_hd__ebufn_2/*``, and its test is the stress map of ebufn_2.
+     - Not built yet. It stands as ``age:tt:early``, ``age:tt:late`` and ``fresh:liberty:sky130_fd_sc_hd__ebufn_2/*``, and its test is the stress map of ebufn_2.
    * - 18
      - A deck that includes only part of the corner's model files no longer loads the kit through ``libs.tech/combined/sky130.lib.spice``, as the specification requires, even where its rows match at one point.
      - medium
@@ -139,7 +139,7 @@ The second review of the plan gave three cases. Each stands here in short, and y
    * - 1
      - In two inverter stages, such as those inside buf_8, let the device that drives an edge add 0.3 ps per mV and the one that opposes it remove 0.1 ps per mV, at 50 mV shifts. The four ages give 0, +10, +10 and +20 ps. An input parked low makes the next rising edge 10 ps early and one parked high makes it 30 ps late, so hold at 0 and setup at +20 both pass real violations.
      - It holds. The run ``python tools/parked_stress.py`` shifts the devices of buf_8 by 50 mV as a parked input would, at tt_025C_1v80 and hvt. At 1.5 ns and 200 fF an input parked low makes the rising edge 7.46 ps earlier than fresh and the falling edge 8.98 ps later than bti, and one parked high makes the rising edge 5.58 ps later than bti and the falling edge 11.64 ps earlier than fresh. At lighter points the gaps shrink to about 0.1 ps but keep their sign.
-     - The rule Ages in Method, and the pending row ``age:tt``.
+     - The rule Ages in Method, and the pending rows ``age:tt:early`` and ``age:tt:late``.
    * - 2
      - With a path of 1000 ps fresh and 1060 ps in its aged replay, OpenSTA given the fresh tables at an aged age reports 1000 ps, and doubled ageing reports 1120 ps. Both lie 5.7 % from the replay and pass the 10 % path limit, and no other planned check looks at the change in the library that OpenSTA reads.
      - It holds by the arithmetic of the case. It was not simulated, since the paths are not built.
@@ -170,3 +170,9 @@ These cases came up while the first cells were built. Each is fixed, and the tes
    * - Charge integrated from the exact start of the input edge read a known 2 fF capacitor 0.4 % low on the falling edge.
      - The integral starts at half the start delay.
      - ``tests/test_capacitance.py``
+   * - The deck set every gate source to its condition's shift, so a deck over an aged netlist reset the netlist's written shifts to 0 in its fresh condition.
+     - Each source is set to its written value plus the condition's shift.
+     - ``test_deck_adds_each_condition_to_the_written_shifts`` and ``test_derate_matches_the_aged_netlist`` in ``tests/test_aged.py``
+   * - Refinement on the fresh values alone left alpha and beta poorly interpolated where they bend and the fresh value does not. In the last load interval of inv_1 and nand2_1 the sensitivity check missed by up to 5 ps.
+     - Refinement also compares the change of every value in each shifted condition, so cell centres run in all three conditions.
+     - the refinement tests in ``tests/test_characterize.py`` and the sensitivity check

@@ -1,12 +1,12 @@
 Method
 ======
 
-wearpath feeds every transistor's gate through its own DC source, so that you can apply any set of threshold shifts without touching the kit's models. It derives each cell's arcs from the cell's function, simulates every arc with ngspice fresh and with every NMOS or every PMOS shifted by 50 mV, and forms per-state tables from the rows that ngspice prints. This page describes that method as it is built, so that you can judge how far the tables can be trusted. The last section holds the rules that the parts not built yet must follow.
+wearpath feeds every transistor's gate through its own DC source, so that you can apply any set of threshold shifts without touching the kit's models. It derives each cell's arcs from the cell's function, simulates every arc with ngspice fresh and with every NMOS or every PMOS shifted by 50 mV, and forms per-state tables from the rows that ngspice prints. From these tables and a stress file it writes aged libraries, after a check against ngspice at points that no grid simulated. This page describes that method as it is built, so that you can judge how far the tables can be trusted. The last section holds the rules that the parts not built yet must follow.
 
 Gate sources
 ------------
 
-Each transistor gets a DC source in series with its gate, named ``VSH_`` and the transistor's name (``VSH_X3`` for ``X3``). A positive value always degrades the device. Fresh runs hold every source at 0.
+Each transistor gets a DC source in series with its gate, named ``VSH_`` and the transistor's name (``VSH_X3`` for ``X3``). A positive value always degrades the device. Fresh runs hold every source at 0. A netlist may also be written with shifts in its sources, as the aged netlists are. A deck over such a netlist sets each source to its written value plus the shift of the condition, so a fresh condition keeps the written shifts and never resets them to 0.
 
 ============  ===========================  =========================================
 device        source, positive node first  effect of a positive value dV
@@ -41,7 +41,7 @@ Each side state keeps its own tables. Where an arc has more than one state, each
 Decks
 -----
 
-The deck template is ``decks/arc.sp.j2``. One deck covers one cell, flavour, corner and arc, with all its side states, so the worker pool stays balanced. Each arc gets one deck per refinement round. It holds the round's new grid points in all three conditions and the round's cell centres fresh. A centre that has become a grid point keeps its fresh rows and runs only in the two shifted conditions. The characteriser starts the decks of a round in order of their estimated work, the transistors of the cell times the time points that the arc's rows have taken so far, so that no worker is left with a long deck at the end.
+The deck template is ``decks/arc.sp.j2``. One deck covers one cell, flavour, corner and arc, with all its side states, so the worker pool stays balanced. Each arc gets one deck per refinement round. It holds the round's new grid points and the round's cell centres, all in the three conditions. The characteriser starts the decks of a round in order of their estimated work, the transistors of the cell times the time points that the arc's rows have taken so far, so that no worker is left with a long deck at the end.
 
 =========  ============================================
 condition  shifts
@@ -79,7 +79,7 @@ Where the output should settle before the input ramp ends, the window ends early
 
 Where an edge has not settled, it quadruples its window and runs again. Where its own transition comes out shorter than fourteen steps, it runs again with a step of a fourteenth of that transition. An edge that has still not settled after its fifth try prints an ``UNSETTLED`` line, which rejects its arc. An edge whose transition still calls for a finer step after its fifth try also rejects its arc, when its rows are filed.
 
-The capacitance point is the centre of the arc's first grid, in the fresh condition. Its step is also at most a fourteenth of the input slew, and its window always runs the whole ramp and ten output transitions after it, since the input still draws charge while the output settles.
+The capacitance point is the centre of the arc's first grid, in every condition. Its step is also at most a fourteenth of the input slew, and its window always runs the whole ramp and ten output transitions after it, since the input still draws charge while the output settles.
 
 After each transient the deck prints a ``WINDOW`` line with the end of that edge's window. Each point then prints one line that starts with ``ROW``. It echoes the state, condition, point, requested slew and load, and gives for each edge the step, the end of the window, the number of tries and the number of time points, then the output levels, the measured input slews, both delays and both transitions. The capacitance point also gives the charge drawn from the input source on each edge.
 
@@ -152,17 +152,64 @@ Grid
 
 Each axis starts with 7 points spaced geometrically over the kit's index range for that cell, the smallest to the largest index value of its timing tables. Axis values are rounded to 4 significant digits, so the index written in the Liberty is the point that was simulated.
 
-Each round simulates every cell centre of the grid fresh, at the geometric midpoint of its slew interval and of its load interval. It compares both delays and both transitions of every state with the bilinear value of the four corners. A centre misses when the difference exceeds 2 % of the simulated value or 0.8 ps, whichever is larger. The 0.8 ps floor is the same share of ``signoff``'s 2 ps as 2 % is of its 5 %. Where a centre misses, both of its intervals are split at their midpoints, worst first, up to 12 points per axis. Rounds continue until no arc's grid grows. A grid that stops at 12 points with a miss left is noted in ``grids_hvt.txt`` and in a comment above the cell in the Liberty. The note names the midpoint of each interval left unsplit and its worst miss as a multiple of the allowance.
+Each round simulates every cell centre of the grid in the three conditions, at the geometric midpoint of its slew interval and of its load interval. It compares both delays and both transitions of every state with the bilinear value of the four corners, the fresh value and, in each shifted condition, its change from fresh. A centre misses when the difference exceeds 2 % of the simulated value or change, or 0.8 ps, whichever is larger. The changes are what alpha and beta interpolate. On the first grids they missed where the fresh values did not, in the last load interval of inv_1 and nand2_1, and the sensitivity check then missed there by up to 5 ps. The 0.8 ps floor is the same share of ``signoff``'s 2 ps as 2 % is of its 5 %. Where a centre misses, both of its intervals are split at their midpoints, worst first, up to 12 points per axis. Rounds continue until no arc's grid grows. A grid that stops at 12 points with a miss left is noted in ``grids_hvt.txt`` and in a comment above the cell in the Liberty. The note names the midpoint of each interval left unsplit and its worst miss as a multiple of the allowance, over the fresh values and the changes.
 
 Capacitance
 -----------
 
-Input capacitance is the charge drawn from the driving source divided by the supply, measured at the capacitance point, the centre point of the first grid in the fresh condition. Only that point measures charge, with the step and window that the section Step and window gives it. The integral runs from half the start delay to the end of the window, so that it does not begin on the source's breakpoint, which read 0.4 % low in the test with a known capacitor. The rising input gives ``rise_capacitance`` and the falling input ``fall_capacitance``. Each takes the larger value over the side states, and the pin's ``capacitance`` is the larger of the two.
+Input capacitance is the charge drawn from the driving source divided by the supply, measured at the capacitance point, the centre point of the first grid, in each of the three conditions. Only that point measures charge, with the step and window that the section Step and window gives it. The integral runs from half the start delay to the end of the window, so that it does not begin on the source's breakpoint, which read 0.4 % low in the test with a known capacitor. The rising input gives ``rise_capacitance`` and the falling input ``fall_capacitance``. Each takes the larger value over the arcs of the pin and their side states, and the pin's ``capacitance`` is the larger of the two. An aged library models each capacitance as its delays are modelled, from the fresh value and the changes in the two shifted conditions (section Aged libraries).
 
 Sensitivity tables
 ------------------
 
-alpha is the change of a table value when every NMOS is shifted by 50 mV, divided by 50 mV, and beta the same for every PMOS. You find both in ps per mV at every grid point, per arc, side state and table, in one CSV per cell under ``build/sensitivity/CORNER/FLAVOUR/``. The columns are ``related_pin``, ``output``, ``when``, ``table``, ``slew_ns``, ``load_pf``, ``fresh_ns``, ``alpha_ps_per_mv`` and ``beta_ps_per_mv``. The check of these tables and the aged libraries stand on the pending list.
+alpha is the change of a table value when every NMOS is shifted by 50 mV, divided by 50 mV, and beta the same for every PMOS. You find both in ps per mV at every grid point, per arc, side state and table, in one CSV per cell under ``build/sensitivity/CORNER/FLAVOUR/``. The columns are ``related_pin``, ``output``, ``when``, ``table``, ``slew_ns``, ``load_pf``, ``fresh_ns``, ``alpha_ps_per_mv`` and ``beta_ps_per_mv``. The characterise stage also writes every modelled arc's tables in all three conditions, with each state's capacitances, to ``build/tables/CORNER/FLAVOUR.json``, which the sensitivity check and the age stage read.
+
+Stress file
+-----------
+
+The stress file is TOML with one table per device model, named by the model's full name. wearpath ships no stress values, and ``tests/cases/stress_test.toml`` is a test input, not sky130 data.
+
+======================  ==========================================================
+key                     meaning
+======================  ==========================================================
+``mechanism``           ``NBTI`` for a PMOS model, ``PBTI`` for an NMOS model
+``a_mV``                the mean threshold shift at t = 1 s, in mV
+``n``                   the time exponent
+``A_sqrt_mV``           the local spread, sigma = A sqrt(mu), at the reference area
+``reference_area_um2``  the device area W L at which A holds
+======================  ==========================================================
+
+The mean shift of a transistor of model m at the lifetime t is mu_m = a_m t^n_m. You give the lifetime with a unit, ``s``, ``h``, ``d`` or ``y`` (a year of 365.25 days), as in ``10y``. The reader refuses, with a line that names the file and the key, a missing or garbled file, a missing or unknown key, a value of the wrong type, a mechanism that does not fit the model's polarity, a value of a, n, A or area that is not positive, and a device model of the tables that has no entry. It refuses a lifetime of zero or less, since a zero lifetime gives zero shift and zero spread (Design review, finding 5).
+
+Aged libraries
+--------------
+
+``wearpath age`` writes three uniform ages from the stored tables and a stress file, with no new simulation. The flavours use one NMOS and one PMOS model each, so each age has one NMOS shift mu_n and one PMOS shift mu_p.
+
+=====  ========================================
+age    shifts
+=====  ========================================
+nbti   every PMOS by mu_p of its model
+pbti   every NMOS by mu_n of its model
+bti    every NMOS by mu_n and every PMOS by mu_p
+=====  ========================================
+
+Each aged table value is the fresh value plus alpha mu_n plus beta mu_p, at every grid point of the table. Each side state is aged on its own, and the group without ``when`` takes the slowest aged state at each point, so a state that was faster fresh can set the aged group (Design review, finding 4). A change that speeds an arc up stays negative. Nothing is clamped. Each input capacitance is aged the same way, from the capacitance point's values in the three conditions, and each pin takes the largest aged value over its arcs and states.
+
+The library of each age goes to ``build/lib/AGE/CORNER/wearpath_FLAVOUR.lib``, with the kit's header value for value and comments that give the stress file's SHA-256, the lifetime and the age's shifts. Beside it, ``derates_FLAVOUR.csv`` lists every table point of every group with its fresh and aged value and the change in ps and in % of the fresh value. The stage also writes each cell's aged netlist to ``build/aged/CORNER_AGE/CELLNAME.sp``. It is the cell's subcircuit in the kit's port order with every gate source at the age's shift, and ``signoff`` simulates it at the aged corners of ``signoff/aged.toml``.
+
+An arc that the sensitivity check leaves out is in no aged library, and a cell that loses all its arcs is left out with it. The age stage reads the check's result and refuses to run when the check was made for another stress file, lifetime or set of tables.
+
+Sensitivity check
+-----------------
+
+``wearpath sensitivity`` checks alpha and beta against ngspice at points that no grid, centre or refinement simulated. On each axis of an arc it takes the point one third of the way, geometrically, into the first, the middle and the last interval, and it pairs them on the diagonal, so each arc has three check points. At each point it simulates every state fresh, at the shift pairs (dVn, dVp) of (50, 50), (10, 50) and (50, 10) mV, and at the run's own shifts, mu_n and mu_p of the bti age. The unequal pairs tell alpha from beta in both directions. For every state, table and pair, the simulated change from fresh must equal alpha dVn plus beta dVp, each interpolated bilinearly, within 5 % of the simulated change or 2 ps, whichever is larger. That is the specification's bound for this check.
+
+The check's decks step each edge by a fifty-sixth of its output transition, four times finer than the grid's. In a trial run that is not kept, at the slowest inputs of nor4_1, o2bb2ai_1 and buf_8, changes under 15 ps moved by up to 0.45 ps between the two steps and changes near 160 ps by up to 1.2 ps. The finer step keeps that out of a bound whose floor is 2 ps.
+
+The check writes every comparison to ``build/sensitivity/CORNER/FLAVOUR/check/comparisons.csv`` and its result to ``result.json`` in the same folder. An arc that misses at any pair is left out of every aged library and listed in ``left_out.txt`` as ``arc:aged/CELLNAME/PIN-OUT`` with its worst miss. The check fails when a left-out arc has no row of exactly that key in the pending list that you give with ``--pending``, so a new miss always fails and a known one stands on the list with its measured error.
+
+Where the model misses, the cause is the model itself. At the slowest inputs the change of a rising transition grows faster than the shift, so a 10 mV shift moves it by less than a fifth of the 50 mV change that beta is taken from. The shifts of the two polarities also interact at heavy loads, which a sum of alpha and beta cannot hold. Each arc left out stands on ``signoff/pending`` with its error, and the sensitivity page under ``doc/results`` gives every arc's worst error from the run that it names.
 
 Liberty header
 --------------
@@ -175,7 +222,7 @@ Rules for parts not built yet
 The second review of the plan (issue 4) gave three cases that the parts below must handle. Each part follows its rule when it is built, and until then stands on the pending list.
 
 Ages
-   BTI stresses a transistor while it conducts, so the level at which a net rests decides which devices age. Besides fresh, nbti, pbti and bti, each arc edge therefore gets an early and a late age. The early age shifts only the transistors that the edge turns off, and the late age every transistor that conducts after the edge. A driver that a side input holds on conducts before and after the edge, so it ages in the late set and never in the early one (Design review, finding 14). A transistor conducts when its gate lies more than half the supply above the lower of its two channel terminals (NMOS) or below the higher one (PMOS), whichever of them the netlist writes as source (finding 15). An output that floats in a vector is held at each rail in turn, and each age takes the level that bounds it (finding 17). Hold is judged at the early age and setup at the late one. The early and late tables are simulated directly at the run's shifts, two conditions in decks of their own, so the grid decks keep their three conditions (finding 16). The run ``python tools/parked_stress.py`` shows the need on buf_8, where both parked levels leave the span of the four ages by up to 11.64 ps at 1.5 ns and 200 fF (Design review, section Second review of the plan, case 1). The aged libraries stand as ``age:tt``.
+   BTI stresses a transistor while it conducts, so the level at which a net rests decides which devices age. Besides fresh, nbti, pbti and bti, each arc edge therefore gets an early and a late age. The early age shifts only the transistors that the edge turns off, and the late age every transistor that conducts after the edge. A driver that a side input holds on conducts before and after the edge, so it ages in the late set and never in the early one (Design review, finding 14). A transistor conducts when its gate lies more than half the supply above the lower of its two channel terminals (NMOS) or below the higher one (PMOS), whichever of them the netlist writes as source (finding 15). An output that floats in a vector is held at each rail in turn, and each age takes the level that bounds it (finding 17). Hold is judged at the early age and setup at the late one. The early and late tables are simulated directly at the run's shifts, two conditions in decks of their own, so the grid decks keep their three conditions (finding 16). The run ``python tools/parked_stress.py`` shows the need on buf_8, where both parked levels leave the span of the four ages by up to 11.64 ps at 1.5 ns and 200 fF (Design review, section Second review of the plan, case 1). The early and late ages stand as ``age:tt:early`` and ``age:tt:late``.
 
 Paths
    A wrong library path or a writer fault can hand OpenSTA the fresh tables at an aged age, and a fault can double the ageing. Both pass the 10 % limit on the whole delay whenever ageing adds less than about a tenth to the path's delay. For every path and age, the change from fresh to aged in OpenSTA is therefore compared with the change in the ngspice replay, beside the limit on the whole delay. A missing or doubled change misses by the whole change and a wrong sign by twice it, so the limit on the change lies well below the change itself. The paths stand as ``paths:P1-mixed`` to ``paths:P4-hold``.

@@ -75,17 +75,29 @@ def work_with(slew_count: int, load_count: int, arc: Arc | None = None) -> ArcWo
     return ArcWork(made_up_cell(), arc or one_state_arc(), list(slews), list(loads), centre)
 
 
+# Give each shifted condition a change that is bilinear too, about 10 ps in nmos50, where the 0.8 ps
+# floor rules, and about 80 ps in pmos50, where 2 % of the change does
+CHANGES = {"fresh": (0.0, 0.0), "nmos50": (0.010, 0.002), "pmos50": (0.080, -0.003)}
+
+
+def change(condition: str, slew: float, load: float) -> float:
+    """Give a condition's change from fresh in ns, bilinear in slew and load."""
+    base, slope = CHANGES[condition]
+    return base + slope * slew + 0.5 * slope * load + slope * slew * load
+
+
 def fill(work: ArcWork, value) -> None:
-    """Fill the grid and every cell centre, fresh, from value(state, quantity, slew, load)."""
+    """Fill the grid and every cell centre in every condition, from value(state, quantity, slew, load)."""
     slews = work.slews + midpoints(work.slews)
     loads = work.loads + midpoints(work.loads)
     for slew in slews:
         for load in loads:
             for state in range(len(work.arc.states)):
-                values = {q: value(state, q, slew, load) for q in QUANTITIES}
-                values["capacitance_first"] = 0.002
-                values["capacitance_second"] = 0.002
-                work.points.setdefault((slew, load), {})[(state, "fresh")] = values
+                for condition in CHANGES:
+                    values = {q: value(state, q, slew, load) + change(condition, slew, load) for q in QUANTITIES}
+                    values["capacitance_first"] = 0.002
+                    values["capacitance_second"] = 0.002
+                    work.points.setdefault((slew, load), {})[(state, condition)] = values
 
 
 def predicted(work: ArcWork, quantity: str, i: int, k: int) -> float:
@@ -103,9 +115,11 @@ def predicted(work: ArcWork, quantity: str, i: int, k: int) -> float:
 
 
 def set_centre(work: ArcWork, i: int, k: int, quantity: str, value: float, state: int = 0) -> None:
-    """Overwrite one quantity at the centre of cell (i, k)."""
+    """Overwrite one fresh quantity at the centre of cell (i, k), moving every condition with it."""
     centre = (midpoints(work.slews)[i], midpoints(work.loads)[k])
-    work.points[centre][(state, "fresh")][quantity] = value
+    moved = value - work.points[centre][(state, "fresh")][quantity]
+    for condition in CHANGES:
+        work.points[centre][(state, condition)][quantity] += moved
 
 
 def missed(work: ArcWork, i: int, k: int, quantity: str, share: float, sign: float = 1.0) -> float:
@@ -117,6 +131,11 @@ def missed(work: ArcWork, i: int, k: int, quantity: str, share: float, sign: flo
 
 def exact(state, quantity, slew, load):
     return bilinear(quantity, slew, load)
+
+
+def large(state, quantity, slew, load):
+    """Give bilinear values near 5 ns, whose 2 % allowance dwarfs any miss of a change."""
+    return 5.0 + bilinear(quantity, slew, load)
 
 
 def test_bilinear_table_does_not_grow():
@@ -230,11 +249,58 @@ def test_miss_in_second_state_grows():
     work = work_with(3, 3, two_state_arc())
     slews = list(work.slews)
     fill(work, exact)
-    centre = (midpoints(work.slews)[1], midpoints(work.loads)[0])
     value = predicted(work, "transition_second", 1, 0) / (1.0 - 0.021)
-    work.points[centre][(1, "fresh")]["transition_second"] = value
+    set_centre(work, 1, 0, "transition_second", value, state=1)
     assert refine(work)
     assert work.slews == sorted(slews + [midpoints(slews)[1]])
+
+
+def change_at_centre(work: ArcWork, condition: str, i: int, k: int, quantity: str) -> tuple[float, float]:
+    """Give the simulated and bilinear change of one centre in a shifted condition, in ns."""
+    slews, loads = work.slews, work.loads
+    centre = (midpoints(slews)[i], midpoints(loads)[k])
+    simulated = work.points[centre][(0, condition)][quantity] - work.points[centre][(0, "fresh")][quantity]
+    x = (centre[0] - slews[i]) / (slews[i + 1] - slews[i])
+    y = (centre[1] - loads[k]) / (loads[k + 1] - loads[k])
+
+    def corner(s, l):
+        return work.points[(s, l)][(0, condition)][quantity] - work.points[(s, l)][(0, "fresh")][quantity]
+
+    bilinear_change = (
+        (1 - x) * (1 - y) * corner(slews[i], loads[k])
+        + x * (1 - y) * corner(slews[i + 1], loads[k])
+        + (1 - x) * y * corner(slews[i], loads[k + 1])
+        + x * y * corner(slews[i + 1], loads[k + 1])
+    )
+    return simulated, bilinear_change
+
+
+@pytest.mark.parametrize("share, grows", [(0.021, True), (0.019, False)])
+def test_miss_of_a_change_past_two_percent_grows(share, grows):
+    condition = "pmos50"
+    print(f"refine a table whose {condition} change misses by {share:.1%} of itself at one centre", flush=True)
+    work = work_with(3, 3)
+    slews = list(work.slews)
+    fill(work, large)
+
+    # Move the shifted value alone, so that the fresh value stays bilinear
+    simulated, bilinear_change = change_at_centre(work, condition, 1, 1, "delay_first")
+    wanted = bilinear_change / (1.0 - share)
+    centre = (midpoints(work.slews)[1], midpoints(work.loads)[1])
+    work.points[centre][(0, condition)]["delay_first"] += wanted - simulated
+    print(f"  change {1000 * wanted:.3f} ps against a bilinear {1000 * bilinear_change:.3f} ps", flush=True)
+    assert refine(work) == grows
+    assert work.slews == (sorted(slews + [midpoints(slews)[1]]) if grows else slews)
+
+
+@pytest.mark.parametrize("miss_ps, grows", [(0.81, True), (0.79, False)])
+def test_miss_of_a_small_change_takes_the_floor(miss_ps, grows):
+    print(f"refine a table whose nmos50 change of about 10 ps misses by {miss_ps} ps at one centre", flush=True)
+    work = work_with(3, 3)
+    fill(work, exact)
+    centre = (midpoints(work.slews)[0], midpoints(work.loads)[1])
+    work.points[centre][(0, "nmos50")]["transition_second"] += miss_ps / 1000.0
+    assert refine(work) == grows
 
 
 # Name the table that each quantity of a negative-unate state fills.
@@ -516,7 +582,7 @@ def made_up_rows(deck: decks.ArcDeck, transitions=(0.05, 0.08), charge="charge p
     rows = []
     for state in range(len(deck.states)):
         for position, (condition, (slew, load)) in enumerate(deck.entries()):
-            charge_here = condition == 0 and (slew, load) == deck.charge_point
+            charge_here = (slew, load) == deck.charge_point
             bound_first = min(first, slew) if charge_here else first
             bound_second = min(second, slew) if charge_here else second
             row = {
@@ -604,7 +670,7 @@ def test_step_check_at_the_charge_point_takes_the_slew(characterizer, edge, fact
     rows[0][f"step_{edge}"] = slew * 1e-9 / deck.step_divisor * factor
     if passes:
         characterizer.store(work, deck, rows)
-        print("  stored, with the shifted rows stepped by their transitions", flush=True)
+        print("  stored", flush=True)
     else:
         with pytest.raises(MeasureFailed, match=f"the {edge} edge's step") as problem:
             characterizer.store(work, deck, rows)
@@ -636,7 +702,7 @@ def test_charge_point_row_without_charge_fails(characterizer):
 
 
 def test_capacitance_is_filed_at_the_charge_point_alone(characterizer):
-    print("store rows that all carry a charge, of a deck with its charge point and one more point", flush=True)
+    print("store rows that all carry a charge, of a deck with its charge point and one more point, in every condition", flush=True)
     work = work_with(3, 3)
     other = (work.slews[2], work.loads[0])
     work, deck = charge_deck(characterizer, [work.centre, other])
@@ -649,13 +715,13 @@ def test_capacitance_is_filed_at_the_charge_point_alone(characterizer):
         for (state, condition), values in by_key.items():
             has = "capacitance_first" in values or "capacitance_second" in values
             print(f"  {point} {condition}: {'capacitance' if has else 'no capacitance'}", flush=True)
-            if point == work.centre and condition == "fresh":
+            if point == work.centre:
                 assert values["capacitance_first"] == pytest.approx(CHARGE_COULOMBS / vdd * 1e12)
                 assert values["capacitance_second"] == pytest.approx(CHARGE_COULOMBS / vdd * 1e12)
                 filed += 1
             else:
                 assert not has
-    assert filed == 1
+    assert filed == 3
     assert len(work.points) == 2 and all(len(by_key) == 3 for by_key in work.points.values())
 
 
@@ -774,7 +840,7 @@ def test_characterize_starts_the_costliest_deck_first(tmp_path, names):
     for job in runner.jobs:
         work = by_label[job.label.removesuffix(" round 1")]
         every, shifted = work.split_wanted()
-        deck = characterizer.deck(work, every, fresh_points=work.centres_wanted(), shifted_points=shifted)
+        deck = characterizer.deck(work, every + work.centres_wanted(), shifted_points=shifted)
         costs.append(characterizer.cost(work, deck))
         assert deck.row_count == job.rows
     print(f"  costs in run order: {costs}", flush=True)

@@ -224,9 +224,10 @@ def test_rendered_compose_lists_are_non_negative():
     assert second[heavy_first] == str(entries.index((0, (FAST, LIGHT))) + 1)
     assert [value for position, value in enumerate(second) if position != heavy_first] == ["0"] * len(entries)
 
-    # Check the charge flag and the one guess, state by state
+    # Check the charge flag in every condition and the one guess, state by state
     charge = lists["point_charge"]
-    assert charge[entries.index((0, (FAST, MEDIUM)))] == "1" and charge.count("1") == 1
+    flagged = [entries.index((condition, (FAST, MEDIUM))) for condition in range(3)]
+    assert [charge[k] for k in flagged] == ["1"] * 3 and charge.count("1") == 3
     guess = lists["point_guess_first"]
     assert len(guess) == 2 * len(entries) + 1
     assert guess[len(entries) + entries.index((2, (FAST, HEAVY)))] == "8e-11"
@@ -300,9 +301,10 @@ def test_ngspice_reads_the_compose_lists_as_written(tmp_path):
         assert [float(value) for value in read] == [float(value) for value in lists[name]]
 
 
-def test_charge_point_outside_the_first_condition_fails():
-    print("render a deck whose charge point runs in the shifted conditions alone", flush=True)
-    deck = made_up_deck([(FAST, LIGHT)], shifted_points=[(SLOW, HEAVY)], charge_point=(SLOW, HEAVY))
+@pytest.mark.parametrize("where", ["shifted_points", "fresh_points"])
+def test_charge_point_missing_a_condition_fails(where):
+    print(f"render a deck whose charge point is one of its {where} alone", flush=True)
+    deck = made_up_deck([(FAST, LIGHT)], charge_point=(SLOW, HEAVY), **{where: [(SLOW, HEAVY)]})
     with pytest.raises(ValueError, match="charge point") as problem:
         decks.render_arc(deck)
     print(f"  {problem.value}", flush=True)

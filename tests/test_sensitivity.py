@@ -1,14 +1,11 @@
 """Sensitivity tables against a second simulation"""
 
 import csv
-from pathlib import Path
 
 import pytest
 
-from wearpath import characterize, decks, netlist
-from wearpath.characterize import ArcWork, Characterizer
-from wearpath.kit import Kit
-from wearpath.ngspice import Job, Runner
+from wearpath import decks, netlist
+from wearpath.ngspice import Job
 
 CORNER = "tt_025C_1v80"
 
@@ -18,20 +15,10 @@ AGREEMENT = 0.03
 
 
 @pytest.fixture(scope="module")
-def inverter(tmp_path_factory):
-    """Characterise inv_1 on a 2 by 2 grid and read its sensitivity CSV."""
-    build = tmp_path_factory.mktemp("sensitivity")
-    saved = characterize.GRID_POINTS, characterize.MAX_AXIS_POINTS
-    characterize.GRID_POINTS, characterize.MAX_AXIS_POINTS = 2, 2
-    try:
-        kit = Kit()
-        runner = Runner(build)
-        characterizer = Characterizer(kit, "hvt", CORNER, runner, build)
-        print("characterising inv_1 on a 2 by 2 grid")
-        models, works = characterizer.characterize(["inv_1"])
-        paths = characterizer.write_sensitivity(works, build / "sensitivity")
-    finally:
-        characterize.GRID_POINTS, characterize.MAX_AXIS_POINTS = saved
+def inverter(small_inverter):
+    """Read the sensitivity CSV of inv_1 on its 2 by 2 grid."""
+    build, kit, characterizer, works = small_inverter
+    paths = characterizer.write_sensitivity(works, build / "sensitivity")
     with paths[0].open() as stream:
         rows = list(csv.DictReader(stream))
     return kit, characterizer, works[0], rows

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import csv
+import json
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -135,9 +136,9 @@ class ArcWork:
         return tuple(found)
 
     def centres_wanted(self) -> list[tuple[float, float]]:
-        """List cell centres not yet simulated fresh."""
+        """List cell centres not yet simulated in every condition."""
         centres = [(s, l) for s in midpoints(self.slews) for l in midpoints(self.loads)]
-        return self.missing(centres, (decks.FRESH,))
+        return self.missing(centres, decks.CONDITIONS)
 
     def value(self, slew: float, load: float, state: int, condition: str, quantity: str) -> float:
         return self.points[(slew, load)][(state, condition)][quantity]
@@ -170,18 +171,22 @@ def refine(work: ArcWork) -> bool:
             y = (load_middle - loads[k]) / (loads[k + 1] - loads[k])
             for state in range(len(work.arc.states)):
                 for quantity in QUANTITIES:
-                    def f(s, l):
-                        return work.value(s, l, state, "fresh", quantity)
+                    for condition in decks.CONDITIONS:
+                        def f(s, l):
+                            value = work.value(s, l, state, condition[0], quantity)
+                            if condition is not decks.FRESH:
+                                value -= work.value(s, l, state, decks.FRESH[0], quantity)
+                            return value
 
-                    predicted = (
-                        (1 - x) * (1 - y) * f(slews[i], loads[k])
-                        + x * (1 - y) * f(slews[i + 1], loads[k])
-                        + (1 - x) * y * f(slews[i], loads[k + 1])
-                        + x * y * f(slews[i + 1], loads[k + 1])
-                    )
-                    ratio = miss_ratio(predicted, f(slew_middle, load_middle))
-                    slew_worst[i] = max(slew_worst[i], ratio)
-                    load_worst[k] = max(load_worst[k], ratio)
+                        predicted = (
+                            (1 - x) * (1 - y) * f(slews[i], loads[k])
+                            + x * (1 - y) * f(slews[i + 1], loads[k])
+                            + (1 - x) * y * f(slews[i], loads[k + 1])
+                            + x * y * f(slews[i + 1], loads[k + 1])
+                        )
+                        ratio = miss_ratio(predicted, f(slew_middle, load_middle))
+                        slew_worst[i] = max(slew_worst[i], ratio)
+                        load_worst[k] = max(load_worst[k], ratio)
 
     # Split missed intervals, worst first, within the cap
     grew = False
@@ -233,14 +238,17 @@ class Characterizer:
         return found
 
     def deck(
-        self, work: ArcWork, points, conditions=decks.CONDITIONS, fresh_points=(), shifted_points=(), **options
+        self, work: ArcWork, points, conditions=decks.CONDITIONS, fresh_points=(), shifted_points=(), shifts=None, **options
     ) -> decks.ArcDeck:
         """Describe the deck of one arc over some points, with its capacitance point where the deck holds it.
 
         The points run in every condition, the fresh points in the first
-        condition alone and the shifted points in every other. The options go
-        to the deck as they are, such as a fixed step or a first guess of the
-        output transition.
+        condition alone and the shifted points in every other. The capacitance
+        point is the arc's centre where it runs in every condition. Shifts in V
+        by transistor name are written into the netlist's gate sources, and each
+        condition adds its own shift on top of them. The options go to the deck
+        as they are, such as a fixed step or a first guess of the output
+        transition.
         """
         cell = work.cell
         arc = work.arc
@@ -254,14 +262,19 @@ class Characterizer:
             raise InputError("rise and fall output thresholds differ, which the arc deck does not support")
         states = [{pin: state.values.get(pin, 0) for pin in side} for state in arc.states]
         points, fresh_points = list(points), list(fresh_points)
-        charge_point = work.centre if work.centre in points + fresh_points else None
+        charge_point = work.centre if work.centre in points else None
+        shifts = dict(shifts or {})
+        source_shifts = {
+            f"v.xdut.{netlist.source_name(t).lower()}": shifts[t.name] for t in cell.transistors if t.name in shifts
+        }
         return decks.ArcDeck(
             cell_name=netlist.cell_name(cell, self.flavour),
             flavour=self.flavour,
             corner=self.corner,
             related_pin=arc.related_pin,
             output=arc.output,
-            subcircuit=netlist.subcircuit(cell, self.flavour),
+            subcircuit=netlist.subcircuit(cell, self.flavour, shifts),
+            source_shifts=source_shifts,
             ports=cell.ports,
             side_pins=side,
             states=states,
@@ -320,7 +333,7 @@ class Characterizer:
                     row["load"], load * 1e-12, rel_tol=1e-4
                 ):
                     raise SimulationError(f"{work.label}: row {index} echoes another slew or load")
-                charge_here = condition_index == 0 and (slew, load) == deck.charge_point
+                charge_here = (slew, load) == deck.charge_point
 
                 # Check each edge's final step against its rule
                 if deck.fixed_step is None:
@@ -349,7 +362,7 @@ class Characterizer:
                     "step_second": row["step_second"],
                 }
 
-                # Take the capacitance from the charge point alone, whose step resolves the input ramp
+                # Take the capacitance from the charge point alone, in every condition, whose step resolves the input ramp
                 if charge_here:
                     if "charge_first" not in row or "charge_second" not in row:
                         raise SimulationError(f"{work.label}: row {index} at the capacitance point has no charge")
@@ -384,7 +397,7 @@ class Characterizer:
                 centres = work.centres_wanted()
                 if not every and not shifted and not centres:
                     continue
-                deck = self.deck(work, every, decks.CONDITIONS, fresh_points=centres, shifted_points=shifted)
+                deck = self.deck(work, every + centres, decks.CONDITIONS, shifted_points=shifted)
                 deck.guesses = self.guesses(work, deck)
                 text = decks.render_arc(deck)
                 jobs.append(Job(f"{work.label} round {work.rounds + 1}", text, deck.row_count))
@@ -521,3 +534,81 @@ class Characterizer:
                                     )
             written.append(path)
         return written
+
+    def write_tables(self, works: list[ArcWork], path: Path, command: str) -> None:
+        """Write every modelled cell's per-state tables in all three conditions as JSON, for the age stage.
+
+        Each arc keeps its axes, every point it simulated, and per state the
+        four tables and the capacitance point's rise and fall capacitance in
+        every condition. Cells left out of the library and rejected arcs are
+        not written.
+        """
+        cells = []
+        for cell_name in dict.fromkeys(w.cell.name for w in works):
+            if cell_name in self.left_out:
+                continue
+            cell_works = [w for w in works if w.cell.name == cell_name and not w.rejected]
+            cell = cell_works[0].cell
+            arcs = []
+            for work in cell_works:
+                states = []
+                for index, state in enumerate(work.arc.states):
+                    centre = work.points[work.centre]
+                    states.append(
+                        {
+                            "when": state.when,
+                            "sdf_cond": state.sdf_cond,
+                            "sense": state.sense,
+                            "tables": {
+                                name: {kind: table.values.tolist() for kind, table in self.tables(work, index, name).items()}
+                                for name, _, _ in decks.CONDITIONS
+                            },
+                            "capacitance": {
+                                name: [centre[(index, name)]["capacitance_first"], centre[(index, name)]["capacitance_second"]]
+                                for name, _, _ in decks.CONDITIONS
+                            },
+                        }
+                    )
+                arcs.append(
+                    {
+                        "related_pin": work.arc.related_pin,
+                        "output": work.arc.output,
+                        "timing_type": work.arc.timing_type,
+                        "timing_sense": work.arc.timing_sense,
+                        "slews": work.slews,
+                        "loads": work.loads,
+                        "centre": list(work.centre),
+                        "simulated": sorted([list(point) for point in work.points]),
+                        "note": work.note,
+                        "states": states,
+                    }
+                )
+            cells.append(
+                {
+                    "cell": cell.base,
+                    "name": netlist.cell_name(cell, self.flavour),
+                    "area": cell.area,
+                    "inputs": cell.inputs,
+                    "outputs": [
+                        {"name": output, "function": cell.pins[output].function, "max_capacitance": cell.load_range[1]}
+                        for output in cell.outputs
+                    ],
+                    "models": {
+                        polarity: sorted({netlist.device_model(t, self.flavour)[0] for t in cell.transistors if t.polarity == polarity})
+                        for polarity in ("n", "p")
+                    },
+                    "arcs": arcs,
+                }
+            )
+        record = {
+            "flavour": self.flavour,
+            "corner": self.corner,
+            "command": command,
+            "conditions": {name: [n_shift, p_shift] for name, n_shift, p_shift in decks.CONDITIONS},
+            "cells": cells,
+            "left_out": self.left_out,
+        }
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_name(path.name + ".partial")
+        partial.write_text(json.dumps(record, indent=1) + "\n")
+        partial.replace(path)

@@ -78,8 +78,10 @@ class ArcDeck:
     shifted_points: list[tuple[float, float]] = field(default_factory=list)
     # Guess transitions and delays in ns, by (state, condition, point)
     guesses: dict[tuple[int, int, tuple[float, float]], tuple[float, float, float, float]] = field(default_factory=dict)
-    # Measure the input charge here, fresh
+    # Measure the input charge here, in every condition
     charge_point: tuple[float, float] | None = None
+    # Hold each gate source at this written shift in V, to which every condition adds its own
+    source_shifts: dict[str, float] = field(default_factory=dict)
     # Fix the step in s, for both edges or as (first, second)
     fixed_step: float | tuple[float, float] | None = None
     step_divisor: float = STEP_DIVISOR
@@ -138,8 +140,13 @@ def render_arc(deck: ArcDeck) -> str:
     entries = deck.entries()
     if not entries:
         raise ValueError(f"arc deck {deck.cell_name} {deck.related_pin} has no points")
-    if deck.charge_point is not None and (0, deck.charge_point) not in entries:
-        raise ValueError(f"arc deck {deck.cell_name} {deck.related_pin} lacks its charge point {deck.charge_point}")
+    if deck.charge_point is not None and any((c, deck.charge_point) not in entries for c in range(len(deck.conditions))):
+        raise ValueError(
+            f"arc deck {deck.cell_name} {deck.related_pin} lacks its charge point {deck.charge_point} in some condition"
+        )
+    unknown = sorted(set(deck.source_shifts) - set(deck.nmos_sources) - set(deck.pmos_sources))
+    if unknown:
+        raise ValueError(f"arc deck {deck.cell_name} {deck.related_pin} shifts sources it does not alter: {', '.join(unknown)}")
     near = neighbours([point for _, point in entries])
 
     # Give each point a second neighbour where both lie below it on its slew, to extrapolate its window
@@ -150,7 +157,7 @@ def render_arc(deck: ArcDeck) -> str:
         line = [entries[n] for n in (i, j)] if i >= 0 else []
         below = len(line) == 2 and all(c == condition and p[0] == point[0] for c, p in line)
         second = i if below and line[0][1][1] < line[1][1][1] < point[1] else -1
-        rows.append((point[0], point[1], j, condition, int(condition == 0 and point == deck.charge_point), second))
+        rows.append((point[0], point[1], j, condition, int(point == deck.charge_point), second))
     guesses = []
     for state in range(len(deck.states)):
         for condition, point in entries:
@@ -196,8 +203,8 @@ def render_arc(deck: ArcDeck) -> str:
         slew_span=deck.slew_high - deck.slew_low,
         input_mid=f"{deck.input_mid * deck.vdd:.6g}",
         output_mid=f"{deck.output_mid * deck.vdd:.6g}",
-        nmos_sources=deck.nmos_sources,
-        pmos_sources=deck.pmos_sources,
+        nmos_sources=[(name, f"{deck.source_shifts.get(name, 0.0):.6g}") for name in deck.nmos_sources],
+        pmos_sources=[(name, f"{deck.source_shifts.get(name, 0.0):.6g}") for name in deck.pmos_sources],
         charge=deck.charge_point is not None,
         fixed_step=(deck.fixed_step, deck.fixed_step) if isinstance(deck.fixed_step, (int, float)) else deck.fixed_step,
         initial_transition=deck.initial_transition,

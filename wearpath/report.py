@@ -8,6 +8,14 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from wearpath.ageing import AGES
+
+# Name the flavour of the default title
+FLAVOUR = "hvt"
+
+# Mark signoff's note on a corner it did not compare with the kit
+NOT_COMPARED = " was not compared: "
+
 
 class ReportError(Exception):
     """A signoff report that cannot be summarised."""
@@ -26,8 +34,11 @@ def load(path: Path) -> dict:
     return report
 
 
-def arc_errors(report: dict) -> dict[tuple[str, str], list[float]]:
-    """Collect the signed error in percent of every delay and slew item, by cell and kind."""
+def arc_errors(report: dict) -> dict[tuple[str, str, str], list[float]]:
+    """Collect the signed error in percent of every delay and slew item, by cell, corner and kind.
+
+    The groups keep the order in which their corners first appear in the report.
+    """
     errors = defaultdict(list)
     for item in report["checks"]["arcs"]["items"]:
         name = item.get("name", "")
@@ -38,43 +49,86 @@ def arc_errors(report: dict) -> dict[tuple[str, str], list[float]]:
         simulated = item.get("ngspice_ps")
         if table is None or not simulated:
             raise ReportError(f"item {name} has no table_ps or ngspice_ps")
+
         # Compare with the slowest state that the group allows, as the group holds.
         reference = max(simulated) if isinstance(simulated, list) else simulated
         if reference == 0:
             raise ReportError(f"item {name} has an ngspice value of zero")
+
         kind = parts[2] + ("/between" if name.endswith("/between") else "")
-        errors[(parts[0], kind)].append(100.0 * (table - reference) / abs(reference))
+        errors[(parts[0], parts[1], kind)].append(100.0 * (table - reference) / abs(reference))
     if not errors:
         raise ReportError("the report holds no delay or slew item")
     return errors
 
 
+def corners(errors: dict[tuple[str, str, str], list[float]]) -> list[str]:
+    """List the corners of the grouped errors in the order they first appear."""
+    return list(dict.fromkeys(corner for _, corner, _ in errors))
+
+
+def split_corner(corner: str) -> tuple[str, str | None]:
+    """Split a corner name into its fresh corner and the age it ends in, if any."""
+    fresh, _, age = corner.rpartition("_")
+    if fresh and age in AGES:
+        return fresh, age
+    return corner, None
+
+
+def state(names: list[str]) -> str:
+    """Say whether the corners are fresh, aged or both."""
+    ages = [split_corner(name)[1] for name in names]
+    if all(ages):
+        return "aged"
+    if not any(ages):
+        return "fresh"
+    return "fresh and aged"
+
+
+def default_title(names: list[str]) -> str:
+    """Name the page after the fresh corner that its corners start from."""
+    fresh = list(dict.fromkeys(split_corner(name)[0] for name in names))
+    return f"{state(names).capitalize()} accuracy at {' and '.join(fresh)}, {FLAVOUR}"
+
+
 def reference_figures(report: dict) -> list[tuple[str, str, str]]:
-    """List the kit median items with their status."""
+    """List the kit median items with their status; a report of corners unlike the kit holds none."""
     rows = []
     for item in report["checks"]["reference"]["items"]:
         rows.append((item["name"], item["status"], item["text"]))
-    if not rows:
-        raise ReportError("the report holds no kit median item")
     return rows
 
 
-def render(report: dict, run: str) -> str:
-    """Write the report as reStructuredText."""
-    errors = arc_errors(report)
+def reasons_not_compared(report: dict) -> list[tuple[str, str]]:
+    """List the corners that signoff did not compare with the kit, with the reason it printed."""
+    found = []
+    for note in report["checks"]["reference"].get("notes", []):
+        if isinstance(note, str) and note.startswith("corner ") and NOT_COMPARED in note:
+            corner, reason = note.removeprefix("corner ").split(NOT_COMPARED, 1)
+            found.append((corner, reason))
+    return found
+
+
+def heading(text: str, underline: str) -> list[str]:
+    """Write a reStructuredText heading."""
+    return [text, underline * len(text)]
+
+
+def kit_median(report: dict, names: list[str]) -> list[str]:
+    """Write the kit median table, or say why signoff compared no table with the kit's."""
+    rows = reference_figures(report)
+    reasons = reasons_not_compared(report)
+
+    # Say why there is no median
+    if not rows:
+        these = "these corners" if len(names) > 1 else "this corner"
+        sentence = f"Signoff did not compare {these} with the kit's tables, so this page gives no kit median."
+        if not reasons:
+            return [f"{sentence} Its report does not say why."]
+        return [f"{sentence} It printed:", ""] + [f"- ``{corner}``: {reason}" for corner, reason in reasons]
+
+    # Write the median table
     lines = [
-        "Fresh accuracy at tt_025C_1v80, hvt",
-        "===================================",
-        "",
-        "This page is generated by ``python -m wearpath.report`` from signoff's report of the run named below. Do not edit it.",
-        "",
-        f"The run: {run}",
-        "",
-        f"Verdict of that run: ``{report.get('verdict', 'unknown')}``.",
-        "",
-        "Kit median",
-        "----------",
-        "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
@@ -82,28 +136,66 @@ def render(report: dict, run: str) -> str:
         "     - status",
         "     - what signoff printed",
     ]
-    for name, status, text in reference_figures(report):
+    for name, status, text in rows:
         lines += [f"   * - {name}", f"     - {status}", f"     - {text}"]
+
+    # List the corners left out of the median
+    if reasons:
+        lines += ["", "Signoff did not compare these corners with the kit's tables:", ""]
+        lines += [f"- ``{corner}``: {reason}" for corner, reason in reasons]
+    return lines
+
+
+def error_table(errors: dict[tuple[str, str, str], list[float]], names: list[str]) -> list[str]:
+    """Write the worst and mean error of each group, with a corner column when there are several corners."""
+    several = len(names) > 1
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - cell"]
+    lines += ["     - corner"] if several else []
+    lines += ["     - kind", "     - items", "     - worst error (%)", "     - mean absolute error (%)"]
+    for cell, corner, kind in sorted(errors, key=lambda key: (key[0], names.index(key[1]), key[2])):
+        values = errors[(cell, corner, kind)]
+        worst = max(values, key=abs)
+        mean = sum(abs(value) for value in values) / len(values)
+        lines += [f"   * - {cell}"]
+        lines += [f"     - {corner}"] if several else []
+        lines += [f"     - {kind}", f"     - {len(values)}", f"     - {worst:+.2f}", f"     - {mean:.2f}"]
+    return lines
+
+
+def render(report: dict, run: str, title: str | None = None) -> str:
+    """Write the report as reStructuredText."""
+    errors = arc_errors(report)
+    names = corners(errors)
+    several = len(names) > 1
+
+    # Write the title and the run
+    lines = heading(title or default_title(names), "=")
     lines += [
         "",
-        "Delay and slew against fresh ngspice runs",
-        "-----------------------------------------",
+        "This page is generated by ``python -m wearpath.report`` from signoff's report of the run named below. "
+        "Do not edit it.",
         "",
-        "Each row gives, for one cell and one kind of item, how many items signoff simulated and the worst error of the table against ngspice in percent. A group without ``when`` is compared with the slowest side state that ngspice shows. Items named ``between`` lie between grid points.",
+        f"The run: {run}",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
+        f"Verdict of that run: ``{report.get('verdict', 'unknown')}``.",
         "",
-        "   * - cell",
-        "     - kind",
-        "     - items",
-        "     - worst error (%)",
-        "     - mean absolute error (%)",
     ]
-    for (cell, kind), values in sorted(errors.items()):
-        worst = max(values, key=abs)
-        mean = sum(abs(v) for v in values) / len(values)
-        lines += [f"   * - {cell}", f"     - {kind}", f"     - {len(values)}", f"     - {worst:+.2f}", f"     - {mean:.2f}"]
+
+    # Write the kit median
+    lines += heading("Kit median", "-") + [""]
+    lines += kit_median(report, names)
+
+    # Write the delay and slew errors
+    lines += [""] + heading(f"Delay and slew against {state(names)} ngspice runs", "-")
+    lines += [
+        "",
+        f"Each row gives, for one cell{', one corner' if several else ''} and one kind of item, "
+        "how many items signoff simulated and the worst error of the table against ngspice in percent. "
+        "A group without ``when`` is compared with the slowest side state that ngspice shows. "
+        "Items named ``between`` lie between grid points.",
+        "",
+    ]
+    lines += error_table(errors, names)
     return "\n".join(lines) + "\n"
 
 
@@ -113,9 +205,12 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("report", type=Path, help="signoff's report.json")
     parser.add_argument("--run", required=True, help="words that name the run")
     parser.add_argument("--output", type=Path, required=True)
+    parser.add_argument(
+        "--title", help=f"the page's title (default: Fresh or Aged accuracy at the report's corners, {FLAVOUR})"
+    )
     args = parser.parse_args(argv)
     try:
-        text = render(load(args.report), args.run)
+        text = render(load(args.report), args.run, args.title)
     except ReportError as problem:
         print(f"report: {problem}", file=sys.stderr)
         return 1

@@ -1,0 +1,353 @@
+"""Sensitivity check tests"""
+
+from __future__ import annotations
+
+import json
+import math
+
+import pytest
+
+from wearpath import ageing, decks
+from wearpath.characterize import geometric_axis, midpoints
+from wearpath.kit import InputError
+from wearpath.sensitivity import (
+    COLUMNS,
+    CheckError,
+    Comparison,
+    allowed,
+    axis_points,
+    check_points,
+    conditions,
+    left_out,
+    read_comparisons,
+    read_result,
+    summarise,
+    unlisted,
+    write_comparisons,
+)
+
+# Space five points as cubes, so that each third of the way lands on a round number by hand
+CUBES = [0.001, 0.008, 0.027, 0.064, 0.125]
+
+RESULT_KEYS = ("stress_sha256", "lifetime_s", "tables_sha256", "run_mv", "arcs", "left_out")
+
+
+def comparison(simulated_ps: float, model_ps: float, pair: str = "run", arc: str = "A-Y") -> Comparison:
+    """Make one comparison at a fixed point."""
+    return Comparison("inv_1", arc, "", "cell_rise", 0.012, 0.0034, 50.0, 50.0, pair, 0.05, simulated_ps, model_ps)
+
+
+def by_hand(low: float, high: float) -> float:
+    return low * (high / low) ** (1.0 / 3.0)
+
+
+def test_axis_points():
+    """Place the points a third of the way into the first, middle and last interval."""
+    print("axis_points: 5-point axis with unequal intervals")
+
+    # Check each point by hand
+    middle = (len(CUBES) - 2) // 2
+    expected = [by_hand(CUBES[0], CUBES[1]), by_hand(CUBES[middle], CUBES[middle + 1]), by_hand(CUBES[-2], CUBES[-1])]
+    found = axis_points(CUBES)
+    print(f"  found {found}, expected {expected}")
+    assert found == pytest.approx(expected, rel=1e-3)
+    assert found == pytest.approx([0.002, 0.012, 0.08], rel=1e-9)
+
+    # Keep clear of the grid and of every geometric centre
+    centres = [math.sqrt(low * high) for low, high in zip(CUBES, CUBES[1:])]
+    for point in found:
+        assert point not in CUBES
+        assert all(not math.isclose(point, centre, rel_tol=1e-3) for centre in centres)
+
+    # Take one point on a 2-point axis
+    print("axis_points: 2-point axis")
+    assert axis_points([0.01, 0.08]) == pytest.approx([0.02], rel=1e-9)
+
+    # Refuse a 1-point axis
+    print("axis_points: 1-point axis refused")
+    with pytest.raises(CheckError):
+        axis_points([0.01])
+
+
+def test_axis_points_on_a_characterisation_axis():
+    """Keep clear of the grid and the rounded centres on an axis that characterize builds."""
+    axis = geometric_axis(0.0015, 1.5, 7)
+    points = axis_points(axis)
+    print(f"axis_points: grid {axis}, points {points}")
+    assert len(points) == 3
+    for point in points:
+        assert point not in axis
+        assert point not in midpoints(axis)
+
+
+def test_check_points():
+    """Pair slew and load points on the diagonal and refuse a point simulated before."""
+    arc = {
+        "related_pin": "A",
+        "output": "Y",
+        "slews": CUBES,
+        "loads": [0.0005, 0.004, 0.0135, 0.032, 0.0625],
+        "simulated": [[0.001, 0.0005], [0.008, 0.004]],
+    }
+    slews, loads = axis_points(arc["slews"]), axis_points(arc["loads"])
+
+    # Pair first with first, middle with middle, last with last
+    print("check_points: diagonal pairing")
+    points = check_points(arc)
+    print(f"  {points}")
+    assert points == list(zip(slews, loads))
+    flat = [value for point in points for value in point]
+    assert flat == pytest.approx([0.002, 0.001, 0.012, 0.006, 0.08, 0.04], rel=1e-9)
+
+    # Refuse a check point held in simulated
+    print("check_points: simulated point refused")
+    spoiled = dict(arc, simulated=arc["simulated"] + [list(points[1])])
+    with pytest.raises(CheckError):
+        check_points(spoiled)
+
+
+# Give a simulated change, a model error and whether it passes
+BOUND_CASES = [
+    (100.0, 4.99, True),
+    (100.0, 5.01, False),
+    (100.0, -4.99, True),
+    (100.0, -5.01, False),
+    (10.0, 1.99, True),
+    (10.0, 2.01, False),
+    (10.0, -1.99, True),
+    (10.0, -2.01, False),
+    (-100.0, 4.99, True),
+    (-100.0, 5.01, False),
+    (-100.0, -4.99, True),
+    (-100.0, -5.01, False),
+]
+
+
+@pytest.mark.parametrize("change, error, passes", BOUND_CASES)
+def test_bound(change, error, passes):
+    """Pass within 5 % of the change or 2 ps and miss just past it."""
+    found = comparison(change, change + error)
+    print(f"bound: change {change:g} ps, error {error:+g} ps, allowed {found.allowed_ps:g} ps, passed {found.passed}")
+    assert found.error_ps == pytest.approx(error)
+    assert found.passed is passes
+
+
+def test_allowed():
+    """Give 5 % of the change above 40 ps and 2 ps below."""
+    print("allowed: both regimes and the crossover")
+    assert allowed(100.0) == pytest.approx(5.0)
+    assert allowed(-100.0) == pytest.approx(5.0)
+    assert allowed(10.0) == pytest.approx(2.0)
+    assert allowed(0.0) == pytest.approx(2.0)
+    assert allowed(40.0) == pytest.approx(2.0)
+    assert allowed(41.0) == pytest.approx(2.05)
+
+
+def test_summarise_picks_the_worst_in_both_orders():
+    """Pick the worse comparison whether it comes first or last."""
+    worse, better = comparison(100.0, 107.0, "n50p50"), comparison(100.0, 102.0, "n50p50")
+    for order in ([worse, better], [better, worse]):
+        print(f"summarise: ratios {[round(abs(one.error_ps) / one.allowed_ps, 3) for one in order]}")
+        worst = summarise(order)["inv_1/A-Y"]["worst"]
+        assert worst["ratio"] == pytest.approx(1.4)
+        assert worst["error_ps"] == pytest.approx(7.0)
+
+
+def test_summarise_keeps_the_run_apart():
+    """Keep the run's worst and the missed pairs apart from the overall worst."""
+    comparisons = [
+        comparison(100.0, 106.0, "n50p50"),
+        comparison(100.0, 107.0, "n50p50"),
+        comparison(100.0, 101.0, "run"),
+        comparison(10.0, 12.5, "run"),
+        comparison(100.0, 104.0, "run"),
+        comparison(100.0, 103.0, "n10p50"),
+        comparison(100.0, 130.0, "n50p10", arc="B-Y"),
+    ]
+    for order in (comparisons, comparisons[::-1]):
+        found = summarise(order)
+        print(f"summarise: {sorted(found)}, missed {[found[key]['missed_pairs'] for key in sorted(found)]}")
+        assert sorted(found) == ["inv_1/A-Y", "inv_1/B-Y"]
+
+        # Take the overall worst from any pair, the run's worst from the run only
+        entry = found["inv_1/A-Y"]
+        assert entry["worst"]["ratio"] == pytest.approx(1.4)
+        assert entry["worst"]["pair"] == "n50p50"
+        assert entry["worst_run"]["ratio"] == pytest.approx(1.25)
+        assert entry["worst_run"]["pair"] == "run"
+
+        # List each missed pair once
+        assert sorted(entry["missed_pairs"]) == ["n50p50", "run"]
+        assert found["inv_1/B-Y"]["missed_pairs"] == ["n50p10"]
+        assert found["inv_1/B-Y"]["worst_run"] is None
+
+
+def test_comparisons_round_trip(tmp_path):
+    """Read back what write_comparisons wrote."""
+    written = [comparison(100.0, 103.0, "n50p50"), comparison(-12.5, -9.0, "run", arc="B-Y")]
+    path = tmp_path / "check" / "comparisons.csv"
+    write_comparisons(written, path)
+    rows = read_comparisons(path)
+    print(f"comparisons: wrote {len(written)}, read {len(rows)}")
+    assert len(rows) == len(written)
+
+    # Compare every column
+    for expected, row in zip(written, rows):
+        names = ("cell", "arc", "when", "table", "pair")
+        assert [row[name] for name in names] == [getattr(expected, name) for name in names]
+        numbers = ("slew", "load", "dvn_mv", "dvp_mv", "fresh_ns")
+        numbers += ("simulated_ps", "model_ps", "error_ps", "allowed_ps")
+        keys = [key for key in COLUMNS if key not in names and key != "result"]
+        values = [getattr(expected, name) for name in numbers]
+        assert [row[key] for key in keys] == pytest.approx(values, rel=1e-6)
+        assert row["result"] == ("pass" if expected.passed else "miss")
+    assert [row["result"] for row in rows] == ["pass", "miss"]
+
+
+def good_comparisons(tmp_path) -> str:
+    """Write two good comparisons and give the text."""
+    path = tmp_path / "good.csv"
+    write_comparisons([comparison(100.0, 103.0, "n50p50"), comparison(100.0, 110.0, "run")], path)
+    return path.read_text()
+
+
+def spoil_header(text: str) -> str:
+    return text.replace("model_ps", "modelled_ps", 1)
+
+
+def spoil_field(text: str) -> str:
+    lines = text.splitlines()
+    lines[1] = lines[1].rsplit(",", 1)[0]
+    return "\n".join(lines) + "\n"
+
+
+def spoil_number(text: str) -> str:
+    lines = text.splitlines()
+    fields = lines[2].split(",")
+    fields[COLUMNS.index("simulated_ps")] = "fast"
+    lines[2] = ",".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+def spoil_result(text: str) -> str:
+    return text.replace(",miss", ",maybe")
+
+
+def keep_header(text: str) -> str:
+    return text.splitlines()[0] + "\n"
+
+
+@pytest.mark.parametrize(
+    "spoil",
+    [spoil_header, spoil_field, spoil_number, spoil_result, keep_header],
+    ids=["wrong columns", "missing field", "number", "result", "no rows"],
+)
+def test_read_comparisons_refuses(tmp_path, spoil):
+    """Refuse a spoiled comparison file."""
+    path = tmp_path / "spoiled.csv"
+    path.write_text(spoil(good_comparisons(tmp_path)))
+    with pytest.raises(CheckError) as refused:
+        read_comparisons(path)
+    print(f"read_comparisons: {spoil.__name__} refused: {refused.value}")
+    assert isinstance(refused.value, InputError)
+
+
+def test_read_comparisons_refuses_a_missing_file(tmp_path):
+    """Refuse a file that is not there."""
+    with pytest.raises(CheckError) as refused:
+        read_comparisons(tmp_path / "absent.csv")
+    print(f"read_comparisons: missing file refused: {refused.value}")
+
+
+def test_read_comparisons_refuses_bytes_that_are_not_text(tmp_path):
+    """Refuse a garbled file that is not UTF-8, as a missing or garbled file must be."""
+    path = tmp_path / "garbled.csv"
+    path.write_bytes(",".join(COLUMNS).encode() + b"\n\xff\xfe\x00garbled\n")
+    print("read_comparisons: non-UTF-8 file")
+    with pytest.raises(CheckError):
+        read_comparisons(path)
+
+
+def test_read_result(tmp_path):
+    """Read a complete result and refuse a missing, non-JSON or incomplete one."""
+    complete = {key: 0 for key in RESULT_KEYS}
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps(complete))
+    print("read_result: complete result")
+    assert read_result(path) == complete
+
+    # Refuse a missing file
+    print("read_result: missing file")
+    with pytest.raises(CheckError):
+        read_result(tmp_path / "absent.json")
+
+    # Refuse text that is not JSON
+    print("read_result: non-JSON text")
+    path.write_text("arcs: none\n")
+    with pytest.raises(CheckError):
+        read_result(path)
+
+    # Refuse an object without each key in turn
+    for key in RESULT_KEYS:
+        print(f"read_result: object without {key}")
+        path.write_text(json.dumps({name: 0 for name in RESULT_KEYS if name != key}))
+        with pytest.raises(CheckError):
+            read_result(path)
+
+
+def test_conditions():
+    """List fresh, the three pairs and the run's pair, in V."""
+    found = conditions(ageing.Shifts(13.3, 40.0))
+    print(f"conditions: {found}")
+    assert len(found) == 5
+    assert found[0] == decks.FRESH
+
+    # Compare the pairs' shifts in V
+    shifts = [value for _, *pair in found[1:4] for value in pair]
+    assert shifts == pytest.approx([0.05, 0.05, 0.01, 0.05, 0.05, 0.01])
+    assert len({name for name, *_ in found}) == 5
+
+    # Compare the run's pair within rounding, since 13.3 / 1000 is not 0.0133 in binary
+    name, nmos, pmos = found[4]
+    assert name == "run"
+    assert (nmos, pmos) == pytest.approx((0.0133, 0.04))
+
+
+def test_check_points_on_axes_of_unequal_length():
+    print("check_points: a 2-point slew axis against a 5-point load axis")
+    arc = {"related_pin": "A", "output": "Y", "slews": [0.01, 0.08], "loads": CUBES, "simulated": []}
+    points = check_points(arc)
+    print(f"  {points}")
+    assert [point[0] for point in points] == pytest.approx([0.02] * 3)
+    assert [point[1] for point in points] == pytest.approx([0.002, 0.012, 0.08])
+
+
+@pytest.mark.parametrize("order", ["worse first", "worse last"])
+def test_left_out_names_every_missed_arc_with_its_worst_miss(order):
+    print(f"left_out: two misses on one arc, {order}, and a passing arc")
+    missed = [comparison(100.0, 106.0, pair="n50p50"), comparison(100.0, 109.0, pair="n10p50")]
+    if order == "worse last":
+        missed.reverse()
+    found = left_out(summarise(missed + [comparison(10.0, 11.0, arc="B-Y")]))
+    print(f"  {found}")
+    assert list(found) == ["inv_1/A-Y"]
+    assert "+9.000 ps on a change of 100.000 ps" in found["inv_1/A-Y"]
+    assert "(50, 50) mV" in found["inv_1/A-Y"] and "1.80 times its bound" in found["inv_1/A-Y"]
+
+
+def test_left_out_names_a_miss_at_the_run_shifts():
+    print("left_out: a miss at the run's shifts alone")
+    found = left_out(summarise([comparison(20.0, 22.5, pair="run"), comparison(20.0, 20.5, pair="n50p50")]))
+    print(f"  {found}")
+    assert "the run's shifts" in found["inv_1/A-Y"]
+
+
+def test_unlisted_takes_only_an_exact_row():
+    print("unlisted: a left-out arc against exact, wrong and pattern rows")
+    left = {"inv_1/A-Y": "misses", "inv_1/B-Y": "misses"}
+    rows = [("arc:aged/inv_1/A-Y", "misses by 9 ps"), ("arc:*", "an arc left out"), ("arc:aged/inv_1/*", "pattern")]
+    found = unlisted(left, rows)
+    print(f"  unlisted: {found}")
+    assert found == ["inv_1/B-Y"]
+    assert unlisted(left, []) == ["inv_1/A-Y", "inv_1/B-Y"]
+    assert unlisted({}, []) == []

@@ -1,0 +1,309 @@
+"""Sensitivity check"""
+
+from __future__ import annotations
+
+import csv
+import hashlib
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from wearpath import ageing, decks
+from wearpath.characterize import GUESSED, ArcWork, Characterizer, rounded
+from wearpath.kit import InputError
+from wearpath.ngspice import Job, MeasureFailed, SimulationError
+
+# Shift pairs (dVn, dVp) in mV that every check point runs, besides fresh and the run's own pair
+PAIRS_MV = ((50.0, 50.0), (10.0, 50.0), (50.0, 10.0))
+
+# Bound the model's error by 5 % of the simulated change or 2 ps, whichever is larger, the specification's bound
+BOUND_PERCENT = 5.0
+BOUND_FLOOR_PS = 2.0
+
+# Place each check point this share of the way into its interval, geometrically
+FRACTION = 1.0 / 3.0
+
+# Step the check's edges four times finer than the grid's, since a change of a few ps at a slow
+# input moved by up to 0.45 ps between a fourteenth and a fifty-sixth of the output transition.
+STEP_DIVISOR = 4 * decks.STEP_DIVISOR
+
+QUANTITIES = ("delay_first", "delay_second", "transition_first", "transition_second")
+
+COLUMNS = (
+    "cell", "arc", "when", "table", "slew_ns", "load_pf", "dvn_mv", "dvp_mv", "pair",
+    "fresh_ns", "simulated_ps", "model_ps", "error_ps", "allowed_ps", "result",
+)
+
+
+class CheckError(InputError):
+    """A check result that cannot be read."""
+
+
+@dataclass
+class Comparison:
+    """One table value's simulated change against the model's."""
+
+    cell: str
+    arc: str
+    when: str
+    table: str
+    slew: float
+    load: float
+    dvn_mv: float
+    dvp_mv: float
+    pair: str
+    fresh_ns: float
+    simulated_ps: float
+    model_ps: float
+
+    @property
+    def error_ps(self) -> float:
+        return self.model_ps - self.simulated_ps
+
+    @property
+    def allowed_ps(self) -> float:
+        return allowed(self.simulated_ps)
+
+    @property
+    def passed(self) -> bool:
+        return abs(self.error_ps) <= self.allowed_ps
+
+
+def allowed(change_ps: float) -> float:
+    """Give the bound on the model's error for a simulated change."""
+    return max(BOUND_PERCENT / 100.0 * abs(change_ps), BOUND_FLOOR_PS)
+
+
+def axis_points(axis: list[float]) -> list[float]:
+    """Place one point a third of the way into the first, a middle and the last interval, geometrically."""
+    if len(axis) < 2:
+        raise CheckError(f"an axis of {len(axis)} points has no interval")
+    last = len(axis) - 2
+    chosen = sorted({0, last // 2, last})
+    return [rounded(axis[k] * (axis[k + 1] / axis[k]) ** FRACTION) for k in chosen]
+
+
+def check_points(arc: dict) -> list[tuple[float, float]]:
+    """Pair the slew and load points on the diagonal, refusing any point that was simulated before.
+
+    An axis with fewer points than the other repeats its last one, so that no
+    interval of the longer axis goes unchecked.
+    """
+    slews, loads = axis_points(arc["slews"]), axis_points(arc["loads"])
+    count = max(len(slews), len(loads))
+    points = [(slews[min(k, len(slews) - 1)], loads[min(k, len(loads) - 1)]) for k in range(count)]
+    simulated = {tuple(point) for point in arc["simulated"]}
+    for point in points:
+        if point in simulated:
+            raise CheckError(f"check point {point} of {ageing.arc_label(arc)} was simulated before")
+    return points
+
+
+def conditions(run: ageing.Shifts) -> tuple:
+    """Name the check's conditions, fresh first, in V."""
+    found = [decks.FRESH]
+    for dvn, dvp in PAIRS_MV:
+        found.append((f"n{dvn:g}p{dvp:g}", dvn / 1000.0, dvp / 1000.0))
+    found.append(("run", run.nmos_mv / 1000.0, run.pmos_mv / 1000.0))
+    return tuple(found)
+
+
+def table_kinds(state: dict) -> dict[str, str]:
+    """Name the table that each edge's delay and transition fills in a state."""
+    first, second = ("rise", "fall") if state["sense"] == "positive_unate" else ("fall", "rise")
+    return {
+        "delay_first": f"cell_{first}",
+        "delay_second": f"cell_{second}",
+        "transition_first": f"{first}_transition",
+        "transition_second": f"{second}_transition",
+    }
+
+
+def sha256(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+class SensitivityCheck:
+    """Simulate the check points of every arc and compare the changes with alpha and beta."""
+
+    def __init__(self, characterizer: Characterizer, record: dict, run: ageing.Shifts):
+        self.characterizer = characterizer
+        self.record = record
+        self.run = run
+        self.conditions = conditions(run)
+        # Keep each arc's simulated points, by cell name and arc
+        self.works: dict[tuple[str, str], ArcWork] = {}
+
+    def work(self, cell_record: dict, arc_record: dict) -> ArcWork:
+        """Rebuild the arc of the kit's cell that the tables name."""
+        characterizer = self.characterizer
+        cell = characterizer.kit.cell(cell_record["cell"], characterizer.corner)
+        for arc in characterizer.arcs(cell):
+            if (arc.related_pin, arc.output) == (arc_record["related_pin"], arc_record["output"]):
+                whens = [state.when for state in arc.states]
+                if whens != [state["when"] for state in arc_record["states"]]:
+                    raise CheckError(f"{cell_record['name']} {ageing.arc_label(arc_record)} has other states in the tables")
+                centre = tuple(arc_record["centre"])
+                return ArcWork(cell, arc, list(arc_record["slews"]), list(arc_record["loads"]), centre)
+        raise CheckError(f"{cell_record['name']} has no arc {ageing.arc_label(arc_record)}")
+
+    def guesses(self, arc_record: dict, deck: decks.ArcDeck) -> dict:
+        """Guess every entry's transitions and delays from the fresh tables."""
+        found = {}
+        for index, state in enumerate(arc_record["states"]):
+            kinds = table_kinds(state)
+            for condition, point in deck.entries():
+                found[(index, condition, point)] = tuple(
+                    ageing.table(arc_record, state, ageing.FRESH, kinds[quantity]).at(*point) for quantity in GUESSED
+                )
+        return found
+
+    def run_all(self) -> list[Comparison]:
+        """Simulate every arc's check points and compare each change with the model."""
+        pending = []
+        for cell_record in self.record["cells"]:
+            for arc_record in cell_record["arcs"]:
+                work = self.work(cell_record, arc_record)
+                points = check_points(arc_record)
+                deck = self.characterizer.deck(work, points, self.conditions, step_divisor=STEP_DIVISOR)
+                deck.guesses = self.guesses(arc_record, deck)
+                label = f"{work.label} sensitivity check"
+                pending.append((cell_record, arc_record, work, deck, Job(label, decks.render_arc(deck), deck.row_count)))
+        print(f"sensitivity: {len(pending)} decks, {len(self.conditions)} conditions, 3 points each", flush=True)
+
+        # Simulate, and stop on any failure, since a check that cannot run fails
+        results = self.characterizer.runner.run([job for *_, job in pending])
+        comparisons = []
+        for (cell_record, arc_record, work, deck, job), result in zip(pending, results):
+            if isinstance(result, SimulationError):
+                raise result
+            try:
+                self.characterizer.store(work, deck, result)
+            except MeasureFailed as problem:
+                raise SimulationError(f"{job.label}: {problem}") from None
+            self.works[(cell_record["name"], ageing.arc_label(arc_record))] = work
+            comparisons += self.compare(cell_record, arc_record, work)
+        return comparisons
+
+    def compare(self, cell_record: dict, arc_record: dict, work: ArcWork) -> list[Comparison]:
+        """Compare the simulated change of every table value with alpha dVn plus beta dVp."""
+        found = []
+        for index, state in enumerate(arc_record["states"]):
+            kinds = table_kinds(state)
+            for quantity in QUANTITIES:
+                kind = kinds[quantity]
+                alpha, beta = ageing.sensitivities(self.record, cell_record, arc_record, index, kind)
+                for point in check_points(arc_record):
+                    fresh = work.value(*point, index, decks.FRESH[0], quantity)
+                    for name, dvn, dvp in self.conditions[1:]:
+                        simulated = (work.value(*point, index, name, quantity) - fresh) * 1000.0
+                        model = (alpha.at(*point) * dvn * 1000.0 + beta.at(*point) * dvp * 1000.0) * 1000.0
+                        found.append(
+                            Comparison(
+                                cell_record["name"], ageing.arc_label(arc_record), state["when"], kind, point[0], point[1],
+                                dvn * 1000.0, dvp * 1000.0, name, fresh, simulated, model,
+                            )
+                        )
+        return found
+
+
+def write_comparisons(comparisons: list[Comparison], path: Path) -> None:
+    """Write every comparison as CSV."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(COLUMNS)
+        for c in comparisons:
+            writer.writerow(
+                [c.cell, c.arc, c.when, c.table, f"{c.slew:g}", f"{c.load:g}", f"{c.dvn_mv:.6g}", f"{c.dvp_mv:.6g}", c.pair,
+                 f"{c.fresh_ns:.6g}", f"{c.simulated_ps:.6g}", f"{c.model_ps:.6g}", f"{c.error_ps:.6g}",
+                 f"{c.allowed_ps:.6g}", "pass" if c.passed else "miss"]
+            )
+
+
+def summarise(comparisons: list[Comparison]) -> dict[str, dict]:
+    """Give each arc's worst comparison, over all pairs and at the run's pair, as a share of its bound."""
+    found: dict[str, dict] = {}
+    for c in comparisons:
+        key = f"{c.cell}/{c.arc}"
+        entry = found.setdefault(key, {"worst": None, "worst_run": None, "missed_pairs": []})
+        ratio = abs(c.error_ps) / c.allowed_ps
+        figure = {"ratio": ratio, "error_ps": c.error_ps, "simulated_ps": c.simulated_ps, "pair": c.pair,
+                  "dvn_mv": c.dvn_mv, "dvp_mv": c.dvp_mv, "when": c.when, "table": c.table,
+                  "slew_ns": c.slew, "load_pf": c.load}
+        if entry["worst"] is None or ratio > entry["worst"]["ratio"]:
+            entry["worst"] = figure
+        if c.pair == "run" and (entry["worst_run"] is None or ratio > entry["worst_run"]["ratio"]):
+            entry["worst_run"] = figure
+        if not c.passed and c.pair not in entry["missed_pairs"]:
+            entry["missed_pairs"].append(c.pair)
+    return found
+
+
+def left_out(summary: dict[str, dict]) -> dict[str, str]:
+    """Give each arc that misses anywhere, with its worst miss as the reason that it is left out."""
+    found = {}
+    for key, entry in summary.items():
+        if not entry["missed_pairs"]:
+            continue
+        worst = entry["worst"]
+        pair = "the run's shifts" if worst["pair"] == "run" else f"({worst['dvn_mv']:.4g}, {worst['dvp_mv']:.4g}) mV"
+        found[key] = (
+            f"the aged model misses the sensitivity check by {worst['error_ps']:+.3f} ps on a change of "
+            f"{worst['simulated_ps']:.3f} ps ({worst['ratio']:.2f} times its bound), {worst['table']} "
+            f"{worst['when'] or 'any state'} at {worst['slew_ns']:g} ns, {worst['load_pf']:g} pF, {pair}"
+        )
+    return found
+
+
+def unlisted(left: dict[str, str], rows: list[tuple[str, str]]) -> list[str]:
+    """List each left-out arc that no pending row names exactly as arc:aged/CELL/PIN-OUT."""
+    keys = {key for key, _ in rows}
+    return [arc for arc in left if f"arc:aged/{arc}" not in keys]
+
+
+def read_result(path: Path) -> dict:
+    """Read a check result, refusing a missing or garbled file."""
+    path = Path(path)
+    try:
+        result = json.loads(path.read_text())
+        for key in ("stress_sha256", "lifetime_s", "tables_sha256", "run_mv", "arcs", "left_out"):
+            result[key]
+    except OSError as problem:
+        raise CheckError(f"{path}: cannot read the sensitivity check ({problem.strerror or problem}); run it first") from None
+    except (UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as problem:
+        raise CheckError(f"{path}: the sensitivity check result is garbled ({problem})") from None
+    return result
+
+
+def read_comparisons(path: Path) -> list[dict]:
+    """Read a comparison CSV, refusing a missing column, an unparsed number or an unknown result."""
+    path = Path(path)
+    try:
+        with path.open(newline="") as stream:
+            reader = csv.DictReader(stream)
+            if reader.fieldnames is None or tuple(reader.fieldnames) != COLUMNS:
+                raise CheckError(f"{path}: the columns are {reader.fieldnames}, not {', '.join(COLUMNS)}")
+            rows = []
+            for number, row in enumerate(reader, start=2):
+                if None in row or any(value is None for value in row.values()):
+                    raise CheckError(f"{path} line {number}: the row has another number of fields")
+                for key in ("slew_ns", "load_pf", "dvn_mv", "dvp_mv", "fresh_ns", "simulated_ps", "model_ps", "error_ps", "allowed_ps"):
+                    try:
+                        row[key] = float(row[key])
+                    except ValueError:
+                        raise CheckError(f"{path} line {number}: {key} is not a number: {row[key]!r}") from None
+                    if not math.isfinite(row[key]):
+                        raise CheckError(f"{path} line {number}: {key} is not finite: {row[key]!r}")
+                if row["result"] not in ("pass", "miss"):
+                    raise CheckError(f"{path} line {number}: result is {row['result']!r}, not pass or miss")
+                rows.append(row)
+    except OSError as problem:
+        raise CheckError(f"{path}: cannot read ({problem.strerror or problem})") from None
+    except UnicodeDecodeError as problem:
+        raise CheckError(f"{path}: the comparisons are garbled ({problem})") from None
+    if not rows:
+        raise CheckError(f"{path}: no comparison")
+    return rows
+

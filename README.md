@@ -4,7 +4,7 @@ wearpath characterises sky130_fd_sc_hd cells with ngspice, fresh and aged by bia
 
 ## What is built now
 
-You can build the fresh library of the shipped threshold flavour (hvt) at the corner tt_025C_1v80 for the five cells below.
+You can build the fresh library of the shipped threshold flavour (hvt) at the corner tt_025C_1v80 for the five cells below, and from a stress file and a lifetime the three aged libraries nbti, pbti and bti.
 
 | cell | inputs | output | function in the kit | role |
 |---|---|---|---|---|
@@ -16,9 +16,18 @@ You can build the fresh library of the shipped threshold flavour (hvt) at the co
 
 inv_1 and nand2_1 are support cells. ABC, which Yosys calls to map a design, stops on a library with no inverter and asserts in `&nf` on one with an inverter but no two-input gate, so the design cells need both. ABC also needs at least three cell classes, so you cannot map a design onto inv_1 and nand2_1 alone. Yosys's `abc` then stops with "Library with only 2 cell classes cannot be used".
 
-Besides the library, the build runs the threshold-shift check for the two hvt devices and writes the alpha and beta sensitivity tables of every arc as CSV. The document Method, listed at the end of this guide, describes how all three are made.
+Besides the libraries, the build runs the threshold-shift check for the two hvt devices, writes the alpha and beta sensitivity tables of every arc as CSV, and checks them against ngspice at points that no grid simulated. The document Method, listed at the end of this guide, describes how each is made.
 
-Everything else stands on `signoff/pending`, which is the one list of open items. It holds mux2i_2, fa_1 and ebufn_2, the svt and lvt flavours, the aged libraries, the paths, the local spread, the planted faults and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected arc has no row.
+| age | shifted devices | library |
+|---|---|---|
+| fresh | none | `build/lib/fresh/tt_025C_1v80/wearpath_hvt.lib` |
+| nbti | every PMOS by the mean shift of its model | `build/lib/nbti/tt_025C_1v80/wearpath_hvt.lib` |
+| pbti | every NMOS by the mean shift of its model | `build/lib/pbti/tt_025C_1v80/wearpath_hvt.lib` |
+| bti | every device by the mean shift of its model | `build/lib/bti/tt_025C_1v80/wearpath_hvt.lib` |
+
+An arc whose aged model misses the sensitivity check is left out of the three aged libraries and stands on the pending list with its measured error. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
+
+Everything else stands on `signoff/pending`, which is the one list of open items. It holds mux2i_2, fa_1 and ebufn_2, the svt and lvt flavours, the arcs left out of the aged libraries, the early and late ages, the paths, the local spread, the planted faults not built yet and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
 
 ## Requirements
 
@@ -46,8 +55,8 @@ export PDK_ROOT=/opt/pdk
 
 | command | what it does |
 |---|---|
-| `make library` | The main job. It characterises the cells in `CELLS` at every flavour in `FLAVOURS` and writes the library, the one-cell samples, the sensitivity CSVs, the grid summary and the rejected-arc list (see Outputs). |
-| `make test` | Builds the CI sample (the cells in `CELLS` at hvt), runs the threshold-shift check, pytest, `signoff run signoff/fresh.toml` and the pending-list check, and fails when any of them fails. |
+| `make library` | The main job. It characterises the cells in `CELLS` at every flavour in `FLAVOURS` and writes the library, the one-cell samples, the sensitivity CSVs, the grid summary and the rejected-arc list (see Outputs). When you name a stress file in `STRESS`, it also runs the sensitivity check and writes the aged libraries at `LIFETIME`. |
+| `make test` | Builds the CI sample (the cells in `CELLS` at hvt), runs the threshold-shift check, the sensitivity check and the age stage with the test input `tests/cases/stress_test.toml` at 10 years, pytest, `signoff run signoff/fresh.toml`, `signoff run signoff/aged.toml` and the pending-list check, and fails when any of them fails. |
 
 `make library` on the five cells at hvt took 2.5 minutes on two cores, with a peak of 148 MiB in its largest process. That was `taskset -c 2,3 make library` on a clean clone of commit 69c2a07 with an empty build folder and an empty HOME, on 2026-12-20, while the CI run of the section Budget used two other cores. Each further flavour in `FLAVOURS` adds a run of its own.
 
@@ -61,6 +70,8 @@ You can set these variables on the make command line.
 | `CELLS` | `nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1` | cells to characterise, each named once |
 | `FLAVOURS` | `hvt` | flavours that `make library` builds |
 | `CORNER` | `tt_025C_1v80` | kit corner |
+| `STRESS` | none | stress file for `make library`, which then ages every flavour it builds |
+| `LIFETIME` | `10y` | lifetime of the aged libraries, with its unit |
 
 You can narrow a run, as in `make library CELLS=buf_8`. The cache stays across runs, so a narrowed run after a wider one reruns nothing that is cached. The section Outputs says what a narrowed run leaves in the build folder.
 
@@ -71,7 +82,13 @@ You can narrow a run, as in `make library CELLS=buf_8`. The cache stays across r
 ```sh
 wearpath characterize --cells nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1 --flavour hvt --corner tt_025C_1v80 --jobs 2
 wearpath vth --flavour hvt --corner tt_025C_1v80 --jobs 2
+wearpath sensitivity --stress STRESS.toml --lifetime 10y --pending signoff/pending --jobs 2
+wearpath age --stress STRESS.toml --lifetime 10y
 ```
+
+`sensitivity` and `age` read the tables that `characterize` wrote for the same `--flavour` and `--corner`, and both need `--stress` and `--lifetime`. Run `sensitivity` first. It simulates its check points and leaves out of the aged libraries every arc that misses. With `--pending FILE` it fails when such an arc has no row `arc:aged/CELLNAME/PIN-OUT` in that list. `age` then writes the libraries, the derates and the aged netlists without any simulation. It refuses to run on a check made with another stress file, lifetime or set of tables.
+
+The stress file is TOML, with one table per device model that the flavour uses. Method, section Stress file, lists its keys. wearpath ships no stress values, and `tests/cases/stress_test.toml` is a test input, not sky130 data. You give the lifetime with a unit of `s`, `h`, `d` or `y`, as in `10y`, `1000h` or `3600s`.
 
 Each stage prints its progress as it runs. These options apply to every stage.
 
@@ -88,12 +105,12 @@ You can give each of them before or after the stage name, so `wearpath --jobs 2 
 | exit code | meaning |
 |---|---|
 | 0 | The stage succeeded. An arc rejected on its own, by a failed measurement or an unsettled point, is left out of the library and listed, and the stage still ends with 0. |
-| 1 | A simulation failed. This covers a deck rejected for any reason other than a failed measurement or an unsettled point, ngspice missing from PATH, a run in which no cell could be modelled, and a shift that missed its step in `wearpath vth`. |
+| 1 | A simulation or check failed. This covers a deck rejected for any reason other than a failed measurement or an unsettled point, ngspice missing from PATH, a run in which no cell could be modelled, a shift that missed its step in `wearpath vth`, an arc that misses the sensitivity check with no row in the pending list, and an age in which every cell lost its arcs. |
 | 2 | The command refused its input. |
 | 130 | SIGINT interrupted the run. |
 | 143 | SIGTERM interrupted the run. |
 
-A refused input is always one line that starts with `wearpath: `, never a traceback. The command refuses an unknown kit, cell, corner or flavour, an unset `PDK_ROOT`, a `--jobs` that is zero, negative or not a whole number, an option given twice with different values, a three-state cell, a cell named twice in `--cells`, a build folder or cache folder that cannot be written, and any other argument error.
+A refused input is always one line that starts with `wearpath: `, never a traceback. The command refuses an unknown kit, cell, corner or flavour, a stress file or lifetime that Method, section Stress file, rejects, missing or garbled tables, a pending list that cannot be read, a check result that is missing, garbled or made for other inputs, an unset `PDK_ROOT`, a `--jobs` that is zero, negative or not a whole number, an option given twice with different values, a three-state cell, a cell named twice in `--cells`, a build folder or cache folder that cannot be written, and any other argument error.
 
 On SIGINT or SIGTERM the command kills its own ngspice runs at once, leaves the queued decks unstarted and caches nothing from the interrupted decks. It then prints one line and exits with 130 or 143.
 
@@ -114,12 +131,20 @@ All paths are under the build folder. The table shows them at tt_025C_1v80 and h
 | `lib/fresh/tt_025C_1v80/grids_hvt.txt` | `characterize` | each arc's final grid, its refinement rounds and any miss left where an axis reached its limit |
 | `lib/fresh/tt_025C_1v80/rejected_hvt.txt` | `characterize` | each rejected arc with its reason, one row each in the pending list's form |
 | `sensitivity/tt_025C_1v80/hvt/CELLNAME.csv` | `characterize` | fresh value, alpha and beta in ps per mV at every grid point of every arc, state and table |
+| `tables/tt_025C_1v80/hvt.json` | `characterize` | every modelled arc's tables and capacitances in the three conditions, which `sensitivity` and `age` read |
+| `sensitivity/tt_025C_1v80/hvt/check/comparisons.csv` | `sensitivity` | every comparison of the check, with the simulated and modelled change, the error, the bound and `pass` or `miss` |
+| `sensitivity/tt_025C_1v80/hvt/check/result.json` | `sensitivity` | each arc's worst comparison, the arcs left out and the stress file, lifetime and tables that the check was made with |
+| `sensitivity/tt_025C_1v80/hvt/check/left_out.txt` | `sensitivity` | each arc left out of the aged libraries, in the pending list's form |
+| `lib/AGE/tt_025C_1v80/wearpath_hvt.lib` | `age` | the aged library of AGE, which is nbti, pbti or bti |
+| `lib/AGE/tt_025C_1v80/derates_hvt.csv` | `age` | every table point of every group of that age, with its fresh and aged value and the change in ps and in % |
+| `aged/tt_025C_1v80_AGE/CELLNAME.sp` | `age` | each cell's netlist with its gate sources at the shifts of AGE, which `signoff` simulates |
 | `.outputs.lock` | `characterize` | the lock under which a run writes the five outputs above as one set |
 | `vth/tt_025C_1v80/hvt.csv` | `vth` | the threshold of each device at each shift and its error from the step |
 | `cache/` | both | parsed rows of every clean deck, by deck hash |
 | `run/PID-SUFFIX/workerN/` | both | the deck that each worker is running and ngspice's output, while the command runs |
 | `rejected/LABEL-HASH/` | both | `deck.sp` and `deck.out` of each deck that ngspice did not run cleanly |
-| `signoff/fresh/report.json` | `signoff` | the verdict and every item that `signoff` judged |
+| `signoff/fresh/report.json` | `signoff` | the verdict and every item that `signoff` judged of the fresh library |
+| `signoff/aged/report.json` | `signoff` | the same for the aged libraries |
 
 `characterize` writes the library, the samples, the sensitivity CSVs, `grids_hvt.txt` and `rejected_hvt.txt` under the lock, so they always come from one run. It removes the samples and sensitivity CSVs of its own flavour that it did not write. After `make library CELLS=buf_8` that follows the five cells, you therefore find a library, samples and CSVs of buf_8 alone. Samples of other flavours stay.
 
@@ -161,7 +186,7 @@ Compare two versions of the method by running the script on each, back to back o
 
 ## Sign-off
 
-The project needs the `signoff` tool, which the chip machine carries. The project never edits, wraps or copies its checks. `make test` runs it as `signoff run signoff/fresh.toml`, and it judges the library as read by OpenSTA and Yosys, its function, its delay and slew on and off the grid against fresh ngspice runs, its capacitance and its median against the kit's tables.
+The project needs the `signoff` tool, which the chip machine carries. The project never edits, wraps or copies its checks. `make test` runs it twice, as `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml`. It judges each library as read by OpenSTA and Yosys, its function, its delay and slew on and off the grid against fresh ngspice runs, its capacitance and, for the fresh library, its median against the kit's tables.
 
 The last line that `signoff` prints is the verdict.
 
@@ -171,7 +196,14 @@ The last line that `signoff` prints is the verdict.
 | `SIGNOFF OPEN` | Every failure stands on `signoff/pending`. |
 | `SIGNOFF FAIL` | Something failed that the pending list does not hold. |
 
-`signoff/fresh.toml` lists all 24 cells of the design (eight cells at hvt, svt and lvt), so every cell not built yet shows as missing and stands on the pending list. It includes the locked `signoff/wearpath.limits.toml`, which is copied unchanged from the project's locked files and holds the accuracy limits. Never edit the limits file.
+Both configurations list all 24 cells of the design (eight cells at hvt, svt and lvt), so every cell not built yet shows as missing and stands on the pending list. Both include the locked `signoff/wearpath.limits.toml`, which is copied unchanged from the project's locked files and holds the accuracy limits. Never edit the limits file.
+
+| configuration | corners | netlists that `signoff` simulates |
+|---|---|---|
+| `signoff/fresh.toml` | `tt_025C_1v80` with the fresh library | the kit's cells |
+| `signoff/aged.toml` | `tt_025C_1v80_nbti`, `tt_025C_1v80_pbti` and `tt_025C_1v80_bti`, each with its aged library | the aged netlists under `build/aged/` |
+
+The aged corners carry shifted thresholds, so each sets `unlike_kit` with its reason and is not compared with the kit's tables. `signoff/aged.toml` also plants the fault `alpha_beta_swapped`. Its patch `tests/faults/alpha_beta_swapped.patch` swaps alpha and beta on one o2bb2ai_1 arc and state in a copy of the project, and its command `make aged` must then fail with the sensitivity check's line, on the cached build, with no deck of the characterise stage run again.
 
 The committed samples `lib/samples/sky130_fd_sc_hd__inv_1.lib` and `lib/samples/sky130_fd_sc_hd__nand2_1.lib` are held to the build by the `[[rebuilt]]` entries of `signoff/fresh.toml`. Sign-off compares them with the samples under `lib/fresh/tt_025C_1v80/cells/`, so run it on a build that includes inv_1 and nand2_1.
 
