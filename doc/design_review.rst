@@ -176,3 +176,6 @@ These cases came up while the first cells were built. Each is fixed, and the tes
    * - Refinement on the fresh values alone left alpha and beta poorly interpolated where they bend and the fresh value does not. In the last load interval of inv_1 and nand2_1 the sensitivity check missed by up to 5 ps.
      - Refinement also compares the change of every value in each shifted condition, so cell centres run in all three conditions.
      - the refinement tests in ``tests/test_characterize.py`` and the sensitivity check
+   * - The kernel handed SIGTERM to a worker thread while the main thread waited for a deck without a timeout. The handler ran only when the deck ended, so the interrupted deck was cached.
+     - The main thread waits for each deck in slices of 0.1 s, so it runs the handler at once.
+     - ``test_signal_ends_every_ngspice_child`` in ``tests/test_signals.py``

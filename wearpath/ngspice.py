@@ -308,6 +308,9 @@ class Children:
 
 CHILDREN = Children()
 
+# Wake the waiting main thread this often, in s
+WAKE_SECONDS = 0.1
+
 
 def available_cores() -> int:
     """Count the cores that this process may run on."""
@@ -442,9 +445,24 @@ class Runner:
         # ones end as soon as their killed ngspice does.
         pool = ThreadPoolExecutor(max_workers=self.jobs)
         try:
-            results = list(pool.map(one, jobs))
+            futures = [pool.submit(one, job) for job in jobs]
+            results = [wait_awake(future) for future in futures]
         except BaseException:
             pool.shutdown(wait=True, cancel_futures=True)
             raise
         pool.shutdown()
         return results
+
+
+def wait_awake(future):
+    """Wait for a deck in short slices, so that the main thread runs a signal handler at once.
+
+    The kernel may hand SIGINT or SIGTERM to a worker thread. A main thread that
+    waits without a timeout then runs the handler only when a deck ends, and that
+    deck is cached before the command learns that it is stopping.
+    """
+    while True:
+        try:
+            return future.result(timeout=WAKE_SECONDS)
+        except TimeoutError:
+            continue
