@@ -115,6 +115,17 @@ pair   before (s)  after (s)    after/before
 
 On the median of the two pairs, 0.363, the stage ran 2.8 times faster, short of the threefold cut that the plan expects. The machine's speed drifted between runs, so compare only figures taken in turn like these.
 
+Refinement over the changes in the shifted conditions (section Grid) runs every cell centre in three conditions and splits more intervals. The five cells then took 16230 rows where they had taken 10612. The same stage was timed before and after that change in two more pairs, run in turn in empty build folders on two pinned cores, on 2026-12-20. Before is commit 47bf026, and after is commit 9a13630.
+
+=====  ==========  ===========  ===========
+pair   before (s)  after (s)    after/before
+=====  ==========  ===========  ===========
+1      405.9       450.3        1.110
+2      390.1       466.0        1.195
+=====  ==========  ===========  ===========
+
+On the median, 1.15, the stage costs 15 % more. The machine ran both versions about three times slower than in the pairs above, so compare the ratios, not the seconds.
+
 Row parser
 ----------
 

@@ -58,7 +58,7 @@ export PDK_ROOT=/opt/pdk
 | `make library` | The main job. It characterises the cells in `CELLS` at every flavour in `FLAVOURS` and writes the library, the one-cell samples, the sensitivity CSVs, the grid summary and the rejected-arc list (see Outputs). When you name a stress file in `STRESS`, it also runs the sensitivity check and writes the aged libraries at `LIFETIME`. |
 | `make test` | Builds the CI sample (the cells in `CELLS` at hvt), runs the threshold-shift check, the sensitivity check and the age stage with the test input `tests/cases/stress_test.toml` at 10 years, pytest, `signoff run signoff/fresh.toml`, `signoff run signoff/aged.toml` and the pending-list check, and fails when any of them fails. |
 
-`make library` on the five cells at hvt took 2.5 minutes on two cores, with a peak of 148 MiB in its largest process. That was `taskset -c 2,3 make library` on a clean clone of commit 69c2a07 with an empty build folder and an empty HOME, on 2026-12-20, while the CI run of the section Budget used two other cores. Each further flavour in `FLAVOURS` adds a run of its own.
+`make library` on the five cells at hvt, with no stress file, took 8.6 minutes on two cores, with a peak of 181 MiB in its largest process. That was `taskset -c 2,3 make library` on a clean clone of commit 5929c65 with an empty build folder and an empty HOME, on 2026-12-20, on a machine that ran about three times slower that day than for the previous figure of 2.5 minutes. Each further flavour in `FLAVOURS` adds a run of its own.
 
 For CI, run `bash .ci/run`. It checks that the tools and the kit are present, runs `make setup` and then `make test` with one worker per core.
 
@@ -209,19 +209,22 @@ The committed samples `lib/samples/sky130_fd_sc_hd__inv_1.lib` and `lib/samples/
 
 ## Budget
 
-CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit 69c2a07 with an empty HOME, on 2026-12-20. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end.
+CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit 5929c65 with an empty HOME, on 2026-12-20. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end.
 
 | stage | minutes | peak memory of its largest process |
 |---|---|---|
-| setup | 0.5 | 148 MiB |
-| characterize | 2.5 | 148 MiB |
-| vth | 0.1 | 105 MiB |
-| pytest | 5.0 | 154 MiB |
-| signoff | 0.1 | 358 MiB |
-| pending | 0.0 | 12 MiB |
-| total | 8.2 | 358 MiB |
+| setup | 0.8 | 148 MiB |
+| characterize | 8.2 | 181 MiB |
+| vth | 0.2 | 105 MiB |
+| sensitivity | 1.1 | 108 MiB |
+| age | 0.0 | 101 MiB |
+| pytest | 11.8 | 158 MiB |
+| signoff-fresh | 0.1 | 358 MiB |
+| signoff-aged | 0.5 | 118 MiB |
+| pending | 0.0 | 11 MiB |
+| total | 22.7 | 358 MiB |
 
-The previous budget, from the same command on a clean clone of commit 543c2f9, gave 6.1 minutes for characterize, 1.6 for pytest and 8.4 in all. Characterize now runs one deck per arc and round with a coarser step where the output allows it (document Method, section Cost). pytest grew because the step and capacitance tests now simulate every cell's fast-input, heaviest-load point and capacitance point at a fixed step of 0.1 ps. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine.
+The previous budget, from the same command on a clean clone of commit 69c2a07, gave 2.5 minutes for characterize, 5.0 for pytest and 8.2 in all. The machine ran about three times slower on the day of this budget. Timed in turn with the code before it, on two pinned cores, the characterise stage now costs 1.15 times as much (document Method, section Cost), for refinement over the changes of the shifted conditions. The sensitivity check, the age stage and the aged sign-off are new, and pytest grew by the tests of the aged tables and by the slower machine. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine.
 
 When a stage grows past its line, the sample narrows before any bound or grid is eased.
 
@@ -231,4 +234,4 @@ When a stage grows past its line, the sample narrows before any bound or grid is
 |---|---|---|
 | Method | `doc/method.rst` | the method as built, and the rules that later parts must follow |
 | Design review | `doc/design_review.rst` | the findings of the design review and the cases of the second review of the plan, with the fix of each and the test or pending row that stands for it |
-| accuracy pages | `doc/results/` | pages that `make report RUN="..."` writes from the report of a `signoff` run, each naming its run |
+| results pages | `doc/results/` | the fresh and aged accuracy against ngspice from the reports of both `signoff` runs, the derates of each age, and alpha, beta and the sensitivity check's worst error per arc. `make report RUN="..."` writes all four from the last build, and each page names its run. |
