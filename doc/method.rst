@@ -207,7 +207,7 @@ pbti   every NMOS by mu_n of its model
 bti    every NMOS by mu_n and every PMOS by mu_p
 =====  ========================================
 
-Each aged table value is the fresh value plus alpha mu_n plus beta mu_p, at every grid point of the table. Each side state is aged on its own, and the group without ``when`` takes the slowest aged state at each point, so a state that was faster fresh can set the aged group (Design review, finding 4). A change that speeds an arc up stays negative. Nothing is clamped. Each input capacitance is aged the same way, from the capacitance point's values in the three conditions, and each pin takes the largest aged value over its arcs and states.
+Each aged table value is the fresh value plus alpha mu_n plus beta mu_p, at every grid point of the table. Each side state is aged on its own, and the group without ``when`` takes the slowest aged state at each point, so a state that was faster fresh can set the aged group (Design review, finding 4). A change that speeds an arc up stays negative. Nothing is clamped. Each input capacitance is aged the same way, from the capacitance point's values in the three conditions, and each pin takes the largest aged value over its arcs and states. ``tests/test_aged.py`` holds one aged capacitance, one derate and one change of the sensitivity check of inv_1 each against a second simulation.
 
 The library of each age goes to ``build/lib/AGE/CORNER/wearpath_FLAVOUR.lib``, with the kit's header value for value and comments that give the stress file's SHA-256, the lifetime and the age's shifts. Beside it, ``derates_FLAVOUR.csv`` lists every table point of every group with its fresh and aged value and the change in ps and in % of the fresh value. The stage also writes each cell's aged netlist to ``build/aged/CORNER_AGE/CELLNAME.sp``. It is the cell's subcircuit in the kit's port order with every gate source at the age's shift, and ``signoff`` simulates it at the aged corners of ``signoff/aged.toml``.
 

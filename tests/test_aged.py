@@ -18,6 +18,10 @@ LIFETIME = "10y"
 # The linear model at the run's shifts stays within a few percent, and a factor of 2 or a wrong sign misses by far.
 DERATE_AGREEMENT = 0.10
 
+# Allow this share of the change between an aged capacitance and its aged netlist
+# The change is near 1 % of the capacitance, and a factor of 2 or a wrong sign misses by far.
+CAPACITANCE_AGREEMENT = 0.25
+
 # Allow this share of the change, or this floor in ps, between the check's change and its second simulation
 CHANGE_AGREEMENT = 0.03
 CHANGE_FLOOR_PS = 0.3
@@ -72,6 +76,30 @@ def test_derate_matches_the_aged_netlist(inverter):
         print(f"  {kind}: derate {derate:+.3f} ps, aged netlist {simulated:+.3f} ps", flush=True)
         assert abs(simulated) > 1.0
         assert derate == pytest.approx(simulated, rel=DERATE_AGREEMENT)
+
+
+def test_aged_capacitance_matches_the_aged_netlist(inverter):
+    build, kit, characterizer, work, record, shifts = inverter
+    state = record["cells"][0]["arcs"][0]["states"][0]
+    print(f"compare inv_1's bti input capacitance at {work.centre} with its aged netlist", flush=True)
+
+    # Measure the charge of the aged netlist at the capacitance point
+    volts = {"n": shifts.nmos_mv / 1000.0, "p": shifts.pmos_mv / 1000.0}
+    written = {t.name: volts[t.polarity] for t in work.cell.transistors}
+    deck = characterizer.deck(work, [work.centre], conditions=(("aged netlist", 0.0, 0.0),), shifts=written)
+    assert deck.charge_point == work.centre
+    row = run_one(characterizer, "inv_1 aged capacitance", deck)[0]
+    vdd = characterizer.header.voltage
+
+    # Compare each edge's change from fresh in aF
+    model = ageing.aged_capacitance(record, state, shifts)
+    for edge, key in ((0, "charge_first"), (1, "charge_second")):
+        fresh = state["capacitance"][ageing.FRESH][edge]
+        modelled = (model[edge] - fresh) * 1e6
+        simulated = (abs(row[key]) / vdd * 1e12 - fresh) * 1e6
+        print(f"  {key}: model {modelled:+.2f} aF, aged netlist {simulated:+.2f} aF", flush=True)
+        assert abs(simulated) > 10.0
+        assert modelled == pytest.approx(simulated, rel=CAPACITANCE_AGREEMENT)
 
 
 def test_deck_adds_each_condition_to_the_written_shifts(inverter):

@@ -1,4 +1,4 @@
-"""Result pages"""
+"""Result page tests"""
 
 import csv
 
