@@ -433,3 +433,33 @@ def test_cell_with_every_arc_left_out_is_left_out(tmp_path):
     kept = ageing.cell_model(record, record["cells"][0], Shifts(13.3, 40.0), {f"{CELL}/A-Y"})
     assert kept is not None
     print(f"  with A-Y alone left out, {kept.name} keeps {len(kept.outputs[0].timing)} group")
+
+
+# Spoil the conditions that alpha and beta are divided by
+SPOILED_CONDITIONS = {
+    "nmos50 shifts the PMOS too": {FRESH: [0.0, 0.0], NMOS: [0.05, 0.05], PMOS: [0.0, 0.05]},
+    "pmos50 shifts by nothing": {FRESH: [0.0, 0.0], NMOS: [0.05, 0.0], PMOS: [0.0, 0.0]},
+    "fresh is shifted": {FRESH: [0.01, 0.0], NMOS: [0.05, 0.0], PMOS: [0.0, 0.05]},
+}
+
+
+@pytest.mark.parametrize("spoil", list(SPOILED_CONDITIONS))
+def test_tables_with_spoiled_conditions_are_refused(tmp_path, spoil):
+    print(f"write tables whose {spoil}")
+    record = made_up_record()
+    record["conditions"] = SPOILED_CONDITIONS[spoil]
+    path = tmp_path / "spoiled.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(TablesError) as problem:
+        ageing.read_tables(path)
+    print(f"  refused: {problem.value}")
+
+
+def test_derate_of_a_zero_fresh_value_is_refused():
+    print("list the derates of a table whose fresh value is 0 at one point")
+    record = made_up_record()
+    state = record["cells"][0]["arcs"][1]["states"][0]
+    state["tables"][FRESH]["cell_rise"][0][0] = 0.0
+    with pytest.raises(TablesError, match="is 0 at") as problem:
+        ageing.derate_rows(record, Shifts(13.3, 40.0))
+    print(f"  refused: {problem.value}")
