@@ -15,7 +15,7 @@ TEST_STRESS = tests/cases/stress_test.toml
 # Report each stage's seconds and the peak memory of its largest process.
 MEASURE = /usr/bin/time -f "budget: $@ %e s, peak %M KiB"
 
-.PHONY: setup library characterize vth aged sensitivity age pytest signoff signoff-fresh signoff-aged pending test report clean
+.PHONY: setup library characterize vth aged sensitivity age mapping pytest signoff signoff-fresh signoff-aged pending test report clean
 
 # Make the virtual environment with the project and its dependencies.
 setup: .venv/.installed
@@ -48,6 +48,10 @@ sensitivity:
 age:
 	$(MEASURE) $(WEARPATH) age --stress $(or $(STRESS),$(TEST_STRESS)) --lifetime $(LIFETIME) --flavour hvt --corner $(CORNER)
 
+# Check that OpenSTA times every pin of every cell, and that Yosys maps a 4-bit adder that OpenSTA then times, on every library written.
+mapping: setup
+	$(MEASURE) $(PYTHON) -m wearpath.mapping $(foreach age,fresh nbti pbti bti,build/lib/$(age)/$(CORNER)/wearpath_hvt.lib) --output build/mapping
+
 vth: setup
 	$(MEASURE) $(WEARPATH) vth --flavour hvt --corner $(CORNER) --jobs $(JOBS)
 
@@ -66,7 +70,7 @@ pending: setup
 	$(MEASURE) $(PYTHON) -m wearpath.pending signoff/pending --rejected $(LIBRARY)/rejected_hvt.txt build/sensitivity/$(CORNER)/hvt/check/left_out.txt
 
 # Build the CI sample, then run every test and check.
-test: characterize vth aged pytest signoff pending
+test: characterize vth aged mapping pytest signoff pending
 
 # Write the accuracy, derate and sensitivity pages from the last build and signoff run; RUN names that run.
 report: setup

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page lists every finding of the design review of the architecture and of the review of the changed architecture, and every case of the second review of the plan (issue 4), with its fix and where it stands. Where a part is built, you find the test that checks it. Where a part is not built yet, you find its row of ``signoff/pending``, and the finding stays open until that part and its test are in. You find the method in the document Method, and the budget table in the user guide wearpath, section Budget.
+This page lists every finding of the design review of the architecture, of the review of the changed architecture and of the review of the second change, every case of the second review of the plan (issue 4), and every case of the review of the aged libraries, with its fix and where it stands. Where a part is built, you find the test that checks it. Where a part is not built yet, you find its row of ``signoff/pending``, and the finding stays open until that part and its test are in. You find the method in the document Method, and the budget table in the user guide wearpath, section Budget.
 
 Findings of the design review
 -----------------------------
@@ -122,6 +122,77 @@ The review of the changed architecture, which gave each arc edge an early and a 
      - medium
      - Every deck loads the combined file's section, and the budget counts the model loading of every deck.
      - Covered. The template ``decks/arc.sp.j2`` loads the section of the combined file, which ``test_deck_loads_the_combined_library`` in ``tests/test_decks.py`` checks, and the section Budget of the user guide counts each deck's loading.
+
+Findings of the review of the second change
+-------------------------------------------
+
+The review of the second change read the plan to judge each age at its own shifts, leave out whole cells, keep one checked set of aged outputs, bound the step noise of the stored changes, write every library with one function, load ebufn_2's Z as the kit does and map every library. It added four findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - where it stands
+   * - 19
+     - The test stress file gives pfet_01v8_lvt 84 mV at 10 years. Taken from the 50 mV step, lvt inv_1's rise_transition misses at (0, 84) mV by 1.27 times the bound, so inv_1 leaves the lvt nbti and bti libraries and ABC cannot map them.
+     - high
+     - An age whose mean shift lies beyond the 50 mV step is simulated directly at its shifts on the grid points, in decks of its own, and judged by the same check. The 50 mV runs remain the sensitivity table.
+     - Not built yet. The lvt flavour stands as ``sensitivity:lvt`` and under ``aged:liberty:wearpath_lvt__*``, and the mapping of its libraries as ``paths:yosys-mapping:lvt``. At hvt the test stress file gives 13.33 and 40 mV, within the step. Until the direct runs are built, an age beyond the step is still judged at its own shifts by the check, which leaves out every cell that misses there.
+   * - 20
+     - A converged second simulation of every grid point in three conditions would take the hvt grid from 8.2 to about 38.5 minutes on two cores, past the CI budget once fa_1, mux2i_2 and ebufn_2 are in.
+     - high
+     - Show the noise bound at the nodes around the worst points, and make the noise cancel in the method, for example by one time-point sequence shared by a point's conditions.
+     - Not built yet. ``tools/converged_point.py`` measures the noise at the nodes around a point (Method, section Sensitivity check). nor4_1 D-Y and o2bb2ai_1 B1-Y pass with converged alpha and beta and miss with the stored ones, so until the noise is cancelled they stand as ``arc:sensitivity/sky130_fd_sc_hd__nor4_1/D-Y`` and ``arc:sensitivity/sky130_fd_sc_hd__o2bb2ai_1/B1-Y`` with their measured error.
+   * - 21
+     - buf_8 A-X misses the joint-shift acceptance at 3.54 ns, 3 pF and (50, 50) mV by 9.6 ps against 8.3 ps. Listed as a left-out arc, it could be read as met, while the same alpha and beta build buf_8's aged tables.
+     - high
+     - The results page and the user guide count the arcs that meet the acceptance and name each miss with its error. The aged tables are judged at their own shifts. No fit is changed to pass the acceptance.
+     - Covered. buf_8 A-X stands as ``arc:sensitivity/sky130_fd_sc_hd__buf_8/A-X`` and is in every aged library, since it passes at each age's shifts. The sensitivity page counts and names the misses, in the sensitivity page tests of ``tests/test_pages.py``, and the ages are judged apart in ``test_summarise_keeps_each_age_apart`` of ``tests/test_sensitivity_check.py``.
+   * - 22
+     - The plan claimed that the kit simulates ebufn_2's index as the external load. The kit indexes the whole net, Z's 2.7537 fF included, so OpenSTA would count Z's capacitance twice, about 23.5 ps on P2.
+     - medium
+     - Z's tables simulate the index minus Z's capacitance, and the index starts at Z's capacitance plus 0.5 fF. A ``signoff`` miss caused only by its loading of the index stands as a 'tool:' row with what was seen, and the project's own direct runs stand in.
+     - Not built yet. ebufn_2 stands as ``fresh:liberty:sky130_fd_sc_hd__ebufn_2/*``, and the test that OpenSTA's driver load equals the replay's capacitance plus Z's as ``paths:P2-enable``.
+
+Cases of the review of the aged libraries
+-----------------------------------------
+
+After the aged libraries landed, a review tried the aged stages as a new user would, with bad inputs, signals and runs at once, and held the libraries against a bench of its own at points drawn at random. Each case is fixed, and the test named beside it stays in the suite. Tests of ``tests/test_aged.py`` are named with that file, and tests of other files with theirs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 32 32
+
+   * - failing case
+     - fix
+     - test
+   * - The check read the tables at its start but hashed the file when it wrote its result. A characterise run that ended meanwhile stamped the check with its own tables, and the age stage then wrote three unchecked arcs. Two checks at once replaced each other's result without a word.
+     - The check reads the tables once under a lock of its folder and records the SHA-256 of those bytes. The age stage refuses any other tables with one line and exit 2. A second check into the same build folder says that it waits for the first, and starts when the first has written its result.
+     - ``test_age_refuses_tables_replaced_while_the_check_ran`` and ``test_second_check_waits_for_the_first`` in ``tests/test_aged.py``
+   * - SIGTERM during the age stage left the nbti library at 12 years, pbti at 12 years with derates and netlists of 11 years, and bti at 11 years.
+     - The stage writes every age's library, derates and netlists into a staging folder and renames them into place together, holding SIGINT and SIGTERM back during the renames.
+     - ``test_interrupted_age_leaves_the_previous_set_whole`` and ``test_signal_while_the_set_is_put_in_place_waits_for_it`` in ``tests/test_aged.py``
+   * - nor4_1 kept pin D with no D-Y timing group in every aged library. OpenSTA reported no path through D without a warning, and a nor4_1 chain timed 340.2 ps aged against 382.4 ps fresh.
+     - A cell that loses any arc in an age is left out of that age's library whole, and its arc stands on the pending list with its measured error. OpenSTA must find a rising and a falling path from every input pin of every cell to its output in every library written.
+     - ``test_age_writes_every_age_and_leaves_a_cell_out_of_one_age_alone`` in ``tests/test_aged.py``, ``test_missing_timing_group_fails_pin_paths`` and ``test_missing_rise_tables_fail_one_edge`` in ``tests/test_mapping.py``, and ``make mapping`` on the four libraries in CI
+   * - ABC ended with status B mapping a 4-bit adder onto each aged library, which held no buffer once buf_8 was left out.
+     - Yosys maps ``paths/adder4.v`` with ``abc -liberty`` onto every library written, and OpenSTA times the mapped netlist with the same library. A library that ABC cannot map fails. The svt and lvt libraries stand as ``paths:yosys-mapping:svt`` and ``paths:yosys-mapping:lvt``.
+     - ``test_test_library_passes`` and ``test_library_without_buffer`` in ``tests/test_mapping.py``, and ``make mapping`` in CI
+   * - The check judged the bti pair alone, though the stage also writes nbti and pbti, and it left an arc out of all three ages for a miss at the 50 mV pairs, which judge the sensitivity table rather than any age.
+     - The check runs each age at its own pair, and a miss there leaves the cell out of that age alone. A miss at a 50 mV pair leaves the arc out of the sensitivity results and lists it as ``arc:sensitivity/CELLNAME/PIN-OUT``.
+     - ``test_a_miss_at_one_age_leaves_the_cell_out_of_that_age_alone``, ``test_misses_name_every_missed_arc_with_its_worst_miss`` (the worse miss first and last) and ``test_summarise_keeps_each_age_apart`` (both orders) in ``tests/test_sensitivity_check.py``
+   * - ``n = 100`` ended in a traceback, a lifetime of ``1e30y`` ran twelve decks before it failed, a result whose ``left_out`` was a list or a string wrote libraries before a traceback, a folder given as the stress file was "not found", ``10 y`` and a lifetime in Arabic-Indic digits were taken, and ``--flavour svt`` on a build of hvt said only "run characterize first".
+     - Each is refused with one line and exit 2 before any deck runs and before anything is written, and a mean shift at or above the supply is refused. The message for a flavour with no tables names the command that makes them.
+     - ``test_stage_refuses_a_bad_input_before_anything_runs`` (five inputs, both stages), ``test_age_refuses_a_left_out_listing_of_the_wrong_shape`` and ``test_stage_names_the_command_for_a_flavour_not_characterised`` in ``tests/test_aged.py``, with the reader's cases in ``tests/test_stress.py``
+   * - The stages' help had no description, the placeholders read ``STAGE_KIT`` and ``STAGE_JOBS``, three options had no help, the PDK_ROOT message named a Python argument, and the user guide said that only ``characterize`` writes under the output lock.
+     - Every stage and option says what it does, with plain placeholders, and the user guide follows the code.
+     - ``test_every_stage_and_option_says_what_it_does`` in ``tests/test_cli.py`` and ``test_pdk_root_unset`` in ``tests/test_kit.py``
+
+The same review drew points at random from every library and held them against its own bench. No value lay past the specification's bound, fresh (288 values, the worst at 0.46 of the bound) or aged (648 values, the worst at 0.78). The aged changes agreed with directly simulated changes within 0.11 of the bound, so the aged libraries' remaining error comes from the fresh tables. These figures are the review's. The project did not repeat that draw.
 
 Second review of the plan
 -------------------------

@@ -175,7 +175,7 @@ Input capacitance is the charge drawn from the driving source divided by the sup
 Sensitivity tables
 ------------------
 
-alpha is the change of a table value when every NMOS is shifted by 50 mV, divided by 50 mV, and beta the same for every PMOS. You find both in ps per mV at every grid point, per arc, side state and table, in one CSV per cell under ``build/sensitivity/CORNER/FLAVOUR/``. The columns are ``related_pin``, ``output``, ``when``, ``table``, ``slew_ns``, ``load_pf``, ``fresh_ns``, ``alpha_ps_per_mv`` and ``beta_ps_per_mv``. The characterise stage also writes every modelled arc's tables in all three conditions, with each state's capacitances, to ``build/tables/CORNER/FLAVOUR.json``, which the sensitivity check and the age stage read.
+alpha is the change of a table value when every NMOS is shifted by 50 mV, divided by 50 mV, and beta the same for every PMOS. The characterise stage writes every modelled arc's tables in all three conditions, with each state's capacitances, to ``build/tables/CORNER/FLAVOUR.json``, which the sensitivity check and the age stage read. The sensitivity check then writes alpha and beta in ps per mV at every grid point, per arc, side state and table, in one CSV per cell under ``build/sensitivity/CORNER/FLAVOUR/``, leaving out every arc that misses the joint-shift acceptance (section Sensitivity check). The columns are ``related_pin``, ``output``, ``when``, ``table``, ``slew_ns``, ``load_pf``, ``fresh_ns``, ``alpha_ps_per_mv`` and ``beta_ps_per_mv``. A new characterise run removes these CSVs and the check's result, since they belong to the tables it replaces.
 
 Stress file
 -----------
@@ -192,7 +192,7 @@ key                     meaning
 ``reference_area_um2``  the device area W L at which A holds
 ======================  ==========================================================
 
-The mean shift of a transistor of model m at the lifetime t is mu_m = a_m t^n_m. You give the lifetime with a unit, ``s``, ``h``, ``d`` or ``y`` (a year of 365.25 days), as in ``10y``. The reader refuses, with a line that names the file and the key, a missing or garbled file, a missing or unknown key, a value of the wrong type, a mechanism that does not fit the model's polarity, a value of a, n, A or area that is not positive, and a device model of the tables that has no entry. It refuses a lifetime of zero or less, since a zero lifetime gives zero shift and zero spread (Design review, finding 5).
+The mean shift of a transistor of model m at the lifetime t is mu_m = a_m t^n_m. You give the lifetime with a unit, ``s``, ``h``, ``d`` or ``y`` (a year of 365.25 days), as in ``10y``. The reader refuses, with a line that names the file and the key, a missing or garbled file, a missing or unknown key, a value of the wrong type, a mechanism that does not fit the model's polarity, a value of a, n, A or area that is not positive, and a device model of the tables that has no entry. It refuses a lifetime of zero or less, since a zero lifetime gives zero shift and zero spread (Design review, finding 5). It also refuses a folder or other path that is not a regular file, a lifetime with a space between number and unit (write ``10y``, not ``10 y``), a lifetime with any character outside ASCII (such as Arabic-Indic digits), a mean shift too large to compute (``n = 100`` at 10 years), and a mean shift at or above the supply voltage of the corner, since no device can carry it (a lifetime of ``1e30y``). Both the check and the age stage refuse these before any deck runs and before anything is written.
 
 Aged libraries
 --------------
@@ -211,18 +211,59 @@ Each aged table value is the fresh value plus alpha mu_n plus beta mu_p, at ever
 
 The library of each age goes to ``build/lib/AGE/CORNER/wearpath_FLAVOUR.lib``, with the kit's header value for value and comments that give the stress file's SHA-256, the lifetime and the age's shifts. Beside it, ``derates_FLAVOUR.csv`` lists every table point of every group with its fresh and aged value and the change in ps and in % of the fresh value. The stage also writes each cell's aged netlist to ``build/aged/CORNER_AGE/CELLNAME.sp``. It is the cell's subcircuit in the kit's port order with every gate source at the age's shift, and ``signoff`` simulates it at the aged corners of ``signoff/aged.toml``.
 
-An arc that the sensitivity check leaves out is in no aged library, and a cell that loses all its arcs is left out with it. The age stage reads the check's result and refuses to run when the check was made for another stress file, lifetime or set of tables.
+A cell with any arc that misses the sensitivity check at an age's own shifts is left out of that age's library whole, and stays in the other ages. A cell that kept a pin with no arc would be read by OpenSTA without warning, and every path through that pin would go untimed. The derates of that age leave the cell out too, while its aged netlist is still written.
+
+The age stage reads the tables and the check's result under the build folder's output lock. It refuses, with one line and exit 2, a check made with another stress file or lifetime, and a check that read other tables than those in the build, which it tells by the SHA-256 of the bytes that the check read. It refuses a result whose listings of left-out arcs have another shape than the check writes. It writes every age's library, derates and netlists into a staging folder inside the build, and then renames them into place together. SIGINT and SIGTERM wait until the renames end, so an interrupted run leaves either the previous set or the new one whole. A SIGKILL during the renames can still leave a mix.
 
 Sensitivity check
 -----------------
 
-``wearpath sensitivity`` checks alpha and beta against ngspice at points that no grid, centre or refinement simulated. On each axis of an arc it takes the point one third of the way, geometrically, into the first, the middle and the last interval, and it pairs them on the diagonal, so each arc has three check points. At each point it simulates every state fresh, at the shift pairs (dVn, dVp) of (50, 50), (10, 50) and (50, 10) mV, and at the run's own shifts, mu_n and mu_p of the bti age. The unequal pairs tell alpha from beta in both directions. For every state, table and pair, the simulated change from fresh must equal alpha dVn plus beta dVp, each interpolated bilinearly, within 5 % of the simulated change or 2 ps, whichever is larger. That is the specification's bound for this check.
+``wearpath sensitivity`` checks alpha and beta, and each written age, against ngspice at points that no grid, centre or refinement simulated. On each axis of an arc it takes the point one third of the way, geometrically, into the first, the middle and the last interval, and it pairs them on the diagonal, so each arc has three check points. At each point it simulates every state fresh and in six shifted conditions. For every state, table and condition, the simulated change from fresh must equal alpha dVn plus beta dVp, each interpolated bilinearly, within 5 % of the simulated change or 2 ps, whichever is larger. That is the specification's bound for this check.
+
+=====================================  ========================================================
+condition (dVn, dVp)                   what a miss leaves out
+=====================================  ========================================================
+(50, 50), (10, 50) and (50, 10) mV     the arc, from the sensitivity tables and their counts
+nbti at (0, mu_p)                      the arc's cell, from the nbti library
+pbti at (mu_n, 0)                      the arc's cell, from the pbti library
+bti at (mu_n, mu_p)                    the arc's cell, from the bti library
+=====================================  ========================================================
+
+The 50 mV pairs judge the sensitivity table. They are the specification's joint-shift acceptance together with the unequal pairs, which tell alpha from beta in both directions. Each age is judged at the shifts that its library carries, so a model is held to the claim it makes. alpha and beta stay the specification's differences at a 50 mV step, and no fit is changed to pass the acceptance.
 
 The check's decks step each edge by a fifty-sixth of its output transition, four times finer than the grid's. In a trial run that is not kept, at the slowest inputs of nor4_1, o2bb2ai_1 and buf_8, changes under 15 ps moved by up to 0.45 ps between the two steps and changes near 160 ps by up to 1.2 ps. The finer step keeps that out of a bound whose floor is 2 ps.
 
-The check writes every comparison to ``build/sensitivity/CORNER/FLAVOUR/check/comparisons.csv`` and its result to ``result.json`` in the same folder. An arc that misses at any pair is left out of every aged library and listed in ``left_out.txt`` as ``arc:aged/CELLNAME/PIN-OUT`` with its worst miss. The check fails when a left-out arc has no row of exactly that key in the pending list that you give with ``--pending``, so a new miss always fails and a known one stands on the list with its measured error.
+The check holds a lock on its folder while it runs. A second check into the same build folder prints that it waits for the process that holds it, and starts when that one has written its result. The check reads the tables once under that lock and records the SHA-256 of those bytes, so a characterise run that ends meanwhile cannot stamp the result with its own tables. It writes the comparisons to ``build/sensitivity/CORNER/FLAVOUR/check/comparisons.csv``, its result to ``result.json``, the sensitivity CSVs and ``left_out.txt`` as one set. ``left_out.txt`` lists each miss in the pending list's form, ``arc:sensitivity/CELLNAME/PIN-OUT`` for the 50 mV pairs and ``arc:AGE/CELLNAME/PIN-OUT`` for an age, each with its worst miss. The check fails when a miss has no row of exactly that key in the pending list that you give with ``--pending``, so a new miss always fails and a known one stands on the list with its measured error.
 
-Where the model misses, the cause is the model itself. At the slowest inputs the change of a rising transition grows faster than the shift, so a 10 mV shift moves it by less than a fifth of the 50 mV change that beta is taken from. The shifts of the two polarities also interact at heavy loads, which a sum of alpha and beta cannot hold. Each arc left out stands on ``signoff/pending`` with its error, and the sensitivity page under ``doc/results`` gives every arc's worst error from the run that it names.
+Where the model misses, the cause is the model itself. At the slowest inputs the change of a rising transition grows faster than the shift, so a 10 mV shift moves it by less than a fifth of the 50 mV change that beta is taken from. The shifts of the two polarities also interact at heavy loads, which a sum of alpha and beta cannot hold. Each arc that misses stands on ``signoff/pending`` with its error, and the sensitivity page under ``doc/results`` counts the arcs that meet the joint-shift acceptance and names every miss from the run that it names.
+
+``tools/converged_point.py`` tells the two causes apart at one check point. It simulates the four grid nodes around the point and the point itself at a step of a two-thousandth of the output transition, forms converged alpha and beta at the nodes, and compares the model that they give with the simulated change at every pair and age. It also reruns the point at a four-thousandth. Run on the hvt tables that ``make characterize`` writes (SHA-256 ``e4fe7de1df8c``) with the test stress file at 10 years, it gives these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 56
+
+   * - arc and point
+     - worst share of the bound
+     - cause
+   * - buf_8 A-X, cell_fall at 3.54 ns, 2.998 pF, (50, 50) mV
+     - 1.36 (1.16 with alpha and beta simulated at the point itself)
+     - An NMOS-PMOS interaction of +9.63 ps on a change of 166.34 ps, which a sum of alpha and beta cannot hold.
+   * - buf_8 A-X, rise_transition at the same point, (50, 10) mV
+     - 1.38 (1.39 at the point itself)
+     - The curvature of the PMOS response. The change at (50, 10) mV is 49.30 ps, against 52.70 ps from alpha and beta.
+   * - buf_8 A-X, the twelve values at nbti, pbti and bti
+     - 0.77, the worst cell_fall at pbti (13.33, 0) mV
+     - None. Each age passes at its own shifts.
+   * - nor4_1 D-Y, rise_transition at 1.305 ns, 0.02273 pF, (50, 10) mV
+     - 0.92, where the stored tables give 1.17
+     - Step noise in the stored alpha and beta.
+   * - o2bb2ai_1 B1-Y, rise_transition at 1.305 ns, 0.05749 pF, (50, 10) mV
+     - 0.73, where the stored tables give 1.11
+     - Step noise in the stored alpha and beta.
+
+The stored alpha of buf_8's rise_transition differs from the converged one by up to +0.086 ps per mV, and its beta by up to +0.057, which is worth up to 4.3 ps at 50 mV. Halving the step moved no value of the point by more than 0.06 ps. The command was ``python tools/converged_point.py --cell buf_8 --arc A-X --point 2 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y``, and the same with ``--cell nor4_1 --arc D-Y`` and ``--cell o2bb2ai_1 --arc B1-Y``. buf_8 misses the joint-shift acceptance through the physics of the cell, so it stays on the pending list whatever the step. The two other arcs miss through the noise of the stored differences, which the method does not cancel yet.
+
 
 Liberty header
 --------------

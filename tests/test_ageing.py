@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import copy
+import hashlib
 import json
 from pathlib import Path
 
@@ -37,6 +38,9 @@ CAPACITANCE = {FRESH: [0.0020, 0.0021], NMOS: [0.0021, 0.0022], PMOS: [0.0022, 0
 
 # Make up a stress law whose shifts come out round at 1e8 s: 0.4 (1e8)^0.125 = 4 mV, 0.3 (1e8)^0.25 = 30 mV
 LIFETIME_S = 1e8
+
+# Take the supply of tt_025C_1v80 in mV
+SUPPLY_MV = 1800.0
 NFET_TABLE = f'[{NFET}]\nmechanism = "PBTI"\na_mV = 0.4\nn = 0.125\nA_sqrt_mV = 1.0\nreference_area_um2 = 0.15\n'
 PFET_TABLE = f'[{PFET}]\nmechanism = "NBTI"\na_mV = 0.3\nn = 0.25\nA_sqrt_mV = 1.0\nreference_area_um2 = 0.15\n'
 
@@ -179,14 +183,14 @@ def test_age_shifts_follow_the_stress_law(tmp_path):
     # Check each age's shifts
     expected = {"nbti": (0.0, mu_p), "pbti": (mu_n, 0.0), "bti": (mu_n, mu_p)}
     for age, (nmos, pmos) in expected.items():
-        shifts = ageing.age_shifts(age, models, stress, LIFETIME_S)
+        shifts = ageing.age_shifts(age, models, stress, LIFETIME_S, SUPPLY_MV)
         print(f"  {age}: NMOS {shifts.nmos_mv:.6g} mV, PMOS {shifts.pmos_mv:.6g} mV")
         assert shifts.nmos_mv == pytest.approx(nmos, rel=1e-12, abs=0.0)
         assert shifts.pmos_mv == pytest.approx(pmos, rel=1e-12, abs=0.0)
 
     print("refuse an unknown age")
     with pytest.raises(InputError) as caught:
-        ageing.age_shifts("nokit", models, stress, LIFETIME_S)
+        ageing.age_shifts("nokit", models, stress, LIFETIME_S, SUPPLY_MV)
     print(f"  refused: {caught.value}")
     assert "nokit" in str(caught.value)
 
@@ -194,9 +198,32 @@ def test_age_shifts_follow_the_stress_law(tmp_path):
     lacking = read_stress(write_stress(tmp_path, NFET_TABLE))
     for age in ageing.AGES:
         with pytest.raises(InputError) as caught:
-            ageing.age_shifts(age, models, lacking, LIFETIME_S)
+            ageing.age_shifts(age, models, lacking, LIFETIME_S, SUPPLY_MV)
         print(f"  {age} refused: {caught.value}")
         assert PFET in str(caught.value)
+
+
+def test_age_shifts_refuse_a_shift_that_reaches_the_supply(tmp_path):
+    print("age a PMOS whose mean shift lies just below and just at the supply")
+    record = made_up_record()
+    models = ageing.polarity_models(record)
+    stress = read_stress(write_stress(tmp_path, NFET_TABLE + "\n" + PFET_TABLE))
+
+    # Work the lifetime out by hand at which 0.3 t^0.25 mV reaches 1800 mV, (1800 / 0.3)^4 s
+    reaching = (SUPPLY_MV / 0.3) ** 4
+    below = ageing.age_shifts("nbti", models, stress, reaching * 0.999, SUPPLY_MV)
+    print(f"  just below: PMOS {below.pmos_mv:.6g} mV")
+    assert below.pmos_mv == pytest.approx(SUPPLY_MV * 0.999**0.25, rel=1e-9)
+    for age in ("nbti", "bti"):
+        with pytest.raises(InputError, match="is not below the supply") as caught:
+            ageing.age_shifts(age, models, stress, reaching * 1.001, SUPPLY_MV)
+        print(f"  {age} just past: {caught.value}")
+        assert PFET in str(caught.value)
+
+    # Keep pbti, which does not shift the PMOS
+    shifts = ageing.age_shifts("pbti", models, stress, reaching * 1.001, SUPPLY_MV)
+    print(f"  pbti at the same lifetime: NMOS {shifts.nmos_mv:.4g} mV")
+    assert shifts.pmos_mv == 0.0
 
 
 @pytest.mark.parametrize("order", ["B first", "!B first"])
@@ -243,7 +270,7 @@ def test_negative_beta_stays_negative_in_the_library_and_derates(tmp_path):
 
     # Age by nbti, which shifts the PMOS by 30 mV and leaves the NMOS
     stress = read_stress(write_stress(tmp_path, NFET_TABLE + "\n" + PFET_TABLE))
-    shifts = ageing.age_shifts("nbti", ageing.polarity_models(record), stress, LIFETIME_S)
+    shifts = ageing.age_shifts("nbti", ageing.polarity_models(record), stress, LIFETIME_S, SUPPLY_MV)
 
     # Work the change out by hand: -0.08 ps/mV * 30 mV
     change_ps = -0.08 * 30.0
@@ -266,7 +293,7 @@ def test_negative_beta_stays_negative_in_the_library_and_derates(tmp_path):
     print("find the point in the derate rows")
     point = ("B-Y", "", "fall_transition", 1.5, 0.0005)
     rows = [
-        row for row in ageing.derate_rows(record, shifts)
+        row for row in ageing.derate_rows(record, shifts, {CELL})
         if (row["arc"], row["when"], row["table"], row["slew_ns"], row["load_pf"]) == point
     ]
     assert len(rows) == 1
@@ -290,7 +317,9 @@ def test_two_nmos_models_and_bad_tables_files_are_refused(tmp_path):
     print("read a good tables file")
     good = tmp_path / "good.json"
     good.write_text(json.dumps(made_up_record()))
-    assert ageing.read_tables(good) == made_up_record()
+    record, digest = ageing.read_tables(good)
+    assert record == made_up_record()
+    assert digest == hashlib.sha256(good.read_bytes()).hexdigest()
 
     # Spoil one file each way
     print("refuse a missing, a garbled and a lacking file")
@@ -376,27 +405,17 @@ def test_aged_netlist_of_inv_1_holds_each_polarity_shift():
             assert sources[0][-1] == volts[transistor.polarity], transistor.name
 
 
-def test_left_out_arc_has_no_derates_and_no_group():
-    print("leave out A-Y of made_up_gate")
+def test_derates_cover_only_the_cells_named():
+    print("list the derates of made_up_gate, named and not named")
     record = made_up_record()
     shifts = Shifts(13.3, 40.0)
-    left_out = {f"{CELL}/A-Y"}
 
     # Count every point: A-Y has two when groups and one without, B-Y one group, each four 3 by 3 tables
-    every = ageing.derate_rows(record, shifts)
+    every = ageing.derate_rows(record, shifts, {CELL})
+    print(f"  {len(every)} rows named, {len(ageing.derate_rows(record, shifts, set()))} not named")
     assert len(every) == (3 + 1) * 4 * 9
-    rows = ageing.derate_rows(record, shifts, left_out)
-    print(f"  {len(every)} rows in all, {len(rows)} with A-Y left out")
     assert {row["arc"] for row in every} == {"A-Y", "B-Y"}
-    assert {row["arc"] for row in rows} == {"B-Y"}
-    assert rows == [row for row in every if row["arc"] == "B-Y"]
-
-    # Check the model's groups
-    model = ageing.cell_model(record, record["cells"][0], shifts, left_out)
-    timing = model.outputs[0].timing
-    print(f"  Y keeps {len(timing)} group from {', '.join(group.related_pin for group in timing)}")
-    assert [group.related_pin for group in timing] == ["B"]
-    assert [pin.name for pin in model.inputs] == ["A", "B"]
+    assert ageing.derate_rows(record, shifts, set()) == []
 
 
 # Give keys that later steps read
@@ -422,17 +441,14 @@ def test_tables_lacking_a_key_a_later_step_reads_are_refused(tmp_path, key):
     assert str(path) in str(problem.value)
 
 
-def test_cell_with_every_arc_left_out_is_left_out(tmp_path):
-    print("leave out both arcs of made_up_gate")
+def test_cell_model_refuses_an_output_with_no_arc():
+    print("model made_up_gate with both arcs driving another output than Y")
     record = made_up_record()
-    left_out = {f"{CELL}/A-Y", f"{CELL}/B-Y"}
-    cells = [ageing.cell_model(record, cell, Shifts(13.3, 40.0), left_out) for cell in record["cells"]]
-    assert cells == [None]
-
-    # Check that one arc left out keeps the cell
-    kept = ageing.cell_model(record, record["cells"][0], Shifts(13.3, 40.0), {f"{CELL}/A-Y"})
-    assert kept is not None
-    print(f"  with A-Y alone left out, {kept.name} keeps {len(kept.outputs[0].timing)} group")
+    for arc in record["cells"][0]["arcs"]:
+        arc["output"] = "Z"
+    with pytest.raises(TablesError, match="has no arc") as caught:
+        ageing.cell_model(record, record["cells"][0], Shifts(13.3, 40.0))
+    print(f"  refused: {caught.value}")
 
 
 # Spoil the conditions that alpha and beta are divided by
@@ -461,5 +477,5 @@ def test_derate_of_a_zero_fresh_value_is_refused():
     state = record["cells"][0]["arcs"][1]["states"][0]
     state["tables"][FRESH]["cell_rise"][0][0] = 0.0
     with pytest.raises(TablesError, match="is 0 at") as problem:
-        ageing.derate_rows(record, Shifts(13.3, 40.0))
+        ageing.derate_rows(record, Shifts(13.3, 40.0), {CELL})
     print(f"  refused: {problem.value}")

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import argparse
 import os
 import subprocess
 import sys
@@ -27,7 +28,7 @@ REFUSALS = {
     "jobs given twice, larger first": (["--jobs", "2", "characterize", "--cells", "inv_1", "--jobs", "1"], "--jobs"),
     "three-state cell": (["characterize", "--cells", "ebufn_2"], "three-state"),
     "cell named twice": (["characterize", "--cells", "inv_1", "inv_1"], "inv_1"),
-    "stage missing": (["--jobs", "1"], "stage"),
+    "stage missing": (["--jobs", "1"], "STAGE"),
     "cells missing": (["characterize"], "--cells"),
 }
 
@@ -152,3 +153,24 @@ def test_missing_ngspice_is_a_failed_simulation(tmp_path, capsys, monkeypatch):
     assert status == 1
     lines = [line for line in error.splitlines() if line.strip()]
     assert lines == ["wearpath: simulation failed: ngspice is not on PATH"]
+
+
+def test_every_stage_and_option_says_what_it_does():
+    print("read the help of the command and of every stage")
+    command = cli.parser()
+    stages = next(action for action in command._actions if isinstance(action, argparse._SubParsersAction))
+    assert command.description
+    assert sorted(stages.choices) == ["age", "characterize", "sensitivity", "vth"]
+    for parser in [command, *stages.choices.values()]:
+        text = parser.format_help()
+        print(f"  {parser.prog}: {len(parser._actions)} options")
+        assert parser.description, f"{parser.prog} has no description"
+        assert "STAGE_" not in text and "pdk_root" not in text
+        for action in parser._actions:
+            if isinstance(action, argparse._SubParsersAction):
+                continue
+            assert action.help, f"{parser.prog} {action.option_strings} has no help"
+            if action.option_strings and action.nargs != 0:
+                assert action.metavar and action.metavar.isupper() and "_" not in action.metavar, action.option_strings
+    for name, parser in stages.choices.items():
+        assert any(choice.dest == name and choice.help for choice in stages._choices_actions), name

@@ -215,13 +215,17 @@ def test_ebufn_2(kit):
 
 
 def test_pdk_root_unset(monkeypatch):
-    print("opening the kit without PDK_ROOT")
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(KitError, match="PDK_ROOT"):
-        Kit()
-    monkeypatch.setenv("PDK_ROOT", "")
-    with pytest.raises(KitError, match="PDK_ROOT"):
-        Kit()
+    expected = "PDK_ROOT is not set. Set it to the folder that holds sky130A, for example /opt/pdk"
+    for name, setting in (("unset", None), ("empty", "")):
+        print(f"opening the kit with PDK_ROOT {name}")
+        if setting is None:
+            monkeypatch.delenv("PDK_ROOT", raising=False)
+        else:
+            monkeypatch.setenv("PDK_ROOT", setting)
+        with pytest.raises(KitError) as caught:
+            Kit()
+        print(f"  refused: {caught.value}")
+        assert str(caught.value) == expected
 
 
 def test_unknown_kit():

@@ -70,25 +70,39 @@ def write_sensitivity(build, rows_by_cell, columns=pages.SENSITIVITY_COLUMNS):
         write_csv(folder / f"{cell}.csv", columns, rows)
 
 
-def comparison(cell, arc, pair, simulated, error):
+# Give each pair's NMOS and PMOS shift in mV, the ages' made up
+SHIFTS_MV = {
+    "n50p50": (50, 50), "n10p50": (10, 50), "n50p10": (50, 10), "nbti": (0, 40), "pbti": (13.33, 0), "bti": (13.33, 40),
+}
+
+
+def comparison(cell, arc, pair, simulated, error, shifts=None):
     """Make one check row, with the bound and the result the check gives."""
     allowed = sensitivity.allowed(simulated)
     result = "pass" if abs(error) <= allowed else "miss"
-    dvn, dvp = {"n50p50": (50, 50), "n10p50": (10, 50), "n50p10": (50, 10), "run": (21.5, 33.25)}[pair]
+    dvn, dvp = shifts or SHIFTS_MV[pair]
     return [cell, arc, "B", "cell_fall", 0.02, 0.003, dvn, dvp, pair, 0.085, simulated, simulated + error, error,
             allowed, result]
 
 
+def arc_checks(cell, arc, **changed):
+    """Make one row per pair for an arc, each a pass of 0.25 ps on 20 ps unless given as (simulated, error)."""
+    return [comparison(cell, arc, pair, *changed.get(pair, (20.0, 0.25))) for pair in SHIFTS_MV]
+
+
 def write_checks(build, rows, columns=sensitivity.COLUMNS):
-    return write_csv(build / "sensitivity" / CORNER / FLAVOUR / "check" / "comparisons.csv", columns, rows)
+    return write_csv(check_file(build), columns, rows)
+
+
+def check_file(build):
+    return build / "sensitivity" / CORNER / FLAVOUR / "check" / "comparisons.csv"
 
 
 def plain_sensitivity(build):
-    """Write one cell's tables and three comparisons."""
+    """Write one cell's tables and the comparisons of two arcs that pass."""
     states = [("A", "B", "cell_rise"), ("A", "B", "cell_fall")]
     write_sensitivity(build, {CELL: sensitivity_rows(states, SLEWS[:3], LOADS[:3])})
-    write_checks(build, [comparison(CELL, "A-Y", "n50p50", 40.0, 0.75), comparison(CELL, "A-Y", "run", 25.0, -0.5),
-                         comparison(CELL, "B-Y", "n10p50", 12.0, 1.25)])
+    write_checks(build, arc_checks(CELL, "A-Y", n50p50=(40.0, 0.75)) + arc_checks(CELL, "B-Y", n10p50=(12.0, 1.25)))
 
 
 def run_page(page, build, output, capsys):
@@ -219,28 +233,39 @@ def test_four_significant_digits(value, text):
     assert pages.significant(value) == text
 
 
+def test_pair_names():
+    print("name the three 50 mV pairs and the three ages as the check's pairs")
+    assert pages.PAIRS == ("n50p50", "n10p50", "n50p10", "nbti", "pbti", "bti")
+    assert [name for name, *_ in sensitivity.conditions(
+        {age: ageing.Shifts(*SHIFTS_MV[age]) for age in ageing.AGES})[1:]] == list(pages.PAIRS)
+
+
 @pytest.mark.parametrize("larger", ["first", "last"])
 def test_worst_check(tmp_path, larger):
-    print(f"pick each arc's worst comparison with the larger share of the bound {larger}")
+    print(f"pick each arc's worst comparison at the 50 mV pairs with the larger share of the bound {larger}")
     # 3 ps on 100 ps is 0.6 of the 5 ps bound, 1.5 ps on 10 ps is 0.75 of the 2 ps floor
     big_error = comparison(CELL, "A-Y", "n50p50", 100.0, 3.0)
     big_share = comparison(CELL, "A-Y", "n10p50", 10.0, -1.5)
-    rows = [big_share, big_error] if larger == "first" else [big_error, big_share]
-    rows.append(comparison(CELL, "B-Y", "run", 20.0, 3.25))
+    rows = [row for row in arc_checks(CELL, "A-Y") if row[8] not in ("n50p50", "n10p50")]
+    rows += [big_share, big_error] if larger == "first" else [big_error, big_share]
+    rows += arc_checks(CELL, "B-Y", n50p10=(20.0, 3.25))
     write_checks(tmp_path, rows)
-    worst = pages.worst_checks(pages.read_checks(tmp_path / "sensitivity" / CORNER / FLAVOUR / "check" /
-                                                 "comparisons.csv"))
+    worst = pages.worst_checks(pages.read_checks(check_file(tmp_path)))
 
-    assert [(e["arc"], e["comparisons"], e["misses"]) for e in worst] == [("A-Y", 2, 0), ("B-Y", 1, 1)]
-    assert (worst[0]["worst"]["error_ps"], worst[0]["worst"]["simulated_ps"], worst[0]["worst"]["pair"]) == (
-        -1.5, 10.0, "n10p50"
-    )
-    assert worst[0]["worst"]["share"] == pytest.approx(0.75)
-    assert worst[1]["worst"]["share"] == pytest.approx(1.625)
+    # Judge the 50 mV pairs as one group and each age apart
+    judged = [e["groups"]["sensitivity"] for e in worst]
+    assert [(j["comparisons"], j["misses"]) for j in judged] == [(3, 0), (3, 1)]
+    assert [e["arc"] for e in worst] == ["A-Y", "B-Y"]
+    assert [list(e["groups"]) for e in worst] == [["sensitivity", "nbti", "pbti", "bti"]] * 2
+    first = worst[0]["groups"]["sensitivity"]["worst"]
+    assert (first["error_ps"], first["simulated_ps"], first["pair"]) == (-1.5, 10.0, "n10p50")
+    assert first["share"] == pytest.approx(0.75)
+    assert worst[1]["groups"]["sensitivity"]["worst"]["share"] == pytest.approx(1.625)
+    assert worst[1]["groups"]["bti"]["worst"]["share"] == pytest.approx(0.125)
 
 
 def test_sensitivity_page(tmp_path, capsys):
-    print("write the sensitivity page and check that it names the run and states the bound")
+    print("write the sensitivity page and check that it names the run, the bound and the ages' shifts")
     plain_sensitivity(tmp_path / "build")
     output = tmp_path / "doc" / "sensitivity.rst"
     code, captured = run_page("sensitivity", tmp_path / "build", output, capsys)
@@ -251,11 +276,144 @@ def test_sensitivity_page(tmp_path, capsys):
     assert "5 % of the simulated change or 2 ps, whichever is larger" in text
     assert list(output.parent.iterdir()) == [output]
 
-    # Check alpha and beta to four digits and the worst row of A-Y
-    middle, worst = list_tables(text)
+    # Count both arcs as met, with no table of misses
+    assert "Of 2 arcs, 2 meet the joint-shift acceptance." in text
+    assert "No arc misses it, so the sensitivity tables leave out no arc." in text
+
+    # Check alpha and beta to four digits
+    middle, ages = list_tables(text)
     assert middle[1] == [CELL, "A-Y", "0.04", "0.002", "any", "cell_rise", "0.01200", "-0.02450"]
     assert middle[2] == [CELL, "A-Y", "0.04", "0.002", "any", "cell_fall", "0.1120", "-0.2245"]
-    assert worst[1] == [CELL, "A-Y", "2", "0", "+0.750", "+40.000", "n50p50", "37.5"]
+
+    # Check the ages' shifts and shares, 0.25 ps of the 2 ps floor
+    assert ("For nbti it shifts every NMOS by 0 mV and every PMOS by 40 mV, for pbti by 13.33 mV and 0 mV, and for "
+            "bti by 13.33 mV and 40 mV.") in text
+    assert ages[1] == [CELL, "A-Y", "12.5", "12.5", "12.5"]
+    assert "every cell stands in every aged library" in text
+
+
+@pytest.mark.parametrize("miss", ["first", "last"])
+def test_acceptance_count(tmp_path, capsys, miss):
+    print(f"count one arc of two as meeting the joint-shift acceptance with the miss {miss}")
+    build = tmp_path / "build"
+    plain_sensitivity(build)
+    missed = arc_checks(CELL, "A-Y", n50p10=(20.0, 3.25))
+    met = arc_checks(CELL, "B-Y", n10p50=(12.0, 1.25))
+    write_checks(build, missed + met if miss == "first" else met + missed)
+    output = tmp_path / "sensitivity.rst"
+    code, captured = run_page("sensitivity", build, output, capsys)
+    assert code == 0, captured.err
+    text = output.read_text()
+
+    # Count the miss as not met, and name it alone
+    assert "Of 2 arcs, 1 meets the joint-shift acceptance." in text
+    misses = list_tables(text)[0]
+    assert [row[:2] for row in misses[1:]] == [[CELL, "A-Y"]]
+    assert "This arc is left out of the sensitivity tables" in text
+
+
+def test_missed_arc_named_and_dropped(tmp_path, capsys):
+    print("name a missed arc with its worst error and keep it out of alpha and beta, though its CSV holds it")
+    build = tmp_path / "build"
+    states = [("A", "B", "cell_rise"), ("B", "A", "cell_fall")]
+    write_sensitivity(build, {CELL: sensitivity_rows(states, SLEWS[:3], LOADS[:3])})
+
+    # Miss at two 50 mV pairs, 2.5 ps on the 2 ps floor the worse
+    missed = arc_checks(CELL, "A-Y", n50p50=(40.0, -2.5), n10p50=(10.0, 2.25), bti=(20.0, 1.75))
+    write_checks(build, missed + arc_checks(CELL, "B-Y"))
+    output = tmp_path / "sensitivity.rst"
+    code, captured = run_page("sensitivity", build, output, capsys)
+    assert code == 0, captured.err
+    text = output.read_text()
+
+    # Name it with its error, and keep only B-Y in alpha and beta
+    misses, middle, ages = list_tables(text)
+    assert misses[1] == [CELL, "A-Y", "B", "cell_fall", "0.02", "0.003", "n50p50", "+40.000", "-2.500", "125.0"]
+    assert "``arc:sensitivity/CELLNAME/PIN-OUT`` with its measured error" in text
+    assert {row[1] for row in middle[1:]} == {"B-Y"}
+    dropped = f"The CSVs still hold A-Y of {CELL}, which misses the joint-shift acceptance, so the table leaves it out."
+    assert dropped in text
+
+    # Keep judging it at the ages
+    assert ages[1] == [CELL, "A-Y", "12.5", "12.5", "87.5"]
+
+
+def test_age_miss_leaves_its_cell_out_of_that_age_alone(tmp_path, capsys):
+    print("name a cell whose arc misses at pbti alone in the pbti sentence only")
+    build = tmp_path / "build"
+    plain_sensitivity(build)
+    write_checks(build, arc_checks(CELL, "A-Y") + arc_checks(OTHER, "A-Y", pbti=(20.0, 2.5)))
+    output = tmp_path / "sensitivity.rst"
+    code, captured = run_page("sensitivity", build, output, capsys)
+    assert code == 0, captured.err
+    text = output.read_text()
+
+    # Count the arc as met, since an age's miss is not the joint-shift acceptance's
+    assert "Of 2 arcs, 2 meet the joint-shift acceptance." in text
+    closing = text.rstrip().splitlines()[-1]
+    assert closing == (f"The pbti library leaves out {OTHER}, since an arc of it misses at the shifts of pbti. "
+                       "The nbti and bti libraries keep every cell.")
+    assert list_tables(text)[1][2] == [OTHER, "A-Y", "12.5", "125.0", "12.5"]
+
+
+@pytest.mark.parametrize("every", [True, False])
+def test_empty_table_stands_for_a_cell_that_lost_every_arc(tmp_path, capsys, every):
+    print(f"take an empty CSV when {'every' if every else 'not every'} arc of its cell misses, refuse it otherwise")
+    build = tmp_path / "build"
+    plain_sensitivity(build)
+    write_sensitivity(build, {OTHER: []})
+    changed = {"n50p10": (20.0, 3.25)} if every else {}
+    write_checks(build, arc_checks(CELL, "A-Y") + arc_checks(OTHER, "A-Y", **changed))
+    output = tmp_path / "sensitivity.rst"
+    code, captured = run_page("sensitivity", build, output, capsys)
+    print(f"  {captured.err.strip()}")
+    if every:
+        assert code == 0, captured.err
+        assert list_tables(output.read_text())[0][1][:2] == [OTHER, "A-Y"]
+    else:
+        assert code == 1 and f"{OTHER}.csv: no row" in captured.err
+        assert not output.exists()
+
+
+def refused_check(tmp_path, capsys, rows):
+    """Run the page on a check of these rows, and give the one line that refuses it."""
+    build = tmp_path / "build"
+    plain_sensitivity(build)
+    write_checks(build, rows)
+    output = tmp_path / "sensitivity.rst"
+    code, captured = run_page("sensitivity", build, output, capsys)
+    print(f"  {captured.err.strip()}")
+    assert code == 1 and captured.err.count("\n") == 1 and str(check_file(build)) in captured.err
+    assert not output.exists()
+    return captured.err
+
+
+def test_old_run_pair_is_refused(tmp_path, capsys):
+    print("refuse a comparison at the old pair named run")
+    rows = arc_checks(CELL, "A-Y") + [comparison(CELL, "A-Y", "run", 25.0, -0.5, shifts=(21.5, 33.25))]
+    assert "pair is 'run'" in refused_check(tmp_path, capsys, rows)
+
+
+def test_age_with_two_shifts_is_refused(tmp_path, capsys):
+    print("refuse two rows of bti with different shifts")
+    rows = arc_checks(CELL, "A-Y") + arc_checks(CELL, "B-Y")
+    rows[-1][sensitivity.COLUMNS.index("dvn_mv")] = 13.5
+    refusal = refused_check(tmp_path, capsys, rows)
+    assert "pair bti shifts by (13.5, 40) mV, but line 7 shifts it by (13.33, 40) mV" in refusal
+
+
+def test_arc_without_a_pair_is_refused(tmp_path, capsys):
+    print("refuse an arc that lacks a comparison at pbti")
+    rows = arc_checks(CELL, "A-Y") + [row for row in arc_checks(CELL, "B-Y") if row[8] != "pbti"]
+    assert f"{CELL} B-Y has no comparison at pbti" in refused_check(tmp_path, capsys, rows)
+
+
+def test_result_against_its_bound_is_refused(tmp_path, capsys):
+    print("refuse a row that says pass with an error beyond its bound")
+    rows = arc_checks(CELL, "A-Y", n50p50=(20.0, 3.0))
+    rows[0][-1] = "pass"
+    refusal = refused_check(tmp_path, capsys, rows)
+    assert "result is pass, but an error of 3 ps against a bound of 2 ps is a miss" in refusal
 
 
 @pytest.mark.parametrize("garble", ["a bad number", "a missing column", "an unknown name"])
@@ -274,7 +432,7 @@ def test_garbled_input_fails(tmp_path, capsys, source, garble):
         columns, rows = list(pages.SENSITIVITY_COLUMNS), sensitivity_rows([("A", "B", "cell_rise")], SLEWS, LOADS)
         number, dropped, value = "alpha_ps_per_mv", "slew_ns", ("table", "cell_slow")
     else:
-        columns, rows = list(sensitivity.COLUMNS), [comparison(CELL, "A-Y", "run", 30.0, 0.25)]
+        columns, rows = list(sensitivity.COLUMNS), arc_checks(CELL, "A-Y")
         number, dropped, value = "error_ps", "allowed_ps", ("result", "maybe")
     if garble == "a bad number":
         rows[-1][columns.index(number)] = "1.2.5"
@@ -287,7 +445,7 @@ def test_garbled_input_fails(tmp_path, capsys, source, garble):
     path = {
         "derates": build / "lib" / "pbti" / CORNER / f"derates_{FLAVOUR}.csv",
         "sensitivity": build / "sensitivity" / CORNER / FLAVOUR / f"{OTHER}.csv",
-        "check": build / "sensitivity" / CORNER / FLAVOUR / "check" / "comparisons.csv",
+        "check": check_file(build),
     }[source]
     write_csv(path, columns, rows)
 

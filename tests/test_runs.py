@@ -13,6 +13,7 @@ import pytest
 CORNER = "tt_025C_1v80"
 LIBRARY = Path("lib") / "fresh" / CORNER
 SENSITIVITY = Path("sensitivity") / CORNER / "hvt"
+TABLES = Path("tables") / CORNER
 
 # Run the command on a 2 by 2 grid with no refinement, to keep each run to a few decks
 SMALL_GRID = (
@@ -45,9 +46,9 @@ def cache_rows(build: Path) -> dict[str, list]:
 
 
 def outputs(build: Path) -> dict[str, str]:
-    """Read the library, the samples, the sensitivity tables and the listings of a build."""
+    """Read the library, the samples, the stored tables and the listings of a build."""
     found = {}
-    for pattern in (LIBRARY / "*.lib", LIBRARY / "cells" / "*.lib", LIBRARY / "*.txt", SENSITIVITY / "*.csv"):
+    for pattern in (LIBRARY / "*.lib", LIBRARY / "cells" / "*.lib", LIBRARY / "*.txt", TABLES / "*.json"):
         for path in sorted(build.glob(str(pattern))):
             found[str(path.relative_to(build))] = path.read_text()
     return found
@@ -108,13 +109,19 @@ def test_narrowed_run_leaves_no_stale_output(builds, tmp_path):
     finish(start(build, "inv_1", "nand2_1"))
     other = build / LIBRARY / "cells" / "wearpath_svt__inv_1.lib"
     other.write_text("/* a sample of another flavour */\n")
+    stale = [build / SENSITIVITY / "sky130_fd_sc_hd__nand2_1.csv", build / SENSITIVITY / "check" / "result.json"]
+    for path in stale:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("made by a check of the earlier tables\n")
     finish(start(build, "inv_1"))
 
     # Check that only inv_1 is left of this flavour
     names = sorted(outputs(build))
     print(f"  outputs: {names}")
     assert not [name for name in names if "nand2_1" in name]
-    assert (build / SENSITIVITY / "sky130_fd_sc_hd__inv_1.csv").exists()
+    assert "sky130_fd_sc_hd__inv_1" in (build / TABLES / "hvt.json").read_text()
+    assert "nand2_1" not in (build / TABLES / "hvt.json").read_text()
+    assert not [path for path in stale if path.exists()], "the check's results of the earlier tables must go"
     assert "nand2_1" not in (build / LIBRARY / "wearpath_hvt.lib").read_text()
     assert "nand2_1" not in (build / LIBRARY / "grids_hvt.txt").read_text()
 

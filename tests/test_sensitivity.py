@@ -4,7 +4,8 @@ import csv
 
 import pytest
 
-from wearpath import decks, netlist
+from wearpath import ageing, decks, netlist
+from wearpath import sensitivity as check
 from wearpath.ngspice import Job
 
 CORNER = "tt_025C_1v80"
@@ -16,10 +17,15 @@ AGREEMENT = 0.03
 
 @pytest.fixture(scope="module")
 def inverter(small_inverter):
-    """Read the sensitivity CSV of inv_1 on its 2 by 2 grid."""
+    """Write and read the sensitivity CSV of inv_1 on its 2 by 2 grid, as the check stage writes it."""
     build, kit, characterizer, works = small_inverter
-    paths = characterizer.write_sensitivity(works, build / "sensitivity")
-    with paths[0].open() as stream:
+    tables = build / "tables" / CORNER / "hvt.json"
+    characterizer.write_tables(works, tables, "test")
+    record, _ = ageing.read_tables(tables)
+    path = build / "sensitivity" / "sky130_fd_sc_hd__inv_1.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    check.write_table_rows(check.table_rows(record, set())["sky130_fd_sc_hd__inv_1"], path)
+    with path.open() as stream:
         rows = list(csv.DictReader(stream))
     return kit, characterizer, works[0], rows
 
@@ -74,3 +80,14 @@ def test_alpha_and_beta_differ_by_edge(inverter):
     pick = {(r["table"]): r for r in rows if float(r["slew_ns"]) == slew and float(r["load_pf"]) == load}
     assert float(pick["cell_fall"]["alpha_ps_per_mv"]) > 5 * abs(float(pick["cell_fall"]["beta_ps_per_mv"]))
     assert float(pick["cell_rise"]["beta_ps_per_mv"]) > 5 * abs(float(pick["cell_rise"]["alpha_ps_per_mv"]))
+
+
+def test_table_rows_leave_out_an_arc_that_misses(inverter, small_inverter):
+    kit, characterizer, work, rows = inverter
+    build = small_inverter[0]
+    record, _ = ageing.read_tables(build / "tables" / CORNER / "hvt.json")
+    print("leave inv_1 A-Y out of the sensitivity tables, then another arc")
+    assert len(rows) == 4 * len(work.slews) * len(work.loads)
+    assert check.table_rows(record, {"sky130_fd_sc_hd__inv_1/A-Y"}) == {"sky130_fd_sc_hd__inv_1": []}
+    kept = check.table_rows(record, {"sky130_fd_sc_hd__inv_1/B-Y"})["sky130_fd_sc_hd__inv_1"]
+    assert len(kept) == len(rows)

@@ -18,7 +18,9 @@ from wearpath.sensitivity import (
     axis_points,
     check_points,
     conditions,
-    left_out,
+    left_out_cells,
+    listing,
+    misses,
     read_comparisons,
     read_result,
     summarise,
@@ -29,12 +31,21 @@ from wearpath.sensitivity import (
 # Space five points as cubes, so that each third of the way lands on a round number by hand
 CUBES = [0.001, 0.008, 0.027, 0.064, 0.125]
 
-RESULT_KEYS = ("stress_sha256", "lifetime_s", "tables_sha256", "run_mv", "arcs", "left_out")
+RESULT_KEYS = ("stress_sha256", "lifetime_s", "tables_sha256", "shifts_mv", "arcs", "sensitivity_misses", "left_out")
+
+# Give each age's shifts as the test stress file gives them at 10 years
+AGES = {"nbti": ageing.Shifts(0.0, 40.0), "pbti": ageing.Shifts(13.3, 0.0), "bti": ageing.Shifts(13.3, 40.0)}
 
 
-def comparison(simulated_ps: float, model_ps: float, pair: str = "run", arc: str = "A-Y") -> Comparison:
+def comparison(simulated_ps: float, model_ps: float, pair: str = "bti", arc: str = "A-Y", cell: str = "inv_1") -> Comparison:
     """Make one comparison at a fixed point."""
-    return Comparison("inv_1", arc, "", "cell_rise", 0.012, 0.0034, 50.0, 50.0, pair, 0.05, simulated_ps, model_ps)
+    return Comparison(cell, arc, "", "cell_rise", 0.012, 0.0034, 50.0, 50.0, pair, 0.05, simulated_ps, model_ps)
+
+
+def every_group(*extra: Comparison, arc: str = "A-Y", cell: str = "inv_1") -> list[Comparison]:
+    """Give one passing comparison of an arc in every pair and age, and the extra ones."""
+    passing = [comparison(100.0, 101.0, pair, arc, cell) for pair in ("n50p50", "nbti", "pbti", "bti")]
+    return passing + list(extra)
 
 
 def by_hand(low: float, high: float) -> float:
@@ -148,43 +159,46 @@ def test_summarise_picks_the_worst_in_both_orders():
     worse, better = comparison(100.0, 107.0, "n50p50"), comparison(100.0, 102.0, "n50p50")
     for order in ([worse, better], [better, worse]):
         print(f"summarise: ratios {[round(abs(one.error_ps) / one.allowed_ps, 3) for one in order]}")
-        worst = summarise(order)["inv_1/A-Y"]["worst"]
+        worst = summarise(order)["inv_1/A-Y"]["sensitivity"]["worst"]
         assert worst["ratio"] == pytest.approx(1.4)
         assert worst["error_ps"] == pytest.approx(7.0)
 
 
-def test_summarise_keeps_the_run_apart():
-    """Keep the run's worst and the missed pairs apart from the overall worst."""
+def test_summarise_keeps_each_age_apart():
+    """Keep the worst and the misses of the 50 mV pairs and of each age apart."""
     comparisons = [
         comparison(100.0, 106.0, "n50p50"),
-        comparison(100.0, 107.0, "n50p50"),
-        comparison(100.0, 101.0, "run"),
-        comparison(10.0, 12.5, "run"),
-        comparison(100.0, 104.0, "run"),
-        comparison(100.0, 103.0, "n10p50"),
+        comparison(100.0, 107.0, "n10p50"),
+        comparison(100.0, 101.0, "bti"),
+        comparison(10.0, 12.5, "bti"),
+        comparison(100.0, 104.0, "bti"),
+        comparison(100.0, 103.0, "nbti"),
+        comparison(-30.0, -32.5, "pbti"),
         comparison(100.0, 130.0, "n50p10", arc="B-Y"),
     ]
     for order in (comparisons, comparisons[::-1]):
         found = summarise(order)
-        print(f"summarise: {sorted(found)}, missed {[found[key]['missed_pairs'] for key in sorted(found)]}")
+        print(f"summarise: {sorted(found)}, groups of A-Y {sorted(found['inv_1/A-Y'])}")
         assert sorted(found) == ["inv_1/A-Y", "inv_1/B-Y"]
-
-        # Take the overall worst from any pair, the run's worst from the run only
         entry = found["inv_1/A-Y"]
-        assert entry["worst"]["ratio"] == pytest.approx(1.4)
-        assert entry["worst"]["pair"] == "n50p50"
-        assert entry["worst_run"]["ratio"] == pytest.approx(1.25)
-        assert entry["worst_run"]["pair"] == "run"
 
-        # List each missed pair once
-        assert sorted(entry["missed_pairs"]) == ["n50p50", "run"]
-        assert found["inv_1/B-Y"]["missed_pairs"] == ["n50p10"]
-        assert found["inv_1/B-Y"]["worst_run"] is None
+        # Take each group's worst from its own conditions
+        assert entry["sensitivity"]["worst"]["ratio"] == pytest.approx(1.4)
+        assert entry["sensitivity"]["worst"]["pair"] == "n10p50"
+        assert entry["bti"]["worst"]["ratio"] == pytest.approx(1.25)
+        assert entry["nbti"]["worst"]["ratio"] == pytest.approx(0.6)
+        assert entry["pbti"]["worst"]["ratio"] == pytest.approx(1.25)
+
+        # Count comparisons and misses per group
+        assert (entry["sensitivity"]["comparisons"], entry["sensitivity"]["misses"]) == (2, 2)
+        assert (entry["bti"]["comparisons"], entry["bti"]["misses"]) == (3, 1)
+        assert (entry["nbti"]["misses"], entry["pbti"]["misses"]) == (0, 1)
+        assert sorted(found["inv_1/B-Y"]) == ["sensitivity"]
 
 
 def test_comparisons_round_trip(tmp_path):
     """Read back what write_comparisons wrote."""
-    written = [comparison(100.0, 103.0, "n50p50"), comparison(-12.5, -9.0, "run", arc="B-Y")]
+    written = [comparison(100.0, 103.0, "n50p50"), comparison(-12.5, -9.0, "bti", arc="B-Y")]
     path = tmp_path / "check" / "comparisons.csv"
     write_comparisons(written, path)
     rows = read_comparisons(path)
@@ -207,7 +221,7 @@ def test_comparisons_round_trip(tmp_path):
 def good_comparisons(tmp_path) -> str:
     """Write two good comparisons and give the text."""
     path = tmp_path / "good.csv"
-    write_comparisons([comparison(100.0, 103.0, "n50p50"), comparison(100.0, 110.0, "run")], path)
+    write_comparisons([comparison(100.0, 103.0, "n50p50"), comparison(100.0, 110.0, "bti")], path)
     return path.read_text()
 
 
@@ -268,49 +282,92 @@ def test_read_comparisons_refuses_bytes_that_are_not_text(tmp_path):
         read_comparisons(path)
 
 
+def complete_result() -> dict:
+    """Give a result whose listings have the right shape."""
+    result = {key: 0 for key in RESULT_KEYS}
+    result["sensitivity_misses"] = {"sky130_fd_sc_hd__buf_8/A-X": "misses"}
+    result["left_out"] = {"nbti": {}, "pbti": {"sky130_fd_sc_hd__nor4_1/D-Y": "misses"}, "bti": {}}
+    return result
+
+
 def test_read_result(tmp_path):
     """Read a complete result and refuse a missing, non-JSON or incomplete one."""
-    complete = {key: 0 for key in RESULT_KEYS}
     path = tmp_path / "result.json"
-    path.write_text(json.dumps(complete))
+    path.write_text(json.dumps(complete_result()))
     print("read_result: complete result")
-    assert read_result(path) == complete
+    assert read_result(path) == complete_result()
 
     # Refuse a missing file
     print("read_result: missing file")
     with pytest.raises(CheckError):
         read_result(tmp_path / "absent.json")
 
-    # Refuse text that is not JSON
-    print("read_result: non-JSON text")
-    path.write_text("arcs: none\n")
-    with pytest.raises(CheckError):
-        read_result(path)
+    # Refuse text that is not JSON, and JSON that is not an object
+    for text in ("arcs: none\n", "[1, 2]\n"):
+        print(f"read_result: {text.strip()}")
+        path.write_text(text)
+        with pytest.raises(CheckError):
+            read_result(path)
 
     # Refuse an object without each key in turn
     for key in RESULT_KEYS:
         print(f"read_result: object without {key}")
-        path.write_text(json.dumps({name: 0 for name in RESULT_KEYS if name != key}))
+        result = complete_result()
+        del result[key]
+        path.write_text(json.dumps(result))
         with pytest.raises(CheckError):
             read_result(path)
 
 
+# Spoil the listings that decide which cells are written
+SPOILED_LISTINGS = {
+    "left_out a list": lambda result: result.update(left_out=["sky130_fd_sc_hd__buf_8/A-X"]),
+    "left_out a string": lambda result: result.update(left_out="sky130_fd_sc_hd__buf_8/A-X"),
+    "left_out lacks an age": lambda result: result["left_out"].pop("bti"),
+    "left_out has an unknown age": lambda result: result["left_out"].update(nokit={}),
+    "an age's arcs a list": lambda result: result["left_out"].update(nbti=["sky130_fd_sc_hd__buf_8/A-X"]),
+    "an arc named without its pin": lambda result: result["left_out"].update(nbti={"sky130_fd_sc_hd__buf_8": "misses"}),
+    "a reason that is not text": lambda result: result["left_out"].update(nbti={"sky130_fd_sc_hd__buf_8/A-X": 5.1}),
+    "sensitivity_misses a string": lambda result: result.update(sensitivity_misses="sky130_fd_sc_hd__buf_8/A-X"),
+}
+
+
+@pytest.mark.parametrize("spoil", list(SPOILED_LISTINGS))
+def test_read_result_refuses_a_listing_of_the_wrong_shape(tmp_path, spoil):
+    print(f"read_result: {spoil}")
+    result = complete_result()
+    SPOILED_LISTINGS[spoil](result)
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps(result))
+    with pytest.raises(CheckError) as refused:
+        read_result(path)
+    print(f"  refused: {refused.value}")
+    assert "\n" not in str(refused.value)
+
+
 def test_conditions():
-    """List fresh, the three pairs and the run's pair, in V."""
-    found = conditions(ageing.Shifts(13.3, 40.0))
+    """List fresh, the three pairs and each age at its own shifts, in V."""
+    found = conditions(AGES)
     print(f"conditions: {found}")
-    assert len(found) == 5
+    assert len(found) == 7
     assert found[0] == decks.FRESH
 
     # Compare the pairs' shifts in V
     shifts = [value for _, *pair in found[1:4] for value in pair]
     assert shifts == pytest.approx([0.05, 0.05, 0.01, 0.05, 0.05, 0.01])
-    assert len({name for name, *_ in found}) == 5
+    assert len({name for name, *_ in found}) == 7
 
-    # Compare the run's pair within rounding, since 13.3 / 1000 is not 0.0133 in binary
-    name, nmos, pmos = found[4]
-    assert name == "run"
-    assert (nmos, pmos) == pytest.approx((0.0133, 0.04))
+    # Compare each age's pair within rounding, since 13.3 / 1000 is not 0.0133 in binary
+    ages = {name: (nmos, pmos) for name, nmos, pmos in found[4:]}
+    assert list(ages) == ["nbti", "pbti", "bti"]
+    assert ages["nbti"] == pytest.approx((0.0, 0.04))
+    assert ages["pbti"] == pytest.approx((0.0133, 0.0))
+    assert ages["bti"] == pytest.approx((0.0133, 0.04))
+
+    # Refuse a check without every age
+    print("conditions: refuse the bti age alone")
+    with pytest.raises(CheckError):
+        conditions({"bti": AGES["bti"]})
 
 
 def test_check_points_on_axes_of_unequal_length():
@@ -323,31 +380,68 @@ def test_check_points_on_axes_of_unequal_length():
 
 
 @pytest.mark.parametrize("order", ["worse first", "worse last"])
-def test_left_out_names_every_missed_arc_with_its_worst_miss(order):
-    print(f"left_out: two misses on one arc, {order}, and a passing arc")
+def test_misses_name_every_missed_arc_with_its_worst_miss(order):
+    print(f"misses: two misses of the 50 mV pairs on one arc, {order}, and a passing arc")
     missed = [comparison(100.0, 106.0, pair="n50p50"), comparison(100.0, 109.0, pair="n10p50")]
     if order == "worse last":
         missed.reverse()
-    found = left_out(summarise(missed + [comparison(10.0, 11.0, arc="B-Y")]))
+    found = misses(summarise(every_group(*missed) + every_group(arc="B-Y")))
     print(f"  {found}")
-    assert list(found) == ["inv_1/A-Y"]
-    assert "+9.000 ps on a change of 100.000 ps" in found["inv_1/A-Y"]
-    assert "(50, 50) mV" in found["inv_1/A-Y"] and "1.80 times its bound" in found["inv_1/A-Y"]
+    assert found["sensitivity"] == {"inv_1/A-Y": found["sensitivity"]["inv_1/A-Y"]}
+    assert "+9.000 ps on a change of 100.000 ps" in found["sensitivity"]["inv_1/A-Y"]
+    assert "(50, 50) mV" in found["sensitivity"]["inv_1/A-Y"] and "1.80 times its bound" in found["sensitivity"]["inv_1/A-Y"]
+    assert "joint-shift acceptance" in found["sensitivity"]["inv_1/A-Y"]
+    assert found["nbti"] == found["pbti"] == found["bti"] == {}
 
 
-def test_left_out_names_a_miss_at_the_run_shifts():
-    print("left_out: a miss at the run's shifts alone")
-    found = left_out(summarise([comparison(20.0, 22.5, pair="run"), comparison(20.0, 20.5, pair="n50p50")]))
+def test_a_miss_at_one_age_leaves_the_cell_out_of_that_age_alone():
+    print("misses: a miss at the pbti shifts alone, and a miss of the 50 mV pairs on another cell")
+    found = misses(summarise(
+        every_group(comparison(20.0, 22.5, pair="pbti"))
+        + every_group(comparison(100.0, 110.0, pair="n50p10", cell="buf_8", arc="A-X"), cell="buf_8", arc="A-X")
+    ))
     print(f"  {found}")
-    assert "the run's shifts" in found["inv_1/A-Y"]
+    assert list(found["pbti"]) == ["inv_1/A-Y"]
+    assert "the pbti model misses the check at its own shifts" in found["pbti"]["inv_1/A-Y"]
+    assert found["nbti"] == found["bti"] == {}
+    assert list(found["sensitivity"]) == ["buf_8/A-X"]
+
+    # Leave out the whole cell of that age, and only that age
+    cells = {name: left_out_cells(found[name]) for name in ("nbti", "pbti", "bti")}
+    print(f"  cells left out: {cells}")
+    assert list(cells["pbti"]) == ["inv_1"] and cells["pbti"]["inv_1"].startswith("A-Y: ")
+    assert cells["nbti"] == cells["bti"] == {}
+
+    # List each miss under its own row
+    rows = [key for key, _ in listing(found)]
+    print(f"  rows: {rows}")
+    assert rows == ["arc:sensitivity/buf_8/A-X", "arc:pbti/inv_1/A-Y"]
+
+
+def test_misses_refuse_an_arc_without_every_group():
+    print("misses: an arc compared at the 50 mV pairs alone")
+    with pytest.raises(CheckError, match="no comparison for nbti"):
+        misses(summarise([comparison(100.0, 101.0, pair="n50p50")]))
+
+
+def test_left_out_cells_gather_every_arc_of_a_cell():
+    print("left_out_cells: two arcs of one cell and one of another")
+    found = left_out_cells({"nor4_1/D-Y": "first", "nor4_1/C-Y": "second", "inv_1/A-Y": "third"})
+    print(f"  {found}")
+    assert found == {"nor4_1": "D-Y: first; C-Y: second", "inv_1": "A-Y: third"}
 
 
 def test_unlisted_takes_only_an_exact_row():
-    print("unlisted: a left-out arc against exact, wrong and pattern rows")
-    left = {"inv_1/A-Y": "misses", "inv_1/B-Y": "misses"}
-    rows = [("arc:aged/inv_1/A-Y", "misses by 9 ps"), ("arc:*", "an arc left out"), ("arc:aged/inv_1/*", "pattern")]
-    found = unlisted(left, rows)
+    print("unlisted: misses against exact, wrong-group and pattern rows")
+    missed = {"sensitivity": {"inv_1/A-Y": "misses"}, "nbti": {"inv_1/B-Y": "misses"}, "pbti": {}, "bti": {}}
+    rows = [
+        ("arc:sensitivity/inv_1/A-Y", "misses by 9 ps"),
+        ("arc:bti/inv_1/B-Y", "another age"),
+        ("arc:*", "an arc left out"),
+        ("arc:nbti/inv_1/*", "pattern"),
+    ]
+    found = unlisted(missed, rows)
     print(f"  unlisted: {found}")
-    assert found == ["inv_1/B-Y"]
-    assert unlisted(left, []) == ["inv_1/A-Y", "inv_1/B-Y"]
-    assert unlisted({}, []) == []
+    assert found == ["arc:nbti/inv_1/B-Y"]
+    assert unlisted(missed, []) == ["arc:sensitivity/inv_1/A-Y", "arc:nbti/inv_1/B-Y"]
+    assert unlisted({name: {} for name in missed}, []) == []

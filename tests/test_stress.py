@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import hashlib
+import math
 from pathlib import Path
 
 import pytest
@@ -30,6 +31,9 @@ GOOD = {
 }
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 NFET = "sky130_fd_pr__nfet_01v8"
+
+# Take the supply of tt_025C_1v80, 1.8 V
+SUPPLY_MV = 1800.0
 
 
 def table(model: str = PFET, **changes: str | None) -> str:
@@ -59,6 +63,16 @@ def refusal(path: Path) -> str:
     print(f"  refused: {message}")
     assert "\n" not in message
     assert str(path) in message
+    return message
+
+
+def refused_by(function, *arguments, **options) -> str:
+    """Call a function that must refuse its input and give the one-line message."""
+    with pytest.raises(InputError) as caught:
+        function(*arguments, **options)
+    message = str(caught.value)
+    print(f"  refused: {message}")
+    assert "\n" not in message
     return message
 
 
@@ -167,6 +181,24 @@ def test_refuses_missing_file(tmp_path):
     assert "not found" in message
 
 
+def test_refuses_path_below_a_file(tmp_path):
+    print("refuse a stress file whose folder is a file")
+    message = refusal(write(tmp_path, table()) / "stress.toml")
+    assert "not found" in message
+
+
+def test_refuses_folder(tmp_path):
+    print("refuse a folder given as the stress file")
+    message = refusal(tmp_path)
+    assert message == f"{tmp_path} is a folder, not a stress file"
+
+
+def test_refuses_device_file():
+    print("refuse a device given as the stress file")
+    message = refusal(Path("/dev/null"))
+    assert message == "/dev/null is not a regular file, so it is not a stress file"
+
+
 def test_refuses_garbled_toml(tmp_path):
     print("refuse a file that is not valid TOML")
     path = write(tmp_path, table() + "a_mV = = 0.3\n")
@@ -271,7 +303,16 @@ def test_accepts_an_integer(tmp_path):
 
 @pytest.mark.parametrize(
     "text, seconds",
-    [("3600s", 3600.0), ("1000h", 3_600_000.0), ("2d", 172_800.0), ("10y", 315_576_000.0), ("1.5y", 47_336_400.0)],
+    [
+        ("3600s", 3600.0),
+        ("1000h", 3_600_000.0),
+        ("1.5e3h", 5_400_000.0),
+        ("0.5d", 43_200.0),
+        ("2d", 172_800.0),
+        ("10y", 315_576_000.0),
+        ("1.5y", 47_336_400.0),
+        (" 10y ", 315_576_000.0),
+    ],
 )
 def test_lifetime_units(text, seconds):
     print(f"read lifetime {text}")
@@ -316,3 +357,129 @@ def test_refuses_bad_lifetime(text, reason):
     message = str(caught.value)
     print(f"  refused: {message}")
     assert reason in message
+
+
+@pytest.mark.parametrize(
+    "text, accepted",
+    [("10 y", "10y"), ("1.5e3  h", "1.5e3h"), ("10\ty", "10y"), ("3600 s", "3600s")],
+)
+def test_refuses_space_between_number_and_unit(text, accepted):
+    print(f"refuse lifetime {text!r} and show {accepted}")
+    message = refused_by(parse_lifetime, text)
+    assert message.endswith(f"has a space between number and unit (write it as {accepted})")
+
+
+@pytest.mark.parametrize(
+    "text, character",
+    [
+        ("\u0661\u0660y", 0x0661),
+        ("\u06f1\u06f0y", 0x06F1),
+        ("\uff11\uff10y", 0xFF11),
+        ("10\uff59", 0xFF59),
+        ("1\u0660y", 0x0660),
+        ("\u0131nfy", 0x0131),
+        ("10\u200by", 0x200B),
+    ],
+)
+def test_refuses_characters_outside_ascii(text, character):
+    print(f"refuse lifetime {text!r}, which holds U+{character:04X}")
+    message = refused_by(parse_lifetime, text)
+    assert f"holds U+{character:04X}, which is not an ASCII digit or letter" in message
+    assert "such as 10y" in message
+
+
+def test_lifetime_message_stays_on_one_line():
+    print("refuse lifetime '10\\ny' on one line")
+    message = refused_by(parse_lifetime, "10\ny")
+    assert "'10\\ny'" in message
+
+
+def test_mean_shift_refuses_overflow_from_file(tmp_path):
+    print("refuse the mean shift of n = 100 at 10y")
+    path = write(tmp_path, table(n="100"))
+    stress = read_stress(path)
+    message = refused_by(stress.mean_shift_mv, PFET, parse_lifetime("10y"))
+    assert message == (
+        f"{path}: [{PFET}] mean shift a_mV t^n is too large to compute at a lifetime of 3.15576e+08 s "
+        "(a_mV = 0.3, n = 100)"
+    )
+
+
+@pytest.mark.parametrize(
+    "a_mv, n, seconds, accepted",
+    [(1.0, 2.0, 1e154, True), (1.0, 2.0, 1e155, False), (1.0, 1.0, 1e308, True), (2.0, 1.0, 1e308, False)],
+)
+def test_mean_shift_limit_of_overflow(a_mv, n, seconds, accepted):
+    print(f"compute a_mV t^n with a_mV = {a_mv}, n = {n}, t = {seconds:g} s, which must be {'accepted' if accepted else 'refused'}")
+    law = StressModel(PFET, "NBTI", a_mv, n, 1.0, 0.15)
+
+    # Accept a shift just below the largest float
+    if accepted:
+        assert law.mean_shift_mv(seconds) == pytest.approx(a_mv * seconds**n, rel=1e-15)
+        return
+
+    # Refuse one past it, from the power or from the product
+    message = refused_by(law.mean_shift_mv, seconds)
+    assert message.startswith(f"[{PFET}] mean shift a_mV t^n is too large to compute at a lifetime of {seconds:.6g} s")
+
+
+def test_refuses_shift_above_supply_of_long_lifetime():
+    print("refuse the mean shifts of the test input at 1e30y against a supply of 1800 mV")
+    stress = read_stress(TEST_INPUT)
+    seconds = parse_lifetime("1e30y")
+
+    # Work out the NMOS shift, the first in name order: 0.1 * (3.15576e37 s)^0.25 = 2.37e8 mV
+    shift = 0.1 * seconds**0.25
+    assert shift == pytest.approx(2.37e8, rel=0.001)
+    message = refused_by(stress.require_below, MODELS, seconds, SUPPLY_MV)
+    assert message == (
+        f"{TEST_INPUT}: [{NFET}] mean shift {shift:.6g} mV at a lifetime of 3.15576e+37 s is not below "
+        "the supply of 1800 mV, so no device can carry it"
+    )
+
+
+def test_accepts_shifts_of_ten_years_below_supply():
+    print("accept the mean shifts of the test input at 10y against a supply of 1800 mV")
+    stress = read_stress(TEST_INPUT)
+    seconds = parse_lifetime("10y")
+    stress.require_below(MODELS, seconds, SUPPLY_MV)
+    assert stress.mean_shift_mv(PFET, seconds, supply_mv=SUPPLY_MV) == pytest.approx(40.00, abs=0.005)
+
+
+@pytest.mark.parametrize(
+    "seconds, accepted",
+    [(math.nextafter(SUPPLY_MV, 0.0), True), (SUPPLY_MV, False), (math.nextafter(SUPPLY_MV, math.inf), False)],
+)
+def test_supply_limit(tmp_path, seconds, accepted):
+    print(f"compare a mean shift of {seconds!r} mV with a supply of {SUPPLY_MV} mV")
+
+    # Make the shift equal the lifetime, with a_mV = 1 and n = 1
+    stress = read_stress(write(tmp_path, table(a_mV="1.0", n="1")))
+    assert stress.mean_shift_mv(PFET, seconds) == seconds
+
+    # Accept a shift just below the supply
+    if accepted:
+        assert stress.mean_shift_mv(PFET, seconds, supply_mv=SUPPLY_MV) == seconds
+        stress.require_below([PFET], seconds, SUPPLY_MV)
+        return
+
+    # Refuse one at or just above it, both ways
+    for message in (
+        refused_by(stress.mean_shift_mv, PFET, seconds, supply_mv=SUPPLY_MV),
+        refused_by(stress.require_below, [PFET], seconds, SUPPLY_MV),
+    ):
+        assert f"[{PFET}] mean shift 1800 mV at a lifetime of 1800 s is not below the supply of 1800 mV" in message
+
+
+@pytest.mark.parametrize("supply_mv", [0.0, -1800.0, float("nan"), float("inf")])
+def test_refuses_bad_supply(supply_mv):
+    print(f"refuse a supply of {supply_mv} mV")
+    stress = read_stress(TEST_INPUT)
+    message = refused_by(stress.require_below, MODELS, parse_lifetime("10y"), supply_mv)
+    assert message == f"supply of the mean shift check must be above zero and finite, not {supply_mv} mV"
+
+
+def test_require_below_names_missing_model():
+    print("refuse a supply check for a model the file lacks")
+    message = refused_by(read_stress(TEST_INPUT).require_below, [PFET, "nokit"], parse_lifetime("10y"), SUPPLY_MV)
+    assert message == f"{TEST_INPUT}: no table for device models nokit"

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import csv
+import hashlib
 import json
 from dataclasses import dataclass
 from pathlib import Path
@@ -41,11 +42,12 @@ class Shifts:
     pmos_mv: float
 
 
-def read_tables(path) -> dict:
-    """Read the tables that characterize wrote, refusing a missing or garbled file."""
+def read_tables(path) -> tuple[dict, str]:
+    """Read the tables that characterize wrote, with the SHA-256 of the very bytes read, refusing a missing or garbled file."""
     path = Path(path)
     try:
-        record = json.loads(path.read_text())
+        data = path.read_bytes()
+        record = json.loads(data.decode("utf-8"))
     except OSError as problem:
         raise TablesError(f"{path}: cannot read the tables ({problem.strerror or problem}); run characterize first") from None
     except (UnicodeDecodeError, json.JSONDecodeError) as problem:
@@ -85,7 +87,7 @@ def read_tables(path) -> dict:
     if not record["cells"]:
         raise TablesError(f"{path}: the tables hold no cell")
     condition_shifts(record)
-    return record
+    return record, hashlib.sha256(data).hexdigest()
 
 
 def polarity_models(record: dict) -> dict[str, str]:
@@ -102,15 +104,19 @@ def polarity_models(record: dict) -> dict[str, str]:
     return {polarity: models.pop() for polarity, models in found.items()}
 
 
-def age_shifts(age: str, models: dict[str, str], stress, seconds: float) -> Shifts:
-    """Give the mean shifts of one age at a lifetime, from each polarity's model."""
+def age_shifts(age: str, models: dict[str, str], stress, seconds: float, supply_mv: float) -> Shifts:
+    """Give the mean shifts of one age at a lifetime, from each polarity's model.
+
+    A mean shift at or above the supply is refused, since no device can carry it.
+    """
     if age not in AGES:
         raise InputError(f"unknown age '{age}' (known: {', '.join(AGES)})")
     shifted = AGES[age]
     stress.require(models.values())
-    nmos = stress.mean_shift_mv(models["n"], seconds) if "n" in shifted else 0.0
-    pmos = stress.mean_shift_mv(models["p"], seconds) if "p" in shifted else 0.0
-    return Shifts(nmos, pmos)
+    found = {}
+    for polarity in ("n", "p"):
+        found[polarity] = stress.mean_shift_mv(models[polarity], seconds, supply_mv) if polarity in shifted else 0.0
+    return Shifts(found["n"], found["p"])
 
 
 def table(arc: dict, state: dict, condition: str, kind: str) -> Table:
@@ -185,12 +191,9 @@ def groups(record: dict, cell: dict, arc: dict, shifts: Shifts) -> list[tuple[st
     return found
 
 
-def cell_model(record: dict, cell: dict, shifts: Shifts, left_out: set[str] = frozenset()) -> CellModel | None:
-    """Build one cell's aged model, leaving out the arcs named as CELL/PIN-OUTPUT.
-
-    None where an output loses every arc, since a cell without timing cannot stand in the library.
-    """
-    arcs = [arc for arc in cell["arcs"] if f"{cell['name']}/{arc_label(arc)}" not in left_out]
+def cell_model(record: dict, cell: dict, shifts: Shifts) -> CellModel:
+    """Build one cell's aged model with every arc that the tables hold."""
+    arcs = cell["arcs"]
 
     # Take each pin's capacitance over all its arcs and states
     inputs = []
@@ -214,20 +217,20 @@ def cell_model(record: dict, cell: dict, shifts: Shifts, left_out: set[str] = fr
             if arc["output"] == output["name"]:
                 timing += [group for _, group in groups(record, cell, arc, shifts)]
         if not timing:
-            return None
+            raise TablesError(f"{cell['name']} output {output['name']} has no arc in the tables")
         outputs.append(OutputPin(output["name"], output["function"], max_capacitance=output["max_capacitance"], timing=timing))
     notes = [f"{cell['cell']} {arc_label(arc)}: {arc['note']}" for arc in arcs if arc.get("note")]
     return CellModel(cell["name"], cell["area"], inputs, outputs, "; ".join(notes))
 
 
-def derate_rows(record: dict, shifts: Shifts, left_out: set[str] = frozenset()) -> list[dict]:
-    """List every table point of every group with its fresh and aged value."""
+def derate_rows(record: dict, shifts: Shifts, cells: set[str]) -> list[dict]:
+    """List every table point of every group of the cells named, with its fresh and aged value."""
     fresh_shifts = Shifts(0.0, 0.0)
     rows = []
     for cell in record["cells"]:
+        if cell["name"] not in cells:
+            continue
         for arc in cell["arcs"]:
-            if f"{cell['name']}/{arc_label(arc)}" in left_out:
-                continue
             fresh_groups = groups(record, cell, arc, fresh_shifts)
             aged_groups = groups(record, cell, arc, shifts)
             for (when, fresh), (_, aged) in zip(fresh_groups, aged_groups):

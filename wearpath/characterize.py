@@ -505,36 +505,6 @@ class Characterizer:
         notes = [f"{w.label}: {w.note}" for w in works if w.note]
         return CellModel(netlist.cell_name(cell, self.flavour), cell.area, inputs, outputs, "; ".join(notes))
 
-    def write_sensitivity(self, works: list[ArcWork], folder: Path) -> list[Path]:
-        """Write alpha and beta tables in ps per mV, one CSV per cell."""
-        folder.mkdir(parents=True, exist_ok=True)
-        written = []
-        for cell_name in dict.fromkeys(w.cell.name for w in works):
-            cell_works = [w for w in works if w.cell.name == cell_name and not w.rejected]
-            path = folder / f"{netlist.cell_name(cell_works[0].cell, self.flavour) if cell_works else cell_name}.csv"
-            with path.open("w", newline="") as stream:
-                writer = csv.writer(stream)
-                writer.writerow(
-                    ["related_pin", "output", "when", "table", "slew_ns", "load_pf", "fresh_ns", "alpha_ps_per_mv", "beta_ps_per_mv"]
-                )
-                for work in cell_works:
-                    for state_index, state in enumerate(work.arc.states):
-                        fresh = self.tables(work, state_index, "fresh")
-                        nmos = self.tables(work, state_index, decks.NMOS_50[0])
-                        pmos = self.tables(work, state_index, decks.PMOS_50[0])
-                        for kind, table in fresh.items():
-                            for i, slew in enumerate(work.slews):
-                                for k, load in enumerate(work.loads):
-                                    base = table.values[i, k]
-                                    alpha = (nmos[kind].values[i, k] - base) / decks.NMOS_50[1]
-                                    beta = (pmos[kind].values[i, k] - base) / decks.PMOS_50[2]
-                                    writer.writerow(
-                                        [work.arc.related_pin, work.arc.output, state.when, kind, f"{slew:g}", f"{load:g}",
-                                         f"{base:.6g}", f"{alpha:.6g}", f"{beta:.6g}"]
-                                    )
-            written.append(path)
-        return written
-
     def write_tables(self, works: list[ArcWork], path: Path, command: str) -> None:
         """Write every modelled cell's per-state tables in all three conditions as JSON, for the age stage.
 

@@ -293,7 +293,7 @@ class Kit:
         if pdk_root is None:
             pdk_root = os.environ.get("PDK_ROOT", "")
         if not pdk_root:
-            raise KitError("PDK_ROOT is not set: set it to the folder that holds the kit, or pass pdk_root")
+            raise KitError(f"PDK_ROOT is not set. Set it to the folder that holds {kit}, for example /opt/pdk")
         self.kit = kit
         self.library = library
         self.prefix = f"{library}__"

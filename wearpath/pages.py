@@ -17,8 +17,12 @@ SENSITIVITY_COLUMNS = (
     "related_pin", "output", "when", "table", "slew_ns", "load_pf", "fresh_ns", "alpha_ps_per_mv", "beta_ps_per_mv",
 )
 
-# Name the shift pairs that the sensitivity check runs
-PAIRS = tuple(f"n{nmos:g}p{pmos:g}" for nmos, pmos in sensitivity.PAIRS_MV) + ("run",)
+# Name the check's pairs, the 50 mV pairs of the sensitivity table first, then each age at its own shifts
+SENSITIVITY_PAIRS = tuple(f"n{nmos:g}p{pmos:g}" for nmos, pmos in sensitivity.PAIRS_MV)
+PAIRS = SENSITIVITY_PAIRS + tuple(ageing.AGES)
+
+# Let a stored result differ from its error and bound by the rounding of six significant digits
+RESULT_TOLERANCE = 1e-5
 
 # Take the steps of the shifted conditions that alpha and beta come from, in mV
 NMOS_STEP_MV = decks.NMOS_50[1] * 1000.0
@@ -29,8 +33,11 @@ class PageError(InputError):
     """An input of a result page that cannot be read."""
 
 
-def read_csv(path: Path, columns: tuple[str, ...], numbers: tuple[str, ...]) -> list[dict]:
-    """Read a CSV with the named columns, refusing a missing file, a bad number, a bad table name or no row."""
+def read_csv(path: Path, columns: tuple[str, ...], numbers: tuple[str, ...], empty: bool = False) -> list[dict]:
+    """Read a CSV with the named columns, refusing a missing file, a bad number or a bad table name.
+
+    A CSV with no row is refused too, unless empty is set.
+    """
     path = Path(path)
     try:
         with path.open(newline="") as stream:
@@ -61,7 +68,7 @@ def read_csv(path: Path, columns: tuple[str, ...], numbers: tuple[str, ...]) -> 
         raise PageError(f"{path}: cannot read ({problem.strerror or problem})") from None
     except (UnicodeDecodeError, csv.Error) as problem:
         raise PageError(f"{path}: the CSV is garbled ({problem})") from None
-    if not rows:
+    if not rows and not empty:
         raise PageError(f"{path}: no row")
     return rows
 
@@ -79,6 +86,12 @@ def refuse_repeats(path: Path, rows: list[dict], keys: tuple[str, ...]) -> None:
 
 def plural(count: int, noun: str) -> str:
     return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
+def joined(items: list[str]) -> str:
+    """Join names as in prose, the last two with and."""
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
 
 
 def significant(value: float, digits: int = 4) -> str:
@@ -256,10 +269,15 @@ def read_sensitivity(folder: Path) -> dict[str, tuple[Path, list[dict]]]:
     numbers = ("slew_ns", "load_pf", "fresh_ns", "alpha_ps_per_mv", "beta_ps_per_mv")
     found = {}
     for path in paths:
-        rows = read_csv(path, SENSITIVITY_COLUMNS, numbers)
+        # Take a table with no row here, since its cell may have lost every arc to the check
+        rows = read_csv(path, SENSITIVITY_COLUMNS, numbers, empty=True)
         refuse_repeats(path, rows, ("related_pin", "output", "when", "table", "slew_ns", "load_pf"))
         found[path.stem] = (path, rows)
     return found
+
+
+def arc_name(row: dict) -> str:
+    return f"{row['related_pin']}-{row['output']}"
 
 
 def middle_values(tables: dict[str, tuple[Path, list[dict]]]) -> list[dict]:
@@ -268,7 +286,7 @@ def middle_values(tables: dict[str, tuple[Path, list[dict]]]) -> list[dict]:
     for cell, (path, rows) in tables.items():
         arcs: dict[str, list[dict]] = {}
         for row in rows:
-            arcs.setdefault(f"{row['related_pin']}-{row['output']}", []).append(row)
+            arcs.setdefault(arc_name(row), []).append(row)
         for arc, arc_rows in arcs.items():
             # Take index len // 2 of each sorted axis
             slews = sorted({row["slew_ns"] for row in arc_rows})
@@ -303,41 +321,154 @@ def check_path(build: Path, corner: str, flavour: str) -> Path:
 
 
 def read_checks(path: Path) -> list[dict]:
-    """Read the check's comparisons, refusing an unknown pair, a non-finite number or a bound that is not positive."""
+    """Read the check's comparisons, refusing what would judge an arc wrongly.
+
+    That is an unknown pair, a pair shifted differently on two rows, a 50 mV pair
+    at other shifts than its name, a bound that is not positive, a result that
+    its error and bound contradict, and an arc that lacks a pair.
+    """
     try:
         rows = sensitivity.read_comparisons(path)
     except (UnicodeDecodeError, csv.Error) as problem:
         raise PageError(f"{path}: the CSV is garbled ({problem})") from None
+    shifts: dict[str, tuple[float, float, int]] = {}
+    pairs: dict[tuple[str, str], set[str]] = {}
     for number, row in enumerate(rows, start=2):
-        if row["pair"] not in PAIRS:
-            raise PageError(f"{path} line {number}: pair is {row['pair']!r}, not one of {', '.join(PAIRS)}")
-        for key in ("error_ps", "simulated_ps", "allowed_ps"):
-            if not math.isfinite(row[key]):
-                raise PageError(f"{path} line {number}: {key} is not finite")
+        pair = row["pair"]
+        if pair not in PAIRS:
+            raise PageError(f"{path} line {number}: pair is {pair!r}, not one of {', '.join(PAIRS)}")
         if row["allowed_ps"] <= 0.0:
             raise PageError(f"{path} line {number}: allowed_ps is {row['allowed_ps']:g}, not positive")
+
+        # Refuse a result that its error and bound contradict beyond the rounding of the file
+        share = abs(row["error_ps"]) / row["allowed_ps"]
+        if abs(share - 1.0) > RESULT_TOLERANCE and (share > 1.0) != (row["result"] == "miss"):
+            verdict = "miss" if share > 1.0 else "pass"
+            raise PageError(
+                f"{path} line {number}: result is {row['result']}, but an error of {row['error_ps']:g} ps against a "
+                f"bound of {row['allowed_ps']:g} ps is a {verdict}"
+            )
+
+        # Refuse a pair whose shifts differ between rows
+        first = shifts.setdefault(pair, (row["dvn_mv"], row["dvp_mv"], number))
+        if (row["dvn_mv"], row["dvp_mv"]) != first[:2]:
+            raise PageError(
+                f"{path} line {number}: pair {pair} shifts by ({row['dvn_mv']:g}, {row['dvp_mv']:g}) mV, but line "
+                f"{first[2]} shifts it by ({first[0]:g}, {first[1]:g}) mV"
+            )
+        pairs.setdefault((row["cell"], row["arc"]), set()).add(pair)
+
+    # Refuse a 50 mV pair at other shifts than its name gives
+    for (nmos, pmos), pair in zip(sensitivity.PAIRS_MV, SENSITIVITY_PAIRS):
+        if pair in shifts and shifts[pair][:2] != (nmos, pmos):
+            dvn, dvp, number = shifts[pair]
+            raise PageError(
+                f"{path} line {number}: pair {pair} shifts by ({dvn:g}, {dvp:g}) mV, not ({nmos:g}, {pmos:g}) mV"
+            )
+
+    # Refuse an arc that lacks a pair, since it would go unjudged there
+    for (cell, arc), found in pairs.items():
+        lacking = [pair for pair in PAIRS if pair not in found]
+        if lacking:
+            raise PageError(f"{path}: {cell} {arc} has no comparison at {joined(lacking)}")
     return rows
 
 
+def pair_shifts(rows: list[dict]) -> dict[str, tuple[float, float]]:
+    """Give each pair's NMOS and PMOS shift in mV, which read_checks holds to one per pair."""
+    return {row["pair"]: (row["dvn_mv"], row["dvp_mv"]) for row in rows}
+
+
 def worst_checks(rows: list[dict]) -> list[dict]:
-    """Give each arc's comparisons, misses and the comparison whose error takes the largest share of its bound."""
+    """Give each arc's comparisons, misses and worst comparison in each group, the sensitivity table and each age.
+
+    The worst comparison is the one whose error takes the largest share of its bound.
+    """
     found: dict[tuple[str, str], dict] = {}
     for row in rows:
         share = abs(row["error_ps"]) / row["allowed_ps"]
-        entry = found.setdefault(
-            (row["cell"], row["arc"]),
-            {"cell": row["cell"], "arc": row["arc"], "comparisons": 0, "misses": 0, "worst": None},
+        entry = found.setdefault((row["cell"], row["arc"]), {"cell": row["cell"], "arc": row["arc"], "groups": {}})
+        judged = entry["groups"].setdefault(
+            sensitivity.group(row["pair"]), {"comparisons": 0, "misses": 0, "worst": None}
         )
-        entry["comparisons"] += 1
-        entry["misses"] += row["result"] == "miss"
-        if entry["worst"] is None or share > entry["worst"]["share"]:
-            entry["worst"] = {**row, "share": share}
+        judged["comparisons"] += 1
+        judged["misses"] += row["result"] == "miss"
+        if judged["worst"] is None or share > judged["worst"]["share"]:
+            judged["worst"] = {**row, "share": share}
     return list(found.values())
+
+
+def missed_arcs(worst: list[dict]) -> list[dict]:
+    """Give each arc that misses the joint-shift acceptance at any 50 mV pair."""
+    return [entry for entry in worst if entry["groups"][sensitivity.SENSITIVITY]["misses"]]
+
+
+def refuse_empty_tables(tables: dict[str, tuple[Path, list[dict]]], worst: list[dict]) -> None:
+    """Refuse a sensitivity table with no row, unless the check left out every arc of its cell."""
+    for cell, (path, rows) in tables.items():
+        if rows:
+            continue
+        judged = [entry for entry in worst if entry["cell"] == cell]
+        if not judged:
+            raise PageError(f"{path}: no row, and the check holds no arc of {cell}")
+        if any(not entry["groups"][sensitivity.SENSITIVITY]["misses"] for entry in judged):
+            raise PageError(f"{path}: no row, though {cell} has an arc that meets the joint-shift acceptance")
+
+
+def checked_tables(tables: dict[str, tuple[Path, list[dict]]],
+                   worst: list[dict]) -> tuple[dict[str, tuple[Path, list[dict]]], list[tuple[str, str]]]:
+    """Drop every arc that misses the joint-shift acceptance from the tables, and give the arcs dropped."""
+    missed = {(entry["cell"], entry["arc"]) for entry in missed_arcs(worst)}
+    kept, dropped = {}, []
+    for cell, (path, rows) in tables.items():
+        arcs = dict.fromkeys(arc_name(row) for row in rows)
+        dropped += [(cell, arc) for arc in arcs if (cell, arc) in missed]
+        kept[cell] = (path, [row for row in rows if (cell, arc_name(row)) not in missed])
+    return kept, dropped
+
+
+def acceptance(total: int, met: int) -> str:
+    """Count the arcs that meet the joint-shift acceptance."""
+    return f"Of {plural(total, 'arc')}, {met} {'meets' if met == 1 else 'meet'} the joint-shift acceptance."
+
+
+def shifts_sentence(shifts: dict[str, tuple[float, float]]) -> str:
+    """Name each age's NMOS and PMOS shift."""
+    parts = []
+    for age in ageing.AGES:
+        nmos, pmos = shifts[age]
+        if not parts:
+            parts.append(f"For {age} it shifts every NMOS by {nmos:.4g} mV and every PMOS by {pmos:.4g} mV")
+        else:
+            parts.append(f"for {age} by {nmos:.4g} mV and {pmos:.4g} mV")
+    return (", ".join(parts[:-1]) + ", and " + parts[-1] if len(parts) > 1 else parts[0]) + "."
+
+
+def left_out_sentences(worst: list[dict]) -> str:
+    """Name the cells that each age leaves out of its library, or say that every cell stands in every one."""
+    left = {
+        age: list(dict.fromkeys(entry["cell"] for entry in worst if entry["groups"][age]["misses"]))
+        for age in ageing.AGES
+    }
+    if not any(left.values()):
+        return "No arc misses at the shifts of its age, so every cell stands in every aged library."
+    found = []
+    for age, cells in left.items():
+        if cells:
+            why = "an arc of it misses" if len(cells) == 1 else "each has an arc that misses"
+            found.append(f"The {age} library leaves out {joined(cells)}, since {why} at the shifts of {age}.")
+    keeping = [age for age, cells in left.items() if not cells]
+    if keeping:
+        found.append(f"The {joined(keeping)} {'library keeps' if len(keeping) == 1 else 'libraries keep'} every cell.")
+    return " ".join(found)
 
 
 def render_sensitivity(tables: dict[str, tuple[Path, list[dict]]], checks: list[dict], folder: Path, checks_path: Path,
                        command: str, corner: str, flavour: str, run: str) -> str:
     """Write the sensitivity page as reStructuredText."""
+    worst = worst_checks(checks)
+    missed = missed_arcs(worst)
+    kept, dropped = checked_tables(tables, worst)
     lines = title(f"Sensitivity at {corner}, {flavour}")
     lines += generated(command, "the sensitivity tables and the sensitivity check", run)
     lines += [
@@ -348,51 +479,97 @@ def render_sensitivity(tables: dict[str, tuple[Path, list[dict]]], checks: list[
         "",
     ]
 
-    # List alpha and beta at each arc's middle point
+    # Count the arcs that meet the joint-shift acceptance
+    lines += heading("Joint-shift acceptance")
+    lines += [
+        f"The sensitivity check, in ``{checks_path}``, simulates each arc at points between the grid points. It "
+        f"shifts the devices by the pairs {joined(SENSITIVITY_PAIRS)}, which name the NMOS and the PMOS shift in mV, "
+        "and by the mean shifts of each age. It compares each simulated change with the change that alpha and beta "
+        f"give. The bound on the error of each comparison is {sensitivity.BOUND_PERCENT:g} % of the simulated change "
+        f"or {sensitivity.BOUND_FLOOR_PS:g} ps, whichever is larger. An arc meets the joint-shift acceptance when "
+        "every comparison at the 50 mV pairs stays within its bound.",
+        "",
+        acceptance(len(worst), len(worst) - len(missed)),
+        "",
+    ]
+
+    # Name each arc that misses, by its worst comparison at the 50 mV pairs
+    if not missed:
+        lines += ["No arc misses it, so the sensitivity tables leave out no arc.", ""]
+    else:
+        if len(missed) == 1:
+            named, left, stands = "the arc", "This arc is", "It stands"
+        else:
+            named, left, stands = "each arc", "These arcs are", "Each stands"
+        lines += [
+            f"The table names {named} that misses it with its worst comparison at the 50 mV pairs, the one whose error "
+            "takes the largest share of its bound. The error is the model's change minus the simulated change. "
+            f"{left} left out of the sensitivity tables and of the section Alpha and beta at the middle point. "
+            f"{stands} on the pending list as ``arc:sensitivity/CELLNAME/PIN-OUT`` with its measured error.",
+            "",
+        ]
+        rows = []
+        for entry in missed:
+            row = entry["groups"][sensitivity.SENSITIVITY]["worst"]
+            rows.append(
+                [entry["cell"], entry["arc"], row["when"] or "any", row["table"], f"{row['slew_ns']:g}",
+                 f"{row['load_pf']:g}", row["pair"], f"{row['simulated_ps']:+.3f}", f"{row['error_ps']:+.3f}",
+                 f"{100.0 * row['share']:.1f}"]
+            )
+        lines += list_table(
+            ["cell", "arc", "state", "table", "slew (ns)", "load (pF)", "pair", "simulated change (ps)", "error (ps)",
+             "share of bound (%)"],
+            rows,
+        )
+        lines.append("")
+
+    # List alpha and beta at each kept arc's middle point
     lines += heading("Alpha and beta at the middle point")
     lines += [
         "Each row gives alpha and beta of one table of one state at the middle point of the arc's own grid, the "
         "middle slew and the middle load, which the row names. For an axis with an even number of points, the page "
-        "takes the upper of the two middle points. The state ``any`` belongs to an arc with a single state.",
+        "takes the upper of the two middle points. The state ``any`` belongs to an arc with a single state. Only the "
+        "arcs that meet the joint-shift acceptance have rows.",
         "",
     ]
-    rows = [
-        [m["cell"], m["arc"], f"{m['slew_ns']:g}", f"{m['load_pf']:g}", m["state"], m["table"],
-         significant(m["alpha"]), significant(m["beta"])]
-        for m in middle_values(tables)
-    ]
-    lines += list_table(
-        ["cell", "arc", "slew (ns)", "load (pF)", "state", "table", "alpha (ps/mV)", "beta (ps/mV)"], rows
-    )
-    lines.append("")
+    if dropped:
+        named = joined([f"{arc} of {cell}" for cell, arc in dropped])
+        lines += [
+            f"The CSVs still hold {named}, which {'misses' if len(dropped) == 1 else 'miss'} the joint-shift "
+            f"acceptance, so the table leaves {'it' if len(dropped) == 1 else 'them'} out. Run ``wearpath "
+            "sensitivity`` again to write the CSVs anew.",
+            "",
+        ]
+    middle = middle_values(kept)
+    if not middle:
+        lines += ["No arc meets the joint-shift acceptance, so this section has no table.", ""]
+    else:
+        rows = [
+            [m["cell"], m["arc"], f"{m['slew_ns']:g}", f"{m['load_pf']:g}", m["state"], m["table"],
+             significant(m["alpha"]), significant(m["beta"])]
+            for m in middle
+        ]
+        lines += list_table(
+            ["cell", "arc", "slew (ns)", "load (pF)", "state", "table", "alpha (ps/mV)", "beta (ps/mV)"], rows
+        )
+        lines.append("")
 
-    # List the check's worst comparison per arc
-    worst = worst_checks(checks)
-    misses = sum(entry["misses"] for entry in worst)
-    missed = f"{misses or 'none'} {'misses' if misses < 2 else 'miss'} it"
-    lines += heading("Sensitivity check")
+    # Give each arc's worst share of the bound at every age
+    lines += heading("The ages at their own shifts")
     lines += [
-        f"The sensitivity check, in ``{checks_path}``, simulates each arc at points between the grid points with the "
-        f"shift pairs {', '.join(PAIRS[:-2])} and {PAIRS[-2]}, which name the NMOS and the PMOS shift in mV, and with "
-        "the run's own pair, named run. It compares each simulated change with the change that alpha and beta give. "
-        f"The bound on the error of each comparison is {sensitivity.BOUND_PERCENT:g} % of the simulated change or "
-        f"{sensitivity.BOUND_FLOOR_PS:g} ps, whichever is larger. Of {plural(len(checks), 'comparison')}, {missed}.",
-        "",
-        "Each row gives the worst comparison of one arc, the one whose error takes the largest share of its bound, "
-        "with the simulated change and the pair it belongs to. The error is the model's change minus the simulated "
-        "change.",
+        "The check also judges each aged model at the mean shifts of its own age. "
+        + shifts_sentence(pair_shifts(checks))
+        + " Each row gives, for one arc, the share of its bound that the worst comparison at each age takes. An arc "
+        "that misses at an age, with a share above 100 %, leaves its whole cell out of that age's library alone and "
+        "stands on the pending list as ``arc:AGE/CELLNAME/PIN-OUT``.",
         "",
     ]
     rows = [
-        [e["cell"], e["arc"], str(e["comparisons"]), str(e["misses"]), f"{e['worst']['error_ps']:+.3f}",
-         f"{e['worst']['simulated_ps']:+.3f}", e["worst"]["pair"], f"{100.0 * e['worst']['share']:.1f}"]
-        for e in worst
+        [entry["cell"], entry["arc"], *(f"{100.0 * entry['groups'][age]['worst']['share']:.1f}" for age in ageing.AGES)]
+        for entry in worst
     ]
-    lines += list_table(
-        ["cell", "arc", "comparisons", "misses", "worst error (ps)", "simulated change (ps)", "pair",
-         "share of bound (%)"],
-        rows,
-    )
+    lines += list_table(["cell", "arc", *(f"{age} share of bound (%)" for age in ageing.AGES)], rows)
+    lines += ["", left_out_sentences(worst)]
     return "\n".join(lines) + "\n"
 
 
@@ -428,6 +605,9 @@ def sensitivity_page(args: argparse.Namespace) -> str:
     checks_path = check_path(args.build, args.corner, args.flavour)
     tables = read_sensitivity(folder)
     checks = read_checks(checks_path)
+
+    # Hold an empty table to the check, which leaves it empty only when its cell lost every arc
+    refuse_empty_tables(tables, worst_checks(checks))
     command = command_text("sensitivity", args.build, args.corner, args.flavour)
     return render_sensitivity(tables, checks, folder, checks_path, command, args.corner, args.flavour, args.run)
 

@@ -6,6 +6,7 @@ import csv
 import hashlib
 import json
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,8 +15,13 @@ from wearpath.characterize import GUESSED, ArcWork, Characterizer, rounded
 from wearpath.kit import InputError
 from wearpath.ngspice import Job, MeasureFailed, SimulationError
 
-# Shift pairs (dVn, dVp) in mV that every check point runs, besides fresh and the run's own pair
+# Shift pairs (dVn, dVp) in mV that judge the sensitivity table, the specification's joint-shift
+# acceptance with the unequal pairs that tell alpha from beta in both directions
 PAIRS_MV = ((50.0, 50.0), (10.0, 50.0), (50.0, 10.0))
+
+# Name the group of the 50 mV pairs, beside one group per written age
+SENSITIVITY = "sensitivity"
+GROUPS = (SENSITIVITY, *ageing.AGES)
 
 # Bound the model's error by 5 % of the simulated change or 2 ps, whichever is larger, the specification's bound
 BOUND_PERCENT = 5.0
@@ -27,6 +33,13 @@ FRACTION = 1.0 / 3.0
 # Step the check's edges four times finer than the grid's, since a change of a few ps at a slow
 # input moved by up to 0.45 ps between a fourteenth and a fifty-sixth of the output transition.
 STEP_DIVISOR = 4 * decks.STEP_DIVISOR
+
+# Name an arc as CELLNAME/PIN-OUT
+ARC_KEY = re.compile(r"[A-Za-z0-9_]+/[A-Za-z0-9_]+-[A-Za-z0-9_]+")
+
+TABLE_COLUMNS = (
+    "related_pin", "output", "when", "table", "slew_ns", "load_pf", "fresh_ns", "alpha_ps_per_mv", "beta_ps_per_mv",
+)
 
 QUANTITIES = ("delay_first", "delay_second", "transition_first", "transition_second")
 
@@ -100,13 +113,21 @@ def check_points(arc: dict) -> list[tuple[float, float]]:
     return points
 
 
-def conditions(run: ageing.Shifts) -> tuple:
-    """Name the check's conditions, fresh first, in V."""
+def conditions(ages: dict[str, ageing.Shifts]) -> tuple:
+    """Name the check's conditions in V, fresh first, then the 50 mV pairs, then each age at its own shifts."""
+    if list(ages) != list(ageing.AGES):
+        raise CheckError(f"the check needs the shifts of {', '.join(ageing.AGES)}, not of {', '.join(ages) or 'no age'}")
     found = [decks.FRESH]
     for dvn, dvp in PAIRS_MV:
         found.append((f"n{dvn:g}p{dvp:g}", dvn / 1000.0, dvp / 1000.0))
-    found.append(("run", run.nmos_mv / 1000.0, run.pmos_mv / 1000.0))
+    for name, shifts in ages.items():
+        found.append((name, shifts.nmos_mv / 1000.0, shifts.pmos_mv / 1000.0))
     return tuple(found)
+
+
+def group(pair: str) -> str:
+    """Name the group that a condition judges, an age or the sensitivity table."""
+    return pair if pair in ageing.AGES else SENSITIVITY
 
 
 def table_kinds(state: dict) -> dict[str, str]:
@@ -120,18 +141,18 @@ def table_kinds(state: dict) -> dict[str, str]:
     }
 
 
-def sha256(path: Path) -> str:
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+def sha256(data: bytes) -> str:
+    return hashlib.sha256(data).hexdigest()
 
 
 class SensitivityCheck:
     """Simulate the check points of every arc and compare the changes with alpha and beta."""
 
-    def __init__(self, characterizer: Characterizer, record: dict, run: ageing.Shifts):
+    def __init__(self, characterizer: Characterizer, record: dict, ages: dict[str, ageing.Shifts]):
         self.characterizer = characterizer
         self.record = record
-        self.run = run
-        self.conditions = conditions(run)
+        self.ages = ages
+        self.conditions = conditions(ages)
         # Keep each arc's simulated points, by cell name and arc
         self.works: dict[tuple[str, str], ArcWork] = {}
 
@@ -222,58 +243,122 @@ def write_comparisons(comparisons: list[Comparison], path: Path) -> None:
             )
 
 
+def figure(c: Comparison) -> dict:
+    """Give one comparison as the result file keeps it."""
+    return {"ratio": abs(c.error_ps) / c.allowed_ps, "error_ps": c.error_ps, "simulated_ps": c.simulated_ps,
+            "pair": c.pair, "dvn_mv": c.dvn_mv, "dvp_mv": c.dvp_mv, "when": c.when, "table": c.table,
+            "slew_ns": c.slew, "load_pf": c.load}
+
+
 def summarise(comparisons: list[Comparison]) -> dict[str, dict]:
-    """Give each arc's worst comparison, over all pairs and at the run's pair, as a share of its bound."""
+    """Give each arc's worst comparison and its count of misses in each group, as a share of the bound."""
     found: dict[str, dict] = {}
     for c in comparisons:
-        key = f"{c.cell}/{c.arc}"
-        entry = found.setdefault(key, {"worst": None, "worst_run": None, "missed_pairs": []})
-        ratio = abs(c.error_ps) / c.allowed_ps
-        figure = {"ratio": ratio, "error_ps": c.error_ps, "simulated_ps": c.simulated_ps, "pair": c.pair,
-                  "dvn_mv": c.dvn_mv, "dvp_mv": c.dvp_mv, "when": c.when, "table": c.table,
-                  "slew_ns": c.slew, "load_pf": c.load}
-        if entry["worst"] is None or ratio > entry["worst"]["ratio"]:
-            entry["worst"] = figure
-        if c.pair == "run" and (entry["worst_run"] is None or ratio > entry["worst_run"]["ratio"]):
-            entry["worst_run"] = figure
-        if not c.passed and c.pair not in entry["missed_pairs"]:
-            entry["missed_pairs"].append(c.pair)
+        entry = found.setdefault(f"{c.cell}/{c.arc}", {})
+        worst = entry.setdefault(group(c.pair), {"comparisons": 0, "misses": 0, "worst": None})
+        worst["comparisons"] += 1
+        worst["misses"] += not c.passed
+        if worst["worst"] is None or abs(c.error_ps) / c.allowed_ps > worst["worst"]["ratio"]:
+            worst["worst"] = figure(c)
     return found
 
 
-def left_out(summary: dict[str, dict]) -> dict[str, str]:
-    """Give each arc that misses anywhere, with its worst miss as the reason that it is left out."""
-    found = {}
+def reason(name: str, worst: dict) -> str:
+    """Say how an arc misses one group, by its worst comparison."""
+    judged = "the sensitivity table misses the joint-shift acceptance" if name == SENSITIVITY else (
+        f"the {name} model misses the check at its own shifts")
+    return (
+        f"{judged} by {worst['error_ps']:+.3f} ps on a change of {worst['simulated_ps']:.3f} ps "
+        f"({worst['ratio']:.2f} times its bound), {worst['table']} {worst['when'] or 'any state'} at "
+        f"{worst['slew_ns']:g} ns, {worst['load_pf']:g} pF, ({worst['dvn_mv']:.4g}, {worst['dvp_mv']:.4g}) mV"
+    )
+
+
+def misses(summary: dict[str, dict]) -> dict[str, dict[str, str]]:
+    """Give, for the sensitivity table and each age, every arc that misses there with its worst miss."""
+    found: dict[str, dict[str, str]] = {name: {} for name in GROUPS}
     for key, entry in summary.items():
-        if not entry["missed_pairs"]:
-            continue
-        worst = entry["worst"]
-        pair = "the run's shifts" if worst["pair"] == "run" else f"({worst['dvn_mv']:.4g}, {worst['dvp_mv']:.4g}) mV"
-        found[key] = (
-            f"the aged model misses the sensitivity check by {worst['error_ps']:+.3f} ps on a change of "
-            f"{worst['simulated_ps']:.3f} ps ({worst['ratio']:.2f} times its bound), {worst['table']} "
-            f"{worst['when'] or 'any state'} at {worst['slew_ns']:g} ns, {worst['load_pf']:g} pF, {pair}"
-        )
+        for name in GROUPS:
+            if name not in entry:
+                raise CheckError(f"{key} has no comparison for {name}")
+            if entry[name]["misses"]:
+                found[name][key] = reason(name, entry[name]["worst"])
     return found
 
 
-def unlisted(left: dict[str, str], rows: list[tuple[str, str]]) -> list[str]:
-    """List each left-out arc that no pending row names exactly as arc:aged/CELL/PIN-OUT."""
+def left_out_cells(arcs: dict[str, str]) -> dict[str, str]:
+    """Give each cell that loses an arc, with the reasons of every arc that it loses."""
+    found: dict[str, list[str]] = {}
+    for key, why in arcs.items():
+        cell, _, arc = key.partition("/")
+        found.setdefault(cell, []).append(f"{arc}: {why}")
+    return {cell: "; ".join(reasons) for cell, reasons in found.items()}
+
+
+def listing(missed: dict[str, dict[str, str]]) -> list[tuple[str, str]]:
+    """Give every miss as a pending row, arc:GROUP/CELLNAME/PIN-OUT with its reason."""
+    return [(f"arc:{name}/{key}", why) for name in GROUPS for key, why in missed[name].items()]
+
+
+def unlisted(missed: dict[str, dict[str, str]], rows: list[tuple[str, str]]) -> list[str]:
+    """List each miss's row that the pending list does not hold exactly."""
     keys = {key for key, _ in rows}
-    return [arc for arc in left if f"arc:aged/{arc}" not in keys]
+    return [key for key, _ in listing(missed) if key not in keys]
+
+
+def table_rows(record: dict, excluded: set[str]) -> dict[str, list[list[str]]]:
+    """Give every cell's alpha and beta rows in ps per mV, leaving out the arcs named as CELLNAME/PIN-OUT."""
+    found: dict[str, list[list[str]]] = {}
+    for cell in record["cells"]:
+        rows = found.setdefault(cell["name"], [])
+        for arc in cell["arcs"]:
+            if f"{cell['name']}/{ageing.arc_label(arc)}" in excluded:
+                continue
+            for index, state in enumerate(arc["states"]):
+                for kind in state["tables"][ageing.FRESH]:
+                    fresh = ageing.table(arc, state, ageing.FRESH, kind)
+                    alpha, beta = ageing.sensitivities(record, cell, arc, index, kind)
+                    for i, slew in enumerate(fresh.slews):
+                        for k, load in enumerate(fresh.loads):
+                            rows.append(
+                                [arc["related_pin"], arc["output"], state["when"], kind, f"{slew:g}", f"{load:g}",
+                                 f"{fresh.values[i, k]:.6g}", f"{alpha.values[i, k] * 1000.0:.6g}",
+                                 f"{beta.values[i, k] * 1000.0:.6g}"]
+                            )
+    return found
+
+
+def write_table_rows(rows: list[list[str]], path: Path) -> None:
+    """Write one cell's alpha and beta rows as CSV."""
+    with Path(path).open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(TABLE_COLUMNS)
+        writer.writerows(rows)
 
 
 def read_result(path: Path) -> dict:
-    """Read a check result, refusing a missing or garbled file."""
+    """Read a check result, refusing a missing or garbled file before anything is written from it."""
     path = Path(path)
     try:
         result = json.loads(path.read_text())
-        for key in ("stress_sha256", "lifetime_s", "tables_sha256", "run_mv", "arcs", "left_out"):
+        if not isinstance(result, dict):
+            raise TypeError(f"the result is a {type(result).__name__}, not an object")
+        for key in ("stress_sha256", "lifetime_s", "tables_sha256", "shifts_mv", "arcs", "sensitivity_misses", "left_out"):
             result[key]
     except OSError as problem:
         raise CheckError(f"{path}: cannot read the sensitivity check ({problem.strerror or problem}); run it first") from None
     except (UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as problem:
         raise CheckError(f"{path}: the sensitivity check result is garbled ({problem})") from None
+
+    # Refuse listings of the wrong shape, which would write cells unchecked
+    left = result["left_out"]
+    if not isinstance(left, dict) or sorted(left) != sorted(ageing.AGES):
+        raise CheckError(f"{path}: left_out must name the arcs left out of each of {', '.join(ageing.AGES)}")
+    for name, arcs in (*left.items(), (SENSITIVITY, result["sensitivity_misses"])):
+        if not isinstance(arcs, dict) or not all(
+            isinstance(key, str) and ARC_KEY.fullmatch(key) and isinstance(why, str) for key, why in arcs.items()
+        ):
+            raise CheckError(f"{path}: the arcs that miss {name} must map CELLNAME/PIN-OUT to a reason")
     return result
 
 

@@ -1,0 +1,370 @@
+"""Mapping check tests"""
+
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from wearpath import mapping
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = ROOT / "tests" / "cases" / "mapping_test.lib"
+
+NAND = "sky130_fd_sc_hd__nand2_1"
+INVERTER = "sky130_fd_sc_hd__inv_1"
+BUFFER = "sky130_fd_sc_hd__buf_1"
+
+
+def group_end(text: str, start: int) -> int:
+    """Give the index just past the line that closes the group opened at start."""
+    depth = 0
+    for index in range(text.index("{", start), len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return text.index("\n", index) + 1
+    raise ValueError("the group is not closed")
+
+
+def without_timing(text: str, cell: str, pin: str) -> str:
+    """Remove the timing group of one input pin of one cell."""
+    where = text.index(f'cell ("{cell}")')
+    start = text.index(f'            timing () {{\n                related_pin : "{pin}" ;', where)
+    return text[:start] + text[group_end(text, start):]
+
+
+def without_tables(text: str, cell: str, kinds: tuple[str, ...]) -> str:
+    """Remove the named tables from the first timing group of one cell."""
+    where = text.index(f'cell ("{cell}")')
+    for kind in kinds:
+        start = text.index(f"                {kind} (mapping_t1) {{", where)
+        text = text[:start] + text[group_end(text, start):]
+    return text
+
+
+def without_cell(text: str, cell: str) -> str:
+    """Remove one cell group and the blank line above it."""
+    start = text.index(f'    cell ("{cell}")')
+    return text[: start - 1] + text[group_end(text, start):]
+
+
+def variant(tmp_path: Path, name: str, text: str) -> Path:
+    """Write a changed copy of the test library."""
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def check(arguments: list[str], capsys) -> tuple[int, list[str]]:
+    """Run the check in this process and give its exit code and printed lines."""
+    # Show the test's own progress before the check's lines are captured
+    earlier = capsys.readouterr()
+    with capsys.disabled():
+        print(earlier.out + earlier.err, end="", flush=True)
+
+    # Run the check
+    code = mapping.main([str(argument) for argument in arguments])
+    captured = capsys.readouterr()
+    lines = (captured.out + captured.err).splitlines()
+    with capsys.disabled():
+        for line in lines:
+            print(f"  | {line}", flush=True)
+    return code, lines
+
+
+def failures(lines: list[str]) -> list[str]:
+    """Give the FAIL lines."""
+    return [line for line in lines if line.startswith("mapping: FAIL")]
+
+
+def pin_check(cell: str, pin: str, output: str, instance: str) -> mapping.PinCheck:
+    """Make one pin check as the netlist names it."""
+    return mapping.PinCheck(cell, pin, output, instance)
+
+
+# Give a clean pin path report of one inverter
+INVERTER_CHECKS = [pin_check(INVERTER, "A", "Y", "u1")]
+INVERTER_REPORT = """linked mapping_cells 1 instances
+path u1_A u1_Y rise ^ 1.959403820e-11 u1_A u1/A u1/Y u1_Y
+path u1_A u1_Y fall v 1.451958345e-11 u1_A u1/A u1/Y u1_Y
+checked 2
+"""
+
+# Give a clean timing report of the mapped adder
+TIMING_REPORT = """linked adder4 45 instances
+arrival sum[3] ^ 3.937493664e-10 b[0]
+arrival sum[2] ^ 3.225828493e-10 b[0]
+arrival sum[1] ^ 2.512552666e-10 b[0]
+arrival sum[0] ^ 1.856644283e-10 b[0]
+arrival cout ^ 3.741016663e-10 b[0]
+timed 5
+"""
+
+
+def test_test_library_passes(tmp_path):
+    print("run the command line on the test library, with an output folder named from the working folder", flush=True)
+    output = tmp_path / "mapping"
+    result = subprocess.run(
+        [sys.executable, "-m", "wearpath.mapping", str(LIBRARY), "--output", "mapping"],
+        cwd=tmp_path, capture_output=True, text=True,
+    )
+    for line in (result.stdout + result.stderr).splitlines():
+        print(f"  | {line}", flush=True)
+    assert result.returncode == 0
+    assert result.stderr == ""
+    assert not failures(result.stdout.splitlines())
+
+    print("check the summary line", flush=True)
+    summary = [line for line in result.stdout.splitlines() if line.startswith(f"mapping: {LIBRARY}: cells")]
+    assert len(summary) == 1
+    assert summary[0].startswith(f"mapping: {LIBRARY}: cells 4, pins checked 6, mapped cells ")
+    assert summary[0].endswith(" ps, passed")
+    assert result.stdout.splitlines()[-1] == "mapping: 1 library passed; report in mapping/report.txt"
+
+    print("check the report, the pin paths and the mapped netlist", flush=True)
+    report = (output / "report.txt").read_text()
+    assert summary[0].removeprefix("mapping: ") in report
+    assert report.splitlines()[-1] == "1 library passed"
+    paths = (output / "mapping_test" / "pin_paths.log").read_text().splitlines()
+    assert len([line for line in paths if line.startswith("path ")]) == 12
+    netlist = json.loads((output / "mapping_test" / "adder4_mapped.json").read_text())
+    types = {cell["type"] for cell in netlist["modules"]["adder4"]["cells"].values()}
+    assert types <= {INVERTER, BUFFER, NAND, "sky130_fd_sc_hd__nor2_1"}
+    assert (output / "mapping_test" / "adder4_mapped.v").is_file()
+    assert "Startpoint" in (output / "mapping_test" / "worst_path.txt").read_text()
+
+
+def test_missing_timing_group_fails_pin_paths(tmp_path, capsys):
+    print("remove the timing group of nand2_1 pin B", flush=True)
+    text = without_timing(LIBRARY.read_text(), NAND, "B")
+    assert text.count('related_pin : "B"') == 1
+    library = variant(tmp_path, "no_nand_b.lib", text)
+
+    print("run the check", flush=True)
+    code, lines = check([library, "--output", tmp_path / "out"], capsys)
+    assert code == 1
+
+    # The adder still maps and times through the other pins, so only the pin paths see the loss.
+    print("check that only the pin paths fail, naming the cell and pin", flush=True)
+    assert failures(lines) == [f"mapping: FAIL {library}: pin paths: {NAND} pin B has no path to Y"]
+    summary = [line for line in lines if line.startswith(f"mapping: {library}: cells")]
+    assert summary[0].startswith(f"mapping: {library}: cells 4, pins checked 6, mapped cells ")
+    assert "worst arrival none" not in summary[0]
+
+
+def test_missing_rise_tables_fail_one_edge(tmp_path, capsys):
+    print("remove the rising tables of inv_1", flush=True)
+    text = without_tables(LIBRARY.read_text(), INVERTER, ("cell_rise", "rise_transition"))
+    library = variant(tmp_path, "no_inv_rise.lib", text)
+
+    print("run the check", flush=True)
+    code, lines = check([library, "--output", tmp_path / "out"], capsys)
+    assert code == 1
+    assert failures(lines) == [f"mapping: FAIL {library}: pin paths: {INVERTER} pin A has no rising path to Y"]
+
+
+def test_library_without_buffer(tmp_path, capsys):
+    print("remove the buffer", flush=True)
+    text = without_cell(LIBRARY.read_text(), BUFFER)
+    assert BUFFER not in text
+    library = variant(tmp_path, "no_buffer.lib", text)
+
+    # ABC's child process dies by SIGSEGV in &nf, and Yosys 0.69 reports it as status B and exits with 1.
+    print("run the check, which ABC cannot map", flush=True)
+    code, lines = check([library, "--output", tmp_path / "out"], capsys)
+    assert code == 1
+    assert failures(lines) == [
+        f"mapping: FAIL {library}: adder4 mapping: yosys ended with exit code 1, "
+        "after: ERROR: ABC failed with status B",
+        f"mapping: FAIL {library}: adder4 timing: not run, since the mapping failed",
+    ]
+    summary = [line for line in lines if line.startswith(f"mapping: {library}: cells")]
+    assert summary == [
+        f"mapping: {library}: cells 3, pins checked 5, mapped cells none, worst arrival none, failed (2 failures)"
+    ]
+
+
+def test_missing_library_is_refused(tmp_path, capsys):
+    print("name a library that does not exist", flush=True)
+    missing = tmp_path / "nokit.lib"
+    code, lines = check([missing, "--output", tmp_path / "out"], capsys)
+    assert code == 2
+    assert lines == [f"mapping: REFUSED no library file at {missing}"]
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_tools_are_refused(tmp_path, capsys, monkeypatch):
+    print("empty PATH", flush=True)
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    code, lines = check([LIBRARY, "--output", tmp_path / "out"], capsys)
+    assert code == 2
+    assert lines == ["mapping: REFUSED sta is not on PATH"]
+
+    print("PATH with sta alone", flush=True)
+    monkeypatch.undo()
+    alone = tmp_path / "alone"
+    alone.mkdir()
+    (alone / "sta").symlink_to(shutil.which("sta"))
+    monkeypatch.setenv("PATH", str(alone))
+    code, lines = check([LIBRARY, "--output", tmp_path / "out"], capsys)
+    assert code == 2
+    assert lines == ["mapping: REFUSED yosys is not on PATH"]
+
+
+def test_garbled_library_fails(tmp_path, capsys):
+    print("write a library that stops inside a cell", flush=True)
+    text = LIBRARY.read_text()
+    library = variant(tmp_path, "cut.lib", text[: text.index('cell ("sky130_fd_sc_hd__nand2_1")') + 40])
+    code, lines = check([library, "--output", tmp_path / "out"], capsys)
+    assert code == 1
+    found = failures(lines)
+    assert len(found) == 1
+    assert found[0].startswith(f"mapping: FAIL {library}: library: liberty-parser cannot read it (")
+    assert found[0].endswith("), so no part was run")
+
+
+def test_garbled_sta_output_fails(tmp_path, capsys, monkeypatch):
+    print("put a false sta on PATH that prints a line the check does not know", flush=True)
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    false_sta = tools / "sta"
+    false_sta.write_text("#!/bin/sh\necho 'linked mapping_cells 4 instances'\necho 'all paths fine'\n")
+    false_sta.chmod(0o755)
+    (tools / "yosys").symlink_to(shutil.which("yosys"))
+    monkeypatch.setenv("PATH", str(tools))
+
+    print("run the check", flush=True)
+    code, lines = check([LIBRARY, "--output", tmp_path / "out"], capsys)
+    assert code == 1
+    found = failures(lines)
+    prefix = f"mapping: FAIL {LIBRARY}: "
+    assert f"{prefix}pin paths: sta printed a line that the check does not know: all paths fine" in found
+    assert f"{prefix}pin paths: the report lacks its closing 'checked' line" in found
+    assert f"{prefix}pin paths: sta gave no answer for {NAND} pin B to Y (rise, fall)" in found
+    unknown = "sta printed a line that the check does not know"
+    assert f"{prefix}adder4 timing: {unknown}: linked mapping_cells 4 instances" in found
+    assert f"{prefix}adder4 timing: the report lacks its 'linked' line, so adder4 was not linked" in found
+    assert "passed" not in lines[-1]
+
+
+def test_pin_path_parser_refuses_garbled_reports():
+    print("read the clean inverter report", flush=True)
+    assert mapping.parse_pin_paths(INVERTER_REPORT, INVERTER_CHECKS) == (1, [])
+
+    print("add a line the parser does not know", flush=True)
+    answered, found = mapping.parse_pin_paths(INVERTER_REPORT + "paths found: 2\n", INVERTER_CHECKS)
+    assert found == ["sta printed a line that the check does not know: paths found: 2"]
+
+    print("drop the closing line", flush=True)
+    answered, found = mapping.parse_pin_paths(INVERTER_REPORT.replace("checked 2\n", ""), INVERTER_CHECKS)
+    assert found == ["the report lacks its closing 'checked' line"]
+
+    print("drop the link line and the falling answer", flush=True)
+    dropped = ("linked", "path u1_A u1_Y fall")
+    text = "\n".join(line for line in INVERTER_REPORT.splitlines() if not line.startswith(dropped))
+    answered, found = mapping.parse_pin_paths(text, INVERTER_CHECKS)
+    assert answered == 0
+    assert found == [
+        "the report lacks its 'linked' line, so the netlist was not linked",
+        f"sta gave no answer for {INVERTER} pin A to Y (fall)",
+    ]
+
+    print("give an arrival that is not a number and a warning", flush=True)
+    text = INVERTER_REPORT.replace("1.451958345e-11", "nan") + "Warning 198: cells.v line 3, module x not found.\n"
+    answered, found = mapping.parse_pin_paths(text, INVERTER_CHECKS)
+    assert "sta printed a line that the check does not know: path u1_A u1_Y fall v nan u1_A u1/A u1/Y u1_Y" in found
+    assert "sta warned: Warning 198: cells.v line 3, module x not found." in found
+
+    print("give a path that does not run through the cell", flush=True)
+    text = INVERTER_REPORT.replace("u1_A u1/A u1/Y u1_Y\npath u1_A u1_Y fall", "u1_A u1_Y\npath u1_A u1_Y fall")
+    answered, found = mapping.parse_pin_paths(text, INVERTER_CHECKS)
+    assert found == [f"{INVERTER} pin A path to Y runs through u1_A u1_Y, not u1_A u1/A u1/Y u1_Y"]
+
+
+def test_timing_parser_refuses_garbled_reports():
+    print("read the clean timing report", flush=True)
+    worst, found = mapping.parse_timing(TIMING_REPORT, 45)
+    assert found == []
+    assert worst == pytest.approx(393.7493664)
+
+    print("add a report section the parser does not know", flush=True)
+    worst, found = mapping.parse_timing(TIMING_REPORT + "Startpoint: b[0] (input port)\n", 45)
+    assert found == ["sta printed a line that the check does not know: Startpoint: b[0] (input port)"]
+
+    print("drop the closing line", flush=True)
+    worst, found = mapping.parse_timing(TIMING_REPORT.replace("timed 5\n", ""), 45)
+    assert found == ["the report lacks its closing 'timed' line"]
+
+    print("give cout no path and sum[0] an infinite arrival", flush=True)
+    text = TIMING_REPORT.replace("arrival cout ^ 3.741016663e-10 b[0]", "noarrival cout")
+    text = text.replace("1.856644283e-10", "inf")
+    worst, found = mapping.parse_timing(text, 45)
+    assert found == [
+        "the arrival at sum[0] is not a finite number: inf",
+        "the output cout has no path from any input",
+    ]
+
+    print("link another count of instances than Yosys mapped", flush=True)
+    worst, found = mapping.parse_timing(TIMING_REPORT, 44)
+    assert found == ["sta linked 45 instances, but yosys mapped 44"]
+
+    print("read an empty report", flush=True)
+    worst, found = mapping.parse_timing("", 45)
+    assert worst is None
+    assert "the report lacks its 'linked' line, so adder4 was not linked" in found
+    assert "sta gave no answer for the output cout" in found
+
+
+def test_netlist_reader_refuses_garbled_netlists(tmp_path):
+    cells = {INVERTER, NAND}
+    path = tmp_path / "adder4_mapped.json"
+
+    print("read no netlist", flush=True)
+    assert mapping.read_mapped(path, cells) == (None, ["yosys wrote no netlist adder4_mapped.json"])
+
+    print("read a cut netlist", flush=True)
+    path.write_text('{"modules": {"adder4": {')
+    count, found = mapping.read_mapped(path, cells)
+    assert count is None
+    assert found[0].startswith("the netlist adder4_mapped.json cannot be read: JSONDecodeError")
+
+    print("read a netlist with an internal cell left", flush=True)
+    ports = {
+        name: {"direction": direction, "bits": list(range(width))}
+        for name, (direction, width) in mapping.ADDER_PORTS.items()
+    }
+    module = {"ports": ports, "cells": {"g1": {"type": INVERTER}, "g2": {"type": "$_XOR_"}, "g3": {"type": "$_XOR_"}}}
+    path.write_text(json.dumps({"modules": {"adder4": module}}))
+    assert mapping.read_mapped(path, cells) == (3, ["2 of 3 cells are not cells of the library: $_XOR_ (2)"])
+
+
+def test_tool_endings():
+    print("name a signal and an exit code", flush=True)
+    assert mapping.ending(mapping.ToolRun("yosys", "", -11)) == "yosys ended by signal SIGSEGV"
+    run = mapping.ToolRun("yosys", "ok\nERROR: ABC failed with status B\n", 1)
+    assert mapping.ending(run) == "yosys ended with exit code 1, after: ERROR: ABC failed with status B"
+    assert mapping.ending(mapping.ToolRun("sta", "", 3)) == "sta ended with exit code 3, with no error line"
+    assert mapping.ending(mapping.ToolRun("sta", "", 0)) is None
+
+
+def test_folder_names_tell_libraries_apart():
+    print("name the folders of the four built libraries", flush=True)
+    paths = [Path(f"/work/build/lib/{age}/tt_025C_1v80/wearpath_hvt.lib") for age in ("fresh", "nbti", "pbti", "bti")]
+    assert mapping.folder_names(paths) == [
+        "fresh_tt_025C_1v80_wearpath_hvt",
+        "nbti_tt_025C_1v80_wearpath_hvt",
+        "pbti_tt_025C_1v80_wearpath_hvt",
+        "bti_tt_025C_1v80_wearpath_hvt",
+    ]
+    assert mapping.folder_names([LIBRARY]) == ["mapping_test"]
+    assert os.sep not in "".join(mapping.folder_names(paths))

@@ -1,0 +1,793 @@
+"""Library mapping check"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import signal
+import subprocess
+import sys
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+PIN_PATHS_SCRIPT = ROOT / "sta" / "pin_paths.tcl"
+TIME_MAPPED_SCRIPT = ROOT / "sta" / "time_mapped.tcl"
+ADDER = ROOT / "paths" / "adder4.v"
+PROJECT_FILES = (PIN_PATHS_SCRIPT, TIME_MAPPED_SCRIPT, ADDER)
+
+CELLS_TOP = "mapping_cells"
+ADDER_TOP = "adder4"
+
+# Give each port of adder4 its direction and width
+ADDER_PORTS = {
+    "a": ("input", 4),
+    "b": ("input", 4),
+    "cin": ("input", 1),
+    "sum": ("output", 4),
+    "cout": ("output", 1),
+}
+ADDER_OUTPUTS = ("sum[0]", "sum[1]", "sum[2]", "sum[3]", "cout")
+
+# Name the output edges and OpenSTA's marks for them
+EDGES = {"rise": "^", "fall": "v"}
+EDGE_WORDS = {"rise": "rising", "fall": "falling"}
+
+SEQUENTIAL_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
+BUS_GROUPS = ("bus", "bundle")
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+FUNCTION_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+UNSAFE = re.compile(r'[{}\\"\n\r]')
+
+# Name the files of one library's check, which each run clears first
+OUTPUT_FILES = (
+    "cells.v",
+    "pin_paths_run.tcl",
+    "pin_paths.log",
+    "adder4.ys",
+    "yosys.log",
+    "adder4_mapped.v",
+    "adder4_mapped.json",
+    "time_mapped_run.tcl",
+    "time_mapped.log",
+    "worst_path.txt",
+)
+YOSYS_TEMPORARY = "yosys_tmp"
+REPORT = "report.txt"
+
+# Name the parts of the check in the failure lines
+LIBRARY_PART = "library"
+PIN_PART = "pin paths"
+MAPPING_PART = "adder4 mapping"
+TIMING_PART = "adder4 timing"
+
+
+class Refused(Exception):
+    """An input that the check refuses before it runs anything."""
+
+
+class Interrupted(Exception):
+    """A signal that ends the check."""
+
+    def __init__(self, number: int):
+        super().__init__(signal.Signals(number).name)
+        self.number = number
+
+
+@dataclass
+class Cell:
+    """A library cell with each output and the inputs that its function names."""
+
+    name: str
+    inputs: list[str]
+    outputs: dict[str, list[str]]
+
+
+@dataclass
+class Library:
+    """The cells of a library as the check reads them."""
+
+    names: list[str]
+    cells: list[Cell]
+    problems: list[str]
+
+
+@dataclass
+class PinCheck:
+    """One input port of the cell netlist and the output port that it must reach."""
+
+    cell: str
+    pin: str
+    output: str
+    instance: str
+
+    @property
+    def source(self) -> str:
+        return f"{self.instance}_{self.pin}"
+
+    @property
+    def target(self) -> str:
+        return f"{self.instance}_{self.output}"
+
+    @property
+    def route(self) -> list[str]:
+        return [self.source, f"{self.instance}/{self.pin}", f"{self.instance}/{self.output}", self.target]
+
+
+@dataclass
+class ToolRun:
+    """A finished tool run, with its merged output and exit code."""
+
+    tool: str
+    output: str
+    returncode: int
+
+
+@dataclass
+class Result:
+    """What the check found for one library."""
+
+    library: str
+    cells: int | None = None
+    pins: int | None = None
+    mapped: int | None = None
+    worst_ps: float | None = None
+    failures: list[str] = field(default_factory=list)
+
+
+def say(text: str) -> None:
+    """Print one progress line at once."""
+    print(f"mapping: {text}", flush=True)
+
+
+def attribute(group, name: str) -> str | None:
+    """Give a simple attribute of a parsed group as text, or None."""
+    for item in group.attributes:
+        if item.name == name:
+            value = item.value
+            return str(getattr(value, "value", value)).strip().strip('"')
+    return None
+
+
+def read_library(parsed) -> Library:
+    """Read every cell of a parsed library with its pins, and name each cell that the check cannot cover."""
+    library = Library([], [], [])
+    for group in parsed.get_groups("cell"):
+        name = str(group.args[0]).strip('"') if group.args else ""
+        library.names.append(name)
+        problems = cell_problems(group, name)
+        if problems:
+            library.problems += problems
+            continue
+
+        # Sort the pins by direction
+        inputs: list[str] = []
+        functions: dict[str, str] = {}
+        for pin in group.get_groups("pin"):
+            direction = attribute(pin, "direction")
+            for argument in pin.args:
+                pin_name = str(argument).strip('"')
+                if not IDENTIFIER.match(pin_name):
+                    problems.append(f"{name} pin {pin_name!r} is not a plain identifier")
+                elif direction == "input":
+                    inputs.append(pin_name)
+                elif direction == "output":
+                    function = attribute(pin, "function") or ""
+                    if not function:
+                        problems.append(f"{name}/{pin_name} has no function")
+                    functions[pin_name] = f"{function} {attribute(pin, 'three_state') or ''}"
+                else:
+                    problems.append(f"{name}/{pin_name} has direction {direction}, which the check does not cover")
+        if not functions and not problems:
+            problems.append(f"{name} has no output pin")
+
+        # Find the inputs of each output
+        outputs = {}
+        for output, function in functions.items():
+            named = list(dict.fromkeys(FUNCTION_NAME.findall(function)))
+            strangers = [word for word in named if word not in inputs]
+            if strangers:
+                listed = ", ".join(strangers)
+                problems.append(f"{name}/{output} function names {listed}, which is not an input of the cell")
+            outputs[output] = [pin for pin in inputs if pin in named]
+        for pin in inputs:
+            if functions and not any(pin in feeding for feeding in outputs.values()):
+                problems.append(f"{name} pin {pin} feeds no output function, so no path can be asked for")
+
+        if problems:
+            library.problems += problems
+        else:
+            library.cells.append(Cell(name, inputs, outputs))
+    return library
+
+
+def cell_problems(group, name: str) -> list[str]:
+    """Name what keeps a cell out of the netlist before its pins are read."""
+    if not IDENTIFIER.match(name):
+        return [f"cell name {name!r} is not a plain identifier"]
+    kinds = {inner.group_name for inner in group.groups}
+    if kinds & set(SEQUENTIAL_GROUPS):
+        return [f"{name} is sequential, which the check does not cover"]
+    if kinds & set(BUS_GROUPS):
+        return [f"{name} has bus or bundle pins, which the check does not cover"]
+    return []
+
+
+def cells_netlist(cells: list[Cell]) -> tuple[str, list[PinCheck]]:
+    """Write one instance of every cell with each pin on its own port."""
+    checks = []
+    ports = []
+    declarations = []
+    instances = []
+    for number, cell in enumerate(cells, start=1):
+        instance = f"u{number}"
+
+        # Give each pin its own port
+        connections = []
+        for pin in cell.inputs:
+            ports.append(f"{instance}_{pin}")
+            declarations.append(f"    input {instance}_{pin};")
+            connections.append(f".{pin}({instance}_{pin})")
+        for output, feeding in cell.outputs.items():
+            ports.append(f"{instance}_{output}")
+            declarations.append(f"    output {instance}_{output};")
+            connections.append(f".{output}({instance}_{output})")
+            checks += [PinCheck(cell.name, pin, output, instance) for pin in feeding]
+        instances.append(f"    {cell.name} {instance} ({', '.join(connections)});")
+
+    lines = ["// Mapping check netlist, one instance per cell", f"module {CELLS_TOP} ("]
+    lines += [f"    {port}," for port in ports[:-1]] + [f"    {ports[-1]}"]
+    lines += [");"] + declarations + instances + ["endmodule"]
+    return "\n".join(lines) + "\n", checks
+
+
+def tcl_word(path: Path | str) -> str:
+    """Quote a path as one Tcl word."""
+    text = str(path)
+    if UNSAFE.search(text):
+        raise ValueError(f"{text!r} holds a brace, backslash, quote or line break")
+    return "{" + text + "}"
+
+
+def quoted(path: Path | str) -> str:
+    """Quote a path as one Yosys script word."""
+    text = str(path)
+    if UNSAFE.search(text):
+        raise ValueError(f"{text!r} holds a brace, backslash, quote or line break")
+    return f'"{text}"'
+
+
+def run_tool(command: list[str], log: Path, cwd: Path, env: dict[str, str] | None = None) -> ToolRun:
+    """Run a tool in its own session with its output in a log.
+
+    No time limit is set, since the project's limits are counts. A signal to the
+    check ends the tool's whole session with it.
+    """
+    tool = Path(command[0]).name
+    with log.open("w") as handle:
+        process = subprocess.Popen(
+            command, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT,
+            start_new_session=True,
+        )
+        try:
+            process.wait()
+        finally:
+            # End the whole session, as Yosys runs ABC as a child process.
+            if process.poll() is None:
+                try:
+                    os.killpg(process.pid, signal.SIGKILL)
+                except ProcessLookupError:
+                    pass
+                process.wait()
+    output = log.read_text(errors="replace")
+    return ToolRun(tool, output, process.returncode)
+
+
+def first_error(output: str) -> str:
+    """Give the first error line of a tool's output."""
+    for line in output.splitlines():
+        if line.startswith(("ERROR", "Error")):
+            return line.strip()
+    return ""
+
+
+def ending(run: ToolRun) -> str | None:
+    """Describe a run that did not end cleanly, or give None."""
+    if run.returncode < 0:
+        try:
+            name = signal.Signals(-run.returncode).name
+        except ValueError:
+            name = str(-run.returncode)
+        return f"{run.tool} ended by signal {name}"
+    if run.returncode > 0:
+        error = first_error(run.output)
+        after = f", after: {error}" if error else ", with no error line"
+        return f"{run.tool} ended with exit code {run.returncode}{after}"
+    return None
+
+
+def tool_line(tool: str, line: str) -> str | None:
+    """Name a warning or error line of a tool, or give None."""
+    if line.startswith(("Warning", "WARNING")):
+        return f"{tool} warned: {line.strip()}"
+    if line.startswith(("Error", "ERROR")):
+        return f"{tool} error: {line.strip()}"
+    return None
+
+
+def number_or_none(text: str) -> float | None:
+    """Read a finite number, or give None."""
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def parse_linked(fields: list[str], top: str) -> int | None:
+    """Read a 'linked TOP N instances' line, or give None."""
+    if len(fields) == 4 and fields[1] == top and fields[2].isdigit() and fields[3] == "instances":
+        return int(fields[2])
+    return None
+
+
+def parse_pin_paths(output: str, checks: list[PinCheck]) -> tuple[int, list[str]]:
+    """Read the pin path report and give the pins answered and each failure."""
+    failures = []
+    wanted = {(check.source, check.target): check for check in checks}
+    answers: dict[tuple[str, str, str], bool] = {}
+    linked = None
+    counted = None
+
+    for line in output.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        problem = tool_line("sta", line)
+        if problem:
+            failures.append(problem)
+            continue
+
+        # Read the link and closing lines
+        if fields[0] == "linked" and linked is None and parse_linked(fields, CELLS_TOP) is not None:
+            linked = parse_linked(fields, CELLS_TOP)
+            continue
+        if fields[0] == "checked" and counted is None and len(fields) == 2 and fields[1].isdigit():
+            counted = int(fields[1])
+            continue
+
+        # Read one answer for a wanted pair and edge
+        if fields[0] in ("path", "nopath") and len(fields) >= 4:
+            key = (fields[1], fields[2])
+            edge = fields[3]
+            check = wanted.get(key)
+            if check is None or edge not in EDGES:
+                failures.append(f"sta answered for a pair that was not asked: {line.strip()}")
+                continue
+            if (*key, edge) in answers:
+                failures.append(f"sta answered twice for {check.cell} pin {check.pin} to {check.output} ({edge})")
+                continue
+            if fields[0] == "nopath" and len(fields) == 4:
+                answers[(*key, edge)] = False
+                continue
+            timed = len(fields) >= 6 and fields[4] == EDGES[edge] and number_or_none(fields[5]) is not None
+            if fields[0] == "path" and timed:
+                if fields[6:] != check.route:
+                    failures.append(
+                        f"{check.cell} pin {check.pin} path to {check.output} runs through "
+                        f"{' '.join(fields[6:])}, not {' '.join(check.route)}"
+                    )
+                answers[(*key, edge)] = True
+                continue
+        failures.append(f"sta printed a line that the check does not know: {line.strip()}")
+
+    # Require every section of the report
+    if linked is None:
+        failures.append("the report lacks its 'linked' line, so the netlist was not linked")
+    elif linked != len({check.instance for check in checks}):
+        failures.append(f"sta linked {linked} instances, expected {len({check.instance for check in checks})}")
+    if counted is None:
+        failures.append("the report lacks its closing 'checked' line")
+    elif counted != 2 * len(checks):
+        failures.append(f"sta checked {counted} pin edges, expected {2 * len(checks)}")
+
+    # Name each pin without a path or an answer
+    answered = 0
+    for check in checks:
+        found = {edge: answers.get((check.source, check.target, edge)) for edge in EDGES}
+        if any(value is None for value in found.values()):
+            missing = [edge for edge, value in found.items() if value is None]
+            listed = ", ".join(missing)
+            failures.append(f"sta gave no answer for {check.cell} pin {check.pin} to {check.output} ({listed})")
+            continue
+        answered += 1
+        lacking = [edge for edge, value in found.items() if not value]
+        if len(lacking) == len(EDGES):
+            failures.append(f"{check.cell} pin {check.pin} has no path to {check.output}")
+        elif lacking:
+            failures.append(f"{check.cell} pin {check.pin} has no {EDGE_WORDS[lacking[0]]} path to {check.output}")
+    return answered, failures
+
+
+def read_mapped(path: Path, library_cells: set[str]) -> tuple[int | None, list[str]]:
+    """Read the mapped netlist and give its cell count and each failure."""
+    if not path.is_file():
+        return None, [f"yosys wrote no netlist {path.name}"]
+    try:
+        netlist = json.loads(path.read_text())
+        modules = netlist["modules"]
+        module = modules[ADDER_TOP]
+        ports = module["ports"]
+        cells = module["cells"]
+        types = Counter(cell["type"] for cell in cells.values())
+    except (OSError, ValueError, KeyError, TypeError) as problem:
+        return None, [f"the netlist {path.name} cannot be read: {type(problem).__name__} {problem}"]
+
+    # Check the modules and ports
+    failures = []
+    for name in modules:
+        if name != ADDER_TOP:
+            failures.append(f"the netlist holds the module {name} besides {ADDER_TOP}")
+    found = {name: (port.get("direction"), len(port.get("bits", []))) for name, port in ports.items()}
+    if found != ADDER_PORTS:
+        failures.append(f"the ports of {ADDER_TOP} are {found}, expected {ADDER_PORTS}")
+
+    # Check that every cell is a library cell
+    count = sum(types.values())
+    if count == 0:
+        failures.append(f"the mapped {ADDER_TOP} holds no cells")
+    strangers = {name: number for name, number in types.items() if name not in library_cells}
+    if strangers:
+        listed = ", ".join(f"{name} ({number})" for name, number in sorted(strangers.items()))
+        failures.append(f"{sum(strangers.values())} of {count} cells are not cells of the library: {listed}")
+    return count, failures
+
+
+def parse_timing(output: str, mapped: int | None) -> tuple[float | None, list[str]]:
+    """Read the timing report of the mapped adder and give its worst arrival in ps and each failure."""
+    failures = []
+    arrivals: dict[str, float | None] = {}
+    linked = None
+    counted = None
+
+    for line in output.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        problem = tool_line("sta", line)
+        if problem:
+            failures.append(problem)
+            continue
+
+        # Read the link and closing lines
+        if fields[0] == "linked" and linked is None and parse_linked(fields, ADDER_TOP) is not None:
+            linked = parse_linked(fields, ADDER_TOP)
+            continue
+        if fields[0] == "timed" and counted is None and len(fields) == 2 and fields[1].isdigit():
+            counted = int(fields[1])
+            continue
+
+        # Read one output's worst arrival
+        if fields[0] in ("arrival", "noarrival") and len(fields) >= 2 and fields[1] in ADDER_OUTPUTS:
+            port = fields[1]
+            if port in arrivals:
+                failures.append(f"sta answered twice for {port}")
+                continue
+            if fields[0] == "noarrival" and len(fields) == 2:
+                arrivals[port] = None
+                continue
+            if fields[0] == "arrival" and len(fields) == 5 and fields[2] in EDGES.values():
+                seconds = number_or_none(fields[3])
+                if seconds is None:
+                    failures.append(f"the arrival at {port} is not a finite number: {fields[3]}")
+                    arrivals[port] = None
+                else:
+                    arrivals[port] = seconds * 1e12
+                continue
+        failures.append(f"sta printed a line that the check does not know: {line.strip()}")
+
+    # Require every section of the report
+    if linked is None:
+        failures.append(f"the report lacks its 'linked' line, so {ADDER_TOP} was not linked")
+    elif mapped is not None and linked != mapped:
+        failures.append(f"sta linked {linked} instances, but yosys mapped {mapped}")
+    if counted is None:
+        failures.append("the report lacks its closing 'timed' line")
+    elif counted != len(ADDER_OUTPUTS):
+        failures.append(f"sta timed {counted} outputs, expected {len(ADDER_OUTPUTS)}")
+
+    # Name each output without a path and take the worst arrival
+    for port in ADDER_OUTPUTS:
+        if port not in arrivals:
+            failures.append(f"sta gave no answer for the output {port}")
+        elif arrivals[port] is None and not any(port in failure for failure in failures):
+            failures.append(f"the output {port} has no path from any input")
+    found = [value for value in arrivals.values() if value is not None]
+    worst = max(found) if found else None
+    if worst is not None and worst <= 0.0:
+        failures.append(f"the worst arrival {worst:.1f} ps is not positive")
+    return worst, failures
+
+
+def check_pin_paths(library: Path, cells: list[Cell], folder: Path, sta: str) -> tuple[int | None, list[str]]:
+    """Ask OpenSTA for a path from every input pin of every cell to its output."""
+    if not cells:
+        return None, ["no cell could be checked"]
+    netlist, checks = cells_netlist(cells)
+    (folder / "cells.v").write_text(netlist)
+
+    # Write the calling script, which you can run again by hand
+    pairs = "\n".join(f"    {{{check.source} {check.target}}}" for check in checks)
+    script = folder / "pin_paths_run.tcl"
+    script.write_text(
+        f"# Pin path check of {library.name}\n"
+        f"set library {tcl_word(library)}\n"
+        f"set netlist {tcl_word(folder / 'cells.v')}\n"
+        f"set top {CELLS_TOP}\n"
+        f"set checks {{\n{pairs}\n}}\n"
+        f"source {tcl_word(PIN_PATHS_SCRIPT)}\n"
+    )
+
+    # Run OpenSTA and read its report
+    run = run_tool([sta, "-no_init", "-no_splash", "-exit", str(script)], folder / "pin_paths.log", folder)
+    problem = ending(run)
+    if problem:
+        return 0, [problem]
+    return parse_pin_paths(run.output, checks)
+
+
+def check_mapping(library: Path, names: set[str], folder: Path, yosys: str) -> tuple[int | None, list[str]]:
+    """Map adder4 onto the library with Yosys and ABC."""
+    # Give Yosys its own temporary folder. Yosys 0.69 keeps ABC's copy of a library under
+    # TMPDIR, named by the library's path, and reuses it while the copy is no older than
+    # the file. A library rewritten at the same path within the same second was mapped from
+    # the old copy.
+    temporary = folder / YOSYS_TEMPORARY
+    shutil.rmtree(temporary, ignore_errors=True)
+    temporary.mkdir()
+    environment = dict(os.environ, TMPDIR=str(temporary))
+
+    # Write the synthesis script
+    mapped = folder / "adder4_mapped.v"
+    mapped_json = folder / "adder4_mapped.json"
+    script = folder / "adder4.ys"
+    script.write_text(
+        f"# Map adder4 onto {library.name}\n"
+        f"read_verilog {quoted(ADDER)}\n"
+        f"synth -top {ADDER_TOP}\n"
+        f"abc -liberty {quoted(library)}\n"
+        "opt_clean\n"
+        f"stat -liberty {quoted(library)}\n"
+        f"write_verilog -noattr {quoted(mapped)}\n"
+        f"write_json {quoted(mapped_json)}\n"
+    )
+
+    # Run Yosys and read the mapped netlist
+    run = run_tool([yosys, "-s", str(script)], folder / "yosys.log", folder, environment)
+    problem = ending(run)
+    if problem:
+        return None, [problem]
+    warnings = [tool_line("yosys", line) for line in run.output.splitlines()]
+    count, failures = read_mapped(mapped_json, names)
+    if not mapped.is_file():
+        failures.append(f"yosys wrote no netlist {mapped.name}")
+    return count, [warning for warning in warnings if warning] + failures
+
+
+def check_timing(library: Path, folder: Path, mapped: int | None, sta: str) -> tuple[float | None, list[str]]:
+    """Time the mapped adder with OpenSTA."""
+    script = folder / "time_mapped_run.tcl"
+    script.write_text(
+        f"# Mapped adder timing on {library.name}\n"
+        f"set library {tcl_word(library)}\n"
+        f"set netlist {tcl_word(folder / 'adder4_mapped.v')}\n"
+        f"set top {ADDER_TOP}\n"
+        f"set report {tcl_word(folder / 'worst_path.txt')}\n"
+        f"source {tcl_word(TIME_MAPPED_SCRIPT)}\n"
+    )
+
+    # Run OpenSTA and read its report
+    run = run_tool([sta, "-no_init", "-no_splash", "-exit", str(script)], folder / "time_mapped.log", folder)
+    problem = ending(run)
+    if problem:
+        return None, [problem]
+    return parse_timing(run.output, mapped)
+
+
+def check_library(given: str, folder: Path, sta: str, yosys: str) -> Result:
+    """Run the three parts of the check on one library."""
+    library = Path(given).resolve()
+    folder = folder.resolve()
+    result = Result(given)
+
+    def fail(part: str, problems: list[str]) -> None:
+        for problem in problems:
+            line = f"FAIL {given}: {part}: {problem}"
+            result.failures.append(line)
+            say(line)
+
+    # Clear what an earlier run left
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in OUTPUT_FILES:
+        (folder / name).unlink(missing_ok=True)
+
+    # Parse the library. liberty-parser raises errors of several kinds on a garbled file.
+    say(f"{given}: reading the library")
+    try:
+        parsed = parse_liberty(library.read_text())
+    except Exception as problem:
+        text = str(problem).strip()
+        first = text.splitlines()[0] if text else type(problem).__name__
+        fail(LIBRARY_PART, [f"liberty-parser cannot read it ({first}), so no part was run"])
+        return result
+
+    # Read the cells
+    cells = read_library(parsed)
+    result.cells = len(cells.names)
+    if not cells.names:
+        fail(LIBRARY_PART, ["the library holds no cells, so no part was run"])
+        return result
+    fail(LIBRARY_PART, cells.problems)
+
+    # Check the pin paths
+    pins = sum(len(feeding) for cell in cells.cells for feeding in cell.outputs.values())
+    say(f"{given}: pin paths of {counted(len(cells.cells), 'cell')} and {counted(pins, 'input pin')} with sta")
+    result.pins, problems = check_pin_paths(library, cells.cells, folder, sta)
+    fail(PIN_PART, problems)
+
+    # Map the adder
+    say(f"{given}: mapping {ADDER_TOP} with yosys")
+    result.mapped, problems = check_mapping(library, set(cells.names), folder, yosys)
+    fail(MAPPING_PART, problems)
+    if problems:
+        fail(TIMING_PART, ["not run, since the mapping failed"])
+        return result
+
+    # Time the mapped adder
+    say(f"{given}: timing the mapped {ADDER_TOP} with sta")
+    result.worst_ps, problems = check_timing(library, folder, result.mapped, sta)
+    fail(TIMING_PART, problems)
+    return result
+
+
+def folder_names(libraries: list[Path]) -> list[str]:
+    """Name one output folder per library by the shortest path ending that tells them apart."""
+    parts = [[re.sub(r"[^A-Za-z0-9._-]", "_", part) for part in path.with_suffix("").parts[1:]] for path in libraries]
+    longest = max(len(names) for names in parts)
+    for depth in range(1, longest + 1):
+        names = ["_".join(names[-depth:]) for names in parts]
+        if len(set(names)) == len(names):
+            return names
+
+    # Number the folders when the cleaned names still clash
+    whole = ["_".join(names) for names in parts]
+    return [f"{number}_{name}" for number, name in enumerate(whole, start=1)]
+
+
+def counted(number: int, word: str) -> str:
+    """Give a count with its word, in the plural unless it is one."""
+    plural = word[:-1] + "ies" if word.endswith("y") else word + "s"
+    return f"{number} {word if number == 1 else plural}"
+
+
+def summary(result: Result) -> str:
+    """Give the one line of a library's results."""
+    def shown(value) -> str:
+        return "none" if value is None else str(value)
+
+    worst = "none" if result.worst_ps is None else f"{result.worst_ps:.1f} ps"
+    verdict = f"failed ({counted(len(result.failures), 'failure')})" if result.failures else "passed"
+    return (
+        f"{result.library}: cells {shown(result.cells)}, pins checked {shown(result.pins)}, "
+        f"mapped cells {shown(result.mapped)}, worst arrival {worst}, {verdict}"
+    )
+
+
+def refusals(libraries: list[str], output: Path) -> tuple[str, str]:
+    """Find both tools and refuse any input the check cannot take, before anything runs."""
+    seen = set()
+    for given in libraries:
+        path = Path(given).resolve()
+        if not path.is_file():
+            raise Refused(f"no library file at {given}")
+        if not os.access(path, os.R_OK):
+            raise Refused(f"cannot read the library {given}")
+        if path in seen:
+            raise Refused(f"the library {given} is named twice")
+        if UNSAFE.search(str(path)):
+            raise Refused(f"the path of {given} holds a brace, backslash, quote or line break")
+        seen.add(path)
+    if UNSAFE.search(str(output.resolve())):
+        raise Refused(f"the output folder {output} holds a brace, backslash, quote or line break")
+
+    # Find the tools
+    tools = []
+    for tool in ("sta", "yosys"):
+        found = shutil.which(tool)
+        if not found:
+            raise Refused(f"{tool} is not on PATH")
+        tools.append(found)
+
+    # Make the output folder
+    try:
+        output.mkdir(parents=True, exist_ok=True)
+        (output / REPORT).unlink(missing_ok=True)
+    except OSError as problem:
+        raise Refused(f"cannot write to {output}: {problem.strerror or problem}") from None
+    return tools[0], tools[1]
+
+
+class Parser(argparse.ArgumentParser):
+    """An argument parser that refuses in one line."""
+
+    def error(self, message: str) -> None:
+        print(f"mapping: REFUSED {message}", file=sys.stderr, flush=True)
+        raise SystemExit(2)
+
+
+def interrupt(number: int, frame) -> None:
+    """Turn SIGTERM into an exception, so that the running tool is ended."""
+    raise Interrupted(number)
+
+
+def main(argv: list[str] | None = None) -> int:
+    """Check that OpenSTA and Yosys can use each library, and report."""
+    parser = Parser(prog="wearpath.mapping", description=__doc__)
+    parser.add_argument("libraries", nargs="+", metavar="LIB", help="Liberty files to check")
+    parser.add_argument(
+        "--output", type=Path, default=Path("build/mapping"), help="folder of the report, netlists and logs"
+    )
+    args = parser.parse_args(argv)
+
+    # Refuse what cannot be checked
+    try:
+        sta, yosys = refusals(args.libraries, args.output)
+        for path in PROJECT_FILES:
+            if not path.is_file():
+                say(f"FAIL the project file {path.relative_to(ROOT)} is missing")
+                return 1
+    except Refused as problem:
+        print(f"mapping: REFUSED {problem}", file=sys.stderr, flush=True)
+        return 2
+
+    # Check each library in its own folder
+    previous = signal.signal(signal.SIGTERM, interrupt)
+    results = []
+    names = folder_names([Path(given).resolve() for given in args.libraries])
+    try:
+        for given, name in zip(args.libraries, names):
+            result = check_library(given, args.output / name, sta, yosys)
+            say(summary(result))
+            results.append(result)
+    except (KeyboardInterrupt, Interrupted) as stop:
+        number = stop.number if isinstance(stop, Interrupted) else signal.SIGINT
+        say(f"interrupted by {signal.Signals(number).name}, so the report was not written")
+        return 128 + number
+    finally:
+        signal.signal(signal.SIGTERM, previous)
+
+    # Write the report
+    failed = [result for result in results if result.failures]
+    if failed:
+        verdict = f"{len(failed)} of {counted(len(results), 'library')} failed"
+    else:
+        verdict = f"{counted(len(results), 'library')} passed"
+    lines = ["Mapping check report", ""]
+    for result, name in zip(results, names):
+        lines.append(f"{summary(result)}, files in {name}/")
+        lines += [f"  {failure}" for failure in result.failures]
+    lines += ["", verdict]
+    (args.output / REPORT).write_text("\n".join(lines) + "\n")
+    say(f"{verdict}; report in {args.output / REPORT}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -25,9 +25,13 @@ Besides the libraries, the build runs the threshold-shift check for the two hvt 
 | pbti | every NMOS by the mean shift of its model | `build/lib/pbti/tt_025C_1v80/wearpath_hvt.lib` |
 | bti | every device by the mean shift of its model | `build/lib/bti/tt_025C_1v80/wearpath_hvt.lib` |
 
-An arc whose aged model misses the sensitivity check is left out of the three aged libraries and stands on the pending list with its measured error. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
+The sensitivity check judges each aged library at the shifts that it carries. A cell with an arc that misses there is left out of that age's library whole and stands on the pending list with the arc's measured error. The check also judges alpha and beta at the shift pairs (50, 50), (10, 50) and (50, 10) mV, the specification's joint-shift acceptance. An arc that misses there is left out of the sensitivity tables and stands on the pending list as `arc:sensitivity/CELLNAME/PIN-OUT` with its error. It is never counted as met.
 
-Everything else stands on `signoff/pending`, which is the one list of open items. It holds mux2i_2, fa_1 and ebufn_2, the svt and lvt flavours, the arcs left out of the aged libraries, the early and late ages, the paths, the local spread, the planted faults not built yet and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
+JOINT_SHIFT_COUNTS
+
+Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output, and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
+
+Everything else stands on `signoff/pending`, which is the one list of open items. It holds mux2i_2, fa_1 and ebufn_2, the svt and lvt flavours, the arcs that miss the joint-shift acceptance, the early and late ages, the paths, the local spread, the planted faults not built yet, the Dask scheduler and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
 
 ## Requirements
 
@@ -56,7 +60,7 @@ export PDK_ROOT=/opt/pdk
 | command | what it does |
 |---|---|
 | `make library` | The main job. It characterises the cells in `CELLS` at every flavour in `FLAVOURS` and writes the library, the one-cell samples, the sensitivity CSVs, the grid summary and the rejected-arc list (see Outputs). When you name a stress file in `STRESS`, it also runs the sensitivity check and writes the aged libraries at `LIFETIME`. |
-| `make test` | Builds the CI sample (the cells in `CELLS` at hvt), runs the threshold-shift check, the sensitivity check and the age stage with the test input `tests/cases/stress_test.toml` at 10 years, pytest, `signoff run signoff/fresh.toml`, `signoff run signoff/aged.toml` and the pending-list check, and fails when any of them fails. |
+| `make test` | Builds the CI sample (the cells in `CELLS` at hvt), runs the threshold-shift check, the sensitivity check and the age stage with the test input `tests/cases/stress_test.toml` at 10 years, the mapping check on the four libraries, pytest, `signoff run signoff/fresh.toml`, `signoff run signoff/aged.toml` and the pending-list check, and fails when any of them fails. |
 
 `make library` on the five cells at hvt, with no stress file, took 8.6 minutes on two cores, with a peak of 181 MiB in its largest process. That was `taskset -c 2,3 make library` on a clean clone of commit 5929c65 with an empty build folder and an empty HOME, on 2026-12-20, on a machine that ran about three times slower that day than for the previous figure of 2.5 minutes. Each further flavour in `FLAVOURS` adds a run of its own.
 
@@ -86,11 +90,13 @@ wearpath sensitivity --stress STRESS.toml --lifetime 10y --pending signoff/pendi
 wearpath age --stress STRESS.toml --lifetime 10y
 ```
 
-`sensitivity` and `age` read the tables that `characterize` wrote for the same `--flavour` and `--corner`, and both need `--stress` and `--lifetime`. Run `sensitivity` first. It simulates its check points and leaves out of the aged libraries every arc that misses. With `--pending FILE` it fails when such an arc has no row `arc:aged/CELLNAME/PIN-OUT` in that list. `age` then writes the libraries, the derates and the aged netlists without any simulation. It refuses to run on a check made with another stress file, lifetime or set of tables.
+`sensitivity` and `age` read the tables that `characterize` wrote for the same `--flavour` and `--corner`, and both need `--stress` and `--lifetime`. Run `sensitivity` first. It simulates its check points and writes the sensitivity tables of the arcs that meet the joint-shift acceptance. With `--pending FILE` it fails when a miss has no row of exactly its key in that list, `arc:sensitivity/CELLNAME/PIN-OUT` for a miss at a 50 mV pair and `arc:AGE/CELLNAME/PIN-OUT` for a miss at an age's shifts. A second `sensitivity` into the same build folder prints that it waits for the first and starts when the first has written its result. `age` then writes the libraries, the derates and the aged netlists without any simulation, all ages as one set. It refuses to run on a check made with another stress file or lifetime, or one that read other tables than those in the build.
+
+`python -m wearpath.mapping LIB ... --output DIR` is the mapping check. `make mapping` runs it on the fresh and the three aged libraries and writes its report to `build/mapping/report.txt`. It exits with 0 when every library passes, 1 when one fails and 2 when a library file, `sta` or `yosys` is missing.
 
 The stress file is TOML, with one table per device model that the flavour uses. Method, section Stress file, lists its keys. wearpath ships no stress values, and `tests/cases/stress_test.toml` is a test input, not sky130 data. You give the lifetime with a unit of `s`, `h`, `d` or `y`, as in `10y`, `1000h` or `3600s`.
 
-Each stage prints its progress as it runs. These options apply to every stage.
+Each stage prints its progress as it runs, and `wearpath STAGE --help` says what the stage and each of its options do. These options apply to every stage.
 
 | option | default | meaning |
 |---|---|---|
@@ -105,12 +111,12 @@ You can give each of them before or after the stage name, so `wearpath --jobs 2 
 | exit code | meaning |
 |---|---|
 | 0 | The stage succeeded. An arc rejected on its own, by a failed measurement or an unsettled point, is left out of the library and listed, and the stage still ends with 0. |
-| 1 | A simulation or check failed. This covers a deck rejected for any reason other than a failed measurement or an unsettled point, ngspice missing from PATH, a run in which no cell could be modelled, a shift that missed its step in `wearpath vth`, an arc that misses the sensitivity check with no row in the pending list, and an age in which every cell lost its arcs. |
+| 1 | A simulation or check failed. This covers a deck rejected for any reason other than a failed measurement or an unsettled point, ngspice missing from PATH, a run in which no cell could be modelled, a shift that missed its step in `wearpath vth`, an arc that misses the sensitivity check with no row in the pending list, and an age from which every cell is left out. |
 | 2 | The command refused its input. |
 | 130 | SIGINT interrupted the run. |
 | 143 | SIGTERM interrupted the run. |
 
-A refused input is always one line that starts with `wearpath: `, never a traceback. The command refuses an unknown kit, cell, corner or flavour, a stress file or lifetime that Method, section Stress file, rejects, missing or garbled tables, a pending list that cannot be read, a check result that is missing, garbled or made for other inputs, an unset `PDK_ROOT`, a `--jobs` that is zero, negative or not a whole number, an option given twice with different values, a three-state cell, a cell named twice in `--cells`, a build folder or cache folder that cannot be written, and any other argument error.
+A refused input is always one line that starts with `wearpath: `, never a traceback. The command refuses an unknown kit, cell, corner or flavour, a stress file or lifetime that Method, section Stress file, rejects (a mean shift at or above the supply among them), missing or garbled tables, a flavour with no tables in the build (the message names the command that makes them), a pending list that cannot be read, a check result that is missing, garbled, of the wrong shape or made for other inputs, an unset `PDK_ROOT`, a `--jobs` that is zero, negative or not a whole number, an option given twice with different values, a three-state cell, a cell named twice in `--cells`, a build folder or cache folder that cannot be written, and any other argument error.
 
 On SIGINT or SIGTERM the command kills its own ngspice runs at once, leaves the queued decks unstarted and caches nothing from the interrupted decks. It then prints one line and exits with 130 or 143.
 
@@ -130,15 +136,18 @@ All paths are under the build folder. The table shows them at tt_025C_1v80 and h
 | `lib/fresh/tt_025C_1v80/cells/CELLNAME.lib` | `characterize` | one library per cell, as a sample |
 | `lib/fresh/tt_025C_1v80/grids_hvt.txt` | `characterize` | each arc's final grid, its refinement rounds and any miss left where an axis reached its limit |
 | `lib/fresh/tt_025C_1v80/rejected_hvt.txt` | `characterize` | each rejected arc with its reason, one row each in the pending list's form |
-| `sensitivity/tt_025C_1v80/hvt/CELLNAME.csv` | `characterize` | fresh value, alpha and beta in ps per mV at every grid point of every arc, state and table |
+| `sensitivity/tt_025C_1v80/hvt/CELLNAME.csv` | `sensitivity` | fresh value, alpha and beta in ps per mV at every grid point of every arc, state and table, for the arcs that meet the joint-shift acceptance |
 | `tables/tt_025C_1v80/hvt.json` | `characterize` | every modelled arc's tables and capacitances in the three conditions, which `sensitivity` and `age` read |
 | `sensitivity/tt_025C_1v80/hvt/check/comparisons.csv` | `sensitivity` | every comparison of the check, with the simulated and modelled change, the error, the bound and `pass` or `miss` |
-| `sensitivity/tt_025C_1v80/hvt/check/result.json` | `sensitivity` | each arc's worst comparison, the arcs left out and the stress file, lifetime and tables that the check was made with |
-| `sensitivity/tt_025C_1v80/hvt/check/left_out.txt` | `sensitivity` | each arc left out of the aged libraries, in the pending list's form |
+| `sensitivity/tt_025C_1v80/hvt/check/result.json` | `sensitivity` | each arc's worst comparison at the 50 mV pairs and at each age, the misses, the stress file, the lifetime and the SHA-256 of the tables that the check read |
+| `sensitivity/tt_025C_1v80/hvt/check/left_out.txt` | `sensitivity` | each miss in the pending list's form |
+| `sensitivity/tt_025C_1v80/hvt/check/.check.lock` | `sensitivity` | the lock that a second check into the same folder waits on |
 | `lib/AGE/tt_025C_1v80/wearpath_hvt.lib` | `age` | the aged library of AGE, which is nbti, pbti or bti |
 | `lib/AGE/tt_025C_1v80/derates_hvt.csv` | `age` | every table point of every group of that age, with its fresh and aged value and the change in ps and in % |
 | `aged/tt_025C_1v80_AGE/CELLNAME.sp` | `age` | each cell's netlist with its gate sources at the shifts of AGE, which `signoff` simulates |
-| `.outputs.lock` | `characterize` | the lock under which a run writes the five outputs above as one set |
+| `.outputs.lock` | `characterize`, `sensitivity`, `age` | the lock under which each stage writes its outputs as one set |
+| `.staging-SUFFIX/` | `characterize`, `sensitivity`, `age` | a stage's outputs while they are written, before they are renamed into place together |
+| `mapping/report.txt` | the mapping check | each library's cells, pins checked, mapped cells and worst arrival of the adder, with its tool logs in a folder per library |
 | `vth/tt_025C_1v80/hvt.csv` | `vth` | the threshold of each device at each shift and its error from the step |
 | `cache/` | both | parsed rows of every clean deck, by deck hash |
 | `run/PID-SUFFIX/workerN/` | both | the deck that each worker is running and ngspice's output, while the command runs |
@@ -146,7 +155,7 @@ All paths are under the build folder. The table shows them at tt_025C_1v80 and h
 | `signoff/fresh/report.json` | `signoff` | the verdict and every item that `signoff` judged of the fresh library |
 | `signoff/aged/report.json` | `signoff` | the same for the aged libraries |
 
-`characterize` writes the library, the samples, the sensitivity CSVs, `grids_hvt.txt` and `rejected_hvt.txt` under the lock, so they always come from one run. It removes the samples and sensitivity CSVs of its own flavour that it did not write. After `make library CELLS=buf_8` that follows the five cells, you therefore find a library, samples and CSVs of buf_8 alone. Samples of other flavours stay.
+`characterize` writes the library, the samples, the tables, `grids_hvt.txt` and `rejected_hvt.txt` under the lock and renames them into place together, so they always come from one run. It removes the samples of its own flavour that it did not write, and the sensitivity CSVs and check results of its flavour, which belong to the tables that it replaces. After `make library CELLS=buf_8` that follows the five cells, you therefore find a library, samples and tables of buf_8 alone. Samples of other flavours stay. `sensitivity` and `age` write their outputs the same way, and SIGINT or SIGTERM waits until the renames end, so an interrupted run leaves the previous set or the new one whole.
 
 Each run of a stage gets its own run folder, named after its process id with a random suffix, and one `workerN/` folder in it per worker. The command removes its run folder when it ends, also after SIGINT or SIGTERM. Two runs into one build folder never share a deck file.
 
@@ -183,6 +192,14 @@ It takes `--flavour`, `--corner`, `--jobs` and `--build` as the stages do, and r
 | retried rows | rows whose slower edge took more than one try |
 
 Compare two versions of the method by running the script on each, back to back on one machine, since timings on a shared machine drift from run to run. The time points do not drift, so they compare across machines.
+
+## Telling model error from step noise
+
+`tools/converged_point.py` simulates one check point of an arc, and the four grid nodes around it, at a step of a two-thousandth of the output transition. It compares the change that converged alpha and beta give with the simulated change at every pair and age, and it prints how far the stored alpha and beta lie from the converged ones. A miss that stays with converged alpha and beta comes from the model, and one that goes away comes from the step. Method, section Sensitivity check, gives its figures for the three arcs that miss.
+
+```sh
+.venv/bin/python tools/converged_point.py --cell buf_8 --arc A-X --point 2 --stress tests/cases/stress_test.toml --lifetime 10y --jobs 2
+```
 
 ## Sign-off
 
