@@ -250,3 +250,6 @@ These cases came up while the first cells were built. Each is fixed, and the tes
    * - The kernel handed SIGTERM to a worker thread while the main thread waited for a deck without a timeout. The handler ran only when the deck ended, so the interrupted deck was cached.
      - The main thread waits for each deck in slices of 0.1 s, so it runs the handler at once.
      - ``test_signal_ends_every_ngspice_child`` in ``tests/test_signals.py``
+   * - In the first CI run of the mapping check, Yosys hung twice while it mapped the adder, with Yosys waiting on ABC's output pipe and ABC waiting on its input. Yosys 0.69 keeps one ABC process and feeds it commands through a pipe. The hang did not come back in 20 direct runs of the same script on two pinned cores.
+     - ``synth`` runs with ``-noabc``, and the one ``abc`` call names its executable with ``-exe``, which makes Yosys start a new ABC on a script file for the call. The fix rests on leaving the mode that hung, since the hang could not be reproduced.
+     - ``make mapping`` in CI, and ``test_missing_tools_are_refused`` in ``tests/test_mapping.py`` for a missing ``yosys-abc``

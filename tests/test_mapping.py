@@ -177,15 +177,17 @@ def test_library_without_buffer(tmp_path, capsys):
     assert BUFFER not in text
     library = variant(tmp_path, "no_buffer.lib", text)
 
-    # ABC's child process dies by SIGSEGV in &nf, and Yosys 0.69 reports it as status B and exits with 1.
+    # ABC dies by SIGSEGV in &nf, and Yosys 0.69 reports its return code 139 and exits with 1.
     print("run the check, which ABC cannot map", flush=True)
     code, lines = check([library, "--output", tmp_path / "out"], capsys)
     assert code == 1
-    assert failures(lines) == [
-        f"mapping: FAIL {library}: adder4 mapping: yosys ended with exit code 1, "
-        "after: ERROR: ABC failed with status B",
-        f"mapping: FAIL {library}: adder4 timing: not run, since the mapping failed",
-    ]
+    found = failures(lines)
+    print(f"  {found[0]}", flush=True)
+    assert found[0].startswith(
+        f"mapping: FAIL {library}: adder4 mapping: yosys ended with exit code 1, after: ERROR: ABC: execution of script"
+    )
+    assert "failed: return code 139" in found[0]
+    assert found[1:] == [f"mapping: FAIL {library}: adder4 timing: not run, since the mapping failed"]
     summary = [line for line in lines if line.startswith(f"mapping: {library}: cells")]
     assert summary == [
         f"mapping: {library}: cells 3, pins checked 5, mapped cells none, worst arrival none, failed (2 failures)"
@@ -202,6 +204,7 @@ def test_missing_library_is_refused(tmp_path, capsys):
 
 
 def test_missing_tools_are_refused(tmp_path, capsys, monkeypatch):
+    sta, yosys = shutil.which("sta"), shutil.which("yosys")
     print("empty PATH", flush=True)
     empty = tmp_path / "empty"
     empty.mkdir()
@@ -214,11 +217,17 @@ def test_missing_tools_are_refused(tmp_path, capsys, monkeypatch):
     monkeypatch.undo()
     alone = tmp_path / "alone"
     alone.mkdir()
-    (alone / "sta").symlink_to(shutil.which("sta"))
+    (alone / "sta").symlink_to(sta)
     monkeypatch.setenv("PATH", str(alone))
     code, lines = check([LIBRARY, "--output", tmp_path / "out"], capsys)
     assert code == 2
     assert lines == ["mapping: REFUSED yosys is not on PATH"]
+
+    print("PATH with sta and yosys but no yosys-abc", flush=True)
+    (alone / "yosys").symlink_to(yosys)
+    code, lines = check([LIBRARY, "--output", tmp_path / "out"], capsys)
+    assert code == 2
+    assert lines == ["mapping: REFUSED yosys-abc is not on PATH"]
 
 
 def test_garbled_library_fails(tmp_path, capsys):
@@ -241,6 +250,7 @@ def test_garbled_sta_output_fails(tmp_path, capsys, monkeypatch):
     false_sta.write_text("#!/bin/sh\necho 'linked mapping_cells 4 instances'\necho 'all paths fine'\n")
     false_sta.chmod(0o755)
     (tools / "yosys").symlink_to(shutil.which("yosys"))
+    (tools / "yosys-abc").symlink_to(shutil.which("yosys-abc"))
     monkeypatch.setenv("PATH", str(tools))
 
     print("run the check", flush=True)

@@ -543,7 +543,7 @@ def check_pin_paths(library: Path, cells: list[Cell], folder: Path, sta: str) ->
     return parse_pin_paths(run.output, checks)
 
 
-def check_mapping(library: Path, names: set[str], folder: Path, yosys: str) -> tuple[int | None, list[str]]:
+def check_mapping(library: Path, names: set[str], folder: Path, yosys: str, abc: str) -> tuple[int | None, list[str]]:
     """Map adder4 onto the library with Yosys and ABC."""
     # Give Yosys its own temporary folder. Yosys 0.69 keeps ABC's copy of a library under
     # TMPDIR, named by the library's path, and reuses it while the copy is no older than
@@ -554,15 +554,18 @@ def check_mapping(library: Path, names: set[str], folder: Path, yosys: str) -> t
     temporary.mkdir()
     environment = dict(os.environ, TMPDIR=str(temporary))
 
-    # Write the synthesis script
+    # Write the synthesis script. Yosys 0.69 keeps one ABC process per run and feeds it
+    # commands through a pipe, and under CI that exchange hung with both processes asleep.
+    # With -exe, Yosys starts a new ABC on a script file for each call, and synth runs no
+    # ABC of its own, so the one ABC call is the mapping onto the library.
     mapped = folder / "adder4_mapped.v"
     mapped_json = folder / "adder4_mapped.json"
     script = folder / "adder4.ys"
     script.write_text(
         f"# Map adder4 onto {library.name}\n"
         f"read_verilog {quoted(ADDER)}\n"
-        f"synth -top {ADDER_TOP}\n"
-        f"abc -liberty {quoted(library)}\n"
+        f"synth -top {ADDER_TOP} -noabc\n"
+        f"abc -exe {quoted(abc)} -liberty {quoted(library)}\n"
         "opt_clean\n"
         f"stat -liberty {quoted(library)}\n"
         f"write_verilog -noattr {quoted(mapped)}\n"
@@ -601,7 +604,7 @@ def check_timing(library: Path, folder: Path, mapped: int | None, sta: str) -> t
     return parse_timing(run.output, mapped)
 
 
-def check_library(given: str, folder: Path, sta: str, yosys: str) -> Result:
+def check_library(given: str, folder: Path, sta: str, yosys: str, abc: str) -> Result:
     """Run the three parts of the check on one library."""
     library = Path(given).resolve()
     folder = folder.resolve()
@@ -644,7 +647,7 @@ def check_library(given: str, folder: Path, sta: str, yosys: str) -> Result:
 
     # Map the adder
     say(f"{given}: mapping {ADDER_TOP} with yosys")
-    result.mapped, problems = check_mapping(library, set(cells.names), folder, yosys)
+    result.mapped, problems = check_mapping(library, set(cells.names), folder, yosys, abc)
     fail(MAPPING_PART, problems)
     if problems:
         fail(TIMING_PART, ["not run, since the mapping failed"])
@@ -690,7 +693,7 @@ def summary(result: Result) -> str:
     )
 
 
-def refusals(libraries: list[str], output: Path) -> tuple[str, str]:
+def refusals(libraries: list[str], output: Path) -> tuple[str, str, str]:
     """Find both tools and refuse any input the check cannot take, before anything runs."""
     seen = set()
     for given in libraries:
@@ -709,7 +712,7 @@ def refusals(libraries: list[str], output: Path) -> tuple[str, str]:
 
     # Find the tools
     tools = []
-    for tool in ("sta", "yosys"):
+    for tool in ("sta", "yosys", "yosys-abc"):
         found = shutil.which(tool)
         if not found:
             raise Refused(f"{tool} is not on PATH")
@@ -721,7 +724,7 @@ def refusals(libraries: list[str], output: Path) -> tuple[str, str]:
         (output / REPORT).unlink(missing_ok=True)
     except OSError as problem:
         raise Refused(f"cannot write to {output}: {problem.strerror or problem}") from None
-    return tools[0], tools[1]
+    return tools[0], tools[1], tools[2]
 
 
 class Parser(argparse.ArgumentParser):
@@ -748,7 +751,7 @@ def main(argv: list[str] | None = None) -> int:
 
     # Refuse what cannot be checked
     try:
-        sta, yosys = refusals(args.libraries, args.output)
+        sta, yosys, abc = refusals(args.libraries, args.output)
         for path in PROJECT_FILES:
             if not path.is_file():
                 say(f"FAIL the project file {path.relative_to(ROOT)} is missing")
@@ -763,7 +766,7 @@ def main(argv: list[str] | None = None) -> int:
     names = folder_names([Path(given).resolve() for given in args.libraries])
     try:
         for given, name in zip(args.libraries, names):
-            result = check_library(given, args.output / name, sta, yosys)
+            result = check_library(given, args.output / name, sta, yosys, abc)
             say(summary(result))
             results.append(result)
     except (KeyboardInterrupt, Interrupted) as stop:
