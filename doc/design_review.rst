@@ -151,7 +151,7 @@ The review of the second change read the plan to judge each age at its own shift
      - buf_8 A-X misses the joint-shift acceptance at 3.54 ns, 3 pF and (50, 50) mV by 9.6 ps against 8.3 ps. Listed as a left-out arc, it could be read as met, while the same alpha and beta build buf_8's aged tables.
      - high
      - The results page and the user guide count the arcs that meet the acceptance and name each miss with its error. The aged tables are judged at their own shifts. No fit is changed to pass the acceptance.
-     - Covered. buf_8 A-X stands as ``arc:sensitivity/sky130_fd_sc_hd__buf_8/A-X`` and is in every aged library, since it passes at each age's shifts. The sensitivity page counts and names the misses, in the sensitivity page tests of ``tests/test_pages.py``, and the ages are judged apart in ``test_summarise_keeps_each_age_apart`` of ``tests/test_sensitivity_check.py``.
+     - Covered. buf_8 A-X stands as ``arc:sensitivity/sky130_fd_sc_hd__buf_8/A-X`` and is in every aged library, since it passes at each age's shifts. The sensitivity page counts the arcs that meet the acceptance and names each miss with its error, in ``test_acceptance_count`` (the miss first and last) and ``test_missed_arc_named_and_dropped`` of ``tests/test_pages.py``, and the ages are judged apart in ``test_summarise_keeps_each_age_apart`` of ``tests/test_sensitivity_check.py``.
    * - 22
      - The plan claimed that the kit simulates ebufn_2's index as the external load. The kit indexes the whole net, Z's 2.7537 fF included, so OpenSTA would count Z's capacitance twice, about 23.5 ps on P2.
      - medium

@@ -27,7 +27,13 @@ Besides the libraries, the build runs the threshold-shift check for the two hvt 
 
 The sensitivity check judges each aged library at the shifts that it carries. A cell with an arc that misses there is left out of that age's library whole and stands on the pending list with the arc's measured error. The check also judges alpha and beta at the shift pairs (50, 50), (10, 50) and (50, 10) mV, the specification's joint-shift acceptance. An arc that misses there is left out of the sensitivity tables and stands on the pending list as `arc:sensitivity/CELLNAME/PIN-OUT` with its error. It is never counted as met.
 
-JOINT_SHIFT_COUNTS
+In the CI run on commit f9ae851 (see Budget), 9 of the 12 hvt arcs meet the joint-shift acceptance. The table names the three that miss it, each with its worst comparison. All three pass at the shifts of every age, so every cell stands in every aged library.
+
+| arc | table and state | point | pair (mV) | error on the simulated change | share of the bound |
+|---|---|---|---|---|---|
+| buf_8 A-X | rise_transition | 3.54 ns, 2.998 pF | (50, 10) | +5.126 ps on 49.210 ps | 2.08 |
+| nor4_1 D-Y | rise_transition, `!A&!B&!C` | 1.305 ns, 0.02273 pF | (50, 10) | +2.286 ps on 13.720 ps | 1.14 |
+| o2bb2ai_1 B1-Y | rise_transition, `!A1_N&A2_N&!B2` | 1.305 ns, 0.05749 pF | (50, 10) | +2.235 ps on 15.020 ps | 1.12 |
 
 Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output, and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
 
@@ -226,22 +232,23 @@ The committed samples `lib/samples/sky130_fd_sc_hd__inv_1.lib` and `lib/samples/
 
 ## Budget
 
-CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit 5929c65 with an empty HOME, on 2026-12-20. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end.
+CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit f9ae851 with an empty HOME, on 2026-12-20. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end.
 
 | stage | minutes | peak memory of its largest process |
 |---|---|---|
-| setup | 0.8 | 148 MiB |
-| characterize | 8.2 | 181 MiB |
-| vth | 0.2 | 105 MiB |
-| sensitivity | 1.1 | 108 MiB |
-| age | 0.0 | 101 MiB |
-| pytest | 11.8 | 158 MiB |
+| setup | 0.7 | 148 MiB |
+| characterize | 7.8 | 184 MiB |
+| vth | 0.1 | 105 MiB |
+| sensitivity | 0.8 | 109 MiB |
+| age | 0.0 | 104 MiB |
+| mapping | 0.0 | 70 MiB |
+| pytest | 10.3 | 209 MiB |
 | signoff-fresh | 0.1 | 358 MiB |
-| signoff-aged | 0.5 | 118 MiB |
+| signoff-aged | 0.4 | 121 MiB |
 | pending | 0.0 | 11 MiB |
-| total | 22.7 | 358 MiB |
+| total | 20.3 | 358 MiB |
 
-The previous budget, from the same command on a clean clone of commit 69c2a07, gave 2.5 minutes for characterize, 5.0 for pytest and 8.2 in all. The machine ran about three times slower on the day of this budget. Timed in turn with the code before it, on two pinned cores, the characterise stage now costs 1.15 times as much (document Method, section Cost), for refinement over the changes of the shifted conditions. The sensitivity check, the age stage and the aged sign-off are new, and pytest grew by the tests of the aged tables and by the slower machine. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine.
+The previous budget, from the same command on a clean clone of commit 5929c65, gave 8.2 minutes for characterize, 1.1 for sensitivity, 11.8 for pytest and 22.7 in all. Since then the sensitivity check runs seven conditions instead of five, the mapping check is new, and pytest holds the tests of both. The characterise stage runs the same decks as before. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine.
 
 When a stage grows past its line, the sample narrows before any bound or grid is eased.
 
