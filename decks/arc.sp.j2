@@ -28,6 +28,7 @@ CLOAD out 0 1f
       * Drive the {{ name }} edge from its own operating point
       let tries_{{ name }} = 0
       let step_guess = {{ step_margin }} * guess_{{ name }}
+      let keep_shared_{{ name }} = shared
       let window_guess = window_{{ name }}
       let again = 1
       while again > 0.5
@@ -41,6 +42,11 @@ CLOAD out 0 1f
           end
         end
         let step = step / {{ step_divisor }}
+
+        * Take the step of the point's first condition, so that the conditions' time points and errors agree
+        if keep_shared_{{ name }} gt 0.5
+          let step = steps_{{ name }}[neighbour]
+        end
 {%- if fixed_step %}
         let step = {{ "%.6g"|format(fixed_step[0] if name == "first" else fixed_step[1]) }}
 {%- endif %}
@@ -90,6 +96,22 @@ CLOAD out 0 1f
           let keep_input_{{ name }} = input_slew
           let keep_delay_{{ name }} = delay
           let keep_transition_{{ name }} = transition
+
+          * Keep the six time points around each output crossing, as offsets from the crossing that meas found
+{%- for level_name, level in crossing_levels %}
+          meas tran crossing_{{ level_name }} when v(out)={{ level }} td=$&rise_at cross=1
+          let sample = floor(mean(time le crossing_{{ level_name }}) * length(time) + 0.5) - {{ crossing_samples // 2 }}
+          if sample lt 0
+            let sample = 0
+          end
+          if sample gt length(time) - {{ crossing_samples }}
+            let sample = length(time) - {{ crossing_samples }}
+          end
+{%- for k in range(crossing_samples) %}
+          let keep_{{ level_name }}_time{{ k }}_{{ name }} = time[sample + {{ k }}] - crossing_{{ level_name }}
+          let keep_{{ level_name }}_voltage{{ k }}_{{ name }} = v(out)[sample + {{ k }}] - {{ level }}
+{%- endfor %}
+{%- endfor %}
 {%- if charge %}
           if charge_here gt 0.5
             meas tran charge integ i(vin) from=$&charge_from to=$&stop
@@ -98,9 +120,14 @@ CLOAD out 0 1f
 {%- endif %}
 {%- if not fixed_step %}
 
-          * Refine the step where the output is faster than the step allows
-          if abs(transition) lt step * {{ step_divisor }} * 0.9995
+          * Refine the step where the output is faster than the step allows, and a shared step where more than the margin faster
+          let tolerance = 0.9995
+          if keep_shared_{{ name }} gt 0.5
+            let tolerance = {{ step_margin }}
+          end
+          if abs(transition) lt step * {{ step_divisor }} * tolerance
             let step_guess = abs(transition)
+            let keep_shared_{{ name }} = 0
             let again = 1
           end
 {%- endif %}
@@ -116,14 +143,16 @@ CLOAD out 0 1f
         echo UNSETTLED state=$&state condition=$&condition point=$&point edge={{ name }} tries=$&tries_{{ name }}
       end
 {%- endmacro %}
-{%- set row = "ROW state=$&state condition=$&condition point=$&point slew=$&slew load=$&load step_first=$&keep_step_first step_second=$&keep_step_second stop_first=$&keep_stop_first stop_second=$&keep_stop_second tries_first=$&tries_first tries_second=$&tries_second points_first=$&keep_points_first points_second=$&keep_points_second start_first=$&keep_start_first end_first=$&keep_end_first start_second=$&keep_start_second end_second=$&keep_end_second input_rise=$&keep_input_first input_fall=$&keep_input_second delay_first=$&keep_delay_first delay_second=$&keep_delay_second transition_first=$&keep_transition_first transition_second=$&keep_transition_second" %}
+{%- set samples %}{% for edge in ('first', 'second') %}{% for level_name, level in crossing_levels %}{% for k in range(crossing_samples) %} {{ level_name }}_time{{ k }}_{{ edge }}=$&keep_{{ level_name }}_time{{ k }}_{{ edge }} {{ level_name }}_voltage{{ k }}_{{ edge }}=$&keep_{{ level_name }}_voltage{{ k }}_{{ edge }}{% endfor %}{% endfor %}{% endfor %}{% endset %}
+{%- set row = "ROW state=$&state condition=$&condition point=$&point slew=$&slew load=$&load step_first=$&keep_step_first step_second=$&keep_step_second stop_first=$&keep_stop_first stop_second=$&keep_stop_second tries_first=$&tries_first tries_second=$&tries_second shared_first=$&keep_shared_first shared_second=$&keep_shared_second points_first=$&keep_points_first points_second=$&keep_points_second start_first=$&keep_start_first end_first=$&keep_end_first start_second=$&keep_start_second end_second=$&keep_end_second input_rise=$&keep_input_first input_fall=$&keep_input_second linear_delay_first=$&keep_delay_first linear_delay_second=$&keep_delay_second linear_transition_first=$&keep_transition_first linear_transition_second=$&keep_transition_second" %}
+{%- set row = row ~ samples %}
 .control
 set num_threads=1
 
 * Keep only the probed nodes
 save v(in) v(out) i(vin)
 
-* Points with their neighbour, condition and charge flag, then states and conditions
+* Points with their neighbour, condition, charge flag and shared-step flag, then states and conditions
 * compose makes a scalar of one value, which ngspice will not index, so each list ends in an unused 0.
 * compose also reads "-1 -1" as one difference, so neighbours are written one up, with 0 for none.
 compose point_slew values {% for p in points %} {{ "%.6g"|format(p[0] * 1e-9) }}{% endfor %} 0
@@ -137,6 +166,8 @@ compose point_condition values {% for p in points %} {{ p[3] }}{% endfor %} 0
 compose point_charge values {% for p in points %} {{ p[4] }}{% endfor %} 0
 
 compose point_second_neighbour values {% for p in points %} {{ p[5] + 1 }}{% endfor %} 0
+
+compose point_shared values {% for p in points %} {{ p[6] }}{% endfor %} 0
 
 * Guesses run state by state, one per point, and 0 means none
 compose point_guess_first values {% for g in guesses %} {{ "%.6g"|format(g[0] * 1e-9) }}{% endfor %} 0
@@ -185,6 +216,12 @@ let charge_here = 0
 let window_count = 0
 let guess_index = 0
 let second_neighbour = 0
+let shared = 0
+let tolerance = 0
+let keep_shared_first = 0
+let keep_shared_second = 0
+let steps_first = vector(point_count)
+let steps_second = vector(point_count)
 let window_first = 0
 let window_second = 0
 let delay_first = 0
@@ -215,6 +252,15 @@ let keep_input_second = 0
 let keep_delay_second = 0
 let keep_transition_second = 0
 let keep_charge_second = 0
+let sample = 0
+{% for edge in ("first", "second") -%}
+{% for level_name, level in crossing_levels -%}
+{% for k in range(crossing_samples) -%}
+let keep_{{ level_name }}_time{{ k }}_{{ edge }} = 0
+let keep_{{ level_name }}_voltage{{ k }}_{{ edge }} = 0
+{% endfor -%}
+{% endfor -%}
+{% endfor -%}
 {% for k in range(1, ramp_segments + 1) -%}
 let corner_{{ k }} = 0
 {% endfor %}
@@ -269,6 +315,7 @@ while state < state_count
 
     * Take the neighbour's output transitions, or the first guess for the first point
     let neighbour = point_neighbour[point] - 1
+    let shared = point_shared[point]
 {%- if initial_transition %}
     let guess_first = {{ "%.6g"|format(initial_transition * 1e-9) }}
     let guess_second = {{ "%.6g"|format(initial_transition * 1e-9) }}
@@ -338,6 +385,8 @@ while state < state_count
     let delays_first[point] = keep_delay_first
     let delays_second[point] = keep_delay_second
     let transitions_second[point] = abs(keep_transition_second)
+    let steps_first[point] = keep_step_first
+    let steps_second[point] = keep_step_second
     let point = point + 1
   end
   let state = state + 1

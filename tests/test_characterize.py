@@ -202,6 +202,27 @@ def test_cap_holds_both_axes_at_twelve():
     assert "12 points" in work.note
     assert f"slew {midpoints(slews)[4]:g} " in work.note
     assert f"load {midpoints(loads)[7]:g} " in work.note
+    assert "times its allowance in the fresh cell_fall" in work.note
+
+
+@pytest.mark.parametrize("larger", ["fresh", "change"])
+def test_cap_names_the_worse_of_a_fresh_miss_and_a_change_miss(larger):
+    print(f"refine a 12 x 12 table with a fresh miss and a pmos50 change miss on one interval, the {larger} worse",
+          flush=True)
+    work = work_with(MAX_AXIS_POINTS, MAX_AXIS_POINTS)
+    fill(work, exact)
+    missed(work, 4, 2, "delay_second", 0.03 if larger == "fresh" else 0.021)
+
+    # Move the shifted value alone at another centre of the same slew interval, past the 0.8 ps floor
+    centre = (midpoints(work.slews)[4], midpoints(work.loads)[9])
+    work.points[centre][(0, "pmos50")]["transition_first"] += (3.2 if larger == "change" else 1.8) / 1000.0
+    assert not refine(work)
+    print(f"  note: {work.note}", flush=True)
+    entry = next(part for part in work.note.split(": ", 1)[1].split("; ") if part.startswith(f"slew {midpoints(work.slews)[4]:g} "))
+    expected = "the fresh cell_rise" if larger == "fresh" else "the pmos50 change of fall_transition"
+    assert entry.endswith(f"in {expected}")
+    assert f"load {midpoints(work.loads)[2]:g} misses" in work.note
+    assert f"load {midpoints(work.loads)[9]:g} misses" in work.note
 
 
 def test_cap_holds_one_axis_and_grows_the_other():
@@ -595,12 +616,18 @@ def made_up_rows(deck: decks.ArcDeck, transitions=(0.05, 0.08), charge="charge p
                 "step_second": bound_second * 1e-9 / deck.step_divisor,
                 "tries_first": 2.0,
                 "tries_second": 1.0,
+                "shared_first": 0.0,
+                "shared_second": 0.0,
                 "points_first": FIRST_POINTS,
                 "points_second": SECOND_POINTS,
                 "delay_first": 0.04e-9,
                 "delay_second": 0.06e-9,
                 "transition_first": -first * 1e-9,
                 "transition_second": second * 1e-9,
+                "linear_delay_first": 0.04e-9,
+                "linear_delay_second": 0.06e-9,
+                "linear_transition_first": -first * 1e-9,
+                "linear_transition_second": second * 1e-9,
             }
             if charge == "every row" or (charge == "charge point" and charge_here):
                 row["charge_first"] = -CHARGE_COULOMBS
@@ -647,6 +674,45 @@ def test_step_check_is_skipped_with_a_fixed_step(characterizer):
     rows[0]["step_first"] = rows[0]["step_second"] = 1e-9
     characterizer.store(work, deck, rows)
     assert (work.slews[0], work.loads[0]) in work.points
+
+
+@pytest.mark.parametrize("factor, passes", [(1.0, True), (1.002, False)])
+@pytest.mark.parametrize("edge", ["first", "second"])
+def test_shared_step_may_lie_within_the_margin(characterizer, edge, factor, passes):
+    print(f"store a nmos50 row that shares its fresh step, {factor:g} times the margin over its own {edge} rule",
+          flush=True)
+    work = work_with(3, 3)
+    deck = characterizer.deck(work, [(work.slews[0], work.loads[0])])
+    rows = made_up_rows(deck)
+    own = abs(rows[1][f"linear_transition_{edge}"]) * 1e9
+    shared = own * 1e-9 / deck.step_divisor / decks.STEP_MARGIN * factor
+    for row in rows[:2]:
+        row[f"step_{edge}"] = shared
+    rows[1][f"shared_{edge}"] = 1.0
+    rows[0][f"linear_transition_{edge}"] = rows[0][f"transition_{edge}"] = rows[0][f"transition_{edge}"] / decks.STEP_MARGIN * factor
+    if passes:
+        characterizer.store(work, deck, rows)
+        print("  stored", flush=True)
+    else:
+        with pytest.raises(MeasureFailed, match=f"the {edge} edge's step") as problem:
+            characterizer.store(work, deck, rows)
+        print(f"  refused: {problem.value}", flush=True)
+
+
+@pytest.mark.parametrize("first_step", ["smaller", "larger", "own row"])
+def test_shared_step_must_be_the_first_conditions(characterizer, first_step):
+    print(f"store a pmos50 row that claims its fresh step while the fresh step is {first_step}", flush=True)
+    work = work_with(3, 3)
+    deck = characterizer.deck(work, [(work.slews[0], work.loads[0])])
+    rows = made_up_rows(deck)
+    target = 0 if first_step == "own row" else 2
+    rows[target]["shared_first"] = 1.0
+    if first_step != "own row":
+        rows[0]["step_first"] *= 0.99 if first_step == "smaller" else 1.0 / 0.99
+        rows[0]["linear_transition_first"] /= 0.98
+    with pytest.raises(MeasureFailed, match="claims the step of its first condition") as problem:
+        characterizer.store(work, deck, rows)
+    print(f"  refused: {problem.value}", flush=True)
 
 
 def charge_deck(characterizer: Characterizer, points=None) -> tuple[ArcWork, decks.ArcDeck]:

@@ -265,6 +265,25 @@ def test_second_neighbour_stays_in_its_condition():
     assert lists["point_second_neighbour"].count("0") == len(entries)
 
 
+def test_only_a_repeated_point_shares_its_step():
+    print("render a deck of grid points and a shifted point, and flag the entries that share their first condition's step",
+          flush=True)
+    deck = made_up_deck([(MIDDLE, LIGHT), (MIDDLE, MEDIUM)], shifted_points=[(MIDDLE, HEAVY)])
+    entries = deck.entries()
+    shared = compose_lists(decks.render_arc(deck))["point_shared"]
+    for position, (condition, point) in enumerate(entries):
+        print(f"  {position}: condition {condition} {point}, shared {shared[position]}", flush=True)
+
+    # Share in every later condition of a point after its first, and nowhere else
+    first = {point: min(condition for condition, other in entries if other == point) for _, point in entries}
+    expected = [str(int(condition > first[point])) for condition, point in entries]
+    assert shared[:-1] == expected
+
+    # Share the shifted point's second condition with its first, where the fresh one is not in the deck
+    second = entries.index((2, (MIDDLE, HEAVY)))
+    assert shared[second] == "1" and shared[entries.index((1, (MIDDLE, HEAVY)))] == "0"
+
+
 def test_ngspice_reads_the_compose_lists_as_written(tmp_path):
     print("read the rendered compose lists back in ngspice", flush=True)
     points = [(FAST, LIGHT), (FAST, MEDIUM), (SLOW, LIGHT)]

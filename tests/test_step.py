@@ -51,8 +51,8 @@ def misses(errors: dict[str, float]) -> list[str]:
 
 
 def step_bounds(row: dict[str, float], divisor: float) -> dict[str, float]:
-    """Give each edge's largest step under the rule, from the edge's own transition."""
-    return {edge: abs(row[f"transition_{edge}"]) / divisor for edge in ("first", "second")}
+    """Give each edge's largest step under the rule, from the edge's own linear transition that the deck refined it by."""
+    return {edge: abs(row[f"linear_transition_{edge}"]) / divisor for edge in ("first", "second")}
 
 
 def corner_points(cell) -> dict[str, tuple[float, float]]:
@@ -212,9 +212,9 @@ def test_nan_value_misses():
 
 def test_bounds_follow_each_edge():
     print("check that each edge's bound follows its own transition, in both orders", flush=True)
-    row = {"transition_first": -3e-11, "transition_second": 1.5e-10}
+    row = {"linear_transition_first": -3e-11, "linear_transition_second": 1.5e-10}
     assert step_bounds(row, 15) == {"first": pytest.approx(2e-12), "second": pytest.approx(1e-11)}
-    swapped = {"transition_first": 1.5e-10, "transition_second": -3e-11}
+    swapped = {"linear_transition_first": 1.5e-10, "linear_transition_second": -3e-11}
     assert step_bounds(swapped, 15) == {"first": pytest.approx(1e-11), "second": pytest.approx(2e-12)}
 
 

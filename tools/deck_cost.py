@@ -20,7 +20,7 @@ from pathlib import Path
 from wearpath.characterize import Characterizer
 from wearpath.cli import job_count
 from wearpath.kit import InputError, Kit
-from wearpath.ngspice import CHILDREN, Interrupted, Job, Runner, SimulationError, available_cores, run_in
+from wearpath.ngspice import CHILDREN, Interrupted, Job, Runner, SimulationError, available_cores, finish_rows, run_in
 
 # Take the model loading figure as the median of this many runs
 LOAD_RUNS = 3
@@ -179,7 +179,7 @@ def timed_run(root: Path, job: Job) -> tuple[list[dict[str, float]] | Simulation
     # that were waited for, and the worker runs one at a time, so the difference is this deck's.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        result = run_in(root / f"worker{os.getpid()}", job)
+        result = finish_rows(run_in(root / f"worker{os.getpid()}", job), job.label)
     except SimulationError as problem:
         result = problem
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -150,6 +150,20 @@ def miss_ratio(predicted: float, simulated: float) -> float:
     return abs(predicted - simulated) / allowed
 
 
+def missed_table(sense: str, quantity: str, condition: str) -> str:
+    """Name the table and condition of a miss, as the fresh cell_rise or the nmos50 change of cell_rise."""
+    first, second = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+    kinds = {
+        "delay_first": f"cell_{first}",
+        "delay_second": f"cell_{second}",
+        "transition_first": f"{first}_transition",
+        "transition_second": f"{second}_transition",
+    }
+    if condition == decks.FRESH[0]:
+        return f"the fresh {kinds[quantity]}"
+    return f"the {condition} change of {kinds[quantity]}"
+
+
 def refine(work: ArcWork) -> bool:
     """Split the intervals around every cell centre that bilinear interpolation misses.
 
@@ -163,6 +177,8 @@ def refine(work: ArcWork) -> bool:
     slew_mids, load_mids = midpoints(slews), midpoints(loads)
     slew_worst = [0.0] * len(slew_mids)
     load_worst = [0.0] * len(load_mids)
+    slew_what = [""] * len(slew_mids)
+    load_what = [""] * len(load_mids)
 
     # Compare every centre with its bilinear value
     for i, slew_middle in enumerate(slew_mids):
@@ -185,17 +201,22 @@ def refine(work: ArcWork) -> bool:
                             + x * y * f(slews[i + 1], loads[k + 1])
                         )
                         ratio = miss_ratio(predicted, f(slew_middle, load_middle))
-                        slew_worst[i] = max(slew_worst[i], ratio)
-                        load_worst[k] = max(load_worst[k], ratio)
+                        what = missed_table(work.arc.states[state].sense, quantity, condition[0])
+                        if ratio > slew_worst[i]:
+                            slew_worst[i], slew_what[i] = ratio, what
+                        if ratio > load_worst[k]:
+                            load_worst[k], load_what[k] = ratio, what
 
     # Split missed intervals, worst first, within the cap
     grew = False
     left = []
-    for axis, mids, worst, name in ((work.slews, slew_mids, slew_worst, "slew"), (work.loads, load_mids, load_worst, "load")):
+    for axis, mids, worst, whats, name in (
+        (work.slews, slew_mids, slew_worst, slew_what, "slew"), (work.loads, load_mids, load_worst, load_what, "load")
+    ):
         room = MAX_AXIS_POINTS - len(axis)
         for index in sorted((j for j, ratio in enumerate(worst) if ratio > 1.0), key=lambda j: -worst[j]):
             if room <= 0:
-                left.append(f"{name} {mids[index]:g} misses {worst[index]:.2f} times its allowance")
+                left.append(f"{name} {mids[index]:g} misses {worst[index]:.2f} times its allowance in {whats[index]}")
                 continue
             axis.append(mids[index])
             room -= 1
@@ -321,6 +342,7 @@ class Characterizer:
         if len(rows) != len(work.arc.states) * len(entries):
             raise SimulationError(f"{work.label}: {len(rows)} rows for {len(work.arc.states)} states of {len(entries)} points")
         index = 0
+        first_steps = {}
         for state_index, state in enumerate(work.arc.states):
             for position, (condition_index, (slew, load)) in enumerate(entries):
                 row = rows[index]
@@ -335,13 +357,24 @@ class Characterizer:
                     raise SimulationError(f"{work.label}: row {index} echoes another slew or load")
                 charge_here = (slew, load) == deck.charge_point
 
-                # Check each edge's final step against its rule
+                # Check each edge's final step against its rule, on the linear transition that the deck refined it by.
+                # A step shared with the point's first condition may lie up to the step margin over the rule.
+                first_steps.setdefault((state_index, slew, load), row)
                 if deck.fixed_step is None:
                     for edge in ("first", "second"):
-                        bound, what = abs(row[f"transition_{edge}"]), "transition"
+                        bound, what = abs(row[f"linear_transition_{edge}"]), "transition"
                         if charge_here and row["slew"] < bound:
                             bound, what = row["slew"], "input slew"
-                        if row[f"step_{edge}"] > bound / deck.step_divisor * 1.001:
+                        limit = bound / deck.step_divisor
+                        if row[f"shared_{edge}"] > 0.5:
+                            first = first_steps[(state_index, slew, load)]
+                            if first is row or row[f"step_{edge}"] != first[f"step_{edge}"]:
+                                raise MeasureFailed(
+                                    f"{work.label}: the {edge} edge at slew {slew:g} ns, load {load:g} pF claims the step "
+                                    f"of its first condition but takes another"
+                                )
+                            limit /= decks.STEP_MARGIN
+                        if row[f"step_{edge}"] > limit * 1.001:
                             raise MeasureFailed(
                                 f"{work.label}: the {edge} edge's step at slew {slew:g} ns, load {load:g} pF stayed "
                                 f"above 1/{deck.step_divisor:g} of its {what} after {int(row[f'tries_{edge}'])} tries"

@@ -26,7 +26,15 @@ CHARGE_WINDOW_TRANSITIONS = 10
 # segments and the tight truncation error below resolve a fast input edge and the
 # fast inner nodes that follow it. A longer ramp already holds that many steps.
 RAMP_SEGMENTS = 10
-TRUNCATION = 0.1
+
+# Tighten the truncation error's factor to 0.01, against ngspice's default of 7. At 0.1 the inner
+# node of buf_8 at its slowest inputs took so few steps that the 50 mV changes of
+# its delays moved by up to 1.5 ps with where the time points fell.
+TRUNCATION = 0.01
+
+# Sample each output crossing at this many time points, half on each side of the crossing
+# that meas found. meas keeps a time to seven digits, so the true pair may lie one over.
+CROSSING_SAMPLES = 6
 
 # Start the first edge after the operating point has settled in the source.
 START_SECONDS = 20e-12
@@ -89,6 +97,8 @@ class ArcDeck:
     charge_window_transitions: float = CHARGE_WINDOW_TRANSITIONS
     # Guess the first point's output transition in ns; the input slew when None.
     initial_transition: float | None = None
+    # Set ngspice's trtol, the truncation error's factor
+    truncation: float = TRUNCATION
 
     def entries(self) -> list[tuple[int, tuple[float, float]]]:
         """List (condition index, point) in the deck's run order, condition by condition."""
@@ -157,7 +167,8 @@ def render_arc(deck: ArcDeck) -> str:
         line = [entries[n] for n in (i, j)] if i >= 0 else []
         below = len(line) == 2 and all(c == condition and p[0] == point[0] for c, p in line)
         second = i if below and line[0][1][1] < line[1][1][1] < point[1] else -1
-        rows.append((point[0], point[1], j, condition, int(point == deck.charge_point), second))
+        shared = int(j >= 0 and entries[j][1] == point and entries[j][0] < condition)
+        rows.append((point[0], point[1], j, condition, int(point == deck.charge_point), second, shared))
     guesses = []
     for state in range(len(deck.states)):
         for condition, point in entries:
@@ -198,6 +209,11 @@ def render_arc(deck: ArcDeck) -> str:
         process=deck.process,
         temperature=f"{deck.temperature:g}",
         vdd=deck.vdd,
+        crossing_levels=[
+            (name, f"{fraction * deck.vdd:.6g}")
+            for name, fraction in (("low", deck.slew_low), ("middle", deck.output_mid), ("high", deck.slew_high))
+        ],
+        crossing_samples=CROSSING_SAMPLES,
         slew_low=f"{deck.slew_low * deck.vdd:.6g}",
         slew_high=f"{deck.slew_high * deck.vdd:.6g}",
         slew_span=deck.slew_high - deck.slew_low,
@@ -215,6 +231,6 @@ def render_arc(deck: ArcDeck) -> str:
         max_tries=MAX_TRIES,
         step_margin=f"{STEP_MARGIN:g}",
         ramp_segments=RAMP_SEGMENTS,
-        truncation=f"{TRUNCATION:g}",
+        truncation=f"{deck.truncation:g}",
         settled=f"{0.98 * deck.vdd:.6g}",
     )

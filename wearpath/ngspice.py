@@ -18,6 +18,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from wearpath import crossing
+
 # Allow the measured input slew this far from the request
 SLEW_TOLERANCE = 0.005
 
@@ -361,6 +363,14 @@ def run_in(folder: Path, job: Job) -> list[dict[str, float]]:
     return parse_rows(output, job.rows, job.label)
 
 
+def finish_rows(rows: list[dict[str, float]], label: str) -> list[dict[str, float]] | MeasureFailed:
+    """Add the cubic crossings to a deck's raw rows, or give the failure that rejects its arc."""
+    try:
+        return crossing.finish(rows)
+    except crossing.CrossingError as problem:
+        return MeasureFailed(f"{label}: no cubic crossing, {problem}")
+
+
 def keep_rejected(folder: Path, kept: Path) -> None:
     """Copy a rejected deck and its output out of the run folder."""
     kept.mkdir(parents=True, exist_ok=True)
@@ -431,6 +441,10 @@ class Runner:
                     raise Interrupted(CHILDREN.stopping, 0)
                 if not isinstance(rows, SimulationError):
                     self.cache.store(key, rows)
+
+            # Measure the cubic crossings of arc rows, which the cache keeps raw
+            if not isinstance(rows, SimulationError):
+                rows = finish_rows(rows, job.label)
             with lock:
                 done[0] += 1
                 state = "rejected" if isinstance(rows, SimulationError) else f"{job.rows} rows"
