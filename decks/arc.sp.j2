@@ -107,10 +107,9 @@ CLOAD out 0 1f
           if sample gt length(time) - {{ crossing_samples }}
             let sample = length(time) - {{ crossing_samples }}
           end
-{%- for k in range(crossing_samples) %}
-          let keep_{{ level_name }}_time{{ k }}_{{ name }} = time[sample + {{ k }}] - crossing_{{ level_name }}
-          let keep_{{ level_name }}_voltage{{ k }}_{{ name }} = v(out)[sample + {{ k }}] - {{ level }}
-{%- endfor %}
+          let last = sample + {{ crossing_samples - 1 }}
+          let keep_{{ level_name }}_time_{{ name }} = time[sample, last] - crossing_{{ level_name }}
+          let keep_{{ level_name }}_voltage_{{ name }} = v(out)[sample, last] - {{ level }}
 {%- endfor %}
 {%- if charge %}
           if charge_here gt 0.5
@@ -143,7 +142,7 @@ CLOAD out 0 1f
         echo UNSETTLED state=$&state condition=$&condition point=$&point edge={{ name }} tries=$&tries_{{ name }}
       end
 {%- endmacro %}
-{%- set samples %}{% for edge in ('first', 'second') %}{% for level_name, level in crossing_levels %}{% for k in range(crossing_samples) %} {{ level_name }}_time{{ k }}_{{ edge }}=$&keep_{{ level_name }}_time{{ k }}_{{ edge }} {{ level_name }}_voltage{{ k }}_{{ edge }}=$&keep_{{ level_name }}_voltage{{ k }}_{{ edge }}{% endfor %}{% endfor %}{% endfor %}{% endset %}
+{%- set samples %}{% for edge in ('first', 'second') %}{% for level_name, level in crossing_levels %} {{ level_name }}_time_{{ edge }}=$&keep_{{ level_name }}_time_{{ edge }} {{ level_name }}_voltage_{{ edge }}=$&keep_{{ level_name }}_voltage_{{ edge }}{% endfor %}{% endfor %}{% endset %}
 {%- set row = "ROW state=$&state condition=$&condition point=$&point slew=$&slew load=$&load step_first=$&keep_step_first step_second=$&keep_step_second stop_first=$&keep_stop_first stop_second=$&keep_stop_second tries_first=$&tries_first tries_second=$&tries_second shared_first=$&keep_shared_first shared_second=$&keep_shared_second points_first=$&keep_points_first points_second=$&keep_points_second start_first=$&keep_start_first end_first=$&keep_end_first start_second=$&keep_start_second end_second=$&keep_end_second input_rise=$&keep_input_first input_fall=$&keep_input_second linear_delay_first=$&keep_delay_first linear_delay_second=$&keep_delay_second linear_transition_first=$&keep_transition_first linear_transition_second=$&keep_transition_second" %}
 {%- set row = row ~ samples %}
 .control
@@ -253,12 +252,11 @@ let keep_delay_second = 0
 let keep_transition_second = 0
 let keep_charge_second = 0
 let sample = 0
+let last = 0
 {% for edge in ("first", "second") -%}
 {% for level_name, level in crossing_levels -%}
-{% for k in range(crossing_samples) -%}
-let keep_{{ level_name }}_time{{ k }}_{{ edge }} = 0
-let keep_{{ level_name }}_voltage{{ k }}_{{ edge }} = 0
-{% endfor -%}
+let keep_{{ level_name }}_time_{{ edge }} = vector({{ crossing_samples }})
+let keep_{{ level_name }}_voltage_{{ edge }} = vector({{ crossing_samples }})
 {% endfor -%}
 {% endfor -%}
 {% for k in range(1, ramp_segments + 1) -%}

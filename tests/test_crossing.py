@@ -174,9 +174,8 @@ def arc_row(first_shift: float, second_shift: float) -> dict[str, float]:
             times, voltages = curved if (edge, level) == ("first", "middle") else straight
             if edge == "second":
                 times = [time + shift for time in times]
-            for k in range(crossing.SAMPLES):
-                row[f"{level}_time{k}_{edge}"] = times[k]
-                row[f"{level}_voltage{k}_{edge}"] = voltages[k]
+            row[f"{level}_time_{edge}"] = list(times)
+            row[f"{level}_voltage_{edge}"] = list(voltages)
     return row
 
 
@@ -196,9 +195,8 @@ def test_timing_moves_each_transition_by_its_two_levels():
     low = samples(rising_cubic)
     high = samples(lambda time: -SCALE * (time + 2e-12) * (time - 0.1e-12) * (time - 3e-12))
     for level, (times, voltages) in (("low", low), ("high", high)):
-        for k in range(crossing.SAMPLES):
-            row[f"{level}_time{k}_second"] = times[k]
-            row[f"{level}_voltage{k}_second"] = voltages[k]
+        row[f"{level}_time_second"] = list(times)
+        row[f"{level}_voltage_second"] = list(voltages)
     found = timing(row)
     expected = 4.0e-11 + cubic_correction(*high) - cubic_correction(*low)
     print(f"  rising transition {found['transition_second'] * 1e12:.6f} ps, by hand {expected * 1e12:.6f} ps", flush=True)
@@ -207,7 +205,7 @@ def test_timing_moves_each_transition_by_its_two_levels():
     assert found["transition_first"] == pytest.approx(-3.0e-11, rel=1e-9)
 
 
-@pytest.mark.parametrize("missing", ["middle_voltage5_second", "linear_transition_first"])
+@pytest.mark.parametrize("missing", ["middle_voltage_second", "linear_transition_first"])
 def test_row_without_a_field_is_refused(missing):
     print(f"refuse an arc row without {missing}", flush=True)
     row = arc_row(0.0, 0.0)
@@ -216,12 +214,20 @@ def test_row_without_a_field_is_refused(missing):
         timing(row)
 
 
+def test_one_value_in_place_of_a_list_is_refused():
+    print("refuse an arc row whose samples of one level are a single number", flush=True)
+    row = arc_row(0.0, 0.0)
+    row["high_time_first"] = row["high_time_first"][0]
+    with pytest.raises(CrossingError, match="high_time_first holds one value"):
+        timing(row)
+
+
 def test_finish_leaves_other_rows_and_names_the_failed_row():
     print("leave a row that is no arc row, and name the arc row that fails", flush=True)
     other = {"vth": 0.4}
     good = arc_row(0.0, 0.0)
     bad = arc_row(0.0, 0.0)
-    bad["low_voltage3_first"] = bad["low_voltage2_first"]
+    bad["low_voltage_first"][3] = bad["low_voltage_first"][2]
     finished = finish([other, good])
     assert finished[0] == other
     assert "delay_first" in finished[1] and "delay_first" not in good
@@ -234,7 +240,7 @@ def test_runner_rejects_a_cached_row_without_a_crossing(tmp_path):
     runner = Runner(tmp_path / "build", jobs=1)
     text = "* a deck that is never run, since the cache holds its rows\n"
     bad = arc_row(0.0, 0.0)
-    bad["high_voltage3_second"] = bad["high_voltage2_second"]
+    bad["high_voltage_second"][3] = bad["high_voltage_second"][2]
     runner.cache.store(cache_key(text), [bad])
     with contextlib.redirect_stdout(io.StringIO()):
         results = runner.run([Job("cached", text, 1)])

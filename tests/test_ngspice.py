@@ -122,6 +122,27 @@ def test_wrong_row_count_is_refused():
         parse_rows(output(*ROWS, extra), 3, "long")
 
 
+def test_bare_numbers_after_a_value_make_a_list():
+    print("parse a row whose samples key carries three values")
+    rows = parse_rows(output("ROW point=2 samples=1e-12 -2e-12 3.5E-12 stop=2e-08"), 1, "list")
+    assert rows[0] == {"point": 2.0, "samples": [1e-12, -2e-12, 3.5e-12], "stop": 2e-08}
+
+
+@pytest.mark.parametrize(
+    "row",
+    [
+        "ROW 1e-12 point=2 stop=2e-08",
+        "ROW point=2 samples=1e-12 nan stop=2e-08",
+        "ROW point=2 samples=1e-12 INF",
+    ],
+    ids=["bare number first", "nan in a list", "infinity in a list"],
+)
+def test_garbled_list_is_refused(row):
+    print(f"refuse {row}")
+    with pytest.raises(SimulationError, match="unparsed row"):
+        parse_rows(output(row), 1, "garbled list")
+
+
 @pytest.mark.parametrize(
     "row",
     [

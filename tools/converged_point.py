@@ -49,7 +49,7 @@ class Parser(argparse.ArgumentParser):
     """An argument parser that refuses in one line."""
 
     def error(self, message: str) -> None:
-        print(f"{PROGRAM}: {message}", file=sys.stderr)
+        print(f"{self.prog}: {message}", file=sys.stderr)
         raise SystemExit(2)
 
 
@@ -569,29 +569,34 @@ def parse(argv: list[str] | None) -> argparse.Namespace:
     return args
 
 
-def main(argv: list[str] | None = None) -> int:
-    """Run the study, and return 0 when done, 1 for a failed simulation and 2 for a refused input."""
+def run_tool(program: str, study) -> int:
+    """Run a tool's study with the signal handlers, and give 0 when done, 1 for a failed simulation and 2 for a refused input."""
     CHILDREN.reset()
     handlers = {number: signal.signal(number, stop) for number in (signal.SIGINT, signal.SIGTERM)}
     try:
-        return Study(parse(argv)).run()
+        return study()
     except SystemExit as ended:
         return ended.code if isinstance(ended.code, int) else 0
     except InputError as problem:
-        print(f"{PROGRAM}: {' '.join(str(problem).split())}", file=sys.stderr)
+        print(f"{program}: {' '.join(str(problem).split())}", file=sys.stderr)
         return 2
     except SimulationError as problem:
-        print(f"{PROGRAM}: simulation failed: {' '.join(str(problem).split())}", file=sys.stderr)
+        print(f"{program}: simulation failed: {' '.join(str(problem).split())}", file=sys.stderr)
         return 1
     except Interrupted as problem:
-        print(f"{PROGRAM}: {problem}; ended {problem.ended} ngspice runs", file=sys.stderr)
+        print(f"{program}: {problem}; ended {problem.ended} ngspice runs", file=sys.stderr)
         return 128 + problem.number
     except OSError as problem:
-        print(f"{PROGRAM}: {problem.strerror or problem}: {problem.filename}", file=sys.stderr)
+        print(f"{program}: {problem.strerror or problem}: {problem.filename}", file=sys.stderr)
         return 1
     finally:
         for number, handler in handlers.items():
             signal.signal(number, handler)
+
+
+def main(argv: list[str] | None = None) -> int:
+    """Run the study, and return 0 when done, 1 for a failed simulation and 2 for a refused input."""
+    return run_tool(PROGRAM, lambda: Study(parse(argv)).run())
 
 
 if __name__ == "__main__":

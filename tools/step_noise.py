@@ -4,19 +4,18 @@ from __future__ import annotations
 
 import argparse
 import dataclasses
-import signal
 import sys
 import time
 from pathlib import Path
 
-from converged_point import NO_CHARGE_POINT, Parser, find_arc, find_cell, nodes, show, stop, surrounding
+from converged_point import NO_CHARGE_POINT, Parser, find_arc, find_cell, nodes, run_tool, show, surrounding
 
 from wearpath import ageing, decks
 from wearpath import sensitivity as check
 from wearpath.characterize import GUESSED, ArcWork, Characterizer
 from wearpath.cli import job_count, prepare_build
 from wearpath.kit import InputError, Kit
-from wearpath.ngspice import CHILDREN, Interrupted, Job, Runner, SimulationError, available_cores
+from wearpath.ngspice import Job, Runner, SimulationError, available_cores
 
 PROGRAM = "step_noise"
 DEFAULT_TABLES = "build/tables/tt_025C_1v80/hvt.json"
@@ -88,6 +87,29 @@ def changes(rows: dict[str, dict], quantity: str, crossing: str) -> dict[str, fl
     return {condition: value(rows[condition], quantity, crossing) - fresh for condition in (ageing.NMOS, ageing.PMOS)}
 
 
+def compare(filed: dict, key: tuple[str, str], run: Variant, reference_run: Variant, crossing: str) -> tuple[float, str]:
+    """Give the worst share of the bound of one arc and run at one kind of crossing, and where it lies.
+
+    The reference is always read at ngspice's linear crossings.
+    """
+    worst, where = None, ""
+    for (found_key, node, found_run), (rows, kinds) in filed.items():
+        if found_key != key or found_run != run:
+            continue
+        reference_rows, _ = filed[(key, node, reference_run)]
+        for quantity, kind in kinds.items():
+            reference = changes(reference_rows, quantity, "linear")
+            for condition, change in changes(rows, quantity, crossing).items():
+                found = share(change, reference[condition])
+                if worst is None or found > worst:
+                    worst = found
+                    where = (f"{kind} {condition} at {node[0]:g} ns, {node[1]:g} pF, {change:+.3f} ps "
+                             f"against {reference[condition]:+.3f} ps")
+    if worst is None:
+        raise InputError(f"no run of {key[0]} {key[1]} at {run.name}")
+    return worst, where
+
+
 def main(argv: list[str] | None = None) -> int:
     """Simulate the nodes around each point in every variant, and compare their changes with the reference."""
     command = Parser(
@@ -104,28 +126,11 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--build", default=DEFAULT_BUILD, help=f"build folder with its own cache ({DEFAULT_BUILD})")
     command.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (sky130A)")
     command.add_argument("--jobs", type=job_count, default=available_cores(), help="ngspice workers")
-    CHILDREN.reset()
-    handlers = {number: signal.signal(number, stop) for number in (signal.SIGINT, signal.SIGTERM)}
-    try:
-        args = command.parse_args(argv)
-        return study(args)
-    except SystemExit as ended:
-        return ended.code if isinstance(ended.code, int) else 0
-    except InputError as problem:
-        print(f"{PROGRAM}: {' '.join(str(problem).split())}", file=sys.stderr)
-        return 2
-    except SimulationError as problem:
-        print(f"{PROGRAM}: simulation failed: {' '.join(str(problem).split())}", file=sys.stderr)
-        return 1
-    except Interrupted as problem:
-        print(f"{PROGRAM}: {problem}; ended {problem.ended} ngspice runs", file=sys.stderr)
-        return 128 + problem.number
-    finally:
-        for number, handler in handlers.items():
-            signal.signal(number, handler)
+    return run_tool(PROGRAM, lambda: study(command.parse_args(argv)))
 
 
 def study(args: argparse.Namespace) -> int:
+    """Simulate every node in the reference and every variant, and print the worst shares."""
     started = time.monotonic()
     record, digest = ageing.read_tables(Path(args.tables))
     say(f"tables {args.tables}, SHA-256 {digest}")
@@ -184,19 +189,7 @@ def study(args: argparse.Namespace) -> int:
         for run in args.variants:
             line = [f"{key[0]} {key[1]}", run.name]
             for crossing in CROSSINGS:
-                worst, where = 0.0, ""
-                for (found_key, node, found_run), (rows, kinds) in filed.items():
-                    if found_key != key or found_run != run:
-                        continue
-                    reference_rows, _ = filed[(key, node, args.reference)]
-                    for quantity, kind in kinds.items():
-                        reference = changes(reference_rows, quantity, "linear")
-                        for condition, change in changes(rows, quantity, crossing).items():
-                            found = share(change, reference[condition])
-                            if found > worst:
-                                worst = found
-                                where = (f"{kind} {condition} at {node[0]:g} ns, {node[1]:g} pF, {change:+.3f} ps "
-                                         f"against {reference[condition]:+.3f} ps")
+                worst, where = compare(filed, key, run, args.reference, crossing)
                 line.append(f"{worst:.2f}")
                 places.append(f"{key[0]} {key[1]}, {run.name}, {crossing}: {where}")
             points = sum(row["points_first"] + row["points_second"] for (found_key, _, found_run), (rows, _) in filed.items()

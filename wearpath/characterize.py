@@ -150,15 +150,20 @@ def miss_ratio(predicted: float, simulated: float) -> float:
     return abs(predicted - simulated) / allowed
 
 
-def missed_table(sense: str, quantity: str, condition: str) -> str:
-    """Name the table and condition of a miss, as the fresh cell_rise or the nmos50 change of cell_rise."""
+def table_kinds(sense: str) -> dict[str, str]:
+    """Name the table that each edge's delay and transition fills in a state of this sense."""
     first, second = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
-    kinds = {
+    return {
         "delay_first": f"cell_{first}",
         "delay_second": f"cell_{second}",
         "transition_first": f"{first}_transition",
         "transition_second": f"{second}_transition",
     }
+
+
+def missed_table(sense: str, quantity: str, condition: str) -> str:
+    """Name the table and condition of a miss, as the fresh cell_rise or the nmos50 change of cell_rise."""
+    kinds = table_kinds(sense)
     if condition == decks.FRESH[0]:
         return f"the fresh {kinds[quantity]}"
     return f"the {condition} change of {kinds[quantity]}"
@@ -486,14 +491,8 @@ class Characterizer:
         def grid(quantity):
             return np.array([[work.value(s, l, state, condition, quantity) for l in work.loads] for s in work.slews])
 
-        first_rises = work.arc.states[state].sense == "positive_unate"
-        first, second = ("rise", "fall") if first_rises else ("fall", "rise")
-        return {
-            f"cell_{first}": Table(slews, loads, grid("delay_first")),
-            f"cell_{second}": Table(slews, loads, grid("delay_second")),
-            f"{first}_transition": Table(slews, loads, grid("transition_first")),
-            f"{second}_transition": Table(slews, loads, grid("transition_second")),
-        }
+        kinds = table_kinds(work.arc.states[state].sense)
+        return {kinds[quantity]: Table(slews, loads, grid(quantity)) for quantity in QUANTITIES}
 
     def groups(self, work: ArcWork) -> list[TimingGroup]:
         """Write one group per side state and a group without when that takes the slowest."""

@@ -15,6 +15,7 @@ CUBIC = 4
 # Bisect the cubic this many times, which leaves an interval far under a femtosecond
 BISECTIONS = 60
 
+
 class CrossingError(ValueError):
     """Samples that cannot give a crossing."""
 
@@ -98,11 +99,16 @@ def cubic_correction(times: list[float], voltages: list[float]) -> float:
     return 0.5 * (lower + upper) - chord
 
 
-def edge_samples(row: dict[str, float], level: str, edge: str) -> tuple[list[float], list[float]]:
-    """Read one level's samples of one edge from a row."""
-    times = [row[f"{level}_time{k}_{edge}"] for k in range(SAMPLES)]
-    voltages = [row[f"{level}_voltage{k}_{edge}"] for k in range(SAMPLES)]
-    return times, voltages
+def edge_samples(row: dict, level: str, edge: str) -> tuple[list[float], list[float]]:
+    """Read one level's samples of one edge from a row, where each is a list."""
+    found = []
+    for quantity in ("time", "voltage"):
+        key = f"{level}_{quantity}_{edge}"
+        values = row[key]
+        if not isinstance(values, list):
+            raise CrossingError(f"{key} holds one value, not a list of {SAMPLES}")
+        found.append(values)
+    return found[0], found[1]
 
 
 def timing(row: dict[str, float]) -> dict[str, float]:

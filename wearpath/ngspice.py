@@ -167,11 +167,20 @@ def parse_rows(output: str, expected: int, label: str = "deck") -> list[dict[str
             continue
         if line.startswith("ROW "):
             row = {}
+            key = None
             for token in line.split()[1:]:
-                key, sign, value = token.partition("=")
+                name, sign, value = token.partition("=")
                 try:
-                    if not sign or not key:
+                    # Read a bare number after a key's value as the next element of that key's list
+                    if not sign:
+                        if key is None:
+                            raise ValueError(token)
+                        held = row[key]
+                        row[key] = (held if isinstance(held, list) else [held]) + [parse_value(token)]
+                        continue
+                    if not name:
                         raise ValueError(token)
+                    key = name
                     row[key] = parse_value(value)
                 except ValueError:
                     unparsed.append(f"line {number}: {line.strip()}")

@@ -10,7 +10,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from wearpath import ageing, decks
+from wearpath import ageing, characterize, decks
 from wearpath.characterize import GUESSED, ArcWork, Characterizer, rounded
 from wearpath.kit import InputError
 from wearpath.ngspice import Job, MeasureFailed, SimulationError
@@ -131,14 +131,8 @@ def group(pair: str) -> str:
 
 
 def table_kinds(state: dict) -> dict[str, str]:
-    """Name the table that each edge's delay and transition fills in a state."""
-    first, second = ("rise", "fall") if state["sense"] == "positive_unate" else ("fall", "rise")
-    return {
-        "delay_first": f"cell_{first}",
-        "delay_second": f"cell_{second}",
-        "transition_first": f"{first}_transition",
-        "transition_second": f"{second}_transition",
-    }
+    """Name the table that each edge's delay and transition fills in a stored state."""
+    return characterize.table_kinds(state["sense"])
 
 
 def sha256(data: bytes) -> str:
