@@ -146,7 +146,7 @@ The review of the second change read the plan to judge each age at its own shift
      - A converged second simulation of every grid point in three conditions would take the hvt grid from 8.2 to about 38.5 minutes on two cores, past the CI budget once fa_1, mux2i_2 and ebufn_2 are in.
      - high
      - Show the noise bound at the nodes around the worst points, and make the noise cancel in the method, for example by one time-point sequence shared by a point's conditions.
-     - Not built yet. ``tools/converged_point.py`` measures the noise at the nodes around a point (Method, section Sensitivity check). nor4_1 D-Y and o2bb2ai_1 B1-Y pass with converged alpha and beta and miss with the stored ones, so until the noise is cancelled they stand as ``arc:sensitivity/sky130_fd_sc_hd__nor4_1/D-Y`` and ``arc:sensitivity/sky130_fd_sc_hd__o2bb2ai_1/B1-Y`` with their measured error.
+     - Covered. The method reads each output crossing on the cubic through its time points, the later conditions of a point take the first condition's step, and the truncation factor is 0.01 (Method, section Crossings). ``tests/test_noise.py`` holds the 96 stored changes at the nodes around the three points within 1 % or 0.25 ps of a run at a two-thousandth, with no converged run of the grid. nor4_1 D-Y and o2bb2ai_1 B1-Y now pass the check and left the pending list. o2bb2ai_1 A2_N-Y, which had passed only through the noise, now misses by an NMOS-PMOS interaction and stands as ``arc:sensitivity/sky130_fd_sc_hd__o2bb2ai_1/A2_N-Y``.
    * - 21
      - buf_8 A-X misses the joint-shift acceptance at 3.54 ns, 3 pF and (50, 50) mV by 9.6 ps against 8.3 ps. Listed as a left-out arc, it could be read as met, while the same alpha and beta build buf_8's aged tables.
      - high
@@ -223,7 +223,7 @@ The second review of the plan gave three cases. Each stands here in short, and y
 Found while building
 --------------------
 
-These cases came up while the first cells were built. Each is fixed, and the test named beside it stays in the suite.
+These cases came up while the first cells were built. Each is fixed or stands on the pending list with its error, and the test named beside it stays in the suite.
 
 .. list-table::
    :header-rows: 1
@@ -250,6 +250,15 @@ These cases came up while the first cells were built. Each is fixed, and the tes
    * - The kernel handed SIGTERM to a worker thread while the main thread waited for a deck without a timeout. The handler ran only when the deck ended, so the interrupted deck was cached.
      - The main thread waits for each deck in slices of 0.1 s, so it runs the handler at once.
      - ``test_signal_ends_every_ngspice_child`` in ``tests/test_signals.py``
+   * - In a run that is not kept, with cubic crossings and the tighter truncation, 5 of the 96 stored changes that ``tests/test_noise.py`` compares still lay outside 1 % or 0.25 ps of the converged runs, the worst buf_8's alpha of rise_transition at 2.979 ns and 2.321 pF, +0.722 ps against -0.030 ps. Each condition of a new grid point guessed its own transition from the round before, so the fresh and shifted runs took different steps and carried different integration errors.
+     - Every later condition of a point takes the final step of its first condition, and runs again with its own only where its transition is more than 3 % shorter. The characteriser rejects a row that claims the shared step but took another.
+     - ``tests/test_noise.py``, ``test_only_a_repeated_point_shares_its_step`` in ``tests/test_decks.py``, and the shared-step tests in ``tests/test_characterize.py``
+   * - ``meas`` keeps a measured time to seven digits, so the crossing it reports can fall on the far side of a time point, and the pair of time points found from it then does not bracket the level. At a two-thousandth of the transition it put 4.4e-16 s between the crossing and its own straight line, 0.18 % of the interval.
+     - The deck keeps six time points around each crossing, and the runner takes the pair that brackets the level nearest the measured crossing.
+     - ``test_pair_one_over_from_the_middle_is_taken`` in ``tests/test_crossing.py``
+   * - With the noise cancelled, o2bb2ai_1 A2_N-Y misses the joint-shift acceptance at 1.136 ns, 57.49 fF and (50, 50) mV by 1.05 times the bound, through an NMOS-PMOS interaction of +2.49 ps. The noisy tables had put it at 0.92.
+     - None in the model, whose method stays the specification's. The arc is left out of the sensitivity tables and stands on the pending list with its error.
+     - the sensitivity check, and ``tools/converged_point.py`` (Method, section Sensitivity check)
    * - In the first CI run of the mapping check, Yosys hung twice while it mapped the adder, with Yosys waiting on ABC's output pipe and ABC waiting on its input. Yosys 0.69 keeps one ABC process and feeds it commands through a pipe. The hang did not come back in 20 direct runs of the same script on two pinned cores.
      - ``synth`` runs with ``-noabc``, and the one ``abc`` call names its executable with ``-exe``, which makes Yosys start a new ABC on a script file for the call. The fix rests on leaving the mode that hung, since the hang could not be reproduced.
      - ``make mapping`` in CI, and ``test_missing_tools_are_refused`` in ``tests/test_mapping.py`` for a missing ``yosys-abc``

@@ -53,7 +53,7 @@ pmos50     every PMOS source at +50 mV
 
 A deck loads the corner's process section of the kit's combined model library, ``libs.tech/combined/sky130.lib.spice``, once, and takes ``.temp`` from the library header. Its control block runs ``set num_threads=1`` and loops over states and points, the points condition by condition. It makes the lists it loops over with ``compose``, and it sets side inputs, gate sources, load and input ramp with ``alter``. No deck uses ``alterparam`` or ``reset``. Every transient ends with ``destroy all``, because ngspice otherwise keeps every plot and a long deck grows without bound. ngspice's ``compose`` reads two negative numbers in a row as one difference, so the deck writes its neighbour indices one up, with 0 for none.
 
-Each point runs two transients, one for the rising input and one for the falling input, and each starts from its own operating point. The architecture drove both edges in one transient, but then the second edge starts from a state that depends on how long the input was held. In nor4_1 the inner nodes of the PMOS stack drift for a long time while the output is low, and the rising output's delay at 10 ps and 0.5 fF moved by 4.2 % when only the hold before it was lengthened. Starting each edge from the operating point makes the table entry independent of the window. Delays run from the input's crossing of the header's input threshold to the output's crossing of the output threshold, and transitions between the header's slew thresholds.
+Each point runs two transients, one for the rising input and one for the falling input, and each starts from its own operating point. The architecture drove both edges in one transient, but then the second edge starts from a state that depends on how long the input was held. In nor4_1 the inner nodes of the PMOS stack drift for a long time while the output is low, and the rising output's delay at 10 ps and 0.5 fF moved by 4.2 % when only the hold before it was lengthened. Starting each edge from the operating point makes the table entry independent of the window. Delays run from the input's crossing of the header's input threshold to the output's crossing of the output threshold, and transitions between the header's slew thresholds. Each output crossing is read on the cubic through the time points around it (section Crossings).
 
 Step and window
 ---------------
@@ -68,7 +68,9 @@ input ramp                   ten equal segments when the ramp is shorter than te
 window of an edge            the input ramp plus five of that edge's output transitions
 settled                      the output has moved by 98 % of the supply by the window's end
 tries                        at most five per edge
-truncation error             ``.options trtol=0.1``, against ngspice's default of 7
+step of a later condition    the step of the point's first condition, unless its own
+                             transition is more than 3 % shorter
+truncation error             ``.options trtol=0.01``, against ngspice's default of 7
 ===========================  ==============================================================
 
 The step follows the output alone, so a fast input into a heavy load no longer runs at a fifteenth of the input slew, as it did before. The input ramp is a piecewise-linear source. When it is shorter than ten steps, its ten segments are breakpoints that ngspice must land on, and the tight truncation error gives short steps to the fast inner nodes that follow a fast input edge, as in buf_8 and the A inputs of o2bb2ai_1. In trial runs that are not kept, fast inputs into heavy loads missed the 0.3 % limit without the segments or without the tight truncation error, even at finer steps. A longer ramp already holds ten steps, and breakpoints would only add points.
@@ -79,25 +81,111 @@ Where the output should settle before the input ramp ends, the window ends early
 
 Where an edge has not settled, it quadruples its window and runs again. Where its own transition comes out shorter than fourteen steps, it runs again with a step of a fourteenth of that transition. An edge that has still not settled after its fifth try prints an ``UNSETTLED`` line, which rejects its arc. An edge whose transition still calls for a finer step after its fifth try also rejects its arc, when its rows are filed.
 
+A point runs its conditions one after another, and every later condition takes the final step of the point's first condition, whatever its own guess, so that the fresh and shifted runs of a point integrate with one step (section Crossings). It runs again with a step of its own only where its own transition comes out more than 3 % shorter than the shared step allows, the margin that the first step of every edge keeps anyway. A shared step may therefore lie up to 3 % over a fourteenth of the condition's own transition. The row says whether its step was shared, and the characteriser rejects the arc of a row that claims the first condition's step but took another.
+
 The capacitance point is the centre of the arc's first grid, in every condition. Its step is also at most a fourteenth of the input slew, and its window always runs the whole ramp and ten output transitions after it, since the input still draws charge while the output settles.
 
-After each transient the deck prints a ``WINDOW`` line with the end of that edge's window. Each point then prints one line that starts with ``ROW``. It echoes the state, condition, point, requested slew and load, and gives for each edge the step, the end of the window, the number of tries and the number of time points, then the output levels, the measured input slews, both delays and both transitions. The capacitance point also gives the charge drawn from the input source on each edge.
+After each transient the deck prints a ``WINDOW`` line with the end of that edge's window. Each point then prints one line that starts with ``ROW``. It echoes the state, condition, point, requested slew and load, and gives for each edge the step, the end of the window, the number of tries, whether the step is the first condition's and the number of time points. Then come the output levels, the measured input slews, both delays and both transitions as ``meas`` reads them (``linear_delay_first`` and so on), and the six time points around each output crossing, as two lists of six values each (``low_time_first`` and ``low_voltage_first`` and so on). The capacitance point also gives the charge drawn from the input source on each edge.
 
 Measured step and window
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``tests/test_step.py`` runs the first arc of each of the five cells, in its first state and fresh, at three points: the fastest (smallest slew and load), the slow input at the lightest load, and the fast input at the heaviest load. It compares each rule with a fixed step of 0.1 ps in a window of ten transitions. The figures below come from that test in the CI run on a clean clone of commit 69c2a07, at tt_025C_1v80 and hvt, with the divisor at 14.
+``tests/test_step.py`` runs the first arc of each of the five cells, in its first state and fresh, at three points: the fastest (smallest slew and load), the slow input at the lightest load, and the fast input at the heaviest load. It compares each rule with a fixed step of 0.1 ps in a window of ten transitions. The figures below come from that test in the CI run on a clean clone of commit 490b232, at tt_025C_1v80 and hvt, with the divisor at 14 and cubic crossings (section Crossings).
 
 ==============================================  ================================  ==============================================
 run                                             worst error against 0.1 ps        where
 ==============================================  ================================  ==============================================
-the rule, a fourteenth of the transition        0.239 %                           nor4_1 delay, slow input at the lightest load
-one notch coarser, a thirteenth                 0.263 %, within the 0.3 % limit   nor4_1 delay, slow input at the lightest load
-the cell's smallest step, ten transitions       0.212 %                           o2bb2ai_1 transition at the fastest point
+the rule, a fourteenth of the transition        0.073 %                           o2bb2ai_1 transition, slow input, lightest load
+one notch coarser, a thirteenth                 0.093 %, within the 0.3 % limit   o2bb2ai_1 transition, slow input, lightest load
+the cell's smallest step, ten transitions       0.104 %                           buf_8 delay, slow input at the lightest load
 a window of four transitions                    one more try at two points        nor4_1 and o2bb2ai_1 at the fastest point
 ==============================================  ================================  ==============================================
 
-The divisor is the smallest that held the 0.3 % limit at all fifteen points. The errors move by several hundredths of a percent with the placement of time points, so a thirteenth sits on the limit. In runs of the same test while the divisor was chosen, the rule at 13 read o2bb2ai_1's rising transition at the slow input and lightest load 0.313 % long, and the run at 12 read it 0.376 % long. The run one notch coarser in the test above held, so ``test_coarser_step_misses_somewhere`` stands as a listed case that does not fail CI. At the rule's window of five transitions every point settled, and a window of four needed a second try at two points. The charge at each cell's capacitance point, in ``tests/test_capacitance.py``, lay within 0.17 % of the same point at 0.1 ps, against a limit of 0.5 %.
+The divisor was chosen, at straight-line crossings, as the smallest that held the 0.3 % limit at all fifteen points. The errors then moved by several hundredths of a percent with the placement of time points, so a thirteenth sat on the limit. In runs of the same test while the divisor was chosen, the rule at 13 read o2bb2ai_1's rising transition at the slow input and lightest load 0.313 % long, and the run at 12 read it 0.376 % long. With cubic crossings the worst error of the rule fell from 0.239 % (the CI run on commit 69c2a07) to 0.073 %, and a thirteenth holds too, so ``test_coarser_step_misses_somewhere`` stands as a listed case that does not fail CI. The divisor stays at 14, at which the bound on the changes of section Crossings was measured, and no coarser one has been tried. At the rule's window of five transitions every point settled, and a window of four needed a second try at two points. The charge at each cell's capacitance point, in ``tests/test_capacitance.py``, lay within 0.19 % of the same point at 0.1 ps, against a limit of 0.5 %.
+
+Crossings
+---------
+
+``meas`` reads a crossing on the straight line between the two time points around it. Where the output bends, as it does near the slew thresholds, that line misses the waveform by up to a few tenths of a picosecond at a fourteenth of the transition, and the miss changes with where the time points fall. alpha and beta are differences of a fresh and a shifted run, whose waveforms cross each level at other places between their time points, so every change carried that noise twice. At the slowest inputs it reached 2 to 4 ps at 50 mV (Design review, finding 20).
+
+The deck therefore keeps, for each edge and each of the three output levels, the lower and upper slew thresholds and the output threshold, the six time points around the crossing that ``meas`` found, three on each side. It takes them as two slices of ngspice's vectors, offsets from that crossing in time and from the level in voltage, and echoes each slice as a list. The runner takes the pair of time points that brackets the level, fits the cubic through that pair and the time point on each side of it, and finds where the cubic meets the level by bisection. It moves the delay by how far that lies from the straight line's crossing, and the transition by the difference of those distances at its two levels. ``meas`` keeps a time to seven digits, so the pair that brackets the level can lie one over from the middle, and the runner takes the pair nearest the measured crossing. Where no pair within half its interval of the measured crossing brackets the level, or a time point is missing or garbled, the row's arc is rejected. The cache keeps the rows as ngspice printed them, and the runner corrects them each time it reads them. The slices matter for cost, since ngspice runs each statement of its control language slowly. In the first-round deck of nor4_1 D-Y, run three times on one pinned core beside the same deck without samples, taking the twelve values of a level one statement each raised the CPU time from 13.2 s to 17.4 s (medians), and the slices took 0.79 of that time.
+
+Two more sources of noise were cancelled with it. Each condition of a point chose its own step from its own guess, so a slow transition carried a different integration error in each condition. A truncation factor of 0.1 also left the inner node of buf_8 at its slowest inputs with too few time points. Every later condition now takes the step of the point's first condition (section Step and window), and the truncation factor is 0.01.
+
+``tools/step_noise.py`` measured the choice. It simulates the four grid nodes around each of the three points where the noise showed, one deck a node, so the three conditions share one step, at several step divisors and truncation factors. It compares each 50 mV change of the four tables, in alpha and beta, with a run at a two-thousandth of the output transition. The table gives the worst share of the bound, that is the change's distance from the reference over 1 % of the reference or 0.25 ps, whichever is larger, at linear and at cubic crossings, and the time points of the 36 rows of each run. The command was ``python tools/step_noise.py`` on the hvt tables of commit 93525b0 (SHA-256 aae377f2cfaa).
+
+.. list-table::
+   :header-rows: 2
+   :widths: 22 10 10 10 10 10 10 14
+
+   * - step and truncation factor
+     - o2bb2ai_1 B1-Y
+     -
+     - nor4_1 D-Y
+     -
+     - buf_8 A-X
+     -
+     - time points
+   * -
+     - linear
+     - cubic
+     - linear
+     - cubic
+     - linear
+     - cubic
+     - of the 36 rows
+   * - 1/14, trtol 0.1
+     - 2.39
+     - 0.35
+     - 2.16
+     - 0.51
+     - 19.32
+     - 1.99
+     - 9738
+   * - 1/14, trtol 0.03
+     - 2.20
+     - 0.30
+     - 2.08
+     - 0.28
+     - 9.28
+     - 1.05
+     - 10379
+   * - 1/14, trtol 0.01 (the method)
+     - 2.48
+     - 0.09
+     - 1.96
+     - 0.15
+     - 9.56
+     - 0.26
+     - 11528
+   * - 1/20, trtol 0.1
+     - 1.35
+     - 0.15
+     - 0.95
+     - 0.22
+     - 3.92
+     - 0.88
+     - 12964
+   * - 1/28, trtol 0.1
+     - 0.45
+     - 0.06
+     - 0.72
+     - 0.11
+     - 5.60
+     - 0.49
+     - 17370
+   * - 1/4000, trtol 0.01
+     - 0.04
+     - 0.04
+     - 0.04
+     - 0.04
+     - 0.01
+     - 0.01
+     - 2253234
+
+At cubic crossings a fourteenth with a truncation factor of 0.01 holds every change within 0.26 of the bound, for 18 % more time points than the factor of 0.1. At straight-line crossings no run short of the reference holds buf_8, and a twenty-eighth with the factor of 0.1 takes 78 % more time points and still misses it by 5.6 times. The reference itself moved by no more than 0.01 ps at a four-thousandth.
+
+``tests/test_noise.py`` holds the stored tables to the bound. It simulates the four grid nodes around each of the three points at a two-thousandth, in the state that missed, and compares the 96 stored changes (four tables, alpha and beta, at each node) with them. It reads the reference at ``meas``'s own straight-line crossings, which at so fine a step agree with the cubic ones, as the four-thousandth in the table above shows, so the cubic is not judged by itself. In the CI run on commit 490b232 the worst of them lay at 0.27 of the bound, buf_8's beta of fall_transition at 3.859 ns and 5 pF. In a trial run that is not kept, with cubic crossings and the tighter truncation but each condition's own step, 5 of the 96 changes lay outside the bound, the worst buf_8's alpha of rise_transition at 2.979 ns and 2.321 pF, +0.722 ps stored against -0.030 ps converged.
 
 Cost
 ----
@@ -126,6 +214,19 @@ pair   before (s)  after (s)    after/before
 
 On the median, 1.15, the stage costs 15 % more. The machine ran both versions about three times slower than in the pairs above, so compare the ratios, not the seconds.
 
+The changes of section Crossings, cubic crossings, one step for a point's conditions and a truncation factor of 0.01, were timed the same way, in four pairs run in turn in empty build folders on two pinned cores, on 2026-12-20. Before is commit 30de99a. After is commit 93525b0 in pairs 1 and 2, which took each time point of a crossing in a statement of its own, and commit ab5f6fa in pairs 3 and 4, which takes them as slices. Both give the same tables.
+
+=====  ==========  ===========  ===========
+pair   before (s)  after (s)    after/before
+=====  ==========  ===========  ===========
+1      454.3       664.2        1.462
+2      456.3       719.4        1.577
+3      433.9       640.9        1.477
+4      464.3       568.0        1.223
+=====  ==========  ===========  ===========
+
+The five cells took 16149 rows after against 16230 before, so refinement needs 0.5 % fewer rows, but each row costs more. On the median of its two pairs the stage with slices takes 1.35 times as long as before, and with a statement a time point 1.52 times. CI runs used two other cores of the machine during pairs 1 to 3, and pairs 3 and 4 differ by 0.25, so read the ratio as lying between 1.2 and 1.5. In the first-round deck of nor4_1 D-Y, rendered and run apart from the stage, the time points of the shifted conditions rose by 37 %, since they now keep the fresh run's step, which starts from the shorter transition of a lighter-load neighbour. The truncation factor of 0.01 alone added 4.5 % to the time points of that deck.
+
 Row parser
 ----------
 
@@ -135,7 +236,7 @@ The parser then rejects a whole deck, and the run stops, for any of these.
 
 * The number of rows differs from states times the deck's points, counted once in each condition they run in.
 * A ``WINDOW`` line has no readable window end.
-* A row does not parse, or holds a value that is not a finite number.
+* A row does not parse, or holds a value that is not a finite number. A key may carry several values separated by spaces, as the time points of a crossing do, and the parser keeps them as a list. A bare number before the first key does not parse.
 * ngspice prints a line that reports an error, a timestep too small, a singular matrix, a file or model it could not find, an interrupted simulation or an aborted analysis.
 * A row requests a slew that is not positive, lacks a measured input slew, or measures one, on either edge, more than 0.5 % from the request.
 * A row's echo of state, condition, point, slew or load does not match the deck.
@@ -165,7 +266,110 @@ Grid
 
 Each axis starts with 7 points spaced geometrically over the kit's index range for that cell, the smallest to the largest index value of its timing tables. Axis values are rounded to 4 significant digits, so the index written in the Liberty is the point that was simulated.
 
-Each round simulates every cell centre of the grid in the three conditions, at the geometric midpoint of its slew interval and of its load interval. It compares both delays and both transitions of every state with the bilinear value of the four corners, the fresh value and, in each shifted condition, its change from fresh. A centre misses when the difference exceeds 2 % of the simulated value or change, or 0.8 ps, whichever is larger. The changes are what alpha and beta interpolate. On the first grids they missed where the fresh values did not, in the last load interval of inv_1 and nand2_1, and the sensitivity check then missed there by up to 5 ps. The 0.8 ps floor is the same share of ``signoff``'s 2 ps as 2 % is of its 5 %. Where a centre misses, both of its intervals are split at their midpoints, worst first, up to 12 points per axis. Rounds continue until no arc's grid grows. A grid that stops at 12 points with a miss left is noted in ``grids_hvt.txt`` and in a comment above the cell in the Liberty. The note names the midpoint of each interval left unsplit and its worst miss as a multiple of the allowance, over the fresh values and the changes.
+Each round simulates every cell centre of the grid in the three conditions, at the geometric midpoint of its slew interval and of its load interval. It compares both delays and both transitions of every state with the bilinear value of the four corners, the fresh value and, in each shifted condition, its change from fresh. A centre misses when the difference exceeds 2 % of the simulated value or change, or 0.8 ps, whichever is larger. The changes are what alpha and beta interpolate. On the first grids they missed where the fresh values did not, in the last load interval of inv_1 and nand2_1, and the sensitivity check then missed there by up to 5 ps. The 0.8 ps floor is the same share of ``signoff``'s 2 ps as 2 % is of its 5 %. Where a centre misses, both of its intervals are split at their midpoints, worst first, up to 12 points per axis. Rounds continue until no arc's grid grows. A grid that stops at 12 points with a miss left is noted in ``grids_hvt.txt`` and in a comment above the cell in the Liberty. The note names the midpoint of each interval left unsplit and its worst miss as a multiple of the allowance, over the fresh values and the changes, with the table and condition of that miss, as in ``in the fresh cell_fall`` or ``in the pmos50 change of rise_transition``.
+
+Grids before and after the noise was cancelled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives each arc's final grid and its worst miss left in a fresh value and in a change, in allowances, before and after the changes of section Crossings. Before is the characterise stage of commit 30de99a with the summary code of this change, from the same simulations, and after is that of commit 93525b0. The five cells took 16230 rows before and 16149 after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - arc
+     - grid before
+     - fresh before
+     - change before
+     - grid after
+     - fresh after
+     - change after
+   * - nor4_1 A-Y
+     - 12x12
+     - 1.18
+     - 1.81
+     - 12x12
+     - 1.18
+     - 1.58
+   * - nor4_1 B-Y
+     - 12x12
+     - none
+     - 1.93
+     - 12x12
+     - 1.23
+     - 1.53
+   * - nor4_1 C-Y
+     - 12x12
+     - 1.25
+     - 1.98
+     - 12x12
+     - 1.44
+     - 1.91
+   * - nor4_1 D-Y
+     - 12x12
+     - none
+     - 2.59
+     - 12x12
+     - none
+     - 2.90
+   * - o2bb2ai_1 A1_N-Y
+     - 9x12
+     - none
+     - none
+     - 9x11
+     - none
+     - none
+   * - o2bb2ai_1 A2_N-Y
+     - 10x12
+     - none
+     - none
+     - 10x12
+     - none
+     - none
+   * - o2bb2ai_1 B1-Y
+     - 12x12
+     - none
+     - 3.75
+     - 12x12
+     - none
+     - 3.39
+   * - o2bb2ai_1 B2-Y
+     - 12x12
+     - 1.16
+     - 3.59
+     - 12x12
+     - 1.15
+     - 3.07
+   * - buf_8 A-X
+     - 12x12
+     - 4.78
+     - 5.30
+     - 12x12
+     - 2.49
+     - none
+   * - inv_1 A-Y
+     - 12x12
+     - 2.51
+     - 3.84
+     - 12x12
+     - 2.53
+     - 3.78
+   * - nand2_1 A-Y
+     - 12x12
+     - 1.85
+     - 3.96
+     - 12x12
+     - 1.87
+     - 3.67
+   * - nand2_1 B-Y
+     - 12x12
+     - 1.10
+     - 3.15
+     - 12x12
+     - 1.07
+     - 2.73
+
+Ten of the twelve arcs still stop at 12 points per axis, so refinement does not stop only where the fresh values need it. buf_8 lost every miss in its changes, and its worst fresh miss fell from 4.78 to 2.49, since the straight-line crossings had also moved its fresh values. Most misses left lie in the pmos50 change of rise_transition at slow inputs, and they belong to the cells. In trial runs that are not kept, three such centres and their four corners were simulated at a two-thousandth of the output transition, and the changes missed their bilinear value by as much as at a fourteenth: 3.36 allowances for o2bb2ai_1 B1-Y at 1.351 ns and 21.64 fF, 2.89 for nor4_1 D-Y at 0.3478 ns and 1.223 fF, and 3.75 for inv_1 at 1.217 ns and 32.5 fF. At inv_1's centre the converged change is +2.40 ps where its corners give +5.40 ps. The allowance and the cap stay as they are, and these misses stay in ``grids_hvt.txt``.
 
 Capacitance
 -----------
@@ -231,13 +435,13 @@ bti at (mu_n, mu_p)                    the arc's cell, from the bti library
 
 The 50 mV pairs judge the sensitivity table. They are the specification's joint-shift acceptance together with the unequal pairs, which tell alpha from beta in both directions. Each age is judged at the shifts that its library carries, so a model is held to the claim it makes. alpha and beta stay the specification's differences at a 50 mV step, and no fit is changed to pass the acceptance.
 
-The check's decks step each edge by a fifty-sixth of its output transition, four times finer than the grid's. In a trial run that is not kept, at the slowest inputs of nor4_1, o2bb2ai_1 and buf_8, changes under 15 ps moved by up to 0.45 ps between the two steps and changes near 160 ps by up to 1.2 ps. The finer step keeps that out of a bound whose floor is 2 ps.
+The check's decks step each edge by a fifty-sixth of its output transition, four times finer than the grid's. In a trial run that is not kept, at the slowest inputs of nor4_1, o2bb2ai_1 and buf_8, changes under 15 ps moved by up to 0.45 ps between the two steps and changes near 160 ps by up to 1.2 ps. The finer step keeps that out of a bound whose floor is 2 ps. The check's decks read their crossings on the cubic and share each point's first step across its seven conditions, as the grid's decks do (section Crossings).
 
 The check holds a lock on its folder while it runs. A second check into the same build folder prints that it waits for the process that holds it, and starts when that one has written its result. The check reads the tables once under that lock and records the SHA-256 of those bytes, so a characterise run that ends meanwhile cannot stamp the result with its own tables. It writes the comparisons to ``build/sensitivity/CORNER/FLAVOUR/check/comparisons.csv``, its result to ``result.json``, the sensitivity CSVs and ``left_out.txt`` as one set. ``left_out.txt`` lists each miss in the pending list's form, ``arc:sensitivity/CELLNAME/PIN-OUT`` for the 50 mV pairs and ``arc:AGE/CELLNAME/PIN-OUT`` for an age, each with its worst miss. The check fails when a miss has no row of exactly that key in the pending list that you give with ``--pending``, so a new miss always fails and a known one stands on the list with its measured error.
 
 Where the model misses, the cause is the model itself. At the slowest inputs the change of a rising transition grows faster than the shift, so a 10 mV shift moves it by less than a fifth of the 50 mV change that beta is taken from. The shifts of the two polarities also interact at heavy loads, which a sum of alpha and beta cannot hold. Each arc that misses stands on ``signoff/pending`` with its error, and the sensitivity page under ``doc/results`` counts the arcs that meet the joint-shift acceptance and names every miss from the run that it names.
 
-``tools/converged_point.py`` tells the two causes apart at one check point. It simulates the four grid nodes around the point and the point itself at a step of a two-thousandth of the output transition, forms converged alpha and beta at the nodes, and compares the model that they give with the simulated change at every pair and age. It also reruns the point at a four-thousandth. Run on the hvt tables that ``make characterize`` writes (SHA-256 ``e4fe7de1df8c``) with the test stress file at 10 years, it gives these figures.
+``tools/converged_point.py`` tells the two causes apart at one check point. It simulates the four grid nodes around the point and the point itself at a step of a two-thousandth of the output transition, forms converged alpha and beta at the nodes, and compares the model that they give with the simulated change at every pair and age. It also reruns the point at a four-thousandth. Run on the hvt tables that ``make characterize`` writes at commit 93525b0 (SHA-256 ``aae377f2cfaa``) with the test stress file at 10 years, it gives these figures for the two arcs that miss.
 
 .. list-table::
    :header-rows: 1
@@ -246,23 +450,25 @@ Where the model misses, the cause is the model itself. At the slowest inputs the
    * - arc and point
      - worst share of the bound
      - cause
-   * - buf_8 A-X, cell_fall at 3.54 ns, 2.998 pF, (50, 50) mV
-     - 1.36 (1.16 with alpha and beta simulated at the point itself)
-     - An NMOS-PMOS interaction of +9.63 ps on a change of 166.34 ps, which a sum of alpha and beta cannot hold.
+   * - buf_8 A-X, cell_fall at 4.207 ns, 2.998 pF, (50, 50) mV
+     - 1.42 (1.37 with alpha and beta simulated at the point itself)
+     - An NMOS-PMOS interaction of +11.96 ps on a change of 174.63 ps, which a sum of alpha and beta cannot hold.
    * - buf_8 A-X, rise_transition at the same point, (50, 10) mV
      - 1.38 (1.39 at the point itself)
-     - The curvature of the PMOS response. The change at (50, 10) mV is 49.30 ps, against 52.70 ps from alpha and beta.
+     - The curvature of the PMOS response. The change at (50, 10) mV is 49.28 ps, against 52.69 ps from alpha and beta.
    * - buf_8 A-X, the twelve values at nbti, pbti and bti
-     - 0.77, the worst cell_fall at pbti (13.33, 0) mV
+     - 0.97, the worst cell_fall at pbti (13.33, 0) mV
      - None. Each age passes at its own shifts.
-   * - nor4_1 D-Y, rise_transition at 1.305 ns, 0.02273 pF, (50, 10) mV
-     - 0.92, where the stored tables give 1.17
-     - Step noise in the stored alpha and beta.
-   * - o2bb2ai_1 B1-Y, rise_transition at 1.305 ns, 0.05749 pF, (50, 10) mV
-     - 0.73, where the stored tables give 1.11
-     - Step noise in the stored alpha and beta.
+   * - o2bb2ai_1 A2_N-Y, cell_fall in state A1_N&B1&B2 at 1.136 ns, 0.05749 pF, (50, 50) mV
+     - 1.05 (0.91 at the point itself)
+     - An NMOS-PMOS interaction of +2.49 ps on a change of 54.59 ps.
+   * - o2bb2ai_1 A2_N-Y, the 36 values at nbti, pbti and bti
+     - 0.26
+     - None.
 
-The stored alpha of buf_8's rise_transition differs from the converged one by up to +0.086 ps per mV, and its beta by up to +0.057, which is worth up to 4.3 ps at 50 mV. Halving the step moved no value of the point by more than 0.06 ps. The command was ``python tools/converged_point.py --cell buf_8 --arc A-X --point 2 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y``, and the same with ``--cell nor4_1 --arc D-Y`` and ``--cell o2bb2ai_1 --arc B1-Y``. buf_8 misses the joint-shift acceptance through the physics of the cell, so it stays on the pending list whatever the step. The two other arcs miss through the noise of the stored differences, which the method does not cancel yet.
+The stored alpha and beta of both arcs lie within 0.0016 ps per mV of the converged ones at the nodes, which is worth 0.08 ps at 50 mV, and the stored model misses by the same share as the converged one. Halving the step moved no fresh value of either point by more than 0.06 ps and no (50, 50) change by more than 0.001 ps. The commands were ``python tools/converged_point.py --cell buf_8 --arc A-X --point 2 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` and the same with ``--cell o2bb2ai_1 --arc A2_N-Y --slew 1.136 --load 0.05749``. Both arcs miss the joint-shift acceptance through the physics of the cell, so they stay on the pending list whatever the step. o2bb2ai_1 A2_N-Y passed the check before the changes of section Crossings only through step noise. At the same point the tables of commit 30de99a gave it 0.92 of the bound, where the converged model gives 1.05 (the same tool with ``--tables`` naming those tables).
+
+Before the changes of section Crossings the stored alpha of buf_8's rise_transition differed from the converged one by up to +0.086 ps per mV, and nor4_1 D-Y and o2bb2ai_1 B1-Y missed the acceptance by 1.17 and 1.11 times the bound with their stored tables while converged alpha and beta gave 0.92 and 0.73 (the same tool, on the tables of commit 30de99a, SHA-256 ``e4fe7de1df8c``). With the tables of commit 93525b0 the check itself gives them 0.92 and 0.73.
 
 
 Liberty header

@@ -12,8 +12,8 @@ from wearpath import crossing
 from wearpath.crossing import CrossingError, cubic_correction, finish, timing
 from wearpath.ngspice import Job, MeasureFailed, Runner, cache_key
 
-# Sample a cubic with roots at -3, 0.4 and 5 ps at six unequal times, as ngspice does.
-# The root lies between the third and fourth samples, the pair that the deck centres.
+# Sample a cubic with roots at -3, 0.4 and 5 ps at six unequal times
+# Put the root between the third and fourth samples, the pair that the deck centres
 ROOTS = (-3e-12, 0.4e-12, 5e-12)
 TIMES = (-2.4e-12, -1.3e-12, -0.2e-12, 0.9e-12, 2.2e-12, 3.1e-12)
 PAIR = 2

@@ -28,11 +28,11 @@ AGREEMENT = 0.01
 FLOOR_PS = 0.25
 
 # Step the converged runs by a two-thousandth of each edge's output transition.
-# Halving it moved no value at these nodes by more than 0.001 ps.
+# Halving it moved no 50 mV change at these nodes by more than 0.01 ps (Method, section Crossings).
 REFERENCE_DIVISOR = 2000
 
-# Read the converged runs at ngspice's own linear crossings, which at this step agree with the
-# cubic ones within 0.001 ps, so that the cubic crossings are not judged by themselves.
+# Read the converged runs at ngspice's own linear crossings, which at so fine a step give the same
+# shares as the cubic ones, so that the cubic crossings are not judged by themselves.
 REFERENCE_QUANTITIES = {quantity: f"linear_{quantity}" for quantity in GUESSED}
 
 # Avoid the capacitance point, which would measure charge with a longer window

@@ -362,7 +362,7 @@ class Characterizer:
                     raise SimulationError(f"{work.label}: row {index} echoes another slew or load")
                 charge_here = (slew, load) == deck.charge_point
 
-                # Check each edge's final step against its rule, on the linear transition that the deck refined it by.
+                # Check each edge's final step against its rule, on the linear transition the deck refined it by
                 # A step shared with the point's first condition may lie up to the step margin over the rule.
                 first_steps.setdefault((state_index, slew, load), row)
                 if deck.fixed_step is None:

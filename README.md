@@ -27,13 +27,12 @@ Besides the libraries, the build runs the threshold-shift check for the two hvt 
 
 The sensitivity check judges each aged library at the shifts that it carries. A cell with an arc that misses there is left out of that age's library whole and stands on the pending list with the arc's measured error. The check also judges alpha and beta at the shift pairs (50, 50), (10, 50) and (50, 10) mV, the specification's joint-shift acceptance. An arc that misses there is left out of the sensitivity tables and stands on the pending list as `arc:sensitivity/CELLNAME/PIN-OUT` with its error. It is never counted as met.
 
-In the CI run on commit f9ae851 (see Budget), 9 of the 12 hvt arcs meet the joint-shift acceptance. The table names the three that miss it, each with its worst comparison. All three pass at the shifts of every age, so every cell stands in every aged library.
+In the CI run on commit ab5f6fa (see Budget), 10 of the 12 hvt arcs meet the joint-shift acceptance. The table names the two that miss it, each with its worst comparison. Both miss through an NMOS-PMOS interaction that a sum of alpha and beta cannot hold, and both pass at the shifts of every age, so every cell stands in every aged library. nor4_1 D-Y and o2bb2ai_1 B1-Y missed before only through step noise in the stored changes, and o2bb2ai_1 A2_N-Y passed only through it (Method, sections Crossings and Sensitivity check).
 
 | arc | table and state | point | pair (mV) | error on the simulated change | share of the bound |
 |---|---|---|---|---|---|
-| buf_8 A-X | rise_transition | 3.54 ns, 2.998 pF | (50, 10) | +5.126 ps on 49.210 ps | 2.08 |
-| nor4_1 D-Y | rise_transition, `!A&!B&!C` | 1.305 ns, 0.02273 pF | (50, 10) | +2.286 ps on 13.720 ps | 1.14 |
-| o2bb2ai_1 B1-Y | rise_transition, `!A1_N&A2_N&!B2` | 1.305 ns, 0.05749 pF | (50, 10) | +2.235 ps on 15.020 ps | 1.12 |
+| buf_8 A-X | cell_fall | 4.207 ns, 2.998 pF | (50, 50) | -12.395 ps on 174.614 ps | 1.42 |
+| o2bb2ai_1 A2_N-Y | cell_fall, `A1_N&B1&B2` | 1.136 ns, 0.05749 pF | (50, 50) | -2.864 ps on 54.585 ps | 1.05 |
 
 Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output, and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
 
@@ -172,10 +171,10 @@ A deck that ngspice did not run cleanly is rejected. That covers an error line, 
 Each line of `grids_hvt.txt` gives an arc, its final grid of slews by loads and its refinement rounds, as in `inv_1 A-Y: 12x12 after R rounds`. A rejected arc shows `rejected` in place of its grid. Where refinement stopped with a miss left, the line goes on in this form.
 
 ```
-refinement stopped at 12 points per axis, with an allowance of 2 % or 0.8 ps: slew S misses N times its allowance; load L misses N times its allowance
+refinement stopped at 12 points per axis, with an allowance of 2 % or 0.8 ps: slew S misses N times its allowance in WHERE; load L misses N times its allowance in WHERE
 ```
 
-Each refinement round simulates the centre of every grid cell and compares it with the bilinear value of the four corners. The allowance is 2 % of the simulated value or 0.8 ps, whichever is larger. Each entry names an axis and the midpoint of one of its intervals, S in ns and L in pF. N is the worst miss, in allowances, of the centres on that interval, over every side state, both delays and both transitions. That axis already had 12 points, or reached 12 in the same round, so the interval was not split. Only misses above 1 are listed (1.00 is a rounded value just above 1), so each entry is a miss left in the table. The same text stands in a comment above the cell in the library and in its sample.
+Each refinement round simulates the centre of every grid cell and compares it with the bilinear value of the four corners. The allowance is 2 % of the simulated value or 0.8 ps, whichever is larger. Each entry names an axis and the midpoint of one of its intervals, S in ns and L in pF. N is the worst miss, in allowances, of the centres on that interval, over every side state, both delays and both transitions, in the fresh values and in their changes in each shifted condition. WHERE names the table and condition of that miss, as in `the fresh cell_fall` or `the pmos50 change of rise_transition`. That axis already had 12 points, or reached 12 in the same round, so the interval was not split. Only misses above 1 are listed (1.00 is a rounded value just above 1), so each entry is a miss left in the table. The same text stands in a comment above the cell in the library and in its sample.
 
 ## Measuring the cost of a cell
 
@@ -201,10 +200,16 @@ Compare two versions of the method by running the script on each, back to back o
 
 ## Telling model error from step noise
 
-`tools/converged_point.py` simulates one check point of an arc, and the four grid nodes around it, at a step of a two-thousandth of the output transition. It compares the change that converged alpha and beta give with the simulated change at every pair and age, and it prints how far the stored alpha and beta lie from the converged ones. A miss that stays with converged alpha and beta comes from the model, and one that goes away comes from the step. Method, section Sensitivity check, gives its figures for the three arcs that miss.
+`tools/converged_point.py` simulates one check point of an arc, and the four grid nodes around it, at a step of a two-thousandth of the output transition. It compares the change that converged alpha and beta give with the simulated change at every pair and age, and it prints how far the stored alpha and beta lie from the converged ones. A miss that stays with converged alpha and beta comes from the model, and one that goes away comes from the step. Method, section Sensitivity check, gives its figures for the two arcs that miss.
 
 ```sh
 .venv/bin/python tools/converged_point.py --cell buf_8 --arc A-X --point 2 --stress tests/cases/stress_test.toml --lifetime 10y --jobs 2
+```
+
+`tools/step_noise.py` simulates the four grid nodes around each of the three points where step noise once showed, at several step divisors and truncation factors. It prints the worst distance of their 50 mV changes from a run at a two-thousandth of the output transition, as a share of 1 % of the change or 0.25 ps, at ngspice's straight-line crossings and at the cubic ones that the characteriser reads. Method, section Crossings, gives its table. You can pass other runs as `--variants DIVISOR:TRUNCATION,...`.
+
+```sh
+.venv/bin/python tools/step_noise.py --jobs 2
 ```
 
 ## Sign-off
@@ -232,23 +237,23 @@ The committed samples `lib/samples/sky130_fd_sc_hd__inv_1.lib` and `lib/samples/
 
 ## Budget
 
-CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit f9ae851 with an empty HOME, on 2026-12-20. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end.
+CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit ab5f6fa with an empty HOME, on 2026-12-20, while a timing run of the characterise stage used two other cores of the machine. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end.
 
 | stage | minutes | peak memory of its largest process |
 |---|---|---|
-| setup | 0.7 | 148 MiB |
-| characterize | 7.8 | 184 MiB |
-| vth | 0.1 | 105 MiB |
-| sensitivity | 0.8 | 109 MiB |
-| age | 0.0 | 104 MiB |
+| setup | 0.8 | 148 MiB |
+| characterize | 10.7 | 252 MiB |
+| vth | 0.2 | 105 MiB |
+| sensitivity | 1.2 | 109 MiB |
+| age | 0.0 | 105 MiB |
 | mapping | 0.0 | 70 MiB |
-| pytest | 10.3 | 209 MiB |
-| signoff-fresh | 0.1 | 358 MiB |
-| signoff-aged | 0.4 | 121 MiB |
+| pytest | 12.3 | 190 MiB |
+| signoff-fresh | 0.1 | 359 MiB |
+| signoff-aged | 0.5 | 121 MiB |
 | pending | 0.0 | 11 MiB |
-| total | 20.3 | 358 MiB |
+| total | 26.0 | 359 MiB |
 
-The previous budget, from the same command on a clean clone of commit 5929c65, gave 8.2 minutes for characterize, 1.1 for sensitivity, 11.8 for pytest and 22.7 in all. Since then the sensitivity check runs seven conditions instead of five, the mapping check is new, and pytest holds the tests of both. The characterise stage runs the same decks as before. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine.
+The previous budget, from the same command on a clean clone of commit f9ae851, gave 7.8 minutes for characterize, 0.8 for sensitivity, 10.3 for pytest and 20.3 in all. Since then every deck reads its crossings on the cubic, shares each point's step across its conditions and runs at a truncation factor of 0.01, which Method times in its section Cost, and pytest holds the noise test. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine.
 
 When a stage grows past its line, the sample narrows before any bound or grid is eased.
 
