@@ -636,6 +636,17 @@ def made_up_rows(deck: decks.ArcDeck, transitions=(0.05, 0.08), charge="charge p
     return rows
 
 
+def store_or_refuse(characterizer, work, deck, rows, edge: str, passes: bool) -> None:
+    """Store rows that pass the step check, or check that it refuses them for the edge's step."""
+    if passes:
+        characterizer.store(work, deck, rows)
+        print("  stored", flush=True)
+        return
+    with pytest.raises(MeasureFailed, match=f"the {edge} edge's step") as problem:
+        characterizer.store(work, deck, rows)
+    print(f"  refused: {problem.value}", flush=True)
+
+
 def off_centre_deck(characterizer: Characterizer) -> tuple[ArcWork, decks.ArcDeck]:
     """Make a fresh deck of one point away from the capacitance point."""
     work = work_with(3, 3)
@@ -690,13 +701,7 @@ def test_shared_step_may_lie_within_the_margin(characterizer, edge, factor, pass
         row[f"step_{edge}"] = shared
     rows[1][f"shared_{edge}"] = 1.0
     rows[0][f"linear_transition_{edge}"] = rows[0][f"transition_{edge}"] = rows[0][f"transition_{edge}"] / decks.STEP_MARGIN * factor
-    if passes:
-        characterizer.store(work, deck, rows)
-        print("  stored", flush=True)
-    else:
-        with pytest.raises(MeasureFailed, match=f"the {edge} edge's step") as problem:
-            characterizer.store(work, deck, rows)
-        print(f"  refused: {problem.value}", flush=True)
+    store_or_refuse(characterizer, work, deck, rows, edge, passes)
 
 
 @pytest.mark.parametrize("first_step", ["smaller", "larger", "own row"])
@@ -734,13 +739,7 @@ def test_step_check_at_the_charge_point_takes_the_slew(characterizer, edge, fact
     rows = made_up_rows(deck, transitions)
     assert [int(row["condition"]) for row in rows] == [0, 1, 2]
     rows[0][f"step_{edge}"] = slew * 1e-9 / deck.step_divisor * factor
-    if passes:
-        characterizer.store(work, deck, rows)
-        print("  stored", flush=True)
-    else:
-        with pytest.raises(MeasureFailed, match=f"the {edge} edge's step") as problem:
-            characterizer.store(work, deck, rows)
-        print(f"  refused: {problem.value}", flush=True)
+    store_or_refuse(characterizer, work, deck, rows, edge, passes)
 
 
 @pytest.mark.parametrize("edge", ["first", "second"])

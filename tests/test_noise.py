@@ -9,23 +9,14 @@ import pytest
 
 from wearpath import ageing, decks
 from wearpath import sensitivity as check
-from wearpath.characterize import GUESSED, ArcWork, Characterizer
+from wearpath.characterize import (
+    GUESSED, NOISE_AGREEMENT, NOISE_FLOOR_PS, NOISE_POINTS, ArcWork, Characterizer, noise_share,
+)
 from wearpath.kit import Kit
 from wearpath.ngspice import Job, Runner, SimulationError
 
 CORNER = "tt_025C_1v80"
 TABLES = Path(__file__).resolve().parent.parent / "build" / "tables" / CORNER / "hvt.json"
-
-# Name the points where the sensitivity check missed through step noise, and buf_8's worst point
-POINTS = (
-    ("o2bb2ai_1", "B1-Y", "!A1_N&A2_N&!B2", 1.305, 0.05749),
-    ("nor4_1", "D-Y", "!A&!B&!C", 1.305, 0.02273),
-    ("buf_8", "A-X", "", 3.54, 2.998),
-)
-
-# Hold every stored change within 1 % of the converged change or 0.25 ps, whichever is larger
-AGREEMENT = 0.01
-FLOOR_PS = 0.25
 
 # Step the converged runs by a two-thousandth of each edge's output transition.
 # Halving it moved no 50 mV change at these nodes by more than 0.01 ps (Method, section Crossings).
@@ -52,12 +43,7 @@ class Comparison:
 
     @property
     def share(self) -> float:
-        return share(self.stored_ps, self.converged_ps)
-
-
-def share(stored_ps: float, converged_ps: float) -> float:
-    """Give a stored change's error as a share of the bound on the converged change."""
-    return abs(stored_ps - converged_ps) / max(AGREEMENT * abs(converged_ps), FLOOR_PS)
+        return noise_share(self.stored_ps, self.converged_ps)
 
 
 def worst(comparisons: list[Comparison]) -> Comparison:
@@ -108,10 +94,10 @@ def find_state(arc: dict, when: str) -> int:
 
 def test_share_just_inside_and_past_each_limit():
     print("check the bound just inside and just past 1 % and 0.25 ps, in both directions", flush=True)
-    assert share(100.99, 100.0) < 1.0 < share(101.01, 100.0)
-    assert share(-99.01, -100.0) < 1.0 < share(-98.99, -100.0)
-    assert share(10.249, 10.0) < 1.0 < share(10.251, 10.0)
-    assert share(-10.249, -10.0) < 1.0 < share(-9.749, -10.0)
+    assert noise_share(100.99, 100.0) < 1.0 < noise_share(101.01, 100.0)
+    assert noise_share(-99.01, -100.0) < 1.0 < noise_share(-98.99, -100.0)
+    assert noise_share(10.249, 10.0) < 1.0 < noise_share(10.251, 10.0)
+    assert noise_share(-10.249, -10.0) < 1.0 < noise_share(-9.749, -10.0)
 
 
 def test_worst_is_picked_in_either_order():
@@ -169,7 +155,7 @@ def converged(tmp_path_factory):
 
     # Describe one deck a node, in the tables' three conditions and the named state alone
     planned = []
-    for cell_name, label, when, slew, load in POINTS:
+    for cell_name, label, when, slew, load in NOISE_POINTS:
         cell_record, arc_record = find_arc(record, cell_name, label)
         state_index = find_state(arc_record, when)
         cell = kit.cell(cell_name, CORNER)
@@ -214,14 +200,14 @@ def converged(tmp_path_factory):
 
 
 def test_stored_changes_match_converged_simulations(converged):
-    print(f"compare every stored 50 mV change with the converged one, bound {AGREEMENT * 100:g} % or {FLOOR_PS:g} ps",
+    print(f"compare every stored 50 mV change with the converged one, bound {NOISE_AGREEMENT * 100:g} % or {NOISE_FLOOR_PS:g} ps",
           flush=True)
     print(f"  {'arc':16s} {'table':16s} {'sens':5s} {'slew ns':>8s} {'load pF':>8s} {'stored ps':>10s} "
           f"{'converged':>10s} {'share':>6s}", flush=True)
     for found in converged:
         print(f"  {found.label:16s} {found.kind:16s} {found.polarity:5s} {found.node[0]:8g} {found.node[1]:8g} "
               f"{found.stored_ps:+10.3f} {found.converged_ps:+10.3f} {found.share:6.2f}", flush=True)
-    assert len(converged) == len(POINTS) * 4 * 4 * 2
+    assert len(converged) == len(NOISE_POINTS) * 4 * 4 * 2
     highest = worst(converged)
     print(f"  worst {highest.share:.2f} of the bound: {highest.label} {highest.kind} {highest.polarity} at "
           f"{highest.node[0]:g} ns, {highest.node[1]:g} pF", flush=True)

@@ -63,12 +63,6 @@ def test_variants_are_read_in_order():
     assert found == [step_noise.Variant(14.0, 0.1), step_noise.Variant(28.0, 0.01)]
 
 
-def test_share_just_inside_and_past_each_limit():
-    print("check the bound just inside and past 1 % and 0.25 ps", flush=True)
-    assert step_noise.share(100.99, 100.0) < 1.0 < step_noise.share(101.01, 100.0)
-    assert step_noise.share(-10.249, -10.0) < 1.0 < step_noise.share(-9.749, -10.0)
-
-
 def test_changes_read_each_crossing_and_drop_the_sign_of_a_transition():
     print("read a 50 mV change at cubic and at linear crossings, with the transition falling", flush=True)
     found = rows((100.0, 40.0), (103.0, 41.0), (99.0, 45.0), linear_shift_ps=0.5)

@@ -12,7 +12,9 @@ from converged_point import NO_CHARGE_POINT, Parser, find_arc, find_cell, nodes,
 
 from wearpath import ageing, decks
 from wearpath import sensitivity as check
-from wearpath.characterize import GUESSED, ArcWork, Characterizer
+from wearpath.characterize import (
+    GUESSED, NOISE_AGREEMENT, NOISE_FLOOR_PS, NOISE_POINTS, ArcWork, Characterizer, noise_share,
+)
 from wearpath.cli import job_count, prepare_build
 from wearpath.kit import InputError, Kit
 from wearpath.ngspice import Job, Runner, SimulationError, available_cores
@@ -22,17 +24,6 @@ DEFAULT_TABLES = "build/tables/tt_025C_1v80/hvt.json"
 DEFAULT_BUILD = "/tmp/wearpath-step-noise"
 DEFAULT_VARIANTS = "14:0.1,14:0.03,14:0.01,20:0.1,28:0.1,4000:0.01"
 DEFAULT_REFERENCE = "2000:0.01"
-
-# Name the points where the sensitivity check missed through step noise, and buf_8's worst point
-POINTS = (
-    ("o2bb2ai_1", "B1-Y", "!A1_N&A2_N&!B2", 1.305, 0.05749),
-    ("nor4_1", "D-Y", "!A&!B&!C", 1.305, 0.02273),
-    ("buf_8", "A-X", "", 3.54, 2.998),
-)
-
-# Hold a change within 1 % of the reference change or 0.25 ps, whichever is larger
-AGREEMENT = 0.01
-FLOOR_PS = 0.25
 
 # Read each run at ngspice's linear crossings and at the cubic ones
 CROSSINGS = {"linear": "linear_{}", "cubic": "{}"}
@@ -70,11 +61,6 @@ def variants(text: str) -> list[Variant]:
     return [variant(part) for part in text.split(",")]
 
 
-def share(change_ps: float, reference_ps: float) -> float:
-    """Give a change's error as a share of the bound on the reference change."""
-    return abs(change_ps - reference_ps) / max(AGREEMENT * abs(reference_ps), FLOOR_PS)
-
-
 def value(row: dict[str, float], quantity: str, crossing: str) -> float:
     """Read a delay, or a transition without its sign, in ps."""
     found = row[CROSSINGS[crossing].format(quantity)] * 1e12
@@ -100,7 +86,7 @@ def compare(filed: dict, key: tuple[str, str], run: Variant, reference_run: Vari
         for quantity, kind in kinds.items():
             reference = changes(reference_rows, quantity, "linear")
             for condition, change in changes(rows, quantity, crossing).items():
-                found = share(change, reference[condition])
+                found = noise_share(change, reference[condition])
                 if worst is None or found > worst:
                     worst = found
                     where = (f"{kind} {condition} at {node[0]:g} ns, {node[1]:g} pF, {change:+.3f} ps "
@@ -144,7 +130,7 @@ def study(args: argparse.Namespace) -> int:
     planned = []
     with Runner(build, args.jobs) as runner:
         characterizer = Characterizer(kit, record["flavour"], record["corner"], runner, build)
-        for cell_name, label, when, slew, load in POINTS:
+        for cell_name, label, when, slew, load in NOISE_POINTS:
             cell_record = find_cell(record, cell_name)
             arc_record = find_arc(cell_record, label)
             states = [state["when"] for state in arc_record["states"]]
@@ -182,10 +168,10 @@ def study(args: argparse.Namespace) -> int:
 
     # Compare every variant's changes with the reference, at linear and cubic crossings
     say()
-    say(f"worst share of the bound, |change - reference| / max({AGREEMENT * 100:g} % of the reference, {FLOOR_PS:g} ps), "
+    say(f"worst share of the bound, |change - reference| / max({NOISE_AGREEMENT * 100:g} % of the reference, {NOISE_FLOOR_PS:g} ps), "
         "over four tables, both polarities and four nodes; time points of the twelve rows")
     table, places = [], []
-    for key in [(cell, label) for cell, label, *_ in POINTS]:
+    for key in [(cell, label) for cell, label, *_ in NOISE_POINTS]:
         for run in args.variants:
             line = [f"{key[0]} {key[1]}", run.name]
             for crossing in CROSSINGS:

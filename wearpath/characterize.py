@@ -26,6 +26,17 @@ REFINE_PERCENT = 2.0
 # Floor the allowance at 0.8 ps, the same share of signoff's 2 ps floor as 2 % is of its 5 %.
 REFINE_FLOOR_NS = 0.0008
 
+# Hold every stored change within 1 % of a converged second simulation's or 0.25 ps, whichever is
+# larger, at the grid nodes around the points where the sensitivity check once missed through step
+# noise and around buf_8's worst point. Only these nodes are simulated to that end (Method, section Crossings).
+NOISE_AGREEMENT = 0.01
+NOISE_FLOOR_PS = 0.25
+NOISE_POINTS = (
+    ("o2bb2ai_1", "B1-Y", "!A1_N&A2_N&!B2", 1.305, 0.05749),
+    ("nor4_1", "D-Y", "!A&!B&!C", 1.305, 0.02273),
+    ("buf_8", "A-X", "", 3.54, 2.998),
+)
+
 # Keep axis values short, so that the written index is the simulated point
 SIGNIFICANT = 4
 
@@ -142,6 +153,11 @@ class ArcWork:
 
     def value(self, slew: float, load: float, state: int, condition: str, quantity: str) -> float:
         return self.points[(slew, load)][(state, condition)][quantity]
+
+
+def noise_share(stored_ps: float, converged_ps: float) -> float:
+    """Give a stored change's distance from a converged one as a share of the noise bound."""
+    return abs(stored_ps - converged_ps) / max(NOISE_AGREEMENT * abs(converged_ps), NOISE_FLOOR_PS)
 
 
 def miss_ratio(predicted: float, simulated: float) -> float:
