@@ -108,7 +108,7 @@ Crossings
 
 ``meas`` reads a crossing on the straight line between the two time points around it. Where the output bends, as it does near the slew thresholds, that line misses the waveform by up to a few tenths of a picosecond at a fourteenth of the transition, and the miss changes with where the time points fall. alpha and beta are differences of a fresh and a shifted run, whose waveforms cross each level at other places between their time points, so every change carried that noise twice. At the slowest inputs it reached 2 to 4 ps at 50 mV (Design review, finding 20).
 
-The deck therefore keeps, for each edge and each of the three output levels, the lower and upper slew thresholds and the output threshold, the six time points around the crossing that ``meas`` found, three on each side. It takes them as two slices of ngspice's vectors, offsets from that crossing in time and from the level in voltage, and echoes each slice as a list. The runner takes the pair of time points that brackets the level, fits the cubic through that pair and the time point on each side of it, and finds where the cubic meets the level by bisection. It moves the delay by how far that lies from the straight line's crossing, and the transition by the difference of those distances at its two levels. ``meas`` keeps a time to seven digits, so the pair that brackets the level can lie one over from the middle, and the runner takes the pair nearest the measured crossing. Where no pair within half its interval of the measured crossing brackets the level, or a time point is missing or garbled, the row's arc is rejected. The cache keeps the rows as ngspice printed them, and the runner corrects them each time it reads them. The slices matter for cost, since ngspice runs each statement of its control language slowly. In the first-round deck of nor4_1 D-Y, run three times on one pinned core beside the same deck without samples, taking the twelve values of a level one statement each raised the CPU time from 13.2 s to 17.4 s (medians), and the slices took 0.79 of that time.
+The deck therefore keeps, for each edge and each of the three output levels, the lower and upper slew thresholds and the output threshold, the six time points around the crossing that ``meas`` found, three on each side. It takes them as two slices of ngspice's vectors, offsets from that crossing in time and from the level in voltage, and echoes each slice as a list. The runner takes the pair of time points that brackets the level, fits the cubic through that pair and the time point on each side of it, and finds where the cubic meets the level by bisection. It moves the delay by how far that lies from the straight line's crossing, and the transition by the difference of those distances at its two levels. ``meas`` keeps a time to seven digits, so the pair that brackets the level can lie one over from the middle, and the runner takes the pair nearest the measured crossing. Where no pair within half its interval of the measured crossing brackets the level, a time point is missing or garbled, or a key that holds one number holds a list, the row's arc is rejected, and the runner keeps the deck and the rows that ngspice printed in ``build/rejected/LABEL-HASH/`` as ``deck.sp`` and ``rows.json``. The cache keeps the rows as ngspice printed them, and the runner corrects them each time it reads them. The slices matter for cost, since ngspice runs each statement of its control language slowly. In the first-round deck of nor4_1 D-Y, run three times on one pinned core beside the same deck without samples, taking the twelve values of a level one statement each raised the CPU time from 13.2 s to 17.4 s (medians), and the slices took 0.79 of that time.
 
 Two more sources of noise were cancelled with it. Each condition of a point chose its own step from its own guess, so a slow transition carried a different integration error in each condition. A truncation factor of 0.1 also left the inner node of buf_8 at its slowest inputs with too few time points. Every later condition now takes the step of the point's first condition (section Step and window), and the truncation factor is 0.01.
 
@@ -236,7 +236,7 @@ The parser then rejects a whole deck, and the run stops, for any of these.
 
 * The number of rows differs from states times the deck's points, counted once in each condition they run in.
 * A ``WINDOW`` line has no readable window end.
-* A row does not parse, or holds a value that is not a finite number. A key may carry several values separated by spaces, as the time points of a crossing do, and the parser keeps them as a list. A bare number before the first key does not parse.
+* A row does not parse, or holds a value that is not a finite number. A key may carry several values separated by spaces, as the time points of a crossing do, and the parser keeps them as a list. A bare number before the first key does not parse, and a slew or measured input slew given as a list rejects the deck.
 * ngspice prints a line that reports an error, a timestep too small, a singular matrix, a file or model it could not find, an interrupted simulation or an aborted analysis.
 * A row requests a slew that is not positive, lacks a measured input slew, or measures one, on either edge, more than 0.5 % from the request.
 * A row's echo of state, condition, point, slew or load does not match the deck.

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import contextlib
 import io
+import json
 import math
 
 import pytest
@@ -222,6 +223,14 @@ def test_one_value_in_place_of_a_list_is_refused():
         timing(row)
 
 
+def test_list_in_place_of_one_number_is_refused():
+    print("refuse an arc row whose linear delay is a list", flush=True)
+    row = arc_row(0.0, 0.0)
+    row["linear_delay_first"] = [1.0e-10, 1.1e-10]
+    with pytest.raises(CrossingError, match="linear_delay_first holds a list"):
+        finish([row])
+
+
 def test_finish_leaves_other_rows_and_names_the_failed_row():
     print("leave a row that is no arc row, and name the arc row that fails", flush=True)
     other = {"vth": 0.4}
@@ -248,4 +257,10 @@ def test_runner_rejects_a_cached_row_without_a_crossing(tmp_path):
     print(f"  {results[0]}", flush=True)
     assert isinstance(results[0], MeasureFailed)
     assert "second edge, high level" in str(results[0])
+
+    # Keep the deck and its raw rows where the message says
+    kept = tmp_path / "build" / "rejected" / f"cached-{cache_key(text)[:12]}"
+    assert f"kept in {kept}" in str(results[0])
+    assert (kept / "deck.sp").read_text() == text
+    assert json.loads((kept / "rows.json").read_text()) == [bad]
     assert "delay_first" not in runner.cache.load(cache_key(text), 1)[0]

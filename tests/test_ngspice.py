@@ -128,6 +128,16 @@ def test_bare_numbers_after_a_value_make_a_list():
     assert rows[0] == {"point": 2.0, "samples": [1e-12, -2e-12, 3.5e-12], "stop": 2e-08}
 
 
+@pytest.mark.parametrize("key", ["slew", "input_rise", "input_fall"])
+def test_slew_given_as_a_list_is_refused(key):
+    print(f"refuse a row whose {key} is a list")
+    fields = {"slew": "1e-10", "input_rise": "1e-10", "input_fall": "1e-10"}
+    fields[key] += " 2e-10"
+    row = "ROW " + " ".join(f"{name}={value}" for name, value in fields.items())
+    with pytest.raises(SimulationError, match=f"{key} as a list"):
+        parse_rows(output(row), 1, "listed slew")
+
+
 @pytest.mark.parametrize(
     "row",
     [

@@ -18,7 +18,7 @@ from wearpath.ngspice import Job, Runner, SimulationError
 CORNER = "tt_025C_1v80"
 TABLES = Path(__file__).resolve().parent.parent / "build" / "tables" / CORNER / "hvt.json"
 
-# Step the converged runs by a two-thousandth of each edge's output transition.
+# Step the converged runs by a two-thousandth of each edge's output transition
 # Halving it moved no 50 mV change at these nodes by more than 0.01 ps (Method, section Crossings).
 REFERENCE_DIVISOR = 2000
 

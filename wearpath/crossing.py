@@ -136,6 +136,11 @@ def timing(row: dict[str, float]) -> dict[str, float]:
     return found
 
 
+def sample_keys() -> set[str]:
+    """Name the keys of an arc row that hold lists of samples."""
+    return {f"{level}_{quantity}_{edge}" for level in LEVELS for quantity in ("time", "voltage") for edge in EDGES}
+
+
 def is_arc_row(row: dict[str, float]) -> bool:
     """Tell an arc row, which carries the deck's linear measures."""
     return any(key.startswith("linear_") for key in row)
@@ -149,6 +154,10 @@ def finish(rows: list[dict[str, float]]) -> list[dict[str, float]]:
             finished.append(row)
             continue
         try:
+            # Refuse a list where the row should hold one number
+            listed = sorted(key for key, value in row.items() if isinstance(value, list) and key not in sample_keys())
+            if listed:
+                raise CrossingError(f"{', '.join(listed)} holds a list, not one number")
             finished.append({**row, **timing(row)})
         except CrossingError as problem:
             raise CrossingError(f"row {index}: {problem}") from None

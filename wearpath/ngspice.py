@@ -219,6 +219,9 @@ def parse_rows(output: str, expected: int, label: str = "deck") -> list[dict[str
     for index, row in enumerate(rows):
         if "slew" not in row:
             continue
+        for key in ("slew", "input_rise", "input_fall"):
+            if isinstance(row.get(key), list):
+                raise SimulationError(f"{label}: row {index} gives {key} as a list, not one number")
         if not row["slew"] > 0:
             raise SimulationError(f"{label}: row {index} requests a slew of {row['slew']:.6g} s")
         for key in ("input_rise", "input_fall"):
@@ -388,6 +391,13 @@ def keep_rejected(folder: Path, kept: Path) -> None:
             shutil.copyfile(folder / name, kept / name)
 
 
+def keep_raw(text: str, rows: list[dict], kept: Path) -> None:
+    """Write a deck and the raw rows it printed, for a deck that ran cleanly but was rejected after."""
+    kept.mkdir(parents=True, exist_ok=True)
+    (kept / "deck.sp").write_text(text)
+    (kept / "rows.json").write_text(json.dumps(rows, indent=1) + "\n")
+
+
 def slug(label: str) -> str:
     """Turn a deck label into a folder name."""
     return re.sub(r"[^A-Za-z0-9_.-]+", "_", label).strip("_")
@@ -451,9 +461,14 @@ class Runner:
                 if not isinstance(rows, SimulationError):
                     self.cache.store(key, rows)
 
-            # Measure the cubic crossings of arc rows, which the cache keeps raw
+            # Measure the cubic crossings of arc rows, which the cache keeps raw, and keep a deck they reject
             if not isinstance(rows, SimulationError):
+                raw = rows
                 rows = finish_rows(rows, job.label)
+                if isinstance(rows, SimulationError) and CHILDREN.stopping is None:
+                    kept = self.rejected / f"{slug(job.label)}-{key[:12]}"
+                    keep_raw(job.text, raw, kept)
+                    rows = type(rows)(f"{rows} (deck and rows kept in {kept})")
             with lock:
                 done[0] += 1
                 state = "rejected" if isinstance(rows, SimulationError) else f"{job.rows} rows"
