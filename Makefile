@@ -5,7 +5,7 @@ WEARPATH ?= $(PYTHON) -m wearpath.cli
 JOBS ?= $(shell nproc)
 CORNER ?= tt_025C_1v80
 FLAVOURS ?= hvt
-CELLS ?= nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1
+CELLS ?= nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1 ebufn_2
 LIBRARY = build/lib/fresh/$(CORNER)
 # Age the libraries by this stress file and lifetime; make test takes the CI's test input
 STRESS ?=
@@ -15,7 +15,7 @@ TEST_STRESS = tests/cases/stress_test.toml
 # Report each stage's seconds and the peak memory of its largest process.
 MEASURE = /usr/bin/time -f "budget: $@ %e s, peak %M KiB"
 
-.PHONY: setup library characterize vth aged sensitivity age mapping pytest signoff signoff-fresh signoff-aged pending test report clean
+.PHONY: setup library characterize vth aged sensitivity age disable mapping pytest index-load signoff signoff-fresh signoff-aged pending test report clean
 
 # Make the virtual environment with the project and its dependencies.
 setup: .venv/.installed
@@ -48,6 +48,10 @@ sensitivity:
 age:
 	$(MEASURE) $(WEARPATH) age --stress $(or $(STRESS),$(TEST_STRESS)) --lifetime $(LIFETIME) --flavour hvt --corner $(CORNER)
 
+# Check each disable arc's stack-current delay against a second simulation through a 100 kOhm pull
+disable: setup
+	$(MEASURE) $(PYTHON) -m wearpath.disable --build build --corner $(CORNER) --flavour hvt --pending signoff/pending --jobs $(JOBS)
+
 # Check that OpenSTA times every pin of every cell, and that Yosys maps a 4-bit adder that OpenSTA then times, on every library written.
 mapping: setup
 	$(MEASURE) $(PYTHON) -m wearpath.mapping $(foreach age,fresh nbti pbti bti,build/lib/$(age)/$(CORNER)/wearpath_hvt.lib) --output build/mapping
@@ -66,11 +70,15 @@ signoff-fresh:
 signoff-aged:
 	$(MEASURE) signoff run signoff/aged.toml
 
+# Check each signoff item that misses on a three-state output by a direct run at its index less the output's own capacitance
+index-load: setup
+	$(MEASURE) $(PYTHON) -m wearpath.index_load build/signoff/fresh/report.json build/signoff/aged/report.json --build build --corner $(CORNER) --flavour hvt --pending signoff/pending --jobs $(JOBS)
+
 pending: setup
 	$(MEASURE) $(PYTHON) -m wearpath.pending signoff/pending --rejected $(LIBRARY)/rejected_hvt.txt build/sensitivity/$(CORNER)/hvt/check/left_out.txt
 
 # Build the CI sample, then run every test and check.
-test: characterize vth aged mapping pytest signoff pending
+test: characterize vth aged disable mapping pytest signoff index-load pending
 
 # Write the accuracy, derate and sensitivity pages from the last build and signoff run; RUN names that run.
 report: setup

@@ -19,7 +19,13 @@ VSIDE_{{ pin }} side_{{ pin }} 0 0
 {% endfor %}
 * Cell under test and its load
 XDUT {{ connections }} {{ cell_name }}
-CLOAD out 0 1f
+CLOAD out 0 1f{% if preset %}
+
+* Hold the output at its starting rail through the operating point, and let it go before the edge
+* The hold is a conductance of v(hold) siemens, so it draws no current at all once released.
+VPRESET preset 0 0
+VHOLD hold 0 pwl(0 1 {{ hold_until }} 1 {{ release_at }} 0)
+BHOLD out 0 I = v(hold) * (v(out) - v(preset)){% endif %}
 
 {#- One edge from its own operating point, with its own step, window and tries.
     A failed meas leaves its keep_ vector stale, but the failure line then
@@ -61,7 +67,13 @@ CLOAD out 0 1f
             let stop = rise_at + early
           end
         end
-        let finish = stop + 2 * step
+        let finish = stop + 2 * step{% if edge_levels %}
+
+        * Set this edge's side inputs and the output's starting rail
+{%- for pin, level in edge_levels[name].sides %}
+        alter vside_{{ pin }} dc = {{ level }}
+{%- endfor %}
+        alter vpreset dc = {{ edge_levels[name].preset }}{% endif %}
 
         * Break a ramp shorter than {{ ramp_segments }} steps into segments that ngspice must land on
         if ramp lt {{ ramp_segments }} * step
@@ -143,7 +155,7 @@ CLOAD out 0 1f
       end
 {%- endmacro %}
 {%- set samples %}{% for edge in ('first', 'second') %}{% for level_name, level in crossing_levels %} {{ level_name }}_time_{{ edge }}=$&keep_{{ level_name }}_time_{{ edge }} {{ level_name }}_voltage_{{ edge }}=$&keep_{{ level_name }}_voltage_{{ edge }}{% endfor %}{% endfor %}{% endset %}
-{%- set row = "ROW state=$&state condition=$&condition point=$&point slew=$&slew load=$&load step_first=$&keep_step_first step_second=$&keep_step_second stop_first=$&keep_stop_first stop_second=$&keep_stop_second tries_first=$&tries_first tries_second=$&tries_second shared_first=$&keep_shared_first shared_second=$&keep_shared_second points_first=$&keep_points_first points_second=$&keep_points_second start_first=$&keep_start_first end_first=$&keep_end_first start_second=$&keep_start_second end_second=$&keep_end_second input_rise=$&keep_input_first input_fall=$&keep_input_second linear_delay_first=$&keep_delay_first linear_delay_second=$&keep_delay_second linear_transition_first=$&keep_transition_first linear_transition_second=$&keep_transition_second" %}
+{%- set row = "ROW state=$&state condition=$&condition point=$&point slew=$&slew load=$&load step_first=$&keep_step_first step_second=$&keep_step_second stop_first=$&keep_stop_first stop_second=$&keep_stop_second tries_first=$&tries_first tries_second=$&tries_second shared_first=$&keep_shared_first shared_second=$&keep_shared_second points_first=$&keep_points_first points_second=$&keep_points_second start_first=$&keep_start_first end_first=$&keep_end_first start_second=$&keep_start_second end_second=$&keep_end_second " ~ input_keys[0] ~ "=$&keep_input_first " ~ input_keys[1] ~ "=$&keep_input_second linear_delay_first=$&keep_delay_first linear_delay_second=$&keep_delay_second linear_transition_first=$&keep_transition_first linear_transition_second=$&keep_transition_second" %}
 {%- set row = row ~ samples %}
 .control
 set num_threads=1
@@ -304,7 +316,14 @@ while state < state_count
     if charge_here gt 0.5
       let window_count = {{ charge_window_transitions }}
     end
+{%- if load_offset %}
+
+    * Load the output by the index less its own capacitance, which the index holds
+    let external = load - {{ load_offset }}
+    alter cload = $&external
+{%- else %}
     alter cload = $&load
+{%- endif %}
     let rise_at = {{ start }}
     let charge_from = rise_at / 2
 {%- for k in range(1, ramp_segments + 1) %}
@@ -364,8 +383,8 @@ while state < state_count
       let delay_first = point_delay_first[guess_index]
       let delay_second = point_delay_second[guess_index]
     end
-{{ edge("first", 0, vdd, "rise") }}
-{{ edge("second", vdd, 0, "fall") }}
+{{ edge("first", *edge_inputs.first) }}
+{{ edge("second", *edge_inputs.second) }}
 
     * Print the point and keep its transitions for the points after it
     if settled_first * settled_second gt 0.5

@@ -21,12 +21,12 @@ Each finding gives the failing case, its severity, the fix and where it stands.
      - The ebufn_2 disable delay, taken as Z leaving its rail against 10 kOhm, never triggers, and its failed ``meas`` rejected the whole deck.
      - high
      - Measure the output stack current falling to 10 %, in its own deck, and check it against a 100 kOhm pull from Z's own level. A failed ``meas`` rejects one arc.
-     - The parser tells a failed ``meas`` from other errors, in ``tests/test_ngspice.py`` (``test_failed_measure_rejects_its_arc``), and ``tests/test_rejection.py`` shows that the characteriser then rejects only that arc. The disable arc is not built yet and stands as ``disable:ebufn_2``.
+     - The parser tells a failed ``meas`` from other errors, in ``tests/test_ngspice.py`` (``test_failed_measure_rejects_its_arc``), and ``tests/test_rejection.py`` shows that the characteriser then rejects only that arc. The disable deck and its second simulation are built (Method, section Disable delay), with the check's tests in ``tests/test_disable.py``. The two criteria disagree, so ``disable:ebufn_2`` stands with the measured disagreement.
    * - 2
      - OpenSTA adds Z's own pin capacitance to its net load, so ebufn_2 tables that take the index as external load count it twice.
      - high
      - Simulate the index minus Z's capacitance, and start the index at Z's capacitance plus 0.5 fF.
-     - Not built yet. ebufn_2 stands as ``fresh:liberty:sky130_fd_sc_hd__ebufn_2/*`` and the load test with ``paths:P2-enable``.
+     - Built (Method, section Three-state outputs). ``tests/test_index_load.py`` holds OpenSTA's load of an ebufn_2 driver equal to the external load plus Z's capacitance. The path P2 stands as ``paths:P2-enable``.
    * - 3
      - P4's min delay taken from the replays fails a correct fresh hold or passes a wrong aged one when OpenSTA sits a few percent off.
      - high
@@ -116,7 +116,7 @@ The review of the changed architecture, which gave each arc edge an early and a 
      - In ebufn_2's disabled vectors the operating point leaves Z floating at 0.45 or 1.34 V by leakage. That marks the output PMOS as stressed and puts it in the early set of the enable arc, 3.6 to 19.5 ps slower than fresh.
      - medium
      - Hold a floating output at each rail in turn, and let each age take the level that bounds it.
-     - Not built yet. It stands as ``age:tt:early``, ``age:tt:late`` and ``fresh:liberty:sky130_fd_sc_hd__ebufn_2/*``, and its test is the stress map of ebufn_2.
+     - Not built yet. It stands as ``age:tt:early`` and ``age:tt:late``, and its test is the stress map of ebufn_2. The uniform ages of ebufn_2 shift every device of a polarity and need no stress map.
    * - 18
      - A deck that includes only part of the corner's model files no longer loads the kit through ``libs.tech/combined/sky130.lib.spice``, as the specification requires, even where its rows match at one point.
      - medium
@@ -156,7 +156,7 @@ The review of the second change read the plan to judge each age at its own shift
      - The plan claimed that the kit simulates ebufn_2's index as the external load. The kit indexes the whole net, Z's 2.7537 fF included, so OpenSTA would count Z's capacitance twice, about 23.5 ps on P2.
      - medium
      - Z's tables simulate the index minus Z's capacitance, and the index starts at Z's capacitance plus 0.5 fF. A ``signoff`` miss caused only by its loading of the index stands as a 'tool:' row with what was seen, and the project's own direct runs stand in.
-     - Not built yet. ebufn_2 stands as ``fresh:liberty:sky130_fd_sc_hd__ebufn_2/*``, and the test that OpenSTA's driver load equals the replay's capacitance plus Z's as ``paths:P2-enable``.
+     - Built. ``tests/test_index_load.py`` holds OpenSTA's driver load equal to the simulated external load plus Z's capacitance. ``signoff``'s ebufn_2 misses stand under the ``tool:`` rows ``fresh:arcs:sky130_fd_sc_hd__ebufn_2/*`` and ``aged:arcs:sky130_fd_sc_hd__ebufn_2/*``, and ``python -m wearpath.index_load`` holds each missed item to the project's own direct run (tests in ``tests/test_index_load_check.py``). The replay's capacitance stands with ``paths:P2-enable``.
 
 Cases of the review of the aged libraries
 -----------------------------------------

@@ -36,7 +36,9 @@ Arcs and side states
 
 wearpath takes the arcs from the function of each output, as the kit's Liberty gives it. For each input that the function reads, it tries every assignment of the other inputs that the function reads. The assignments in which the output follows the input are the arc's side states. A state is ``positive_unate`` when the output rises with the input and ``negative_unate`` when it falls, and an arc whose states differ in sense is ``non_unate``.
 
-Each side state keeps its own tables. Where an arc has more than one state, each state gets its own timing group with ``when`` and ``sdf_cond`` (for example ``B1&!B2`` and ``B1 == 1'b1 && B2 == 1'b0``). One more group without ``when`` holds, at every point, the slowest state. Each of its four tables (``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``) takes its own maximum, so a delay and a transition at one point may come from different states. An arc with one state gets a single group without ``when``.
+Each side state keeps its own tables. Where an arc has more than one state, each state gets its own timing group with ``when`` and ``sdf_cond`` (for example ``B1&!B2`` and ``B1 == 1'b1 && B2 == 1'b0``). One more group without ``when`` holds, at every point, the slowest state. Each of its four tables (``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``) takes its own maximum, so a delay and a transition at one point may come from different states. An arc with one state gets a single group without ``when``. A three-state output follows its own rules (section Three-state outputs).
+
+One function, ``ageing.cell_models``, builds every library's cells from the stored tables (section Sensitivity tables), the fresh library as the age of zero shift. The characterise stage writes the tables, reads them back and writes the fresh library from them, so the group rules, the capacitance rule and alpha and beta stand in one place. ``tests/test_library_writer.py`` holds the fresh library and the samples to those that the earlier writer made from the same tables, entry for entry.
 
 Decks
 -----
@@ -376,10 +378,60 @@ Capacitance
 
 Input capacitance is the charge drawn from the driving source divided by the supply, measured at the capacitance point, the centre point of the first grid, in each of the three conditions. Only that point measures charge, with the step and window that the section Step and window gives it. The integral runs from half the start delay to the end of the window, so that it does not begin on the source's breakpoint, which read 0.4 % low in the test with a known capacitor. The rising input gives ``rise_capacitance`` and the falling input ``fall_capacitance``. Each takes the larger value over the arcs of the pin and their side states, and the pin's ``capacitance`` is the larger of the two. An aged library models each capacitance as its delays are modelled, from the fresh value and the changes in the two shifted conditions (section Aged libraries).
 
+Three-state outputs
+-------------------
+
+ebufn_2 drives Z from A while TE_B is low and lets Z float while TE_B is high. The kit's Liberty gives Z ``function : "(A)"`` and ``three_state : "(TE_B)"``, and wearpath writes the three groups of the kit's kinds and senses on Z, every value from its own runs.
+
+=====================  ===================================  ======================  =====================================================
+group                  ``timing_type`` and sense            ``when``                tables
+=====================  ===================================  ======================  =====================================================
+A to Z                 ``combinational``, positive_unate     ``!TE_B``               ``cell_rise``, ``cell_fall`` and both transitions
+TE_B to Z enable       ``three_state_enable``, negative      none                    ``cell_rise``, ``cell_fall`` and both transitions
+TE_B to Z disable      ``three_state_disable``, positive     none                    ``cell_rise``, ``cell_fall`` and scalar transitions
+=====================  ===================================  ======================  =====================================================
+
+The A to Z arc exists only while Z is enabled, so its group carries the enable condition in ``when`` and ``sdf_cond`` and has no group without ``when`` beside it. In the enable and disable groups A's level chooses the edge, so each deck runs two edges with A at a different level. The enable deck lets TE_B fall in both edges, with A high for ``cell_rise`` and low for ``cell_fall``. The disable deck lets TE_B rise in both, with A low for ``cell_rise`` (0 to Z) and high for ``cell_fall`` (1 to Z), as OpenSTA reads the two edges. A disabled output has no edge, so the disable group's transitions are the kit's scalar zero. That zero is a convention and the one value of the library that no run makes. OpenSTA warns on a disable group without transitions. The groups hold the same tables as the kit's.
+
+Z's own capacitance is the charge drawn from a source that ramps Z while TE_B holds it off, divided by the supply, the largest over A's two levels and both edges, at the middle slew and in each of the three conditions (deck ``decks/output_capacitance.sp.j2``). It is 3.1751 fF fresh, where the kit writes 2.754 fF. The pin carries it as ``capacitance``, and an aged library ages it as it ages an input pin.
+
+OpenSTA adds a driver's own pin capacitance to the net that it drives, so the kit's Z tables index the whole net, their load index being that of their power tables plus Z's capacitance. wearpath follows the kit. The load index of every Z table starts 0.5 fF above Z's capacitance, and each deck loads Z by the index less that capacitance. ``tests/test_index_load.py`` holds OpenSTA's load of an ebufn_2 driver equal to the external load plus Z's capacitance, at the first and the heaviest index.
+
+The enable deck holds Z at the rail opposite to where it goes through the operating point and lets it go 10 ps before the edge, as ``signoff`` starts an enabled output. The hold is a conductance of v(hold) siemens, so it draws no current once released. TE_B's fall capacitance comes from the enable deck and its rise capacitance from the disable deck. A rejected disable arc therefore takes TE_B's rise capacitance with it and leaves the cell out of the library, the one case in which a failed measurement rejects more than its arc.
+
+Disable delay
+-------------
+
+The disable deck ``decks/disable.sp.j2`` pulls Z through 100 kOhm to the rail opposite to the level it was driven to. Its delay runs from TE_B at the input threshold to the current of the output stack that was driving Z falling for good to 10 % of its value before the edge, the last such fall in the window. The stack's current is the sum over its rail fingers (X5 and X9 for the NMOS stack, X6 and X10 for the PMOS one), found as the fingers of one polarity that a channel path joins to Z. Three things set this measure.
+
+* The data fingers next to Z stay on after the edge and go on charging the stack's inner node from Z, so their current falls to 10 % only after about 400 ps in a probe, while the rail fingers' current stops in about 15 ps.
+* ngspice gives a finger's current as a magnitude whichever way it flows, so the deck signs it by the voltage across the finger from the rail's side.
+* A fast TE_B edge couples into the inner node and reverses the rail current for a moment, so the first fall through 10 % can come before the stack turns off. The last fall skips it.
+
+A failed measurement rejects the disable arc alone. A row whose stack carried no current before its edge, or still carries 10 % at the end of its window, is rejected too. The step is a two-hundredth of the input ramp. At fast inputs the 1 to Z edge ends before TE_B reaches the threshold, since the PMOS rail fingers that TE_B drives turn off while it rises, and the table holds those negative delays.
+
+``signoff`` does not simulate disable arcs, so ``python -m wearpath.disable`` (``make disable``) checks them with a second simulation at the disable arc's middle slew and lightest load. It pulls Z through 100 kOhm to the other rail and measures TE_B at the input threshold to Z leaving its starting level by 10 % of the swing, with a fixed step of 0.1 ps. The pull adds R C ln(10/9) to that time, with C the lightest index, which the check takes off by hand calculation. What remains must agree with the stack-current delay within 5 % or 2 ps, whichever is larger, for both edges.
+
+In the local run on the tables with SHA-256 ec1a4a787cce the two disagree, so ``disable:ebufn_2`` stays on the pending list with the disagreement.
+
+=============  ====================  ===============  =============  ==================  ============
+edge           stack-current delay   10 % point       R C ln(10/9)   remainder           disagreement
+=============  ====================  ===============  =============  ==================  ============
+``cell_rise``  30.956 ps             124.873 ps       38.720 ps      86.153 ps           +55.197 ps
+``cell_fall``  1.892 ps              56.690 ps        38.720 ps      17.970 ps           +16.078 ps
+=============  ====================  ===============  =============  ==================  ============
+
+The two criteria measure different things. The stack-current delay ends when the stack stops feeding Z from the rail. The voltage criterion ends when Z has moved by 0.18 V, and by then the pull has also discharged the stack's inner node, which the data fingers keep joined to Z, and the charge that the TE_B edge coupled into Z. The hand correction counts only the index's capacitance, so it takes off too little.
+
+Signoff's load of Z tables
+--------------------------
+
+``signoff`` loads each Z table at its index as the external load, so its runs count Z's capacitance twice and its ebufn_2 items miss. Those items stand under ``tool:`` rows of the pending list that say what was seen. ``python -m wearpath.index_load`` (``make index-load``) stands in for them. It reads every failed arcs item of a three-state cell in both of signoff's reports, simulates that point with the item's edge, state and age at the index less Z's capacitance, in a deck four times finer than the grid's, and holds the table's own bilinear value to that run within 5 % or 2 ps. It fails on a miss of the project's own, on a missed item that no ``tool:`` row covers, on a ``tool:`` arcs row for a cell with no three-state output, and on a report that it cannot read. In the local run before the CI run, all 49 missed items, 9 fresh and 40 aged, stood, the worst at 0.22 of its bound.
+
 Sensitivity tables
 ------------------
 
-alpha is the change of a table value when every NMOS is shifted by 50 mV, divided by 50 mV, and beta the same for every PMOS. The characterise stage writes every modelled arc's tables in all three conditions, with each state's capacitances, to ``build/tables/CORNER/FLAVOUR.json``, which the sensitivity check and the age stage read. The sensitivity check then writes alpha and beta in ps per mV at every grid point, per arc, side state and table, in one CSV per cell under ``build/sensitivity/CORNER/FLAVOUR/``, leaving out every arc that misses the joint-shift acceptance (section Sensitivity check). The columns are ``related_pin``, ``output``, ``when``, ``table``, ``slew_ns``, ``load_pf``, ``fresh_ns``, ``alpha_ps_per_mv`` and ``beta_ps_per_mv``. A new characterise run removes these CSVs and the check's result, since they belong to the tables it replaces.
+alpha is the change of a table value when every NMOS is shifted by 50 mV, divided by 50 mV, and beta the same for every PMOS. The characterise stage writes every modelled arc's tables in all three conditions, with each state's capacitances, to ``build/tables/CORNER/FLAVOUR.json``, which the sensitivity check and the age stage read. The sensitivity check then writes alpha and beta in ps per mV at every grid point, per arc, side state and table, in one CSV per cell under ``build/sensitivity/CORNER/FLAVOUR/``, leaving out every arc that misses the joint-shift acceptance (section Sensitivity check). The columns are ``related_pin``, ``output``, ``timing_type``, ``when``, ``table``, ``slew_ns``, ``load_pf``, ``fresh_ns``, ``alpha_ps_per_mv`` and ``beta_ps_per_mv``. A new characterise run removes these CSVs and the check's result, since they belong to the tables it replaces.
 
 Stress file
 -----------

@@ -20,7 +20,7 @@ def small_inverter(tmp_path_factory):
         kit = Kit()
         characterizer = Characterizer(kit, "hvt", CORNER, Runner(build), build)
         print("characterising inv_1 on a 2 by 2 grid", flush=True)
-        models, works = characterizer.characterize(["inv_1"])
+        works = characterizer.characterize(["inv_1"])
     finally:
         characterize.GRID_POINTS, characterize.MAX_AXIS_POINTS = saved
     return build, kit, characterizer, works

@@ -42,7 +42,7 @@ def inverter(small_inverter):
     """Store the tables of inv_1 on its 2 by 2 grid as the age stage reads them."""
     build, kit, characterizer, works = small_inverter
     path = build / "tables" / CORNER / "hvt.json"
-    characterizer.write_tables(works, path, "test")
+    characterizer.write_tables(characterizer.record(works, "test"), path)
     record, _ = ageing.read_tables(path)
     stress = read_stress(STRESS)
     models = ageing.polarity_models(record)

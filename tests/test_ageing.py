@@ -278,7 +278,7 @@ def test_negative_beta_stays_negative_in_the_library_and_derates(tmp_path):
     assert aged_ns == pytest.approx(0.1426, abs=1e-12)
 
     print("write the nbti library and read it back")
-    cells = [ageing.cell_model(record, cell, shifts) for cell in record["cells"]]
+    cells = ageing.cell_models(record, shifts)
     path = tmp_path / "nbti.lib"
     write_library(path, "wearpath_hvt", Kit().header(CORNER), cells, GENERATOR)
     library = parse_liberty(path.read_text())
@@ -370,7 +370,7 @@ def test_capacitance_is_aged_and_each_pin_takes_the_larger_state(order):
         assert (rise, fall) == pytest.approx(by_hand[state["when"]], abs=1e-12)
 
     # Check the pins: A takes B's rise and !B's fall, B its one state
-    model = ageing.cell_model(record, record["cells"][0], shifts)
+    model, = ageing.cell_models(record, shifts)
     pins = {pin.name: pin for pin in model.inputs}
     print(f"  pin A: rise {pins['A'].rise_capacitance:.6g} pF, fall {pins['A'].fall_capacitance:.6g} pF")
     assert pins["A"].rise_capacitance == pytest.approx(0.0030, abs=1e-12)
@@ -441,14 +441,52 @@ def test_tables_lacking_a_key_a_later_step_reads_are_refused(tmp_path, key):
     assert str(path) in str(problem.value)
 
 
-def test_cell_model_refuses_an_output_with_no_arc():
+def test_cell_models_refuse_an_output_with_no_arc():
     print("model made_up_gate with both arcs driving another output than Y")
     record = made_up_record()
     for arc in record["cells"][0]["arcs"]:
         arc["output"] = "Z"
     with pytest.raises(TablesError, match="has no arc") as caught:
-        ageing.cell_model(record, record["cells"][0], Shifts(13.3, 40.0))
+        ageing.cell_models(record, Shifts(13.3, 40.0))
     print(f"  refused: {caught.value}")
+
+
+def test_cell_models_take_the_cells_named_and_refuse_an_unknown_name():
+    print("model made_up_gate and a twin of it, each alone and both, and refuse nokit_gate")
+    record = made_up_record()
+    twin = copy.deepcopy(record["cells"][0])
+    twin["name"] = "made_up_twin"
+    record["cells"].append(twin)
+    shifts = Shifts(13.3, 40.0)
+
+    # Check the cells named, always in the record's order
+    cases = {"the twin": ["made_up_twin"], "every cell": None, "both named twin first": ["made_up_twin", CELL]}
+    for case, names in cases.items():
+        found = [model.name for model in ageing.cell_models(record, shifts, names)]
+        print(f"  {case}: {found}")
+        assert found == ([CELL, "made_up_twin"] if names is None or len(names) == 2 else names)
+
+    # Refuse a name the record lacks, and no name at all
+    with pytest.raises(TablesError, match="nokit_gate") as caught:
+        ageing.cell_models(record, shifts, {CELL, "nokit_gate"})
+    print(f"  refused: {caught.value}")
+    with pytest.raises(TablesError, match="no cell") as caught:
+        ageing.cell_models(record, shifts, set())
+    print(f"  refused: {caught.value}")
+
+
+def test_arc_labels_name_the_three_state_kinds():
+    print("label a combinational, an enable and a disable arc")
+    kinds = {
+        "combinational": "A-Z",
+        "three_state_enable": "TE_B-Z-enable",
+        "three_state_disable": "TE_B-Z-disable",
+    }
+    for kind, label in kinds.items():
+        related = "A" if kind == "combinational" else "TE_B"
+        found = ageing.arc_label({"related_pin": related, "output": "Z", "timing_type": kind})
+        print(f"  {kind}: {found}")
+        assert found == label
 
 
 # Spoil the conditions that alpha and beta are divided by

@@ -26,7 +26,6 @@ REFUSALS = {
     "jobs not a number": (["characterize", "--cells", "inv_1", "--jobs", "two"], "two"),
     "jobs given twice, smaller first": (["--jobs", "1", "characterize", "--cells", "inv_1", "--jobs", "2"], "--jobs"),
     "jobs given twice, larger first": (["--jobs", "2", "characterize", "--cells", "inv_1", "--jobs", "1"], "--jobs"),
-    "three-state cell": (["characterize", "--cells", "ebufn_2"], "three-state"),
     "cell named twice": (["characterize", "--cells", "inv_1", "inv_1"], "inv_1"),
     "stage missing": (["--jobs", "1"], "STAGE"),
     "cells missing": (["characterize"], "--cells"),

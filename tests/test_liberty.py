@@ -11,7 +11,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from wearpath.kit import Header
-from wearpath.liberty import CellModel, InputPin, OutputPin, TimingGroup, number, write_library
+from wearpath.liberty import CellModel, InputPin, OutputPin, ScalarTable, TimingGroup, number, write_library
 from wearpath.table import Table
 
 # Give the attribute texts raw, as a kit header holds them.
@@ -300,6 +300,69 @@ def test_three_state_pin(tmp_path):
     assert [str(g["timing_type"]) for g in groups] == ["combinational", "three_state_enable", "three_state_disable"]
     assert [t.group_name for t in groups[2].groups] == ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
     assert np.allclose(groups[2].get_group("fall_transition").get_array("values"), table(0.95).values, rtol=0, atol=1e-12)
+
+
+def test_disable_transitions_may_be_the_scalar_zero(tmp_path):
+    print("write the ebufn-like cell with scalar zero transitions in its disable group")
+    cell = tristate()
+    disable = cell.outputs[0].timing[2]
+    disable.rise_transition, disable.fall_transition = ScalarTable(0.0), ScalarTable(0.0)
+    text = write(tmp_path / "ebufn.lib", [cell])
+
+    # Check the written lines and that no template names them
+    lines = [line.strip() for line in text.splitlines()]
+    for kind in ("rise_transition", "fall_transition"):
+        start = lines.index(f"{kind} (scalar) {{")
+        print(f"  {' '.join(lines[start:start + 3])}")
+        assert lines[start:start + 3] == [f"{kind} (scalar) {{", 'values ("0");', "}"]
+    assert [line for line in lines if line.startswith("lu_table_template")] == ["lu_table_template (wearpath_t1) {"]
+
+    print("parse it back")
+    groups = parse_liberty(text).get_group("cell", "sky130_fd_sc_hd__ebufn_2").get_group("pin", "Z").get_groups("timing")
+    scalar = groups[2].get_group("rise_transition")
+    assert scalar.args == ["scalar"]
+    assert scalar.get_array("values").ravel().tolist() == [0.0]
+
+
+# Place a scalar table where it is refused
+MISPLACED_SCALARS = {
+    "cell_rise of a disable group": (2, "cell_rise", 0.0, "scalar table"),
+    "rise_transition of an enable group": (1, "rise_transition", 0.0, "scalar table"),
+    "fall_transition of a combinational group": (0, "fall_transition", 0.0, "scalar table"),
+    "a disable transition of 0.001 ns": (2, "fall_transition", 0.001, "only the zero"),
+}
+
+
+@pytest.mark.parametrize("case", list(MISPLACED_SCALARS))
+def test_scalar_table_is_refused_elsewhere(tmp_path, case):
+    index, kind, value, words = MISPLACED_SCALARS[case]
+    print(f"write a scalar table as the {case}")
+    cell = tristate()
+    setattr(cell.outputs[0].timing[index], kind, ScalarTable(value))
+    path = tmp_path / "bad.lib"
+    with pytest.raises(ValueError, match=words) as caught:
+        write_library(path, "wearpath_test", header(), [cell], GENERATOR)
+    print(f"  refused: {caught.value}")
+    assert not path.exists()
+
+
+def test_three_state_groups_and_pins_are_checked(tmp_path):
+    path = tmp_path / "bad.lib"
+
+    print("refuse a three-state output without capacitance")
+    cell = tristate()
+    cell.outputs[0].capacitance = 0.0
+    with pytest.raises(ValueError, match="three-state but has no capacitance") as caught:
+        write_library(path, "wearpath_test", header(), [cell], GENERATOR)
+    print(f"  refused: {caught.value}")
+
+    print("refuse an enable group on an output that is not three-state")
+    cell = tristate()
+    cell.outputs[0].three_state = ""
+    with pytest.raises(ValueError, match="not three-state") as caught:
+        write_library(path, "wearpath_test", header(), [cell], GENERATOR)
+    print(f"  refused: {caught.value}")
+    assert not path.exists()
 
 
 def test_nan_table_is_refused(tmp_path):

@@ -62,6 +62,7 @@ def test_good_list(tmp_path):
         "paths:P1-mixed  12 % from the replay",
         "vth:sky130_fd_pr__nfet_01v8_lvt  3 mV short of the step",
         "spread:monte-carlo  predicted sigma outside three standard errors",
+        "disable:ebufn_2  the disable delay is 5 ps off",
     ],
 )
 def test_accuracy_row_fails(tmp_path, row):
@@ -70,6 +71,17 @@ def test_accuracy_row_fails(tmp_path, row):
     code, output = run(write(tmp_path, text))
     assert code == 1
     assert f"row {row.split()[0]} " in output
+
+
+def test_disable_disagreement_stands(tmp_path):
+    print("check a list that holds the disable check's measured disagreement")
+    row = (
+        "disable:ebufn_2  the stack-current delay and the pull's 10 % point less R C ln(10/9) disagree by "
+        "+64.720 ps on 15.000 ps (32.36 times the bound), cell_rise at 0.1225 ns, 0.003675 pF"
+    )
+    code, output = run(write(tmp_path, GOOD + row + "\n"))
+    assert code == 0
+    assert "pending: 7 open rows" in output
 
 
 @pytest.mark.parametrize(

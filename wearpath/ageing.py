@@ -5,12 +5,23 @@ from __future__ import annotations
 import csv
 import hashlib
 import json
+import math
+from collections.abc import Iterable
 from dataclasses import dataclass
 from pathlib import Path
 
 from wearpath import netlist
 from wearpath.kit import Cell, InputError
-from wearpath.liberty import TABLE_KINDS, CellModel, InputPin, OutputPin, TimingGroup
+from wearpath.liberty import (
+    DISABLE_TYPES,
+    TABLE_KINDS,
+    TIMING_TYPES,
+    CellModel,
+    InputPin,
+    OutputPin,
+    ScalarTable,
+    TimingGroup,
+)
 from wearpath.table import Table, slowest
 
 # Name the polarities that each uniform age shifts
@@ -24,6 +35,11 @@ AGES = {
 FRESH = "fresh"
 NMOS = "nmos50"
 PMOS = "pmos50"
+CONDITIONS = (FRESH, NMOS, PMOS)
+
+# Name the tables of a disable state and the keys of a three-state output
+DISABLE_KINDS = {"cell_rise", "cell_fall"}
+THREE_STATE_KEYS = ("three_state", "capacitance", "load_offset")
 
 DERATE_COLUMNS = (
     "cell", "arc", "when", "table", "slew_ns", "load_pf", "fresh_ns", "aged_ns", "change_ps", "change_pct",
@@ -52,42 +68,149 @@ def read_tables(path) -> tuple[dict, str]:
         raise TablesError(f"{path}: cannot read the tables ({problem.strerror or problem}); run characterize first") from None
     except (UnicodeDecodeError, json.JSONDecodeError) as problem:
         raise TablesError(f"{path}: the tables are garbled ({problem})") from None
+    check_record(record, str(path))
+    return record, hashlib.sha256(data).hexdigest()
 
-    # Check the keys and shapes that every later step reads
+
+def check_record(record: dict, where: str) -> None:
+    """Check the keys and shapes that every later step reads, naming the file, cell and arc of a garbled one."""
     try:
         record["flavour"], record["corner"]
-        for name in (FRESH, NMOS, PMOS):
+        for name in CONDITIONS:
             record["conditions"][name]
         for cell in record["cells"]:
             for key in ("cell", "name", "area", "inputs", "outputs", "models", "arcs"):
                 cell[key]
+            outputs = {}
             for output in cell["outputs"]:
                 output["name"], output["function"], output["max_capacitance"]
+                check_output(cell, output, where)
+                outputs[output["name"]] = output
             for arc in cell["arcs"]:
                 for key in ("related_pin", "output", "timing_type", "timing_sense", "slews", "loads", "centre", "simulated"):
                     arc[key]
-                if not arc["states"]:
-                    raise TablesError(f"{path}: {cell['name']} {arc_label(arc)} has no state")
-                for state in arc["states"]:
-                    state["when"], state["sdf_cond"], state["sense"]
-                    kinds = set(state["tables"][FRESH])
-                    if not kinds or not kinds <= set(TABLE_KINDS):
-                        raise TablesError(f"{path}: {cell['name']} {arc_label(arc)} has the tables {sorted(kinds)}")
-                    for name in (FRESH, NMOS, PMOS):
-                        if set(state["tables"][name]) != kinds:
-                            raise TablesError(f"{path}: {cell['name']} {arc_label(arc)} {name} holds other tables than fresh")
-                        for kind in kinds:
-                            table(arc, state, name, kind)
-                        if len(state["capacitance"][name]) != 2:
-                            raise TablesError(f"{path}: {cell['name']} {arc_label(arc)} {name} capacitance is not rise and fall")
+                check_arc(cell, arc, outputs, where)
+            check_pin_capacitance(cell, where)
     except (KeyError, TypeError) as problem:
-        raise TablesError(f"{path}: the tables lack {problem}") from None
+        raise TablesError(f"{where}: the tables lack {problem}") from None
     except ValueError as problem:
-        raise TablesError(f"{path}: a table does not fit its axes ({problem})") from None
+        raise TablesError(f"{where}: a table does not fit its axes ({problem})") from None
     if not record["cells"]:
-        raise TablesError(f"{path}: the tables hold no cell")
+        raise TablesError(f"{where}: the tables hold no cell")
     condition_shifts(record)
-    return record, hashlib.sha256(data).hexdigest()
+
+
+def is_number(value) -> bool:
+    """Tell a finite JSON number from anything else, a boolean included."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_output(cell: dict, output: dict, where: str) -> None:
+    """Check that an output carries all three keys of a three-state output or none of them."""
+    place = f"{where}: {cell['name']} output {output['name']}"
+    carried = [key for key in THREE_STATE_KEYS if key in output]
+    if not carried:
+        return
+    if len(carried) < len(THREE_STATE_KEYS):
+        lacking = ", ".join(key for key in THREE_STATE_KEYS if key not in output)
+        raise TablesError(f"{place} carries {', '.join(carried)} but lacks {lacking}")
+    if not isinstance(output["three_state"], str) or not output["three_state"]:
+        raise TablesError(f"{place} has the three_state {output['three_state']!r}, not a function")
+    capacitance = output["capacitance"]
+    if not isinstance(capacitance, dict) or sorted(capacitance) != sorted(CONDITIONS):
+        raise TablesError(f"{place} capacitance does not give one figure in each of {', '.join(CONDITIONS)}")
+    for name in CONDITIONS:
+        if not is_number(capacitance[name]) or capacitance[name] <= 0.0:
+            raise TablesError(f"{place} {name} capacitance is {capacitance[name]!r}, not a positive number")
+    if not is_number(output["load_offset"]) or output["load_offset"] <= 0.0:
+        raise TablesError(f"{place} load_offset is {output['load_offset']!r}, not a positive number")
+
+
+def check_arc(cell: dict, arc: dict, outputs: dict[str, dict], where: str) -> None:
+    """Check one arc's kind, its side levels, its states' tables and its capacitance entries."""
+    place = f"{where}: {cell['name']} {arc['related_pin']}-{arc['output']}"
+    kind = arc["timing_type"]
+    if kind not in TIMING_TYPES:
+        raise TablesError(f"{place} has the unknown timing_type {kind!r}")
+    place = f"{where}: {cell['name']} {arc_label(arc)}"
+    if arc["related_pin"] not in cell["inputs"]:
+        raise TablesError(f"{place} starts at {arc['related_pin']}, which is not an input of the cell")
+    output = outputs.get(arc["output"])
+    if output is None:
+        raise TablesError(f"{place} drives {arc['output']}, which is not an output of the cell")
+    three_state = "three_state" in output
+
+    # Check the three-state kinds and their side levels
+    if kind.startswith("three_state"):
+        if not three_state:
+            raise TablesError(f"{place} is a {kind} arc on an output that is not three-state")
+        check_edge_sides(cell, arc, place)
+    if three_state:
+        loads = arc["loads"]
+        if not all(is_number(load) and load > output["load_offset"] for load in loads):
+            raise TablesError(f"{place} has a load index at or below the output's load_offset {output['load_offset']:g} pF")
+
+    # Check each state's tables and capacitance
+    if not arc["states"]:
+        raise TablesError(f"{place} has no state")
+    for state in arc["states"]:
+        state["when"], state["sdf_cond"], state["sense"]
+        kinds = set(state["tables"][FRESH])
+        if kind in DISABLE_TYPES and kinds != DISABLE_KINDS:
+            raise TablesError(f"{place} has the tables {sorted(kinds)}, not exactly cell_rise and cell_fall")
+        if not kinds or not kinds <= set(TABLE_KINDS):
+            raise TablesError(f"{place} has the tables {sorted(kinds)}")
+        for name in CONDITIONS:
+            if set(state["tables"][name]) != kinds:
+                raise TablesError(f"{place} {name} holds other tables than fresh")
+            for table_kind in kinds:
+                try:
+                    table(arc, state, name, table_kind)
+                except ValueError as problem:
+                    raise TablesError(f"{place} {name} {table_kind} does not fit its axes ({problem})") from None
+        check_state_capacitance(state, place)
+
+
+def check_edge_sides(cell: dict, arc: dict, place: str) -> None:
+    """Check that an enable or disable arc gives the side levels of its two edges."""
+    sides = arc.get("edge_sides")
+    if not isinstance(sides, list) or len(sides) != 2 or not all(isinstance(side, dict) for side in sides):
+        raise TablesError(f"{place} edge_sides is {sides!r}, not a list of two dicts")
+    others = set(cell["inputs"]) - {arc["related_pin"]}
+    for side in sides:
+        for pin, level in side.items():
+            if pin not in others or level not in (0, 1) or isinstance(level, bool):
+                raise TablesError(f"{place} edge_sides holds {pin}: {level!r}, not a side input at 0 or 1")
+
+
+def check_state_capacitance(state: dict, place: str) -> None:
+    """Check that each edge's capacitance is a number in every condition, or null in every condition."""
+    entries = state["capacitance"]
+    for name in CONDITIONS:
+        if not isinstance(entries[name], list) or len(entries[name]) != 2:
+            raise TablesError(f"{place} {name} capacitance is not rise and fall")
+    for edge, direction in enumerate(("rise", "fall")):
+        values = [entries[name][edge] for name in CONDITIONS]
+        if all(value is None for value in values):
+            continue
+        if not all(is_number(value) for value in values):
+            shown = ", ".join(f"{name} {value!r}" for name, value in zip(CONDITIONS, values))
+            raise TablesError(f"{place} {direction} capacitance is {shown}, not a number in every condition or null in all")
+
+
+def check_pin_capacitance(cell: dict, where: str) -> None:
+    """Refuse an input that has no rise or no fall capacitance over all its arcs."""
+    for pin in cell["inputs"]:
+        found = {"rise": False, "fall": False}
+        for arc in cell["arcs"]:
+            if arc["related_pin"] != pin:
+                continue
+            for state in arc["states"]:
+                for edge, direction in enumerate(found):
+                    found[direction] |= state["capacitance"][FRESH][edge] is not None
+        lacking = [direction for direction, present in found.items() if not present]
+        if lacking:
+            raise TablesError(f"{where}: {cell['name']} pin {pin} has no {' or '.join(lacking)} capacitance over its arcs")
 
 
 def polarity_models(record: dict) -> dict[str, str]:
@@ -162,65 +285,140 @@ def aged_tables(record: dict, cell: dict, arc: dict, state_index: int, shifts: S
     return found
 
 
-def aged_capacitance(record: dict, state: dict, shifts: Shifts) -> tuple[float, float]:
-    """Age one state's rise and fall capacitance as its delays are aged."""
+def aged_figure(record: dict, figures: dict, shifts: Shifts) -> float:
+    """Age one figure given in the three conditions, as fresh plus alpha mu_n plus beta mu_p."""
     nmos_step, pmos_step = condition_shifts(record)
+    fresh = figures[FRESH]
+    alpha = (figures[NMOS] - fresh) / nmos_step
+    beta = (figures[PMOS] - fresh) / pmos_step
+    return fresh + alpha * shifts.nmos_mv + beta * shifts.pmos_mv
+
+
+def aged_capacitance(record: dict, state: dict, shifts: Shifts) -> tuple[float | None, float | None]:
+    """Age one state's rise and fall capacitance as its delays are aged, keeping None where the deck had no such edge."""
     found = []
     for edge in (0, 1):
-        fresh = state["capacitance"][FRESH][edge]
-        alpha = (state["capacitance"][NMOS][edge] - fresh) / nmos_step
-        beta = (state["capacitance"][PMOS][edge] - fresh) / pmos_step
-        found.append(fresh + alpha * shifts.nmos_mv + beta * shifts.pmos_mv)
+        figures = {name: state["capacitance"][name][edge] for name in CONDITIONS}
+        found.append(None if figures[FRESH] is None else aged_figure(record, figures, shifts))
     return found[0], found[1]
 
 
 def arc_label(arc: dict) -> str:
-    return f"{arc['related_pin']}-{arc['output']}"
+    """Name an arc by its pins, with the kind of a three-state arc."""
+    label = f"{arc['related_pin']}-{arc['output']}"
+    if arc["timing_type"].startswith("three_state_enable"):
+        return f"{label}-enable"
+    if arc["timing_type"].startswith("three_state_disable"):
+        return f"{label}-disable"
+    return label
+
+
+def output_record(cell: dict, arc: dict) -> dict:
+    """Find the output that an arc drives."""
+    for output in cell["outputs"]:
+        if output["name"] == arc["output"]:
+            return output
+    raise TablesError(f"{cell['name']} {arc_label(arc)} drives {arc['output']}, which is not an output of the cell")
 
 
 def groups(record: dict, cell: dict, arc: dict, shifts: Shifts) -> list[tuple[str, TimingGroup]]:
-    """Write one group per side state and a group without when that takes the slowest aged state."""
+    """Write the aged groups of one arc, each with the when it is listed under.
+
+    A plain output gets one group per side state and a group without when
+    that takes the slowest state at each point, or the one group of a single
+    state. A three-state output gets one group per state with that state's
+    when, which may be empty.
+    """
     per_state = [aged_tables(record, cell, arc, index, shifts) for index in range(len(arc["states"]))]
+    three_state = "three_state" in output_record(cell, arc)
+    if arc["timing_type"].startswith("three_state") and not three_state:
+        raise TablesError(f"{cell['name']} {arc_label(arc)} is a three-state arc on an output that is not three-state")
+
+    # Give a disable group both transitions
+    if arc["timing_type"] in DISABLE_TYPES:
+        for tables in per_state:
+            # The zero is the kit's convention for an output that has no edge, not a figure.
+            # OpenSTA warns on a disable group without transitions.
+            tables.update(rise_transition=ScalarTable(0.0), fall_transition=ScalarTable(0.0))
+
+    # Give each state its own group
     found = []
-    if len(arc["states"]) > 1:
-        for state, tables in zip(arc["states"], per_state):
-            group = TimingGroup(arc["related_pin"], state["sense"], arc["timing_type"], state["when"], state["sdf_cond"], **tables)
-            found.append((state["when"], group))
+    for state, tables in zip(arc["states"], per_state):
+        group = TimingGroup(arc["related_pin"], state["sense"], arc["timing_type"], state["when"], state["sdf_cond"], **tables)
+        found.append((state["when"], group))
+    if three_state:
+        return found
+
+    # Add the slowest state to the side states of a plain output
+    if len(arc["states"]) == 1:
+        found = []
     merged = {kind: slowest([tables[kind] for tables in per_state]) for kind in per_state[0]}
     found.append(("", TimingGroup(arc["related_pin"], arc["timing_sense"], arc["timing_type"], **merged)))
     return found
 
 
-def cell_model(record: dict, cell: dict, shifts: Shifts) -> CellModel:
-    """Build one cell's aged model with every arc that the tables hold."""
-    arcs = cell["arcs"]
-
-    # Take each pin's capacitance over all its arcs and states
-    inputs = []
+def input_pins(record: dict, cell: dict, shifts: Shifts) -> list[InputPin]:
+    """Give each input the largest aged rise and fall capacitance over all its arcs and states."""
+    pins = []
     for pin in cell["inputs"]:
-        rise = fall = 0.0
+        rises, falls = [], []
         for arc in cell["arcs"]:
             if arc["related_pin"] != pin:
                 continue
             for state in arc["states"]:
-                state_rise, state_fall = aged_capacitance(record, state, shifts)
-                rise, fall = max(rise, state_rise), max(fall, state_fall)
-        if rise <= 0.0 or fall <= 0.0:
-            raise TablesError(f"{cell['name']} pin {pin} has no capacitance in the tables")
-        inputs.append(InputPin(pin, max(rise, fall), rise, fall))
+                rise, fall = aged_capacitance(record, state, shifts)
+                rises += [] if rise is None else [rise]
+                falls += [] if fall is None else [fall]
+        lacking = [direction for direction, found in (("rise", rises), ("fall", falls)) if not found or max(found) <= 0.0]
+        if lacking:
+            raise TablesError(f"{cell['name']} pin {pin} has no {' or '.join(lacking)} capacitance in the tables")
+        rise, fall = max(rises), max(falls)
+        pins.append(InputPin(pin, max(rise, fall), rise, fall))
+    return pins
 
-    # Gather the groups of each output
-    outputs = []
+
+def output_pins(record: dict, cell: dict, shifts: Shifts) -> list[OutputPin]:
+    """Give each output its aged groups, and a three-state output its aged capacitance."""
+    pins = []
     for output in cell["outputs"]:
         timing = []
-        for arc in arcs:
+        for arc in cell["arcs"]:
             if arc["output"] == output["name"]:
                 timing += [group for _, group in groups(record, cell, arc, shifts)]
         if not timing:
             raise TablesError(f"{cell['name']} output {output['name']} has no arc in the tables")
-        outputs.append(OutputPin(output["name"], output["function"], max_capacitance=output["max_capacitance"], timing=timing))
-    notes = [f"{cell['cell']} {arc_label(arc)}: {arc['note']}" for arc in arcs if arc.get("note")]
-    return CellModel(cell["name"], cell["area"], inputs, outputs, "; ".join(notes))
+        pin = OutputPin(output["name"], output["function"], max_capacitance=output["max_capacitance"], timing=timing)
+        if "three_state" in output:
+            pin.three_state = output["three_state"]
+            pin.capacitance = aged_figure(record, output["capacitance"], shifts)
+        pins.append(pin)
+    return pins
+
+
+def cell_models(record: dict, shifts: Shifts, names: Iterable[str] | None = None) -> list[CellModel]:
+    """Build the Liberty models of the record's cells, or of the cells named, at one age's shifts.
+
+    This is the one place that models are built, for the fresh library at
+    Shifts(0.0, 0.0) as for every aged one. Cells keep the record's order.
+    """
+    known = [cell["name"] for cell in record["cells"]]
+    if names is not None:
+        names = set(names)
+        unknown = sorted(names - set(known))
+        if unknown:
+            raise TablesError(f"the tables hold no cell {', '.join(unknown)}")
+    chosen = [cell for cell in record["cells"] if names is None or cell["name"] in names]
+    if not chosen:
+        raise TablesError("no cell of the tables is named")
+
+    # Model each cell with every arc that the tables hold
+    models = []
+    for cell in chosen:
+        inputs = input_pins(record, cell, shifts)
+        outputs = output_pins(record, cell, shifts)
+        notes = [f"{cell['cell']} {arc_label(arc)}: {arc['note']}" for arc in cell["arcs"] if arc.get("note")]
+        models.append(CellModel(cell["name"], cell["area"], inputs, outputs, "; ".join(notes)))
+    return models
 
 
 def derate_rows(record: dict, shifts: Shifts, cells: set[str]) -> list[dict]:
@@ -236,7 +434,7 @@ def derate_rows(record: dict, shifts: Shifts, cells: set[str]) -> list[dict]:
             for (when, fresh), (_, aged) in zip(fresh_groups, aged_groups):
                 for kind in TABLE_KINDS:
                     before, after = getattr(fresh, kind), getattr(aged, kind)
-                    if before is None:
+                    if before is None or isinstance(before, ScalarTable):
                         continue
                     for i, slew in enumerate(before.slews):
                         for k, load in enumerate(before.loads):

@@ -225,6 +225,18 @@ class Arc:
     timing_sense: str
     states: list[SideState] = field(default_factory=list)
     timing_type: str = "combinational"
+    # Hold the side inputs of each edge, first then second, where the edges differ in them
+    edges: list[dict[str, int]] = field(default_factory=list)
+
+    @property
+    def kind(self) -> str:
+        """Name the arc's kind, as its label ends: enable, disable or none."""
+        return {"three_state_enable": "enable", "three_state_disable": "disable"}.get(self.timing_type, "")
+
+    @property
+    def label(self) -> str:
+        """Name the arc as PIN-OUTPUT, with its kind after a three-state arc."""
+        return f"{self.related_pin}-{self.output}" + (f"-{self.kind}" if self.kind else "")
 
 
 def when_string(values: dict[str, int]) -> str:
@@ -377,3 +389,28 @@ def three_state_arcs(function: str, three_state: str, inputs: list[str], output:
             f"function {function!r} with three_state {three_state!r} of {output} gives no arc"
         )
     return arcs
+
+
+def paired_edges(arc: Arc, function: str) -> Arc:
+    """Give a three-state enable or disable arc one state, whose two edges the output's level tells apart.
+
+    The first edge fills the rise tables and the second the fall tables. An
+    enable edge rises where the function is 1 once the output is on. A
+    disable edge fills cell_rise (0 to Z) where the function was 0 before it,
+    and cell_fall (1 to Z) where it was 1. A cell with more than one side
+    state for one level is refused, since one group holds one edge of each.
+    """
+    if arc.kind not in ("enable", "disable"):
+        raise ValueError(f"{arc.label} is not a three-state enable or disable arc")
+    expression = parse(function)
+    by_level: dict[int, list[SideState]] = {0: [], 1: []}
+    for state in arc.states:
+        by_level[evaluate(expression, {**state.values, arc.related_pin: 0})].append(state)
+    if len(by_level[0]) != 1 or len(by_level[1]) != 1:
+        raise ValueError(
+            f"{arc.label} has {len(by_level[1])} side states with the output high and {len(by_level[0])} with it low, not one each"
+        )
+    rising, falling = (1, 0) if arc.kind == "enable" else (0, 1)
+    edges = [dict(by_level[rising][0].values), dict(by_level[falling][0].values)]
+    state = SideState({}, "", "", arc.timing_sense)
+    return Arc(arc.related_pin, arc.output, arc.timing_sense, [state], arc.timing_type, edges)

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import csv
 import json
 import math
 from dataclasses import dataclass, field
@@ -13,9 +12,8 @@ import numpy as np
 from wearpath import arcs as arcs_module
 from wearpath import decks, netlist
 from wearpath.kit import Cell, Header, InputError, Kit
-from wearpath.liberty import CellModel, InputPin, OutputPin, TimingGroup
 from wearpath.ngspice import Job, MeasureFailed, Runner, SimulationError
-from wearpath.table import Table, slowest
+from wearpath.table import Table
 
 # Start each axis with this many points, spaced geometrically over the kit's range
 GRID_POINTS = 7
@@ -45,6 +43,9 @@ SIGNIFICANT = 4
 FIRST_ROW_POINTS = 400.0
 
 QUANTITIES = ("delay_first", "delay_second", "transition_first", "transition_second")
+
+# Start a three-state output's load index this far above its own capacitance, in pF, as the kit does
+INDEX_ABOVE_OUTPUT_PF = 0.0005
 
 # Guess these of a new point, in the order that a deck's guesses take
 GUESSED = ("transition_first", "transition_second", "delay_first", "delay_second")
@@ -86,10 +87,16 @@ class ArcWork:
     done: bool = False
     rejected: str = ""
     note: str = ""
+    # Take this capacitance in pF off every load index, where the index holds the output's own capacitance
+    offset: float = 0.0
 
     @property
     def label(self) -> str:
-        return f"{self.cell.base} {self.arc.related_pin}-{self.arc.output}"
+        return f"{self.cell.base} {self.arc.label}"
+
+    @property
+    def quantities(self) -> tuple[str, ...]:
+        return quantities(self.arc.timing_type)
 
     def missing(self, points, conditions) -> list[tuple[float, float]]:
         """List the points that lack a condition."""
@@ -166,20 +173,32 @@ def miss_ratio(predicted: float, simulated: float) -> float:
     return abs(predicted - simulated) / allowed
 
 
-def table_kinds(sense: str) -> dict[str, str]:
-    """Name the table that each edge's delay and transition fills in a state of this sense."""
-    first, second = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
-    return {
+def quantities(timing_type: str = "combinational") -> tuple[str, ...]:
+    """Name the quantities that an arc of this type measures; a disable edge has a delay alone."""
+    return QUANTITIES[:2] if timing_type == "three_state_disable" else QUANTITIES
+
+
+def table_kinds(sense: str, timing_type: str = "combinational") -> dict[str, str]:
+    """Name the table that each edge's delay and transition fills in a state of this sense and arc type.
+
+    A combinational state's first edge is the input's rise. A three-state
+    deck orders its edges by the output instead, so the first fills the rise
+    tables whatever the sense.
+    """
+    rises_first = sense == "positive_unate" or timing_type != "combinational"
+    first, second = ("rise", "fall") if rises_first else ("fall", "rise")
+    kinds = {
         "delay_first": f"cell_{first}",
         "delay_second": f"cell_{second}",
         "transition_first": f"{first}_transition",
         "transition_second": f"{second}_transition",
     }
+    return {quantity: kinds[quantity] for quantity in quantities(timing_type)}
 
 
-def missed_table(sense: str, quantity: str, condition: str) -> str:
+def missed_table(sense: str, quantity: str, condition: str, timing_type: str = "combinational") -> str:
     """Name the table and condition of a miss, as the fresh cell_rise or the nmos50 change of cell_rise."""
-    kinds = table_kinds(sense)
+    kinds = table_kinds(sense, timing_type)
     if condition == decks.FRESH[0]:
         return f"the fresh {kinds[quantity]}"
     return f"the {condition} change of {kinds[quantity]}"
@@ -207,7 +226,7 @@ def refine(work: ArcWork) -> bool:
         for k, load_middle in enumerate(load_mids):
             y = (load_middle - loads[k]) / (loads[k + 1] - loads[k])
             for state in range(len(work.arc.states)):
-                for quantity in QUANTITIES:
+                for quantity in work.quantities:
                     for condition in decks.CONDITIONS:
                         def f(s, l):
                             value = work.value(s, l, state, condition[0], quantity)
@@ -222,7 +241,7 @@ def refine(work: ArcWork) -> bool:
                             + x * y * f(slews[i + 1], loads[k + 1])
                         )
                         ratio = miss_ratio(predicted, f(slew_middle, load_middle))
-                        what = missed_table(work.arc.states[state].sense, quantity, condition[0])
+                        what = missed_table(work.arc.states[state].sense, quantity, condition[0], work.arc.timing_type)
                         if ratio > slew_worst[i]:
                             slew_worst[i], slew_what[i] = ratio, what
                         if ratio > load_worst[k]:
@@ -265,6 +284,8 @@ class Characterizer:
         self.header: Header = kit.header(corner)
         self.process = corner.split("_")[0]
         self.left_out: dict[str, str] = {}
+        # Keep each three-state output's own capacitance in pF by condition, by cell name and output
+        self.output_capacitance: dict[tuple[str, str], dict[str, float]] = {}
         netlist.flavour(flavour)
 
     def arcs(self, cell: Cell) -> list[arcs_module.Arc]:
@@ -274,9 +295,56 @@ class Characterizer:
             pin = cell.pins[output]
             if pin.function is None:
                 raise InputError(f"{cell.name} output {output} has no function")
-            if pin.three_state:
-                raise InputError(f"{cell.name} output {output} is three-state, which this stage does not build yet")
-            found += arcs_module.arcs_for(pin.function, cell.inputs, output)
+            if not pin.three_state:
+                found += arcs_module.arcs_for(pin.function, cell.inputs, output)
+                continue
+
+            # Give each enable and disable arc one state, whose edges the output's level tells apart
+            for arc in arcs_module.three_state_arcs(pin.function, pin.three_state, cell.inputs, output):
+                found.append(arc if arc.kind == "" else arcs_module.paired_edges(arc, pin.function))
+        return found
+
+    def stack_currents(self, cell: Cell, output: str) -> list[list[tuple[str, str, str]]]:
+        """Name the current vectors of the rail devices of the stacks that drive an output, NMOS then PMOS.
+
+        A stack is every device of one polarity that a channel path of that
+        polarity joins to the output without passing a rail. Its rail devices
+        are those with a channel terminal on the rail, whose current stops when
+        the stack turns off. The data devices next to the output stay on and keep
+        charging the stack's inner node from the output, so their current is no
+        measure of the stack turning off (seen on ebufn_2: 400 ps against 15 ps).
+        ngspice gives each finger's drain current as a magnitude, positive
+        whichever terminal the kit writes as the drain and whichever way it flows
+        (seen on ebufn_2's X1 and X11). Each term therefore gives the current
+        vector, the inner node's voltage vector and the voltage across the
+        channel from the rail's side, whose sign gives the current's. A fast
+        input edge couples into the inner node and reverses the rail current
+        for a moment, which an unsigned sum shows as a second bump.
+        """
+        found = []
+        for polarity, rail in (("n", "VGND"), ("p", "VPWR")):
+            devices = [t for t in cell.transistors if t.polarity == polarity]
+            reached, frontier = {output}, [output]
+            while frontier:
+                node = frontier.pop()
+                for t in devices:
+                    for here, there in ((t.drain, t.source), (t.source, t.drain)):
+                        if here == node and there not in reached and there not in ("VGND", "VPWR"):
+                            reached.add(there)
+                            frontier.append(there)
+            rails = [
+                t for t in devices
+                if rail in (t.drain, t.source) and ({t.drain, t.source} - {rail}) & reached
+            ]
+            if not rails:
+                raise InputError(f"{cell.name} has no {polarity.upper()}MOS stack from {output} to {rail}")
+            # Sign each finger's current by its channel's voltage, so that a reversed current counts below zero
+            terms = []
+            for t in rails:
+                inner = f"v(xdut.{(t.source if t.drain == rail else t.drain).lower()})"
+                across = f"{self.header.voltage:g} - {inner}" if polarity == "p" else inner
+                terms.append((f"@m.xdut.{t.name.lower()}.m{netlist.device_model(t, self.flavour)[0]}[id]", inner, across))
+            found.append(terms)
         return found
 
     def deck(
@@ -335,6 +403,10 @@ class Characterizer:
             nmos_sources=netlist.sources(cell, "n"),
             pmos_sources=netlist.sources(cell, "p"),
             conditions=conditions,
+            mode=arc.kind or "combinational",
+            edge_sides=[{pin: sides[pin] for pin in side} for sides in arc.edges],
+            load_offset=work.offset,
+            stack_currents=self.stack_currents(cell, arc.output) if arc.kind == "disable" else [],
             **options,
         )
 
@@ -347,8 +419,13 @@ class Characterizer:
         return len(work.cell.transistors) * len(work.arc.states) * sum(per_row)
 
     def guesses(self, work: ArcWork, deck: decks.ArcDeck) -> dict:
-        """Guess the transitions and delays of every entry that earlier rounds bracket or simulate."""
+        """Guess the transitions and delays of every entry that earlier rounds bracket or simulate.
+
+        A disable deck takes its step from the input ramp and needs none.
+        """
         found = {}
+        if deck.mode == "disable":
+            return found
         for state in range(len(work.arc.states)):
             for condition, point in deck.entries():
                 guess = work.guess(state, deck.conditions[condition][0], point)
@@ -381,7 +458,7 @@ class Characterizer:
                 # Check each edge's final step against its rule, on the linear transition the deck refined it by
                 # A step shared with the point's first condition may lie up to the step margin over the rule.
                 first_steps.setdefault((state_index, slew, load), row)
-                if deck.fixed_step is None:
+                if deck.fixed_step is None and deck.mode != "disable":
                     for edge in ("first", "second"):
                         bound, what = abs(row[f"linear_transition_{edge}"]), "transition"
                         if charge_here and row["slew"] < bound:
@@ -401,20 +478,36 @@ class Characterizer:
                                 f"above 1/{deck.step_divisor:g} of its {what} after {int(row[f'tries_{edge}'])} tries"
                             )
 
-                # Check the output against the function
-                rises_first = row["transition_first"] > 0
-                if rises_first != (state.sense == "positive_unate") or (row["transition_second"] > 0) == rises_first:
-                    raise MeasureFailed(
-                        f"{work.label}: in state {state.when or 'none'} the output moves against the function"
-                    )
+                # Check the output against the function, or that a disabled stack carried current before its edge
+                if deck.mode == "disable":
+                    for edge in ("first", "second"):
+                        before, after = row[f"before_{edge}"], row[f"after_{edge}"]
+                        if not before > 0.0:
+                            raise MeasureFailed(
+                                f"{work.label}: the stack of the {edge} edge at slew {slew:g} ns, load {load:g} pF "
+                                f"carried {before:.3g} A before the edge"
+                            )
+                        if not abs(after) < decks.STACK_SHARE * before:
+                            raise MeasureFailed(
+                                f"{work.label}: the stack of the {edge} edge at slew {slew:g} ns, load {load:g} pF "
+                                f"still carried {after:.3g} A of {before:.3g} A at the end of its window"
+                            )
+                else:
+                    rises_first = row["transition_first"] > 0
+                    expected = state.sense == "positive_unate" or deck.mode == "enable"
+                    if rises_first != expected or (row["transition_second"] > 0) == rises_first:
+                        raise MeasureFailed(
+                            f"{work.label}: in state {state.when or 'none'} the output moves against the function"
+                        )
                 values = {
                     "delay_first": row["delay_first"] * 1e9,
                     "delay_second": row["delay_second"] * 1e9,
-                    "transition_first": abs(row["transition_first"]) * 1e9,
-                    "transition_second": abs(row["transition_second"]) * 1e9,
                     "step_first": row["step_first"],
                     "step_second": row["step_second"],
                 }
+                if deck.mode != "disable":
+                    values["transition_first"] = abs(row["transition_first"]) * 1e9
+                    values["transition_second"] = abs(row["transition_second"]) * 1e9
 
                 # Take the capacitance from the charge point alone, in every condition, whose step resolves the input ramp
                 if charge_here:
@@ -427,16 +520,95 @@ class Characterizer:
                 work.time_points += row["points_first"] + row["points_second"]
                 work.rows_stored += 1
 
-    def characterize(self, names: list[str]) -> tuple[list[CellModel], list[ArcWork]]:
-        """Characterise cells and return their models and the work of every arc."""
+    def output_capacitance_deck(self, cell: Cell, output: str) -> decks.OutputCapacitanceDeck:
+        """Describe the deck that drives a three-state output by a ramp while the cell holds it off.
+
+        Every level of the other inputs that the function and three_state read
+        is a state, with the output off, and the ramp's slew is the middle of
+        the cell's slew axis.
+        """
+        pin = cell.pins[output]
+        used = arcs_module.variables(pin.function) | arcs_module.variables(pin.three_state)
+        states = []
+        for bits in range(2 ** len(cell.inputs)):
+            values = {name: (bits >> k) & 1 for k, name in enumerate(reversed(cell.inputs))}
+            if all(values[name] == 0 for name in cell.inputs if name not in used):
+                if arcs_module.evaluate(pin.three_state, values):
+                    states.append(values)
+        if not states:
+            raise InputError(f"{cell.name} output {output} is never off")
+        header = self.header
+        slews = geometric_axis(*cell.slew_range, GRID_POINTS)
+        return decks.OutputCapacitanceDeck(
+            cell_name=netlist.cell_name(cell, self.flavour),
+            flavour=self.flavour,
+            corner=self.corner,
+            output=output,
+            subcircuit=netlist.subcircuit(cell, self.flavour),
+            ports=cell.ports,
+            side_pins=list(cell.inputs),
+            states=states,
+            slew=slews[GRID_POINTS // 2],
+            model_library=str(self.kit.model_library),
+            process=self.process,
+            temperature=header.temperature,
+            vdd=header.voltage,
+            slew_span=header.fraction("slew_upper_threshold_pct_rise") - header.fraction("slew_lower_threshold_pct_rise"),
+            nmos_sources=netlist.sources(cell, "n"),
+            pmos_sources=netlist.sources(cell, "p"),
+        )
+
+    def output_capacitances(self, cells: list[Cell]) -> dict[tuple[str, str], dict[str, float]]:
+        """Measure every three-state output's own capacitance in pF in each condition, the largest over states and edges."""
+        wanted = [(cell, output) for cell in cells for output in cell.outputs if cell.pins[output].three_state]
+        if not wanted:
+            return {}
+        built = [self.output_capacitance_deck(cell, output) for cell, output in wanted]
+        jobs = [
+            Job(f"{cell.base} {output} capacitance", decks.render_output_capacitance(deck), deck.row_count)
+            for (cell, output), deck in zip(wanted, built)
+        ]
+        print(f"characterize: {len(jobs)} output capacitance decks", flush=True)
+        found = {}
+        for (cell, output), deck, result in zip(wanted, built, self.runner.run(jobs)):
+            if isinstance(result, SimulationError):
+                raise result
+            if len(result) != deck.row_count:
+                raise SimulationError(f"{cell.base} {output} capacitance: {len(result)} rows for {deck.row_count}")
+            values = {}
+            for index, row in enumerate(result):
+                expected = (index // len(deck.conditions), index % len(deck.conditions))
+                if (int(row["state"]), int(row["condition"])) != expected:
+                    raise SimulationError(f"{cell.base} {output} capacitance: row {index} is out of order")
+                name = deck.conditions[expected[1]][0]
+                for edge in ("first", "second"):
+                    value = abs(row[f"charge_{edge}"]) / deck.vdd * 1e12
+                    values[name] = max(values.get(name, 0.0), value)
+            for name, value in values.items():
+                if not value > 0.0:
+                    raise SimulationError(f"{cell.base} {output} capacitance is {value:g} pF in {name}")
+            found[(cell.name, output)] = values
+            print(f"characterize: {cell.base} {output} capacitance {values['fresh'] * 1e3:.4f} fF", flush=True)
+        return found
+
+    def characterize(self, names: list[str]) -> list[ArcWork]:
+        """Characterise cells and return the work of every arc.
+
+        A three-state output's own capacitance is measured first, since its
+        tables index the whole net: the load index starts 0.5 fF above that
+        capacitance, and each deck loads the output by the index less it.
+        """
         cells = [self.kit.cell(name, self.corner) for name in names]
+        self.output_capacitance = self.output_capacitances(cells)
         works = []
         for cell in cells:
             slews = geometric_axis(*cell.slew_range, GRID_POINTS)
-            loads = geometric_axis(*cell.load_range, GRID_POINTS)
             for arc in self.arcs(cell):
+                offset = self.output_capacitance.get((cell.name, arc.output), {}).get(decks.FRESH[0], 0.0)
+                low = offset + INDEX_ABOVE_OUTPUT_PF if offset else cell.load_range[0]
+                loads = geometric_axis(low, cell.load_range[1], GRID_POINTS)
                 centre = (slews[GRID_POINTS // 2], loads[GRID_POINTS // 2])
-                works.append(ArcWork(cell, arc, list(slews), list(loads), centre))
+                works.append(ArcWork(cell, arc, list(slews), list(loads), centre, offset=offset))
         print(f"characterize: {len(cells)} cells, {len(works)} arcs, {self.flavour}, {self.corner}", flush=True)
 
         # Simulate and refine until no arc grows
@@ -453,7 +625,7 @@ class Characterizer:
                     continue
                 deck = self.deck(work, every + centres, decks.CONDITIONS, shifted_points=shifted)
                 deck.guesses = self.guesses(work, deck)
-                text = decks.render_arc(deck)
+                text = decks.render(deck)
                 jobs.append(Job(f"{work.label} round {work.rounds + 1}", text, deck.row_count))
                 pending.append((work, deck))
 
@@ -489,76 +661,61 @@ class Characterizer:
                 )
 
         # Leave out cells that cannot be modelled
-        models = []
         self.left_out = {}
         for cell in cells:
-            try:
-                models.append(self.model(cell, [w for w in works if w.cell is cell]))
-            except SimulationError as problem:
-                self.left_out[cell.name] = str(problem)
+            problem = self.unmodelled(cell, [w for w in works if w.cell is cell])
+            if problem:
+                self.left_out[cell.name] = problem
                 print(f"characterize: {cell.name} left out of the library: {problem}", flush=True)
-        return models, works
+        return works
+
+    def unmodelled(self, cell: Cell, works: list[ArcWork]) -> str:
+        """Say why a cell cannot be modelled, or give an empty text: every pin needs a rise and a fall capacitance."""
+        for pin in cell.inputs:
+            found = [[], []]
+            for work in works:
+                if work.arc.related_pin != pin or work.rejected:
+                    continue
+                for state in range(len(work.arc.states)):
+                    for edge, value in enumerate(self.capacitance(work, state, decks.FRESH[0])):
+                        if value is not None:
+                            found[edge].append(value)
+            if not found[0] or not found[1]:
+                return f"{cell.name} pin {pin} has no measured {'rise' if not found[0] else 'fall'} capacitance (its arcs rejected)"
+        return ""
+
+    def capacitance(self, work: ArcWork, state: int, condition: str) -> list[float | None]:
+        """Give a state's input rise and fall capacitance in pF at the arc's centre, None where its deck has no such edge.
+
+        An enable deck lets the input fall in both edges and a disable deck lets
+        it rise in both, so each gives one direction, the larger of its edges.
+        """
+        values = work.points[work.centre][(state, condition)]
+        first, second = values["capacitance_first"], values["capacitance_second"]
+        if work.arc.kind == "enable":
+            return [None, max(first, second)]
+        if work.arc.kind == "disable":
+            return [max(first, second), None]
+        return [first, second]
 
     def tables(self, work: ArcWork, state: int, condition: str = "fresh") -> dict[str, Table]:
-        """Form the four tables of one state from the first and second edges."""
+        """Form the tables of one state from the first and second edges."""
         slews = np.array(work.slews)
         loads = np.array(work.loads)
 
         def grid(quantity):
             return np.array([[work.value(s, l, state, condition, quantity) for l in work.loads] for s in work.slews])
 
-        kinds = table_kinds(work.arc.states[state].sense)
-        return {kinds[quantity]: Table(slews, loads, grid(quantity)) for quantity in QUANTITIES}
+        kinds = table_kinds(work.arc.states[state].sense, work.arc.timing_type)
+        return {kinds[quantity]: Table(slews, loads, grid(quantity)) for quantity in work.quantities}
 
-    def groups(self, work: ArcWork) -> list[TimingGroup]:
-        """Write one group per side state and a group without when that takes the slowest."""
-        arc = work.arc
-        per_state = [self.tables(work, k) for k in range(len(arc.states))]
-        groups = []
-        if len(arc.states) > 1:
-            for state, tables in zip(arc.states, per_state):
-                groups.append(
-                    TimingGroup(arc.related_pin, state.sense, arc.timing_type, state.when, state.sdf_cond, **tables)
-                )
-        merged = {kind: slowest([tables[kind] for tables in per_state]) for kind in per_state[0]}
-        groups.append(TimingGroup(arc.related_pin, arc.timing_sense, arc.timing_type, **merged))
-        return groups
+    def record(self, works: list[ArcWork], command: str) -> dict:
+        """Give every modelled cell's per-state tables in all three conditions, as the age stage and the library writer read them.
 
-    def model(self, cell: Cell, works: list[ArcWork]) -> CellModel:
-        """Build the Liberty model of a cell from its arcs."""
-        inputs = []
-        for pin in cell.inputs:
-            rise = fall = 0.0
-            for work in works:
-                if work.arc.related_pin != pin or work.rejected:
-                    continue
-                point = work.points[work.centre]
-                for state in range(len(work.arc.states)):
-                    values = point[(state, "fresh")]
-                    rise = max(rise, values["capacitance_first"])
-                    fall = max(fall, values["capacitance_second"])
-            if rise <= 0.0 or fall <= 0.0:
-                raise SimulationError(f"{cell.name} pin {pin} has no measured capacitance (all its arcs rejected)")
-            inputs.append(InputPin(pin, max(rise, fall), rise, fall))
-
-        outputs = []
-        for output in cell.outputs:
-            groups = []
-            for work in works:
-                if work.arc.output == output and not work.rejected:
-                    groups += self.groups(work)
-            outputs.append(
-                OutputPin(output, cell.pins[output].function, max_capacitance=cell.load_range[1], timing=groups)
-            )
-        notes = [f"{w.label}: {w.note}" for w in works if w.note]
-        return CellModel(netlist.cell_name(cell, self.flavour), cell.area, inputs, outputs, "; ".join(notes))
-
-    def write_tables(self, works: list[ArcWork], path: Path, command: str) -> None:
-        """Write every modelled cell's per-state tables in all three conditions as JSON, for the age stage.
-
-        Each arc keeps its axes, every point it simulated, and per state the
-        four tables and the capacitance point's rise and fall capacitance in
-        every condition. Cells left out of the library and rejected arcs are
+        Each arc keeps its axes, every point it simulated, and per state its
+        tables and the capacitance point's rise and fall capacitance in every
+        condition. A three-state output keeps its own capacitance, which its
+        load index holds. Cells left out of the library and rejected arcs are
         not written.
         """
         cells = []
@@ -571,7 +728,6 @@ class Characterizer:
             for work in cell_works:
                 states = []
                 for index, state in enumerate(work.arc.states):
-                    centre = work.points[work.centre]
                     states.append(
                         {
                             "when": state.when,
@@ -581,36 +737,42 @@ class Characterizer:
                                 name: {kind: table.values.tolist() for kind, table in self.tables(work, index, name).items()}
                                 for name, _, _ in decks.CONDITIONS
                             },
-                            "capacitance": {
-                                name: [centre[(index, name)]["capacitance_first"], centre[(index, name)]["capacitance_second"]]
-                                for name, _, _ in decks.CONDITIONS
-                            },
+                            "capacitance": {name: self.capacitance(work, index, name) for name, _, _ in decks.CONDITIONS},
                         }
                     )
-                arcs.append(
-                    {
-                        "related_pin": work.arc.related_pin,
-                        "output": work.arc.output,
-                        "timing_type": work.arc.timing_type,
-                        "timing_sense": work.arc.timing_sense,
-                        "slews": work.slews,
-                        "loads": work.loads,
-                        "centre": list(work.centre),
-                        "simulated": sorted([list(point) for point in work.points]),
-                        "note": work.note,
-                        "states": states,
-                    }
-                )
+                entry = {
+                    "related_pin": work.arc.related_pin,
+                    "output": work.arc.output,
+                    "timing_type": work.arc.timing_type,
+                    "timing_sense": work.arc.timing_sense,
+                    "slews": work.slews,
+                    "loads": work.loads,
+                    "centre": list(work.centre),
+                    "simulated": sorted([list(point) for point in work.points]),
+                    "note": work.note,
+                    "states": states,
+                }
+                if work.arc.edges:
+                    entry["edge_sides"] = [dict(sides) for sides in work.arc.edges]
+                arcs.append(entry)
+            outputs = []
+            for output in cell.outputs:
+                entry = {"name": output, "function": cell.pins[output].function, "max_capacitance": cell.load_range[1]}
+                own = self.output_capacitance.get((cell.name, output))
+                if own is not None:
+                    # Give the largest external load, since the index holds the output's own capacitance
+                    entry["max_capacitance"] = rounded(cell.load_range[1] - own[decks.FRESH[0]])
+                    entry["three_state"] = cell.pins[output].three_state
+                    entry["capacitance"] = {name: own[name] for name, _, _ in decks.CONDITIONS}
+                    entry["load_offset"] = own[decks.FRESH[0]]
+                outputs.append(entry)
             cells.append(
                 {
                     "cell": cell.base,
                     "name": netlist.cell_name(cell, self.flavour),
                     "area": cell.area,
                     "inputs": cell.inputs,
-                    "outputs": [
-                        {"name": output, "function": cell.pins[output].function, "max_capacitance": cell.load_range[1]}
-                        for output in cell.outputs
-                    ],
+                    "outputs": outputs,
                     "models": {
                         polarity: sorted({netlist.device_model(t, self.flavour)[0] for t in cell.transistors if t.polarity == polarity})
                         for polarity in ("n", "p")
@@ -618,7 +780,7 @@ class Characterizer:
                     "arcs": arcs,
                 }
             )
-        record = {
+        return {
             "flavour": self.flavour,
             "corner": self.corner,
             "command": command,
@@ -626,6 +788,9 @@ class Characterizer:
             "cells": cells,
             "left_out": self.left_out,
         }
+
+    def write_tables(self, record: dict, path: Path) -> None:
+        """Write the record of every modelled cell's tables as JSON, for the library writer and the age stage."""
         path.parent.mkdir(parents=True, exist_ok=True)
         partial = path.with_name(path.name + ".partial")
         partial.write_text(json.dumps(record, indent=1) + "\n")

@@ -104,6 +104,7 @@ def output_lock(build: Path):
 
 def characterize(args: argparse.Namespace) -> int:
     """Characterise cells fresh, and write their Liberty and their tables in the fresh and shifted conditions."""
+    from wearpath import ageing
     from wearpath.characterize import Characterizer
     from wearpath.kit import Kit
     from wearpath.liberty import write_library
@@ -121,25 +122,32 @@ def characterize(args: argparse.Namespace) -> int:
     prepare_build(build)
     with Runner(build, args.jobs) as runner:
         characterizer = Characterizer(kit, args.flavour, args.corner, runner, build)
-        models, works = characterizer.characterize(args.cells)
+        works = characterizer.characterize(args.cells)
     for cell_name, reason in characterizer.left_out.items():
         print(f"characterize: {cell_name} is not in the library: {reason}", flush=True)
-    if not models:
+
+    # Gather the record of the cells that could be modelled
+    command = f"wearpath characterize --flavour {args.flavour} --corner {args.corner} --cells " + " ".join(
+        shlex.quote(c) for c in args.cells
+    )
+    record = characterizer.record(works, command)
+    if not record["cells"]:
         raise SimulationError("no cell could be modelled, so no library was written")
 
     # Write the outputs as one set
     folder = build / "lib" / "fresh" / args.corner
     name = f"wearpath_{args.flavour}"
     prefix = flavour(args.flavour)["prefix"]
-    command = f"wearpath characterize --flavour {args.flavour} --corner {args.corner} --cells " + " ".join(
-        shlex.quote(c) for c in args.cells
-    )
     rejected = [w for w in works if w.rejected]
     listing = folder / f"rejected_{args.flavour}.txt"
     report = folder / f"grids_{args.flavour}.txt"
     sensitivity = build / "sensitivity" / args.corner / args.flavour
     tables = build / "tables" / args.corner / f"{args.flavour}.json"
     with output_lock(build), OutputSet(build) as outputs:
+        # Build the fresh models from the tables as written, as the age stage builds its own
+        characterizer.write_tables(record, outputs.path(tables))
+        stored, _ = ageing.read_tables(outputs.path(tables))
+        models = ageing.cell_models(stored, ageing.Shifts(0.0, 0.0))
         write_library(outputs.path(folder / f"{name}.lib"), name, characterizer.header, models, command)
 
         # Replace this flavour's samples, and drop the sensitivity results made from its earlier tables
@@ -150,11 +158,10 @@ def characterize(args: argparse.Namespace) -> int:
                 outputs.remove(stale)
         for model in models:
             write_library(outputs.path(folder / "cells" / f"{model.name}.lib"), name, characterizer.header, [model], command)
-        characterizer.write_tables(works, outputs.path(tables), command)
 
         # List rejected arcs in the pending list's form
         outputs.path(listing).write_text(
-            "".join(f"arc:{w.cell.name}/{w.arc.related_pin}-{w.arc.output}  {w.rejected}\n" for w in rejected)
+            "".join(f"arc:{w.cell.name}/{w.arc.label}  {w.rejected}\n" for w in rejected)
         )
 
         # Summarise the grids
@@ -360,7 +367,7 @@ def age(args: argparse.Namespace) -> int:
             kept = [cell for cell in record["cells"] if cell["name"] not in left]
             if not kept:
                 raise SimulationError(f"every cell is left out of {age_name}, so no library was written")
-            cells = [ageing.cell_model(record, cell, shifts) for cell in kept]
+            cells = ageing.cell_models(record, shifts, {cell["name"] for cell in kept})
             folder = build / "lib" / age_name / args.corner
             write_library(outputs.path(folder / f"{name}.lib"), name, header, cells, command, comments)
             derates = ageing.derate_rows(record, shifts, {cell["name"] for cell in kept})

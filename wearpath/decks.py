@@ -39,6 +39,30 @@ CROSSING_SAMPLES = 6
 # Start the first edge after the operating point has settled in the source.
 START_SECONDS = 20e-12
 
+# Release an enabled output's hold over this window before the first edge, in s
+HOLD_UNTIL_SECONDS = 5e-12
+RELEASE_SECONDS = 10e-12
+
+# Pull a disabled output through this resistance to the rail opposite to its driven level, in ohm.
+# The weak hvt stack holds Z at 1.03 V and 0.25 V against 10 kOhm, so the pull is ten times that.
+PULL_OHMS = 100e3
+
+# End a disable delay where the driving stack's current falls to this share of its value before the edge
+STACK_SHARE = 0.1
+
+# Step a disable edge by this many steps over its input ramp, times the step divisor over its default
+DISABLE_RAMP_STEPS = 200
+
+# Run a disable edge this long past twice its input ramp, in s
+DISABLE_TAIL_SECONDS = 100e-12
+
+# Measure an output's own capacitance over a ramp of this many steps, and integrate this many ramps
+CAPACITANCE_RAMP_STEPS = 200
+CAPACITANCE_WINDOW_RAMPS = 4
+
+# Name the kinds of arc deck
+MODES = ("combinational", "enable", "disable")
+
 # Name the conditions of a characterisation deck: (name, NMOS shift V, PMOS shift V).
 FRESH = ("fresh", 0.0, 0.0)
 NMOS_50 = ("nmos50", 0.05, 0.0)
@@ -99,6 +123,15 @@ class ArcDeck:
     initial_transition: float | None = None
     # Set ngspice's trtol, the truncation error's factor
     truncation: float = TRUNCATION
+    # Tell a combinational deck from a three-state enable or disable deck
+    mode: str = "combinational"
+    # Hold the side inputs of each edge, first then second, in a three-state deck
+    edge_sides: list[dict[str, int]] = field(default_factory=list)
+    # Take this capacitance in pF off every load, where the index holds the output's own capacitance
+    load_offset: float = 0.0
+    # Give the driving stack's rail fingers of each edge, in a disable deck, as (current vector, inner node's
+    # voltage vector, voltage across the channel from the rail's side)
+    stack_currents: list[list[tuple[str, str, str]]] = field(default_factory=list)
 
     def entries(self) -> list[tuple[int, tuple[float, float]]]:
         """List (condition index, point) in the deck's run order, condition by condition."""
@@ -145,8 +178,52 @@ def neighbours(points: list[tuple[float, float]]) -> list[int]:
     return found
 
 
+def connections(deck: ArcDeck) -> str:
+    """Connect the cell's ports to the bench nodes."""
+    nodes = []
+    for port in deck.ports:
+        if port == deck.related_pin:
+            nodes.append("in")
+        elif port == deck.output:
+            nodes.append("out")
+        elif port in deck.side_pins:
+            nodes.append(f"side_{port}")
+        elif port in ("VPWR", "VPB"):
+            nodes.append("vpwr")
+        elif port in ("VGND", "VNB"):
+            nodes.append("0")
+        else:
+            nodes.append(f"open_{port}")
+    return " ".join(nodes)
+
+
+def render(deck: ArcDeck) -> str:
+    """Render a deck of its mode."""
+    if deck.mode == "disable":
+        return render_disable(deck)
+    return render_arc(deck)
+
+
+def edge_levels(deck: ArcDeck) -> dict | None:
+    """Give each edge of a three-state deck its side levels in V and the output's starting rail."""
+    if deck.mode == "combinational":
+        return None
+    if len(deck.edge_sides) != 2 or any(set(sides) != set(deck.side_pins) for sides in deck.edge_sides):
+        raise ValueError(f"arc deck {deck.cell_name} {deck.related_pin} needs the side levels of both edges")
+    found = {}
+    for name, sides in zip(("first", "second"), deck.edge_sides):
+        # Start an enabled output at the rail opposite to where it goes
+        rail = 0 if name == "first" else deck.vdd
+        if deck.mode == "disable":
+            rail = deck.vdd - rail
+        found[name] = {"sides": [(pin, f"{sides[pin] * deck.vdd:.6g}") for pin in deck.side_pins], "preset": f"{rail:.6g}"}
+    return found
+
+
 def render_arc(deck: ArcDeck) -> str:
     """Render an arc deck; rows come back state by state in the order of deck.entries()."""
+    if deck.mode not in ("combinational", "enable"):
+        raise ValueError(f"arc deck {deck.cell_name} {deck.related_pin} is a {deck.mode} deck")
     entries = deck.entries()
     if not entries:
         raise ValueError(f"arc deck {deck.cell_name} {deck.related_pin} has no points")
@@ -175,22 +252,6 @@ def render_arc(deck: ArcDeck) -> str:
             first, second, delay_first, delay_second = deck.guesses.get((state, condition, point), (0.0, 0.0, 0.0, 0.0))
             guesses.append((first, second, max(delay_first, 0.0), max(delay_second, 0.0)))
 
-    # Connect the cell's ports to the bench nodes.
-    nodes = []
-    for port in deck.ports:
-        if port == deck.related_pin:
-            nodes.append("in")
-        elif port == deck.output:
-            nodes.append("out")
-        elif port in deck.side_pins:
-            nodes.append(f"side_{port}")
-        elif port in ("VPWR", "VPB"):
-            nodes.append("vpwr")
-        elif port in ("VGND", "VNB"):
-            nodes.append("0")
-        else:
-            nodes.append(f"open_{port}")
-
     template = environment().get_template("arc.sp.j2")
     return template.render(
         cell_name=deck.cell_name,
@@ -199,7 +260,7 @@ def render_arc(deck: ArcDeck) -> str:
         related_pin=deck.related_pin,
         output=deck.output,
         subcircuit=deck.subcircuit.strip(),
-        connections=" ".join(nodes),
+        connections=connections(deck),
         side_pins=deck.side_pins,
         states=deck.states,
         conditions=deck.conditions,
@@ -222,6 +283,16 @@ def render_arc(deck: ArcDeck) -> str:
         nmos_sources=[(name, f"{deck.source_shifts.get(name, 0.0):.6g}") for name in deck.nmos_sources],
         pmos_sources=[(name, f"{deck.source_shifts.get(name, 0.0):.6g}") for name in deck.pmos_sources],
         charge=deck.charge_point is not None,
+        preset=deck.mode == "enable",
+        hold_until=f"{HOLD_UNTIL_SECONDS:.6g}",
+        release_at=f"{RELEASE_SECONDS:.6g}",
+        edge_levels=edge_levels(deck),
+        # An enable deck lets the input fall in both edges, and names its input slews by edge
+        edge_inputs={"first": (0, deck.vdd, "rise"), "second": (deck.vdd, 0, "fall")}
+        if deck.mode == "combinational"
+        else {"first": (deck.vdd, 0, "fall"), "second": (deck.vdd, 0, "fall")},
+        input_keys=("input_rise", "input_fall") if deck.mode == "combinational" else ("input_first", "input_second"),
+        load_offset=f"{deck.load_offset * 1e-12:.6g}" if deck.load_offset else "",
         fixed_step=(deck.fixed_step, deck.fixed_step) if isinstance(deck.fixed_step, (int, float)) else deck.fixed_step,
         initial_transition=deck.initial_transition,
         start=f"{START_SECONDS:.6g}",
@@ -233,4 +304,128 @@ def render_arc(deck: ArcDeck) -> str:
         ramp_segments=RAMP_SEGMENTS,
         truncation=f"{deck.truncation:g}",
         settled=f"{0.98 * deck.vdd:.6g}",
+    )
+
+
+def render_disable(deck: ArcDeck) -> str:
+    """Render a disable deck; rows come back one a point in the order of deck.entries()."""
+    if deck.mode != "disable":
+        raise ValueError(f"deck {deck.cell_name} {deck.related_pin} is not a disable deck")
+    entries = deck.entries()
+    if not entries:
+        raise ValueError(f"disable deck {deck.cell_name} {deck.related_pin} has no points")
+    if len(deck.states) != 1:
+        raise ValueError(f"disable deck {deck.cell_name} {deck.related_pin} needs one state, not {len(deck.states)}")
+    if len(deck.stack_currents) != 2 or not all(deck.stack_currents):
+        raise ValueError(f"disable deck {deck.cell_name} {deck.related_pin} names no stack current for an edge")
+    if deck.charge_point is not None and any((c, deck.charge_point) not in entries for c in range(len(deck.conditions))):
+        raise ValueError(
+            f"disable deck {deck.cell_name} {deck.related_pin} lacks its charge point {deck.charge_point} in some condition"
+        )
+    if deck.fixed_step is not None or deck.guesses:
+        raise ValueError(f"disable deck {deck.cell_name} {deck.related_pin} takes its step from the ramp alone")
+    points = [(point[0], point[1], condition, int(point == deck.charge_point)) for condition, point in entries]
+    template = environment().get_template("disable.sp.j2")
+    return template.render(
+        cell_name=deck.cell_name,
+        flavour=deck.flavour,
+        corner=deck.corner,
+        related_pin=deck.related_pin,
+        output=deck.output,
+        subcircuit=deck.subcircuit.strip(),
+        connections=connections(deck),
+        side_pins=deck.side_pins,
+        conditions=deck.conditions,
+        points=points,
+        model_library=deck.model_library,
+        process=deck.process,
+        temperature=f"{deck.temperature:g}",
+        vdd=deck.vdd,
+        slew_low=f"{deck.slew_low * deck.vdd:.6g}",
+        slew_high=f"{deck.slew_high * deck.vdd:.6g}",
+        slew_span=deck.slew_high - deck.slew_low,
+        input_mid=f"{deck.input_mid * deck.vdd:.6g}",
+        nmos_sources=[(name, f"{deck.source_shifts.get(name, 0.0):.6g}") for name in deck.nmos_sources],
+        pmos_sources=[(name, f"{deck.source_shifts.get(name, 0.0):.6g}") for name in deck.pmos_sources],
+        charge=deck.charge_point is not None,
+        edge_levels=edge_levels(deck),
+        stack_currents=deck.stack_currents,
+        all_currents=sorted({vector for terms in deck.stack_currents for term in terms for vector in term[:2]}),
+        stack_share=f"{STACK_SHARE:g}",
+        pull_ohms=f"{PULL_OHMS:g}",
+        load_offset=f"{deck.load_offset * 1e-12:.6g}",
+        ramp_steps=f"{DISABLE_RAMP_STEPS * deck.step_divisor / STEP_DIVISOR:g}",
+        tail=f"{DISABLE_TAIL_SECONDS:.6g}",
+        start=f"{START_SECONDS:.6g}",
+        truncation=f"{deck.truncation:g}",
+    )
+
+
+@dataclass
+class OutputCapacitanceDeck:
+    """A three-state output driven by its own ramp while the cell holds it off, in every state and condition."""
+
+    cell_name: str
+    flavour: str
+    corner: str
+    output: str
+    subcircuit: str
+    ports: list[str]
+    side_pins: list[str]
+    states: list[dict[str, int]]
+    slew: float
+    model_library: str
+    process: str
+    temperature: float
+    vdd: float
+    slew_span: float
+    nmos_sources: list[str]
+    pmos_sources: list[str]
+    conditions: tuple = CONDITIONS
+    truncation: float = TRUNCATION
+
+    @property
+    def row_count(self) -> int:
+        return len(self.states) * len(self.conditions)
+
+
+def render_output_capacitance(deck: OutputCapacitanceDeck) -> str:
+    """Render an output capacitance deck; rows come back state by state, condition by condition."""
+    if not deck.states:
+        raise ValueError(f"output capacitance deck {deck.cell_name} {deck.output} has no state")
+    nodes = []
+    for port in deck.ports:
+        if port == deck.output:
+            nodes.append("out")
+        elif port in deck.side_pins:
+            nodes.append(f"side_{port}")
+        elif port in ("VPWR", "VPB"):
+            nodes.append("vpwr")
+        elif port in ("VGND", "VNB"):
+            nodes.append("0")
+        else:
+            nodes.append(f"open_{port}")
+    ramp = deck.slew * 1e-9 / deck.slew_span
+    template = environment().get_template("output_capacitance.sp.j2")
+    return template.render(
+        cell_name=deck.cell_name,
+        flavour=deck.flavour,
+        corner=deck.corner,
+        output=deck.output,
+        subcircuit=deck.subcircuit.strip(),
+        connections=" ".join(nodes),
+        side_pins=deck.side_pins,
+        states=deck.states,
+        conditions=deck.conditions,
+        model_library=deck.model_library,
+        process=deck.process,
+        temperature=f"{deck.temperature:g}",
+        vdd=deck.vdd,
+        ramp=f"{ramp:.6g}",
+        ramp_steps=CAPACITANCE_RAMP_STEPS,
+        window_ramps=CAPACITANCE_WINDOW_RAMPS,
+        nmos_sources=deck.nmos_sources,
+        pmos_sources=deck.pmos_sources,
+        start=f"{START_SECONDS:.6g}",
+        truncation=f"{deck.truncation:g}",
     )

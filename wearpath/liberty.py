@@ -26,10 +26,14 @@ TIMING_TYPES = (
     "three_state_disable_fall",
 )
 
-# Name each table kind in the order it is written.
+# Name each table kind in the order it is written
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-# Give each supply pin its type and bias pin, as the kit writes them.
+# Name the groups and kinds that may hold a scalar table
+DISABLE_TYPES = ("three_state_disable", "three_state_disable_rise", "three_state_disable_fall")
+SCALAR_KINDS = ("rise_transition", "fall_transition")
+
+# Give each supply pin its type and bias pin, as the kit writes them
 PG_PINS = (
     ("VGND", "primary_ground", "VNB"),
     ("VNB", "pwell", ""),
@@ -43,6 +47,13 @@ INDENT = "    "
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 
 
+@dataclass(frozen=True)
+class ScalarTable:
+    """A table of one value without index or template, which only a disable group's transitions may be."""
+
+    value: float = 0.0
+
+
 @dataclass
 class TimingGroup:
     """One timing group of an output pin."""
@@ -54,8 +65,8 @@ class TimingGroup:
     sdf_cond: str = ""
     cell_rise: Table | None = None
     cell_fall: Table | None = None
-    rise_transition: Table | None = None
-    fall_transition: Table | None = None
+    rise_transition: Table | ScalarTable | None = None
+    fall_transition: Table | ScalarTable | None = None
 
 
 @dataclass
@@ -67,7 +78,7 @@ class OutputPin:
     three_state: str = ""
     max_capacitance: float = 0.0
     timing: list[TimingGroup] = field(default_factory=list)
-    # Write the pin's own capacitance when set (a three-state output).
+    # Write the pin's own capacitance when set, which a three-state output needs
     capacitance: float = 0.0
 
 
@@ -98,7 +109,7 @@ def number(value: float, digits: int = SIGNIFICANT_DIGITS) -> str:
     if not math.isfinite(value):
         raise ValueError(f"cannot write the non-finite number {value}")
 
-    # Add zero to turn -0.0 into 0.0.
+    # Add zero to turn -0.0 into 0.0
     return np.format_float_positional(
         value + 0.0, precision=digits, unique=False, fractional=False, trim="-"
     )
@@ -121,6 +132,14 @@ def index_text(axis: np.ndarray, what: str) -> str:
     if any(b <= a for a, b in zip(written, written[1:])):
         raise ValueError(f"{what} does not rise strictly as written: {', '.join(texts)}")
     return ", ".join(texts)
+
+
+def check_scalar(table: ScalarTable, kind: str, group: TimingGroup, what: str) -> None:
+    """Allow a scalar table only as a zero transition of a disable group."""
+    if kind not in SCALAR_KINDS or group.timing_type not in DISABLE_TYPES:
+        raise ValueError(f"{what} is a scalar table, which only the transitions of a three_state_disable group may be")
+    if float(table.value) != 0.0:
+        raise ValueError(f"{what} is the scalar {table.value}, but only the zero of an output with no edge is written")
 
 
 def check_table(table: Table, what: str) -> tuple[str, str]:
@@ -154,7 +173,7 @@ def check_cell(cell: CellModel) -> None:
     if not cell.outputs:
         raise ValueError(f"{cell.name} has no output pin")
 
-    # Check the pin names.
+    # Check the pin names
     names = [pin.name for pin in cell.inputs] + [pin.name for pin in cell.outputs]
     for name in names:
         if not IDENTIFIER.match(name):
@@ -163,18 +182,20 @@ def check_cell(cell: CellModel) -> None:
         raise ValueError(f"{cell.name} names a pin twice")
     inputs = {pin.name for pin in cell.inputs}
 
-    # Check the input capacitances.
+    # Check the input capacitances
     for pin in cell.inputs:
         for kind in ("capacitance", "rise_capacitance", "fall_capacitance"):
             positive(getattr(pin, kind), f"{cell.name}/{pin.name} {kind}")
 
-    # Check each output and its groups.
+    # Check each output and its groups
     for pin in cell.outputs:
         where = f"{cell.name}/{pin.name}"
         if not pin.function:
             raise ValueError(f"{where} has no function")
         positive(pin.max_capacitance, f"{where} max_capacitance", allow_zero=True)
         positive(pin.capacitance, f"{where} capacitance", allow_zero=True)
+        if pin.three_state and pin.capacitance <= 0.0:
+            raise ValueError(f"{where} is three-state but has no capacitance")
         if not pin.timing:
             raise ValueError(f"{where} has no timing group")
         for group in pin.timing:
@@ -187,18 +208,22 @@ def check_cell(cell: CellModel) -> None:
                 raise ValueError(f"{arc}: unknown timing_type {group.timing_type!r}")
             if group.sdf_cond and not group.when:
                 raise ValueError(f"{arc}: sdf_cond without when")
+            if group.timing_type.startswith("three_state") and not pin.three_state:
+                raise ValueError(f"{arc}: a {group.timing_type} group on an output that is not three-state")
             tables = [getattr(group, kind) for kind in TABLE_KINDS]
             if all(table is None for table in tables):
                 raise ValueError(f"{arc}: the group has no table")
 
-            # Pair each delay with its transition, as OpenSTA warns on one alone.
+            # Pair each delay with its transition, as OpenSTA warns on one alone
             for edge in ("rise", "fall"):
                 if (getattr(group, f"cell_{edge}") is None) != (getattr(group, f"{edge}_transition") is None):
                     raise ValueError(f"{arc}: cell_{edge} and {edge}_transition must come together")
 
-            # Check each table.
+            # Check each table
             for kind, table in zip(TABLE_KINDS, tables):
-                if table is not None:
+                if isinstance(table, ScalarTable):
+                    check_scalar(table, kind, group, f"{arc} {kind}")
+                elif table is not None:
                     check_table(table, f"{arc} {kind}")
 
 
@@ -210,7 +235,7 @@ def templates(cells: list[CellModel]) -> dict[tuple[str, str], str]:
             for group in pin.timing:
                 for kind in TABLE_KINDS:
                     table = getattr(group, kind)
-                    if table is None:
+                    if table is None or isinstance(table, ScalarTable):
                         continue
                     key = (index_text(table.slews, kind), index_text(table.loads, kind))
                     if key not in names:
@@ -232,20 +257,20 @@ def header_lines(name: str, header: Header, generator: str, comments: tuple[str,
         f"{INDENT}technology (cmos);",
     ]
 
-    # Copy the kit's attributes unchanged.
+    # Copy the kit's attributes unchanged
     for key, raw in header.attributes.items():
         text = str(raw).strip()
         if not IDENTIFIER.match(key) or not text or ";" in text or "\n" in text:
             raise ValueError(f"header attribute {key!r} : {raw!r} cannot be written")
         lines.append(f"{INDENT}{key} : {text} ;")
 
-    # Write the load unit.
+    # Write the load unit
     scale, unit = header.capacitive_load_unit
     if unit.lower() not in ("pf", "ff"):
         raise ValueError(f"capacitive_load_unit {unit!r} is not pf or ff")
     lines.append(f"{INDENT}capacitive_load_unit ({number(scale, HEADER_DIGITS)}, {unit});")
 
-    # Write the supply voltages.
+    # Write the supply voltages
     missing = [pin for pin, _, _ in PG_PINS if pin not in header.voltage_map]
     if missing:
         raise ValueError(f"voltage_map lacks {', '.join(missing)}")
@@ -254,7 +279,7 @@ def header_lines(name: str, header: Header, generator: str, comments: tuple[str,
             raise ValueError(f"voltage_map name {supply!r} is not a plain identifier")
         lines.append(f"{INDENT}voltage_map ({supply}, {number(volts, HEADER_DIGITS)});")
 
-    # Write the operating conditions.
+    # Write the operating conditions
     conditions = header.operating_conditions
     for key in ("name", "process", "temperature", "voltage", "tree_type"):
         if key not in conditions:
@@ -311,6 +336,12 @@ def table_lines(kind: str, table: Table, names: dict[tuple[str, str], str], dept
     return lines
 
 
+def scalar_lines(kind: str, table: ScalarTable, depth: int) -> list[str]:
+    """Write one scalar table, as the kit writes a transition that has no edge."""
+    pad = INDENT * depth
+    return [f"{pad}{kind} (scalar) {{", f'{pad}{INDENT}values ("{number(table.value)}");', f"{pad}}}"]
+
+
 def cell_lines(cell: CellModel, names: dict[tuple[str, str], str]) -> list[str]:
     """Write one cell group."""
     pad = INDENT
@@ -323,7 +354,7 @@ def cell_lines(cell: CellModel, names: dict[tuple[str, str], str]) -> list[str]:
         f"{pad}{INDENT}area : {number(cell.area, HEADER_DIGITS)} ;",
     ]
 
-    # Write the supply pins.
+    # Write the supply pins
     for supply, kind, bias in PG_PINS:
         lines.append(f"{pad}{INDENT}pg_pin ({supply}) {{")
         lines.append(f"{pad}{INDENT * 2}pg_type : {kind} ;")
@@ -332,7 +363,7 @@ def cell_lines(cell: CellModel, names: dict[tuple[str, str], str]) -> list[str]:
         lines.append(f"{pad}{INDENT * 2}voltage_name : {supply} ;")
         lines.append(f"{pad}{INDENT}}}")
 
-    # Write the inputs.
+    # Write the inputs
     for pin in cell.inputs:
         lines += [
             f"{pad}{INDENT}pin ({pin.name}) {{",
@@ -345,7 +376,7 @@ def cell_lines(cell: CellModel, names: dict[tuple[str, str], str]) -> list[str]:
             f"{pad}{INDENT}}}",
         ]
 
-    # Write the outputs and their timing groups.
+    # Write the outputs and their timing groups
     for pin in cell.outputs:
         inner = pad + INDENT * 2
         lines.append(f"{pad}{INDENT}pin ({pin.name}) {{")
@@ -370,7 +401,9 @@ def cell_lines(cell: CellModel, names: dict[tuple[str, str], str]) -> list[str]:
                 lines.append(f"{inner}{INDENT}sdf_cond : {quoted(group.sdf_cond, 'sdf_cond')} ;")
             for kind in TABLE_KINDS:
                 table = getattr(group, kind)
-                if table is not None:
+                if isinstance(table, ScalarTable):
+                    lines += scalar_lines(kind, table, depth=4)
+                elif table is not None:
                     lines += table_lines(kind, table, names, depth=4)
             lines.append(f"{inner}}}")
         lines.append(f"{pad}{INDENT}}}")
@@ -383,7 +416,7 @@ def write_library(
     path, name: str, header: Header, cells: list[CellModel], generator: str, comments: tuple[str, ...] = ()
 ) -> None:
     """Write cells as an NLDM Liberty library, or raise ValueError before writing."""
-    # Check every cell before the file is touched.
+    # Check every cell before the file is touched
     if not cells:
         raise ValueError("a library needs at least one cell")
     cell_names = [cell.name for cell in cells]
@@ -392,7 +425,7 @@ def write_library(
     for cell in cells:
         check_cell(cell)
 
-    # Build the whole text.
+    # Build the whole text
     names = templates(cells)
     lines = header_lines(name, header, generator, tuple(comments))
     lines += template_lines(names)
@@ -400,7 +433,7 @@ def write_library(
         lines += cell_lines(cell, names)
     lines.append("}")
 
-    # Write it in one step, through a neighbouring file.
+    # Write it in one step, through a neighbouring file
     target = Path(path)
     target.parent.mkdir(parents=True, exist_ok=True)
     partial = target.with_name(target.name + ".partial")

@@ -40,10 +40,21 @@ ADDER_OUTPUTS = ("sum[0]", "sum[1]", "sum[2]", "sum[3]", "cout")
 EDGES = {"rise": "^", "fall": "v"}
 EDGE_WORDS = {"rise": "rising", "fall": "falling"}
 
+# Name the kinds of pin check. A blocked check wants no path on either output edge, as
+# from a data pin of a three-state output whose enable holds it off. The others want both.
+DATA = "data"
+BLOCKED = "blocked"
+ENABLE = "enable"
+DISABLE = "disable"
+
+# Name the output of a disable arc on each edge, as OpenSTA maps 0Z to rise and 1Z to fall
+DISABLE_WORDS = {"rise": "0 to Z", "fall": "1 to Z"}
+
 SEQUENTIAL_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
 BUS_GROUPS = ("bus", "bundle")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 FUNCTION_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+ENABLE_PIN = re.compile(r"(!?)([A-Za-z_][A-Za-z0-9_]*)('?)\Z")
 UNSAFE = re.compile(r'[{}\\"\n\r]')
 
 # Name the files of one library's check, which each run clears first
@@ -83,11 +94,12 @@ class Interrupted(Exception):
 
 @dataclass
 class Cell:
-    """A library cell with each output and the inputs that its function names."""
+    """A library cell with each output, the inputs that its function names and the enable of a three-state output."""
 
     name: str
     inputs: list[str]
     outputs: dict[str, list[str]]
+    enables: dict[str, tuple[str, int]] = field(default_factory=dict)
 
 
 @dataclass
@@ -97,16 +109,24 @@ class Library:
     names: list[str]
     cells: list[Cell]
     problems: list[str]
+    three_state: set[str] = field(default_factory=set)
 
 
 @dataclass
 class PinCheck:
-    """One input port of the cell netlist and the output port that it must reach."""
+    """One input port of the cell netlist, the output port that it must reach and how.
+
+    start is the input edge that the path must begin with, and held gives the level at
+    which another input port is held by case analysis while the path is asked for.
+    """
 
     cell: str
     pin: str
     output: str
     instance: str
+    kind: str = DATA
+    start: str = "any"
+    held: dict[str, int] = field(default_factory=dict)
 
     @property
     def source(self) -> str:
@@ -117,8 +137,29 @@ class PinCheck:
         return f"{self.instance}_{self.output}"
 
     @property
+    def hold(self) -> str:
+        """Give the held ports as one report word."""
+        if not self.held:
+            return "none"
+        return ",".join(f"{self.instance}_{pin}={level}" for pin, level in sorted(self.held.items()))
+
+    @property
+    def key(self) -> tuple[str, str, str, str]:
+        return (self.source, self.target, self.start, self.hold)
+
+    @property
     def route(self) -> list[str]:
         return [self.source, f"{self.instance}/{self.pin}", f"{self.instance}/{self.output}", self.target]
+
+    @property
+    def what(self) -> str:
+        """Name the pin and the way it is asked for in a failure line."""
+        if self.kind == ENABLE:
+            return f"pin {self.pin} {EDGE_WORDS[self.start]} (three_state_enable)"
+        if self.kind == DISABLE:
+            return f"pin {self.pin} {EDGE_WORDS[self.start]} (three_state_disable)"
+        held = " and ".join(f"{pin} at {level}" for pin, level in sorted(self.held.items()))
+        return f"pin {self.pin} with {held}" if held else f"pin {self.pin}"
 
 
 @dataclass
@@ -140,6 +181,7 @@ class Result:
     mapped: int | None = None
     worst_ps: float | None = None
     failures: list[str] = field(default_factory=list)
+    notes: list[str] = field(default_factory=list)
 
 
 def say(text: str) -> None:
@@ -170,6 +212,7 @@ def read_library(parsed) -> Library:
         # Sort the pins by direction
         inputs: list[str] = []
         functions: dict[str, str] = {}
+        three_states: dict[str, str] = {}
         for pin in group.get_groups("pin"):
             direction = attribute(pin, "direction")
             for argument in pin.args:
@@ -182,7 +225,11 @@ def read_library(parsed) -> Library:
                     function = attribute(pin, "function") or ""
                     if not function:
                         problems.append(f"{name}/{pin_name} has no function")
-                    functions[pin_name] = f"{function} {attribute(pin, 'three_state') or ''}"
+                    functions[pin_name] = function
+                    three_state = attribute(pin, "three_state")
+                    if three_state is not None:
+                        three_states[pin_name] = three_state
+                        library.three_state.add(name)
                 else:
                     problems.append(f"{name}/{pin_name} has direction {direction}, which the check does not cover")
         if not functions and not problems:
@@ -197,15 +244,49 @@ def read_library(parsed) -> Library:
                 listed = ", ".join(strangers)
                 problems.append(f"{name}/{output} function names {listed}, which is not an input of the cell")
             outputs[output] = [pin for pin in inputs if pin in named]
+
+        # Find the enable of each three-state output
+        enables = {}
+        for output, three_state in three_states.items():
+            enable, problem = read_enable(three_state, inputs, outputs[output])
+            if problem:
+                problems.append(f"{name}/{output} three_state {three_state!r} {problem}")
+            else:
+                enables[output] = enable
+        used = {pin for feeding in outputs.values() for pin in feeding} | {pin for pin, _ in enables.values()}
         for pin in inputs:
-            if functions and not any(pin in feeding for feeding in outputs.values()):
+            if functions and pin not in used:
                 problems.append(f"{name} pin {pin} feeds no output function, so no path can be asked for")
 
         if problems:
             library.problems += problems
         else:
-            library.cells.append(Cell(name, inputs, outputs))
+            library.cells.append(Cell(name, inputs, outputs, enables))
     return library
+
+
+def read_enable(three_state: str, inputs: list[str], feeding: list[str]) -> tuple[tuple[str, int], str]:
+    """Read a three_state expression of one input pin, and give the pin and the level that drives the output.
+
+    The output is off while the expression is true, so "(TE_B)" drives at TE_B 0 and
+    "(!TE)" at TE 1. The check covers no other expression.
+    """
+    # Strip the brackets
+    if three_state.count("(") != three_state.count(")"):
+        return ("", 0), "has unbalanced brackets"
+    bare = three_state.replace("(", "").replace(")", "").replace(" ", "")
+
+    # Read the pin and its sense
+    found = ENABLE_PIN.match(bare)
+    if not found or (found.group(1) and found.group(3)):
+        return ("", 0), "is not one input pin or its inverse, which the check does not cover"
+    pin = found.group(2)
+    if pin not in inputs:
+        return ("", 0), f"names {pin}, which is not an input of the cell"
+    if pin in feeding:
+        return ("", 0), f"names {pin}, which the function also names, and the check does not cover that"
+    inverted = bool(found.group(1) or found.group(3))
+    return (pin, 1 if inverted else 0), ""
 
 
 def cell_problems(group, name: str) -> list[str]:
@@ -239,13 +320,45 @@ def cells_netlist(cells: list[Cell]) -> tuple[str, list[PinCheck]]:
             ports.append(f"{instance}_{output}")
             declarations.append(f"    output {instance}_{output};")
             connections.append(f".{output}({instance}_{output})")
-            checks += [PinCheck(cell.name, pin, output, instance) for pin in feeding]
+            checks += output_checks(cell, output, feeding, instance)
         instances.append(f"    {cell.name} {instance} ({', '.join(connections)});")
 
     lines = ["// Mapping check netlist, one instance per cell", f"module {CELLS_TOP} ("]
     lines += [f"    {port}," for port in ports[:-1]] + [f"    {ports[-1]}"]
     lines += [");"] + declarations + instances + ["endmodule"]
     return "\n".join(lines) + "\n", checks
+
+
+def output_checks(cell: Cell, output: str, feeding: list[str], instance: str) -> list[PinCheck]:
+    """Give the pin checks of one output.
+
+    Each data pin of a three-state output is asked for with the enable held driving, as
+    its when condition states, and again held off, where OpenSTA must find no path. The
+    enable pin is asked for from its driving edge (three_state_enable) and from its other
+    edge (three_state_disable).
+    """
+    if output not in cell.enables:
+        return [PinCheck(cell.name, pin, output, instance) for pin in feeding]
+    enable, level = cell.enables[output]
+    driving = "rise" if level == 1 else "fall"
+    releasing = "fall" if level == 1 else "rise"
+
+    # Ask for each data pin held driving and held off
+    checks = []
+    for pin in feeding:
+        checks.append(PinCheck(cell.name, pin, output, instance, DATA, "any", {enable: level}))
+        checks.append(PinCheck(cell.name, pin, output, instance, BLOCKED, "any", {enable: 1 - level}))
+
+    # Ask for the enable pin from each edge
+    checks.append(PinCheck(cell.name, enable, output, instance, ENABLE, driving))
+    checks.append(PinCheck(cell.name, enable, output, instance, DISABLE, releasing))
+    return checks
+
+
+def tcl_check(check: PinCheck) -> str:
+    """Write one pin check as the Tcl list that pin_paths.tcl reads."""
+    held = " ".join(f"{check.instance}_{pin} {level}" for pin, level in sorted(check.held.items()))
+    return f"{{{check.source} {check.target} {check.start} {{{held}}}}}"
 
 
 def tcl_word(path: Path | str) -> str:
@@ -338,11 +451,11 @@ def parse_linked(fields: list[str], top: str) -> int | None:
     return None
 
 
-def parse_pin_paths(output: str, checks: list[PinCheck]) -> tuple[int, list[str]]:
-    """Read the pin path report and give the pins answered and each failure."""
+def parse_pin_paths(output: str, checks: list[PinCheck]) -> tuple[int, list[str], list[str]]:
+    """Read the pin path report and give the pins answered, each failure and a note of each disable arc."""
     failures = []
-    wanted = {(check.source, check.target): check for check in checks}
-    answers: dict[tuple[str, str, str], bool] = {}
+    wanted = {check.key: check for check in checks}
+    answers: dict[tuple[str, str, str, str, str], float | None] = {}
     linked = None
     counted = None
 
@@ -363,28 +476,28 @@ def parse_pin_paths(output: str, checks: list[PinCheck]) -> tuple[int, list[str]
             counted = int(fields[1])
             continue
 
-        # Read one answer for a wanted pair and edge
-        if fields[0] in ("path", "nopath") and len(fields) >= 4:
-            key = (fields[1], fields[2])
-            edge = fields[3]
+        # Read one answer for a wanted check and edge
+        if fields[0] in ("path", "nopath") and len(fields) >= 6:
+            key = (fields[1], fields[2], fields[3], fields[4])
+            edge = fields[5]
             check = wanted.get(key)
             if check is None or edge not in EDGES:
                 failures.append(f"sta answered for a pair that was not asked: {line.strip()}")
                 continue
             if (*key, edge) in answers:
-                failures.append(f"sta answered twice for {check.cell} pin {check.pin} to {check.output} ({edge})")
+                failures.append(f"sta answered twice for {check.cell} {check.what} to {check.output} ({edge})")
                 continue
-            if fields[0] == "nopath" and len(fields) == 4:
-                answers[(*key, edge)] = False
+            if fields[0] == "nopath" and len(fields) == 6:
+                answers[(*key, edge)] = None
                 continue
-            timed = len(fields) >= 6 and fields[4] == EDGES[edge] and number_or_none(fields[5]) is not None
-            if fields[0] == "path" and timed:
-                if fields[6:] != check.route:
+            seconds = number_or_none(fields[7]) if len(fields) >= 8 else None
+            if fields[0] == "path" and fields[6] == EDGES[edge] and seconds is not None:
+                if fields[8:] != check.route:
                     failures.append(
-                        f"{check.cell} pin {check.pin} path to {check.output} runs through "
-                        f"{' '.join(fields[6:])}, not {' '.join(check.route)}"
+                        f"{check.cell} {check.what} path to {check.output} runs through "
+                        f"{' '.join(fields[8:])}, not {' '.join(check.route)}"
                     )
-                answers[(*key, edge)] = True
+                answers[(*key, edge)] = seconds
                 continue
         failures.append(f"sta printed a line that the check does not know: {line.strip()}")
 
@@ -398,25 +511,60 @@ def parse_pin_paths(output: str, checks: list[PinCheck]) -> tuple[int, list[str]
     elif counted != 2 * len(checks):
         failures.append(f"sta checked {counted} pin edges, expected {2 * len(checks)}")
 
-    # Name each pin without a path or an answer
-    answered = 0
+    # Judge each check
+    unanswered = set()
+    notes = []
     for check in checks:
-        found = {edge: answers.get((check.source, check.target, edge)) for edge in EDGES}
-        if any(value is None for value in found.values()):
-            missing = [edge for edge, value in found.items() if value is None]
-            listed = ", ".join(missing)
-            failures.append(f"sta gave no answer for {check.cell} pin {check.pin} to {check.output} ({listed})")
+        pin = (check.instance, check.pin, check.output)
+        given = {edge: (*check.key, edge) in answers for edge in EDGES}
+        found = {edge: answers.get((*check.key, edge)) for edge in EDGES}
+        if not all(given.values()):
+            unanswered.add(pin)
+            listed = ", ".join(edge for edge in EDGES if not given[edge])
+            failures.append(f"sta gave no answer for {check.cell} {check.what} to {check.output} ({listed})")
             continue
-        answered += 1
-        lacking = [edge for edge, value in found.items() if not value]
-        if len(lacking) == len(EDGES):
-            failures.append(f"{check.cell} pin {check.pin} has no path to {check.output}")
-        elif lacking:
-            failures.append(f"{check.cell} pin {check.pin} has no {EDGE_WORDS[lacking[0]]} path to {check.output}")
-    return answered, failures
+        if check.kind == DISABLE:
+            notes.append(disable_note(check, found))
+        failures += judged(check, found)
+    answered = len({(check.instance, check.pin, check.output) for check in checks} - unanswered)
+    return answered, failures, notes
 
 
-def read_mapped(path: Path, library_cells: set[str]) -> tuple[int | None, list[str]]:
+def judged(check: PinCheck, found: dict[str, float | None]) -> list[str]:
+    """Name what is wrong with the answers of one check on both edges."""
+    where = f"{check.cell} {check.what}"
+
+    # Refuse a path through an output that its enable holds off
+    if check.kind == BLOCKED:
+        timed = [edge for edge, seconds in found.items() if seconds is not None]
+        off = f"though {check.output} is off at that level"
+        if len(timed) == len(EDGES):
+            return [f"{where} still has a path to {check.output}, {off}"]
+        if timed:
+            return [f"{where} still has a {EDGE_WORDS[timed[0]]} path to {check.output}, {off}"]
+        return []
+
+    # Require a path on both edges
+    lacking = [edge for edge, seconds in found.items() if seconds is None]
+    if len(lacking) == len(EDGES):
+        return [f"{where} has no path to {check.output}"]
+    if lacking:
+        return [f"{where} has no {EDGE_WORDS[lacking[0]]} path to {check.output}"]
+    return []
+
+
+def disable_note(check: PinCheck, found: dict[str, float | None]) -> str:
+    """Describe what OpenSTA found for one disable arc."""
+    parts = []
+    for edge, seconds in found.items():
+        value = "no path" if seconds is None else f"{seconds * 1e12:.1f} ps"
+        parts.append(f"{DISABLE_WORDS[edge]} {value}")
+    return f"{check.cell} {check.what} to {check.output}: {', '.join(parts)}"
+
+
+def read_mapped(
+    path: Path, library_cells: set[str], three_state: set[str] | frozenset[str] = frozenset()
+) -> tuple[int | None, list[str]]:
     """Read the mapped netlist and give its cell count and each failure."""
     if not path.is_file():
         return None, [f"yosys wrote no netlist {path.name}"]
@@ -447,6 +595,13 @@ def read_mapped(path: Path, library_cells: set[str]) -> tuple[int | None, list[s
     if strangers:
         listed = ", ".join(f"{name} ({number})" for name, number in sorted(strangers.items()))
         failures.append(f"{sum(strangers.values())} of {count} cells are not cells of the library: {listed}")
+
+    # Refuse a three-state cell, whose enable the adder cannot drive
+    enabled = {name: number for name, number in types.items() if name in three_state}
+    if enabled:
+        listed = ", ".join(f"{name} ({number})" for name, number in sorted(enabled.items()))
+        share = f"{sum(enabled.values())} of {count} cells"
+        failures.append(f"{share} are three-state, which {ADDER_TOP} has no enable for: {listed}")
     return count, failures
 
 
@@ -516,15 +671,17 @@ def parse_timing(output: str, mapped: int | None) -> tuple[float | None, list[st
     return worst, failures
 
 
-def check_pin_paths(library: Path, cells: list[Cell], folder: Path, sta: str) -> tuple[int | None, list[str]]:
+def check_pin_paths(
+    library: Path, cells: list[Cell], folder: Path, sta: str
+) -> tuple[int | None, list[str], list[str]]:
     """Ask OpenSTA for a path from every input pin of every cell to its output."""
     if not cells:
-        return None, ["no cell could be checked"]
+        return None, ["no cell could be checked"], []
     netlist, checks = cells_netlist(cells)
     (folder / "cells.v").write_text(netlist)
 
     # Write the calling script, which you can run again by hand
-    pairs = "\n".join(f"    {{{check.source} {check.target}}}" for check in checks)
+    pairs = "\n".join(f"    {tcl_check(check)}" for check in checks)
     script = folder / "pin_paths_run.tcl"
     script.write_text(
         f"# Pin path check of {library.name}\n"
@@ -539,11 +696,13 @@ def check_pin_paths(library: Path, cells: list[Cell], folder: Path, sta: str) ->
     run = run_tool([sta, "-no_init", "-no_splash", "-exit", str(script)], folder / "pin_paths.log", folder)
     problem = ending(run)
     if problem:
-        return 0, [problem]
+        return 0, [problem], []
     return parse_pin_paths(run.output, checks)
 
 
-def check_mapping(library: Path, names: set[str], folder: Path, yosys: str, abc: str) -> tuple[int | None, list[str]]:
+def check_mapping(
+    library: Path, names: set[str], three_state: set[str], folder: Path, yosys: str, abc: str
+) -> tuple[int | None, list[str]]:
     """Map adder4 onto the library with Yosys and ABC."""
     # Give Yosys its own temporary folder. Yosys 0.69 keeps ABC's copy of a library under
     # TMPDIR, named by the library's path, and reuses it while the copy is no older than
@@ -557,7 +716,8 @@ def check_mapping(library: Path, names: set[str], folder: Path, yosys: str, abc:
     # Write the synthesis script. Yosys 0.69 keeps one ABC process per run and feeds it
     # commands through a pipe, and under CI that exchange hung with both processes asleep.
     # With -exe, Yosys starts a new ABC on a script file for each call, and synth runs no
-    # ABC of its own, so the one ABC call is the mapping onto the library.
+    # ABC of its own, so the one ABC call is the mapping onto the library. ABC leaves out
+    # a three-state cell when it reads the library, and says so only with read_lib -w.
     mapped = folder / "adder4_mapped.v"
     mapped_json = folder / "adder4_mapped.json"
     script = folder / "adder4.ys"
@@ -578,7 +738,7 @@ def check_mapping(library: Path, names: set[str], folder: Path, yosys: str, abc:
     if problem:
         return None, [problem]
     warnings = [tool_line("yosys", line) for line in run.output.splitlines()]
-    count, failures = read_mapped(mapped_json, names)
+    count, failures = read_mapped(mapped_json, names, three_state)
     if not mapped.is_file():
         failures.append(f"yosys wrote no netlist {mapped.name}")
     return count, [warning for warning in warnings if warning] + failures
@@ -641,13 +801,16 @@ def check_library(given: str, folder: Path, sta: str, yosys: str, abc: str) -> R
 
     # Check the pin paths
     pins = sum(len(feeding) for cell in cells.cells for feeding in cell.outputs.values())
+    pins += sum(len(cell.enables) for cell in cells.cells)
     say(f"{given}: pin paths of {counted(len(cells.cells), 'cell')} and {counted(pins, 'input pin')} with sta")
-    result.pins, problems = check_pin_paths(library, cells.cells, folder, sta)
+    result.pins, problems, result.notes = check_pin_paths(library, cells.cells, folder, sta)
     fail(PIN_PART, problems)
+    for note in result.notes:
+        say(f"{given}: disable arc {note}")
 
     # Map the adder
     say(f"{given}: mapping {ADDER_TOP} with yosys")
-    result.mapped, problems = check_mapping(library, set(cells.names), folder, yosys, abc)
+    result.mapped, problems = check_mapping(library, set(cells.names), cells.three_state, folder, yosys, abc)
     fail(MAPPING_PART, problems)
     if problems:
         fail(TIMING_PART, ["not run, since the mapping failed"])
@@ -785,6 +948,7 @@ def main(argv: list[str] | None = None) -> int:
     lines = ["Mapping check report", ""]
     for result, name in zip(results, names):
         lines.append(f"{summary(result)}, files in {name}/")
+        lines += [f"  disable arc {note}" for note in result.notes]
         lines += [f"  {failure}" for failure in result.failures]
     lines += ["", verdict]
     (args.output / REPORT).write_text("\n".join(lines) + "\n")

@@ -219,12 +219,14 @@ def parse_rows(output: str, expected: int, label: str = "deck") -> list[dict[str
     for index, row in enumerate(rows):
         if "slew" not in row:
             continue
-        for key in ("slew", "input_rise", "input_fall"):
+        # Name the input slews by direction, or by edge where both edges drive the input one way
+        inputs = ("input_first", "input_second") if "input_first" in row or "input_second" in row else ("input_rise", "input_fall")
+        for key in ("slew", *inputs):
             if isinstance(row.get(key), list):
                 raise SimulationError(f"{label}: row {index} gives {key} as a list, not one number")
         if not row["slew"] > 0:
             raise SimulationError(f"{label}: row {index} requests a slew of {row['slew']:.6g} s")
-        for key in ("input_rise", "input_fall"):
+        for key in inputs:
             if key not in row:
                 raise SimulationError(f"{label}: row {index} has no {key}")
             error = abs(row[key] - row["slew"]) / row["slew"]

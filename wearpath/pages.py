@@ -14,7 +14,7 @@ from wearpath.kit import InputError
 from wearpath.liberty import TABLE_KINDS
 
 SENSITIVITY_COLUMNS = (
-    "related_pin", "output", "when", "table", "slew_ns", "load_pf", "fresh_ns", "alpha_ps_per_mv", "beta_ps_per_mv",
+    "related_pin", "output", "timing_type", "when", "table", "slew_ns", "load_pf", "fresh_ns", "alpha_ps_per_mv", "beta_ps_per_mv",
 )
 
 # Name the check's pairs, the 50 mV pairs of the sensitivity table first, then each age at its own shifts
@@ -271,13 +271,13 @@ def read_sensitivity(folder: Path) -> dict[str, tuple[Path, list[dict]]]:
     for path in paths:
         # Take a table with no row here, since its cell may have lost every arc to the check
         rows = read_csv(path, SENSITIVITY_COLUMNS, numbers, empty=True)
-        refuse_repeats(path, rows, ("related_pin", "output", "when", "table", "slew_ns", "load_pf"))
+        refuse_repeats(path, rows, ("related_pin", "output", "timing_type", "when", "table", "slew_ns", "load_pf"))
         found[path.stem] = (path, rows)
     return found
 
 
 def arc_name(row: dict) -> str:
-    return f"{row['related_pin']}-{row['output']}"
+    return ageing.arc_label(row)
 
 
 def middle_values(tables: dict[str, tuple[Path, list[dict]]]) -> list[dict]:

@@ -34,14 +34,13 @@ FRACTION = 1.0 / 3.0
 # input moved by up to 0.45 ps between a fourteenth and a fifty-sixth of the output transition.
 STEP_DIVISOR = 4 * decks.STEP_DIVISOR
 
-# Name an arc as CELLNAME/PIN-OUT
-ARC_KEY = re.compile(r"[A-Za-z0-9_]+/[A-Za-z0-9_]+-[A-Za-z0-9_]+")
+# Name an arc as CELLNAME/PIN-OUT, with -enable or -disable after a three-state arc
+ARC_KEY = re.compile(r"[A-Za-z0-9_]+/[A-Za-z0-9_]+-[A-Za-z0-9_]+(-enable|-disable)?")
 
 TABLE_COLUMNS = (
-    "related_pin", "output", "when", "table", "slew_ns", "load_pf", "fresh_ns", "alpha_ps_per_mv", "beta_ps_per_mv",
+    "related_pin", "output", "timing_type", "when", "table", "slew_ns", "load_pf", "fresh_ns", "alpha_ps_per_mv", "beta_ps_per_mv",
 )
 
-QUANTITIES = ("delay_first", "delay_second", "transition_first", "transition_second")
 
 COLUMNS = (
     "cell", "arc", "when", "table", "slew_ns", "load_pf", "dvn_mv", "dvp_mv", "pair",
@@ -130,9 +129,9 @@ def group(pair: str) -> str:
     return pair if pair in ageing.AGES else SENSITIVITY
 
 
-def table_kinds(state: dict) -> dict[str, str]:
-    """Name the table that each edge's delay and transition fills in a stored state."""
-    return characterize.table_kinds(state["sense"])
+def table_kinds(state: dict, arc: dict) -> dict[str, str]:
+    """Name the table that each edge's delay and transition fills in a stored state of an arc."""
+    return characterize.table_kinds(state["sense"], arc["timing_type"])
 
 
 def sha256(data: bytes) -> str:
@@ -155,19 +154,27 @@ class SensitivityCheck:
         characterizer = self.characterizer
         cell = characterizer.kit.cell(cell_record["cell"], characterizer.corner)
         for arc in characterizer.arcs(cell):
-            if (arc.related_pin, arc.output) == (arc_record["related_pin"], arc_record["output"]):
+            if arc.label == ageing.arc_label(arc_record):
                 whens = [state.when for state in arc.states]
                 if whens != [state["when"] for state in arc_record["states"]]:
                     raise CheckError(f"{cell_record['name']} {ageing.arc_label(arc_record)} has other states in the tables")
+                if arc.edges != arc_record.get("edge_sides", []):
+                    raise CheckError(f"{cell_record['name']} {ageing.arc_label(arc_record)} has other edges in the tables")
+
+                # Load a three-state output by the index less its own capacitance, as its tables were made
+                outputs = {output["name"]: output for output in cell_record["outputs"]}
+                offset = outputs[arc.output].get("load_offset", 0.0)
                 centre = tuple(arc_record["centre"])
-                return ArcWork(cell, arc, list(arc_record["slews"]), list(arc_record["loads"]), centre)
+                return ArcWork(cell, arc, list(arc_record["slews"]), list(arc_record["loads"]), centre, offset=offset)
         raise CheckError(f"{cell_record['name']} has no arc {ageing.arc_label(arc_record)}")
 
     def guesses(self, arc_record: dict, deck: decks.ArcDeck) -> dict:
-        """Guess every entry's transitions and delays from the fresh tables."""
+        """Guess every entry's transitions and delays from the fresh tables; a disable deck takes none."""
         found = {}
+        if deck.mode == "disable":
+            return found
         for index, state in enumerate(arc_record["states"]):
-            kinds = table_kinds(state)
+            kinds = table_kinds(state, arc_record)
             for condition, point in deck.entries():
                 found[(index, condition, point)] = tuple(
                     ageing.table(arc_record, state, ageing.FRESH, kinds[quantity]).at(*point) for quantity in GUESSED
@@ -184,7 +191,7 @@ class SensitivityCheck:
                 deck = self.characterizer.deck(work, points, self.conditions, step_divisor=STEP_DIVISOR)
                 deck.guesses = self.guesses(arc_record, deck)
                 label = f"{work.label} sensitivity check"
-                pending.append((cell_record, arc_record, work, deck, Job(label, decks.render_arc(deck), deck.row_count)))
+                pending.append((cell_record, arc_record, work, deck, Job(label, decks.render(deck), deck.row_count)))
         print(f"sensitivity: {len(pending)} decks, {len(self.conditions)} conditions, 3 points each", flush=True)
 
         # Simulate, and stop on any failure, since a check that cannot run fails
@@ -205,9 +212,8 @@ class SensitivityCheck:
         """Compare the simulated change of every table value with alpha dVn plus beta dVp."""
         found = []
         for index, state in enumerate(arc_record["states"]):
-            kinds = table_kinds(state)
-            for quantity in QUANTITIES:
-                kind = kinds[quantity]
+            kinds = table_kinds(state, arc_record)
+            for quantity, kind in kinds.items():
                 alpha, beta = ageing.sensitivities(self.record, cell_record, arc_record, index, kind)
                 for point in check_points(arc_record):
                     fresh = work.value(*point, index, decks.FRESH[0], quantity)
@@ -315,7 +321,7 @@ def table_rows(record: dict, excluded: set[str]) -> dict[str, list[list[str]]]:
                     for i, slew in enumerate(fresh.slews):
                         for k, load in enumerate(fresh.loads):
                             rows.append(
-                                [arc["related_pin"], arc["output"], state["when"], kind, f"{slew:g}", f"{load:g}",
+                                [arc["related_pin"], arc["output"], arc["timing_type"], state["when"], kind, f"{slew:g}", f"{load:g}",
                                  f"{fresh.values[i, k]:.6g}", f"{alpha.values[i, k] * 1000.0:.6g}",
                                  f"{beta.values[i, k] * 1000.0:.6g}"]
                             )

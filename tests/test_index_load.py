@@ -1,0 +1,289 @@
+"""Three-state driver load in OpenSTA"""
+
+from __future__ import annotations
+
+import json
+import re
+import shutil
+import subprocess
+from decimal import Decimal
+from functools import cache
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from wearpath import ageing
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = "tt_025C_1v80"
+LIBRARY = ROOT / "build" / "lib" / "fresh" / CORNER / "wearpath_hvt.lib"
+RECORD = ROOT / "build" / "tables" / CORNER / "hvt.json"
+
+# Print capacitances with this many decimals in pF
+DIGITS = 9
+
+# Allow this share of a capacitance for OpenSTA, which keeps capacitances as 32-bit
+# floats, adds two of them and prints the sum. Four float steps cover all three roundings.
+FLOAT_SHARE = 4 * 2.0**-24
+
+# Name the table kinds and the report lines that the test reads
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAY_EDGE = re.compile(r"(\S+) ([\^v]) -> (\S+) (\^|v|0Z|1Z|Z0|Z1)\Z")
+TOTAL = re.compile(r"\|\s+total_output_net_capacitance = (\S+)\Z")
+DRIVER = re.compile(r"(\S+) tristate \((\S+)\) (\S+)\Z")
+NUMBER = re.compile(r"[0-9][0-9.eE+-]*")
+
+
+def half_step(text: str) -> float:
+    """Give half a unit of the last digit of a written number."""
+    return float(Decimal(1).scaleb(Decimal(text).as_tuple().exponent)) / 2
+
+
+def three_state_output(record: dict, where: Path) -> tuple[dict, dict, list[dict]]:
+    """Give the first three-state cell of the record, its output and the arcs on that output."""
+    for cell in record["cells"]:
+        for output in cell["outputs"]:
+            if "three_state" in output:
+                arcs = [arc for arc in cell["arcs"] if arc["output"] == output["name"]]
+                return cell, output, arcs
+    raise AssertionError(f"{where} holds no three-state cell")
+
+
+def library_output(library: Path, cell_name: str, output: str) -> tuple[str, list[str]]:
+    """Give the written capacitance of a cell's output and the first load index point of each of its tables."""
+    parsed = parse_liberty(library.read_text())
+    cells = [group for group in parsed.get_groups("cell") if str(group.args[0]).strip('"') == cell_name]
+    assert len(cells) == 1, f"{library} holds {len(cells)} cells {cell_name}"
+    pins = [pin for pin in cells[0].get_groups("pin") if str(pin.args[0]).strip('"') == output]
+    assert len(pins) == 1, f"{library} holds {len(pins)} pins {output} of {cell_name}"
+    pin = pins[0]
+    assert pin.get("three_state") is not None, f"{cell_name}/{output} is not three-state in {library}"
+    capacitance = pin.get("capacitance")
+    assert capacitance is not None, f"{cell_name}/{output} has no capacitance in {library}"
+
+    # Take the first load point of every table with an index
+    firsts = []
+    for timing in pin.get_groups("timing"):
+        for kind in TABLE_KINDS:
+            for table in timing.get_groups(kind):
+                index = table.get("index_2")
+                if index is not None:
+                    firsts.append(NUMBER.findall(str(index))[0])
+    assert firsts, f"{cell_name}/{output} has no table with a load index in {library}"
+    return str(capacitance), firsts
+
+
+def netlist(cell: dict, output: str) -> str:
+    """Write one instance of the cell with each pin on its own port."""
+    pins = list(cell["inputs"]) + [output]
+    lines = [f"module one ({', '.join(pin.lower() for pin in pins)});"]
+    lines += [f"    input {pin.lower()};" for pin in cell["inputs"]]
+    lines += [f"    output {output.lower()};"]
+    connections = ", ".join(f".{pin}({pin.lower()})" for pin in pins)
+    lines += [f"    {cell['name']} driver ({connections});", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def loads_in_sta(
+    folder: Path, library: Path, cell: dict, output: str, external: float
+) -> tuple[float, float, dict[str, set[float]]]:
+    """Set an external load on the driven port and give OpenSTA's net total, driver pin capacitance and delay loads.
+
+    The delay loads are the total_output_net_capacitance of each edge of each arc in
+    report_dcalc, which is the load that the delay calculation looks up.
+    """
+    (folder / "one.v").write_text(netlist(cell, output))
+    port = output.lower()
+    reports = "\n".join(
+        f"report_dcalc -from driver/{pin} -to driver/{output} -digits {DIGITS}" for pin in cell["inputs"]
+    )
+    (folder / "load.tcl").write_text(
+        f"read_liberty {{{library}}}\n"
+        "read_verilog one.v\n"
+        "link_design one\n"
+        f"set_load {external!r} [get_ports {port}]\n"
+        f"report_net -digits {DIGITS} {port}\n"
+        f"{reports}\n"
+    )
+
+    # Run OpenSTA
+    sta = shutil.which("sta")
+    assert sta, "sta is not on PATH"
+    run = subprocess.run(
+        [sta, "-no_init", "-no_splash", "-exit", "load.tcl"], cwd=folder, capture_output=True, text=True
+    )
+    (folder / "load.log").write_text(run.stdout + run.stderr)
+    assert run.returncode == 0, f"sta ended with {run.returncode}, see {folder / 'load.log'}"
+    problems = [line for line in (run.stdout + run.stderr).splitlines() if line.startswith(("Warning", "Error"))]
+    assert not problems, problems
+
+    # Read the net total and the driver pin
+    lines = [line.strip() for line in run.stdout.splitlines()]
+    totals = [float(line.split(":")[1]) for line in lines if line.startswith("Total capacitance:")]
+    assert len(totals) == 1, f"report_net gave {len(totals)} total capacitance lines"
+    drivers = [DRIVER.match(line) for line in lines if DRIVER.match(line)]
+    assert len(drivers) == 1, f"report_net gave {len(drivers)} tristate driver lines"
+    assert drivers[0].group(1) == f"driver/{output}" and drivers[0].group(2) == cell["name"]
+
+    # Read the load of each delay calculation edge
+    delay_loads: dict[str, set[float]] = {}
+    edge = None
+    for line in lines:
+        if DELAY_EDGE.match(line):
+            edge = line
+        found = TOTAL.match(line)
+        if found:
+            assert edge is not None, f"report_dcalc gave a load before any edge: {line}"
+            delay_loads.setdefault(edge, set()).add(float(found.group(1)))
+    return totals[0], float(drivers[0].group(3)), delay_loads
+
+
+@cache
+def read_driver(record_path: Path = RECORD, library: Path = LIBRARY) -> tuple[dict, dict, list[dict], str, list[str]]:
+    """Read the three-state cell from the record and the library, failing when either is missing."""
+    print(f"read {record_path}", flush=True)
+    assert record_path.is_file(), f"{record_path} is missing; run characterize with ebufn_2 first"
+    assert library.is_file(), f"{library} is missing; run characterize with ebufn_2 first"
+    record, _ = ageing.read_tables(record_path)
+    cell, output, arcs = three_state_output(record, record_path)
+    assert arcs, f"{cell['name']}/{output['name']} has no arc in {record_path}"
+    assert "load_offset" in output, f"{cell['name']}/{output['name']} has no load_offset in {record_path}"
+    print(f"  {cell['name']}/{output['name']}, load_offset {output['load_offset']} pF, {len(arcs)} arcs", flush=True)
+
+    print(f"read {library}", flush=True)
+    capacitance, firsts = library_output(library, cell["name"], output["name"])
+    print(f"  written capacitance {capacitance} pF, {len(firsts)} tables with a load index", flush=True)
+    return cell, output, arcs, capacitance, firsts
+
+
+def allowance(value: float) -> float:
+    """Give OpenSTA's float and printing error of a capacitance in pF."""
+    return FLOAT_SHARE * abs(value) + 0.5 * 10.0**-DIGITS
+
+
+def load_problems(
+    total: float, pin: float, delay_loads: dict[str, set[float]], external: float, capacitance: str, index: float
+) -> list[str]:
+    """Name each way in which OpenSTA's loads miss the external load plus the written output capacitance."""
+    problems = []
+    written = float(capacitance)
+    expected = external + written
+
+    # Hold the driver pin and the net total to the library
+    if abs(pin - written) > allowance(written):
+        problems.append(f"the driver pin is {pin:.9f} pF, but the library writes {capacitance} pF")
+    if abs(total - expected) > allowance(expected):
+        problems.append(f"the net total is {total:.9f} pF, expected {expected:.9f} pF")
+
+    # Hold every edge of every arc to the same load
+    marks = {edge.split()[-1] for edge in delay_loads}
+    missing = {"^", "v", "Z0", "Z1", "0Z", "1Z"} - marks
+    if missing:
+        problems.append(f"report_dcalc lacks the edges {', '.join(sorted(missing))}")
+    for edge, values in sorted(delay_loads.items()):
+        for value in sorted(values):
+            if abs(value - expected) > allowance(expected):
+                problems.append(f"{edge} looks up {value:.9f} pF, expected {expected:.9f} pF")
+
+    # Hold the load to the index, within the written capacitance's rounding
+    if abs(total - index) > half_step(capacitance) + allowance(expected):
+        problems.append(f"the net total is {total:.9f} pF, but the index is {index} pF")
+    return problems
+
+
+def check_load(tmp_path: Path, index: float, what: str) -> None:
+    """Set the external load that the deck simulated at one index and hold OpenSTA's load to it."""
+    cell, output, arcs, capacitance, firsts = read_driver()
+    external = index - output["load_offset"]
+    print(f"{what}: index {index} pF, external load {external:.9f} pF", flush=True)
+    assert external > 0.0, f"the index {index} pF is not above the load_offset {output['load_offset']} pF"
+
+    # Ask OpenSTA
+    total, pin, delay_loads = loads_in_sta(tmp_path, LIBRARY, cell, output["name"], external)
+    print(f"  sta net total {total:.9f} pF, driver pin {pin:.9f} pF", flush=True)
+    print(f"  expected {external + float(capacitance):.9f} pF, index {index} pF", flush=True)
+    print(f"  {len(delay_loads)} delay calculation edges: {', '.join(sorted(delay_loads))}", flush=True)
+    assert load_problems(total, pin, delay_loads, external, capacitance, index) == []
+
+
+def test_first_index_point(tmp_path):
+    cell, output, arcs, capacitance, firsts = read_driver()
+    index = arcs[0]["loads"][0]
+
+    print("check that every table starts at the same index, half a femtofarad above the output", flush=True)
+    assert {arc["loads"][0] for arc in arcs} == {index}
+    for first in firsts:
+        assert abs(float(first) - index) <= half_step(first), f"a table of {LIBRARY} starts at {first}, not {index}"
+    assert abs(index - (output["load_offset"] + 0.0005)) <= half_step(firsts[0])
+
+    check_load(tmp_path, index, "first index point")
+
+
+def test_heavier_index_point(tmp_path):
+    cell, output, arcs, capacitance, firsts = read_driver()
+    index = max(arc["loads"][-1] for arc in arcs)
+    assert index > arcs[0]["loads"][0]
+    check_load(tmp_path, index, "heaviest index point")
+
+
+def test_missing_or_plain_inputs_fail(tmp_path):
+    print("name a record and a library that do not exist", flush=True)
+    with pytest.raises(AssertionError, match="is missing"):
+        read_driver(tmp_path / "nokit.json", LIBRARY)
+    with pytest.raises(AssertionError, match="is missing"):
+        read_driver(RECORD, tmp_path / "nokit.lib")
+
+    print("read a record without its three-state cell", flush=True)
+    record = json.loads(RECORD.read_text())
+    record["cells"] = [cell for cell in record["cells"] if all("three_state" not in pin for pin in cell["outputs"])]
+    assert record["cells"], f"{RECORD} holds no plain cell"
+    plain = tmp_path / "plain.json"
+    plain.write_text(json.dumps(record))
+    with pytest.raises(AssertionError, match="holds no three-state cell"):
+        read_driver(plain, LIBRARY)
+
+    print("read a library without the three-state cell", flush=True)
+    text = LIBRARY.read_text()
+    cell = read_driver()[0]["name"]
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text.replace(f'cell ("{cell}")', 'cell ("nokit_cell")'))
+    with pytest.raises(AssertionError, match=f"holds 0 cells {cell}"):
+        read_driver(RECORD, cut)
+
+
+def test_load_limits():
+    edges = ("A ^ -> Z ^", "A v -> Z v", "TE_B ^ -> Z 0Z", "TE_B ^ -> Z 1Z", "TE_B v -> Z Z0", "TE_B v -> Z Z1")
+    capacitance, index = "0.00317514", 0.003675
+    external = index - 0.0031751444
+    expected = external + float(capacitance)
+    step = allowance(expected)
+
+    def loads(value: float) -> dict[str, set[float]]:
+        return {edge: {value} for edge in edges}
+
+    print("pass exact loads and loads just inside the allowance on both sides", flush=True)
+    assert load_problems(expected, float(capacitance), loads(expected), external, capacitance, index) == []
+    for sign in (1, -1):
+        near = expected + sign * 0.9 * step
+        assert load_problems(near, float(capacitance), loads(near), external, capacitance, index) == []
+
+    print("fail a net total and a delay load just past the allowance on both sides", flush=True)
+    for sign in (1, -1):
+        far = expected + sign * 1.1 * step
+        found = load_problems(far, float(capacitance), loads(expected), external, capacitance, index)
+        assert found == [f"the net total is {far:.9f} pF, expected {expected:.9f} pF"]
+        found = load_problems(expected, float(capacitance), loads(far), external, capacitance, index)
+        assert len(found) == len(edges)
+        assert found[0] == f"{edges[0]} looks up {far:.9f} pF, expected {expected:.9f} pF"
+
+    print("fail a total without the driver pin, a lost edge and an index past the written rounding", flush=True)
+    found = load_problems(external, 0.0, loads(expected), external, capacitance, index)
+    assert found[0] == f"the driver pin is 0.000000000 pF, but the library writes {capacitance} pF"
+    assert found[1] == f"the net total is {external:.9f} pF, expected {expected:.9f} pF"
+    fewer = {edge: {expected} for edge in edges if not edge.endswith("0Z")}
+    found = load_problems(expected, float(capacitance), fewer, external, capacitance, index)
+    assert found == ["report_dcalc lacks the edges 0Z"]
+    shifted = index + half_step(capacitance) + 1.1 * step
+    found = load_problems(expected, float(capacitance), loads(expected), external, capacitance, shifted)
+    assert found == [f"the net total is {expected:.9f} pF, but the index is {shifted} pF"]

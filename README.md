@@ -4,13 +4,14 @@ wearpath characterises sky130_fd_sc_hd cells with ngspice, fresh and aged by bia
 
 ## What is built now
 
-You can build the fresh library of the shipped threshold flavour (hvt) at the corner tt_025C_1v80 for the five cells below, and from a stress file and a lifetime the three aged libraries nbti, pbti and bti.
+You can build the fresh library of the shipped threshold flavour (hvt) at the corner tt_025C_1v80 for the six cells below, and from a stress file and a lifetime the three aged libraries nbti, pbti and bti.
 
 | cell | inputs | output | function in the kit | role |
 |---|---|---|---|---|
 | nor4_1 | A, B, C, D | Y | `(!A&!B&!C&!D)` | design cell |
 | o2bb2ai_1 | A1_N, A2_N, B1, B2 | Y | `(!B1&!B2) \| (A1_N&A2_N)` | design cell |
 | buf_8 | A | X | `(A)` | design cell |
+| ebufn_2 | A, TE_B | Z, three-state while TE_B is high | `(A)` | design cell |
 | inv_1 | A | Y | `(!A)` | support cell |
 | nand2_1 | A, B | Y | `(!A) \| (!B)` | support cell |
 
@@ -27,16 +28,19 @@ Besides the libraries, the build runs the threshold-shift check for the two hvt 
 
 The sensitivity check judges each aged library at the shifts that it carries. A cell with an arc that misses there is left out of that age's library whole and stands on the pending list with the arc's measured error. The check also judges alpha and beta at the shift pairs (50, 50), (10, 50) and (50, 10) mV, the specification's joint-shift acceptance. An arc that misses there is left out of the sensitivity tables and stands on the pending list as `arc:sensitivity/CELLNAME/PIN-OUT` with its error. It is never counted as met.
 
-In the CI run on commit ab5f6fa (see Budget), 10 of the 12 hvt arcs meet the joint-shift acceptance. The table names the two that miss it, each with its worst comparison. Both miss through an NMOS-PMOS interaction that a sum of alpha and beta cannot hold, and both pass at the shifts of every age, so every cell stands in every aged library. nor4_1 D-Y and o2bb2ai_1 B1-Y missed before only through step noise in the stored changes, and o2bb2ai_1 A2_N-Y passed only through it (Method, sections Crossings and Sensitivity check).
+In the CI run on commit CIRUN (see Budget), 12 of the 15 hvt arcs meet the joint-shift acceptance. The table names the three that miss it, each with its worst comparison. All three miss at (50, 50) mV, where an NMOS-PMOS interaction adds to the change that a sum of alpha and beta cannot hold, and all pass at the shifts of every age, so every cell stands in every aged library. nor4_1 D-Y and o2bb2ai_1 B1-Y missed before only through step noise in the stored changes, and o2bb2ai_1 A2_N-Y passed only through it (Method, sections Crossings and Sensitivity check).
 
 | arc | table and state | point | pair (mV) | error on the simulated change | share of the bound |
 |---|---|---|---|---|---|
 | buf_8 A-X | cell_fall | 4.207 ns, 2.998 pF | (50, 50) | -12.395 ps on 174.614 ps | 1.42 |
 | o2bb2ai_1 A2_N-Y | cell_fall, `A1_N&B1&B2` | 1.136 ns, 0.05749 pF | (50, 50) | -2.864 ps on 54.585 ps | 1.05 |
+| ebufn_2 TE_B-Z-enable | cell_fall | 1.305 ns, 0.08639 pF | (50, 50) | -3.460 ps on 57.917 ps | 1.19 |
 
-Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output, and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
+ebufn_2 carries three groups on Z: A to Z with `when : "!TE_B"`, the TE_B to Z enable arc and the TE_B to Z disable arc. Its Z tables index the whole net, as the kit's do, so each point simulates an external load of the index less Z's own capacitance of 3.1751 fF. `signoff` does not simulate disable arcs, so `make disable` checks them against a second simulation through a 100 kOhm pull. The two criteria disagree, and `disable:ebufn_2` stands on the pending list with the measured disagreement. `signoff` loads each Z table at its index as the external load, so its ebufn_2 items miss and stand under `tool:` rows. `make index-load` then holds each of those items to the project's own direct run at the index less Z's capacitance. Method, sections Three-state outputs, Disable delay and Signoff's load of Z tables, gives the details.
 
-Everything else stands on `signoff/pending`, which is the one list of open items. It holds mux2i_2, fa_1 and ebufn_2, the svt and lvt flavours, the arcs that miss the joint-shift acceptance, the early and late ages, the paths, the local spread, the planted faults not built yet, the Dask scheduler and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
+Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output (for ebufn_2, A to Z with TE_B held low, and both enable and disable edges from TE_B), and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
+
+Everything else stands on `signoff/pending`, which is the one list of open items. It holds mux2i_2 and fa_1, the svt and lvt flavours, the disable check's disagreement, signoff's ebufn_2 items, the arcs that miss the joint-shift acceptance, the early and late ages, the paths, the local spread, the planted faults not built yet, the Dask scheduler and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
 
 ## Requirements
 
