@@ -5,7 +5,7 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from wearpath import decks
+from wearpath import ageing, decks
 from wearpath.arcs import Arc, SideState
 from wearpath.characterize import (
     FIRST_ROW_POINTS,
@@ -359,7 +359,20 @@ def test_group_without_when_takes_the_slowest_state(tmp_path, swapped):
     work = work_with(3, 3, arc)
     fill(work, lambda state, quantity, slew, load: two_state_values(state, quantity, slew, load, work, swapped))
 
-    groups = characterizer.groups(work)
+    # Write the groups through the one library writer, at zero shift
+    arc_record = {
+        "related_pin": arc.related_pin, "output": arc.output, "timing_type": arc.timing_type,
+        "timing_sense": arc.timing_sense, "slews": work.slews, "loads": work.loads,
+        "states": [
+            {"when": state.when, "sdf_cond": state.sdf_cond, "sense": state.sense,
+             "tables": {name: {kind: table.values.tolist() for kind, table in characterizer.tables(work, index, name).items()}
+                        for name, _, _ in decks.CONDITIONS}}
+            for index, state in enumerate(arc.states)
+        ],
+    }
+    record = {"conditions": {name: [n, p] for name, n, p in decks.CONDITIONS}}
+    cell_record = {"name": "made_up", "outputs": [{"name": arc.output, "function": "x"}], "arcs": [arc_record]}
+    groups = [group for _, group in ageing.groups(record, cell_record, arc_record, ageing.Shifts(0.0, 0.0))]
     assert len(groups) == 3, f"expected two state groups and one without when, got {len(groups)}"
     assert [g.when for g in groups[:2]] == [s.when for s in arc.states]
     assert groups[2].when == "" and groups[2].sdf_cond == ""
@@ -894,10 +907,10 @@ def test_characterize_starts_the_costliest_deck_first(tmp_path, names):
     cells = {"small": made_up_inverter("small", 2), "large": made_up_inverter("large", 6)}
     runner = RecordingRunner()
     characterizer = Characterizer(StandInKit(cells), "hvt", CORNER, runner, tmp_path)
-    models, works = characterizer.characterize(names)
+    works = characterizer.characterize(names)
     print(f"  decks started: {runner.labels}", flush=True)
     assert runner.labels == ["large A-Y round 1", "small A-Y round 1"]
-    assert models == [] and all(work.rejected for work in works)
+    assert all(work.rejected for work in works) and sorted(characterizer.left_out) == sorted(w.cell.name for w in works)
 
     # Check that the order follows the cost of each deck
     by_label = {work.label: work for work in works}

@@ -265,7 +265,7 @@ def measure(args: argparse.Namespace) -> int:
         kit = Kit()
         with CostRunner(build, args.jobs) as runner:
             characterizer = Characterizer(kit, args.flavour, args.corner, runner, build)
-            _, works = characterizer.characterize([args.cell])
+            works = characterizer.characterize([args.cell])
 
             # Stop on any rejected deck or arc
             if runner.failures:

@@ -178,15 +178,15 @@ def neighbours(points: list[tuple[float, float]]) -> list[int]:
     return found
 
 
-def connections(deck: ArcDeck) -> str:
-    """Connect the cell's ports to the bench nodes."""
+def connections(ports: list[str], related_pin: str | None, output: str, side_pins: list[str]) -> str:
+    """Connect the cell's ports to the bench nodes: the driven input, the output, the side inputs and the supplies."""
     nodes = []
-    for port in deck.ports:
-        if port == deck.related_pin:
+    for port in ports:
+        if port == related_pin:
             nodes.append("in")
-        elif port == deck.output:
+        elif port == output:
             nodes.append("out")
-        elif port in deck.side_pins:
+        elif port in side_pins:
             nodes.append(f"side_{port}")
         elif port in ("VPWR", "VPB"):
             nodes.append("vpwr")
@@ -260,7 +260,7 @@ def render_arc(deck: ArcDeck) -> str:
         related_pin=deck.related_pin,
         output=deck.output,
         subcircuit=deck.subcircuit.strip(),
-        connections=connections(deck),
+        connections=connections(deck.ports, deck.related_pin, deck.output, deck.side_pins),
         side_pins=deck.side_pins,
         states=deck.states,
         conditions=deck.conditions,
@@ -333,7 +333,7 @@ def render_disable(deck: ArcDeck) -> str:
         related_pin=deck.related_pin,
         output=deck.output,
         subcircuit=deck.subcircuit.strip(),
-        connections=connections(deck),
+        connections=connections(deck.ports, deck.related_pin, deck.output, deck.side_pins),
         side_pins=deck.side_pins,
         conditions=deck.conditions,
         points=points,
@@ -393,18 +393,6 @@ def render_output_capacitance(deck: OutputCapacitanceDeck) -> str:
     """Render an output capacitance deck; rows come back state by state, condition by condition."""
     if not deck.states:
         raise ValueError(f"output capacitance deck {deck.cell_name} {deck.output} has no state")
-    nodes = []
-    for port in deck.ports:
-        if port == deck.output:
-            nodes.append("out")
-        elif port in deck.side_pins:
-            nodes.append(f"side_{port}")
-        elif port in ("VPWR", "VPB"):
-            nodes.append("vpwr")
-        elif port in ("VGND", "VNB"):
-            nodes.append("0")
-        else:
-            nodes.append(f"open_{port}")
     ramp = deck.slew * 1e-9 / deck.slew_span
     template = environment().get_template("output_capacitance.sp.j2")
     return template.render(
@@ -413,7 +401,7 @@ def render_output_capacitance(deck: OutputCapacitanceDeck) -> str:
         corner=deck.corner,
         output=deck.output,
         subcircuit=deck.subcircuit.strip(),
-        connections=" ".join(nodes),
+        connections=connections(deck.ports, None, deck.output, deck.side_pins),
         side_pins=deck.side_pins,
         states=deck.states,
         conditions=deck.conditions,

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from wearpath import ageing, netlist, pending
+from wearpath import decks
 from wearpath.decks import environment
 from wearpath.kit import Cell, InputError, Kit
 from wearpath.ngspice import SLEW_TOLERANCE, Job, Runner, SimulationError
@@ -238,25 +239,6 @@ def stored_delays(arc: dict) -> dict[str, float]:
     return found
 
 
-def connections(cell: Cell, related_pin: str, output: str, side_pins: list[str]) -> str:
-    """Connect the cell's ports to the bench nodes, refusing a port the bench does not know."""
-    nodes = []
-    for port in cell.ports:
-        if port == related_pin:
-            nodes.append("in")
-        elif port == output:
-            nodes.append("out")
-        elif port in side_pins:
-            nodes.append(f"side_{port}")
-        elif port in ("VPWR", "VPB"):
-            nodes.append("vpwr")
-        elif port in ("VGND", "VNB"):
-            nodes.append("0")
-        else:
-            raise DisableError(f"{cell.name} port {port} has no bench node")
-    return " ".join(nodes)
-
-
 def render_deck(kit: Kit, corner: str, flavour: str, cell: Cell, arc: dict, point: Point, sides: list[dict[str, int]]) -> str:
     """Render the deck of both edges of one disable arc at its check point."""
     header = kit.header(corner)
@@ -293,7 +275,7 @@ def render_deck(kit: Kit, corner: str, flavour: str, cell: Cell, arc: dict, poin
         start=f"{START_SECONDS:.6g}",
         ramp_end=f"{START_SECONDS + ramp:.6g}",
         side_pins=side_pins,
-        connections=connections(cell, arc["related_pin"], arc["output"], side_pins),
+        connections=decks.connections(cell.ports, arc["related_pin"], arc["output"], side_pins),
         external=f"{point.external_pf * 1e-12:.6g}",
         resistance=f"{RESISTANCE_OHM:.6g}",
         step=f"{STEP_SECONDS:.6g}",
