@@ -96,6 +96,7 @@ def test_check_points():
     arc = {
         "related_pin": "A",
         "output": "Y",
+        "timing_type": "combinational",
         "slews": CUBES,
         "loads": [0.0005, 0.004, 0.0135, 0.032, 0.0625],
         "simulated": [[0.001, 0.0005], [0.008, 0.004]],
