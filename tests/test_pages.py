@@ -60,7 +60,7 @@ def sensitivity_rows(arc_states, slews, loads):
         for i, slew in enumerate(slews):
             for k, load in enumerate(loads):
                 alpha = middle_alpha(number, i, k)
-                rows.append([pin, "Y", when, table, slew, load, 0.05 + alpha, alpha, -2.0 * alpha - 0.0005])
+                rows.append([pin, "Y", "combinational", when, table, slew, load, 0.05 + alpha, alpha, -2.0 * alpha - 0.0005])
     return rows[::-1]
 
 

@@ -4,7 +4,7 @@ import dataclasses
 
 import pytest
 
-from wearpath import characterize
+from wearpath import ageing, characterize
 from wearpath.characterize import Characterizer
 from wearpath.kit import Kit
 from wearpath.ngspice import Runner
@@ -43,7 +43,8 @@ def test_failed_measurement_rejects_only_its_arc(tmp_path, small_grid):
     print("fail nand2_1 A-Y; expect B-Y kept and nand2_1 left out, since pin A has no measured capacitance")
     runner = FailingRunner(tmp_path, "nand2_1 A-Y")
     characterizer = Characterizer(Kit(), "hvt", CORNER, runner, tmp_path)
-    models, works = characterizer.characterize(["inv_1", "nand2_1"])
+    works = characterizer.characterize(["inv_1", "nand2_1"])
+    models = ageing.cell_models(characterizer.record(works, "test"), ageing.Shifts(0.0, 0.0))
 
     states = {work.label: work.rejected for work in works}
     print(f"  arcs: { {label: bool(reason) for label, reason in states.items()} }")
@@ -69,7 +70,8 @@ def test_every_arc_is_kept_without_a_failure(tmp_path, small_grid):
     print("run the same two cells with nothing planted; both are written")
     runner = FailingRunner(tmp_path, "no such arc")
     characterizer = Characterizer(Kit(), "hvt", CORNER, runner, tmp_path)
-    models, works = characterizer.characterize(["inv_1", "nand2_1"])
+    works = characterizer.characterize(["inv_1", "nand2_1"])
+    models = ageing.cell_models(characterizer.record(works, "test"), ageing.Shifts(0.0, 0.0))
     assert [model.name for model in models] == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
     assert not any(work.rejected for work in works)
     assert characterizer.left_out == {}

@@ -20,7 +20,7 @@ def inverter(small_inverter):
     """Write and read the sensitivity CSV of inv_1 on its 2 by 2 grid, as the check stage writes it."""
     build, kit, characterizer, works = small_inverter
     tables = build / "tables" / CORNER / "hvt.json"
-    characterizer.write_tables(works, tables, "test")
+    characterizer.write_tables(characterizer.record(works, "test"), tables)
     record, _ = ageing.read_tables(tables)
     path = build / "sensitivity" / "sky130_fd_sc_hd__inv_1.csv"
     path.parent.mkdir(parents=True, exist_ok=True)
