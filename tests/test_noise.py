@@ -132,7 +132,7 @@ def test_nodes_of_a_point_off_the_grid_are_refused():
 
 def test_unknown_arc_or_state_is_refused():
     print("refuse an arc or a state that the tables do not hold", flush=True)
-    record = {"cells": [{"cell": "inv_1", "arcs": [{"related_pin": "A", "output": "Y", "states": [{"when": ""}]}]}]}
+    record = {"cells": [{"cell": "inv_1", "arcs": [{"related_pin": "A", "output": "Y", "timing_type": "combinational", "states": [{"when": ""}]}]}]}
     cell, arc = find_arc(record, "inv_1", "A-Y")
     assert find_state(arc, "") == 0
     with pytest.raises(KeyError):
@@ -162,7 +162,7 @@ def converged(tmp_path_factory):
         arc = next(a for a in characterizer.arcs(cell) if f"{a.related_pin}-{a.output}" == label)
         state = next(s for s in arc.states if s.when == when)
         work = ArcWork(cell, dataclasses.replace(arc, states=[state]), [], [], NO_CHARGE_POINT)
-        kinds = check.table_kinds(arc_record["states"][state_index])
+        kinds = check.table_kinds(arc_record["states"][state_index], arc_record)
         for node in nodes_around(arc_record, slew, load):
             deck = characterizer.deck(work, [node], decks.CONDITIONS, step_divisor=REFERENCE_DIVISOR)
             deck.guesses = {
@@ -185,7 +185,7 @@ def converged(tmp_path_factory):
         if isinstance(rows, SimulationError):
             raise AssertionError(f"{cell_name} {label} node {node}: {rows}")
         by_condition = {decks.CONDITIONS[int(row["condition"])][0]: row for row in rows}
-        kinds = check.table_kinds(arc_record["states"][state_index])
+        kinds = check.table_kinds(arc_record["states"][state_index], arc_record)
         i, k = arc_record["slews"].index(node[0]), arc_record["loads"].index(node[1])
         for quantity, kind in kinds.items():
             alpha, beta = ageing.sensitivities(record, cell_record, arc_record, state_index, kind)

@@ -247,7 +247,7 @@ def guesses(arc_record: dict, deck: decks.ArcDeck) -> dict:
     """Guess every entry's transitions and delays from the stored fresh tables."""
     found = {}
     for index, state in enumerate(arc_record["states"]):
-        kinds = check.table_kinds(state)
+        kinds = check.table_kinds(state, arc_record)
         for condition, point in deck.entries():
             found[(index, condition, point)] = tuple(
                 ageing.table(arc_record, state, ageing.FRESH, kinds[quantity]).at(*point) for quantity in GUESSED
@@ -398,7 +398,7 @@ class Study:
         record, cell, arc = self.record, self.cell_record, self.arc_record
         self.differences, self.comparisons, self.interactions, self.moves = [], [], [], []
         for index, state in enumerate(arc["states"]):
-            quantities = {kind: quantity for quantity, kind in check.table_kinds(state).items()}
+            quantities = {kind: quantity for quantity, kind in check.table_kinds(state, arc).items()}
             for kind in KINDS:
                 quantity = quantities[kind]
                 stored_alpha, stored_beta = ageing.sensitivities(record, cell, arc, index, kind)

@@ -141,7 +141,7 @@ def study(args: argparse.Namespace) -> int:
             arc = next(a for a in characterizer.arcs(cell) if f"{a.related_pin}-{a.output}" == label)
             state = next(s for s in arc.states if s.when == when)
             work = ArcWork(cell, dataclasses.replace(arc, states=[state]), [], [], NO_CHARGE_POINT)
-            kinds = check.table_kinds(state_record)
+            kinds = check.table_kinds(state_record, arc_record)
             for node in nodes(arc_record, *surrounding(arc_record, slew, load)):
                 for run in runs:
                     deck = characterizer.deck(work, [node], decks.CONDITIONS, step_divisor=run.divisor,

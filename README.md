@@ -69,7 +69,7 @@ export PDK_ROOT=/opt/pdk
 | command | what it does |
 |---|---|
 | `make library` | The main job. It characterises the cells in `CELLS` at every flavour in `FLAVOURS` and writes the library, the one-cell samples, the sensitivity CSVs, the grid summary and the rejected-arc list (see Outputs). When you name a stress file in `STRESS`, it also runs the sensitivity check and writes the aged libraries at `LIFETIME`. |
-| `make test` | Builds the CI sample (the cells in `CELLS` at hvt), runs the threshold-shift check, the sensitivity check and the age stage with the test input `tests/cases/stress_test.toml` at 10 years, the mapping check on the four libraries, pytest, `signoff run signoff/fresh.toml`, `signoff run signoff/aged.toml` and the pending-list check, and fails when any of them fails. |
+| `make test` | Builds the CI sample (the cells in `CELLS` at hvt), runs the threshold-shift check, the sensitivity check and the age stage with the test input `tests/cases/stress_test.toml` at 10 years, the disable check, the mapping check on the four libraries, pytest, `signoff run signoff/fresh.toml`, `signoff run signoff/aged.toml`, the index load check and the pending-list check, and fails when any of them fails. |
 
 `make library` on the five cells at hvt, with no stress file, took 8.6 minutes on two cores, with a peak of 181 MiB in its largest process. That was `taskset -c 2,3 make library` on a clean clone of commit 5929c65 with an empty build folder and an empty HOME, on 2026-12-20, on a machine that ran about three times slower that day than for the previous figure of 2.5 minutes. Each further flavour in `FLAVOURS` adds a run of its own.
 
@@ -80,7 +80,7 @@ You can set these variables on the make command line.
 | variable | default | meaning |
 |---|---|---|
 | `JOBS` | the cores that make may use (`nproc`, which follows `taskset`) | ngspice workers |
-| `CELLS` | `nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1` | cells to characterise, each named once |
+| `CELLS` | `nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1 ebufn_2` | cells to characterise, each named once |
 | `FLAVOURS` | `hvt` | flavours that `make library` builds |
 | `CORNER` | `tt_025C_1v80` | kit corner |
 | `STRESS` | none | stress file for `make library`, which then ages every flavour it builds |
@@ -93,13 +93,17 @@ You can narrow a run, as in `make library CELLS=buf_8`. The cache stays across r
 `make` calls the `wearpath` command in `.venv/bin`. You can call it yourself.
 
 ```sh
-wearpath characterize --cells nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1 --flavour hvt --corner tt_025C_1v80 --jobs 2
+wearpath characterize --cells nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1 ebufn_2 --flavour hvt --corner tt_025C_1v80 --jobs 2
 wearpath vth --flavour hvt --corner tt_025C_1v80 --jobs 2
 wearpath sensitivity --stress STRESS.toml --lifetime 10y --pending signoff/pending --jobs 2
 wearpath age --stress STRESS.toml --lifetime 10y
 ```
 
 `sensitivity` and `age` read the tables that `characterize` wrote for the same `--flavour` and `--corner`, and both need `--stress` and `--lifetime`. Run `sensitivity` first. It simulates its check points and writes the sensitivity tables of the arcs that meet the joint-shift acceptance. With `--pending FILE` it fails when a miss has no row of exactly its key in that list, `arc:sensitivity/CELLNAME/PIN-OUT` for a miss at a 50 mV pair and `arc:AGE/CELLNAME/PIN-OUT` for a miss at an age's shifts. A second `sensitivity` into the same build folder prints that it waits for the first and starts when the first has written its result. `age` then writes the libraries, the derates and the aged netlists without any simulation, all ages as one set. It refuses to run on a check made with another stress file or lifetime, or one that read other tables than those in the build.
+
+`python -m wearpath.disable --pending signoff/pending` is the disable check (`make disable`). It reads the tables of `--flavour` and `--corner` in `--build`, simulates each disable arc's second simulation and writes `disable/CORNER/FLAVOUR/result.json`. It exits with 0 when both edges agree or when the pending list holds the row `disable:CELL` for a disagreement, and with 1 when a disagreement has no row, when the row stands though both edges agree, or when the check cannot run.
+
+`python -m wearpath.index_load REPORT ... --pending signoff/pending` is the index load check (`make index-load`). It reads both of signoff's reports after `make signoff`, simulates each failed item of a three-state cell at its index less the output's own capacitance and writes `index_load/CORNER/FLAVOUR/result.json`. It exits with 1 when one of those items misses in the project's own run, when a missed item has no `tool:` row, or when a report, the tables or the sensitivity check's result cannot be read.
 
 `python -m wearpath.mapping LIB ... --output DIR` is the mapping check. `make mapping` runs it on the fresh and the three aged libraries and writes its report to `build/mapping/report.txt`. It exits with 0 when every library passes, 1 when one fails and 2 when a library file, `sta` or `yosys` is missing.
 
@@ -115,7 +119,7 @@ Each stage prints its progress as it runs, and `wearpath STAGE --help` says what
 
 You can give each of them before or after the stage name, so `wearpath --jobs 2 characterize ...` and `wearpath characterize --jobs 2 ...` do the same. When you give one in both places with different values, the command refuses. The default of `--jobs` follows `taskset` and other pinning of the process, so `taskset -c 0,1 wearpath ...` starts two workers on a machine of any size.
 
-`characterize` does not build three-state outputs yet, so it refuses a cell such as ebufn_2 before it simulates anything.
+`characterize` measures each three-state output's own capacitance first, in a deck of its own, since the output's load index starts from it.
 
 | exit code | meaning |
 |---|---|
@@ -125,7 +129,7 @@ You can give each of them before or after the stage name, so `wearpath --jobs 2 
 | 130 | SIGINT interrupted the run. |
 | 143 | SIGTERM interrupted the run. |
 
-A refused input is always one line that starts with `wearpath: `, never a traceback. The command refuses an unknown kit, cell, corner or flavour, a stress file or lifetime that Method, section Stress file, rejects (a mean shift at or above the supply among them), missing or garbled tables, a flavour with no tables in the build (the message names the command that makes them), a pending list that cannot be read, a check result that is missing, garbled, of the wrong shape or made for other inputs, an unset `PDK_ROOT`, a `--jobs` that is zero, negative or not a whole number, an option given twice with different values, a three-state cell, a cell named twice in `--cells`, a build folder or cache folder that cannot be written, and any other argument error.
+A refused input is always one line that starts with `wearpath: `, never a traceback. The command refuses an unknown kit, cell, corner or flavour, a stress file or lifetime that Method, section Stress file, rejects (a mean shift at or above the supply among them), missing or garbled tables, a flavour with no tables in the build (the message names the command that makes them), a pending list that cannot be read, a check result that is missing, garbled, of the wrong shape or made for other inputs, an unset `PDK_ROOT`, a `--jobs` that is zero, negative or not a whole number, an option given twice with different values, a cell named twice in `--cells`, a build folder or cache folder that cannot be written, and any other argument error.
 
 On SIGINT or SIGTERM the command kills its own ngspice runs at once, leaves the queued decks unstarted and caches nothing from the interrupted decks. It then prints one line and exits with 130 or 143.
 
@@ -157,6 +161,8 @@ All paths are under the build folder. The table shows them at tt_025C_1v80 and h
 | `.outputs.lock` | `characterize`, `sensitivity`, `age` | the lock under which each stage writes its outputs as one set |
 | `.staging-SUFFIX/` | `characterize`, `sensitivity`, `age` | a stage's outputs while they are written, before they are renamed into place together |
 | `mapping/report.txt` | the mapping check | each library's cells, pins checked, mapped cells and worst arrival of the adder, with its tool logs in a folder per library |
+| `disable/tt_025C_1v80/hvt/result.json` | the disable check | each disable arc's point, both edges' stored and second-simulation delays, the correction, the disagreement and the SHA-256 of the tables it read |
+| `index_load/tt_025C_1v80/hvt/result.json` | the index load check | each missed signoff item of a three-state cell with the table's value, the direct run and the error |
 | `vth/tt_025C_1v80/hvt.csv` | `vth` | the threshold of each device at each shift and its error from the step |
 | `cache/` | both | parsed rows of every clean deck, by deck hash |
 | `run/PID-SUFFIX/workerN/` | both | the deck that each worker is running and ngspice's output, while the command runs |
@@ -164,7 +170,7 @@ All paths are under the build folder. The table shows them at tt_025C_1v80 and h
 | `signoff/fresh/report.json` | `signoff` | the verdict and every item that `signoff` judged of the fresh library |
 | `signoff/aged/report.json` | `signoff` | the same for the aged libraries |
 
-`characterize` writes the library, the samples, the tables, `grids_hvt.txt` and `rejected_hvt.txt` under the lock and renames them into place together, so they always come from one run. It removes the samples of its own flavour that it did not write, and the sensitivity CSVs and check results of its flavour, which belong to the tables that it replaces. After `make library CELLS=buf_8` that follows the five cells, you therefore find a library, samples and tables of buf_8 alone. Samples of other flavours stay. `sensitivity` and `age` write their outputs the same way, and SIGINT or SIGTERM waits until the renames end, so an interrupted run leaves the previous set or the new one whole.
+`characterize` writes the library, the samples, the tables, `grids_hvt.txt` and `rejected_hvt.txt` under the lock and renames them into place together, so they always come from one run. It removes the samples of its own flavour that it did not write, and the sensitivity CSVs and check results of its flavour, which belong to the tables that it replaces. After `make library CELLS=buf_8` that follows the six cells, you therefore find a library, samples and tables of buf_8 alone. Samples of other flavours stay. `sensitivity` and `age` write their outputs the same way, and SIGINT or SIGTERM waits until the renames end, so an interrupted run leaves the previous set or the new one whole.
 
 Each run of a stage gets its own run folder, named after its process id with a random suffix, and one `workerN/` folder in it per worker. The command removes its run folder when it ends, also after SIGINT or SIGTERM. Two runs into one build folder never share a deck file.
 
@@ -228,7 +234,7 @@ The last line that `signoff` prints is the verdict.
 | `SIGNOFF OPEN` | Every failure stands on `signoff/pending`. |
 | `SIGNOFF FAIL` | Something failed that the pending list does not hold. |
 
-Both configurations list all 24 cells of the design (eight cells at hvt, svt and lvt), so every cell not built yet shows as missing and stands on the pending list. Both include the locked `signoff/wearpath.limits.toml`, which is copied unchanged from the project's locked files and holds the accuracy limits. Never edit the limits file.
+Both configurations list all 24 cells of the design (eight cells at hvt, svt and lvt), so every cell not built yet shows as missing and stands on the pending list. `signoff` does not simulate disable arcs and loads each ebufn_2 table at its index as the external load, though the index holds Z's own capacitance. Its ebufn_2 items therefore stand under the `tool:` rows `fresh:arcs:sky130_fd_sc_hd__ebufn_2/*` and `aged:arcs:sky130_fd_sc_hd__ebufn_2/*`, and the index load check holds each of them to the project's own direct run. Both include the locked `signoff/wearpath.limits.toml`, which is copied unchanged from the project's locked files and holds the accuracy limits. Never edit the limits file.
 
 | configuration | corners | netlists that `signoff` simulates |
 |---|---|---|
