@@ -453,7 +453,7 @@ The mean shift of a transistor of model m at the lifetime t is mu_m = a_m t^n_m.
 Aged libraries
 --------------
 
-``wearpath age`` writes three uniform ages from the stored tables and a stress file, with no new simulation. The flavours use one NMOS and one PMOS model each, so each age has one NMOS shift mu_n and one PMOS shift mu_p.
+``wearpath age`` writes three uniform ages from the stored tables and a stress file, with no new simulation, through the same function that writes the fresh library (section Arcs and side states). The flavours use one NMOS and one PMOS model each, so each age has one NMOS shift mu_n and one PMOS shift mu_p.
 
 =====  ========================================
 age    shifts
@@ -463,7 +463,7 @@ pbti   every NMOS by mu_n of its model
 bti    every NMOS by mu_n and every PMOS by mu_p
 =====  ========================================
 
-Each aged table value is the fresh value plus alpha mu_n plus beta mu_p, at every grid point of the table. Each side state is aged on its own, and the group without ``when`` takes the slowest aged state at each point, so a state that was faster fresh can set the aged group (Design review, finding 4). A change that speeds an arc up stays negative. Nothing is clamped. Each input capacitance is aged the same way, from the capacitance point's values in the three conditions, and each pin takes the largest aged value over its arcs and states. ``tests/test_aged.py`` holds one aged capacitance, one derate and one change of the sensitivity check of inv_1 each against a second simulation.
+Each aged table value is the fresh value plus alpha mu_n plus beta mu_p, at every grid point of the table. Each side state is aged on its own, and the group without ``when`` takes the slowest aged state at each point, so a state that was faster fresh can set the aged group (Design review, finding 4). The three groups of a three-state output, and Z's own capacitance, are aged the same way. A change that speeds an arc up stays negative. Nothing is clamped. Each input capacitance is aged the same way, from the capacitance point's values in the three conditions, and each pin takes the largest aged value over its arcs and states. ``tests/test_aged.py`` holds one aged capacitance, one derate and one change of the sensitivity check of inv_1 each against a second simulation.
 
 The library of each age goes to ``build/lib/AGE/CORNER/wearpath_FLAVOUR.lib``, with the kit's header value for value and comments that give the stress file's SHA-256, the lifetime and the age's shifts. Beside it, ``derates_FLAVOUR.csv`` lists every table point of every group with its fresh and aged value and the change in ps and in % of the fresh value. The stage also writes each cell's aged netlist to ``build/aged/CORNER_AGE/CELLNAME.sp``. It is the cell's subcircuit in the kit's port order with every gate source at the age's shift, and ``signoff`` simulates it at the aged corners of ``signoff/aged.toml``.
 

@@ -197,6 +197,35 @@ def connections(ports: list[str], related_pin: str | None, output: str, side_pin
     return " ".join(nodes)
 
 
+def bench_fields(deck: ArcDeck) -> dict:
+    """Give the template fields that every arc and disable deck shares: the cell, the bench, the kit and the thresholds."""
+    return dict(
+        cell_name=deck.cell_name,
+        flavour=deck.flavour,
+        corner=deck.corner,
+        related_pin=deck.related_pin,
+        output=deck.output,
+        subcircuit=deck.subcircuit.strip(),
+        connections=connections(deck.ports, deck.related_pin, deck.output, deck.side_pins),
+        side_pins=deck.side_pins,
+        conditions=deck.conditions,
+        model_library=deck.model_library,
+        process=deck.process,
+        temperature=f"{deck.temperature:g}",
+        vdd=deck.vdd,
+        slew_low=f"{deck.slew_low * deck.vdd:.6g}",
+        slew_high=f"{deck.slew_high * deck.vdd:.6g}",
+        slew_span=deck.slew_high - deck.slew_low,
+        input_mid=f"{deck.input_mid * deck.vdd:.6g}",
+        nmos_sources=[(name, f"{deck.source_shifts.get(name, 0.0):.6g}") for name in deck.nmos_sources],
+        pmos_sources=[(name, f"{deck.source_shifts.get(name, 0.0):.6g}") for name in deck.pmos_sources],
+        charge=deck.charge_point is not None,
+        edge_levels=edge_levels(deck),
+        start=f"{START_SECONDS:.6g}",
+        truncation=f"{deck.truncation:g}",
+    )
+
+
 def render(deck: ArcDeck) -> str:
     """Render a deck of its mode."""
     if deck.mode == "disable":
@@ -254,39 +283,19 @@ def render_arc(deck: ArcDeck) -> str:
 
     template = environment().get_template("arc.sp.j2")
     return template.render(
-        cell_name=deck.cell_name,
-        flavour=deck.flavour,
-        corner=deck.corner,
-        related_pin=deck.related_pin,
-        output=deck.output,
-        subcircuit=deck.subcircuit.strip(),
-        connections=connections(deck.ports, deck.related_pin, deck.output, deck.side_pins),
-        side_pins=deck.side_pins,
+        **bench_fields(deck),
         states=deck.states,
-        conditions=deck.conditions,
         points=rows,
         guesses=guesses,
-        model_library=deck.model_library,
-        process=deck.process,
-        temperature=f"{deck.temperature:g}",
-        vdd=deck.vdd,
         crossing_levels=[
             (name, f"{fraction * deck.vdd:.6g}")
             for name, fraction in (("low", deck.slew_low), ("middle", deck.output_mid), ("high", deck.slew_high))
         ],
         crossing_samples=CROSSING_SAMPLES,
-        slew_low=f"{deck.slew_low * deck.vdd:.6g}",
-        slew_high=f"{deck.slew_high * deck.vdd:.6g}",
-        slew_span=deck.slew_high - deck.slew_low,
-        input_mid=f"{deck.input_mid * deck.vdd:.6g}",
         output_mid=f"{deck.output_mid * deck.vdd:.6g}",
-        nmos_sources=[(name, f"{deck.source_shifts.get(name, 0.0):.6g}") for name in deck.nmos_sources],
-        pmos_sources=[(name, f"{deck.source_shifts.get(name, 0.0):.6g}") for name in deck.pmos_sources],
-        charge=deck.charge_point is not None,
         preset=deck.mode == "enable",
         hold_until=f"{HOLD_UNTIL_SECONDS:.6g}",
         release_at=f"{RELEASE_SECONDS:.6g}",
-        edge_levels=edge_levels(deck),
         # An enable deck lets the input fall in both edges, and names its input slews by edge
         edge_inputs={"first": (0, deck.vdd, "rise"), "second": (deck.vdd, 0, "fall")}
         if deck.mode == "combinational"
@@ -295,14 +304,12 @@ def render_arc(deck: ArcDeck) -> str:
         load_offset=f"{deck.load_offset * 1e-12:.6g}" if deck.load_offset else "",
         fixed_step=(deck.fixed_step, deck.fixed_step) if isinstance(deck.fixed_step, (int, float)) else deck.fixed_step,
         initial_transition=deck.initial_transition,
-        start=f"{START_SECONDS:.6g}",
         step_divisor=f"{deck.step_divisor:g}",
         window_transitions=f"{deck.window_transitions:g}",
         charge_window_transitions=f"{deck.charge_window_transitions:g}",
         max_tries=MAX_TRIES,
         step_margin=f"{STEP_MARGIN:g}",
         ramp_segments=RAMP_SEGMENTS,
-        truncation=f"{deck.truncation:g}",
         settled=f"{0.98 * deck.vdd:.6g}",
     )
 
@@ -327,28 +334,8 @@ def render_disable(deck: ArcDeck) -> str:
     points = [(point[0], point[1], condition, int(point == deck.charge_point)) for condition, point in entries]
     template = environment().get_template("disable.sp.j2")
     return template.render(
-        cell_name=deck.cell_name,
-        flavour=deck.flavour,
-        corner=deck.corner,
-        related_pin=deck.related_pin,
-        output=deck.output,
-        subcircuit=deck.subcircuit.strip(),
-        connections=connections(deck.ports, deck.related_pin, deck.output, deck.side_pins),
-        side_pins=deck.side_pins,
-        conditions=deck.conditions,
+        **bench_fields(deck),
         points=points,
-        model_library=deck.model_library,
-        process=deck.process,
-        temperature=f"{deck.temperature:g}",
-        vdd=deck.vdd,
-        slew_low=f"{deck.slew_low * deck.vdd:.6g}",
-        slew_high=f"{deck.slew_high * deck.vdd:.6g}",
-        slew_span=deck.slew_high - deck.slew_low,
-        input_mid=f"{deck.input_mid * deck.vdd:.6g}",
-        nmos_sources=[(name, f"{deck.source_shifts.get(name, 0.0):.6g}") for name in deck.nmos_sources],
-        pmos_sources=[(name, f"{deck.source_shifts.get(name, 0.0):.6g}") for name in deck.pmos_sources],
-        charge=deck.charge_point is not None,
-        edge_levels=edge_levels(deck),
         stack_currents=deck.stack_currents,
         all_currents=sorted({vector for terms in deck.stack_currents for term in terms for vector in term[:2]}),
         stack_share=f"{STACK_SHARE:g}",
@@ -356,8 +343,6 @@ def render_disable(deck: ArcDeck) -> str:
         load_offset=f"{deck.load_offset * 1e-12:.6g}",
         ramp_steps=f"{DISABLE_RAMP_STEPS * deck.step_divisor / STEP_DIVISOR:g}",
         tail=f"{DISABLE_TAIL_SECONDS:.6g}",
-        start=f"{START_SECONDS:.6g}",
-        truncation=f"{deck.truncation:g}",
     )
 
 
