@@ -82,8 +82,8 @@ test: characterize vth aged disable mapping pytest signoff index-load pending
 
 # Write the accuracy, derate and sensitivity pages from the last build and signoff run; RUN names that run.
 report: setup
-	$(PYTHON) -m wearpath.report build/signoff/fresh/report.json --run "$(RUN)" --output doc/results/fresh_$(CORNER)_hvt.rst
-	$(PYTHON) -m wearpath.report build/signoff/aged/report.json --run "$(RUN)" --output doc/results/aged_$(CORNER)_hvt.rst
+	$(PYTHON) -m wearpath.report build/signoff/fresh/report.json --run "$(RUN)" --index-load build/index_load/$(CORNER)/hvt/result.json --output doc/results/fresh_$(CORNER)_hvt.rst
+	$(PYTHON) -m wearpath.report build/signoff/aged/report.json --run "$(RUN)" --index-load build/index_load/$(CORNER)/hvt/result.json --output doc/results/aged_$(CORNER)_hvt.rst
 	$(PYTHON) -m wearpath.pages derates --build build --corner $(CORNER) --flavour hvt --run "$(RUN)" --output doc/results/derates_$(CORNER)_hvt.rst
 	$(PYTHON) -m wearpath.pages sensitivity --build build --corner $(CORNER) --flavour hvt --run "$(RUN)" --output doc/results/sensitivity_$(CORNER)_hvt.rst
 

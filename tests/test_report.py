@@ -285,3 +285,40 @@ def test_report_with_no_delay_item_fails():
     print("refuse a report whose arcs section holds no delay or slew")
     with pytest.raises(report.ReportError):
         report.arc_errors(signoff_report([{"name": "c/tt/capacitance/A", "status": "pass"}]))
+
+
+# Give the index load check's items, as test inputs
+DIRECT_ITEMS = [
+    {"name": "cellZ/tt_025C_1v80/delay/A-Z@!TE_B/rise", "table_ps": 102.0, "direct_ps": 100.0, "error_ps": 2.0, "passed": True},
+    {"name": "cellZ/tt_025C_1v80/delay/TE_B-Z~neg/fall", "table_ps": 48.5, "direct_ps": 50.0, "error_ps": -1.5, "passed": True},
+    {"name": "cellZ/tt_025C_1v80_bti/slew/A-Z@!TE_B/rise", "table_ps": 10.0, "direct_ps": 10.0, "error_ps": 0.0, "passed": True},
+]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["larger first", "larger last"])
+def test_three_state_section_gives_direct_runs(order):
+    print(f"write the three-state section from two fresh items in the order {order}")
+    items = [DIRECT_ITEMS[k] for k in order] + [DIRECT_ITEMS[2]]
+    text = report.render(fresh_report(), "a test run", index_load=items)
+    section = text.split("Three-state items against the project's own runs")[1]
+    assert "   * - cellZ\n     - delay\n     - 2\n     - -3.00\n     - 2.50" in section
+    assert "bti" not in section
+
+
+def test_no_three_state_section_without_items():
+    print("leave the section out when no item lies at the page's corners")
+    text = report.render(fresh_report(), "a test run", index_load=[DIRECT_ITEMS[2]])
+    assert "Three-state items" not in text
+
+
+@pytest.mark.parametrize(
+    "content", ['{"items": [{"name": "x"}]}', "not json", '{"other": []}'], ids=["lacks figures", "garbled", "no items"]
+)
+def test_garbled_index_load_fails(tmp_path, content):
+    print(f"refuse an index load result: {content}")
+    path = tmp_path / "result.json"
+    path.write_text(content)
+    with pytest.raises(report.ReportError):
+        report.load_index_load(path)
+    with pytest.raises(report.ReportError):
+        report.load_index_load(tmp_path / "missing.json")

@@ -236,7 +236,7 @@ def rebuild(characterizer: Characterizer, cell_record: dict, arc_record: dict) -
     """Rebuild the kit's cell and arc that the tables name, refusing other states."""
     cell = characterizer.kit.cell(cell_record["cell"], characterizer.corner)
     for arc in characterizer.arcs(cell):
-        if (arc.related_pin, arc.output) == (arc_record["related_pin"], arc_record["output"]):
+        if arc.label == ageing.arc_label(arc_record):
             if [state.when for state in arc.states] != [state["when"] for state in arc_record["states"]]:
                 raise InputError(f"{cell_record['cell']} {ageing.arc_label(arc_record)} has other states in the tables")
             return cell, arc
@@ -335,9 +335,13 @@ class Study:
         """Describe every deck, the convergence run first since it is the longest."""
         divisor = self.args.step_divisor
         slews, loads = self.arc_record["slews"], self.arc_record["loads"]
-        self.node_work = ArcWork(cell, arc, list(slews), list(loads), NO_CHARGE_POINT)
-        self.point_work = ArcWork(cell, arc, list(slews), list(loads), NO_CHARGE_POINT)
-        self.fine_work = ArcWork(cell, arc, list(slews), list(loads), NO_CHARGE_POINT)
+
+        # Load a three-state output by the index less its own capacitance, as its tables were made
+        outputs = {output["name"]: output for output in self.cell_record["outputs"]}
+        offset = outputs[arc.output].get("load_offset", 0.0)
+        self.node_work = ArcWork(cell, arc, list(slews), list(loads), NO_CHARGE_POINT, offset=offset)
+        self.point_work = ArcWork(cell, arc, list(slews), list(loads), NO_CHARGE_POINT, offset=offset)
+        self.fine_work = ArcWork(cell, arc, list(slews), list(loads), NO_CHARGE_POINT, offset=offset)
         label = self.node_work.label
         fresh = decks.FRESH
         node_conditions = (fresh, Pair(ageing.NMOS, self.nmos_step_mv, 0.0).condition,

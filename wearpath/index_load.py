@@ -179,34 +179,50 @@ def table_value(record: dict, cell: dict, arc: dict, state: int, item: Item, shi
 
 
 def direct_runs(characterizer: Characterizer, record: dict, items: list[Item], ages: dict[str, ageing.Shifts]) -> None:
-    """Simulate every item at its slew and its index less the output's own capacitance, in its age's shifts."""
+    """Simulate every item at its slew and its index less the output's own capacitance, in its age's shifts.
+
+    The items of one arc and age share a deck, since loading the models costs
+    more than a point's transients.
+    """
     cells = three_state_cells(record)
-    pending_runs = []
+    groups: dict[tuple[str, str, str], list[tuple[Item, dict, int]]] = {}
     for item in items:
         cell = cells[item.cell]
         arc, state = find_arc(cell, item)
-        shifts = ages[item.age]
-        item.table_ps = table_value(record, cell, arc, state, item, shifts)
+        item.table_ps = table_value(record, cell, arc, state, item, ages[item.age])
+        groups.setdefault((item.cell, ageing.arc_label(arc), item.age), []).append((item, arc, state))
+
+    # Describe one deck an arc and age
+    planned = []
+    for (cell_name, label, age), members in groups.items():
+        cell = cells[cell_name]
+        arc = members[0][1]
         kit_cell = characterizer.kit.cell(cell["cell"], characterizer.corner)
-        outputs = {output["name"]: output for output in cell["outputs"]}
-        wanted = ageing.arc_label(arc)
-        matches = [a for a in characterizer.arcs(kit_cell) if a.label == wanted]
+        matches = [a for a in characterizer.arcs(kit_cell) if a.label == label]
         if len(matches) != 1:
-            raise IndexLoadError(f"{item.name}: the kit's cell has no arc {wanted}")
-        work = ArcWork(kit_cell, matches[0], [item.slew_ns], [item.load_pf], (0.0, 0.0), offset=outputs[arc["output"]]["load_offset"])
-        condition = (item.age, shifts.nmos_mv / 1000.0, shifts.pmos_mv / 1000.0)
-        deck = characterizer.deck(work, [(item.slew_ns, item.load_pf)], (condition,), step_divisor=STEP_DIVISOR)
-        quantity = {kind: quantity for quantity, kind in table_kinds(arc["states"][state]["sense"], arc["timing_type"]).items()}
-        pending_runs.append((item, work, deck, state, quantity[item.table]))
-    jobs = [Job(f"{work.label} index load {item.age}", decks.render(deck), deck.row_count) for item, work, deck, _, _ in pending_runs]
-    for (item, work, deck, state, quantity), result in zip(pending_runs, characterizer.runner.run(jobs)):
+            raise IndexLoadError(f"{cell_name}: the kit's cell has no arc {label}")
+        outputs = {output["name"]: output for output in cell["outputs"]}
+        points = sorted({(item.slew_ns, item.load_pf) for item, _, _ in members})
+        slews, loads = sorted({p[0] for p in points}), sorted({p[1] for p in points})
+        work = ArcWork(kit_cell, matches[0], slews, loads, (0.0, 0.0), offset=outputs[arc["output"]]["load_offset"])
+        shifts = ages[age]
+        condition = (age, shifts.nmos_mv / 1000.0, shifts.pmos_mv / 1000.0)
+        deck = characterizer.deck(work, points, (condition,), step_divisor=STEP_DIVISOR)
+        planned.append((members, work, deck, Job(f"{work.label} index load {age}", decks.render(deck), deck.row_count)))
+
+    # Simulate, and take each item's value from its deck
+    results = characterizer.runner.run([job for *_, job in planned])
+    for (members, work, deck, job), result in zip(planned, results):
         if isinstance(result, SimulationError):
             raise result
         try:
             characterizer.store(work, deck, result)
         except MeasureFailed as problem:
-            raise SimulationError(f"{item.name}: {problem}") from None
-        item.direct_ps = work.value(item.slew_ns, item.load_pf, state, item.age, quantity) * 1000.0
+            raise SimulationError(f"{job.label}: {problem}") from None
+        for item, arc, state in members:
+            kinds = table_kinds(arc["states"][state]["sense"], arc["timing_type"])
+            quantity = {kind: quantity for quantity, kind in kinds.items()}[item.table]
+            item.direct_ps = work.value(item.slew_ns, item.load_pf, state, item.age, quantity) * 1000.0
 
 
 def main(argv: list[str] | None = None) -> int:
