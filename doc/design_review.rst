@@ -262,3 +262,15 @@ These cases came up while the first cells were built. Each is fixed or stands on
    * - In the first CI run of the mapping check, Yosys hung twice while it mapped the adder, with Yosys waiting on ABC's output pipe and ABC waiting on its input. Yosys 0.69 keeps one ABC process and feeds it commands through a pipe. The hang did not come back in 20 direct runs of the same script on two pinned cores.
      - ``synth`` runs with ``-noabc``, and the one ``abc`` call names its executable with ``-exe``, which makes Yosys start a new ABC on a script file for the call. The fix rests on leaving the mode that hung, since the hang could not be reproduced.
      - ``make mapping`` in CI, and ``test_missing_tools_are_refused`` in ``tests/test_mapping.py`` for a missing ``yosys-abc``
+   * - The current of ebufn_2's data fingers next to Z (X1 and X11, X4 and X8) fell to 10 % only about 400 ps after the disable edge in a probe, since they stay on and go on charging the stack's inner node from Z through the pull. The rail fingers' current stopped in about 15 ps.
+     - The disable delay sums the current of the stack's rail fingers, found as the fingers of one polarity that a channel path joins to Z.
+     - the disable tables in CI, and ``tests/test_disable.py`` for the second simulation (Method, section Disable delay)
+   * - ngspice gives a finger's drain current as a magnitude, positive whichever terminal the kit writes as the drain and whichever way it flows (X1 and X11 both read +8.87 uA). A fast TE_B edge couples into the stack's inner node and reverses the rail current for a moment, so an unsigned sum dipped through zero early and gave disable delays that jumped by 15 to 20 ps between neighbouring points.
+     - The deck signs each finger's current by the voltage across it from the rail's side and ends the delay at the last fall through 10 %. A row whose stack still carries 10 % at the end of its window is rejected.
+     - the disable rows' checks in ``Characterizer.store``, and the grid summary of ``TE_B-Z-disable``
+   * - ``signoff`` loads each ebufn_2 table at its index as the external load, though the index holds Z's own capacitance as the kit's does. Its 9 fresh and 40 aged ebufn_2 items miss by up to 53 %, while the project's own direct runs at the index less Z's capacitance agree with the tables within 0.22 of the bound.
+     - The items stand under ``tool:`` rows that say what was seen, and the index load check holds each to the project's own direct run.
+     - ``make index-load`` in CI, and ``tests/test_index_load_check.py``
+   * - Z's own capacitance measures 3.1751 fF with TE_B high, where the kit writes 2.754 fF, so the load index of the Z tables starts at 3.675 fF rather than the kit's 3.2537 fF.
+     - The index follows the measured capacitance, which a second simulation by a constant current confirms within 0.13 %.
+     - ``tests/test_output_capacitance.py``
