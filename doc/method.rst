@@ -393,7 +393,7 @@ TE_B to Z disable      ``three_state_disable``, positive     none               
 
 The A to Z arc exists only while Z is enabled, so its group carries the enable condition in ``when`` and ``sdf_cond`` and has no group without ``when`` beside it. In the enable and disable groups A's level chooses the edge, so each deck runs two edges with A at a different level. The enable deck lets TE_B fall in both edges, with A high for ``cell_rise`` and low for ``cell_fall``. The disable deck lets TE_B rise in both, with A low for ``cell_rise`` (0 to Z) and high for ``cell_fall`` (1 to Z), as OpenSTA reads the two edges. A disabled output has no edge, so the disable group's transitions are the kit's scalar zero. That zero is a convention and the one value of the library that no run makes. OpenSTA warns on a disable group without transitions. The groups hold the same tables as the kit's.
 
-Z's own capacitance is the charge drawn from a source that ramps Z while TE_B holds it off, divided by the supply, the largest over A's two levels and both edges, at the middle slew and in each of the three conditions (deck ``decks/output_capacitance.sp.j2``). It is 3.1751 fF fresh in the CI run on commit 55112d4, where the kit writes 2.754 fF. The pin carries it as ``capacitance``, and an aged library ages it as it ages an input pin. ``signoff`` does not simulate an output's capacitance, so ``tests/test_output_capacitance.py`` checks it by a second simulation that charges Z by a constant 1 uA from each rail, with A at both levels, and takes the current times the time to cross the swing. The largest of the four, 3.1711 fF with A high and Z rising, lies within the test's 2 % of the stored value.
+Z's own capacitance is the charge drawn from a source that ramps Z while TE_B holds it off, divided by the supply, the largest over A's two levels and both edges, at the middle slew and in each of the three conditions (deck ``decks/output_capacitance.sp.j2``). It is 3.1751 fF fresh in the CI run on commit 133e9a3, where the kit writes 2.754 fF. The pin carries it as ``capacitance``, and an aged library ages it as it ages an input pin. ``signoff`` does not simulate an output's capacitance, so ``tests/test_output_capacitance.py`` checks it by a second simulation that charges Z by a constant 1 uA from each rail, with A at both levels, and takes the current times the time to cross the swing. The largest of the four, 3.1711 fF with A high and Z rising, lies within the test's 2 % of the stored value.
 
 OpenSTA adds a driver's own pin capacitance to the net that it drives, so the kit's Z tables index the whole net, their load index being that of their power tables plus Z's capacitance. wearpath follows the kit. The load index of every Z table starts 0.5 fF above Z's capacitance, and each deck loads Z by the index less that capacitance. ``tests/test_index_load.py`` holds OpenSTA's load of an ebufn_2 driver equal to the external load plus Z's capacitance, at the first and the heaviest index.
 
@@ -408,11 +408,11 @@ The disable deck ``decks/disable.sp.j2`` pulls Z through 100 kOhm to the rail op
 * ngspice gives a finger's current as a magnitude whichever way it flows, so the deck signs it by the voltage across the finger from the rail's side.
 * A fast TE_B edge couples into the inner node and reverses the rail current for a moment, so the first fall through 10 % can come before the stack turns off. The last fall skips it.
 
-A failed measurement rejects the disable arc alone. A row whose stack carried no current before its edge, or still carries 10 % at the end of its window, is rejected too. The step is a two-hundredth of the input ramp. At fast inputs the 1 to Z edge ends before TE_B reaches the threshold, since the PMOS rail fingers that TE_B drives turn off while it rises, and the table holds those negative delays. Between 0.03 and 0.1 ns the 1 to Z delay bends where the feedthrough's reversal gives way to the gate's own turn-off, and refinement stops there at 12 points with a miss of up to 7.07 allowances in its fresh ``cell_fall`` (``grids_hvt.txt`` of the CI run on commit 55112d4). ``signoff`` does not judge these tables between grid points, and no check of the project does either.
+A failed measurement rejects the disable arc alone. A row whose stack carried no current before its edge, or still carries 10 % at the end of its window, is rejected too. The step is a two-hundredth of the input ramp. At fast inputs the 1 to Z edge ends before TE_B reaches the threshold, since the PMOS rail fingers that TE_B drives turn off while it rises, and the table holds those negative delays. Between 0.03 and 0.1 ns the 1 to Z delay bends where the feedthrough's reversal gives way to the gate's own turn-off, and refinement stops there at 12 points with a miss of up to 7.07 allowances in its fresh ``cell_fall`` (``grids_hvt.txt`` of the CI run on commit 133e9a3). ``signoff`` does not judge these tables between grid points, and no check of the project does either.
 
 ``signoff`` does not simulate disable arcs, so ``python -m wearpath.disable`` (``make disable``) checks them with a second simulation at the disable arc's middle slew and lightest load. It pulls Z through 100 kOhm to the other rail and measures TE_B at the input threshold to Z leaving its starting level by 10 % of the swing, with a fixed step of 0.1 ps. The pull adds R C ln(10/9) to that time, with C the lightest index, which the check takes off by hand calculation. What remains must agree with the stack-current delay within 5 % or 2 ps, whichever is larger, for both edges.
 
-In the CI run on commit 55112d4 (tables SHA-256 ``ec1a4a787cce``) the two disagree, so ``disable:ebufn_2`` stays on the pending list with the disagreement.
+In the CI run on commit 133e9a3 (tables SHA-256 ``ec1a4a787cce``) the two disagree, so ``disable:ebufn_2`` stays on the pending list with the disagreement.
 
 =============  ====================  ===============  =============  ==================  ============
 edge           stack-current delay   10 % point       R C ln(10/9)   remainder           disagreement
@@ -426,7 +426,7 @@ The two criteria measure different things. The stack-current delay ends when the
 Signoff's load of Z tables
 --------------------------
 
-``signoff`` loads each Z table at its index as the external load, so its runs count Z's capacitance twice and its ebufn_2 items miss. Those items stand under ``tool:`` rows of the pending list that say what was seen. ``python -m wearpath.index_load`` (``make index-load``) stands in for them. It reads every failed arcs item of a three-state cell in both of signoff's reports, simulates that point with the item's edge, state and age at the index less Z's capacitance, in a deck four times finer than the grid's, and holds the table's own bilinear value to that run within 5 % or 2 ps. It fails on a miss of the project's own, on a missed item that no ``tool:`` row covers, on a ``tool:`` arcs row for a cell with no three-state output, and on a report that it cannot read. In the CI run on commit 55112d4 all 49 missed items, 9 fresh and 40 aged, stood, the worst at 0.22 of its bound.
+``signoff`` loads each Z table at its index as the external load, so its runs count Z's capacitance twice and its ebufn_2 items miss. Those items stand under ``tool:`` rows of the pending list that say what was seen. ``python -m wearpath.index_load`` (``make index-load``) stands in for them. It reads every failed arcs item of a three-state cell in both of signoff's reports, simulates that point with the item's edge, state and age at the index less Z's capacitance, in a deck four times finer than the grid's, and holds the table's own bilinear value to that run within 5 % or 2 ps. It fails on a miss of the project's own, on a missed item that no ``tool:`` row covers, on a ``tool:`` arcs row for a cell with no three-state output, and on a report that it cannot read. In the CI run on commit 133e9a3 all 49 missed items, 9 fresh and 40 aged, stood, the worst at 0.22 of its bound.
 
 Sensitivity tables
 ------------------
@@ -520,7 +520,7 @@ Where the model misses, the cause is the model itself. At the slowest inputs the
 
 The stored alpha and beta of both arcs lie within 0.0016 ps per mV of the converged ones at the nodes, which is worth 0.08 ps at 50 mV, and the stored model misses by the same share as the converged one. Halving the step moved no fresh value of either point by more than 0.06 ps and no (50, 50) change by more than 0.001 ps. The commands were ``python tools/converged_point.py --cell buf_8 --arc A-X --point 2 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` and the same with ``--cell o2bb2ai_1 --arc A2_N-Y --slew 1.136 --load 0.05749``. Both arcs miss the joint-shift acceptance through the physics of the cell, so they stay on the pending list whatever the step. o2bb2ai_1 A2_N-Y passed the check before the changes of section Crossings only through step noise. At the same point the tables of commit 30de99a gave it 0.92 of the bound, where the converged model gives 1.05 (the same tool with ``--tables`` naming those tables).
 
-ebufn_2's enable arc misses the same way, at 1.19 times the bound on its cell_fall at 1.305 ns, 0.08639 pF and (50, 50) mV in the CI run on commit 55112d4. ``python tools/converged_point.py --cell ebufn_2 --arc TE_B-Z-enable --slew 1.305 --load 0.08639 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` on the same tables (SHA-256 ``ec1a4a787cce``) gives the converged model 1.20 of the bound with an interaction of +3.36 ps, stored alpha and beta within 0.0015 ps per mV of the converged ones, and every aged pair within 0.44 of the bound. The tool loads a three-state output by the index less its own capacitance, as its tables were made. The disable arc meets the acceptance at 0.61 of the bound with its own delay measure, and ebufn_2's A to Z arc at 0.62.
+ebufn_2's enable arc misses the same way, at 1.19 times the bound on its cell_fall at 1.305 ns, 0.08639 pF and (50, 50) mV in the CI run on commit 133e9a3. ``python tools/converged_point.py --cell ebufn_2 --arc TE_B-Z-enable --slew 1.305 --load 0.08639 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` on the same tables (SHA-256 ``ec1a4a787cce``) gives the converged model 1.20 of the bound with an interaction of +3.36 ps, stored alpha and beta within 0.0015 ps per mV of the converged ones, and every aged pair within 0.44 of the bound. The tool loads a three-state output by the index less its own capacitance, as its tables were made. The disable arc meets the acceptance at 0.61 of the bound with its own delay measure, and ebufn_2's A to Z arc at 0.62.
 
 Before the changes of section Crossings the stored alpha of buf_8's rise_transition differed from the converged one by up to +0.086 ps per mV, and nor4_1 D-Y and o2bb2ai_1 B1-Y missed the acceptance by 1.17 and 1.11 times the bound with their stored tables while converged alpha and beta gave 0.92 and 0.73 (the same tool, on the tables of commit 30de99a, SHA-256 ``e4fe7de1df8c``). With the tables of commit 93525b0 the check itself gives them 0.92 and 0.73.
 

@@ -28,7 +28,7 @@ Besides the libraries, the build runs the threshold-shift check for the two hvt 
 
 The sensitivity check judges each aged library at the shifts that it carries. A cell with an arc that misses there is left out of that age's library whole and stands on the pending list with the arc's measured error. The check also judges alpha and beta at the shift pairs (50, 50), (10, 50) and (50, 10) mV, the specification's joint-shift acceptance. An arc that misses there is left out of the sensitivity tables and stands on the pending list as `arc:sensitivity/CELLNAME/PIN-OUT` with its error. It is never counted as met.
 
-In the CI run on commit 55112d4 (see Budget), 12 of the 15 hvt arcs meet the joint-shift acceptance. The table names the three that miss it, each with its worst comparison. All three miss at (50, 50) mV through an NMOS-PMOS interaction that a sum of alpha and beta cannot hold, and all pass at the shifts of every age, so every cell stands in every aged library. nor4_1 D-Y and o2bb2ai_1 B1-Y missed before only through step noise in the stored changes, and o2bb2ai_1 A2_N-Y passed only through it (Method, sections Crossings and Sensitivity check).
+In the CI run on commit 133e9a3 (see Budget), 12 of the 15 hvt arcs meet the joint-shift acceptance. The table names the three that miss it, each with its worst comparison. All three miss at (50, 50) mV through an NMOS-PMOS interaction that a sum of alpha and beta cannot hold, and all pass at the shifts of every age, so every cell stands in every aged library. nor4_1 D-Y and o2bb2ai_1 B1-Y missed before only through step noise in the stored changes, and o2bb2ai_1 A2_N-Y passed only through it (Method, sections Crossings and Sensitivity check).
 
 | arc | table and state | point | pair (mV) | error on the simulated change | share of the bound |
 |---|---|---|---|---|---|
@@ -247,25 +247,25 @@ The committed samples `lib/samples/sky130_fd_sc_hd__inv_1.lib` and `lib/samples/
 
 ## Budget
 
-CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit 55112d4 with an empty HOME, on 2026-12-20, while no other run of the project used the machine. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end.
+CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit 133e9a3 with an empty HOME, on 2026-12-20, while no other run of the project used the machine. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end.
 
 | stage | minutes | peak memory of its largest process |
 |---|---|---|
-| setup | 0.8 | 148 MiB |
-| characterize | 14.1 | 274 MiB |
+| setup | 0.7 | 148 MiB |
+| characterize | 12.2 | 274 MiB |
 | vth | 0.2 | 105 MiB |
-| sensitivity | 1.5 | 109 MiB |
+| sensitivity | 1.4 | 109 MiB |
 | age | 0.0 | 107 MiB |
 | disable | 0.2 | 99 MiB |
 | mapping | 0.0 | 70 MiB |
-| pytest | 15.1 | 221 MiB |
+| pytest | 12.9 | 222 MiB |
 | signoff-fresh | 0.1 | 359 MiB |
-| signoff-aged | 0.5 | 119 MiB |
-| index-load | 3.0 | 112 MiB |
+| signoff-aged | 0.7 | 120 MiB |
+| index-load | 0.7 | 108 MiB |
 | pending | 0.0 | 11 MiB |
-| total | 35.8 | 359 MiB |
+| total | 29.2 | 359 MiB |
 
-The previous budget, from the same command on a clean clone of commit ab5f6fa, gave 10.7 minutes for characterize, 1.2 for sensitivity, 12.3 for pytest and 26.0 in all. Since then the sample holds ebufn_2, whose three arcs and output capacitance add to characterize and sensitivity, pytest holds the tests of the three-state parts, and the disable and index load checks are new. That run's index load check simulated each of its 49 items in a deck of its own. It now puts the items of one arc and age in one deck, which took 40 s in place of 183 s at two workers on the same reports, in a run on cores that CI does not use. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine.
+The previous budget, from the same command on a clean clone of commit ab5f6fa, gave 10.7 minutes for characterize, 1.2 for sensitivity, 12.3 for pytest and 26.0 in all. Since then the sample holds ebufn_2, whose three arcs and output capacitance add to characterize and sensitivity, pytest holds the tests of the three-state parts, and the disable and index load checks are new. The index load check puts the items of one arc and age in one deck. In the CI run on commit 55112d4, before that, it simulated each of its 49 items in a deck of its own and took 3.0 minutes, and that run took 35.8 minutes in all. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine.
 
 When a stage grows past its line, the sample narrows before any bound or grid is eased.
 
