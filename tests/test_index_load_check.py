@@ -2,10 +2,18 @@
 
 from __future__ import annotations
 
+import json
+from pathlib import Path
+
 import pytest
 
-from wearpath import index_load
+from wearpath import ageing, index_load
 from wearpath.index_load import IndexLoadError, Item
+from wearpath.kit import Kit
+from wearpath.netlist import subcircuit
+from wearpath.ngspice import Job, Runner, SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 BASE = "tt_025C_1v80"
 
@@ -91,3 +99,55 @@ def test_worst_either_order(order):
     items = [item(101.0, 100.0, "small"), item(104.0, 100.0, "large")]
     chosen = index_load.worst([items[k] for k in order])
     assert chosen.name == "large"
+
+
+# Drive A by a straight ramp with TE_B low, and load Z by the index less Z's capacitance. The deck
+# is written here by hand, apart from the characteriser's template, so that a wrong load in the
+# template's offset shows.
+HAND_DECK = """* hand deck of ebufn_2 A to Z at one grid point
+.lib "{library}" tt
+.temp {temperature}
+{subcircuit}
+VPWR vpwr 0 {vdd}
+VA in 0 pwl(0 0 20p 0 {ramp_end} {vdd})
+VTE side_TE_B 0 0
+XDUT in side_TE_B 0 0 vpwr vpwr out sky130_fd_sc_hd__ebufn_2
+CLOAD out 0 {external}
+.control
+set num_threads=1
+tran 0.05p {stop}
+meas tran delay trig v(in) val={middle} rise=1 targ v(out) val={middle} rise=1
+echo ROW delay=$&delay
+.endc
+.end
+"""
+
+
+def test_table_matches_a_hand_deck_at_the_index_less_z(tmp_path):
+    print("simulate ebufn_2 A to Z at the middle slew and the lightest index in a hand-written deck", flush=True)
+    record = json.loads((ROOT / "build" / "tables" / BASE / "hvt.json").read_text())
+    cells = [cell for cell in record["cells"] if cell["cell"] == "ebufn_2"]
+    assert cells, "the tables hold no ebufn_2; run make characterize first"
+    cell = cells[0]
+    arc = next(a for a in cell["arcs"] if ageing.arc_label(a) == "A-Z")
+    offset = cell["outputs"][0]["load_offset"]
+    row, slew, index = len(arc["slews"]) // 2, arc["slews"][len(arc["slews"]) // 2], arc["loads"][0]
+    table_ps = arc["states"][0]["tables"]["fresh"]["cell_rise"][row][0] * 1000.0
+
+    # Write the deck at the header's thresholds, a 20 to 80 % slew being 0.6 of the ramp
+    kit = Kit()
+    header = kit.header(BASE)
+    vdd = header.voltage
+    text = HAND_DECK.format(
+        library=kit.model_library, temperature=f"{header.temperature:g}",
+        subcircuit=subcircuit(kit.cell("ebufn_2", BASE), "hvt").strip(), vdd=vdd,
+        ramp_end=f"{20e-12 + slew * 1e-9 / 0.6:.6g}", external=f"{(index - offset) * 1e-12:.6g}",
+        stop=f"{20e-12 + 10 * slew * 1e-9:.6g}", middle=f"{vdd / 2:.6g}",
+    )
+    with Runner(tmp_path, 1) as runner:
+        rows = runner.run([Job("ebufn_2 A-Z hand deck", text, 1)])[0]
+    assert not isinstance(rows, SimulationError), str(rows)
+    hand_ps = rows[0]["delay"] * 1e12
+    print(f"  slew {slew:g} ns, index {index:g} pF, external {(index - offset) * 1e3:.4f} fF: "
+          f"table {table_ps:.3f} ps, hand deck {hand_ps:.3f} ps", flush=True)
+    assert abs(table_ps - hand_ps) <= max(0.01 * hand_ps, 0.5)
