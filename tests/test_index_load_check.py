@@ -151,3 +151,45 @@ def test_table_matches_a_hand_deck_at_the_index_less_z(tmp_path):
     print(f"  slew {slew:g} ns, index {index:g} pF, external {(index - offset) * 1e3:.4f} fF: "
           f"table {table_ps:.3f} ps, hand deck {hand_ps:.3f} ps", flush=True)
     assert abs(table_ps - hand_ps) <= max(0.01 * hand_ps, 0.5)
+
+
+# Give the pending rows as test inputs
+TOOL_ROWS = [
+    ("fresh:arcs:sky130_fd_sc_hd__ebufn_2/*", "tool: signoff loads the index as the external load"),
+    ("aged:arcs:sky130_fd_sc_hd__ebufn_2/*", "tool: signoff loads the index as the external load"),
+]
+
+
+def held(table_ps: float, direct_ps: float, age: str = "fresh") -> Item:
+    corner = BASE if age == "fresh" else f"{BASE}_{age}"
+    name = f"sky130_fd_sc_hd__ebufn_2/{corner}/delay/A-Z@!TE_B/rise"
+    return Item(name, "sky130_fd_sc_hd__ebufn_2", age, "A-Z", "!TE_B", "cell_rise", 0.1, 0.01, table_ps, table_ps, direct_ps)
+
+
+def test_items_under_tool_rows_stand():
+    print("let a fresh and an aged item that agree stand under their 'tool:' rows")
+    assert index_load.item_problems([held(100.0, 101.0), held(100.0, 101.0, "bti")], TOOL_ROWS) == []
+
+
+def test_item_that_misses_fails_under_a_tool_row():
+    print("refuse an item that misses in the project's own run, though a 'tool:' row covers it")
+    problems = index_load.item_problems([held(100.0, 106.0)], TOOL_ROWS)
+    assert len(problems) == 1 and "misses in the project's own direct run" in problems[0]
+
+
+@pytest.mark.parametrize(
+    "rows",
+    [[], [("fresh:arcs:sky130_fd_sc_hd__ebufn_2/*", "the tables are off")], TOOL_ROWS[1:]],
+    ids=["no row", "row without tool", "aged row only"],
+)
+def test_item_without_tool_row_fails(rows):
+    print(f"refuse a fresh item under the rows {rows}")
+    problems = index_load.item_problems([held(100.0, 101.0)], rows)
+    assert len(problems) == 1 and "has no 'tool:' row" in problems[0]
+
+
+def test_tool_row_on_a_plain_cell_fails():
+    print("refuse a 'tool:' arcs row on a cell with no three-state output")
+    rows = TOOL_ROWS + [("fresh:arcs:sky130_fd_sc_hd__inv_1/*", "tool: anything")]
+    problems = index_load.tool_row_problems(rows, {"sky130_fd_sc_hd__ebufn_2"})
+    assert problems == ["fresh:arcs:sky130_fd_sc_hd__inv_1/* is a 'tool:' row on a cell with no three-state output"]

@@ -73,6 +73,14 @@ def test_accuracy_row_fails(tmp_path, row):
     assert f"row {row.split()[0]} " in output
 
 
+def test_tool_arcs_row_stands(tmp_path):
+    print("check a list that holds a 'tool:' row on signoff's arc items")
+    row = "fresh:arcs:sky130_fd_sc_hd__ebufn_2/*  tool: signoff loads each Z table at its index as the external load"
+    code, output = run(write(tmp_path, GOOD + row + "\n"))
+    assert code == 0
+    assert "pending: 7 open rows" in output
+
+
 def test_disable_disagreement_stands(tmp_path):
     print("check a list that holds the disable check's measured disagreement")
     row = (

@@ -139,6 +139,32 @@ def missed_items(report: dict, cells: set[str], base: str) -> list[Item]:
     return found
 
 
+def tool_row_problems(rows: list[tuple[str, str]], cells: set[str]) -> list[str]:
+    """Name each 'tool:' arcs row on a cell with no three-state output, which this check cannot stand in for."""
+    problems = []
+    for key, reason in rows:
+        fields = key.split(":")
+        if len(fields) > 2 and fields[1] == "arcs" and reason.startswith("tool:") and fields[2].split("/")[0] not in cells:
+            problems.append(f"{key} is a 'tool:' row on a cell with no three-state output")
+    return problems
+
+
+def item_problems(items: list[Item], rows: list[tuple[str, str]] | None) -> list[str]:
+    """Name each item that misses in the project's own run, or that no 'tool:' row covers where a list is given."""
+    problems = []
+    for item in items:
+        key = ("fresh" if item.age == ageing.FRESH else "aged") + f":arcs:{item.name}"
+        if not item.passed:
+            problems.append(f"{item.name} misses in the project's own direct run, which no 'tool:' row may hold")
+            continue
+        if rows is None:
+            continue
+        covered = pending.covering_row(key, rows)
+        if covered is None or not dict(rows)[covered].startswith("tool:"):
+            problems.append(f"{key} has no 'tool:' row in the pending list")
+    return problems
+
+
 def read_report(path: Path) -> dict:
     """Read one of signoff's reports, refusing a missing or garbled file."""
     try:
@@ -252,14 +278,17 @@ def main(argv: list[str] | None = None) -> int:
         items = []
         for report in args.reports:
             items += missed_items(read_report(report), set(cells), args.corner)
-        rows = pending.read_rows(Path(args.pending)) if args.pending else []
+        rows = pending.read_rows(Path(args.pending)) if args.pending else None
     except (InputError, OSError, KeyError, TypeError, json.JSONDecodeError, pending.PendingError) as problem:
         print(f"index load: FAIL {problem}", flush=True)
         return 1
     print(f"index load: {len(items)} missed items of {', '.join(sorted(cells))} in {len(args.reports)} reports", flush=True)
+    problems = tool_row_problems(rows or [], set(cells))
     if not items:
+        for problem in problems:
+            print(f"index load: FAIL {problem}", flush=True)
         print(f"index load: nothing to check, {time.monotonic() - started:.0f} s", flush=True)
-        return 0
+        return 1 if problems else 0
 
     # Simulate each item at its index less the output's own capacitance
     kit = Kit(args.kit)
@@ -271,16 +300,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"index load: FAIL {problem}", flush=True)
         return 1
 
-    # Refuse a 'tool:' arcs row on a cell that has no three-state output, which this check cannot stand in for
-    failed = 0
-    for key, reason in rows:
-        fields = key.split(":")
-        if len(fields) > 2 and fields[1] == "arcs" and reason.startswith("tool:"):
-            if fields[2].split("/")[0] not in cells:
-                failed += 1
-                print(f"index load: FAIL {key} is a 'tool:' row on a cell with no three-state output", flush=True)
-
-    # Judge each item and its pending row
+    # Print each item, then every problem
     for item in items:
         verdict = "pass" if item.passed else "miss"
         print(
@@ -289,19 +309,15 @@ def main(argv: list[str] | None = None) -> int:
             f"{item.bound_ps:.2f} ps, {verdict}",
             flush=True,
         )
-        key = ("fresh" if item.age == ageing.FRESH else "aged") + f":arcs:{item.name}"
-        covered = pending.covering_row(key, rows) if args.pending else None
-        reason = dict(rows).get(covered, "") if covered else ""
-        if not item.passed:
-            failed += 1
-            print(f"index load: FAIL {item.name} misses in the project's own direct run, which no 'tool:' row may hold", flush=True)
-        elif args.pending and not reason.startswith("tool:"):
-            failed += 1
-            print(f"index load: FAIL {key} has no 'tool:' row in {args.pending}", flush=True)
+    unheld = item_problems(items, rows)
+    problems += unheld
+    for problem in problems:
+        print(f"index load: FAIL {problem}", flush=True)
+    failed = len(problems)
     shown = worst(items)
     print(
         f"index load: worst {shown.name} at {abs(shown.error_ps) / shown.bound_ps:.2f} of its bound; "
-        f"{len(items) - failed} of {len(items)} items stand; {time.monotonic() - started:.0f} s",
+        f"{len(items) - len(unheld)} of {len(items)} items stand; {time.monotonic() - started:.0f} s",
         flush=True,
     )
     folder = build / "index_load" / args.corner / args.flavour
