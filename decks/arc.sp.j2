@@ -56,14 +56,17 @@ BHOLD out 0 I = v(hold) * (v(out) - v(preset)){% endif %}
 {%- if fixed_step %}
         let step = {{ "%.6g"|format(fixed_step[0] if name == "first" else fixed_step[1]) }}
 {%- endif %}
+        * End the window the set transitions after the guessed output crossing, and no sooner than the ramp.
+        * A two-stage output such as fa_1's SUM crosses long after a fast ramp ends.
         let stop = rise_at + ramp + window_count * window_guess
+        let early = ramp / 2 + delay_{{ name }} + window_count * window_guess
         if charge_here lt 0.5
-          * End the window early where the output should settle before the ramp does
-          let early = ramp / 2 + delay_{{ name }} + window_count * window_guess
           if early lt ramp
             let early = ramp
           end
-          if rise_at + early lt stop
+          let stop = rise_at + early
+        else
+          if rise_at + early gt stop
             let stop = rise_at + early
           end
         end

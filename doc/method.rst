@@ -67,7 +67,8 @@ rule                         value
 ===========================  ==============================================================
 maximum step of an edge      one fourteenth of that edge's output transition
 input ramp                   ten equal segments when the ramp is shorter than ten steps
-window of an edge            the input ramp plus five of that edge's output transitions
+window of an edge            five of that edge's output transitions after its guessed
+                             output crossing, and no less than the input ramp
 settled                      the output has moved by 98 % of the supply by the window's end
 tries                        at most five per edge
 step of a later condition    the step of the point's first condition, unless its own
@@ -79,13 +80,15 @@ The step follows the output alone, so a fast input into a heavy load no longer r
 
 Each edge starts from a guessed transition and delay. In the first round it is the transition of the point's neighbour, which is the same point in the fresh condition, or else the previous point of the same slew, or else the point of the nearest earlier slew at the nearest load that is no heavier. The first point of a deck guesses its input slew. The window stretches with the load where the neighbour's load is lighter, and along the line through two lighter loads of the same slew where the deck has them. In later rounds each new point guesses the bilinear value of its transitions and delays on the grid of the round before, in its own condition, and a centre that has become a grid point guesses its own fresh values. The first step is 3 % under the guess, since a shift can shorten a transition by a few percent.
 
-Where the output should settle before the input ramp ends, the window ends early. It then closes at the later of the ramp's end and five transitions after the guessed output crossing, that is half the ramp plus the guessed delay. A slow input into a light load switches the output near the middle of its ramp, so its window no longer runs five transitions past the ramp. The first point of a deck guesses a delay of half its ramp, which keeps the full window. A negative delay guess counts as 0.
+The window closes at the later of the ramp's end and five transitions after the guessed output crossing, that is half the ramp plus the guessed delay. A slow input into a light load switches the output near the middle of its ramp, so its window does not run five transitions past the ramp. The first point of a deck guesses a delay of half its ramp, which gives it the ramp and five transitions. A negative delay guess counts as 0.
+
+Until the characterisation of fa_1 the window closed at the earlier of that time and five transitions after the ramp's end. fa_1's SUM output crosses through two stages, about 300 ps after a fast input edge of 17 ps, so that window ended before the output moved and the edge ran again with a window four times as long. The first-round deck of fa_1 A-SUM, rendered with both windows and run apart from the stage, took 446 extra tries among its 2040 edges with the old window and 17 with the new one, and 304.2 s of CPU against 378.4 s (0.80). The same first-round decks of buf_8 A-X and nor4_1 D-Y took 2 % less and 3 % more CPU with the new window. fa_1's and buf_8's values came out the same, and 41 of nor4_1's 1020 values moved, by at most 0.073 % (one transition at 23 ps and 0.5 fF), well within the 0.3 % limit of the step.
 
 Where an edge has not settled, it quadruples its window and runs again. Where its own transition comes out shorter than fourteen steps, it runs again with a step of a fourteenth of that transition. An edge that has still not settled after its fifth try prints an ``UNSETTLED`` line, which rejects its arc. An edge whose transition still calls for a finer step after its fifth try also rejects its arc, when its rows are filed.
 
 A point runs its conditions one after another, and every later condition takes the final step of the point's first condition, whatever its own guess, so that the fresh and shifted runs of a point integrate with one step (section Crossings). It runs again with a step of its own only where its own transition comes out more than 3 % shorter than the shared step allows, the margin that the first step of every edge keeps anyway. A shared step may therefore lie up to 3 % over a fourteenth of the condition's own transition. The row says whether its step was shared, and the characteriser rejects the arc of a row that claims the first condition's step but took another.
 
-The capacitance point is the centre of the arc's first grid, in every condition. Its step is also at most a fourteenth of the input slew, and its window always runs the whole ramp and ten output transitions after it, since the input still draws charge while the output settles.
+The capacitance point is the centre of the arc's first grid, in every condition. Its step is also at most a fourteenth of the input slew, and its window runs the whole ramp and ten output transitions after it, or ten transitions after the guessed output crossing where that is later, since the input still draws charge while the output settles.
 
 After each transient the deck prints a ``WINDOW`` line with the end of that edge's window. Each point then prints one line that starts with ``ROW``. It echoes the state, condition, point, requested slew and load, and gives for each edge the step, the end of the window, the number of tries, whether the step is the first condition's and the number of time points. Then come the output levels, the measured input slews, both delays and both transitions as ``meas`` reads them (``linear_delay_first`` and so on), and the six time points around each output crossing, as two lists of six values each (``low_time_first`` and ``low_voltage_first`` and so on). The capacitance point also gives the charge drawn from the input source on each edge.
 
