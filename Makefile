@@ -5,7 +5,7 @@ WEARPATH ?= $(PYTHON) -m wearpath.cli
 JOBS ?= $(shell nproc)
 CORNER ?= tt_025C_1v80
 FLAVOURS ?= hvt
-CELLS ?= nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1 ebufn_2
+CELLS ?= nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1 ebufn_2 mux2i_2 fa_1
 LIBRARY = build/lib/fresh/$(CORNER)
 # Age the libraries by this stress file and lifetime; make test takes the CI's test input
 STRESS ?=
@@ -59,8 +59,10 @@ mapping: setup
 vth: setup
 	$(MEASURE) $(WEARPATH) vth --flavour hvt --corner $(CORNER) --jobs $(JOBS)
 
+# Run the test files on one pytest worker per core, each file on one worker so that its fixtures run once,
+# and print every test's output at the end, since a worker's output is not shown as it runs.
 pytest: setup
-	$(MEASURE) $(PYTHON) -m pytest -s -rxX tests
+	$(MEASURE) $(PYTHON) -m pytest -rxXP -n $(JOBS) --dist loadfile tests
 
 signoff: signoff-fresh signoff-aged
 

@@ -249,8 +249,10 @@ def test_group_without_when_takes_the_slowest_aged_state(order):
         values = {when: group.cell_rise.values[0, 0] * 1000.0 for when, group in found}
         print(f"  {case}: " + ", ".join(f"{when or 'no when'} {value:.4f} ps" for when, value in values.items()))
 
-        # Check the when groups first, in state order, then the slowest
+        # Check the when groups first, in state order and each in its own sense, then the slowest as non_unate
         assert [when for when, _ in found] == whens + [""]
+        senses = {when: group.timing_sense for when, group in found}
+        assert (senses["B"], senses["!B"], senses[""]) == ("negative_unate", "positive_unate", "non_unate")
         for when, value in per_state.items():
             assert values[when] == pytest.approx(value, abs=1e-9)
         assert values[""] == pytest.approx(slowest, abs=1e-9)

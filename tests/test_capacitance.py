@@ -25,7 +25,7 @@ SANITY_PF = (0.001, 0.004)
 KNOWN_PF = (0.002, 0.003)
 
 # Hold the charge of every built cell at its capacitance point against the reference
-CHARGE_CELLS = ("nor4_1", "o2bb2ai_1", "buf_8", "inv_1", "nand2_1")
+CHARGE_CELLS = ("nor4_1", "o2bb2ai_1", "buf_8", "inv_1", "nand2_1", "mux2i_2", "fa_1")
 
 
 def stand_in(name: str, ports: list[str], farads: float) -> str:
@@ -149,7 +149,7 @@ def charges(tmp_path_factory):
         cell = kit.cell(name, CORNER)
         arc = characterizer.arcs(cell)[0]
         slews = geometric_axis(*cell.slew_range, GRID_POINTS)
-        loads = geometric_axis(*cell.load_range, GRID_POINTS)
+        loads = geometric_axis(*cell.output_load_range(arc.output), GRID_POINTS)
         point = (slews[GRID_POINTS // 2], loads[GRID_POINTS // 2])
         work = ArcWork(cell, arc, [point[0]], [point[1]], point)
         deck = characterizer.deck(work, [point], conditions=(decks.FRESH,))

@@ -214,6 +214,18 @@ def test_ebufn_2(kit):
     assert cell.pins["A"].three_state is None
 
 
+
+def test_fa_1_outputs_keep_their_own_load_ranges(kit):
+    print("reading fa_1, whose COUT and SUM tables end at different loads")
+    cell = kit.cell("fa_1", CORNER)
+    assert cell.outputs == ["COUT", "SUM"]
+    assert cell.output_load_range("COUT") == pytest.approx((0.0005, 0.156565), abs=1e-6)
+    assert cell.output_load_range("SUM") == pytest.approx((0.0005, 0.15565), abs=1e-6)
+    assert cell.load_range == pytest.approx((0.0005, 0.156565), abs=1e-6)
+
+    print("an input pin gives no range, and the cell's range stands in for it")
+    assert cell.output_load_range("A") == cell.load_range
+
 def test_pdk_root_unset(monkeypatch):
     expected = "PDK_ROOT is not set. Set it to the folder that holds sky130A, for example /opt/pdk"
     for name, setting in (("unset", None), ("empty", "")):

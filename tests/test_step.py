@@ -3,18 +3,23 @@
 from __future__ import annotations
 
 import dataclasses
+import json
 import math
+from pathlib import Path
 
 import pytest
 
 from wearpath import decks
-from wearpath.characterize import ArcWork, Characterizer
+from wearpath.characterize import ArcWork, Characterizer, table_kinds
 from wearpath.kit import Kit
 from wearpath.ngspice import Job, MeasureFailed, Runner, SimulationError
 
 CORNER = "tt_025C_1v80"
 FLAVOUR = "hvt"
-CELLS = ("nor4_1", "o2bb2ai_1", "buf_8", "inv_1", "nand2_1")
+CELLS = ("nor4_1", "o2bb2ai_1", "buf_8", "inv_1", "nand2_1", "mux2i_2", "fa_1")
+# Take fa_1's SUM, whose two stages give the longest delay behind a fast ramp, and every other cell's first arc
+ARCS = {"fa_1": "A-SUM"}
+TABLES = Path(__file__).resolve().parent.parent / "build" / "tables" / CORNER / f"{FLAVOUR}.json"
 POINTS = ("fastest", "slow input, lightest load", "fast input, heaviest load")
 
 # Hold both delays and both transitions within 0.3 % of a 0.1 ps fixed step
@@ -55,10 +60,37 @@ def step_bounds(row: dict[str, float], divisor: float) -> dict[str, float]:
     return {edge: abs(row[f"linear_transition_{edge}"]) / divisor for edge in ("first", "second")}
 
 
-def corner_points(cell) -> dict[str, tuple[float, float]]:
-    """Name the three points of a cell that the rule must hold at."""
-    (fast, slow), (light, heavy) = cell.slew_range, cell.load_range
+def corner_points(cell, output: str) -> dict[str, tuple[float, float]]:
+    """Name the three points of a cell's output that the rule must hold at."""
+    (fast, slow), (light, heavy) = cell.slew_range, cell.output_load_range(output)
     return dict(zip(POINTS, ((fast, light), (slow, light), (fast, heavy))))
+
+
+def stored_rows(record: dict, cell_name: str, arc, points: dict[str, tuple[float, float]]) -> dict[str, dict[str, float]]:
+    """Give each point the stored transitions and delays of the state taken, in s, from the grid corner that it lies on.
+
+    The three points are corners of the arc's grid, which the build simulated
+    at the rule already, so they need no first run of their own.
+    """
+    cells = [cell for cell in record["cells"] if cell["cell"] == cell_name]
+    assert cells, f"the tables hold no {cell_name}; run make characterize first"
+    stored = [
+        found for found in cells[0]["arcs"]
+        if (found["related_pin"], found["output"], found["timing_type"]) == (arc.related_pin, arc.output, arc.timing_type)
+    ]
+    assert len(stored) == 1, f"the tables hold no single {cell_name} {arc.label}"
+    stored = stored[0]
+    state = next(found for found in stored["states"] if found["when"] == arc.states[0].when)
+    kinds = table_kinds(state["sense"], arc.timing_type)
+    rows = {}
+    for kind, (slew, load) in points.items():
+        # Take the nearest grid corner, since the written axes are rounded to four digits
+        row = min(range(len(stored["slews"])), key=lambda k: abs(math.log(stored["slews"][k] / slew)))
+        column = min(range(len(stored["loads"])), key=lambda k: abs(math.log(stored["loads"][k] / load)))
+        assert math.isclose(stored["slews"][row], slew, rel_tol=1e-3), f"{cell_name} {kind}: no grid slew at {slew:g} ns"
+        assert math.isclose(stored["loads"][column], load, rel_tol=1e-3), f"{cell_name} {kind}: no grid load at {load:g} pF"
+        rows[kind] = {quantity: state["tables"]["fresh"][table][row][column] * 1e-9 for quantity, table in kinds.items()}
+    return rows
 
 
 def run_all(runner: Runner, jobs: list[Job]) -> list[list[dict[str, float]] | MeasureFailed]:
@@ -87,10 +119,11 @@ def point_rows(deck: decks.ArcDeck, rows: list[dict[str, float]], label: str) ->
 def runs(tmp_path_factory):
     """Run every cell's three points at the rule, one notch off the rule on each axis, and at 0.1 ps.
 
-    A first pass finds each point's transitions with the rule. Every later
-    deck holds one cell's three points and starts each from those
-    transitions, 5 % high, so that its step comes down to the bound of its
-    divisor. The reference takes a fixed step of 0.1 ps and a window of ten
+    Each point's transitions and delays come from the build's tables, whose
+    grid has the three points as corners. Every deck holds one cell's three
+    points and starts each from those transitions, 5 % high, so that its
+    first try is coarser than the rule and its step comes down to the bound
+    of its divisor. The reference takes a fixed step of 0.1 ps and a window of ten
     transitions, and a last deck holds the rule's steps in the reference's
     window. A deck rejected for an unsettled point or a failed measurement
     keeps its error in place of its rows.
@@ -100,14 +133,21 @@ def runs(tmp_path_factory):
     runner = Runner(build)
     characterizer = Characterizer(kit, FLAVOUR, CORNER, runner, build)
 
-    # Take each cell's first arc in its first state, away from its capacitance point
-    works, points = {}, {}
+    # Take each cell's arc in its first state, away from its capacitance point
+    assert TABLES.is_file(), f"{TABLES} is missing; run make characterize first"
+    record = json.loads(TABLES.read_text())
+    works, points, first = {}, {}, {}
     for name in CELLS:
         cell = kit.cell(name, CORNER)
-        arc = characterizer.arcs(cell)[0]
+        arcs = characterizer.arcs(cell)
+        arc = next(found for found in arcs if found.label == ARCS[name]) if name in ARCS else arcs[0]
         arc = dataclasses.replace(arc, states=arc.states[:1])
         works[name] = ArcWork(cell, arc, [], [], (0.0, 0.0))
-        points[name] = corner_points(cell)
+        points[name] = corner_points(cell, arc.output)
+
+        # Take each point's transitions and delays from the build's grid
+        for kind, row in stored_rows(record, name, arc, points[name]).items():
+            first[(name, kind)] = row
 
     def run(kinds: dict, guesses) -> dict:
         """Run one deck per cell and kind of run, and file its rows by point name."""
@@ -132,12 +172,6 @@ def runs(tmp_path_factory):
             for kind, point in points[name].items():
                 filed[run_name][(name, kind)] = by_point[point]
         return filed
-
-    # Find each point's transitions with the rule
-    print("step: first pass at the rule", flush=True)
-    first = run({"first pass": {}}, lambda name: {})["first pass"]
-    for key, row in first.items():
-        assert not isinstance(row, SimulationError), f"{key}: {row}"
 
     def above(name):
         found = {}

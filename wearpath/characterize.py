@@ -605,8 +605,9 @@ class Characterizer:
             slews = geometric_axis(*cell.slew_range, GRID_POINTS)
             for arc in self.arcs(cell):
                 offset = self.output_capacitance.get((cell.name, arc.output), {}).get(decks.FRESH[0], 0.0)
-                low = offset + INDEX_ABOVE_OUTPUT_PF if offset else cell.load_range[0]
-                loads = geometric_axis(low, cell.load_range[1], GRID_POINTS)
+                lightest, heaviest = cell.output_load_range(arc.output)
+                low = offset + INDEX_ABOVE_OUTPUT_PF if offset else lightest
+                loads = geometric_axis(low, heaviest, GRID_POINTS)
                 centre = (slews[GRID_POINTS // 2], loads[GRID_POINTS // 2])
                 works.append(ArcWork(cell, arc, list(slews), list(loads), centre, offset=offset))
         print(f"characterize: {len(cells)} cells, {len(works)} arcs, {self.flavour}, {self.corner}", flush=True)
@@ -757,11 +758,12 @@ class Characterizer:
                 arcs.append(entry)
             outputs = []
             for output in cell.outputs:
-                entry = {"name": output, "function": cell.pins[output].function, "max_capacitance": cell.load_range[1]}
+                heaviest = cell.output_load_range(output)[1]
+                entry = {"name": output, "function": cell.pins[output].function, "max_capacitance": heaviest}
                 own = self.output_capacitance.get((cell.name, output))
                 if own is not None:
                     # Give the largest external load, since the index holds the output's own capacitance
-                    entry["max_capacitance"] = rounded(cell.load_range[1] - own[decks.FRESH[0]])
+                    entry["max_capacitance"] = rounded(heaviest - own[decks.FRESH[0]])
                     entry["three_state"] = cell.pins[output].three_state
                     entry["capacitance"] = {name: own[name] for name, _, _ in decks.CONDITIONS}
                     entry["load_offset"] = own[decks.FRESH[0]]

@@ -61,6 +61,12 @@ class Cell:
     area: float
     slew_range: tuple[float, float]
     load_range: tuple[float, float]
+    # Give each output the load range of its own tables, where the kit's outputs differ
+    output_load_ranges: dict[str, tuple[float, float]] = field(default_factory=dict)
+
+    def output_load_range(self, output: str) -> tuple[float, float]:
+        """Give the load range of one output's tables, or the cell's where the kit gives none apart."""
+        return self.output_load_ranges.get(output, self.load_range)
 
     @property
     def inputs(self) -> list[str]:
@@ -553,7 +559,9 @@ class Kit:
         # Gather the index of every timing table
         slews: list[float] = []
         loads: list[float] = []
+        output_loads: dict[str, list[float]] = {}
         for pin in group.get_groups("pin"):
+            pin_loads = output_loads.setdefault(_plain(pin.args[0]), [])
             for timing in pin.get_groups("timing"):
                 for table in timing.groups:
                     if table.group_name not in TIMING_TABLES:
@@ -581,6 +589,7 @@ class Kit:
                         raise KitError(f"{where} is indexed by {', '.join(axes)}, not {SLEW_VARIABLE} and {LOAD_VARIABLE}")
                     slews.extend(axes[SLEW_VARIABLE])
                     loads.extend(axes[LOAD_VARIABLE])
+                    pin_loads.extend(axes[LOAD_VARIABLE])
         if not slews or not loads:
             raise KitError(f"cell {full} in {path} has no indexed timing table")
 
@@ -593,4 +602,5 @@ class Kit:
             area=self._area(full),
             slew_range=(min(slews), max(slews)),
             load_range=(min(loads), max(loads)),
+            output_load_ranges={name: (min(found), max(found)) for name, found in output_loads.items() if found},
         )

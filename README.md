@@ -4,7 +4,7 @@ wearpath characterises sky130_fd_sc_hd cells with ngspice, fresh and aged by bia
 
 ## What is built now
 
-You can build the fresh library of the shipped threshold flavour (hvt) at the corner tt_025C_1v80 for the six cells below, and from a stress file and a lifetime the three aged libraries nbti, pbti and bti.
+You can build the fresh library of the shipped threshold flavour (hvt) at the corner tt_025C_1v80 for the eight cells below, and from a stress file and a lifetime the three aged libraries nbti, pbti and bti. They are all six design cells of the specification and the two support cells.
 
 | cell | inputs | output | function in the kit | role |
 |---|---|---|---|---|
@@ -12,6 +12,9 @@ You can build the fresh library of the shipped threshold flavour (hvt) at the co
 | o2bb2ai_1 | A1_N, A2_N, B1, B2 | Y | `(!B1&!B2) \| (A1_N&A2_N)` | design cell |
 | buf_8 | A | X | `(A)` | design cell |
 | ebufn_2 | A, TE_B | Z, three-state while TE_B is high | `(A)` | design cell |
+| mux2i_2 | A0, A1, S | Y | `(!A0&!S) \| (!A1&S)` | design cell |
+| fa_1 | A, B, CIN | COUT | `(A&B) \| (A&CIN) \| (B&CIN)` | design cell |
+| | | SUM | `(A&!B&!CIN) \| (!A&B&!CIN) \| (!A&!B&CIN) \| (A&B&CIN)` | |
 | inv_1 | A | Y | `(!A)` | support cell |
 | nand2_1 | A, B | Y | `(!A) \| (!B)` | support cell |
 
@@ -38,9 +41,11 @@ In the CI run on commit 133e9a3 (see Budget), 12 of the 15 hvt arcs meet the joi
 
 ebufn_2 carries three groups on Z: A to Z with `when : "!TE_B"`, the TE_B to Z enable arc and the TE_B to Z disable arc. Its Z tables index the whole net, as the kit's do, so each point simulates an external load of the index less Z's own capacitance of 3.1751 fF. `signoff` does not simulate disable arcs, so `make disable` checks them against a second simulation through a 100 kOhm pull. The two criteria disagree, and `disable:ebufn_2` stands on the pending list with the measured disagreement. `signoff` loads each Z table at its index as the external load, so its ebufn_2 items miss and stand under `tool:` rows. `make index-load` then holds each of those items to the project's own direct run at the index less Z's capacitance. Method, sections Three-state outputs, Disable delay and Signoff's load of Z tables, gives the details.
 
+mux2i_2's select S reaches Y rising or falling as A0 and A1 stand, and each input of fa_1 reaches SUM in both senses, so these arcs are non-unate. Each side state gets a group of its own with its own `when`, `sdf_cond` and `timing_sense`, and the group without `when` is `non_unate` and holds, table by table, the slowest state of either sense. fa_1 has two outputs, COUT and SUM. Each output has its own arcs and the load range of its own tables in the kit, and each input takes the largest capacitance over the arcs of both outputs. Method, section Arcs and side states, says how these groups relate to the kit's.
+
 Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output (for ebufn_2, A to Z with TE_B held low, and both enable and disable edges from TE_B), and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
 
-Everything else stands on `signoff/pending`, which is the one list of open items. It holds mux2i_2 and fa_1, the svt and lvt flavours, the disable check's disagreement, signoff's ebufn_2 items, the arcs that miss the joint-shift acceptance, the early and late ages, the paths, the local spread, the planted faults not built yet, the Dask scheduler and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
+Everything else stands on `signoff/pending`, which is the one list of open items. It holds the svt and lvt flavours, the disable check's disagreement, signoff's ebufn_2 items, the arcs that miss the joint-shift acceptance, the early and late ages, the paths, the local spread, the planted faults not built yet, the Dask scheduler and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
 
 ## Requirements
 
@@ -80,7 +85,7 @@ You can set these variables on the make command line.
 | variable | default | meaning |
 |---|---|---|
 | `JOBS` | the cores that make may use (`nproc`, which follows `taskset`) | ngspice workers |
-| `CELLS` | `nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1 ebufn_2` | cells to characterise, each named once |
+| `CELLS` | `nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1 ebufn_2 mux2i_2 fa_1` | cells to characterise, each named once |
 | `FLAVOURS` | `hvt` | flavours that `make library` builds |
 | `CORNER` | `tt_025C_1v80` | kit corner |
 | `STRESS` | none | stress file for `make library`, which then ages every flavour it builds |
@@ -93,7 +98,7 @@ You can narrow a run, as in `make library CELLS=buf_8`. The cache stays across r
 `make` calls the `wearpath` command in `.venv/bin`. You can call it yourself.
 
 ```sh
-wearpath characterize --cells nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1 ebufn_2 --flavour hvt --corner tt_025C_1v80 --jobs 2
+wearpath characterize --cells nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1 ebufn_2 mux2i_2 fa_1 --flavour hvt --corner tt_025C_1v80 --jobs 2
 wearpath vth --flavour hvt --corner tt_025C_1v80 --jobs 2
 wearpath sensitivity --stress STRESS.toml --lifetime 10y --pending signoff/pending --jobs 2
 wearpath age --stress STRESS.toml --lifetime 10y
@@ -170,7 +175,7 @@ All paths are under the build folder. The table shows them at tt_025C_1v80 and h
 | `signoff/fresh/report.json` | `signoff` | the verdict and every item that `signoff` judged of the fresh library |
 | `signoff/aged/report.json` | `signoff` | the same for the aged libraries |
 
-`characterize` writes the library, the samples, the tables, `grids_hvt.txt` and `rejected_hvt.txt` under the lock and renames them into place together, so they always come from one run. It removes the samples of its own flavour that it did not write, and the sensitivity CSVs and check results of its flavour, which belong to the tables that it replaces. After `make library CELLS=buf_8` that follows the six cells, you therefore find a library, samples and tables of buf_8 alone. Samples of other flavours stay. `sensitivity` and `age` write their outputs the same way, and SIGINT or SIGTERM waits until the renames end, so an interrupted run leaves the previous set or the new one whole.
+`characterize` writes the library, the samples, the tables, `grids_hvt.txt` and `rejected_hvt.txt` under the lock and renames them into place together, so they always come from one run. It removes the samples of its own flavour that it did not write, and the sensitivity CSVs and check results of its flavour, which belong to the tables that it replaces. After `make library CELLS=buf_8` that follows the eight cells, you therefore find a library, samples and tables of buf_8 alone. Samples of other flavours stay. `sensitivity` and `age` write their outputs the same way, and SIGINT or SIGTERM waits until the renames end, so an interrupted run leaves the previous set or the new one whole.
 
 Each run of a stage gets its own run folder, named after its process id with a random suffix, and one `workerN/` folder in it per worker. The command removes its run folder when it ends, also after SIGINT or SIGTERM. Two runs into one build folder never share a deck file.
 
