@@ -38,6 +38,32 @@ wearpath takes the arcs from the function of each output, as the kit's Liberty g
 
 Each side state keeps its own tables. Where an arc has more than one state, each state gets its own timing group with ``when`` and ``sdf_cond`` (for example ``B1&!B2`` and ``B1 == 1'b1 && B2 == 1'b0``). One more group without ``when`` holds, at every point, the slowest state. Each of its four tables (``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``) takes its own maximum, so a delay and a transition at one point may come from different states. An arc with one state gets a single group without ``when``. A three-state output follows its own rules (section Three-state outputs).
 
+Non-unate arcs
+~~~~~~~~~~~~~~
+
+mux2i_2's S to Y and each input of fa_1 to SUM are non-unate. S raises Y where A0 is 1 and A1 is 0, and lowers it where A0 is 0 and A1 is 1. SUM follows an input where the other two inputs are equal and turns against it where they differ, so each SUM arc has two states of each sense.
+
+=============  ==========================  ==========================  ===============
+arc            positive_unate states       negative_unate states       group without
+                                                                       ``when``
+=============  ==========================  ==========================  ===============
+mux2i_2 S-Y    ``A0&!A1``                  ``!A0&A1``                  ``non_unate``
+fa_1 A-SUM     ``!B&!CIN``, ``B&CIN``      ``!B&CIN``, ``B&!CIN``      ``non_unate``
+fa_1 B-SUM     ``!A&!CIN``, ``A&CIN``      ``!A&CIN``, ``A&!CIN``      ``non_unate``
+fa_1 CIN-SUM   ``!A&!B``, ``A&B``          ``!A&B``, ``A&!B``          ``non_unate``
+=============  ==========================  ==========================  ===============
+
+Each state's group carries the sense of its own state, so every group with ``when`` is unate. Its ``cell_rise`` comes from the input edge that raises the output in that state, which is the input's rise in a positive state and its fall in a negative one. The group without ``when`` is ``non_unate``, and each of its tables takes, point by point, the slowest state of either sense. Its ``cell_rise`` is therefore the slowest rising output whichever input edge causes it. ``tests/test_ageing.py`` holds the pick with the slower state of each sense in turn and in both orders of the states.
+
+The kit writes each of these arcs as two groups without ``when``, one ``positive_unate`` and one ``negative_unate``, and writes no state group. wearpath's state groups of one sense carry the same edges as the kit's group of that sense, split by the levels of the other inputs, and its group without ``when`` merges the kit's two. ``signoff`` compares every group that wearpath writes with the kit's tables of the same pin pair for its kit median. In the reference table of signoff's run in CI_RUN_PLACEHOLDER (``models/reference.tt_025C_1v80.csv`` under its output folder), each state group of mux2i_2's S to Y was paired with the kit's group of its own sense, and the group without ``when`` with the kit's ``positive_unate`` group, the slower of the kit's two at the entries read. The kit median then covered 11748 entries of fa_1 and 5184 of mux2i_2.
+
+A fa_1 SUM delay is held to a second simulation in ``tests/test_full_adder.py``. It writes a deck by hand, apart from the template and its cubic crossings, for A to SUM in the states ``!B&!CIN`` (SUM follows A) and ``B&!CIN`` (SUM turns against A), with each edge of A at the middle grid point, and holds each table entry to its deck within 1 % or 0.5 ps. Each state's rise and fall entries there lie more than twice that apart, so a swapped edge or sense misses. In CI_RUN_PLACEHOLDER, at 0.1225 ns and 5.468 fF the four entries were 147.945, 386.555, 280.889 and 409.770 ps, and the hand decks gave 147.936, 386.562, 280.887 and 409.757 ps.
+
+Cells with two outputs
+~~~~~~~~~~~~~~~~~~~~~~
+
+fa_1 drives COUT and SUM. Each output gets its own arcs from its own function, and an arc's deck leaves the other output unloaded, as the kit's Liberty has no load on it. Each output's load index spans the range of that output's tables in the kit, 0.5 to 156.565 fF for COUT and 0.5 to 155.65 fF for SUM, and the output's ``max_capacitance`` is the top of it. Each input takes, for ``rise_capacitance`` and ``fall_capacitance`` alike, the largest value over the arcs of both outputs and all their states (section Capacitance).
+
 One function, ``ageing.cell_models``, builds every library's cells from the stored tables (section Sensitivity tables), the fresh library as the age of zero shift. The characterise stage writes the tables, reads them back and writes the fresh library from them, so the group rules, the capacitance rule and alpha and beta stand in one place. ``tests/test_library_writer.py`` holds the fresh library and the samples to those that the earlier writer made from the same tables, entry for entry.
 
 Decks
@@ -65,7 +91,7 @@ Each edge has its own step, window and tries, since the two output transitions o
 ===========================  ==============================================================
 rule                         value
 ===========================  ==============================================================
-maximum step of an edge      one fourteenth of that edge's output transition
+maximum step of an edge      one tenth of that edge's output transition
 input ramp                   ten equal segments when the ramp is shorter than ten steps
 window of an edge            five of that edge's output transitions after its guessed
                              output crossing, and no less than the input ramp
@@ -84,18 +110,18 @@ The window closes at the later of the ramp's end and five transitions after the 
 
 Until the characterisation of fa_1 the window closed at the earlier of that time and five transitions after the ramp's end. fa_1's SUM output crosses through two stages, about 300 ps after a fast input edge of 17 ps, so that window ended before the output moved and the edge ran again with a window four times as long. The first-round deck of fa_1 A-SUM, rendered with both windows and run apart from the stage, took 446 extra tries among its 2040 edges with the old window and 17 with the new one, and 304.2 s of CPU against 378.4 s (0.80). The same first-round decks of buf_8 A-X and nor4_1 D-Y took 2 % less and 3 % more CPU with the new window. fa_1's and buf_8's values came out the same, and 41 of nor4_1's 1020 values moved, by at most 0.073 % (one transition at 23 ps and 0.5 fF), well within the 0.3 % limit of the step.
 
-Where an edge has not settled, it quadruples its window and runs again. Where its own transition comes out shorter than fourteen steps, it runs again with a step of a fourteenth of that transition. An edge that has still not settled after its fifth try prints an ``UNSETTLED`` line, which rejects its arc. An edge whose transition still calls for a finer step after its fifth try also rejects its arc, when its rows are filed.
+Where an edge has not settled, it quadruples its window and runs again. Where its own transition comes out shorter than ten steps, it runs again with a step of a tenth of that transition. An edge that has still not settled after its fifth try prints an ``UNSETTLED`` line, which rejects its arc. An edge whose transition still calls for a finer step after its fifth try also rejects its arc, when its rows are filed.
 
-A point runs its conditions one after another, and every later condition takes the final step of the point's first condition, whatever its own guess, so that the fresh and shifted runs of a point integrate with one step (section Crossings). It runs again with a step of its own only where its own transition comes out more than 3 % shorter than the shared step allows, the margin that the first step of every edge keeps anyway. A shared step may therefore lie up to 3 % over a fourteenth of the condition's own transition. The row says whether its step was shared, and the characteriser rejects the arc of a row that claims the first condition's step but took another.
+A point runs its conditions one after another, and every later condition takes the final step of the point's first condition, whatever its own guess, so that the fresh and shifted runs of a point integrate with one step (section Crossings). It runs again with a step of its own only where its own transition comes out more than 3 % shorter than the shared step allows, the margin that the first step of every edge keeps anyway. A shared step may therefore lie up to 3 % over a tenth of the condition's own transition. The row says whether its step was shared, and the characteriser rejects the arc of a row that claims the first condition's step but took another.
 
-The capacitance point is the centre of the arc's first grid, in every condition. Its step is also at most a fourteenth of the input slew, and its window runs the whole ramp and ten output transitions after it, or ten transitions after the guessed output crossing where that is later, since the input still draws charge while the output settles.
+The capacitance point is the centre of the arc's first grid, in every condition. Its step is also at most a tenth of the input slew, and its window runs the whole ramp and ten output transitions after it, or ten transitions after the guessed output crossing where that is later, since the input still draws charge while the output settles.
 
 After each transient the deck prints a ``WINDOW`` line with the end of that edge's window. Each point then prints one line that starts with ``ROW``. It echoes the state, condition, point, requested slew and load, and gives for each edge the step, the end of the window, the number of tries, whether the step is the first condition's and the number of time points. Then come the output levels, the measured input slews, both delays and both transitions as ``meas`` reads them (``linear_delay_first`` and so on), and the six time points around each output crossing, as two lists of six values each (``low_time_first`` and ``low_voltage_first`` and so on). The capacitance point also gives the charge drawn from the input source on each edge.
 
 Measured step and window
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``tests/test_step.py`` runs the first arc of each of the five cells, in its first state and fresh, at three points: the fastest (smallest slew and load), the slow input at the lightest load, and the fast input at the heaviest load. It compares each rule with a fixed step of 0.1 ps in a window of ten transitions. The figures below come from that test in the CI run on a clean clone of commit 490b232, at tt_025C_1v80 and hvt, with the divisor at 14 and cubic crossings (section Crossings).
+``tests/test_step.py`` runs an arc of each of the seven combinational cells, in its first state and fresh, at three points: the fastest (smallest slew and load), the slow input at the lightest load, and the fast input at the heaviest load. The arc is the cell's first, and for fa_1 A to SUM, whose two stages put the output crossing furthest behind a fast ramp. It compares each rule with a fixed step of 0.1 ps in a window of ten transitions. Each run starts from the transitions and delays that the build's tables hold at those three grid corners, 5 % high, so that its first try is coarser than the rule. The first table below comes from that test in the CI run on a clean clone of commit 490b232, at tt_025C_1v80 and hvt, with the divisor at 14 and cubic crossings (section Crossings), and covers the five cells of that run.
 
 ==============================================  ================================  ==============================================
 run                                             worst error against 0.1 ps        where
@@ -106,7 +132,21 @@ the cell's smallest step, ten transitions       0.104 %                         
 a window of four transitions                    one more try at two points        nor4_1 and o2bb2ai_1 at the fastest point
 ==============================================  ================================  ==============================================
 
-The divisor was chosen, at straight-line crossings, as the smallest that held the 0.3 % limit at all fifteen points. The errors then moved by several hundredths of a percent with the placement of time points, so a thirteenth sat on the limit. In runs of the same test while the divisor was chosen, the rule at 13 read o2bb2ai_1's rising transition at the slow input and lightest load 0.313 % long, and the run at 12 read it 0.376 % long. With cubic crossings the worst error of the rule fell from 0.239 % (the CI run on commit 69c2a07) to 0.073 %, and a thirteenth holds too, so ``test_coarser_step_misses_somewhere`` stands as a listed case that does not fail CI. The divisor stays at 14, at which the bound on the changes of section Crossings was measured, and no coarser one has been tried. At the rule's window of five transitions every point settled, and a window of four needed a second try at two points. The charge at each cell's capacitance point, in ``tests/test_capacitance.py``, lay within 0.19 % of the same point at 0.1 ps, against a limit of 0.5 %.
+The divisor was chosen, at straight-line crossings, as the smallest that held the 0.3 % limit at all fifteen points. The errors then moved by several hundredths of a percent with the placement of time points, so a thirteenth sat on the limit. In runs of the same test while the divisor was chosen, the rule at 13 read o2bb2ai_1's rising transition at the slow input and lightest load 0.313 % long, and the run at 12 read it 0.376 % long. With cubic crossings the worst error of the rule fell from 0.239 % (the CI run on commit 69c2a07) to 0.073 %, and a thirteenth holds too, so ``test_coarser_step_misses_somewhere`` stands as a listed case that does not fail CI. At the rule's window of five transitions every point settled, and a window of four needed a second try at two points. The charge at each cell's capacitance point, in ``tests/test_capacitance.py``, lay within 0.19 % of the same point at 0.1 ps, against a limit of 0.5 %.
+
+The divisor was then taken to 10 to pay for fa_1, whose rows take the most time points (section Cost). ``tools/step_noise.py --variants 14:0.01,10:0.01,8:0.01,7:0.01`` on the tables of the CI run on commit 133e9a3 (SHA-256 ``ec1a4a787cce``) gave these worst shares of the bound on the stored changes at cubic crossings, with the time points of the twelve rows of each point.
+
+=================  ============  ============  =============
+divisor            o2bb2ai_1     nor4_1 D-Y    buf_8 A-X
+                   B1-Y
+=================  ============  ============  =============
+14                 0.09, 3528    0.15, 3565    0.26, 4435
+10                 0.19, 3016    0.19, 2927    0.44, 4098
+8                  0.17, 2808    0.14, 2647    0.73, 4002
+7                  0.21, 2817    0.18, 2625    1.00, 3927
+=================  ============  ============  =============
+
+A seventh reaches the bound on buf_8, and a tenth keeps it at 0.44. The first-round deck of fa_1 A-SUM, rendered with both divisors and run in turn on two cores of one machine, took 214.0 s of CPU and 584906 time points at a tenth against 280.6 s and 771866 at a fourteenth (0.76). Its straight-line delays and transitions moved by at most 0.36 %, a 26 ps transition at 35 ps and 0.8 fF, where the cubic crossing that the tables hold lies closer to the truth. The step test judges the rule at a tenth and a ninth against 0.1 ps. STEP_FIGURES_PLACEHOLDER
 
 Crossings
 ---------
@@ -188,9 +228,9 @@ Two more sources of noise were cancelled with it. Each condition of a point chos
      - 0.01
      - 2253234
 
-At cubic crossings a fourteenth with a truncation factor of 0.01 holds every change within 0.26 of the bound, for 18 % more time points than the factor of 0.1. At straight-line crossings no run short of the reference holds buf_8, and a twenty-eighth with the factor of 0.1 takes 78 % more time points and still misses it by 5.6 times. The reference itself moved by no more than 0.01 ps at a four-thousandth.
+At cubic crossings a fourteenth with a truncation factor of 0.01 holds every change within 0.26 of the bound, for 18 % more time points than the factor of 0.1. At straight-line crossings no run short of the reference holds buf_8, and a twenty-eighth with the factor of 0.1 takes 78 % more time points and still misses it by 5.6 times. The reference itself moved by no more than 0.01 ps at a four-thousandth. The grid's decks now step at a tenth, which held every change within 0.44 of the bound in the same measurement (section Step and window).
 
-``tests/test_noise.py`` holds the stored tables to the bound. It simulates the four grid nodes around each of the three points at a two-thousandth, in the state that missed, and compares the 96 stored changes (four tables, alpha and beta, at each node) with them. It reads the reference at ``meas``'s own straight-line crossings, which at so fine a step agree with the cubic ones, as the four-thousandth in the table above shows, so the cubic is not judged by itself. In the CI run on commit 490b232 the worst of them lay at 0.27 of the bound, buf_8's beta of fall_transition at 3.859 ns and 5 pF. In a trial run that is not kept, with cubic crossings and the tighter truncation but each condition's own step, 5 of the 96 changes lay outside the bound, the worst buf_8's alpha of rise_transition at 2.979 ns and 2.321 pF, +0.722 ps stored against -0.030 ps converged.
+``tests/test_noise.py`` holds the stored tables to the bound. It simulates the four grid nodes around each of the three points at a two-thousandth, in the state that missed, and compares the 96 stored changes (four tables, alpha and beta, at each node) with them. It reads the reference at ``meas``'s own straight-line crossings, which at so fine a step agree with the cubic ones, as the four-thousandth in the table above shows, so the cubic is not judged by itself. In the CI run on commit 490b232 the worst of them lay at 0.27 of the bound, buf_8's beta of fall_transition at 3.859 ns and 5 pF. NOISE_FIGURES_PLACEHOLDER In a trial run that is not kept, with cubic crossings and the tighter truncation but each condition's own step, 5 of the 96 changes lay outside the bound, the worst buf_8's alpha of rise_transition at 2.979 ns and 2.321 pF, +0.722 ps stored against -0.030 ps converged.
 
 Cost
 ----
@@ -231,6 +271,22 @@ pair   before (s)  after (s)    after/before
 =====  ==========  ===========  ===========
 
 The five cells took 16149 rows after against 16230 before, so refinement needs 0.5 % fewer rows, but each row costs more. On the median of its two pairs the stage with slices takes 1.35 times as long as before, and with a statement a time point 1.52 times. CI runs used two other cores of the machine during pairs 1 to 3, and pairs 3 and 4 differ by 0.25, so read the ratio as lying between 1.2 and 1.5. In the first-round deck of nor4_1 D-Y, rendered and run apart from the stage, the time points of the shifted conditions rose by 37 %, since they now keep the fresh run's step, which starts from the shorter transition of a lighter-load neighbour. The truncation factor of 0.01 alone added 4.5 % to the time points of that deck.
+
+Cost of mux2i_2 and fa_1
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tools/deck_cost.py`` characterised each new cell alone, in an empty build folder on two pinned cores, on 2026-12-21, first with the window of commit 73d37fa and then with the window of section Step and window. Other runs of the project used other cores of the machine meanwhile, and one load of the models took 6.0 to 9.0 s of CPU against 1.56 s on the machine of the pairs above, so compare the CPU figures with each other and not with older ones. Rows, decks and time points do not drift.
+
+=======  ==============  =====  ======  ========  ===========  ===========  ============
+cell     window          decks  rows    CPU (s)   loading (s)  mean points  retried rows
+=======  ==============  =====  ======  ========  ===========  ===========  ============
+mux2i_2  ramp's end      7      5040    522.99    48.64        425.4        38
+mux2i_2  guessed output  7      5040    527.45    42.07        437.3        18
+fa_1     ramp's end      14     13386   3326.17   125.52       696.3        3317
+fa_1     guessed output  14     13386   2631.64   94.87        675.6        104
+=======  ==============  =====  ======  ========  ===========  ===========  ============
+
+fa_1 has 18 arc states on 28 transistors, and its rows take half as many time points again as mux2i_2's, since SUM crosses through two stages. With the new window it costs five times as much CPU as mux2i_2, and its rows 0.79 of what they cost before. The characterise stage of the six earlier cells took 857.5 s on two pinned cores (``taskset -c 6,7 make characterize`` on a clean clone of commit 73d37fa, on 2026-12-21, while other runs used other cores). CHARACTERIZE_AFTER_PLACEHOLDER
 
 Row parser
 ----------

@@ -31,7 +31,7 @@ COMPARED = ("delay_first", "delay_second", "transition_first", "transition_secon
 REFERENCE_WINDOW = 10
 
 # Try one notch coarser than the rule on each axis
-COARSER_DIVISOR = 13
+COARSER_DIVISOR = 9
 SHORTER_WINDOW = 4
 
 # Start each run 5 % above the first pass's transitions, and at its delays, so that

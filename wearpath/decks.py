@@ -10,8 +10,9 @@ import jinja2
 
 DECK_FOLDER = Path(__file__).resolve().parent.parent / "decks"
 
-# Set the step rule and the window of each point
-STEP_DIVISOR = 14
+# Set the step rule and the window of each point. A tenth of the output transition holds the step test's
+# 0.3 % and the stored changes' noise bound since crossings are read on the cubic (Method, section Step and window).
+STEP_DIVISOR = 10
 WINDOW_TRANSITIONS = 5
 MAX_TRIES = 5
 

@@ -30,9 +30,9 @@ BOUND_FLOOR_PS = 2.0
 # Place each check point this share of the way into its interval, geometrically
 FRACTION = 1.0 / 3.0
 
-# Step the check's edges four times finer than the grid's, since a change of a few ps at a slow
-# input moved by up to 0.45 ps between a fourteenth and a fifty-sixth of the output transition.
-STEP_DIVISOR = 4 * decks.STEP_DIVISOR
+# Step the check's edges by a fifty-sixth of the output transition, since a change of a few ps at a slow
+# input moved by up to 0.45 ps between a fourteenth and a fifty-sixth.
+STEP_DIVISOR = 56
 
 # Name an arc as CELLNAME/PIN-OUT, with -enable or -disable after a three-state arc
 ARC_KEY = re.compile(r"[A-Za-z0-9_]+/[A-Za-z0-9_]+-[A-Za-z0-9_]+(-enable|-disable)?")

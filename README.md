@@ -67,14 +67,14 @@ Set `PDK_ROOT` to the folder that holds `sky130A`, not to `sky130A` itself. On a
 export PDK_ROOT=/opt/pdk
 ```
 
-`make setup` makes the virtual environment `.venv` with Python 3.11 and installs the project with the Python packages that `pyproject.toml` lists (numpy, scipy, pandas, matplotlib, liberty-parser, jinja2 and pytest). pip fetches them from the Python package registry (PyPI), or from the index that your pip configuration names, so the first setup needs access to it. Both commands below run `make setup` first. `.ci/run` also installs the Debian packages it needs when they are missing (make, coreutils for `stdbuf`, and time).
+`make setup` makes the virtual environment `.venv` with Python 3.11 and installs the project with the Python packages that `pyproject.toml` lists (numpy, scipy, pandas, matplotlib, liberty-parser, jinja2, pytest and pytest-xdist). pip fetches them from the Python package registry (PyPI), or from the index that your pip configuration names, so the first setup needs access to it. Both commands below run `make setup` first. `.ci/run` also installs the Debian packages it needs when they are missing (make, coreutils for `stdbuf`, and time).
 
 ## The two commands
 
 | command | what it does |
 |---|---|
 | `make library` | The main job. It characterises the cells in `CELLS` at every flavour in `FLAVOURS` and writes the library, the one-cell samples, the sensitivity CSVs, the grid summary and the rejected-arc list (see Outputs). When you name a stress file in `STRESS`, it also runs the sensitivity check and writes the aged libraries at `LIFETIME`. |
-| `make test` | Builds the CI sample (the cells in `CELLS` at hvt), runs the threshold-shift check, the sensitivity check and the age stage with the test input `tests/cases/stress_test.toml` at 10 years, the disable check, the mapping check on the four libraries, pytest, `signoff run signoff/fresh.toml`, `signoff run signoff/aged.toml`, the index load check and the pending-list check, and fails when any of them fails. |
+| `make test` | Builds the CI sample (the cells in `CELLS` at hvt), runs the threshold-shift check, the sensitivity check and the age stage with the test input `tests/cases/stress_test.toml` at 10 years, the disable check, the mapping check on the four libraries, pytest with one worker per core in `JOBS`, `signoff run signoff/fresh.toml`, `signoff run signoff/aged.toml`, the index load check and the pending-list check, and fails when any of them fails. |
 
 `make library` on the five cells at hvt, with no stress file, took 8.6 minutes on two cores, with a peak of 181 MiB in its largest process. That was `taskset -c 2,3 make library` on a clean clone of commit 5929c65 with an empty build folder and an empty HOME, on 2026-12-20, on a machine that ran about three times slower that day than for the previous figure of 2.5 minutes. Each further flavour in `FLAVOURS` adds a run of its own.
 
