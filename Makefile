@@ -6,6 +6,8 @@ JOBS ?= $(shell nproc)
 CORNER ?= tt_025C_1v80
 FLAVOURS ?= hvt
 CELLS ?= nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1 ebufn_2 mux2i_2 fa_1
+# Build every cell but fa_1 for CI, since fa_1's 18 arc states would take CI past its budget (README, section Budget)
+SAMPLE ?= nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1 ebufn_2 mux2i_2
 LIBRARY = build/lib/fresh/$(CORNER)
 # Age the libraries by this stress file and lifetime; make test takes the CI's test input
 STRESS ?=
@@ -36,7 +38,7 @@ library: setup
 	done
 
 characterize: setup
-	$(MEASURE) $(WEARPATH) characterize --cells $(CELLS) --flavour hvt --corner $(CORNER) --jobs $(JOBS)
+	$(MEASURE) $(WEARPATH) characterize --cells $(SAMPLE) --flavour hvt --corner $(CORNER) --jobs $(JOBS)
 
 # Check the sensitivity tables at unseen points, then write the aged libraries, on the characterised build.
 # The fault of signoff/aged.toml runs these in a copy, so they need no set-up step.
@@ -60,9 +62,9 @@ vth: setup
 	$(MEASURE) $(WEARPATH) vth --flavour hvt --corner $(CORNER) --jobs $(JOBS)
 
 # Run the test files on one pytest worker per core, each file on one worker so that its fixtures run once,
-# and print every test's output at the end, since a worker's output is not shown as it runs.
+# print every test's output at the end, since a worker's output is not shown as it runs, and list the slowest tests.
 pytest: setup
-	$(MEASURE) $(PYTHON) -m pytest -rxXP -n $(JOBS) --dist loadfile tests
+	$(MEASURE) $(PYTHON) -m pytest -rxXP -n $(JOBS) --dist loadfile --durations=15 tests
 
 signoff: signoff-fresh signoff-aged
 

@@ -2,16 +2,13 @@
 
 from __future__ import annotations
 
-import json
-from pathlib import Path
+import dataclasses
 
-import pytest
-
+from wearpath import decks
+from wearpath.characterize import GRID_POINTS, ArcWork, Characterizer, geometric_axis, table_kinds
 from wearpath.kit import Kit
 from wearpath.netlist import subcircuit
 from wearpath.ngspice import Job, Runner, SimulationError
-
-ROOT = Path(__file__).resolve().parent.parent
 
 CORNER = "tt_025C_1v80"
 
@@ -29,7 +26,8 @@ STATES = {
 
 # Drive A by one straight ramp, hold B and CIN at their levels and leave COUT open, as the
 # characteriser does. The deck is written here by hand, apart from the characteriser's
-# template and its cubic crossings, so that a swapped edge, state or sense shows.
+# template and its cubic crossings, so that a swapped edge, state or sense shows. fa_1 is
+# left out of the CI sample, so the test runs the characteriser's deck at the point itself.
 HAND_DECK = """* hand deck of fa_1 A to SUM, {state}, A {edge}
 .lib "{library}" tt
 .temp {temperature}
@@ -65,27 +63,36 @@ def test_output_edge_in_both_senses():
     assert output_edge(False, "rise") == "fall" and output_edge(False, "fall") == "rise"
 
 
-def test_sum_tables_match_hand_decks_in_both_senses(tmp_path):
-    print("simulate fa_1 A to SUM in a state of each sense, both edges, in hand-written decks", flush=True)
-    record = json.loads((ROOT / "build" / "tables" / CORNER / "hvt.json").read_text())
-    cells = [cell for cell in record["cells"] if cell["cell"] == "fa_1"]
-    assert cells, "the tables hold no fa_1; run make characterize first"
-    arcs = [arc for arc in cells[0]["arcs"] if arc["related_pin"] == "A" and arc["output"] == "SUM"]
-    assert len(arcs) == 1, "the tables hold no single fa_1 A-SUM arc"
-    arc = arcs[0]
-    states = {state["when"]: state for state in arc["states"]}
-    row, column = len(arc["slews"]) // 2, len(arc["loads"]) // 2
-    slew, load = arc["slews"][row], arc["loads"][column]
-
-    # Write one deck a state and edge, at the header's thresholds, a 20 to 80 % slew being 0.6 of the ramp
+def test_sum_entries_match_hand_decks_in_both_senses(tmp_path):
+    print("characterise fa_1 A to SUM at one point in a state of each sense, and simulate both edges in hand-written decks", flush=True)
     kit = Kit()
     header = kit.header(CORNER)
     vdd = header.voltage
     cell = kit.cell("fa_1", CORNER)
+
+    # Take the middle point of the kit's grid for SUM, as the characteriser spaces its first axes
+    slews = geometric_axis(*cell.slew_range, GRID_POINTS)
+    loads = geometric_axis(*cell.output_load_range("SUM"), GRID_POINTS)
+    slew, load = slews[GRID_POINTS // 2], loads[GRID_POINTS // 2]
+
+    # Run the characteriser's own deck for the two states, fresh, and file its rows
+    characterizer = Characterizer(kit, "hvt", CORNER, Runner(tmp_path / "characterizer", 2), tmp_path / "characterizer")
+    arc = next(found for found in characterizer.arcs(cell) if found.label == "A-SUM")
+    states = [state for state in arc.states if state.when in STATES]
+    assert [state.when for state in states] == list(STATES), f"A-SUM has the states {[state.when for state in arc.states]}"
+    arc = dataclasses.replace(arc, states=states)
+    work = ArcWork(cell, arc, [slew], [load], (0.0, 0.0))
+    deck = characterizer.deck(work, [(slew, load)], conditions=(decks.FRESH,))
+    rows = characterizer.runner.run([Job("fa_1 A-SUM at one point", decks.render_arc(deck), deck.row_count)])[0]
+    characterizer.runner.close()
+    assert not isinstance(rows, SimulationError), str(rows)
+    characterizer.store(work, deck, rows)
+
+    # Write one hand deck a state and edge, at the header's thresholds, a 20 to 80 % slew being 0.6 of the ramp
     ports = " ".join(NODES[port] for port in cell.ports)
     jobs, expected = [], []
-    for when, levels in STATES.items():
-        assert when in states, f"the A-SUM arc has no state {when}"
+    for index, (when, levels) in enumerate(STATES.items()):
+        kinds = table_kinds(states[index].sense)
         for edge, (start, end) in (("rise", (0.0, vdd)), ("fall", (vdd, 0.0))):
             output = output_edge(levels["follows"], edge)
             text = HAND_DECK.format(
@@ -96,21 +103,24 @@ def test_sum_tables_match_hand_decks_in_both_senses(tmp_path):
                 middle=f"{vdd / 2:.6g}", output_edge=output,
             )
             jobs.append(Job(f"fa_1 A-SUM hand deck {when} A {edge}", text, 1))
-            table_ps = states[when]["tables"]["fresh"][f"cell_{output}"][row][column] * 1000.0
+
+            # Find the entry that the state's cell_rise or cell_fall table takes at this point
+            quantity = next(name for name, kind in kinds.items() if kind == f"cell_{output}")
+            table_ps = work.value(slew, load, index, decks.FRESH[0], quantity) * 1000.0
             expected.append((when, edge, output, table_ps))
 
-    # Run the decks and hold each table entry to its deck
-    with Runner(tmp_path, 2) as runner:
+    # Run the hand decks and hold each entry to its deck
+    with Runner(tmp_path / "hand", 2) as runner:
         results = runner.run(jobs)
     misses = []
-    for (when, edge, output, table_ps), rows in zip(expected, results):
-        assert not isinstance(rows, SimulationError), str(rows)
-        hand_ps = rows[0]["delay"] * 1e12
+    for (when, edge, output, table_ps), hand_rows in zip(expected, results):
+        assert not isinstance(hand_rows, SimulationError), str(hand_rows)
+        hand_ps = hand_rows[0]["delay"] * 1e12
         allowed = max(AGREEMENT * hand_ps, FLOOR_PS)
         print(f"  {when}, A {edge}, SUM {output} at {slew:g} ns, {load:g} pF: "
-              f"table {table_ps:.3f} ps, hand deck {hand_ps:.3f} ps, allowed {allowed:.3f} ps", flush=True)
+              f"characteriser {table_ps:.3f} ps, hand deck {hand_ps:.3f} ps, allowed {allowed:.3f} ps", flush=True)
         if abs(table_ps - hand_ps) > allowed:
-            misses.append(f"{when} A {edge}: table {table_ps:.3f} ps, hand deck {hand_ps:.3f} ps")
+            misses.append(f"{when} A {edge}: characteriser {table_ps:.3f} ps, hand deck {hand_ps:.3f} ps")
     assert not misses, "; ".join(misses)
 
     # Show that each state's rise and fall lie apart by more than twice the agreement, so a swapped edge or sense would show

@@ -19,6 +19,8 @@ FLAVOUR = "hvt"
 CELLS = ("nor4_1", "o2bb2ai_1", "buf_8", "inv_1", "nand2_1", "mux2i_2", "fa_1")
 # Take fa_1's SUM, whose two stages give the longest delay behind a fast ramp, and every other cell's first arc
 ARCS = {"fa_1": "A-SUM"}
+# Run a first pass for a cell that the CI sample leaves out, whose transitions the tables lack
+OUTSIDE_SAMPLE = ("fa_1",)
 TABLES = Path(__file__).resolve().parent.parent / "build" / "tables" / CORNER / f"{FLAVOUR}.json"
 POINTS = ("fastest", "slow input, lightest load", "fast input, heaviest load")
 
@@ -66,14 +68,16 @@ def corner_points(cell, output: str) -> dict[str, tuple[float, float]]:
     return dict(zip(POINTS, ((fast, light), (slow, light), (fast, heavy))))
 
 
-def stored_rows(record: dict, cell_name: str, arc, points: dict[str, tuple[float, float]]) -> dict[str, dict[str, float]]:
+def stored_rows(record: dict, cell_name: str, arc, points: dict[str, tuple[float, float]]) -> dict[str, dict[str, float]] | None:
     """Give each point the stored transitions and delays of the state taken, in s, from the grid corner that it lies on.
 
     The three points are corners of the arc's grid, which the build simulated
-    at the rule already, so they need no first run of their own.
+    at the rule already, so they need no first run of their own. None where
+    the tables hold no such cell, as for a cell left out of the CI sample.
     """
     cells = [cell for cell in record["cells"] if cell["cell"] == cell_name]
-    assert cells, f"the tables hold no {cell_name}; run make characterize first"
+    if not cells:
+        return None
     stored = [
         found for found in cells[0]["arcs"]
         if (found["related_pin"], found["output"], found["timing_type"]) == (arc.related_pin, arc.output, arc.timing_type)
@@ -120,7 +124,8 @@ def runs(tmp_path_factory):
     """Run every cell's three points at the rule, one notch off the rule on each axis, and at 0.1 ps.
 
     Each point's transitions and delays come from the build's tables, whose
-    grid has the three points as corners. Every deck holds one cell's three
+    grid has the three points as corners, or from a first pass at the rule
+    for a cell that the CI sample leaves out. Every deck holds one cell's three
     points and starts each from those transitions, 5 % high, so that its
     first try is coarser than the rule and its step comes down to the bound
     of its divisor. The reference takes a fixed step of 0.1 ps and a window of ten
@@ -146,13 +151,13 @@ def runs(tmp_path_factory):
         points[name] = corner_points(cell, arc.output)
 
         # Take each point's transitions and delays from the build's grid
-        for kind, row in stored_rows(record, name, arc, points[name]).items():
+        for kind, row in (stored_rows(record, name, arc, points[name]) or {}).items():
             first[(name, kind)] = row
 
-    def run(kinds: dict, guesses) -> dict:
+    def run(kinds: dict, guesses, names=CELLS) -> dict:
         """Run one deck per cell and kind of run, and file its rows by point name."""
         jobs, keys, shapes = [], [], []
-        for name in CELLS:
+        for name in names:
             for run_name, options in kinds.items():
                 options = dict(options)
                 if callable(options.get("fixed_step")):
@@ -172,6 +177,16 @@ def runs(tmp_path_factory):
             for kind, point in points[name].items():
                 filed[run_name][(name, kind)] = by_point[point]
         return filed
+
+    # Find the transitions of a cell that the tables lack with the rule
+    lacking = [name for name in CELLS if (name, POINTS[0]) not in first]
+    assert set(lacking) <= set(OUTSIDE_SAMPLE), f"the tables hold no {', '.join(lacking)}; run make characterize first"
+    if lacking:
+        print(f"step: first pass at the rule for {', '.join(lacking)}, which the CI sample leaves out", flush=True)
+        found = run({"first pass": {}}, lambda name: {}, lacking)["first pass"]
+        for key, row in found.items():
+            assert not isinstance(row, SimulationError), f"{key}: {row}"
+        first.update(found)
 
     def above(name):
         found = {}
