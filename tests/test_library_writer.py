@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import copy
 import json
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -205,8 +206,12 @@ def test_comparison_catches_a_changed_value_a_lost_line_and_a_stray_brace():
     sample = (SAMPLES / "sky130_fd_sc_hd__inv_1.lib").read_text()
     compare(sample, sample, "the sample with itself")
 
-    # Change one digit of one value
-    changed = sample.replace("capacitance : 0.00205722 ;", "capacitance : 0.00205723 ;", 1)
+    # Change the last digit of the first capacitance
+    found = re.search(r"capacitance : ([0-9.]+) ;", sample)
+    assert found, "the sample holds no capacitance"
+    value = found.group(1)
+    spoiled = value[:-1] + str((int(value[-1]) + 1) % 10)
+    changed = sample.replace(f"capacitance : {value} ;", f"capacitance : {spoiled} ;", 1)
     assert changed != sample
     with pytest.raises(AssertionError, match="1 entries differ"):
         compare(changed, sample, "a changed value")
