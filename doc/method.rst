@@ -38,6 +38,8 @@ wearpath takes the arcs from the function of each output, as the kit's Liberty g
 
 Each side state keeps its own tables. Where an arc has more than one state, each state gets its own timing group with ``when`` and ``sdf_cond`` (for example ``B1&!B2`` and ``B1 == 1'b1 && B2 == 1'b0``). One more group without ``when`` holds, at every point, the slowest state. Each of its four tables (``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``) takes its own maximum, so a delay and a transition at one point may come from different states. An arc with one state gets a single group without ``when``. A three-state output follows its own rules (section Three-state outputs).
 
+One function, ``ageing.cell_models``, builds every library's cells from the stored tables (section Sensitivity tables), the fresh library as the age of zero shift. The characterise stage writes the tables, reads them back and writes the fresh library from them, so the group rules, the capacitance rule and alpha and beta stand in one place. ``tests/test_library_writer.py`` holds the fresh library and the samples to those that the earlier writer made from the same tables, entry for entry.
+
 Non-unate arcs
 ~~~~~~~~~~~~~~
 
@@ -55,16 +57,14 @@ fa_1 CIN-SUM   ``!A&!B``, ``A&B``          ``!A&B``, ``A&!B``          ``non_una
 
 Each state's group carries the sense of its own state, so every group with ``when`` is unate. Its ``cell_rise`` comes from the input edge that raises the output in that state, which is the input's rise in a positive state and its fall in a negative one. The group without ``when`` is ``non_unate``, and each of its tables takes, point by point, the slowest state of either sense. Its ``cell_rise`` is therefore the slowest rising output whichever input edge causes it. ``tests/test_ageing.py`` holds the pick with the slower state of each sense in turn and in both orders of the states.
 
-The kit writes each of these arcs as two groups without ``when``, one ``positive_unate`` and one ``negative_unate``, and writes no state group. wearpath's state groups of one sense carry the same edges as the kit's group of that sense, split by the levels of the other inputs, and its group without ``when`` merges the kit's two. ``signoff`` compares every group that wearpath writes with the kit's tables of the same pin pair for its kit median. In the reference table of signoff's run in CI_RUN_PLACEHOLDER (``models/reference.tt_025C_1v80.csv`` under its output folder), each state group of mux2i_2's S to Y was paired with the kit's group of its own sense, and the group without ``when`` with the kit's ``positive_unate`` group, the slower of the kit's two at the entries read. The kit median then covered 11748 entries of fa_1 and 5184 of mux2i_2.
+The kit writes each of these arcs as two groups without ``when``, one ``positive_unate`` and one ``negative_unate``, and writes no state group. wearpath's state groups of one sense carry the same edges as the kit's group of that sense, split by the levels of the other inputs, and its group without ``when`` merges the kit's two. ``signoff`` compares every group that wearpath writes with the kit's tables of the same pin pair for its kit median. In the reference table of a signoff run on the build of the CI run on commit c8d9108, which held fa_1 (``models/reference.tt_025C_1v80.csv`` under signoff's output folder), each state group of mux2i_2's S to Y was paired with the kit's group of its own sense, and the group without ``when`` with the kit's ``positive_unate`` group, the slower of the kit's two at the entries read. The kit median of that run was 16.362 % over 30804 entries, against the specification's plain 25 %, and covered 11748 entries of fa_1 and 5184 of mux2i_2. Their own medians were 20.88 % and 22.17 %, the two highest of the eight cells, whose others lie between 6.99 % (nand2_1) and 15.24 % (buf_8). Most entries of both cells lay below the kit's, 10433 of 11748 for fa_1 and 5106 of 5184 for mux2i_2. In the same run all 195 of fa_1's and 75 of mux2i_2's signoff items against fresh ngspice runs passed.
 
-A fa_1 SUM delay is held to a second simulation in ``tests/test_full_adder.py``. It writes a deck by hand, apart from the template and its cubic crossings, for A to SUM in the states ``!B&!CIN`` (SUM follows A) and ``B&!CIN`` (SUM turns against A), with each edge of A at the middle grid point, and holds each table entry to its deck within 1 % or 0.5 ps. Each state's rise and fall entries there lie more than twice that apart, so a swapped edge or sense misses. In CI_RUN_PLACEHOLDER, at 0.1225 ns and 5.468 fF the four entries were 147.945, 386.555, 280.889 and 409.770 ps, and the hand decks gave 147.936, 386.562, 280.887 and 409.757 ps.
+A fa_1 SUM delay is held to a second simulation in ``tests/test_full_adder.py``. The test runs the characteriser's own deck for A to SUM in the states ``!B&!CIN`` (SUM follows A) and ``B&!CIN`` (SUM turns against A) at the middle point of the first grid, 0.1225 ns and 8.822 fF, and writes a deck for each state and edge by hand, apart from the template and its cubic crossings. It holds each delay that the state's ``cell_rise`` or ``cell_fall`` table takes to its hand deck within 1 % or 0.5 ps. Each state's two entries lie more than twice that apart, so a swapped edge or sense misses. In the CI run on commit 4edcd66 the characteriser gave 173.776 and 408.680 ps for ``!B&!CIN`` (A rising and falling) and 301.747 and 435.480 ps for ``B&!CIN``, and the hand decks 173.782, 408.713, 301.713 and 435.457 ps. fa_1 stands outside the CI sample (README, section Budget), so the test runs that deck itself rather than read the build's tables.
 
 Cells with two outputs
 ~~~~~~~~~~~~~~~~~~~~~~
 
-fa_1 drives COUT and SUM. Each output gets its own arcs from its own function, and an arc's deck leaves the other output unloaded, as the kit's Liberty has no load on it. Each output's load index spans the range of that output's tables in the kit, 0.5 to 156.565 fF for COUT and 0.5 to 155.65 fF for SUM, and the output's ``max_capacitance`` is the top of it. Each input takes, for ``rise_capacitance`` and ``fall_capacitance`` alike, the largest value over the arcs of both outputs and all their states (section Capacitance).
-
-One function, ``ageing.cell_models``, builds every library's cells from the stored tables (section Sensitivity tables), the fresh library as the age of zero shift. The characterise stage writes the tables, reads them back and writes the fresh library from them, so the group rules, the capacitance rule and alpha and beta stand in one place. ``tests/test_library_writer.py`` holds the fresh library and the samples to those that the earlier writer made from the same tables, entry for entry.
+fa_1 drives COUT and SUM. Each output gets its own arcs from its own function, and an arc's deck leaves the other output unloaded. Each output's load index spans the range of that output's tables in the kit, 0.5 to 156.565 fF for COUT and 0.5 to 155.65 fF for SUM, and the output's ``max_capacitance`` is the top of it. Each input takes, for ``rise_capacitance`` and ``fall_capacitance`` alike, the largest value over the arcs of both outputs and all their states (section Capacitance).
 
 Decks
 -----
@@ -146,7 +146,7 @@ divisor            o2bb2ai_1     nor4_1 D-Y    buf_8 A-X
 7                  0.21, 2817    0.18, 2625    1.00, 3927
 =================  ============  ============  =============
 
-A seventh reaches the bound on buf_8, and a tenth keeps it at 0.44. The first-round deck of fa_1 A-SUM, rendered with both divisors and run in turn on two cores of one machine, took 214.0 s of CPU and 584906 time points at a tenth against 280.6 s and 771866 at a fourteenth (0.76). Its straight-line delays and transitions moved by at most 0.36 %, a 26 ps transition at 35 ps and 0.8 fF, where the cubic crossing that the tables hold lies closer to the truth. The step test judges the rule at a tenth and a ninth against 0.1 ps. STEP_FIGURES_PLACEHOLDER
+A seventh reaches the bound on buf_8, and a tenth keeps it at 0.44. The first-round deck of fa_1 A-SUM, rendered with both divisors and run in turn on two cores of one machine, took 214.0 s of CPU and 584906 time points at a tenth against 280.6 s and 771866 at a fourteenth (0.76). Its straight-line delays and transitions moved by at most 0.36 %, a 26 ps transition at 35 ps and 0.8 fF, where the cubic crossing that the tables hold lies closer to the truth. The step test judges the rule at a tenth and a ninth against 0.1 ps. In the CI run on a clean clone of commit c8d9108, which held the seven cells and fa_1 A-SUM among them, the rule's worst error was 0.168 % (o2bb2ai_1's rising transition at the slow input and lightest load, fa_1's next at 0.159 %), a ninth held the 0.3 % limit at every point, so ``test_coarser_step_misses_somewhere`` stands again as a listed case, the cell's smallest step in ten transitions gave at most 0.117 %, and a window of four transitions needed a second try at some points.
 
 Crossings
 ---------
@@ -230,7 +230,7 @@ Two more sources of noise were cancelled with it. Each condition of a point chos
 
 At cubic crossings a fourteenth with a truncation factor of 0.01 holds every change within 0.26 of the bound, for 18 % more time points than the factor of 0.1. At straight-line crossings no run short of the reference holds buf_8, and a twenty-eighth with the factor of 0.1 takes 78 % more time points and still misses it by 5.6 times. The reference itself moved by no more than 0.01 ps at a four-thousandth. The grid's decks now step at a tenth, which held every change within 0.44 of the bound in the same measurement (section Step and window).
 
-``tests/test_noise.py`` holds the stored tables to the bound. It simulates the four grid nodes around each of the three points at a two-thousandth, in the state that missed, and compares the 96 stored changes (four tables, alpha and beta, at each node) with them. It reads the reference at ``meas``'s own straight-line crossings, which at so fine a step agree with the cubic ones, as the four-thousandth in the table above shows, so the cubic is not judged by itself. In the CI run on commit 490b232 the worst of them lay at 0.27 of the bound, buf_8's beta of fall_transition at 3.859 ns and 5 pF. NOISE_FIGURES_PLACEHOLDER In a trial run that is not kept, with cubic crossings and the tighter truncation but each condition's own step, 5 of the 96 changes lay outside the bound, the worst buf_8's alpha of rise_transition at 2.979 ns and 2.321 pF, +0.722 ps stored against -0.030 ps converged.
+``tests/test_noise.py`` holds the stored tables to the bound. It simulates the four grid nodes around each of the three points at a two-thousandth, in the state that missed, and compares the 96 stored changes (four tables, alpha and beta, at each node) with them. It reads the reference at ``meas``'s own straight-line crossings, which at so fine a step agree with the cubic ones, as the four-thousandth in the table above shows, so the cubic is not judged by itself. In the CI run on commit 490b232 the worst of them lay at 0.27 of the bound, buf_8's beta of fall_transition at 3.859 ns and 5 pF. In the CI run on commit c8d9108, with the step at a tenth, the worst lay at 0.45 of the bound, buf_8's alpha of rise_transition at 3.859 ns and 5 pF. In a trial run that is not kept, with cubic crossings and the tighter truncation but each condition's own step, 5 of the 96 changes lay outside the bound, the worst buf_8's alpha of rise_transition at 2.979 ns and 2.321 pF, +0.722 ps stored against -0.030 ps converged.
 
 Cost
 ----
@@ -286,7 +286,7 @@ fa_1     ramp's end      14     13386   3326.17   125.52       696.3        3317
 fa_1     guessed output  14     13386   2631.64   94.87        675.6        104
 =======  ==============  =====  ======  ========  ===========  ===========  ============
 
-fa_1 has 18 arc states on 28 transistors, and its rows take half as many time points again as mux2i_2's, since SUM crosses through two stages. With the new window it costs five times as much CPU as mux2i_2, and its rows 0.79 of what they cost before. The characterise stage of the six earlier cells took 857.5 s on two pinned cores (``taskset -c 6,7 make characterize`` on a clean clone of commit 73d37fa, on 2026-12-21, while other runs used other cores). CHARACTERIZE_AFTER_PLACEHOLDER
+fa_1 has 18 arc states on 28 transistors, and its rows take half as many time points again as mux2i_2's, since SUM crosses through two stages. With the new window it costs five times as much CPU as mux2i_2, and its rows 0.79 of what they cost before. The characterise stage of the six earlier cells took 857.5 s on two pinned cores (``taskset -c 6,7 make characterize`` on a clean clone of commit 73d37fa, on 2026-12-21, while other runs used other cores). With mux2i_2 and fa_1, at the step of a tenth, it took 2579.9 s in the CI run on a clean clone of commit c8d9108 (``taskset -c 0,1 bash .ci/run``), and with mux2i_2 alone 951.0 s in the CI run on commit 4edcd66. fa_1 therefore stands outside the CI sample (README, section Budget).
 
 Row parser
 ----------
@@ -578,6 +578,8 @@ Where the model misses, the cause is the model itself. At the slowest inputs the
      - None.
 
 The stored alpha and beta of both arcs lie within 0.0016 ps per mV of the converged ones at the nodes, which is worth 0.08 ps at 50 mV, and the stored model misses by the same share as the converged one. Halving the step moved no fresh value of either point by more than 0.06 ps and no (50, 50) change by more than 0.001 ps. The commands were ``python tools/converged_point.py --cell buf_8 --arc A-X --point 2 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` and the same with ``--cell o2bb2ai_1 --arc A2_N-Y --slew 1.136 --load 0.05749``. Both arcs miss the joint-shift acceptance through the physics of the cell, so they stay on the pending list whatever the step. o2bb2ai_1 A2_N-Y passed the check before the changes of section Crossings only through step noise. At the same point the tables of commit 30de99a gave it 0.92 of the bound, where the converged model gives 1.05 (the same tool with ``--tables`` naming those tables).
+
+mux2i_2's A0-Y and A1-Y miss another way. In the CI run on commit c8d9108 both miss at 1.12 of the bound at (10, 50) mV and 1.39 at the nbti shifts (0, 40) mV, on ``cell_rise`` at 1.136 ns and 59.45 fF. ``python tools/converged_point.py --cell mux2i_2 --arc A0-Y --slew 1.136 --load 0.05945 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` on that run's tables (SHA-256 ``bc8ee9d4bdec``) gives the converged model 1.40 at nbti and 1.13 at (10, 50) mV, with stored alpha and beta within 0.0015 ps per mV of the converged ones and an NMOS-PMOS interaction of +0.45 ps. With alpha and beta simulated at the point itself the same pairs give 0.22 and 0.02 of the bound. The miss therefore lies in the bilinear interpolation of beta between the nodes. The point lies in the last load interval, 44.1 to 108 fF, whose midpoint misses 3.45 allowances in the grid summary, and refinement reached its 12 points per axis without splitting that interval.
 
 ebufn_2's enable arc misses the same way, at 1.19 times the bound on its cell_fall at 1.305 ns, 0.08639 pF and (50, 50) mV in the CI run on commit 133e9a3. ``python tools/converged_point.py --cell ebufn_2 --arc TE_B-Z-enable --slew 1.305 --load 0.08639 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` on the same tables (SHA-256 ``ec1a4a787cce``) gives the converged model 1.20 of the bound with an interaction of +3.36 ps, stored alpha and beta within 0.0015 ps per mV of the converged ones, and every aged pair within 0.44 of the bound. The tool loads a three-state output by the index less its own capacitance, as its tables were made. The disable arc meets the acceptance at 0.61 of the bound with its own delay measure, and ebufn_2's A to Z arc at 0.62.
 

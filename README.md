@@ -31,19 +31,23 @@ Besides the libraries, the build runs the threshold-shift check for the two hvt 
 
 The sensitivity check judges each aged library at the shifts that it carries. A cell with an arc that misses there is left out of that age's library whole and stands on the pending list with the arc's measured error. The check also judges alpha and beta at the shift pairs (50, 50), (10, 50) and (50, 10) mV, the specification's joint-shift acceptance. An arc that misses there is left out of the sensitivity tables and stands on the pending list as `arc:sensitivity/CELLNAME/PIN-OUT` with its error. It is never counted as met.
 
-In the CI run on commit 133e9a3 (see Budget), 12 of the 15 hvt arcs meet the joint-shift acceptance. The table names the three that miss it, each with its worst comparison. All three miss at (50, 50) mV through an NMOS-PMOS interaction that a sum of alpha and beta cannot hold, and all pass at the shifts of every age, so every cell stands in every aged library. nor4_1 D-Y and o2bb2ai_1 B1-Y missed before only through step noise in the stored changes, and o2bb2ai_1 A2_N-Y passed only through it (Method, sections Crossings and Sensitivity check).
+In the CI run on commit 4edcd66 (see Budget), 13 of the 18 hvt arcs of the CI sample meet the joint-shift acceptance. The table names the five that miss it, each with its worst comparison. buf_8, o2bb2ai_1 and ebufn_2 miss at (50, 50) mV through an NMOS-PMOS interaction that a sum of alpha and beta cannot hold, and pass at the shifts of every age. mux2i_2's A0-Y and A1-Y miss at (10, 50) mV and at the nbti and bti shifts, on `cell_rise` in their last load interval, 44.1 to 108 fF, which refinement could not split at its cap of 12 points per axis. A `tools/converged_point.py` run gives the same miss with converged alpha and beta and 0.22 of the bound with alpha and beta simulated at the point itself, so the miss lies in the bilinear interpolation of beta over that interval and not in step noise (Method, section Sensitivity check). mux2i_2 is therefore left out of the nbti and bti libraries and stands in the fresh and pbti ones, and every other cell stands in every aged library. nor4_1 D-Y and o2bb2ai_1 B1-Y missed before only through step noise in the stored changes, and o2bb2ai_1 A2_N-Y passed only through it (Method, sections Crossings and Sensitivity check).
 
 | arc | table and state | point | pair (mV) | error on the simulated change | share of the bound |
 |---|---|---|---|---|---|
-| buf_8 A-X | cell_fall | 4.207 ns, 2.998 pF | (50, 50) | -12.395 ps on 174.614 ps | 1.42 |
-| o2bb2ai_1 A2_N-Y | cell_fall, `A1_N&B1&B2` | 1.136 ns, 0.05749 pF | (50, 50) | -2.864 ps on 54.585 ps | 1.05 |
-| ebufn_2 TE_B-Z-enable | cell_fall | 1.305 ns, 0.08639 pF | (50, 50) | -3.460 ps on 57.917 ps | 1.19 |
+| buf_8 A-X | cell_fall | 4.207 ns, 2.998 pF | (50, 50) | -12.346 ps on 174.614 ps | 1.41 |
+| o2bb2ai_1 A2_N-Y | cell_fall, `A1_N&B1&B2` | 1.136 ns, 0.05749 pF | (50, 50) | -2.859 ps on 54.585 ps | 1.05 |
+| ebufn_2 TE_B-Z-enable | cell_fall | 1.305 ns, 0.08639 pF | (50, 50) | -3.462 ps on 57.917 ps | 1.20 |
+| mux2i_2 A0-Y | cell_rise, `!A1&!S` | 1.136 ns, 0.05945 pF | nbti (0, 40) | +3.459 ps on 49.766 ps | 1.39 |
+| mux2i_2 A1-Y | cell_rise, `!A0&S` | 1.136 ns, 0.05945 pF | nbti (0, 40) | +3.452 ps on 49.763 ps | 1.39 |
+
+fa_1 stands outside the CI sample (see Budget). In the CI run on commit c8d9108, which still held it, all six of its arcs met the joint-shift acceptance and the check at every age's shifts, so it stood in all four libraries, and 19 of the 24 arcs of the eight cells met the acceptance. In `signoff` runs on that build, all 195 of fa_1's fresh items and all 585 of its aged items passed, and the kit median of the eight cells was 16.362 %. Method, sections Non-unate arcs and Cost of mux2i_2 and fa_1, gives the details.
 
 ebufn_2 carries three groups on Z: A to Z with `when : "!TE_B"`, the TE_B to Z enable arc and the TE_B to Z disable arc. Its Z tables index the whole net, as the kit's do, so each point simulates an external load of the index less Z's own capacitance of 3.1751 fF. `signoff` does not simulate disable arcs, so `make disable` checks them against a second simulation through a 100 kOhm pull. The two criteria disagree, and `disable:ebufn_2` stands on the pending list with the measured disagreement. `signoff` loads each Z table at its index as the external load, so its ebufn_2 items miss and stand under `tool:` rows. `make index-load` then holds each of those items to the project's own direct run at the index less Z's capacitance. Method, sections Three-state outputs, Disable delay and Signoff's load of Z tables, gives the details.
 
 mux2i_2's select S reaches Y rising or falling as A0 and A1 stand, and each input of fa_1 reaches SUM in both senses, so these arcs are non-unate. Each side state gets a group of its own with its own `when`, `sdf_cond` and `timing_sense`, and the group without `when` is `non_unate` and holds, table by table, the slowest state of either sense. fa_1 has two outputs, COUT and SUM. Each output has its own arcs and the load range of its own tables in the kit, and each input takes the largest capacitance over the arcs of both outputs. Method, section Arcs and side states, says how these groups relate to the kit's.
 
-Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output (for ebufn_2, A to Z with TE_B held low, and both enable and disable edges from TE_B), and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
+Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output (for ebufn_2, A to Z with TE_B held low, and both enable and disable edges from TE_B), and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. For fa_1, which has two outputs, every input is asked for a path to each. In the CI run on commit 4edcd66 all four libraries passed, the nbti and bti ones without mux2i_2, and in the run on commit c8d9108 the four libraries with fa_1 passed too. In both runs ABC mapped the adder onto 20 inv_1 and 28 nand2_1 alone, so the adder does not time the new cells, and the pin path check does. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
 
 Everything else stands on `signoff/pending`, which is the one list of open items. It holds the svt and lvt flavours, the disable check's disagreement, signoff's ebufn_2 items, the arcs that miss the joint-shift acceptance, the early and late ages, the paths, the local spread, the planted faults not built yet, the Dask scheduler and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
 
@@ -74,7 +78,7 @@ export PDK_ROOT=/opt/pdk
 | command | what it does |
 |---|---|
 | `make library` | The main job. It characterises the cells in `CELLS` at every flavour in `FLAVOURS` and writes the library, the one-cell samples, the sensitivity CSVs, the grid summary and the rejected-arc list (see Outputs). When you name a stress file in `STRESS`, it also runs the sensitivity check and writes the aged libraries at `LIFETIME`. |
-| `make test` | Builds the CI sample (the cells in `CELLS` at hvt), runs the threshold-shift check, the sensitivity check and the age stage with the test input `tests/cases/stress_test.toml` at 10 years, the disable check, the mapping check on the four libraries, pytest with one worker per core in `JOBS`, `signoff run signoff/fresh.toml`, `signoff run signoff/aged.toml`, the index load check and the pending-list check, and fails when any of them fails. |
+| `make test` | Builds the CI sample (the cells in `SAMPLE` at hvt, every cell but fa_1), runs the threshold-shift check, the sensitivity check and the age stage with the test input `tests/cases/stress_test.toml` at 10 years, the disable check, the mapping check on the four libraries, pytest with one worker per core in `JOBS`, `signoff run signoff/fresh.toml`, `signoff run signoff/aged.toml`, the index load check and the pending-list check, and fails when any of them fails. |
 
 `make library` on the five cells at hvt, with no stress file, took 8.6 minutes on two cores, with a peak of 181 MiB in its largest process. That was `taskset -c 2,3 make library` on a clean clone of commit 5929c65 with an empty build folder and an empty HOME, on 2026-12-20, on a machine that ran about three times slower that day than for the previous figure of 2.5 minutes. Each further flavour in `FLAVOURS` adds a run of its own.
 
@@ -86,6 +90,7 @@ You can set these variables on the make command line.
 |---|---|---|
 | `JOBS` | the cores that make may use (`nproc`, which follows `taskset`) | ngspice workers |
 | `CELLS` | `nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1 ebufn_2 mux2i_2 fa_1` | cells to characterise, each named once |
+| `SAMPLE` | `nor4_1 o2bb2ai_1 buf_8 inv_1 nand2_1 ebufn_2 mux2i_2` | cells that `make test` characterises, each named once |
 | `FLAVOURS` | `hvt` | flavours that `make library` builds |
 | `CORNER` | `tt_025C_1v80` | kit corner |
 | `STRESS` | none | stress file for `make library`, which then ages every flavour it builds |
@@ -252,25 +257,27 @@ The committed samples `lib/samples/sky130_fd_sc_hd__inv_1.lib` and `lib/samples/
 
 ## Budget
 
-CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit 133e9a3 with an empty HOME, on 2026-12-20, while no other run of the project used the machine. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end.
+CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit 4edcd66 with an empty HOME, on 2026-12-21. Other runs of the project used other cores of the machine during its first 15 minutes. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end. pytest also lists its 15 slowest tests.
 
 | stage | minutes | peak memory of its largest process |
 |---|---|---|
-| setup | 0.7 | 148 MiB |
-| characterize | 12.2 | 274 MiB |
+| setup | 0.9 | 149 MiB |
+| characterize | 15.8 | 307 MiB |
 | vth | 0.2 | 105 MiB |
-| sensitivity | 1.4 | 109 MiB |
-| age | 0.0 | 107 MiB |
-| disable | 0.2 | 99 MiB |
-| mapping | 0.0 | 70 MiB |
-| pytest | 12.9 | 222 MiB |
-| signoff-fresh | 0.1 | 359 MiB |
-| signoff-aged | 0.7 | 120 MiB |
-| index-load | 0.7 | 108 MiB |
+| sensitivity | 1.9 | 111 MiB |
+| age | 0.1 | 110 MiB |
+| disable | 0.2 | 100 MiB |
+| mapping | 0.1 | 71 MiB |
+| pytest | 11.3 | 220 MiB |
+| signoff-fresh | 0.2 | 359 MiB |
+| signoff-aged | 0.7 | 122 MiB |
+| index-load | 0.5 | 109 MiB |
 | pending | 0.0 | 11 MiB |
-| total | 29.2 | 359 MiB |
+| total | 31.9 | 359 MiB |
 
-The previous budget, from the same command on a clean clone of commit ab5f6fa, gave 10.7 minutes for characterize, 1.2 for sensitivity, 12.3 for pytest and 26.0 in all. Since then the sample holds ebufn_2, whose three arcs and output capacitance add to characterize and sensitivity, pytest holds the tests of the three-state parts, and the disable and index load checks are new. The index load check puts the items of one arc and age in one deck. In the CI run on commit 55112d4, before that, it simulated each of its 49 items in a deck of its own and took 3.0 minutes, and that run took 35.8 minutes in all. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine.
+The CI sample leaves fa_1 out. With it, the same command on a clean clone of commit c8d9108 took 43.0 minutes to characterise the eight cells, 4.5 for the sensitivity check and 13.0 for pytest, and its stage lines add up to 62.3 minutes by the end of pytest, where a test failed that commit 4edcd66 mends. CI would then have passed the 60-minute limit as well as this budget. fa_1's 18 arc states on 28 transistors cost five times the CPU of mux2i_2 (Method, section Cost of mux2i_2 and fa_1). The method was made cheaper first. Each edge's window now ends five transitions after its guessed output crossing, which took fa_1's retries from 3317 rows to 104. The step is a tenth of the output transition instead of a fourteenth, which ran fa_1's first-round deck at 0.76 of the CPU. The step test takes its first guesses from the build's tables, where its first pass at the rule had taken 274 s for buf_8 alone in a pytest run on commit 73d37fa, and pytest runs one worker per core. fa_1 was left out of the sample only after these. `make library` builds it with the other seven cells, the step test and `tests/test_full_adder.py` still run fa_1's decks in CI, and the run on commit c8d9108 gives its accuracy (section What is built now). Its rows in `signoff/pending` stand until the CI sample holds it again.
+
+The previous budget, from the same command on a clean clone of commit 133e9a3, gave 12.2 minutes for characterize, 1.4 for sensitivity, 12.9 for pytest and 29.2 in all, for the six cells before mux2i_2 and fa_1. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine.
 
 When a stage grows past its line, the sample narrows before any bound or grid is eased.
 
