@@ -121,7 +121,7 @@ After each transient the deck prints a ``WINDOW`` line with the end of that edge
 Measured step and window
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``tests/test_step.py`` runs an arc of each of the seven combinational cells, in its first state and fresh, at three points: the fastest (smallest slew and load), the slow input at the lightest load, and the fast input at the heaviest load. The arc is the cell's first, and for fa_1 A to SUM, whose two stages put the output crossing furthest behind a fast ramp. It compares each rule with a fixed step of 0.1 ps in a window of ten transitions. Each run starts from the transitions and delays that the build's tables hold at those three grid corners, 5 % high, so that its first try is coarser than the rule. The first table below comes from that test in the CI run on a clean clone of commit 490b232, at tt_025C_1v80 and hvt, with the divisor at 14 and cubic crossings (section Crossings), and covers the five cells of that run.
+``tests/test_step.py`` runs an arc of each of the seven combinational cells, in its first state and fresh, at three points: the fastest (smallest slew and load), the slow input at the lightest load, and the fast input at the heaviest load. The arc is the cell's first, and for fa_1 A to SUM, whose two stages put the output crossing furthest behind a fast ramp. It compares each rule with a fixed step of 0.1 ps in a window of ten transitions. Each run starts from the transitions and delays that the build's tables hold at those three grid corners, or that a first pass at the rule finds for fa_1, which the CI sample leaves out, 5 % high, so that its first try is coarser than the rule. The first table below comes from that test in the CI run on a clean clone of commit 490b232, at tt_025C_1v80 and hvt, with the divisor at 14 and cubic crossings (section Crossings), and covers the five cells of that run.
 
 ==============================================  ================================  ==============================================
 run                                             worst error against 0.1 ps        where
