@@ -49,7 +49,7 @@ mux2i_2's select S reaches Y rising or falling as A0 and A1 stand, and each inpu
 
 Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output (for ebufn_2, A to Z with TE_B held low, and both enable and disable edges from TE_B), and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. For fa_1, which has two outputs, every input is asked for a path to each. In the CI run on commit 4edcd66 all four libraries passed, the nbti and bti ones without mux2i_2, and in the run on commit c8d9108 the four libraries with fa_1 passed too. In both runs ABC mapped the adder onto 20 inv_1 and 28 nand2_1 alone, so the adder does not time the new cells, and the pin path check does. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
 
-Everything else stands on `signoff/pending`, which is the one list of open items. It holds the svt and lvt flavours, the disable check's disagreement, signoff's ebufn_2 items, the arcs that miss the joint-shift acceptance, the early and late ages, the paths, the local spread, the planted faults not built yet, the Dask scheduler and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
+Everything else stands on `signoff/pending`, which is the one list of open items. It holds fa_1, which the CI sample leaves out, mux2i_2 in the nbti and bti libraries, the svt and lvt flavours, the disable check's disagreement, signoff's ebufn_2 items, the arcs that miss the joint-shift acceptance, the early and late ages, the paths, the local spread, the planted faults not built yet, the Dask scheduler and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
 
 ## Requirements
 
