@@ -257,23 +257,23 @@ The committed samples `lib/samples/sky130_fd_sc_hd__inv_1.lib` and `lib/samples/
 
 ## Budget
 
-CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit 4edcd66 with an empty HOME, on 2026-12-21. Other runs of the project used other cores of the machine during its first 15 minutes. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end. pytest also lists its 15 slowest tests.
+CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit c28b8ab with an empty HOME, on 2026-12-21, while no other run of the project used the machine. The run on commit 4edcd66, whose code is the same, took 31.9 minutes while other runs used other cores during its first 15 minutes. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end. pytest also lists its 15 slowest tests.
 
 | stage | minutes | peak memory of its largest process |
 |---|---|---|
-| setup | 0.9 | 149 MiB |
-| characterize | 15.8 | 307 MiB |
-| vth | 0.2 | 105 MiB |
-| sensitivity | 1.9 | 111 MiB |
+| setup | 0.7 | 148 MiB |
+| characterize | 15.7 | 304 MiB |
+| vth | 0.2 | 101 MiB |
+| sensitivity | 2.0 | 110 MiB |
 | age | 0.1 | 110 MiB |
 | disable | 0.2 | 100 MiB |
 | mapping | 0.1 | 71 MiB |
-| pytest | 11.3 | 220 MiB |
+| pytest | 11.9 | 212 MiB |
 | signoff-fresh | 0.2 | 359 MiB |
-| signoff-aged | 0.7 | 122 MiB |
-| index-load | 0.5 | 109 MiB |
-| pending | 0.0 | 11 MiB |
-| total | 31.9 | 359 MiB |
+| signoff-aged | 0.8 | 121 MiB |
+| index-load | 0.6 | 109 MiB |
+| pending | 0.0 | 12 MiB |
+| total | 32.6 | 359 MiB |
 
 The CI sample leaves fa_1 out. With it, the same command on a clean clone of commit c8d9108 took 43.0 minutes to characterise the eight cells, 4.5 for the sensitivity check and 13.0 for pytest, and its stage lines add up to 62.3 minutes by the end of pytest, where a test failed that commit 4edcd66 mends. CI would then have passed the 60-minute limit as well as this budget. fa_1's 18 arc states on 28 transistors cost five times the CPU of mux2i_2 (Method, section Cost of mux2i_2 and fa_1). The method was made cheaper first. Each edge's window now ends five transitions after its guessed output crossing, which took fa_1's retries from 3317 rows to 104. The step is a tenth of the output transition instead of a fourteenth, which ran fa_1's first-round deck at 0.76 of the CPU. The step test takes its first guesses from the build's tables, where its first pass at the rule had taken 274 s for buf_8 alone in a pytest run on commit 73d37fa, and pytest runs one worker per core. fa_1 was left out of the sample only after these. `make library` builds it with the other seven cells, the step test and `tests/test_full_adder.py` still run fa_1's decks in CI, and the run on commit c8d9108 gives its accuracy (section What is built now). Its rows in `signoff/pending` stand until the CI sample holds it again.
 
