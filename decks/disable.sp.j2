@@ -17,36 +17,34 @@ VIN in 0 pwl(0 0 1 0)
 {% for pin in side_pins -%}
 VSIDE_{{ pin }} side_{{ pin }} 0 0
 {% endfor %}
-* Cell under test, its load and the pull to the rail opposite to the driven level
+* Cell under test, its load and the stiff source that holds the output near its driven level
 XDUT {{ connections }} {{ cell_name }}
 CLOAD out 0 1f
-VPULL pull 0 0
-RPULL out pull {{ pull_ohms }}
+VHOLD out 0 0
 
-{#- One edge from its own operating point. The delay ends where the current of the stack
-    that drove the output falls for good to a share of its value before the edge, the last
-    such fall in the window. Each rail finger's current is signed by the voltage across it,
-    since ngspice gives it unsigned and has no sign function. The 1 uV in the divisor only
-    keeps a zero voltage from dividing by zero. -#}
-{% macro edge(name, sides, rail, currents) %}
-    * Set the {{ name }} edge's side inputs and pull
+{#- One edge from its own operating point. The output is held a set share of the swing away
+    from the level that it is driven to, so the driving stack carries a current into the
+    source until the edge turns it off. The delay ends where that current falls for good to
+    a share of its value before the edge, the last such fall in the window. -#}
+{% macro edge(name, sides, held) %}
+    * Set the {{ name }} edge's side inputs and held level
 {%- for pin, level in sides %}
     alter vside_{{ pin }} dc = {{ level }}
 {%- endfor %}
-    alter vpull dc = {{ rail }}
+    alter vhold dc = {{ held }}
     alter @vin[pwl] = [ 0 0 $&rise_at 0 $&ramp_end {{ vdd }} ]
 
-    * Run the edge and sum the driving stack's rail devices
+    * Run the edge and take the current into the output
     tran $&step $&finish 0 $&step
     echo WINDOW edge={{ name }} stop=$&stop
     let keep_points_{{ name }} = length(time)
     meas tran input_slew trig v(in) val={{ slew_low }} rise=1 targ v(in) val={{ slew_high }} rise=1
-    let stack = {% for vector, inner, across in currents %}{{ "" if loop.first else " + " }}{{ vector }} * ({{ across }}) / (abs({{ across }}) + 1e-6){% endfor %}
-    meas tran before find stack at=$&rise_at
-    let level = {{ stack_share }} * before
+    let into = -i(vhold)
+    meas tran before find into at=$&rise_at
+    let share = into / before
     meas tran input_at when v(in)={{ input_mid }} rise=1
-    meas tran off_at when stack=$&level fall=LAST
-    meas tran after find stack at=$&stop
+    meas tran off_at when share={{ current_share }} fall=LAST
+    meas tran after find share at=$&stop
     let keep_input_{{ name }} = input_slew
     let keep_before_{{ name }} = before
     let keep_after_{{ name }} = after
@@ -63,8 +61,8 @@ RPULL out pull {{ pull_ohms }}
 .control
 set num_threads=1
 
-* Keep only the probed nodes and the stack currents
-save v(in) v(out) i(vin){% for vector in all_currents %} {{ vector }}{% endfor %}
+* Keep only the probed nodes and currents
+save v(in) i(vin) i(vhold)
 
 * Points with their condition and charge flag
 * compose makes a scalar of one value, which ngspice will not index, so each list ends in an unused 0.
@@ -144,8 +142,8 @@ while point < point_count
   let stop = rise_at + 2 * ramp + {{ tail }}
   let finish = stop + 2 * step
   let charge_from = rise_at / 2
-{{ edge("first", edge_levels.first.sides, edge_levels.first.preset, stack_currents[0]) }}
-{{ edge("second", edge_levels.second.sides, edge_levels.second.preset, stack_currents[1]) }}
+{{ edge("first", edge_levels.first.sides, held.first) }}
+{{ edge("second", edge_levels.second.sides, held.second) }}
 
   * Print the point
 {%- if charge %}

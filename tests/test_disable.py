@@ -3,342 +3,282 @@
 from __future__ import annotations
 
 import json
-import math
 
+import numpy as np
 import pytest
 
-from wearpath import disable
-from wearpath.disable import DisableError, Edge, Point, correction_ps, judge, pending_verdict, worst
-from wearpath.kit import Kit
-from wearpath.ngspice import Job, MeasureFailed, Runner, SimulationError, parse_rows
+from wearpath import decks, disable
+from wearpath.characterize import DISABLE_FLAT_NS, ArcWork, Characterizer, disable_load_dependence
+from wearpath.disable import KIT_MEDIAN_PERCENT, DisableError, Edge, Point, Verdict, judge, worst
+from wearpath.kit import Kit, KitError
+from wearpath.ngspice import Job, Runner
+from wearpath.table import Table
 
 CORNER = "tt_025C_1v80"
-KEY = "disable:ebufn_2"
-
-# Give the probe's point as test inputs: 0.5 fF outside Z, whose own capacitance is taken as 2.7537 fF
-SLEWS = [0.01, 0.1, 1.5]
-LOADS = [0.0032537, 0.01, 0.128191]
-LOAD_OFFSET = 0.0027537
-POINT = Point(0.1, 0.0032537, LOAD_OFFSET)
-
-# Set both stored delays as test inputs to the stack-current delay of about 15 ps that the probe found with A low
-STORED_NS = 0.015
-
-# Estimate the first edge by hand from the probe's figures. The stack stops conducting about
-# 15 ps after TE_B's threshold, and the pull then needs R C ln(10/9), 100 ps with C near three
-# times the index's 3.25 fF once the inner node follows Z. A factor of 1.3 either way passes a
-# few per cent of model or step change but neither half nor twice the delay, nor the second
-# edge's 83 ps in place of the first's.
-HAND_ESTIMATE_PS = 115.0
-HAND_FACTOR = 1.3
-
-# Give the pull's delay at the lightest index, R C ln(10/9) with 100 kOhm and 3.2537 fF
-CORRECTION_PS = 34.28
-
+KEY = "arc:sky130_fd_sc_hd__ebufn_2/TE_B-Z-disable"
 VDD = 1.8
 
+# Give a point as test inputs: 0.5 fF outside Z, whose own capacitance is taken as 3.1751 fF
+LOAD_OFFSET = 0.0031751
+POINT = Point(0.1225, 0.0036751, LOAD_OFFSET)
+SLEWS = [0.01, 0.1225, 1.5]
+LOADS = [0.0036751, 0.01, 0.1281]
 
-def edge(stored_ps: float, disagreement_ps: float, table: str = "cell_rise") -> Edge:
-    """Build an edge whose remainder lies the given amount off the stored delay."""
-    return judge(table, stored_ps, stored_ps + disagreement_ps + CORRECTION_PS, CORRECTION_PS)
+# Set the two stored delays as test inputs far enough apart that a swapped edge misses
+STORED_PS = {"cell_rise": 65.0, "cell_fall": 34.0}
+
+# Give a kit table of 2 by 2 points whose four values all differ, in ns
+KIT_AXES = ([0.05, 1.0], [0.005, 0.05])
 
 
 def row(**changes) -> dict:
-    """Give a clean deck row at the probe's point, with Z leaving each rail, then apply changes."""
+    """Give a clean check deck row at the point, the first edge drawing current into the cell, then apply changes."""
     found = {
-        "slew": 1e-10, "external": 5e-16, "resistance": 1e5, "step": 1e-13, "stop": 1.16e-9,
-        "input_first": 1e-10, "start_first": 0.025, "end_first": 1.77, "delay_first": 1.17e-10, "points_first": 11642.0,
-        "input_second": 1e-10, "start_second": 1.72, "end_second": 0.03, "delay_second": 8.3e-11, "points_second": 11642.0,
+        "slew": 1.225e-10, "external": 5e-16, "step": 1e-13, "stop": 7.3e-10,
+        "input_first": 1.225e-10, "held_first": 0.36, "before_first": -2.0e-5, "after_first": 1e-4, "delay_first": 6.5e-11,
+        "points_first": 7300.0,
+        "input_second": 1.225e-10, "held_second": 1.44, "before_second": 1.5e-5, "after_second": -1e-4,
+        "delay_second": 3.4e-11, "points_second": 7300.0,
     }
     found.update(changes)
     return found
 
 
-def arc_record(**changes) -> dict:
-    """Give the disable arc fields that the check reads, as test inputs."""
-    table = [[STORED_NS] * len(LOADS) for _ in SLEWS]
-    found = {
-        "related_pin": "TE_B", "output": "Z", "timing_type": "three_state_disable", "timing_sense": "positive_unate",
-        "slews": list(SLEWS), "loads": list(LOADS), "edge_sides": [{"A": 0}, {"A": 1}],
-        "states": [{"when": "", "sdf_cond": "", "sense": "positive_unate",
-                    "tables": {"fresh": {"cell_rise": table, "cell_fall": [list(line) for line in table]}}}],
-    }
-    found.update(changes)
-    return found
+def flat(values_ns: list[float]) -> Table:
+    """Give a table over SLEWS and LOADS whose rows hold one value each, as a disable table is written."""
+    return Table(SLEWS, LOADS, [[value] * len(LOADS) for value in values_ns])
 
 
-def cell_record(arcs: list[dict] | None = None, three_state: bool = True) -> dict:
-    """Give the ebufn_2 fields that the check reads, as test inputs."""
-    output = {"name": "Z", "function": "(A)", "max_capacitance": 0.128191}
-    if three_state:
-        output.update(three_state="(TE_B)", load_offset=LOAD_OFFSET)
-    return {"cell": "ebufn_2", "name": "sky130_fd_sc_hd__ebufn_2", "inputs": ["A", "TE_B"], "outputs": [output],
-            "arcs": [arc_record()] if arcs is None else arcs}
+def kit_table(values_ns: list[list[float]]) -> tuple:
+    return (list(KIT_AXES[0]), list(KIT_AXES[1]), values_ns)
 
 
 # Arithmetic
 
 
-def test_correction_by_hand():
-    print("take R C ln(10/9) at 100 kOhm and 3.2537 fF as 34.28 ps")
-    assert correction_ps(100e3, 0.0032537) == pytest.approx(CORRECTION_PS, abs=0.005)
-    assert correction_ps(100e3, 0.0032537) == pytest.approx(100e3 * 3.2537e-15 * math.log(10 / 9) * 1e12, rel=1e-12)
-
-
-def test_remainder_and_disagreement():
-    print("take the correction off the voltage delay and compare with the stored delay")
-    found = judge("cell_rise", 15.0, 114.0, CORRECTION_PS)
-    assert found.remainder_ps == pytest.approx(79.72)
-    assert found.disagreement_ps == pytest.approx(64.72)
-    assert found.bound_ps == 2.0
-    assert not found.passed
-
-
 @pytest.mark.parametrize("sign", [1.0, -1.0], ids=["late", "early"])
 def test_percent_bound_just_inside_and_just_past(sign):
-    print(f"judge a 100 ps delay 4.99 and 5.01 ps {'late' if sign > 0 else 'early'} against its 5 % bound")
-    assert edge(100.0, sign * 4.99).passed
-    assert not edge(100.0, sign * 5.01).passed
-    assert edge(100.0, 0.0).bound_ps == pytest.approx(5.0)
+    print(f"judge a table 4.99 and 5.01 ps {'late' if sign > 0 else 'early'} of a 100 ps second simulation")
+    assert judge("cell_rise", 100.0 + sign * 4.99, 100.0).passed
+    assert not judge("cell_rise", 100.0 + sign * 5.01, 100.0).passed
+    assert judge("cell_rise", 100.0, 100.0).bound_ps == pytest.approx(5.0)
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0], ids=["late", "early"])
 def test_floor_bound_just_inside_and_just_past(sign):
-    print(f"judge a 15 ps delay 1.99 and 2.01 ps {'late' if sign > 0 else 'early'} against the 2 ps floor")
-    assert edge(15.0, sign * 1.99).passed
-    assert not edge(15.0, sign * 2.01).passed
-    assert edge(15.0, 0.0).bound_ps == 2.0
+    print(f"judge a table 1.99 and 2.01 ps {'late' if sign > 0 else 'early'} of a 15 ps second simulation")
+    assert judge("cell_fall", 15.0 + sign * 1.99, 15.0).passed
+    assert not judge("cell_fall", 15.0 + sign * 2.01, 15.0).passed
+    assert judge("cell_fall", 15.0, 15.0).bound_ps == 2.0
 
 
-def test_bounds_meet_at_40_ps():
-    print("take 2 ps below a 40 ps delay and 5 % above it")
-    assert disable.bound(39.0) == 2.0
-    assert disable.bound(40.0) == pytest.approx(2.0)
-    assert disable.bound(41.0) == pytest.approx(2.05)
+def test_swapped_edges_miss():
+    print("judge each stored delay against the other edge's second simulation")
+    assert not judge("cell_rise", STORED_PS["cell_rise"], STORED_PS["cell_fall"]).passed
+    assert not judge("cell_fall", STORED_PS["cell_fall"], STORED_PS["cell_rise"]).passed
 
 
-def test_worst_edge_in_both_orders():
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "65", True, None])
+def test_value_that_is_not_a_number_fails(value):
+    print(f"refuse the stored delay {value!r}")
+    with pytest.raises(DisableError, match="not a finite number"):
+        judge("cell_rise", value, 65.0)
+
+
+def test_worst_takes_the_larger_share_in_either_order():
     print("pick the edge furthest out as a share of its bound, whichever comes first")
-
-    # Give the larger disagreement in ps the smaller share of its bound
-    wide = edge(400.0, 10.0, "cell_rise")
-    narrow = edge(15.0, -3.0, "cell_fall")
-    assert wide.ratio == pytest.approx(0.5) and narrow.ratio == pytest.approx(1.5)
-    assert worst([wide, narrow]) is narrow
-    assert worst([narrow, wide]) is narrow
-
-    # Give the two edges unequal misses of one bound
-    small = edge(15.0, 3.0, "cell_rise")
-    large = edge(15.0, 7.0, "cell_fall")
+    small, large = judge("cell_rise", 101.0, 100.0), judge("cell_fall", 17.0, 15.0)
     assert worst([small, large]) is large
     assert worst([large, small]) is large
-
-
-def test_no_edge_is_refused():
-    print("refuse to pick the worst of no edge")
     with pytest.raises(DisableError):
         worst([])
 
 
-@pytest.mark.parametrize("value", [math.nan, math.inf, None, "114", [114.0], True], ids=repr)
-def test_value_that_is_no_number_is_refused(value):
-    print(f"refuse a voltage delay of {value!r}")
-    with pytest.raises(DisableError, match="not a finite number"):
-        judge("cell_rise", 15.0, value, CORRECTION_PS)
+# Kit median
 
 
-def test_reason_names_the_measured_disagreement():
-    print("say the worst edge's disagreement, its stored delay, its share of the bound and its point")
-    text = disable.reason(judge("cell_rise", 15.0, 114.0, CORRECTION_PS), POINT)
-    print(f"  {KEY}  {text}")
-    assert text == (
-        "the stack-current delay and the pull's 10 % point less R C ln(10/9) disagree by +64.720 ps on 15.000 ps "
-        "(32.36 times the bound), cell_rise at 0.1 ns, 0.0032537 pF"
-    )
+def test_median_error_by_hand_off_the_grid():
+    print("read an own table with different corners at kit points off its grid in both axes and in its last interval")
+    own = Table([0.01, 0.1, 1.0], [0.001, 0.01, 0.1], [[0.010, 0.012, 0.020], [0.030, 0.034, 0.050], [0.100, 0.110, 0.150]])
+
+    # Place each kit point halfway into a cell of the own grid, the last ones in the last interval of each axis
+    kit = ([0.055, 0.55], [0.0055, 0.055], [[0.021, 0.030], [0.050, 0.100]])
+
+    # Blend by hand: 0.0215, 0.029, 0.0685 and 0.086 ns, so 2.381, 3.333, 37.0 and 14.0 % off the kit
+    assert own.at(0.055, 0.0055) == pytest.approx(0.0215)
+    assert own.at(0.055, 0.055) == pytest.approx(0.029)
+    assert own.at(0.55, 0.0055) == pytest.approx(0.0685)
+    assert own.at(0.55, 0.055) == pytest.approx(0.086)
+    assert disable.median_error(own, kit, "cell_rise") == pytest.approx((10.0 / 3.0 + 14.0) / 2)
 
 
-# Pending list
+def test_kit_zero_counts_as_the_largest_error():
+    print("count a kit zero against an own value as an infinite error, which the median passes over")
+    own = Table(*KIT_AXES, [[0.010, 0.020], [0.030, 0.040]])
+    kit = kit_table([[0.0, 0.021], [0.033, 0.048]])
+    assert disable.median_error(own, kit, "cell_fall") == pytest.approx((100.0 / 11.0 + 100.0 / 6.0) / 2)
 
 
-MISSED = [edge(15.0, 64.7, "cell_rise"), edge(15.0, 1.0, "cell_fall")]
-AGREED = [edge(15.0, 1.0, "cell_rise"), edge(15.0, -1.0, "cell_fall")]
-LISTED = [("fresh:liberty:x/*", "not characterised yet"), (KEY, "not built yet")]
-UNLISTED = [("fresh:liberty:x/*", "not characterised yet")]
+def test_zero_against_zero_is_no_error():
+    print("count an own zero against a kit zero as no error")
+    own = Table(*KIT_AXES, [[0.0, 0.0], [0.0, 0.0]])
+    assert disable.median_error(own, kit_table([[0.0, 0.0], [0.0, 0.0]]), "cell_rise") == 0.0
 
 
-def test_miss_without_a_row_fails():
-    print("fail a miss that the pending list does not hold")
-    stands, line = pending_verdict(KEY, MISSED, POINT, UNLISTED)
-    print(f"  {line}")
-    assert not stands and line.startswith("FAIL") and "+64.700 ps" in line
+def medians_at(rise_percent: float, fall_percent: float) -> dict[str, float]:
+    """Give the medians of own tables that lie the given share above kit tables whose values all differ."""
+    kit = [[0.040, 0.041], [0.080, 0.083]]
+    own = {
+        "cell_rise": Table(*KIT_AXES, np.array(kit) * (1 + rise_percent / 100)),
+        "cell_fall": Table(*KIT_AXES, np.array(kit) * (1 - fall_percent / 100)),
+    }
+    return disable.kit_medians(own, {"cell_rise": kit_table(kit), "cell_fall": kit_table(kit)})
 
 
-def test_miss_with_a_row_stands_and_prints_the_disagreement():
-    print("let a listed miss stand and print its measured disagreement")
-    stands, line = pending_verdict(KEY, MISSED, POINT, LISTED)
-    print(f"  {line}")
-    assert stands and line.startswith(f"{KEY}  the stack-current delay") and "+64.700 ps on 15.000 ps" in line
-
-
-def test_agreement_with_a_row_fails():
-    print("fail a row that stays after both edges agree")
-    stands, line = pending_verdict(KEY, AGREED, POINT, LISTED)
-    print(f"  {line}")
-    assert not stands and line.startswith("FAIL") and "must go" in line
-
-
-def test_agreement_without_a_row_passes():
-    print("pass both edges that agree with no row listed")
-    stands, line = pending_verdict(KEY, AGREED, POINT, UNLISTED)
-    assert stands and not line.startswith("FAIL")
-
-
-def test_miss_without_a_pending_list_fails():
-    print("fail a miss when no pending list is given")
-    assert not pending_verdict(KEY, MISSED, POINT, None)[0]
-    assert pending_verdict(KEY, AGREED, POINT, None)[0]
-
-
-# Record fields
-
-
-def test_check_point_is_the_middle_slew_and_the_lightest_load():
-    print("take slews[len // 2] and loads[0], with the external load the index less Z's own")
-    point = disable.check_point(arc_record(slews=[0.01, 0.05, 0.1, 0.5]), cell_record()["outputs"][0])
-    assert (point.slew_ns, point.load_pf) == (0.1, 0.0032537)
-    assert point.external_pf == pytest.approx(0.0005)
-
-
-def test_index_at_or_below_the_offset_is_refused():
-    print("refuse a lightest index that leaves no external load")
-    output = {**cell_record()["outputs"][0], "load_offset": 0.0032537}
-    with pytest.raises(DisableError, match="external load"):
-        disable.check_point(arc_record(), output)
-
-
-def test_output_without_load_offset_is_refused():
-    print("refuse a three-state output with no load_offset")
-    output = cell_record()["outputs"][0]
-    del output["load_offset"]
-    with pytest.raises(DisableError, match="load_offset"):
-        disable.check_point(arc_record(), output)
-
-
-def test_stored_delays_at_the_check_point():
-    print("read the fresh cell_rise and cell_fall at the middle slew and the lightest load, in ps")
-    rise = [[1.0, 2.0, 3.0], [0.015, 0.5, 0.6], [7.0, 8.0, 9.0]]
-    fall = [[1.0, 2.0, 3.0], [0.021, 0.5, 0.6], [7.0, 8.0, 9.0]]
-    arc = arc_record()
-    arc["states"][0]["tables"]["fresh"] = {"cell_rise": rise, "cell_fall": fall}
-    assert disable.stored_delays(arc) == pytest.approx({"cell_rise": 15.0, "cell_fall": 21.0})
-
-
-def test_missing_table_is_refused():
-    print("refuse a disable state without cell_fall")
-    arc = arc_record()
-    del arc["states"][0]["tables"]["fresh"]["cell_fall"]
-    with pytest.raises(DisableError, match="cell_fall"):
-        disable.stored_delays(arc)
+@pytest.mark.parametrize("worse", ["cell_rise", "cell_fall"])
+def test_kit_gate_just_inside_and_just_past(worse):
+    print(f"judge {worse} at 24.99 and 25.01 % off the kit while the other table lies 3 % off")
+    for percent, passes in ((24.99, True), (25.01, False)):
+        medians = medians_at(percent, 3.0) if worse == "cell_rise" else medians_at(3.0, percent)
+        print(f"  medians {medians}")
+        assert medians[worse] == pytest.approx(percent, rel=1e-9)
+        verdict = Verdict(KEY, medians, [judge("cell_rise", 65.0, 65.0), judge("cell_fall", 34.0, 34.0)])
+        assert verdict.kit_passed is passes and verdict.passed is passes
+        if not passes:
+            assert f"{percent:.1f} % on {worse}" in verdict.reason()
 
 
 @pytest.mark.parametrize(
-    "sides",
-    [None, [{"A": 0}], [{"A": 0}, {"B": 1}], [{"A": 0}, {"A": 2}], [{"A": 0}, {"A": True}], [{"A": 0}, "A"]],
-    ids=["none", "one edge", "other pin", "level 2", "boolean", "not a dict"],
+    "kit, message",
+    [
+        ({"cell_rise": kit_table([[0.04, 0.041], [0.08, 0.083]])}, "no cell_fall"),
+        ({"cell_rise": kit_table([[0.04, 0.041]]), "cell_fall": kit_table([[0.04, 0.041], [0.08, 0.083]])}, "cannot be read"),
+        ({"cell_rise": kit_table([[0.04, float("nan")], [0.08, 0.083]]), "cell_fall": kit_table([[0.04, 0.041], [0.08, 0.083]])},
+         "cannot be read"),
+        ({"cell_rise": ([0.05], [0.005], [[0.04]]), "cell_fall": kit_table([[0.04, 0.041], [0.08, 0.083]])}, "cannot be read"),
+    ],
+    ids=["missing table", "short values", "value not finite", "one point"],
 )
-def test_garbled_edge_sides_are_refused(sides):
-    print(f"refuse edge_sides {sides!r}")
-    with pytest.raises(DisableError, match="edge_sides"):
-        disable.edge_sides(arc_record(edge_sides=sides), cell_record())
+def test_missing_or_garbled_kit_table_fails(kit, message):
+    print(f"refuse a kit table with {message}")
+    own = {kind: Table(*KIT_AXES, [[0.04, 0.041], [0.08, 0.083]]) for kind in disable.TABLES}
+    with pytest.raises(DisableError, match=message):
+        disable.kit_medians(own, kit)
 
 
-def test_record_without_a_three_state_cell_is_refused():
-    print("refuse tables that hold no three-state cell")
-    with pytest.raises(DisableError, match="no three-state cell"):
-        disable.three_state_arcs({"cells": [cell_record(arcs=[], three_state=False)]})
+def test_kit_reference_tables_of_ebufn_2():
+    print("read the kit's disable tables of ebufn_2 at tt, 7 by 7 points, for comparison alone")
+    found = Kit().reference_tables("ebufn_2", CORNER, "TE_B", "Z", "three_state_disable")
+    slews, loads, values = found["cell_rise"]
+    assert len(slews) == 7 and len(loads) == 7 and len(values) == 7
+    assert slews[0] == pytest.approx(0.01) and loads[0] == pytest.approx(0.0032537)
+    assert values[0][0] == pytest.approx(0.046668) and found["cell_fall"][2][6][0] == pytest.approx(-0.1037431)
 
 
-def test_three_state_output_without_a_disable_arc_fails():
-    print("fail a three-state output that has no disable arc")
-    enable = arc_record(timing_type="three_state_enable")
-    with pytest.raises(DisableError, match="0 disable arcs"):
-        disable.three_state_arcs({"cells": [cell_record(arcs=[enable])]})
+def test_kit_reference_tables_of_a_missing_group_fail():
+    print("refuse to read a disable group that inv_1 does not have")
+    with pytest.raises(KitError, match="0 timing groups"):
+        Kit().reference_tables("inv_1", CORNER, "A", "Y", "three_state_disable")
 
 
-# Rows
+def test_choose_takes_the_smaller_worse_median_in_either_order():
+    print("choose the candidate whose worse table lies closer to the kit, whichever comes first")
+    closer = {"cell_rise": 27.5, "cell_fall": 5.8}
+    further = {"cell_rise": 3.7, "cell_fall": 212.4}
+    assert disable.choose({(0.2, 0.05): closer, (0.1, 0.01): further}) == (0.2, 0.05)
+    assert disable.choose({(0.1, 0.01): further, (0.2, 0.05): closer}) == (0.2, 0.05)
+    assert disable.choose({(0.1, 0.1): {"cell_rise": 10.0, "cell_fall": 20.0}, (0.2, 0.1): {"cell_rise": 20.0, "cell_fall": 10.0}}) == (0.1, 0.1)
+    with pytest.raises(DisableError):
+        disable.choose({})
 
 
-def test_clean_row_gives_both_voltage_delays():
-    print("read both voltage delays in ps from a clean row")
-    found = disable.voltage_delays([row()], POINT, VDD)
-    assert found == pytest.approx({"cell_rise": 117.0, "cell_fall": 83.0})
+# Check deck rows
 
 
-@pytest.mark.parametrize("key", ["delay_first", "delay_second", "input_second", "start_first"])
-def test_missing_measurement_fails(key):
-    print(f"fail a row without {key}")
+def test_clean_row_gives_both_delays():
+    print("read 65 and 34 ps from a clean row")
+    found = disable.second_delays([row()], POINT, VDD, 0.2, 0.05)
+    assert found == pytest.approx({"cell_rise": 65.0, "cell_fall": 34.0})
+
+
+@pytest.mark.parametrize(
+    "changes, message",
+    [
+        ({"delay_first": float("nan")}, "not one finite number"),
+        ({"external": 6e-16}, "external"),
+        ({"input_second": 1.3e-10}, "input slew"),
+        ({"held_first": 0.18}, "holds the output"),
+        ({"before_first": 2.0e-5}, "against the sense"),
+        ({"before_second": -1.5e-5}, "against the sense"),
+        ({"after_second": 0.06}, "still carries"),
+    ],
+    ids=["not finite", "other load", "other slew", "other held level", "first sense", "second sense", "not fallen"],
+)
+def test_garbled_row_fails(changes, message):
+    print(f"refuse a row with {changes}")
+    with pytest.raises(DisableError, match=message):
+        disable.second_delays([row(**changes)], POINT, VDD, 0.2, 0.05)
+
+
+def test_missing_value_and_row_count_fail():
+    print("refuse a row without its first delay, and zero or two rows")
     broken = row()
-    del broken[key]
-    with pytest.raises(DisableError, match=f"no {key}"):
-        disable.voltage_delays([broken], POINT, VDD)
+    del broken["delay_first"]
+    with pytest.raises(DisableError, match="no delay_first"):
+        disable.second_delays([broken], POINT, VDD, 0.2, 0.05)
+    for count in (0, 2):
+        with pytest.raises(DisableError, match="rows, not one"):
+            disable.second_delays([row()] * count, POINT, VDD, 0.2, 0.05)
 
 
-@pytest.mark.parametrize("value", [[1.17e-10, 1.2e-10], math.nan, "1.17e-10"], ids=["list", "nan", "text"])
-def test_garbled_row_fails(value):
-    print(f"fail a row whose delay_first is {value!r}")
-    with pytest.raises(DisableError, match="not one finite number"):
-        disable.voltage_delays([row(delay_first=value)], POINT, VDD)
+# Verdicts
 
 
-def test_garbled_row_line_fails_in_the_parser():
-    print("fail an output whose ROW line holds a word where a number belongs")
-    with pytest.raises(SimulationError, match="unparsed row"):
-        parse_rows("ROW slew=1e-10 input_first=1e-10 input_second=1e-10 delay_first=abc\n", 1, "garbled")
+def verdict(medians=(27.5, 5.8), stored=(65.0, 34.0)) -> Verdict:
+    return Verdict(KEY, dict(zip(disable.TABLES, medians)), [judge("cell_rise", stored[0], 65.0), judge("cell_fall", stored[1], 34.0)])
 
 
-def test_failed_meas_fails_in_the_parser():
-    print("fail an output in which the delay meas found no crossing")
-    output = "\n".join([
-        "Error: measure  delay  trig(TARG) : out of interval",
-        " meas tran delay trig v(in) val=0.9 rise=1 targ v(out) val=0.205 td=2e-11 rise=1 failed!",
-        "ROW slew=1e-10 input_first=1e-10 input_second=1e-10",
-    ])
-    with pytest.raises(MeasureFailed):
-        parse_rows(output, 1, "failed")
+def test_verdict_lines():
+    print("judge a passing and a missing arc, written and left out, with and without a row")
+    passing, missing = verdict(medians=(10.0, 5.8)), verdict()
+    row_list = [(KEY, "left out of every library")]
+    assert disable.verdict_line(passing, True, None)[0]
+    assert not disable.verdict_line(passing, False, None)[0]
+    assert not disable.verdict_line(missing, True, row_list)[0]
+    assert disable.verdict_line(missing, False, row_list)[0]
+    assert not disable.verdict_line(missing, False, [])[0]
+    second_miss = verdict(medians=(10.0, 5.8), stored=(65.0, 40.0))
+    assert not second_miss.passed and "second simulation gives 34.000 ps where the table stores 40.000 ps" in second_miss.reason()
 
 
-@pytest.mark.parametrize("count", [0, 2])
-def test_other_row_count_fails(count):
-    print(f"fail a deck of {count} rows")
-    with pytest.raises(DisableError, match="not one"):
-        disable.voltage_delays([row()] * count, POINT, VDD)
+def test_load_dependence_just_inside_and_just_past(tmp_path):
+    print(f"hold a disable delay's first and last load within {DISABLE_FLAT_NS * 1e3:g} ps")
+    kit = Kit()
+    cell = kit.cell("ebufn_2", CORNER)
+    arc = [arc for arc in Characterizer(kit, "hvt", CORNER, None, tmp_path).arcs(cell) if arc.kind == "disable"][0]
+    for difference, passes in ((0.99 * DISABLE_FLAT_NS, True), (1.01 * DISABLE_FLAT_NS, False)):
+        work = ArcWork(cell, arc, [0.01, 1.5], [0.0036751, 0.1281], (0.01, 0.0036751), offset=LOAD_OFFSET)
+        for slew in work.slews:
+            for load in work.loads:
+                extra = difference if (slew, load) == (1.5, 0.1281) else 0.0
+                work.points[(slew, load)] = {
+                    (0, name): {"delay_first": 0.065 + extra, "delay_second": 0.034} for name, _, _ in decks.CONDITIONS
+                }
+        problem = disable_load_dependence(work)
+        print(f"  {difference * 1e3:.5f} ps: {problem or 'flat'}")
+        assert (problem == "") is passes
 
 
-def test_swapped_edges_fail():
-    print("fail a first edge that starts Z high and a second that starts it low")
-    swapped = row(start_first=1.72, end_first=0.03, start_second=0.025, end_second=1.77)
-    with pytest.raises(DisableError, match="not driven low"):
-        disable.voltage_delays([swapped], POINT, VDD)
-
-
-def test_z_that_stays_fails():
-    print("fail an edge on which Z does not leave its level by a tenth of the swing")
-    with pytest.raises(DisableError, match="only"):
-        disable.voltage_delays([row(end_second=1.6)], POINT, VDD)
-
-
-@pytest.mark.parametrize("factor", [1.0051, 0.9949])
-def test_input_slew_just_past_the_tolerance_fails(factor):
-    print(f"fail a TE_B ramp {100 * (factor - 1):+.2f} % off the request")
-    with pytest.raises(DisableError, match="input slew"):
-        disable.voltage_delays([row(input_second=1e-10 * factor)], POINT, VDD)
-    disable.voltage_delays([row(input_second=1e-10 * (1 + (factor - 1) * 0.96))], POINT, VDD)
-
-
-def test_echo_of_another_point_fails():
-    print("fail a row that echoes another external load")
-    with pytest.raises(DisableError, match="external"):
-        disable.voltage_delays([row(external=6e-16)], POINT, VDD)
+def test_result_record_keeps_the_figures():
+    print("keep the point, the medians and each edge's figures in the result")
+    planned = disable.Plan(KEY, "TE_B-Z-disable", POINT, [{"A": 0}, {"A": 1}], STORED_PS, {"cell_rise": 27.5, "cell_fall": 5.8},
+                           Job("x", "", 1))
+    result = disable.result_record("ab" * 32, CORNER, "hvt", [planned], [verdict()], [False])
+    json.dumps(result)
+    arc = result["arcs"][KEY]
+    assert arc["result"] == "miss" and arc["written"] is False and arc["kit_median_pct"]["cell_rise"] == 27.5
+    assert [edge["table"] for edge in arc["edges"]] == ["cell_rise", "cell_fall"]
+    assert arc["edges"][1]["sides"] == {"A": 1} and arc["external_pf"] == pytest.approx(0.0005)
 
 
 # Command
@@ -377,63 +317,58 @@ def test_garbled_tables_fail_the_command(tmp_path, capsys):
 
 
 @pytest.fixture(scope="module")
-def probe_plan():
-    """Plan the check of ebufn_2 hvt at the probe's point from the test inputs above."""
+def simulated(tmp_path_factory):
+    """Run the template at one slew and the first and last load index, fresh, and the second simulation at the first."""
+    build = tmp_path_factory.mktemp("disable")
     kit = Kit()
-    cell = cell_record()
-    return kit, disable.plan_check(kit, CORNER, "hvt", cell, cell["outputs"][0], cell["arcs"][0])
+    with Runner(build, 2) as runner:
+        characterizer = Characterizer(kit, "hvt", CORNER, runner, build)
+        cell = kit.cell("ebufn_2", CORNER)
+        arc = [arc for arc in characterizer.arcs(cell) if arc.kind == "disable"][0]
+        work = ArcWork(cell, arc, [POINT.slew_ns], [POINT.load_pf, 0.1281], (POINT.slew_ns, POINT.load_pf), offset=LOAD_OFFSET)
+        deck = characterizer.deck(work, list(zip(work.slews * 2, work.loads)), (decks.FRESH,))
+        print("simulating the template at 0.1225 ns and the first and last load index", flush=True)
+        characterizer.store(work, deck, runner.run([Job("template", decks.render(deck), deck.row_count)])[0])
+        stored = {
+            "cell_rise": work.value(POINT.slew_ns, POINT.load_pf, 0, "fresh", "delay_first") * 1000.0,
+            "cell_fall": work.value(POINT.slew_ns, POINT.load_pf, 0, "fresh", "delay_second") * 1000.0,
+        }
+        sides = [{"A": 0}, {"A": 1}]
+        planned = disable.plan(kit, CORNER, "hvt", cell, "TE_B", "Z", POINT, sides, stored, {"cell_rise": 0.0, "cell_fall": 0.0})
+        print("simulating the second deck with its 0 V probe", flush=True)
+        found = disable.run([planned], runner, VDD)[0]
+    return work, planned, found
 
 
-def test_deck_pulls_each_edge_to_the_other_rail(probe_plan):
-    print("render A low with the pull at VPWR, then A high with the pull at ground")
-    _, plan = probe_plan
-    text = plan.job.text
+def test_first_and_last_load_index_agree(simulated):
+    print("hold the template's delays at 3.675 fF and 128.1 fF equal, as the held output does not feel the load")
+    work, _, _ = simulated
+    for quantity in ("delay_first", "delay_second"):
+        light = work.value(POINT.slew_ns, work.loads[0], 0, "fresh", quantity)
+        heavy = work.value(POINT.slew_ns, work.loads[1], 0, "fresh", quantity)
+        print(f"  {quantity}: {light * 1e3:.4f} ps and {heavy * 1e3:.4f} ps")
+        assert abs(heavy - light) <= DISABLE_FLAT_NS
+
+
+def test_second_simulation_agrees_on_both_edges(simulated):
+    print("compare the template with the deck written apart, on both edges, within 5 % or 2 ps")
+    _, planned, found = simulated
+    for edge in found.edges:
+        print(f"  {edge.table}: template {edge.stored_ps:.3f} ps, second simulation {edge.second_ps:.3f} ps, {edge.ratio:.2f} of the bound")
+        assert edge.passed
+
+    # Check that the two edges lie far enough apart that a swap would miss
+    rise, fall = found.edges
+    assert not judge("cell_rise", rise.stored_ps, fall.second_ps).passed
+    assert not judge("cell_fall", fall.stored_ps, rise.second_ps).passed
+
+
+def test_second_deck_probes_in_series_with_the_output(simulated):
+    print("find the 0 V probe between the output and the held source, and each edge's held level")
+    _, planned, _ = simulated
+    text = planned.job.text
+    assert "VPROBE out held 0\nVHOLD held 0 0\n" in text
     first, second = text.index("Run the first edge"), text.index("Run the second edge")
-    assert "alter vside_a dc = 0\nalter vpull dc = 1.8\n" in text[first:second]
-    assert "alter vside_a dc = 1.8\nalter vpull dc = 0\n" in text[second:]
-    assert "CLOAD out 0 5e-16" in text and "RPULL out pull 100000" in text
-    assert "VIN in 0 pwl(0 0 2e-11 0 1.86667e-10 1.8)" in text
-    assert plan.job.rows == 1 and plan.key == KEY
-
-
-def test_real_run_at_the_probe_point(probe_plan, tmp_path):
-    print("simulate ebufn_2 hvt at 0.1 ns and 0.5 fF outside Z, and compare the first edge with the hand estimate")
-    kit, plan = probe_plan
-    with Runner(tmp_path, 2) as runner:
-        found = disable.run([plan], runner, kit.header(CORNER).voltage)[0]
-    rise, fall = found
-    for item in found:
-        print(
-            f"  {item.table}: 10 % point {item.voltage_ps:.3f} ps, less {item.correction_ps:.3f} ps, "
-            f"{item.disagreement_ps:+.3f} ps from the stored {item.stored_ps:.3f} ps"
-        )
-    assert (rise.table, fall.table) == ("cell_rise", "cell_fall")
-    assert rise.correction_ps == pytest.approx(CORRECTION_PS, abs=0.005)
-    assert HAND_ESTIMATE_PS / HAND_FACTOR < rise.voltage_ps < HAND_ESTIMATE_PS * HAND_FACTOR
-
-    # Expect the second edge past the pull's own delay, as no stack leaves Z faster than R C ln(10/9)
-    assert fall.voltage_ps > fall.correction_ps
-
-
-def test_real_run_where_z_never_leaves_fails(probe_plan, tmp_path):
-    print("simulate a first edge pulled to the rail it is driven to, whose meas finds no crossing")
-    kit, plan = probe_plan
-    text = plan.job.text.replace("alter vside_a dc = 0\nalter vpull dc = 1.8\n", "alter vside_a dc = 0\nalter vpull dc = 0\n")
-    assert text != plan.job.text
-    with Runner(tmp_path, 2) as runner:
-        result = runner.run([Job(plan.job.label + " held", text, 1)])[0]
-    print(f"  {result}")
-    assert isinstance(result, MeasureFailed)
-
-
-def test_result_record_keeps_the_edges():
-    print("keep the point, each edge's figures and the tables' hash in the result")
-    plan = disable.Plan(KEY, "sky130_fd_sc_hd__ebufn_2", "TE_B-Z-disable", POINT, [{"A": 0}, {"A": 1}],
-                        {"cell_rise": 15.0, "cell_fall": 15.0}, Job("x", "", 1))
-    result = disable.result_record("ab" * 32, CORNER, "hvt", [plan], [MISSED])
-    json.dumps(result)
-    cell = result["cells"][KEY]
-    assert result["tables_sha256"] == "ab" * 32 and cell["result"] == "miss"
-    assert [e["result"] for e in cell["edges"]] == ["miss", "pass"]
-    assert cell["edges"][0]["sides"] == {"A": 0} and cell["external_pf"] == pytest.approx(0.0005)
-    assert set(cell["edges"][0]) >= {"stored_ps", "voltage_ps", "correction_ps", "remainder_ps", "disagreement_ps", "bound_ps"}
+    assert "alter vside_a dc = 0\nalter vhold dc = 0.36\n" in text[first:second]
+    assert "alter vside_a dc = 1.8\nalter vhold dc = 1.44\n" in text[second:]
+    assert f"meas tran off_at when ratio={decks.DISABLE_CURRENT_SHARE:g} fall=LAST" in text

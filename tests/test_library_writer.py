@@ -368,6 +368,39 @@ def test_null_capacitance_entries_leave_each_direction_to_its_own_arc(tmp_path):
     print(f"  cell_models refused: {caught.value}", flush=True)
 
 
+def test_left_out_disable_arc_keeps_its_capacitance(tmp_path):
+    print("leave the disable arc out and find no disable group, no disable derate and TE_B's rise from its deck", flush=True)
+    record = made_up_record()
+    reason = "left out of every library, since its median error against the kit's disable tables is 27.5 % on cell_rise"
+    record["cells"][0]["arcs"][2]["left_out"] = reason
+    record, _ = ageing.read_tables(stored(tmp_path, record))
+    model, = ageing.cell_models(record, SHIFTS)
+
+    # Check the groups, the note and TE_B's rise, worked out by hand as before
+    kinds = [group.timing_type for group in model.outputs[0].timing]
+    print(f"  groups {kinds}", flush=True)
+    assert kinds == ["combinational", "three_state_enable"]
+    assert reason in model.note
+    pin = next(pin for pin in model.inputs if pin.name == "TE_B")
+    assert pin.rise_capacitance == pytest.approx(0.0044 + 0.00001 / 50.0 * 13.3 + 0.00006 / 50.0 * 40.0, abs=1e-15)
+
+    # Check the written library and the derates
+    path = tmp_path / "made_up.lib"
+    write_library(path, "wearpath_hvt", Kit().header(CORNER), [model], GENERATOR)
+    assert "three_state_disable" not in path.read_text().split("cell (")[1].replace(reason, "")
+    rows = ageing.derate_rows(record, SHIFTS, {CELL})
+    assert {row["arc"] for row in rows} == {"A-Z", "TE_B-Z-enable"}
+
+
+@pytest.mark.parametrize("value", ["", None, 1])
+def test_left_out_without_a_reason_is_refused(tmp_path, value):
+    print(f"refuse a left_out of {value!r}", flush=True)
+    record = made_up_record()
+    record["cells"][0]["arcs"][2]["left_out"] = value
+    with pytest.raises(TablesError, match="left_out"):
+        ageing.read_tables(stored(tmp_path, record))
+
+
 def spoil(record: dict, case: str) -> None:
     """Spoil the made-up record in one way."""
     cell = record["cells"][0]

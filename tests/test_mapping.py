@@ -194,7 +194,7 @@ checked 2
 
 # Give the pin path report of the three-state buffer of the test library, as OpenSTA 3.1.0
 # printed it for instance u5
-THREE_STATE_CELL = mapping.Cell(EBUFN, ["A", "TE_B"], {"Z": ["A"]}, {"Z": ("TE_B", 0)})
+THREE_STATE_CELL = mapping.Cell(EBUFN, ["A", "TE_B"], {"Z": ["A"]}, {"Z": ("TE_B", 0)}, {"Z"})
 THREE_STATE_CHECKS = mapping.output_checks(THREE_STATE_CELL, "Z", ["A"], "u5")
 THREE_STATE_REPORT = """linked mapping_cells 1 instances
 path u5_A u5_Z any u5_TE_B=0 rise ^ 8.631930587e-11 u5_A u5/A u5/Z u5_Z
@@ -329,17 +329,10 @@ def test_three_state_cell_passes(tmp_path, capsys):
     assert EBUFN not in {cell["type"] for cell in netlist["modules"]["adder4"]["cells"].values()}
 
 
-@pytest.mark.parametrize(
-    "timing_type, expected",
-    [
-        ("three_state_enable", f"{EBUFN} pin TE_B falling (three_state_enable) has no path to Z"),
-        ("three_state_disable", f"{EBUFN} pin TE_B rising (three_state_disable) has no path to Z"),
-    ],
-)
-def test_missing_three_state_group_fails(tmp_path, capsys, timing_type, expected):
-    print(f"remove the {timing_type} group of the three-state buffer", flush=True)
-    text = without_group(with_three_state(LIBRARY.read_text()), EBUFN, timing_type)
-    assert f"timing_type : {timing_type} ;" not in text
+def test_missing_enable_group_fails(tmp_path, capsys):
+    print("remove the three_state_enable group of the three-state buffer", flush=True)
+    text = without_group(with_three_state(LIBRARY.read_text()), EBUFN, "three_state_enable")
+    assert "timing_type : three_state_enable ;" not in text
     library = variant(tmp_path, "no_group.lib", text)
 
     # The disable arc alone would still give TE_B a path to Z on both edges, so a check
@@ -347,7 +340,28 @@ def test_missing_three_state_group_fails(tmp_path, capsys, timing_type, expected
     print("run the check", flush=True)
     code, lines = check([library, "--output", tmp_path / "out"], capsys)
     assert code == 1
+    expected = f"{EBUFN} pin TE_B falling (three_state_enable) has no path to Z"
     assert failures(lines) == [f"mapping: FAIL {library}: pin paths: {expected}"]
+
+
+def test_library_without_a_disable_group_is_not_asked_for_one(tmp_path, capsys):
+    print("remove the three_state_disable group, as a library does that leaves the disable arc out", flush=True)
+    text = without_group(with_three_state(LIBRARY.read_text()), EBUFN, "three_state_disable")
+    assert "timing_type : three_state_disable ;" not in text
+    library = variant(tmp_path, "no_disable.lib", text)
+
+    print("run the check and find no disable note", flush=True)
+    code, lines = check([library, "--output", tmp_path / "out"], capsys)
+    assert code == 0 and failures(lines) == []
+    assert not [line for line in lines if "disable arc" in line]
+
+
+def test_disable_group_is_asked_for_where_written():
+    print("ask for TE_B rising to Z only where the library writes the disable group", flush=True)
+    written = mapping.output_checks(THREE_STATE_CELL, "Z", ["A"], "u5")
+    unwritten = mapping.output_checks(mapping.Cell(EBUFN, ["A", "TE_B"], {"Z": ["A"]}, {"Z": ("TE_B", 0)}), "Z", ["A"], "u5")
+    assert [check.kind for check in written][-1] == "disable"
+    assert "disable" not in [check.kind for check in unwritten]
 
 
 def test_three_state_data_pin_with_inverted_when_fails(tmp_path, capsys):

@@ -81,11 +81,22 @@ def test_tool_arcs_row_stands(tmp_path):
     assert "pending: 7 open rows" in output
 
 
-def test_disable_disagreement_stands(tmp_path):
-    print("check a list that holds the disable check's measured disagreement")
+def test_disable_disagreement_fails(tmp_path):
+    print("check a list that holds the old disable check's measured disagreement as a figure")
     row = (
         "disable:ebufn_2  the stack-current delay and the pull's 10 % point less R C ln(10/9) disagree by "
         "+64.720 ps on 15.000 ps (32.36 times the bound), cell_rise at 0.1225 ns, 0.003675 pF"
+    )
+    code, output = run(write(tmp_path, GOOD + row + "\n"))
+    assert code == 1
+    assert "row disable:ebufn_2 holds a measured check open" in output
+
+
+def test_left_out_disable_arc_stands(tmp_path):
+    print("check a list that holds a disable arc left out of the library under its own key")
+    row = (
+        "arc:sky130_fd_sc_hd__ebufn_2/TE_B-Z-disable  left out of every library, since its median error against the "
+        "kit's disable tables is 27.5 % on cell_rise and 5.8 % on cell_fall, above 25 %"
     )
     code, output = run(write(tmp_path, GOOD + row + "\n"))
     assert code == 0

@@ -150,6 +150,10 @@ def check_arc(cell: dict, arc: dict, outputs: dict[str, dict], where: str) -> No
         if not all(is_number(load) and load > output["load_offset"] for load in loads):
             raise TablesError(f"{place} has a load index at or below the output's load_offset {output['load_offset']:g} pF")
 
+    # Check that an arc left out of the library says why
+    if "left_out" in arc and (not isinstance(arc["left_out"], str) or not arc["left_out"]):
+        raise TablesError(f"{place} left_out is {arc['left_out']!r}, not a reason")
+
     # Check each state's tables and capacitance
     if not arc["states"]:
         raise TablesError(f"{place} has no state")
@@ -383,7 +387,7 @@ def output_pins(record: dict, cell: dict, shifts: Shifts) -> list[OutputPin]:
     for output in cell["outputs"]:
         timing = []
         for arc in cell["arcs"]:
-            if arc["output"] == output["name"]:
+            if arc["output"] == output["name"] and not arc.get("left_out"):
                 timing += [group for _, group in groups(record, cell, arc, shifts)]
         if not timing:
             raise TablesError(f"{cell['name']} output {output['name']} has no arc in the tables")
@@ -417,6 +421,7 @@ def cell_models(record: dict, shifts: Shifts, names: Iterable[str] | None = None
         inputs = input_pins(record, cell, shifts)
         outputs = output_pins(record, cell, shifts)
         notes = [f"{cell['cell']} {arc_label(arc)}: {arc['note']}" for arc in cell["arcs"] if arc.get("note")]
+        notes += [f"{cell['cell']} {arc_label(arc)} {arc['left_out']}" for arc in cell["arcs"] if arc.get("left_out")]
         models.append(CellModel(cell["name"], cell["area"], inputs, outputs, "; ".join(notes)))
     return models
 
@@ -429,6 +434,8 @@ def derate_rows(record: dict, shifts: Shifts, cells: set[str]) -> list[dict]:
         if cell["name"] not in cells:
             continue
         for arc in cell["arcs"]:
+            if arc.get("left_out"):
+                continue
             fresh_groups = groups(record, cell, arc, fresh_shifts)
             aged_groups = groups(record, cell, arc, shifts)
             for (when, fresh), (_, aged) in zip(fresh_groups, aged_groups):

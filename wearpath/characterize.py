@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from wearpath import arcs as arcs_module
-from wearpath import decks, netlist
+from wearpath import decks, disable, netlist
 from wearpath.kit import Cell, Header, InputError, Kit
 from wearpath.ngspice import Job, MeasureFailed, Runner, SimulationError
 from wearpath.table import Table
@@ -46,6 +46,10 @@ QUANTITIES = ("delay_first", "delay_second", "transition_first", "transition_sec
 
 # Start a three-state output's load index this far above its own capacitance, in pF, as the kit does
 INDEX_ABOVE_OUTPUT_PF = 0.0005
+
+# Hold a disable delay's first and last load index within this of each other, in ns. The held output
+# makes the delay independent of the load, and the two came out identical when this was set.
+DISABLE_FLAT_NS = 1e-6
 
 # Guess these of a new point, in the order that a deck's guesses take
 GUESSED = ("transition_first", "transition_second", "delay_first", "delay_second")
@@ -89,6 +93,10 @@ class ArcWork:
     note: str = ""
     # Take this capacitance in pF off every load index, where the index holds the output's own capacitance
     offset: float = 0.0
+    # Write the tables on this load index where the arc is simulated at its first and last load alone
+    index_loads: list[float] = field(default_factory=list)
+    # Say why an arc whose tables are kept for its input capacitance is left out of every library
+    left_out: str = ""
 
     @property
     def label(self) -> str:
@@ -253,6 +261,9 @@ def refine(work: ArcWork) -> bool:
     for axis, mids, worst, whats, name in (
         (work.slews, slew_mids, slew_worst, slew_what, "slew"), (work.loads, load_mids, load_worst, load_what, "load")
     ):
+        # Keep the first and last load alone where the tables are written on another index
+        if axis is work.loads and work.index_loads:
+            continue
         room = MAX_AXIS_POINTS - len(axis)
         for index in sorted((j for j, ratio in enumerate(worst) if ratio > 1.0), key=lambda j: -worst[j]):
             if room <= 0:
@@ -270,6 +281,22 @@ def refine(work: ArcWork) -> bool:
     else:
         work.note = ""
     return grew
+
+
+def disable_load_dependence(work: ArcWork, conditions=decks.CONDITIONS) -> str:
+    """Say where a disable delay differs between the first and last load, or give an empty text."""
+    first, last = work.loads[0], work.loads[-1]
+    for slew in work.slews:
+        for condition, _, _ in conditions:
+            for quantity in work.quantities:
+                light = work.value(slew, first, 0, condition, quantity)
+                heavy = work.value(slew, last, 0, condition, quantity)
+                if not abs(heavy - light) <= DISABLE_FLAT_NS:
+                    return (
+                        f"the {condition} {quantity.replace('_', ' ')} at slew {slew:g} ns is {light * 1e3:.4f} ps at "
+                        f"{first:g} pF and {heavy * 1e3:.4f} ps at {last:g} pF, though the held output should not feel the load"
+                    )
+    return ""
 
 
 class Characterizer:
@@ -302,49 +329,6 @@ class Characterizer:
             # Give each enable and disable arc one state, whose edges the output's level tells apart
             for arc in arcs_module.three_state_arcs(pin.function, pin.three_state, cell.inputs, output):
                 found.append(arc if arc.kind == "" else arcs_module.paired_edges(arc, pin.function))
-        return found
-
-    def stack_currents(self, cell: Cell, output: str) -> list[list[tuple[str, str, str]]]:
-        """Name the current vectors of the rail devices of the stacks that drive an output, NMOS then PMOS.
-
-        A stack is every device of one polarity that a channel path of that
-        polarity joins to the output without passing a rail. Its rail devices
-        are those with a channel terminal on the rail, whose current stops when
-        the stack turns off. The data devices next to the output stay on and keep
-        charging the stack's inner node from the output, so their current is no
-        measure of the stack turning off (seen on ebufn_2: 400 ps against 15 ps).
-        ngspice gives each finger's drain current as a magnitude, positive
-        whichever terminal the kit writes as the drain and whichever way it flows
-        (seen on ebufn_2's X1 and X11). Each term therefore gives the current
-        vector, the inner node's voltage vector and the voltage across the
-        channel from the rail's side, whose sign gives the current's. A fast
-        input edge couples into the inner node and reverses the rail current
-        for a moment, which an unsigned sum shows as a second bump.
-        """
-        found = []
-        for polarity, rail in (("n", "VGND"), ("p", "VPWR")):
-            devices = [t for t in cell.transistors if t.polarity == polarity]
-            reached, frontier = {output}, [output]
-            while frontier:
-                node = frontier.pop()
-                for t in devices:
-                    for here, there in ((t.drain, t.source), (t.source, t.drain)):
-                        if here == node and there not in reached and there not in ("VGND", "VPWR"):
-                            reached.add(there)
-                            frontier.append(there)
-            rails = [
-                t for t in devices
-                if rail in (t.drain, t.source) and ({t.drain, t.source} - {rail}) & reached
-            ]
-            if not rails:
-                raise InputError(f"{cell.name} has no {polarity.upper()}MOS stack from {output} to {rail}")
-            # Sign each finger's current by its channel's voltage, so that a reversed current counts below zero
-            terms = []
-            for t in rails:
-                inner = f"v(xdut.{(t.source if t.drain == rail else t.drain).lower()})"
-                across = f"{self.header.voltage:g} - {inner}" if polarity == "p" else inner
-                terms.append((f"@m.xdut.{t.name.lower()}.m{netlist.device_model(t, self.flavour)[0]}[id]", inner, across))
-            found.append(terms)
         return found
 
     def deck(
@@ -406,7 +390,6 @@ class Characterizer:
             mode=arc.kind or "combinational",
             edge_sides=[{pin: sides[pin] for pin in side} for sides in arc.edges],
             load_offset=work.offset,
-            stack_currents=self.stack_currents(cell, arc.output) if arc.kind == "disable" else [],
             **options,
         )
 
@@ -478,19 +461,20 @@ class Characterizer:
                                 f"above 1/{deck.step_divisor:g} of its {what} after {int(row[f'tries_{edge}'])} tries"
                             )
 
-                # Check the output against the function, or that a disabled stack carried current before its edge
+                # Check the output against the function, or that the held output drew its driven current before the edge
+                # The current into the output is positive where it was driven low and held above, so a swapped edge shows.
                 if deck.mode == "disable":
-                    for edge in ("first", "second"):
+                    for edge, sign in (("first", 1.0), ("second", -1.0)):
                         before, after = row[f"before_{edge}"], row[f"after_{edge}"]
-                        if not before > 0.0:
+                        if not sign * before > 0.0:
                             raise MeasureFailed(
-                                f"{work.label}: the stack of the {edge} edge at slew {slew:g} ns, load {load:g} pF "
-                                f"carried {before:.3g} A before the edge"
+                                f"{work.label}: the held output of the {edge} edge at slew {slew:g} ns, load {load:g} pF "
+                                f"drew {before:.3g} A before the edge, against the sense of its driven level"
                             )
-                        if not abs(after) < decks.STACK_SHARE * before:
+                        if not abs(after) < deck.current_share:
                             raise MeasureFailed(
-                                f"{work.label}: the stack of the {edge} edge at slew {slew:g} ns, load {load:g} pF "
-                                f"still carried {after:.3g} A of {before:.3g} A at the end of its window"
+                                f"{work.label}: the current into the held output of the {edge} edge at slew {slew:g} ns, "
+                                f"load {load:g} pF was still {after:.3g} of its value before the edge at the end of its window"
                             )
                 else:
                     rises_first = row["transition_first"] > 0
@@ -609,6 +593,13 @@ class Characterizer:
                 low = offset + INDEX_ABOVE_OUTPUT_PF if offset else lightest
                 loads = geometric_axis(low, heaviest, GRID_POINTS)
                 centre = (slews[GRID_POINTS // 2], loads[GRID_POINTS // 2])
+                if arc.kind == "disable":
+                    # Simulate the first and last load alone, since the held output makes the delay independent of it
+                    ends = [loads[0], loads[-1]]
+                    works.append(
+                        ArcWork(cell, arc, list(slews), ends, (centre[0], loads[0]), offset=offset, index_loads=list(loads))
+                    )
+                    continue
                 works.append(ArcWork(cell, arc, list(slews), list(loads), centre, offset=offset))
         print(f"characterize: {len(cells)} cells, {len(works)} arcs, {self.flavour}, {self.corner}", flush=True)
 
@@ -661,6 +652,9 @@ class Characterizer:
                     flush=True,
                 )
 
+        # Judge each disable arc against the kit's tables and a second simulation
+        self.judge_disable(works)
+
         # Leave out cells that cannot be modelled
         self.left_out = {}
         for cell in cells:
@@ -669,6 +663,51 @@ class Characterizer:
                 self.left_out[cell.name] = problem
                 print(f"characterize: {cell.name} left out of the library: {problem}", flush=True)
         return works
+
+    def judge_disable(self, works: list[ArcWork]) -> None:
+        """Reject a disable arc whose delay depends on the load, and leave out one that misses the kit median or the second simulation.
+
+        An arc left out keeps its tables in the record, since its deck gives the
+        enable pin's rise capacitance, but no library writes its group.
+        """
+        planned = []
+        for work in works:
+            if work.arc.kind != "disable" or work.rejected:
+                continue
+            problem = disable_load_dependence(work)
+            if problem:
+                work.rejected = problem
+                print(f"characterize: {work.label} rejected: {problem}", flush=True)
+                continue
+            tables = self.tables(work, 0)
+            reference = self.kit.reference_tables(
+                work.cell.name, self.corner, work.arc.related_pin, work.arc.output, work.arc.timing_type
+            )
+            medians = disable.kit_medians(tables, reference)
+            point = disable.Point(work.slews[len(work.slews) // 2], work.index_loads[0], work.offset)
+            sides = [{pin: sides[pin] for pin in sorted(sides)} for sides in work.arc.edges]
+            planned.append((work, disable.plan(
+                self.kit, self.corner, self.flavour, work.cell, work.arc.related_pin, work.arc.output, point, sides,
+                disable.stored_delays(tables, point), medians,
+            )))
+        if not planned:
+            return
+
+        # Run the second simulations and leave out each arc that misses
+        print(f"characterize: {len(planned)} disable checks", flush=True)
+        verdicts = disable.run([found for _, found in planned], self.runner, self.header.voltage)
+        for (work, found), verdict in zip(planned, verdicts):
+            figures = ", ".join(
+                f"{edge.table} {edge.stored_ps:.3f} ps against {edge.second_ps:.3f} ps" for edge in verdict.edges
+            )
+            print(
+                f"characterize: {work.label} median error against the kit {verdict.medians['cell_rise']:.1f} % on cell_rise, "
+                f"{verdict.medians['cell_fall']:.1f} % on cell_fall; second simulation at {found.point.slew_ns:g} ns: {figures}",
+                flush=True,
+            )
+            if not verdict.passed:
+                work.left_out = verdict.reason()
+                print(f"characterize: {work.label} {work.left_out}", flush=True)
 
     def unmodelled(self, cell: Cell, works: list[ArcWork]) -> str:
         """Say why a cell cannot be modelled, or give an empty text: every pin needs a rise and a fall capacitance."""
@@ -702,9 +741,12 @@ class Characterizer:
     def tables(self, work: ArcWork, state: int, condition: str = "fresh") -> dict[str, Table]:
         """Form the tables of one state from the first and second edges."""
         slews = np.array(work.slews)
-        loads = np.array(work.loads)
+        loads = np.array(work.index_loads or work.loads)
 
+        # Write a delay simulated at its first load alone at every index
         def grid(quantity):
+            if work.index_loads:
+                return np.array([[work.value(s, work.loads[0], state, condition, quantity)] * len(loads) for s in work.slews])
             return np.array([[work.value(s, l, state, condition, quantity) for l in work.loads] for s in work.slews])
 
         kinds = table_kinds(work.arc.states[state].sense, work.arc.timing_type)
@@ -717,7 +759,8 @@ class Characterizer:
         tables and the capacitance point's rise and fall capacitance in every
         condition. A three-state output keeps its own capacitance, which its
         load index holds. Cells left out of the library and rejected arcs are
-        not written.
+        not written. A disable arc left out of every library keeps its tables,
+        which give its input's capacitance, and says why under left_out.
         """
         cells = []
         for cell_name in dict.fromkeys(w.cell.name for w in works):
@@ -747,7 +790,7 @@ class Characterizer:
                     "timing_type": work.arc.timing_type,
                     "timing_sense": work.arc.timing_sense,
                     "slews": work.slews,
-                    "loads": work.loads,
+                    "loads": work.index_loads or work.loads,
                     "centre": list(work.centre),
                     "simulated": sorted([list(point) for point in work.points]),
                     "note": work.note,
@@ -755,6 +798,8 @@ class Characterizer:
                 }
                 if work.arc.edges:
                     entry["edge_sides"] = [dict(sides) for sides in work.arc.edges]
+                if work.left_out:
+                    entry["left_out"] = work.left_out
                 arcs.append(entry)
             outputs = []
             for output in cell.outputs:

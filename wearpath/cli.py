@@ -159,9 +159,9 @@ def characterize(args: argparse.Namespace) -> int:
         for model in models:
             write_library(outputs.path(folder / "cells" / f"{model.name}.lib"), name, characterizer.header, [model], command)
 
-        # List rejected arcs in the pending list's form
+        # List rejected arcs and arcs left out of the library in the pending list's form
         outputs.path(listing).write_text(
-            "".join(f"arc:{w.cell.name}/{w.arc.label}  {w.rejected}\n" for w in rejected)
+            "".join(f"arc:{w.cell.name}/{w.arc.label}  {w.rejected or w.left_out}\n" for w in works if w.rejected or w.left_out)
         )
 
         # Summarise the grids
@@ -172,7 +172,8 @@ def characterize(args: argparse.Namespace) -> int:
         outputs.commit()
 
     print(f"characterize: wrote {folder / (name + '.lib')} with {len(models)} cells", flush=True)
-    print(f"characterize: {len(rejected)} arcs rejected, listed in {listing}", flush=True)
+    left = [w for w in works if w.left_out and not w.rejected]
+    print(f"characterize: {len(rejected)} arcs rejected and {len(left)} left out of the library, listed in {listing}", flush=True)
     print(f"characterize: {time.monotonic() - started:.0f} s", flush=True)
     return 0
 

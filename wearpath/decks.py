@@ -44,12 +44,13 @@ START_SECONDS = 20e-12
 HOLD_UNTIL_SECONDS = 5e-12
 RELEASE_SECONDS = 10e-12
 
-# Pull a disabled output through this resistance to the rail opposite to its driven level, in ohm.
-# The weak hvt stack holds Z at 1.03 V and 0.25 V against 10 kOhm, so the pull is ten times that.
-PULL_OHMS = 100e3
-
-# End a disable delay where the driving stack's current falls to this share of its value before the edge
-STACK_SHARE = 0.1
+# Hold a disabled output this share of the swing away from the level that it was driven to, and
+# end its disable delay where the current into it falls for good to this share of its value before
+# the edge. Both are conventions that the kit does not state. They were chosen among shares of 1, 5
+# and 10 % and held levels of 5, 10 and 20 % by their median error against the kit's disable tables
+# (Method, section Disable delay).
+DISABLE_HELD_SHARE = 0.2
+DISABLE_CURRENT_SHARE = 0.05
 
 # Step a disable edge by this many steps over its input ramp, times the step divisor over its default
 DISABLE_RAMP_STEPS = 200
@@ -130,9 +131,9 @@ class ArcDeck:
     edge_sides: list[dict[str, int]] = field(default_factory=list)
     # Take this capacitance in pF off every load, where the index holds the output's own capacitance
     load_offset: float = 0.0
-    # Give the driving stack's rail fingers of each edge, in a disable deck, as (current vector, inner node's
-    # voltage vector, voltage across the channel from the rail's side)
-    stack_currents: list[list[tuple[str, str, str]]] = field(default_factory=list)
+    # Hold a disabled output this share of the swing from its driven level, and end the delay at this share of the current
+    held_share: float = DISABLE_HELD_SHARE
+    current_share: float = DISABLE_CURRENT_SHARE
 
     def entries(self) -> list[tuple[int, tuple[float, float]]]:
         """List (condition index, point) in the deck's run order, condition by condition."""
@@ -324,8 +325,11 @@ def render_disable(deck: ArcDeck) -> str:
         raise ValueError(f"disable deck {deck.cell_name} {deck.related_pin} has no points")
     if len(deck.states) != 1:
         raise ValueError(f"disable deck {deck.cell_name} {deck.related_pin} needs one state, not {len(deck.states)}")
-    if len(deck.stack_currents) != 2 or not all(deck.stack_currents):
-        raise ValueError(f"disable deck {deck.cell_name} {deck.related_pin} names no stack current for an edge")
+    if not 0.0 < deck.held_share < 0.5 or not 0.0 < deck.current_share < 1.0:
+        raise ValueError(
+            f"disable deck {deck.cell_name} {deck.related_pin} holds the output at {deck.held_share:g} of the swing and "
+            f"ends at {deck.current_share:g} of the current, not within (0, 0.5) and (0, 1)"
+        )
     if deck.charge_point is not None and any((c, deck.charge_point) not in entries for c in range(len(deck.conditions))):
         raise ValueError(
             f"disable deck {deck.cell_name} {deck.related_pin} lacks its charge point {deck.charge_point} in some condition"
@@ -337,10 +341,8 @@ def render_disable(deck: ArcDeck) -> str:
     return template.render(
         **bench_fields(deck),
         points=points,
-        stack_currents=deck.stack_currents,
-        all_currents=sorted({vector for terms in deck.stack_currents for term in terms for vector in term[:2]}),
-        stack_share=f"{STACK_SHARE:g}",
-        pull_ohms=f"{PULL_OHMS:g}",
+        held={"first": f"{deck.held_share * deck.vdd:.6g}", "second": f"{(1.0 - deck.held_share) * deck.vdd:.6g}"},
+        current_share=f"{deck.current_share:g}",
         load_offset=f"{deck.load_offset * 1e-12:.6g}",
         ramp_steps=f"{DISABLE_RAMP_STEPS * deck.step_divisor / STEP_DIVISOR:g}",
         tail=f"{DISABLE_TAIL_SECONDS:.6g}",

@@ -516,10 +516,8 @@ class Kit:
         height = _number(size.group(2), f"SIZE height of {full} in {self.lef}")
         return round(width * height, 4)
 
-    def _read_cell(self, full: str, base: str, corner: str) -> Cell:
-        """Read a cell from the SPICE, the corner's Liberty and the LEF."""
-        ports, transistors = self._subcircuit(full)
-        _, _, templates = self._header(corner)
+    def _cell_group(self, full: str, corner: str) -> Group:
+        """Parse one cell's group of the corner's Liberty."""
         text = self._liberty(corner)
         path = self.liberty_path(corner)
 
@@ -531,7 +529,65 @@ class Kit:
             raise KitError(f"cell {full} is not in {path}")
         end = _group_end(text, opening.start(), f"cell {full} in {path}")
         library = _parse("library (cell) {\n" + text[opening.start() : end] + "\n}\n", f"cell {full} in {path}")
-        group = library.get_group("cell")
+        return library.get_group("cell")
+
+    def reference_tables(self, name: str, corner: str, related_pin: str, output: str, timing_type: str) -> dict[str, tuple]:
+        """Read the kit's delay tables of one timing group, to compare with, as (slews, loads, values) in ns and pF.
+
+        Nothing read here is written into a library. The group must be the one
+        of its pin pair and type without when, and each table must fill its
+        two axes.
+        """
+        full, _ = self._names(name)
+        path = self.liberty_path(corner)
+        group = self._cell_group(full, corner)
+        _, _, templates = self._header(corner)
+        where = f"{full} {related_pin} to {output} {timing_type} in {path}"
+
+        # Find the one group of the pin pair and type
+        found = []
+        for pin in group.get_groups("pin"):
+            if _plain(pin.args[0]) != output:
+                continue
+            for timing in pin.get_groups("timing"):
+                related = timing.get_attribute("related_pin")
+                kind = timing.get_attribute("timing_type")
+                if related is None or _plain(related) != related_pin or _plain(kind or "combinational") != timing_type:
+                    continue
+                if timing.get_attribute("when") is None:
+                    found.append(timing)
+        if len(found) != 1:
+            raise KitError(f"{where}: {len(found)} timing groups without when, not one")
+
+        # Read each delay table on its template's axes
+        tables = {}
+        for kind in ("cell_rise", "cell_fall"):
+            tables_of_kind = [table for table in found[0].groups if table.group_name == kind]
+            if len(tables_of_kind) != 1:
+                raise KitError(f"{where} has {len(tables_of_kind)} {kind} tables, not one")
+            table = tables_of_kind[0]
+            template = _plain(table.args[0]) if table.args else ""
+            if template not in templates:
+                raise KitError(f"{where}: {kind} uses the template {template!r}, which the header does not define")
+            try:
+                axes = {
+                    templates[template][variable]: [float(v) for v in table.get_array(index).ravel()]
+                    for index, variable in (("index_1", "variable_1"), ("index_2", "variable_2"))
+                }
+                values = [[float(v) for v in row] for row in table.get_array("values")]
+            except Exception as error:
+                raise KitError(f"{where}: {kind} does not parse ({error})") from error
+            if set(axes) != {SLEW_VARIABLE, LOAD_VARIABLE}:
+                raise KitError(f"{where}: {kind} is indexed by {', '.join(axes)}, not {SLEW_VARIABLE} and {LOAD_VARIABLE}")
+            tables[kind] = (axes[SLEW_VARIABLE], axes[LOAD_VARIABLE], values)
+        return tables
+
+    def _read_cell(self, full: str, base: str, corner: str) -> Cell:
+        """Read a cell from the SPICE, the corner's Liberty and the LEF."""
+        ports, transistors = self._subcircuit(full)
+        _, _, templates = self._header(corner)
+        path = self.liberty_path(corner)
+        group = self._cell_group(full, corner)
         if any(g.group_name in ("bus", "bundle") for g in group.groups):
             raise KitError(f"cell {full} in {path} has bus or bundle pins, which are not read")
 

@@ -100,6 +100,8 @@ class Cell:
     inputs: list[str]
     outputs: dict[str, list[str]]
     enables: dict[str, tuple[str, int]] = field(default_factory=dict)
+    # Name the three-state outputs that carry a three_state_disable group
+    disables: set[str] = field(default_factory=set)
 
 
 @dataclass
@@ -213,6 +215,7 @@ def read_library(parsed) -> Library:
         inputs: list[str] = []
         functions: dict[str, str] = {}
         three_states: dict[str, str] = {}
+        disables: set[str] = set()
         for pin in group.get_groups("pin"):
             direction = attribute(pin, "direction")
             for argument in pin.args:
@@ -230,6 +233,9 @@ def read_library(parsed) -> Library:
                     if three_state is not None:
                         three_states[pin_name] = three_state
                         library.three_state.add(name)
+                    if any(str(attribute(timing, "timing_type") or "").startswith("three_state_disable")
+                           for timing in pin.get_groups("timing")):
+                        disables.add(pin_name)
                 else:
                     problems.append(f"{name}/{pin_name} has direction {direction}, which the check does not cover")
         if not functions and not problems:
@@ -261,7 +267,7 @@ def read_library(parsed) -> Library:
         if problems:
             library.problems += problems
         else:
-            library.cells.append(Cell(name, inputs, outputs, enables))
+            library.cells.append(Cell(name, inputs, outputs, enables, disables))
     return library
 
 
@@ -334,8 +340,8 @@ def output_checks(cell: Cell, output: str, feeding: list[str], instance: str) ->
 
     Each data pin of a three-state output is asked for with the enable held driving, as
     its when condition states, and again held off, where OpenSTA must find no path. The
-    enable pin is asked for from its driving edge (three_state_enable) and from its other
-    edge (three_state_disable).
+    enable pin is asked for from its driving edge (three_state_enable), and from its other
+    edge (three_state_disable) where the library writes a disable group.
     """
     if output not in cell.enables:
         return [PinCheck(cell.name, pin, output, instance) for pin in feeding]
@@ -351,7 +357,8 @@ def output_checks(cell: Cell, output: str, feeding: list[str], instance: str) ->
 
     # Ask for the enable pin from each edge
     checks.append(PinCheck(cell.name, enable, output, instance, ENABLE, driving))
-    checks.append(PinCheck(cell.name, enable, output, instance, DISABLE, releasing))
+    if output in cell.disables:
+        checks.append(PinCheck(cell.name, enable, output, instance, DISABLE, releasing))
     return checks
 
 

@@ -15,10 +15,6 @@ ACCURACY_CHECKS = ("arcs", "reference")
 MEASURED_CHECKS = ("vth:", "sensitivity:", "disable:", "paths:", "spread:")
 UNBUILT = "not built yet"
 
-# A disable arc whose stack-current delay and second simulation disagree stands with the measured
-# disagreement, in the words that the disable check gives it, since the two criteria measure different things.
-DISABLE_DISAGREEMENT = "the stack-current delay and the pull's 10 % point"
-
 SEPARATOR = re.compile(r"\s{2,}")
 WILDCARD = re.compile(r"[*?\[\]]")
 
@@ -74,8 +70,6 @@ def accuracy_problems(rows: list[tuple[str, str]]) -> list[str]:
             continue
         if len(fields) > 1 and fields[1].lower() in ACCURACY_CHECKS:
             problems.append(f"row {key} names the accuracy check '{fields[1]}'")
-        elif key.startswith("disable:") and reason.startswith(DISABLE_DISAGREEMENT):
-            continue
         elif key.startswith(MEASURED_CHECKS) and not reason.startswith(UNBUILT):
             problems.append(f"row {key} holds a measured check open for '{reason}', not as '{UNBUILT}'")
     return problems

@@ -186,6 +186,9 @@ class SensitivityCheck:
         pending = []
         for cell_record in self.record["cells"]:
             for arc_record in cell_record["arcs"]:
+                # Skip an arc that no library writes
+                if arc_record.get("left_out"):
+                    continue
                 work = self.work(cell_record, arc_record)
                 points = check_points(arc_record)
                 deck = self.characterizer.deck(work, points, self.conditions, step_divisor=STEP_DIVISOR)
@@ -312,7 +315,7 @@ def table_rows(record: dict, excluded: set[str]) -> dict[str, list[list[str]]]:
     for cell in record["cells"]:
         rows = found.setdefault(cell["name"], [])
         for arc in cell["arcs"]:
-            if f"{cell['name']}/{ageing.arc_label(arc)}" in excluded:
+            if f"{cell['name']}/{ageing.arc_label(arc)}" in excluded or arc.get("left_out"):
                 continue
             for index, state in enumerate(arc["states"]):
                 for kind in state["tables"][ageing.FRESH]:
