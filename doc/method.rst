@@ -454,7 +454,20 @@ The A to Z arc exists only while Z is enabled, so its group carries the enable c
 
 Z's own capacitance is the charge drawn from a source that ramps Z while TE_B holds it off, divided by the supply, the largest over A's two levels and both edges, at the middle slew and in each of the three conditions (deck ``decks/output_capacitance.sp.j2``). It is 3.1751 fF fresh in the CI run on commit 133e9a3, where the kit writes 2.754 fF. The pin carries it as ``capacitance``, and an aged library ages it as it ages an input pin. ``signoff`` does not simulate an output's capacitance, so ``tests/test_output_capacitance.py`` checks it by a second simulation that charges Z by a constant 1 uA from each rail, with A at both levels, and takes the current times the time to cross the swing. The largest of the four, 3.1711 fF with A high and Z rising, lies within the test's 2 % of the stored value.
 
-OpenSTA adds a driver's own pin capacitance to the net that it drives, so the kit's Z tables index the whole net, their load index being that of their power tables plus Z's capacitance. wearpath follows the kit. The load index of every Z table starts 0.5 fF above Z's capacitance, and each deck loads Z by the index less that capacitance. ``tests/test_index_load.py`` holds OpenSTA's load of an ebufn_2 driver equal to the external load plus Z's capacitance, at the first and the heaviest index.
+OpenSTA adds a driver's own pin capacitance to the net that it drives, so the kit's Z tables index the whole net, their load index being that of their power tables plus Z's capacitance. wearpath follows the kit. The load index of every Z table starts 0.5 fF above Z's capacitance, and each deck loads Z by the index less that capacitance.
+
+Each age's Z tables index the net with that age's own Z capacitance. The external loads stay those of the fresh grid, and each aged index point is the fresh one less the fresh Z capacitance plus the aged one. OpenSTA adds the written capacitance to your external load, so it looks every aged table up at the load that its deck simulated. The fresh library keeps its index. OpenSTA holds ``max_capacitance`` against the same whole net (an external 124 fF on the fresh library came out as 127.175 fF against 125 fF), so Z's limit moves with the index too. Every age then flags a net at an external 121.825 fF, 3.2 fF short of the heaviest external load that the tables simulated, as the kit's limit also falls short by its Z capacitance. A derate of a Z table pairs the fresh and aged values at one external load, and its load column gives the fresh index. On the hvt tables with SHA-256 ``dcef40b00e0c`` and the test stress file at 10 years, the age stage writes these.
+
+=======  ============  ==================
+age      Z (fF)        first index (fF)
+=======  ============  ==================
+fresh    3.17514       3.675
+nbti     3.10543       3.60529
+pbti     3.17513       3.67499
+bti      3.10542       3.60528
+=======  ============  ==================
+
+``tests/test_index_load.py`` sets the external load of the first and the heaviest index point on an ebufn_2 driver in each of the four libraries, as the writer writes them and as the build holds them. It holds OpenSTA's load equal to the external load plus that library's Z capacitance and to the written index point, and the limit to the same external load at every age.
 
 The enable deck holds Z at the rail opposite to where it goes through the operating point and lets it go 10 ps before the edge, as ``signoff`` starts an enabled output. The hold is a conductance of v(hold) siemens, so it draws no current once released. TE_B's fall capacitance comes from the enable deck and its rise capacitance from the disable deck. A rejected disable arc therefore takes TE_B's rise capacitance with it and leaves the cell out of the library, the one case in which a failed measurement rejects more than its arc.
 
@@ -485,7 +498,7 @@ The two criteria measure different things. The stack-current delay ends when the
 Signoff's load of Z tables
 --------------------------
 
-``signoff`` loads each Z table at its index as the external load, so its runs count Z's capacitance twice and its ebufn_2 items miss. Those items stand under ``tool:`` rows of the pending list that say what was seen. ``python -m wearpath.index_load`` (``make index-load``) stands in for them. It reads every failed arcs item of a three-state cell in both of signoff's reports, simulates that point with the item's edge, state and age at the index less Z's capacitance, in a deck four times finer than the grid's, and holds the table's own bilinear value to that run within 5 % or 2 ps. It fails on a miss of the project's own, on a missed item that no ``tool:`` row covers, on a ``tool:`` arcs row for a cell with no three-state output, and on a report that it cannot read. In the CI run on commit 133e9a3 all 49 missed items, 9 fresh and 40 aged, stood, the worst at 0.22 of its bound. The check's decks come from the characteriser's own template, so ``tests/test_index_load_check.py`` also simulates A to Z in a deck written by hand, at the middle slew and the lightest index with a capacitor of the index less Z's capacitance. In a pytest run on the tables of that CI run (SHA-256 ``ec1a4a787cce``) the table gave 127.140 ps and the hand deck 127.137 ps at 0.2823 ns and 3.675 fF, against a bound of 1 % or 0.5 ps.
+``signoff`` loads each Z table at its index as the external load, so its runs count Z's capacitance twice and its ebufn_2 items miss. Those items stand under ``tool:`` rows of the pending list that say what was seen. ``python -m wearpath.index_load`` (``make index-load``) stands in for them. It reads every failed arcs item of a three-state cell in both of signoff's reports, simulates that point with the item's edge, state and age at the index less that age's Z capacitance, in a deck four times finer than the grid's, and holds the table's own bilinear value to that run within 5 % or 2 ps. It fails on a miss of the project's own, on a missed item that no ``tool:`` row covers, on a ``tool:`` arcs row for a cell with no three-state output, and on a report that it cannot read. In the CI run on commit 133e9a3 all 49 missed items, 9 fresh and 40 aged, stood, the worst at 0.22 of its bound. The check's decks come from the characteriser's own template, so ``tests/test_index_load_check.py`` also simulates A to Z in a deck written by hand, at the middle slew and the lightest index with a capacitor of the index less Z's capacitance. In a pytest run on the tables of that CI run (SHA-256 ``ec1a4a787cce``) the table gave 127.140 ps and the hand deck 127.137 ps at 0.2823 ns and 3.675 fF, against a bound of 1 % or 0.5 ps.
 
 Sensitivity tables
 ------------------
@@ -589,7 +602,7 @@ Before the changes of section Crossings the stored alpha of buf_8's rise_transit
 Liberty header
 --------------
 
-The header of the written library is copied value for value from the kit's header of the corner, read with liberty-parser. It covers the delay model, the units, the thresholds, the slew derate, the ``nom_`` values, the default operating conditions, ``capacitive_load_unit``, ``voltage_map`` and the ``operating_conditions`` group. A test compares every written header attribute with the kit's. Cell areas come from the kit's LEF, and each output's ``max_capacitance`` is the top of the cell's load range.
+The header of the written library is copied value for value from the kit's header of the corner, read with liberty-parser. It covers the delay model, the units, the thresholds, the slew derate, the ``nom_`` values, the default operating conditions, ``capacitive_load_unit``, ``voltage_map`` and the ``operating_conditions`` group. A test compares every written header attribute with the kit's. Cell areas come from the kit's LEF, and each plain output's ``max_capacitance`` is the top of the cell's load range (section Three-state outputs gives Z's).
 
 Rules for parts not built yet
 -----------------------------

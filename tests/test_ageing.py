@@ -169,6 +169,21 @@ def test_aged_entry_is_fresh_plus_alpha_mu_n_plus_beta_mu_p():
     assert written == pytest.approx(expected, abs=1e-12)
 
 
+def test_plain_output_index_stays_at_every_age():
+    print("model the made-up gate, a plain output, fresh and aged")
+    record = made_up_record()
+    cell = record["cells"][0]
+    for shifts in (Shifts(0.0, 0.0), Shifts(13.3, 40.0), Shifts(0.0, 40.0)):
+        moves = [ageing.index_move(record, cell, arc, shifts) for arc in cell["arcs"]]
+        model, = ageing.cell_models(record, shifts)
+        pin, = model.outputs
+        tables = [getattr(group, kind) for group in pin.timing for kind in TABLE_KINDS]
+        print(f"  ({shifts.nmos_mv}, {shifts.pmos_mv}) mV: moves {moves}, {len(tables)} tables")
+        assert moves == [0.0, 0.0]
+        assert all(np.array_equal(table.loads, LOADS) for table in tables)
+        assert (pin.capacitance, pin.max_capacitance) == (0.0, 0.18)
+
+
 def test_age_shifts_follow_the_stress_law(tmp_path):
     print("read the polarity models and a stress file of a t^n laws")
     record = made_up_record()

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import json
+import math
 import re
 import shutil
 import subprocess
@@ -14,11 +15,20 @@ import pytest
 from liberty.parser import parse_liberty
 
 from wearpath import ageing
+from wearpath.kit import Kit
+from wearpath.liberty import SIGNIFICANT_DIGITS, write_library
+from wearpath.stress import parse_lifetime, read_stress
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_025C_1v80"
 LIBRARY = ROOT / "build" / "lib" / "fresh" / CORNER / "wearpath_hvt.lib"
 RECORD = ROOT / "build" / "tables" / CORNER / "hvt.json"
+
+# Age by the stress file and lifetime that the CI build ages by
+STRESS = ROOT / "tests" / "cases" / "stress_test.toml"
+LIFETIME = "10y"
+AGES = (ageing.FRESH, *ageing.AGES)
+GENERATOR = "wearpath age (three-state driver load tests)"
 
 # Print capacitances with this many decimals in pF
 DIGITS = 9
@@ -33,11 +43,22 @@ DELAY_EDGE = re.compile(r"(\S+) ([\^v]) -> (\S+) (\^|v|0Z|1Z|Z0|Z1)\Z")
 TOTAL = re.compile(r"\|\s+total_output_net_capacitance = (\S+)\Z")
 DRIVER = re.compile(r"(\S+) tristate \((\S+)\) (\S+)\Z")
 NUMBER = re.compile(r"[0-9][0-9.eE+-]*")
+LIMIT = re.compile(r"max capacitance\s+(\S+)\Z")
+NET = re.compile(r"capacitance\s+(\S+)\Z")
+SLACK = re.compile(r"Slack\s+(\S+) \((MET|VIOLATED)\)\Z")
+
+# Set the load this far either side of a limit in pF, far above OpenSTA's float steps there
+ASIDE_PF = 1e-6
 
 
 def half_step(text: str) -> float:
     """Give half a unit of the last digit of a written number."""
     return float(Decimal(1).scaleb(Decimal(text).as_tuple().exponent)) / 2
+
+
+def written_rounding(value: float) -> float:
+    """Give half a unit of the last digit that the library writer keeps of a number."""
+    return 0.5 * 10.0 ** (math.floor(math.log10(abs(value))) - SIGNIFICANT_DIGITS + 1)
 
 
 def three_state_output(record: dict, where: Path) -> tuple[dict, dict, list[dict]]:
@@ -50,8 +71,8 @@ def three_state_output(record: dict, where: Path) -> tuple[dict, dict, list[dict
     raise AssertionError(f"{where} holds no three-state cell")
 
 
-def library_output(library: Path, cell_name: str, output: str) -> tuple[str, list[str]]:
-    """Give the written capacitance of a cell's output and the first load index point of each of its tables."""
+def library_output(library: Path, cell_name: str, output: str) -> tuple[str, list[list[str]], str]:
+    """Give the written capacitance of a cell's output, the load index of each of its tables and its max_capacitance."""
     parsed = parse_liberty(library.read_text())
     cells = [group for group in parsed.get_groups("cell") if str(group.args[0]).strip('"') == cell_name]
     assert len(cells) == 1, f"{library} holds {len(cells)} cells {cell_name}"
@@ -62,16 +83,20 @@ def library_output(library: Path, cell_name: str, output: str) -> tuple[str, lis
     capacitance = pin.get("capacitance")
     assert capacitance is not None, f"{cell_name}/{output} has no capacitance in {library}"
 
-    # Take the first load point of every table with an index
-    firsts = []
+    # Read the limit
+    limit = pin.get("max_capacitance")
+    assert limit is not None, f"{cell_name}/{output} has no max_capacitance in {library}"
+
+    # Take the load index of every table with an index
+    indexes = []
     for timing in pin.get_groups("timing"):
         for kind in TABLE_KINDS:
             for table in timing.get_groups(kind):
                 index = table.get("index_2")
                 if index is not None:
-                    firsts.append(NUMBER.findall(str(index))[0])
-    assert firsts, f"{cell_name}/{output} has no table with a load index in {library}"
-    return str(capacitance), firsts
+                    indexes.append(NUMBER.findall(str(index)))
+    assert indexes, f"{cell_name}/{output} has no table with a load index in {library}"
+    return str(capacitance), indexes, str(limit)
 
 
 def netlist(cell: dict, output: str) -> str:
@@ -139,6 +164,42 @@ def loads_in_sta(
     return totals[0], float(drivers[0].group(3)), delay_loads
 
 
+def limit_in_sta(folder: Path, library: Path, cell: dict, output: str, external: float) -> tuple[float, float, str]:
+    """Set an external load on the driven port and give OpenSTA's max_capacitance check of the driver.
+
+    That is the limit, the capacitance that OpenSTA holds against it and the verdict.
+    """
+    (folder / "one.v").write_text(netlist(cell, output))
+    (folder / "limit.tcl").write_text(
+        f"read_liberty {{{library}}}\n"
+        "read_verilog one.v\n"
+        "link_design one\n"
+        f"set_load {external!r} [get_ports {output.lower()}]\n"
+        f"report_check_types -max_capacitance -verbose -digits {DIGITS}\n"
+    )
+
+    # Run OpenSTA
+    sta = shutil.which("sta")
+    assert sta, "sta is not on PATH"
+    run = subprocess.run(
+        [sta, "-no_init", "-no_splash", "-exit", "limit.tcl"], cwd=folder, capture_output=True, text=True
+    )
+    (folder / "limit.log").write_text(run.stdout + run.stderr)
+    assert run.returncode == 0, f"sta ended with {run.returncode}, see {folder / 'limit.log'}"
+    problems = [line for line in (run.stdout + run.stderr).splitlines() if line.startswith(("Warning", "Error"))]
+    assert not problems, problems
+
+    # Read the one pin's limit, capacitance and verdict
+    lines = [line.strip() for line in run.stdout.splitlines()]
+    pins = [line for line in lines if line.startswith("Pin ")]
+    assert len(pins) == 1 and pins[0].startswith(f"Pin driver/{output} "), f"the check names the pins {pins}"
+    limits = [float(found.group(1)) for found in map(LIMIT.match, lines) if found]
+    nets = [float(found.group(1)) for found in map(NET.match, lines) if found]
+    slacks = [found.group(2) for found in map(SLACK.match, lines) if found]
+    assert len(limits) == len(nets) == len(slacks) == 1, f"the check gave {limits}, {nets} and {slacks}"
+    return limits[0], nets[0], slacks[0]
+
+
 @cache
 def read_driver(record_path: Path = RECORD, library: Path = LIBRARY) -> tuple[dict, dict, list[dict], str, list[str]]:
     """Read the three-state cell from the record and the library, failing when either is missing."""
@@ -152,7 +213,8 @@ def read_driver(record_path: Path = RECORD, library: Path = LIBRARY) -> tuple[di
     print(f"  {cell['name']}/{output['name']}, load_offset {output['load_offset']} pF, {len(arcs)} arcs", flush=True)
 
     print(f"read {library}", flush=True)
-    capacitance, firsts = library_output(library, cell["name"], output["name"])
+    capacitance, indexes, _ = library_output(library, cell["name"], output["name"])
+    firsts = [index[0] for index in indexes]
     print(f"  written capacitance {capacitance} pF, {len(firsts)} tables with a load index", flush=True)
     return cell, output, arcs, capacitance, firsts
 
@@ -186,8 +248,8 @@ def load_problems(
             if abs(value - expected) > allowance(expected):
                 problems.append(f"{edge} looks up {value:.9f} pF, expected {expected:.9f} pF")
 
-    # Hold the load to the index, within the written capacitance's rounding
-    if abs(total - index) > half_step(capacitance) + allowance(expected):
+    # Hold the load to the index, within the written capacitance's and index's rounding
+    if abs(total - index) > half_step(capacitance) + written_rounding(index) + allowance(expected):
         problems.append(f"the net total is {total:.9f} pF, but the index is {index} pF")
     return problems
 
@@ -284,6 +346,97 @@ def test_load_limits():
     fewer = {edge: {expected} for edge in edges if not edge.endswith("0Z")}
     found = load_problems(expected, float(capacitance), fewer, external, capacitance, index)
     assert found == ["report_dcalc lacks the edges 0Z"]
-    shifted = index + half_step(capacitance) + 1.1 * step
+    shifted = index + half_step(capacitance) + written_rounding(index) + 1.1 * step
     found = load_problems(expected, float(capacitance), loads(expected), external, capacitance, shifted)
     assert found == [f"the net total is {expected:.9f} pF, but the index is {shifted} pF"]
+
+    print("fail an aged index that was not moved by the change of Z's capacitance", flush=True)
+    aged = "0.00310543"
+    external = index - 0.0031751444
+    expected = external + float(aged)
+    found = load_problems(expected, float(aged), loads(expected), external, aged, index)
+    assert found == [f"the net total is {expected:.9f} pF, but the index is {index} pF"]
+    moved = index - 0.0031751444 + 0.0031054311
+    assert load_problems(expected, float(aged), loads(expected), external, aged, moved) == []
+
+
+def test_written_rounding():
+    print("give half a unit of the sixth significant digit", flush=True)
+    assert written_rounding(0.00360543) == pytest.approx(5e-9, rel=1e-12)
+    assert written_rounding(0.128130) == pytest.approx(5e-7, rel=1e-12)
+    assert written_rounding(0.0999999) == pytest.approx(5e-8, rel=1e-12)
+
+
+@pytest.fixture(scope="module")
+def written_libraries(tmp_path_factory) -> dict[str, Path]:
+    """Write the three-state cell alone at every age with the library writer, from the build's tables."""
+    cell = read_driver()[0]
+    record, _ = ageing.read_tables(RECORD)
+    header = Kit().header(CORNER)
+    stress, seconds = read_stress(STRESS), parse_lifetime(LIFETIME)
+    models = ageing.polarity_models(record)
+    folder = tmp_path_factory.mktemp("ages")
+    found = {}
+    for age in AGES:
+        shifts = ageing.Shifts(0.0, 0.0)
+        if age != ageing.FRESH:
+            shifts = ageing.age_shifts(age, models, stress, seconds, header.voltage * 1000.0)
+        path = folder / f"{age}.lib"
+        write_library(path, "wearpath_hvt", header, ageing.cell_models(record, shifts, {cell["name"]}), GENERATOR)
+        print(f"wrote {cell['name']} {age} at {shifts.nmos_mv:.4g} and {shifts.pmos_mv:.4g} mV to {path}", flush=True)
+        found[age] = path
+    return found
+
+
+def age_library(source: str, age: str, written: dict[str, Path]) -> Path:
+    """Name the library of one age, as the writer writes it in the test or as the build holds it."""
+    library = written[age] if source == "written" else ROOT / "build" / "lib" / age / CORNER / "wearpath_hvt.lib"
+    assert library.is_file(), f"{library} is missing; run the age stage first"
+    return library
+
+
+@pytest.mark.parametrize("age", AGES)
+@pytest.mark.parametrize("source", ("written", "built"))
+def test_every_age_looks_z_up_at_its_simulated_load(tmp_path, written_libraries, source, age):
+    cell, output, arcs, _, _ = read_driver()
+    library = age_library(source, age, written_libraries)
+    capacitance, indexes, _ = library_output(library, cell["name"], output["name"])
+    print(f"{source} {age} library: Z capacitance {capacitance} pF, {len(indexes)} tables", flush=True)
+
+    # Pair the first and the heaviest stored index with the written one
+    firsts = {index[0] for index in indexes}
+    assert len(firsts) == 1, f"the Z tables of {library} start at {sorted(firsts)}"
+    pairs = (
+        (arcs[0]["loads"][0], firsts.pop()),
+        (max(arc["loads"][-1] for arc in arcs), max((index[-1] for index in indexes), key=float)),
+    )
+
+    # Load Z by the external load that the decks simulated at each
+    for stored, written in pairs:
+        external = stored - output["load_offset"]
+        print(f"  stored index {stored} pF, external load {external:.9f} pF, written index {written} pF", flush=True)
+
+        # Ask OpenSTA and hold its load to the written index point
+        total, pin, delay_loads = loads_in_sta(tmp_path, library, cell, output["name"], external)
+        print(f"  sta net total {total:.9f} pF, driver pin {pin:.9f} pF", flush=True)
+        assert load_problems(total, pin, delay_loads, external, capacitance, float(written)) == []
+
+
+@pytest.mark.parametrize("age", AGES)
+@pytest.mark.parametrize("source", ("written", "built"))
+def test_every_age_limits_z_at_the_same_external_load(tmp_path, written_libraries, source, age):
+    cell, output, _, _, _ = read_driver()
+    library = age_library(source, age, written_libraries)
+    capacitance, _, limit = library_output(library, cell["name"], output["name"])
+    external = output["max_capacitance"] - output["load_offset"]
+    print(f"{source} {age} library: max_capacitance {limit} pF, Z capacitance {capacitance} pF", flush=True)
+    print(f"  fresh limit on the external load {external:.9f} pF", flush=True)
+
+    # Set the load just under and just over the fresh limit
+    for side, verdict in ((-1.0, "MET"), (1.0, "VIOLATED")):
+        load = external + side * ASIDE_PF
+        found, net, said = limit_in_sta(tmp_path, library, cell, output["name"], load)
+        print(f"  load {load:.9f} pF: sta holds {net:.9f} pF against {found:.9f} pF, {said}", flush=True)
+        assert abs(found - float(limit)) <= allowance(found)
+        assert abs(net - (load + float(capacitance))) <= allowance(net)
+        assert said == verdict

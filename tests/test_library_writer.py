@@ -16,7 +16,7 @@ from liberty.parser import parse_liberty
 from wearpath import ageing
 from wearpath.ageing import FRESH, NMOS, PMOS, Shifts, TablesError
 from wearpath.kit import Kit
-from wearpath.liberty import ScalarTable, write_library
+from wearpath.liberty import TABLE_KINDS, ScalarTable, write_library
 
 CORNER = "tt_025C_1v80"
 ROOT = Path(__file__).resolve().parent.parent
@@ -337,6 +337,92 @@ def test_output_capacitance_is_aged_as_an_input_pin_is(tmp_path):
     write_library(path, "wearpath_hvt", Kit().header(CORNER), [model], GENERATOR)
     pin = parse_liberty(path.read_text()).get_group("cell", CELL).get_group("pin", "Z")
     assert float(pin["capacitance"]) == 0.00274532
+
+
+def test_each_age_indexes_z_with_its_own_capacitance():
+    print(f"model the made-up Z tables fresh and at {SHIFTS.nmos_mv} mV NMOS, {SHIFTS.pmos_mv} mV PMOS", flush=True)
+    record = made_up_record()
+    fresh_model, = ageing.cell_models(record, Shifts(0.0, 0.0))
+    aged_model, = ageing.cell_models(record, SHIFTS)
+    fresh_pin, aged_pin = fresh_model.outputs[0], aged_model.outputs[0]
+
+    # Work out the change of Z and of every value by hand, alpha 0.02 fF and beta 0.05 fF per 50 mV
+    change = 0.00002 / 50.0 * 13.3 + 0.00005 / 50.0 * 40.0
+    assert change == pytest.approx(0.00004532, abs=1e-15)
+    steps = np.array(NMOS_STEP_NS) / 50.0 * 13.3 + np.array(PMOS_STEP_NS) / 50.0 * 40.0
+    print(f"  Z {fresh_pin.capacitance:.9g} pF fresh, {aged_pin.capacitance:.9g} pF aged", flush=True)
+    assert aged_pin.capacitance - fresh_pin.capacitance == pytest.approx(change, abs=1e-15)
+
+    # Hold the fresh index to the stored one and the aged index to it plus the change
+    tables = 0
+    for fresh_group, aged_group in zip(fresh_pin.timing, aged_pin.timing, strict=True):
+        for kind in TABLE_KINDS:
+            fresh, aged = getattr(fresh_group, kind), getattr(aged_group, kind)
+            if isinstance(fresh, ScalarTable):
+                continue
+            tables += 1
+            assert np.array_equal(fresh.loads, LOADS) and np.array_equal(fresh.slews, SLEWS)
+            assert np.array_equal(aged.slews, SLEWS)
+            assert np.allclose(aged.loads - np.array(LOADS), change, rtol=0.0, atol=1e-15)
+            assert np.allclose(aged.values - fresh.values, steps, rtol=0.0, atol=1e-15)
+    print(f"  {tables} tables, the aged index {change * 1000.0:.5f} fF above the fresh one", flush=True)
+    assert tables == 10
+
+    # Move the limit with the index
+    print(f"  max_capacitance {fresh_pin.max_capacitance:.9g} pF fresh, {aged_pin.max_capacitance:.9g} pF aged", flush=True)
+    assert fresh_pin.max_capacitance == 0.12
+    assert aged_pin.max_capacitance == pytest.approx(0.12 + change, abs=1e-15)
+
+
+def test_aged_z_lookup_lands_on_the_simulated_external_load():
+    print("look the aged A-Z cell_rise up at external loads plus the aged Z, as OpenSTA does", flush=True)
+    record = made_up_record()
+    cell = record["cells"][0]
+    arc = cell["arcs"][0]
+    own = ageing.own_capacitance(record, cell["outputs"][0], SHIFTS)
+    written = ageing.aged_tables(record, cell, arc, 0, SHIFTS)["cell_rise"]
+
+    # Build the model on the stored index, where each point's external load is its index less the offset
+    alpha, beta = ageing.sensitivities(record, cell, arc, 0, "cell_rise")
+    stored = ageing.aged_table(ageing.table(arc, arc["states"][0], FRESH, "cell_rise"), alpha, beta, SHIFTS)
+    assert len({float(value) for value in stored.values.flat}) == 9
+
+    # Check off the grid in both axes, in the first and the last interval
+    for slew in (0.05, 0.7):
+        for external in (0.004, 0.09):
+            found = written.at(slew, external + own)
+            expected = stored.at(slew, external + LOAD_OFFSET)
+            unmoved = stored.at(slew, external + own)
+            print(f"  {slew} ns, external {external} pF: written {found:.9f} ns, model {expected:.9f} ns, "
+                  f"unmoved index {unmoved:.9f} ns", flush=True)
+            assert found == pytest.approx(expected, abs=1e-12)
+            assert abs(unmoved - expected) > 1e-4
+
+
+def test_z_derate_pairs_fresh_and_aged_at_the_same_external_load():
+    print("pair every Z derate row with the fresh and aged tables written", flush=True)
+    record = made_up_record()
+    fresh_model, = ageing.cell_models(record, Shifts(0.0, 0.0))
+    aged_model, = ageing.cell_models(record, SHIFTS)
+    fresh_pin, aged_pin = fresh_model.outputs[0], aged_model.outputs[0]
+    groups = {"A-Z": 0, "TE_B-Z-enable": 1, "TE_B-Z-disable": 2}
+
+    # Find each row's point in both libraries
+    rows = ageing.derate_rows(record, SHIFTS, {CELL})
+    for row in rows:
+        fresh = getattr(fresh_pin.timing[groups[row["arc"]]], row["table"])
+        aged = getattr(aged_pin.timing[groups[row["arc"]]], row["table"])
+        i, k = SLEWS.index(row["slew_ns"]), LOADS.index(row["load_pf"])
+        assert row["fresh_ns"] == fresh.values[i, k] and row["aged_ns"] == aged.values[i, k]
+
+        # Hold both points to one external load, the load column being the fresh index
+        assert row["load_pf"] == fresh.loads[k]
+        fresh_external = fresh.loads[k] - fresh_pin.capacitance
+        aged_external = aged.loads[k] - aged_pin.capacitance
+        assert abs(aged_external - fresh_external) <= 1e-15
+        assert aged.loads[k] - row["load_pf"] > 4e-5
+    print(f"  {len(rows)} rows, each at one external load in both libraries", flush=True)
+    assert len(rows) == 90
 
 
 def test_null_capacitance_entries_leave_each_direction_to_its_own_arc(tmp_path):

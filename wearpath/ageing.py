@@ -276,12 +276,14 @@ def aged_table(fresh: Table, alpha: Table, beta: Table, shifts: Shifts) -> Table
 
 
 def aged_tables(record: dict, cell: dict, arc: dict, state_index: int, shifts: Shifts) -> dict[str, Table]:
-    """Age the four tables of one state."""
+    """Age the four tables of one state, each on its age's own load index."""
     state = arc["states"][state_index]
+    move = index_move(record, cell, arc, shifts)
     found = {}
     for kind in state["tables"][FRESH]:
         alpha, beta = sensitivities(record, cell, arc, state_index, kind)
-        found[kind] = aged_table(table(arc, state, FRESH, kind), alpha, beta, shifts)
+        aged = aged_table(table(arc, state, FRESH, kind), alpha, beta, shifts)
+        found[kind] = Table(aged.slews, aged.loads + move, aged.values)
     return found
 
 
@@ -301,6 +303,26 @@ def aged_capacitance(record: dict, state: dict, shifts: Shifts) -> tuple[float |
         figures = {name: state["capacitance"][name][edge] for name in CONDITIONS}
         found.append(None if figures[FRESH] is None else aged_figure(record, figures, shifts))
     return found[0], found[1]
+
+
+def own_capacitance(record: dict, output: dict, shifts: Shifts) -> float:
+    """Give a three-state output's own capacitance at one age, aged as an input pin is."""
+    return aged_figure(record, output["capacitance"], shifts)
+
+
+def index_move(record: dict, cell: dict, arc: dict, shifts: Shifts) -> float:
+    """Give how far an age's load index of an arc lies from the stored index, in pF.
+
+    A three-state output's tables index the whole net. Each stored point
+    simulated an external load of its index less load_offset, and OpenSTA
+    adds the written capacitance of the output to that load, so each age's
+    index is the stored one less load_offset plus that age's own capacitance.
+    A plain output's index is the external load alone and does not move.
+    """
+    output = output_record(cell, arc)
+    if "three_state" not in output:
+        return 0.0
+    return own_capacitance(record, output, shifts) - output["load_offset"]
 
 
 def arc_label(arc: dict) -> str:
@@ -378,7 +400,12 @@ def input_pins(record: dict, cell: dict, shifts: Shifts) -> list[InputPin]:
 
 
 def output_pins(record: dict, cell: dict, shifts: Shifts) -> list[OutputPin]:
-    """Give each output its aged groups, and a three-state output its aged capacitance."""
+    """Give each output its aged groups, and a three-state output its aged capacitance.
+
+    OpenSTA holds max_capacitance against the whole net, the external load
+    plus the output's own capacitance, so a three-state output's limit moves
+    with its index and stands for the same external load at every age.
+    """
     pins = []
     for output in cell["outputs"]:
         timing = []
@@ -388,9 +415,12 @@ def output_pins(record: dict, cell: dict, shifts: Shifts) -> list[OutputPin]:
         if not timing:
             raise TablesError(f"{cell['name']} output {output['name']} has no arc in the tables")
         pin = OutputPin(output["name"], output["function"], max_capacitance=output["max_capacitance"], timing=timing)
+
+        # Move a three-state output's limit with its index
         if "three_state" in output:
             pin.three_state = output["three_state"]
-            pin.capacitance = aged_figure(record, output["capacitance"], shifts)
+            pin.capacitance = own_capacitance(record, output, shifts)
+            pin.max_capacitance = output["max_capacitance"] + pin.capacitance - output["load_offset"]
         pins.append(pin)
     return pins
 
@@ -422,7 +452,13 @@ def cell_models(record: dict, shifts: Shifts, names: Iterable[str] | None = None
 
 
 def derate_rows(record: dict, shifts: Shifts, cells: set[str]) -> list[dict]:
-    """List every table point of every group of the cells named, with its fresh and aged value."""
+    """List every table point of every group of the cells named, with its fresh and aged value.
+
+    Each row pairs the fresh and aged values of one grid point, and gives the
+    fresh library's index. A three-state output's aged index lies the change
+    of the output's own capacitance away, so the row pairs the two values at
+    the same external load.
+    """
     fresh_shifts = Shifts(0.0, 0.0)
     rows = []
     for cell in record["cells"]:
