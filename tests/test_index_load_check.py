@@ -3,11 +3,14 @@
 from __future__ import annotations
 
 import json
+import re
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
 
 from wearpath import ageing, index_load
+from wearpath.characterize import Characterizer
 from wearpath.index_load import IndexLoadError, Item
 from wearpath.kit import Kit
 from wearpath.netlist import subcircuit
@@ -193,3 +196,59 @@ def test_tool_row_on_a_plain_cell_fails():
     rows = TOOL_ROWS + [("fresh:arcs:sky130_fd_sc_hd__inv_1/*", "tool: anything")]
     problems = index_load.tool_row_problems(rows, {"sky130_fd_sc_hd__ebufn_2"})
     assert problems == ["fresh:arcs:sky130_fd_sc_hd__inv_1/* is a 'tool:' row on a cell with no three-state output"]
+
+
+class KeepingRunner:
+    """Keep the decks that it is given and run none of them."""
+
+    def __init__(self):
+        self.jobs: list[Job] = []
+
+    def run(self, jobs: list[Job]) -> list[SimulationError]:
+        self.jobs += jobs
+        return [SimulationError(f"{job.label}: not run in this test") for job in jobs]
+
+
+# Give each age's shifts as the test stress file gives them at 10 years
+AGES = {
+    "fresh": ageing.Shifts(0.0, 0.0),
+    "nbti": ageing.Shifts(0.0, 40.0),
+    "pbti": ageing.Shifts(13.3, 0.0),
+    "bti": ageing.Shifts(13.3, 40.0),
+}
+
+
+@pytest.mark.parametrize("age", list(AGES))
+def test_direct_run_takes_off_the_age_s_own_z(tmp_path, age):
+    print(f"plan the direct run of an ebufn_2 A-Z item at the {age} library's first index point", flush=True)
+    record, _ = ageing.read_tables(ROOT / "build" / "tables" / BASE / "hvt.json")
+    cell = next((cell for cell in record["cells"] if cell["cell"] == "ebufn_2"), None)
+    assert cell is not None, "the tables hold no ebufn_2; run make characterize first"
+    arc = next(a for a in cell["arcs"] if ageing.arc_label(a) == "A-Z")
+    output = cell["outputs"][0]
+    shifts = AGES[age]
+
+    # Name the item at the written index point of the age, as signoff names it
+    index = float(ageing.aged_tables(record, cell, arc, 0, shifts)["cell_rise"].loads[0])
+    own = ageing.own_capacitance(record, output, shifts)
+    corner = BASE if age == "fresh" else f"{BASE}_{age}"
+    name = f"{cell['name']}/{corner}/delay/A-Z@!TE_B/rise"
+    found = Item(name, cell["name"], age, "A-Z", "!TE_B", "cell_rise", arc["slews"][0], index, 0.0)
+
+    # Plan the deck and keep it
+    runner = KeepingRunner()
+    characterizer = Characterizer(Kit(), record["flavour"], record["corner"], runner, tmp_path)
+    with pytest.raises(SimulationError, match="not run in this test"):
+        index_load.direct_runs(characterizer, record, [found], AGES)
+    job, = runner.jobs
+    offsets = re.findall(r"let external = load - (\S+)", job.text)
+    assert len(offsets) == 1, f"the deck takes {offsets} off its loads"
+
+    # Hold the deck's external load to the one the stored index simulated
+    external = index - float(offsets[0]) * 1e12
+    stored = arc["loads"][0] - output["load_offset"]
+    print(f"  index {index:.9f} pF, Z {own:.9f} pF, deck takes off {offsets[0]} F: "
+          f"external {external:.9f} pF, stored {stored:.9f} pF", flush=True)
+    rounding = float(Decimal(1).scaleb(Decimal(offsets[0]).as_tuple().exponent)) / 2 * 1e12
+    assert abs(float(offsets[0]) * 1e12 - own) <= rounding + 1e-15
+    assert abs(external - stored) <= rounding + 1e-9

@@ -207,7 +207,9 @@ def table_value(record: dict, cell: dict, arc: dict, state: int, item: Item, shi
 def direct_runs(characterizer: Characterizer, record: dict, items: list[Item], ages: dict[str, ageing.Shifts]) -> None:
     """Simulate every item at its slew and its index less the output's own capacitance, in its age's shifts.
 
-    The items of one arc and age share a deck, since loading the models costs
+    Each age's index holds that age's own capacitance of the output, so an
+    aged item's external load is its index less the aged capacitance. The
+    items of one arc and age share a deck, since loading the models costs
     more than a point's transients.
     """
     cells = three_state_cells(record)
@@ -230,8 +232,11 @@ def direct_runs(characterizer: Characterizer, record: dict, items: list[Item], a
         outputs = {output["name"]: output for output in cell["outputs"]}
         points = sorted({(item.slew_ns, item.load_pf) for item, _, _ in members})
         slews, loads = sorted({p[0] for p in points}), sorted({p[1] for p in points})
-        work = ArcWork(kit_cell, matches[0], slews, loads, (0.0, 0.0), offset=outputs[arc["output"]]["load_offset"])
         shifts = ages[age]
+
+        # Take off the capacitance that this age's library writes on the output
+        own = ageing.own_capacitance(record, outputs[arc["output"]], shifts)
+        work = ArcWork(kit_cell, matches[0], slews, loads, (0.0, 0.0), offset=own)
         condition = (age, shifts.nmos_mv / 1000.0, shifts.pmos_mv / 1000.0)
         deck = characterizer.deck(work, points, (condition,), step_divisor=STEP_DIVISOR)
         planned.append((members, work, deck, Job(f"{work.label} index load {age}", decks.render(deck), deck.row_count)))
