@@ -4,16 +4,21 @@ from __future__ import annotations
 
 import json
 import math
+import re
+from decimal import Decimal
+from pathlib import Path
 
 import pytest
 
 from wearpath import ageing, decks
-from wearpath.characterize import geometric_axis, midpoints
-from wearpath.kit import InputError
+from wearpath.characterize import Characterizer, geometric_axis, midpoints
+from wearpath.kit import InputError, Kit
 from wearpath.sensitivity import (
     COLUMNS,
+    STEP_DIVISOR,
     CheckError,
     Comparison,
+    SensitivityCheck,
     allowed,
     axis_points,
     check_points,
@@ -35,6 +40,11 @@ RESULT_KEYS = ("stress_sha256", "lifetime_s", "tables_sha256", "shifts_mv", "arc
 
 # Give each age's shifts as the test stress file gives them at 10 years
 AGES = {"nbti": ageing.Shifts(0.0, 40.0), "pbti": ageing.Shifts(13.3, 0.0), "bti": ageing.Shifts(13.3, 40.0)}
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = "tt_025C_1v80"
+RECORD = ROOT / "build" / "tables" / CORNER / "hvt.json"
+OFFSET = re.compile(r"let external = load - (\S+)")
 
 
 def comparison(simulated_ps: float, model_ps: float, pair: str = "bti", arc: str = "A-Y", cell: str = "inv_1") -> Comparison:
@@ -446,3 +456,42 @@ def test_unlisted_takes_only_an_exact_row():
     assert found == ["arc:nbti/inv_1/B-Y"]
     assert unlisted(missed, []) == ["arc:sensitivity/inv_1/A-Y", "arc:nbti/inv_1/B-Y"]
     assert unlisted({name: {} for name in missed}, []) == []
+
+
+def test_z_check_decks_load_each_age_as_its_own_index_stands_for(tmp_path):
+    print(f"build the check's decks of every Z arc from {RECORD.relative_to(ROOT)}", flush=True)
+    assert RECORD.is_file(), f"{RECORD} is missing; run characterize with ebufn_2 first"
+    record, _ = ageing.read_tables(RECORD)
+    cells = [cell for cell in record["cells"] if any("three_state" in output for output in cell["outputs"])]
+    assert cells, f"{RECORD} holds no three-state cell"
+    cell = cells[0]
+    output, = (output for output in cell["outputs"] if "three_state" in output)
+
+    # Build the decks without running them
+    characterizer = Characterizer(Kit(), record["flavour"], record["corner"], None, tmp_path)
+    check = SensitivityCheck(characterizer, record, AGES)
+    arcs = [arc for arc in cell["arcs"] if arc["output"] == output["name"]]
+    assert len(arcs) == 3, f"{cell['name']} has {len(arcs)} arcs on {output['name']}"
+    for arc in arcs:
+        points = check_points(arc)
+        deck = characterizer.deck(check.work(cell, arc), points, check.conditions, step_divisor=STEP_DIVISOR)
+        offsets = OFFSET.findall(decks.render(deck))
+        assert len(offsets) == 1, f"the deck of {ageing.arc_label(arc)} takes {offsets} off its loads"
+        offset = float(offsets[0]) * 1e12
+        rounding = float(Decimal(1).scaleb(Decimal(offsets[0]).as_tuple().exponent)) / 2 * 1e12
+        assert [name for name, *_ in deck.conditions][-3:] == list(ageing.AGES)
+
+        # Hold each age's external load to what its written index point stands for
+        for age, shifts in AGES.items():
+            own = ageing.own_capacitance(record, output, shifts)
+            written = next(iter(ageing.aged_tables(record, cell, arc, 0, shifts).values()))
+            move = float(written.loads[0]) - arc["loads"][0]
+            for slew, load in points:
+                simulated = load - offset
+                stands_for = load + move - own
+                assert abs(simulated - stands_for) <= rounding + 1e-15, (
+                    f"{ageing.arc_label(arc)} {age} at {slew} ns, {load} pF simulates {simulated} pF, "
+                    f"but the aged index point {load + move} pF stands for {stands_for} pF"
+                )
+            print(f"  {ageing.arc_label(arc)} {age}: Z {own * 1000.0:.5f} fF, index moved by {move * 1000.0:+.5f} fF, "
+                  f"deck takes off {offset * 1000.0:.5f} fF at {len(points)} points", flush=True)

@@ -161,7 +161,9 @@ class SensitivityCheck:
                 if arc.edges != arc_record.get("edge_sides", []):
                     raise CheckError(f"{cell_record['name']} {ageing.arc_label(arc_record)} has other edges in the tables")
 
-                # Load a three-state output by the index less its own capacitance, as its tables were made
+                # Load a three-state output by the stored index less load_offset in every condition
+                # That is the external load that each age's own index point stands for, since each
+                # age's index moves by the change of the output's capacitance (ageing.index_move).
                 outputs = {output["name"]: output for output in cell_record["outputs"]}
                 offset = outputs[arc.output].get("load_offset", 0.0)
                 centre = tuple(arc_record["centre"])
