@@ -193,6 +193,9 @@ def test_derate_page(tmp_path, capsys):
     assert negative[1] == [OTHER, "A-Y", "none", "fall_transition", "bti", "1", "-2.375", "-0.88", "0.16", "0.008"]
     assert "The CSV of that age lists each point." in text
 
+    # Say what a derate of a three-state output's table pairs
+    assert "A derate of such a table pairs the fresh and aged values at the same external load" in text
+
 
 def test_derate_page_without_negative(tmp_path, capsys):
     print("say so when no derate is negative")

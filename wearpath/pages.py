@@ -204,6 +204,9 @@ def render_derates(derates: dict[str, list[dict]], paths: dict[str, Path], comma
         "A derate here is the aged minus the fresh value of one Liberty table at one table point, in ps and in % of "
         "the fresh value. The age stage writes it for every table point of every timing group of the aged libraries. "
         "Age nbti shifts every PMOS by its mean shift, pbti every NMOS, and bti both. "
+        "The tables of a three-state output index the whole net, and each age's index holds that age's own "
+        "capacitance of the output. A derate of such a table pairs the fresh and aged values at the same external "
+        "load, and its load is the fresh library's index point. "
         f"You find every point, {points} in all, in the CSVs below. This page gives their ranges and their negative "
         "values.",
         "",
