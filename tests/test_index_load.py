@@ -110,6 +110,33 @@ def netlist(cell: dict, output: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+def run_sta(
+    folder: Path, library: Path, cell: dict, output: str, external: float, name: str, reports: list[str]
+) -> list[str]:
+    """Load the driven port of one instance by an external load, run OpenSTA's reports and give its lines."""
+    (folder / "one.v").write_text(netlist(cell, output))
+    script = [
+        f"read_liberty {{{library}}}",
+        "read_verilog one.v",
+        "link_design one",
+        f"set_load {external!r} [get_ports {output.lower()}]",
+        *reports,
+    ]
+    (folder / f"{name}.tcl").write_text("\n".join(script) + "\n")
+
+    # Run OpenSTA
+    sta = shutil.which("sta")
+    assert sta, "sta is not on PATH"
+    run = subprocess.run(
+        [sta, "-no_init", "-no_splash", "-exit", f"{name}.tcl"], cwd=folder, capture_output=True, text=True, timeout=120
+    )
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    assert run.returncode == 0, f"sta ended with {run.returncode}, see {folder / f'{name}.log'}"
+    problems = [line for line in (run.stdout + run.stderr).splitlines() if line.startswith(("Warning", "Error"))]
+    assert not problems, problems
+    return [line.strip() for line in run.stdout.splitlines()]
+
+
 def loads_in_sta(
     folder: Path, library: Path, cell: dict, output: str, external: float
 ) -> tuple[float, float, dict[str, set[float]]]:
@@ -118,33 +145,11 @@ def loads_in_sta(
     The delay loads are the total_output_net_capacitance of each edge of each arc in
     report_dcalc, which is the load that the delay calculation looks up.
     """
-    (folder / "one.v").write_text(netlist(cell, output))
-    port = output.lower()
-    reports = "\n".join(
-        f"report_dcalc -from driver/{pin} -to driver/{output} -digits {DIGITS}" for pin in cell["inputs"]
-    )
-    (folder / "load.tcl").write_text(
-        f"read_liberty {{{library}}}\n"
-        "read_verilog one.v\n"
-        "link_design one\n"
-        f"set_load {external!r} [get_ports {port}]\n"
-        f"report_net -digits {DIGITS} {port}\n"
-        f"{reports}\n"
-    )
-
-    # Run OpenSTA
-    sta = shutil.which("sta")
-    assert sta, "sta is not on PATH"
-    run = subprocess.run(
-        [sta, "-no_init", "-no_splash", "-exit", "load.tcl"], cwd=folder, capture_output=True, text=True
-    )
-    (folder / "load.log").write_text(run.stdout + run.stderr)
-    assert run.returncode == 0, f"sta ended with {run.returncode}, see {folder / 'load.log'}"
-    problems = [line for line in (run.stdout + run.stderr).splitlines() if line.startswith(("Warning", "Error"))]
-    assert not problems, problems
+    reports = [f"report_net -digits {DIGITS} {output.lower()}"]
+    reports += [f"report_dcalc -from driver/{pin} -to driver/{output} -digits {DIGITS}" for pin in cell["inputs"]]
+    lines = run_sta(folder, library, cell, output, external, "load", reports)
 
     # Read the net total and the driver pin
-    lines = [line.strip() for line in run.stdout.splitlines()]
     totals = [float(line.split(":")[1]) for line in lines if line.startswith("Total capacitance:")]
     assert len(totals) == 1, f"report_net gave {len(totals)} total capacitance lines"
     drivers = [DRIVER.match(line) for line in lines if DRIVER.match(line)]
@@ -169,28 +174,10 @@ def limit_in_sta(folder: Path, library: Path, cell: dict, output: str, external:
 
     That is the limit, the capacitance that OpenSTA holds against it and the verdict.
     """
-    (folder / "one.v").write_text(netlist(cell, output))
-    (folder / "limit.tcl").write_text(
-        f"read_liberty {{{library}}}\n"
-        "read_verilog one.v\n"
-        "link_design one\n"
-        f"set_load {external!r} [get_ports {output.lower()}]\n"
-        f"report_check_types -max_capacitance -verbose -digits {DIGITS}\n"
-    )
-
-    # Run OpenSTA
-    sta = shutil.which("sta")
-    assert sta, "sta is not on PATH"
-    run = subprocess.run(
-        [sta, "-no_init", "-no_splash", "-exit", "limit.tcl"], cwd=folder, capture_output=True, text=True
-    )
-    (folder / "limit.log").write_text(run.stdout + run.stderr)
-    assert run.returncode == 0, f"sta ended with {run.returncode}, see {folder / 'limit.log'}"
-    problems = [line for line in (run.stdout + run.stderr).splitlines() if line.startswith(("Warning", "Error"))]
-    assert not problems, problems
+    reports = [f"report_check_types -max_capacitance -verbose -digits {DIGITS}"]
+    lines = run_sta(folder, library, cell, output, external, "limit", reports)
 
     # Read the one pin's limit, capacitance and verdict
-    lines = [line.strip() for line in run.stdout.splitlines()]
     pins = [line for line in lines if line.startswith("Pin ")]
     assert len(pins) == 1 and pins[0].startswith(f"Pin driver/{output} "), f"the check names the pins {pins}"
     limits = [float(found.group(1)) for found in map(LIMIT.match, lines) if found]
