@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page lists every finding of the design review of the architecture, of the review of the changed architecture and of the review of the second change, every case of the second review of the plan (issue 4), and every case of the review of the aged libraries, with its fix and where it stands. Where a part is built, you find the test that checks it. Where a part is not built yet, you find its row of ``signoff/pending``, and the finding stays open until that part and its test are in. You find the method in the document Method, and the budget table in the user guide wearpath, section Budget.
+This page lists every finding of the design review of the architecture and of the reviews of its first, second and third change, every case of the second review of the plan (issue 4), of the review of the aged libraries and of the third review, with its fix and where it stands. Where a part is built, you find the test that checks it. Where a part is not built yet, you find its row of ``signoff/pending``, and the finding stays open until that part and its test are in. You find the method in the document Method, and the budget table in the user guide wearpath, section Budget.
 
 Findings of the design review
 -----------------------------
@@ -21,7 +21,7 @@ Each finding gives the failing case, its severity, the fix and where it stands.
      - The ebufn_2 disable delay, taken as Z leaving its rail against 10 kOhm, never triggers, and its failed ``meas`` rejected the whole deck.
      - high
      - Measure the output stack current falling to 10 %, in its own deck, and check it against a 100 kOhm pull from Z's own level. A failed ``meas`` rejects one arc.
-     - The parser tells a failed ``meas`` from other errors, in ``tests/test_ngspice.py`` (``test_failed_measure_rejects_its_arc``), and ``tests/test_rejection.py`` shows that the characteriser then rejects only that arc. The disable deck and its second simulation are built (Method, section Disable delay), with the check's tests in ``tests/test_disable.py``. The two criteria disagree, so ``disable:ebufn_2`` stands with the measured disagreement.
+     - The parser tells a failed ``meas`` from other errors, in ``tests/test_ngspice.py`` (``test_failed_measure_rejects_its_arc``), and ``tests/test_rejection.py`` shows that the characteriser then rejects only that arc. The disable deck and its second simulation are built (Method, section Disable delay), with the check's tests in ``tests/test_disable.py``. The first criterion, a stack current under a pull, is replaced by the current into a held Z (finding 25), and the disable arc now stands on the pending list under its own key with its medians against the kit.
    * - 2
      - OpenSTA adds Z's own pin capacitance to its net load, so ebufn_2 tables that take the index as external load count it twice.
      - high
@@ -158,6 +158,60 @@ The review of the second change read the plan to judge each age at its own shift
      - Z's tables simulate the index minus Z's capacitance, and the index starts at Z's capacitance plus 0.5 fF. A ``signoff`` miss caused only by its loading of the index stands as a 'tool:' row with what was seen, and the project's own direct runs stand in.
      - Built. ``tests/test_index_load.py`` holds OpenSTA's driver load equal to the simulated external load plus Z's capacitance. ``signoff``'s ebufn_2 misses stand under the ``tool:`` rows ``fresh:arcs:sky130_fd_sc_hd__ebufn_2/*`` and ``aged:arcs:sky130_fd_sc_hd__ebufn_2/*``, and ``python -m wearpath.index_load`` holds each missed item to the project's own direct run (tests in ``tests/test_index_load_check.py``). The replay's capacitance stands with ``paths:P2-enable``.
 
+Findings of the review of the third change
+------------------------------------------
+
+The review of the third change read the plan to time the disable delay at a held output, index each age's Z tables at its own Z capacitance, name each path's edges in OpenSTA and round-trip the SDF. It added three findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - where it stands
+   * - 23
+     - A chain through buf_8, nor4_1, mux2i_2, fa_1 A to SUM and ebufn_2 timed 1127.5 ps in OpenSTA and 939.0 ps after ``write_sdf`` and ``read_sdf``, since OpenSTA writes a pin pair's IOPATHs in reverse library order and applies an unconditional IOPATH to every arc of the pair. ``write_sdf`` at three decimals moved a min arrival by 0.34 ps, and ``report_checks -format json`` prints four significant digits.
+     - high
+     - The library writer places every per-state group ahead of the group without ``when`` of its pin pair. SDF is written at ``-digits 6``, and arrivals are read from a text report at ``-digits 6``. The SDF holds no disable arc.
+     - The writer's order is built and held by ``test_group_without_when_takes_the_slowest_aged_state`` in ``tests/test_ageing.py``, which wants the groups with ``when`` first. The SDF round trip is not built yet and stands as ``paths:sdf``.
+   * - 24
+     - P2's min analysis took TE_B rising through the disable arc, 145.6 ps, or Z falling through the enable arc, 230.1 ps, where the replay's edge is 258.7 ps. A disable arc left out in one age moves the min path by 84 to 113 ps.
+     - high
+     - Each path is reported by its named edges on every stage, for max and min. Disable arcs take no part in the path checks.
+     - Not built yet. The paths stand as ``paths:P1-mixed`` and ``paths:P2-enable``. ebufn_2's disable arc is now left out of every library alike (finding 25), so no age differs from another by it.
+   * - 25
+     - With a 10 % share the held-output disable delay misses the kit by about 31 % on ``cell_rise`` and 27 to 33 % on ``cell_fall`` in median, and the one kit median over all tables hides 98 disable points among about 13700. The kit's disable tables are not flat in load at the first index.
+     - medium
+     - Each disable table carries its own median gate at 25 % against the kit. The candidates (share 1, 5 and 10 %, held level 5, 10 and 20 %) are fixed before the comparison, and one candidate serves both edges. An arc with no passing candidate is left out and listed with its medians. The first and last load index are simulated.
+     - Built (Method, section Disable delay). The best candidate, a held level of 20 % and a share of 5 %, gives 27.5 % on ``cell_rise`` and 5.8 % on ``cell_fall``, so ebufn_2's disable arc is left out of every library and stands as ``arc:sky130_fd_sc_hd__ebufn_2/TE_B-Z-disable``. The gate is held by ``test_kit_gate_just_inside_and_just_past`` (each table the worse in turn) and ``test_missing_or_garbled_kit_table_fails`` in ``tests/test_disable.py``, and the first and last index by ``test_first_and_last_load_index_agree``.
+
+Cases of the third review
+-------------------------
+
+The third review ran the checks on a clean clone as a user would. Each case is fixed, and the test named beside it stays in the suite. Tests of ``tests/test_disable.py`` are named with that file, and tests of other files with theirs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 32 32
+
+   * - failing case
+     - fix
+     - test
+   * - The disable tables stood in every written library though their check missed by 27.6 times the bound. Against the kit's tables their median error was 60.8 % on ``cell_rise`` and 126.8 % on ``cell_fall``. The rail fingers' current under the 100 kOhm pull was carried by the edge's feedthrough into the inner node, so the criterion fired before the rail device turned off.
+     - The disable deck holds Z by a stiff source and times the current into Z falling for good to a share of its value before the edge. Each disable table must meet 25 % against the kit's on its own, and a second simulation with a 0 V probe in series with Z must agree at one point in both edges within 5 % or 2 ps. An arc that misses either is left out of every library and listed with its error, and the cell keeps its other groups.
+     - ``test_second_simulation_agrees_on_both_edges``, ``test_second_deck_probes_in_series_with_the_output``, ``test_first_and_last_load_index_agree``, ``test_kit_gate_just_inside_and_just_past`` and ``test_verdict_lines``, with ``test_left_out_disable_arc_keeps_its_capacitance`` in ``tests/test_library_writer.py`` and ``test_library_without_a_disable_group_is_not_asked_for_one`` in ``tests/test_mapping.py``
+   * - ``wearpath.pending`` let ``disable:ebufn_2`` stand with a reason that began "the stack-current delay and the pull's 10 % point".
+     - The rule is gone. A measured check that misses never stands as a figure, and only a left-out arc stands, under its own key with its error.
+     - ``test_disable_disagreement_fails`` and ``test_left_out_disable_arc_stands`` in ``tests/test_pending.py``
+   * - nbti and bti wrote Z at 3.1054 fF on an index built from the fresh 3.1751 fF, so OpenSTA looked every aged Z table up 0.07 fF off the simulated point.
+     - Each age's Z tables index the net with that age's own Z capacitance. The external loads stay those of the fresh grid, the index moves by the change of Z's capacitance, and Z's ``max_capacitance`` moves with it.
+     - ``test_every_age_looks_z_up_at_its_simulated_load`` and ``test_every_age_limits_z_at_the_same_external_load`` in ``tests/test_index_load.py``, ``test_each_age_indexes_z_with_its_own_capacitance`` and ``test_aged_z_lookup_lands_on_the_simulated_external_load`` in ``tests/test_library_writer.py``, and ``test_z_check_decks_load_each_age_as_its_own_index_stands_for`` in ``tests/test_sensitivity_check.py``
+SIGNALS_ROWS
+The same review drew 336 points at random from the four libraries and compared 1344 values with no miss. The worst was fresh nand2_1 A-Y ``cell_fall`` at 1.32 ns and 11.2 fF, the library giving 252.5 ps against 261.7 ps simulated, 0.70 of the bound. These figures are the review's. The project did not repeat that draw.
+
 Cases of the review of the aged libraries
 -----------------------------------------
 
@@ -263,11 +317,11 @@ These cases came up while the first cells were built. Each is fixed or stands on
      - ``synth`` runs with ``-noabc``, and the one ``abc`` call names its executable with ``-exe``, which makes Yosys start a new ABC on a script file for the call. The fix rests on leaving the mode that hung, since the hang could not be reproduced.
      - ``make mapping`` in CI, and ``test_missing_tools_are_refused`` in ``tests/test_mapping.py`` for a missing ``yosys-abc``
    * - The current of ebufn_2's data fingers next to Z (X1 and X11, X4 and X8) fell to 10 % only about 400 ps after the disable edge in a probe, since they stay on and go on charging the stack's inner node from Z through the pull. The rail fingers' current stopped in about 15 ps.
-     - The disable delay sums the current of the stack's rail fingers, found as the fingers of one polarity that a channel path joins to Z.
-     - the disable tables in CI, and ``tests/test_disable.py`` for the second simulation (Method, section Disable delay)
+     - The disable delay summed the current of the stack's rail fingers. That measure was later replaced by the current into a held Z, which no finger sum enters (finding 25).
+     - ``test_second_simulation_agrees_on_both_edges`` in ``tests/test_disable.py`` (Method, section Disable delay)
    * - ngspice gives a finger's drain current as a magnitude, positive whichever terminal the kit writes as the drain and whichever way it flows (X1 and X11 both read +8.87 uA). A fast TE_B edge couples into the stack's inner node and reverses the rail current for a moment, so an unsigned sum dipped through zero early and gave disable delays that jumped by 15 to 20 ps between neighbouring points.
-     - The deck signs each finger's current by the voltage across it from the rail's side and ends the delay at the last fall through 10 %. A row whose stack still carries 10 % at the end of its window is rejected.
-     - the disable rows' checks in ``Characterizer.store``, and the grid summary of ``TE_B-Z-disable``
+     - The deck signed each finger's current by the voltage across it. The held-output deck that replaced it reads one source's current, ends the delay at the last fall through its share, and rejects a row whose current before the edge has the wrong sense or that still carries its share at the end of its window.
+     - the disable rows' checks in ``Characterizer.store``, and ``test_garbled_row_fails`` in ``tests/test_disable.py`` for the second simulation's rows
    * - ``signoff`` loads each ebufn_2 table at its index as the external load, though the index holds Z's own capacitance as the kit's does. Its 9 fresh and 40 aged ebufn_2 items miss by up to 53 %, while the project's own direct runs at the index less Z's capacitance agree with the tables within 0.22 of the bound.
      - The items stand under ``tool:`` rows that say what was seen, and the index load check holds each to the project's own direct run.
      - ``make index-load`` in CI, and ``tests/test_index_load_check.py``

@@ -469,31 +469,53 @@ bti      3.10542       3.60528
 
 ``tests/test_index_load.py`` sets the external load of the first and the heaviest index point on an ebufn_2 driver in each of the four libraries, as the writer writes them and as the build holds them. It holds OpenSTA's load equal to the external load plus that library's Z capacitance and to the written index point, and the limit to the same external load at every age.
 
-The enable deck holds Z at the rail opposite to where it goes through the operating point and lets it go 10 ps before the edge, as ``signoff`` starts an enabled output. The hold is a conductance of v(hold) siemens, so it draws no current once released. TE_B's fall capacitance comes from the enable deck and its rise capacitance from the disable deck. A rejected disable arc therefore takes TE_B's rise capacitance with it and leaves the cell out of the library, the one case in which a failed measurement rejects more than its arc.
+The enable deck holds Z at the rail opposite to where it goes through the operating point and lets it go 10 ps before the edge, as ``signoff`` starts an enabled output. The hold is a conductance of v(hold) siemens, so it draws no current once released. TE_B's fall capacitance comes from the enable deck and its rise capacitance from the disable deck. A rejected disable arc therefore takes TE_B's rise capacitance with it and leaves the cell out of the library, the one case in which a failed measurement rejects more than its arc. A disable arc left out by its gates (section Disable delay) keeps its tables for that capacitance.
 
 Disable delay
 -------------
 
-The disable deck ``decks/disable.sp.j2`` pulls Z through 100 kOhm to the rail opposite to the level it was driven to. Its delay runs from TE_B at the input threshold to the current of the output stack that was driving Z falling for good to 10 % of its value before the edge, the last such fall in the window. The stack's current is the sum over its rail fingers (X5 and X9 for the NMOS stack, X6 and X10 for the PMOS one), found as the fingers of one polarity that a channel path joins to Z. Three things set this measure.
+The disable delay is the time from TE_B at the input threshold until the net no longer sees a driver. The disable deck ``decks/disable.sp.j2`` holds Z with a stiff source 20 % of the swing away from the level that it was driven to, 0.36 V after a low and 1.44 V after a high. While Z is enabled the driving stack carries a current into that source, and TE_B's edge turns the stack off. The delay ends where the current into Z falls for good to 5 % of its value before the edge, the last such fall in the window. A row whose current before the edge has the wrong sense for the driven level, or that still carries 5 % at the end of its window, fails its measurement and rejects the arc. The step is a two-hundredth of the input ramp.
 
-* The data fingers next to Z stay on after the edge and go on charging the stack's inner node from Z, so their current falls to 10 % only after about 400 ps in a probe, while the rail fingers' current stops in about 15 ps.
-* ngspice gives a finger's current as a magnitude whichever way it flows, so the deck signs it by the voltage across the finger from the rail's side.
-* A fast TE_B edge couples into the inner node and reverses the rail current for a moment, so the first fall through 10 % can come before the stack turns off. The last fall skips it.
+Since the source holds Z, the load cannot change the delay. Each slew is simulated at the first and last load index alone, refinement splits only the slew axis, and the value of the first index is written at every index of the Z tables. The characteriser rejects the arc when the two loads differ by more than 0.001 ps in any condition, and ``tests/test_disable.py`` holds them equal in a run at 0.1225 ns.
 
-A failed measurement rejects the disable arc alone. A row whose stack carried no current before its edge, or still carries 10 % at the end of its window, is rejected too. The step is a two-hundredth of the input ramp. At fast inputs the 1 to Z edge ends before TE_B reaches the threshold, since the PMOS rail fingers that TE_B drives turn off while it rises, and the table holds those negative delays. Between 0.03 and 0.1 ns the 1 to Z delay bends where the feedthrough's reversal gives way to the gate's own turn-off, and refinement stops there at 12 points with a miss of up to 7.07 allowances in its fresh ``cell_fall`` (``grids_hvt.txt`` of the CI run on commit 133e9a3). ``signoff`` does not judge these tables between grid points, and no check of the project does either.
+Conventions
+~~~~~~~~~~~
 
-``signoff`` does not simulate disable arcs, so ``python -m wearpath.disable`` (``make disable``) checks them with a second simulation at the disable arc's middle slew and lightest load. It pulls Z through 100 kOhm to the other rail and measures TE_B at the input threshold to Z leaving its starting level by 10 % of the swing, with a fixed step of 0.1 ps. The pull adds R C ln(10/9) to that time, with C the lightest index, which the check takes off by hand calculation. What remains must agree with the stack-current delay within 5 % or 2 ps, whichever is larger, for both edges.
+The held level and the share are conventions that the kit does not state. The candidates were fixed before the comparison, held levels of 5, 10 and 20 % of the swing and shares of 1, 5 and 10 % of the current, and one candidate serves both edges, the one whose worse table lies closer to the kit. ``tools/disable_conventions.py`` simulates each candidate at the kit's seven slews, fresh, and takes the median of \|own - kit\| / \|kit\| over the 49 grid points of each of the kit's two disable tables, reading its own table as OpenSTA reads it. Its run on commit 6175995 gave these medians.
 
-In the CI run on commit 133e9a3 (tables SHA-256 ``ec1a4a787cce``) the two disagree, so ``disable:ebufn_2`` stays on the pending list with the disagreement.
+==========  ======  ====================  ====================  ==========
+held level  share   ``cell_rise`` median  ``cell_fall`` median  worse
+==========  ======  ====================  ====================  ==========
+5 %         1 %     5.1 %                 226.8 %               226.8 %
+5 %         5 %     13.9 %                197.5 %               197.5 %
+5 %         10 %    21.2 %                148.2 %               148.2 %
+10 %        1 %     3.7 %                 212.4 %               212.4 %
+10 %        5 %     20.0 %                153.0 %               153.0 %
+10 %        10 %    29.9 %                37.3 %                37.3 %
+20 %        1 %     6.9 %                 202.7 %               202.7 %
+20 %        5 %     27.5 %                5.8 %                 27.5 %
+20 %        10 %    37.3 %                47.2 %                47.2 %
+==========  ======  ====================  ====================  ==========
 
-=============  ====================  ===============  =============  ==================  ============
-edge           stack-current delay   10 % point       R C ln(10/9)   remainder           disagreement
-=============  ====================  ===============  =============  ==================  ============
-``cell_rise``  30.956 ps             124.873 ps       38.720 ps      86.153 ps           +55.197 ps
-``cell_fall``  1.892 ps              56.690 ps        38.720 ps      17.970 ps           +16.078 ps
-=============  ====================  ===============  =============  ==================  ============
+A held level of 20 % with a share of 5 % has the smaller worse median, 27.5 % on ``cell_rise``, and the deck uses it. No candidate meets the specification's plain-netlist 25 % on both tables. A small share follows the kit's ``cell_rise`` and a large one its ``cell_fall``. The kit's 0 to Z delay grows with the input slew to 157 ps at 1.5 ns. The chosen candidate's peaks at 88.5 ps near 0.43 ns and falls to 65.6 ps at 1.5 ns, where it lies furthest from the kit. The kit's 1 to Z delay turns negative at slow inputs, -60.9 ps at 1.5 ns, which among the candidates only a share of 10 % gives.
 
-The two criteria measure different things. The stack-current delay ends when the stack stops feeding Z from the rail. The voltage criterion ends when Z has moved by 0.18 V, and by then the pull has also discharged the stack's inner node, which the data fingers keep joined to Z, and the charge that the TE_B edge coupled into Z. The hand correction counts only the index's capacitance, so it takes off too little.
+Gates
+~~~~~
+
+After refinement the characteriser judges each disable arc twice, and an arc that misses either is left out of every library written, fresh and aged. Its key ``arc:CELL/TE_B-Z-disable`` goes to the rejected-arc listing with its measured error, so the pending check wants a row for it. The arc keeps its tables in the tables file, since its deck gives TE_B's rise capacitance, and the cell keeps its other groups. TE_B still reaches Z through the enable arc, so no pin goes untimed.
+
+* The kit median. The median error of each disable table against the kit's table of the same corner, computed as for the candidates on the written tables, must be at most 25 %, ``cell_rise`` and ``cell_fall`` apart. The one kit median of ``signoff`` covers no disable table. The kit's tables are read for this comparison alone, and no value of them is written.
+* The second simulation. ``decks/disable_check.sp.j2`` is written apart from the template. It has one straight ramp, a fixed step of 0.1 ps, ngspice's default truncation error and a 0 V source in series between Z and the held source as its probe. At the middle slew and the first load index it must agree with the stored ``cell_rise`` and ``cell_fall`` within 5 % or 2 ps. The two edges lie 31 ps apart there, so a swapped edge or a wrong share misses.
+
+``python -m wearpath.disable`` (``make disable``) repeats both gates on the tables file after the build and writes ``disable/CORNER/FLAVOUR/result.json``. It fails when an arc in the library misses, when an arc left out meets both gates, or when an arc left out has no row in the pending list.
+
+In the run on commit 6175995 with ebufn_2 alone, ebufn_2's disable arc met the second simulation, 65.162 ps against 65.147 ps on ``cell_rise`` and 33.740 ps against 33.740 ps on ``cell_fall`` at 0.1225 ns and 3.675 fF, and missed the kit median with 27.5 % on ``cell_rise`` and 5.8 % on ``cell_fall``. It is therefore left out of all four libraries, and ``arc:sky130_fd_sc_hd__ebufn_2/TE_B-Z-disable`` stands on the pending list with those medians. The first and last load index gave identical values at every slew.
+
+At a share of 5 % the 1 to Z delay is uneven at fast inputs, 39.2 ps at 0.023 ns, 29.3 ps at 0.035 ns, 44.5 ps at 0.053 ns and 65.4 ps at 0.081 ns in that run, since the current after the edge hovers near 5 % of its value before it and the last fall moves between ripples. Refinement stops at 12 slews there, with misses of up to 38.65 allowances in the changes of ``cell_fall``. No library carries these tables, and the sensitivity check passes over an arc that is left out.
+
+The disable transitions are the kit's scalar zero, so a library does not model the slew of a net after its driver is disabled.
+
+The first method, the current of the stack's rail fingers falling to 10 % under a 100 kOhm pull, is not used. The edge's feedthrough into the stack's inner node carried the pull's current, so that criterion fired before the rail device turned off. It wrote -7 to -32 ps at fast inputs, and its median errors against the kit were 61 % on ``cell_rise`` and 127 % on ``cell_fall``.
 
 Signoff's load of Z tables
 --------------------------

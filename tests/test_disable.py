@@ -11,7 +11,7 @@ from wearpath import decks, disable
 from wearpath.characterize import DISABLE_FLAT_NS, ArcWork, Characterizer, disable_load_dependence
 from wearpath.disable import KIT_MEDIAN_PERCENT, DisableError, Edge, Point, Verdict, judge, worst
 from wearpath.kit import Kit, KitError
-from wearpath.ngspice import Job, Runner
+from wearpath.ngspice import Job, MeasureFailed, Runner
 from wearpath.table import Table
 
 CORNER = "tt_025C_1v80"
@@ -372,3 +372,38 @@ def test_second_deck_probes_in_series_with_the_output(simulated):
     assert "alter vside_a dc = 0\nalter vhold dc = 0.36\n" in text[first:second]
     assert "alter vside_a dc = 1.8\nalter vhold dc = 1.44\n" in text[second:]
     assert f"meas tran off_at when ratio={decks.DISABLE_CURRENT_SHARE:g} fall=LAST" in text
+
+
+@pytest.mark.parametrize(
+    "changes, message",
+    [
+        ({}, ""),
+        ({"before_first": -2.0e-5}, "against the sense"),
+        ({"before_second": 1.5e-5}, "against the sense"),
+        ({"after_second": 0.051}, "still"),
+    ],
+    ids=["clean", "first sense", "second sense", "not fallen"],
+)
+def test_template_rows_are_checked(tmp_path, changes, message):
+    print(f"store a template row with {changes or 'nothing changed'}")
+    kit = Kit()
+    characterizer = Characterizer(kit, "hvt", CORNER, None, tmp_path)
+    cell = kit.cell("ebufn_2", CORNER)
+    arc = [arc for arc in characterizer.arcs(cell) if arc.kind == "disable"][0]
+    work = ArcWork(cell, arc, [POINT.slew_ns], [POINT.load_pf], (POINT.slew_ns, POINT.load_pf), offset=LOAD_OFFSET)
+    deck = characterizer.deck(work, [(POINT.slew_ns, POINT.load_pf)], (decks.FRESH,))
+
+    # Give the template's row: the current into Z is positive where Z was driven low and held above
+    found = {
+        "state": 0, "condition": 0, "point": 0, "slew": POINT.slew_ns * 1e-9, "load": POINT.load_pf * 1e-12,
+        "step_first": 1e-12, "step_second": 1e-12, "points_first": 900, "points_second": 900,
+        "before_first": 2.0e-5, "before_second": -1.5e-5, "after_first": 0.001, "after_second": -0.001,
+        "delay_first": 6.5e-11, "delay_second": 3.4e-11, "charge_first": 1e-15, "charge_second": 1e-15,
+    }
+    found.update(changes)
+    if not message:
+        characterizer.store(work, deck, [found])
+        assert work.value(POINT.slew_ns, POINT.load_pf, 0, "fresh", "delay_first") == pytest.approx(0.065)
+        return
+    with pytest.raises(MeasureFailed, match=message):
+        characterizer.store(work, deck, [found])

@@ -252,3 +252,22 @@ def test_direct_run_takes_off_the_age_s_own_z(tmp_path, age):
     rounding = float(Decimal(1).scaleb(Decimal(offsets[0]).as_tuple().exponent)) / 2 * 1e12
     assert abs(float(offsets[0]) * 1e12 - own) <= rounding + 1e-15
     assert abs(external - stored) <= rounding + 1e-9
+
+
+@pytest.mark.parametrize("left_out", [False, True], ids=["disable written", "disable left out"])
+def test_enable_item_named_as_signoff_names_it(left_out):
+    print(f"find the enable arc of an item named as signoff names it with the disable arc {'left out' if left_out else 'written'}")
+    enable = {"related_pin": "TE_B", "output": "Z", "timing_type": "three_state_enable", "timing_sense": "negative_unate",
+              "states": [{"when": ""}]}
+    disable = {"related_pin": "TE_B", "output": "Z", "timing_type": "three_state_disable", "timing_sense": "positive_unate",
+               "states": [{"when": ""}]}
+    if left_out:
+        disable["left_out"] = "left out of every library"
+    cell = {"name": "sky130_fd_sc_hd__ebufn_2", "arcs": [enable, disable]}
+
+    # Name the item by its pins alone where the pin pair has one group, and by its kind where it has two
+    named, other = ("TE_B-Z", "TE_B-Z~neg") if left_out else ("TE_B-Z~neg", "TE_B-Z")
+    found = Item("x", cell["name"], "fresh", named, "", "cell_rise", 0.1, 0.01, 1.0)
+    assert index_load.find_arc(cell, found) == (enable, 0)
+    with pytest.raises(IndexLoadError, match="no such arc"):
+        index_load.find_arc(cell, Item("x", cell["name"], "fresh", other, "", "cell_rise", 0.1, 0.01, 1.0))

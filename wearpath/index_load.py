@@ -85,11 +85,18 @@ def age_of(corner: str, base: str) -> str:
     raise IndexLoadError(f"corner {corner} is neither {base} nor one of its ages")
 
 
-def signoff_arc(arc: dict) -> str:
-    """Name a record arc as signoff names it in an item."""
+def signoff_arc(arc: dict, alone: bool = False) -> str:
+    """Name a record arc as signoff names it in an item.
+
+    signoff marks a three-state arc by its kind only where its pin pair has
+    another group, so an enable arc whose disable arc is left out of the
+    library goes by its pins alone.
+    """
     label = f"{arc['related_pin']}-{arc['output']}"
     if arc["timing_type"] == "combinational":
         return f"{label}@{arc['states'][0]['when']}" if arc["states"][0]["when"] else label
+    if alone:
+        return label
     if arc["timing_type"] == "three_state_enable":
         return f"{label}~{ENABLE_SENSE[arc['timing_sense']]}"
     return f"{label}~disable"
@@ -185,10 +192,12 @@ def three_state_cells(record: dict) -> dict[str, dict]:
 
 def find_arc(cell: dict, item: Item) -> tuple[dict, int]:
     """Find the record arc and state that an item names."""
-    for arc in cell["arcs"]:
+    written = [arc for arc in cell["arcs"] if not arc.get("left_out")]
+    for arc in written:
         if arc["timing_type"] == "three_state_disable":
             continue
-        if signoff_arc(arc).partition("@")[0] != item.arc:
+        pair = [other for other in written if (other["related_pin"], other["output"]) == (arc["related_pin"], arc["output"])]
+        if signoff_arc(arc, len(pair) == 1).partition("@")[0] != item.arc:
             continue
         for index, state in enumerate(arc["states"]):
             if state["when"] == item.when:
