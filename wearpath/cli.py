@@ -24,10 +24,14 @@ DEFAULTS = {"kit": "sky130A", "build": "build"}
 
 
 class Parser(argparse.ArgumentParser):
-    """An argument parser that refuses in one line."""
+    """An argument parser that refuses in one line, which begins with the command's label."""
+
+    def __init__(self, *args, label: str = "wearpath", **options):
+        super().__init__(*args, **options)
+        self.label = label
 
     def error(self, message: str) -> None:
-        print(f"wearpath: {message}", file=sys.stderr)
+        print(f"{self.label}: {message}", file=sys.stderr)
         raise SystemExit(2)
 
 
@@ -65,6 +69,17 @@ def add_place(parser: argparse.ArgumentParser) -> None:
     parser.add_argument(
         "--corner", metavar="NAME", default="tt_025C_1v80", help="kit corner (default tt_025C_1v80)"
     )
+
+
+def known_place(kit_name: str, corner: str, flavour_name: str):
+    """Give the kit, refusing an unset PDK_ROOT and an unknown kit, corner or flavour."""
+    from wearpath.kit import Kit
+    from wearpath.netlist import flavour
+
+    flavour(flavour_name)
+    kit = Kit(kit_name)
+    kit.liberty_path(corner)
+    return kit
 
 
 def merge_shared(args: argparse.Namespace) -> None:
