@@ -320,6 +320,8 @@ A pool of workers runs the decks, one ngspice per worker at a time. The number o
 
 ngspice runs in its own session, so a terminal's Ctrl-C reaches only wearpath, which ends its children itself. On SIGINT or SIGTERM wearpath kills its own ngspice runs at once and leaves the queued decks unstarted. It caches nothing from the interrupted decks and keeps none of them under ``build/rejected/``. It prints one line, such as ``wearpath: interrupted by SIGTERM; ended 2 ngspice runs and cached none of them``, and exits with 130 after SIGINT or 143 after SIGTERM.
 
+The disable, index load and mapping checks do the same through one shared handler, ``wearpath/interrupts.py``. Each process that they start, ngspice, ``sta`` or ``yosys``, is registered there, and the handler kills each one's whole session, so ABC goes with the Yosys that started it. The handler's exception derives from ``BaseException``, so a signal that lands while the mapping check parses a library passes the check's catch of unreadable libraries and is not reported as one.
+
 The kernel may hand a signal to any thread of the command, and Python runs its handler only in the main thread. The main thread therefore waits for the decks in slices of 0.1 s. A main thread that waited for a deck without a timeout ran the handler only when that deck ended, after the deck was cached, which ``tests/test_signals.py`` caught once in the CI run of this change and again on two loaded cores.
 
 Grid

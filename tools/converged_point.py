@@ -5,18 +5,17 @@ from __future__ import annotations
 import argparse
 import math
 import resource
-import signal
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from wearpath import ageing, decks
+from wearpath import ageing, decks, interrupts
 from wearpath import sensitivity as check
 from wearpath.characterize import GUESSED, ArcWork, Characterizer
 from wearpath.cli import job_count, prepare_build
 from wearpath.kit import InputError, Kit
-from wearpath.ngspice import CHILDREN, Interrupted, Job, MeasureFailed, Runner, SimulationError, available_cores
+from wearpath.ngspice import Job, MeasureFailed, Runner, SimulationError, available_cores
 from wearpath.stress import parse_lifetime, read_stress
 from wearpath.table import Table
 
@@ -530,13 +529,6 @@ class Study:
         return 0
 
 
-def stop(number: int, frame) -> None:
-    """End every ngspice child at once and unwind the tool."""
-    if CHILDREN.stopping is not None:
-        return
-    raise Interrupted(number, CHILDREN.end_all(number))
-
-
 def parser() -> Parser:
     command = Parser(
         prog=PROGRAM,
@@ -574,28 +566,23 @@ def parse(argv: list[str] | None) -> argparse.Namespace:
 
 
 def run_tool(program: str, study) -> int:
-    """Run a tool's study with the signal handlers, and give 0 when done, 1 for a failed simulation and 2 for a refused input."""
-    CHILDREN.reset()
-    handlers = {number: signal.signal(number, stop) for number in (signal.SIGINT, signal.SIGTERM)}
-    try:
-        return study()
-    except SystemExit as ended:
-        return ended.code if isinstance(ended.code, int) else 0
-    except InputError as problem:
-        print(f"{program}: {' '.join(str(problem).split())}", file=sys.stderr)
-        return 2
-    except SimulationError as problem:
-        print(f"{program}: simulation failed: {' '.join(str(problem).split())}", file=sys.stderr)
-        return 1
-    except Interrupted as problem:
-        print(f"{program}: {problem}; ended {problem.ended} ngspice runs", file=sys.stderr)
-        return 128 + problem.number
-    except OSError as problem:
-        print(f"{program}: {problem.strerror or problem}: {problem.filename}", file=sys.stderr)
-        return 1
-    finally:
-        for number, handler in handlers.items():
-            signal.signal(number, handler)
+    """Run a tool's study under the shared signal handler, and give 0 when done, 1 for a failed simulation and 2 for a refused input."""
+
+    @interrupts.command(program, "cached none of them")
+    def run() -> int:
+        try:
+            return study()
+        except InputError as problem:
+            print(f"{program}: {' '.join(str(problem).split())}", file=sys.stderr)
+            return 2
+        except SimulationError as problem:
+            print(f"{program}: simulation failed: {' '.join(str(problem).split())}", file=sys.stderr)
+            return 1
+        except OSError as problem:
+            print(f"{program}: {problem.strerror or problem}: {problem.filename}", file=sys.stderr)
+            return 1
+
+    return run()
 
 
 def main(argv: list[str] | None = None) -> int:

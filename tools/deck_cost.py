@@ -19,8 +19,9 @@ from pathlib import Path
 
 from wearpath.characterize import Characterizer
 from wearpath.cli import job_count
+from wearpath.interrupts import CHILDREN, Interrupted
 from wearpath.kit import InputError, Kit
-from wearpath.ngspice import CHILDREN, Interrupted, Job, Runner, SimulationError, available_cores, finish_rows, run_in
+from wearpath.ngspice import Job, Runner, SimulationError, available_cores, finish_rows, run_in
 
 # Take the model loading figure as the median of this many runs
 LOAD_RUNS = 3
@@ -307,7 +308,7 @@ def stop(number: int, frame) -> None:
     # A SIGTERM sent to this process alone reaches no worker, so pass it on.
     for process in multiprocessing.active_children():
         process.terminate()
-    raise Interrupted(number, 0)
+    raise Interrupted(number)
 
 
 def main(argv: list[str] | None = None) -> int:

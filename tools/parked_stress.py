@@ -6,11 +6,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from wearpath import decks
+from wearpath import decks, interrupts
 from wearpath.characterize import ArcWork, Characterizer
+from wearpath.cli import job_count
 from wearpath.kit import Kit
 from wearpath.netlist import source_name
-from wearpath.cli import job_count
 from wearpath.ngspice import Job, Runner, available_cores
 
 CORNER = "tt_025C_1v80"
@@ -18,6 +18,7 @@ SHIFT_V = 0.05
 POINTS = [(0.05, 0.005), (0.3, 0.05), (1.5, 0.2)]
 
 
+@interrupts.command("parked_stress", "cached none of them")
 def main() -> int:
     parser = argparse.ArgumentParser(
         description="Age the two stages of buf_8 as an input parked low or high would age them, and compare "
@@ -60,8 +61,10 @@ def main() -> int:
         text = decks.render_arc(deck)
         jobs.append(Job(f"buf_8 {name}", text, deck.row_count))
         shapes.append(deck.entries())
-    results = runner.run(jobs)
-    runner.close()
+    try:
+        results = runner.run(jobs)
+    finally:
+        runner.close()
 
     # Collect rising and falling delays in ps at each point
     delays = {}

@@ -7,15 +7,15 @@ import fcntl
 import json
 import os
 import shlex
-import signal
 import sys
 import tempfile
 import time
 from contextlib import contextmanager
 from pathlib import Path
 
+from wearpath import interrupts
 from wearpath.kit import InputError
-from wearpath.ngspice import CHILDREN, Interrupted, SimulationError, available_cores
+from wearpath.ngspice import SimulationError, available_cores
 from wearpath.outputs import OutputSet
 
 # Name the options of both command and stage
@@ -470,13 +470,6 @@ def parse(argv: list[str] | None = None) -> argparse.Namespace:
     return args
 
 
-def stop(number: int, frame) -> None:
-    """End every ngspice child at once and unwind the command."""
-    if CHILDREN.stopping is not None:
-        return
-    raise Interrupted(number, CHILDREN.end_all(number))
-
-
 def run_stage(args: argparse.Namespace) -> int:
     """Run one parsed stage, and give 0 on success, 1 for a failed simulation and 2 for a refused input."""
     try:
@@ -487,31 +480,20 @@ def run_stage(args: argparse.Namespace) -> int:
     except SimulationError as problem:
         print(f"wearpath: simulation failed: {problem}", file=sys.stderr)
         return 1
-    except Interrupted as problem:
-        runs = "run" if problem.ended == 1 else "runs"
-        print(f"wearpath: {problem}; ended {problem.ended} ngspice {runs} and cached none of them", file=sys.stderr)
-        return 128 + problem.number
     except OSError as problem:
         print(f"wearpath: {problem.strerror or problem}: {problem.filename}", file=sys.stderr)
         return 1
 
 
+@interrupts.command("wearpath", "cached none of them")
 def main(argv: list[str] | None = None) -> int:
-    """Run one stage with its signal handlers, and give its exit code."""
-    CHILDREN.reset()
-    handlers = {number: signal.signal(number, stop) for number in (signal.SIGINT, signal.SIGTERM)}
+    """Run one stage under the shared signal handler, and give its exit code."""
     try:
-        try:
-            args = parse(argv)
-        except SystemExit as ended:
-            return ended.code if isinstance(ended.code, int) else 0
-        except InputError as problem:
-            print(f"wearpath: {problem}", file=sys.stderr)
-            return 2
-        return run_stage(args)
-    finally:
-        for number, handler in handlers.items():
-            signal.signal(number, handler)
+        args = parse(argv)
+    except InputError as problem:
+        print(f"wearpath: {problem}", file=sys.stderr)
+        return 2
+    return run_stage(args)
 
 
 if __name__ == "__main__":

@@ -17,6 +17,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from wearpath import interrupts
+
 ROOT = Path(__file__).resolve().parent.parent
 PIN_PATHS_SCRIPT = ROOT / "sta" / "pin_paths.tcl"
 TIME_MAPPED_SCRIPT = ROOT / "sta" / "time_mapped.tcl"
@@ -82,14 +84,6 @@ TIMING_PART = "adder4 timing"
 
 class Refused(Exception):
     """An input that the check refuses before it runs anything."""
-
-
-class Interrupted(Exception):
-    """A signal that ends the check."""
-
-    def __init__(self, number: int):
-        super().__init__(signal.Signals(number).name)
-        self.number = number
 
 
 @dataclass
@@ -380,25 +374,25 @@ def quoted(path: Path | str) -> str:
 def run_tool(command: list[str], log: Path, cwd: Path, env: dict[str, str] | None = None) -> ToolRun:
     """Run a tool in its own session with its output in a log.
 
-    No time limit is set, since the project's limits are counts. A signal to the
-    check ends the tool's whole session with it.
+    No time limit is set, since the project's limits are counts. The shared
+    signal handler ends the tool's whole session on SIGINT or SIGTERM.
     """
     tool = Path(command[0]).name
     with log.open("w") as handle:
-        process = subprocess.Popen(
-            command, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT,
-            start_new_session=True,
+        process = interrupts.CHILDREN.start(
+            command, tool=tool, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT
         )
         try:
             process.wait()
         finally:
-            # End the whole session, as Yosys runs ABC as a child process.
+            # End the whole session, as Yosys runs ABC as a child process
             if process.poll() is None:
                 try:
                     os.killpg(process.pid, signal.SIGKILL)
                 except ProcessLookupError:
                     pass
                 process.wait()
+            interrupts.CHILDREN.finished(process)
     output = log.read_text(errors="replace")
     return ToolRun(tool, output, process.returncode)
 
@@ -781,7 +775,8 @@ def check_library(given: str, folder: Path, sta: str, yosys: str, abc: str) -> R
     for name in OUTPUT_FILES:
         (folder / name).unlink(missing_ok=True)
 
-    # Parse the library. liberty-parser raises errors of several kinds on a garbled file.
+    # Parse the library. liberty-parser raises errors of several kinds on a garbled file. A signal
+    # raises the shared Interrupted, a BaseException, which passes this catch.
     say(f"{given}: reading the library")
     try:
         parsed = parse_liberty(library.read_text())
@@ -898,11 +893,7 @@ class Parser(argparse.ArgumentParser):
         raise SystemExit(2)
 
 
-def interrupt(number: int, frame) -> None:
-    """Turn SIGTERM into an exception, so that the running tool is ended."""
-    raise Interrupted(number)
-
-
+@interrupts.command("mapping", "wrote no report", tools=())
 def main(argv: list[str] | None = None) -> int:
     """Check that OpenSTA and Yosys can use each library, and report."""
     parser = Parser(prog="wearpath.mapping", description=__doc__)
@@ -924,20 +915,12 @@ def main(argv: list[str] | None = None) -> int:
         return 2
 
     # Check each library in its own folder
-    previous = signal.signal(signal.SIGTERM, interrupt)
     results = []
     names = folder_names([Path(given).resolve() for given in args.libraries])
-    try:
-        for given, name in zip(args.libraries, names):
-            result = check_library(given, args.output / name, sta, yosys, abc)
-            say(summary(result))
-            results.append(result)
-    except (KeyboardInterrupt, Interrupted) as stop:
-        number = stop.number if isinstance(stop, Interrupted) else signal.SIGINT
-        say(f"interrupted by {signal.Signals(number).name}, so the report was not written")
-        return 128 + number
-    finally:
-        signal.signal(signal.SIGTERM, previous)
+    for given, name in zip(args.libraries, names):
+        result = check_library(given, args.output / name, sta, yosys, abc)
+        say(summary(result))
+        results.append(result)
 
     # Write the report
     failed = [result for result in results if result.failures]

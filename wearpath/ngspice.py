@@ -19,6 +19,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from wearpath import crossing
+from wearpath.interrupts import CHILDREN, Interrupted
 
 # Allow the measured input slew this far from the request
 SLEW_TOLERANCE = 0.005
@@ -278,52 +279,6 @@ class Cache:
         os.replace(temporary, path)
 
 
-class Interrupted(Exception):
-    """A signal that ended the command and its ngspice runs."""
-
-    def __init__(self, number: int, ended: int):
-        self.number = number
-        self.ended = ended
-        super().__init__(f"interrupted by {signal.Signals(number).name}")
-
-
-class Children:
-    """The ngspice processes of this command, ended together on a signal."""
-
-    def __init__(self) -> None:
-        self.lock = threading.Lock()
-        self.live: set[subprocess.Popen] = set()
-        self.stopping: int | None = None
-
-    def reset(self) -> None:
-        """Forget an earlier stop, for the next command in this process."""
-        with self.lock:
-            self.stopping = None
-
-    def start(self, command: list[str], **options) -> subprocess.Popen:
-        """Start one child, unless the command is stopping."""
-        with self.lock:
-            if self.stopping is not None:
-                raise Interrupted(self.stopping, 0)
-            process = subprocess.Popen(command, **options)
-            self.live.add(process)
-            return process
-
-    def finished(self, process: subprocess.Popen) -> None:
-        with self.lock:
-            self.live.discard(process)
-
-    def end_all(self, number: int) -> int:
-        """Refuse new children, kill the running ones and return how many were killed."""
-        with self.lock:
-            self.stopping = number
-            for process in self.live:
-                process.kill()
-            return len(self.live)
-
-
-CHILDREN = Children()
-
 # Wake the waiting main thread this often, in s
 WAKE_SECONDS = 0.1
 
@@ -355,12 +310,12 @@ def run_in(folder: Path, job: Job) -> list[dict[str, float]]:
     # this command, which then ends its children itself.
     process = CHILDREN.start(
         ["stdbuf", "-oL", "-eL", ngspice_command(), "-b", "deck.sp"],
+        tool="ngspice",
         cwd=folder,
         stdout=subprocess.PIPE,
         stderr=subprocess.STDOUT,
         text=True,
         env={**os.environ, "OMP_NUM_THREADS": "1"},
-        start_new_session=True,
     )
     try:
         output, _ = process.communicate()
@@ -459,7 +414,7 @@ class Runner:
 
                 # Cache nothing once stopping
                 if CHILDREN.stopping is not None:
-                    raise Interrupted(CHILDREN.stopping, 0)
+                    raise Interrupted(CHILDREN.stopping)
                 if not isinstance(rows, SimulationError):
                     self.cache.store(key, rows)
 
