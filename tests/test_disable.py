@@ -349,7 +349,7 @@ def test_missing_tables_fail_the_command(tmp_path, capsys):
     status = disable.main(["--build", str(tmp_path), "--corner", CORNER, "--flavour", "hvt"])
     out = capsys.readouterr().out
     print(out)
-    assert status == 1 and "disable: FAIL" in out and "cannot read the tables" in out
+    assert status == 2 and "disable: FAIL" in out and "cannot read the tables" in out
 
 
 def test_garbled_pending_list_fails_the_command(tmp_path, capsys):
@@ -359,7 +359,7 @@ def test_garbled_pending_list_fails_the_command(tmp_path, capsys):
     status = disable.main(["--build", str(tmp_path), "--corner", CORNER, "--flavour", "hvt", "--pending", str(listing)])
     out = capsys.readouterr().out
     print(out)
-    assert status == 1 and "no reason" in out
+    assert status == 2 and "no reason" in out
 
 
 def test_garbled_tables_fail_the_command(tmp_path, capsys):
@@ -370,7 +370,39 @@ def test_garbled_tables_fail_the_command(tmp_path, capsys):
     status = disable.main(["--build", str(tmp_path), "--corner", CORNER, "--flavour", "hvt"])
     out = capsys.readouterr().out
     print(out)
-    assert status == 1 and "garbled" in out
+    assert status == 2 and "garbled" in out
+
+
+@pytest.mark.parametrize(
+    "option, value, message",
+    [
+        ("--jobs", "0", "disable: argument --jobs: must be at least 1, not 0"),
+        ("--jobs", "-1", "disable: argument --jobs: must be at least 1, not -1"),
+        ("--corner", "tt_nocorner", "disable: unknown corner 'tt_nocorner' (known: "),
+        ("--flavour", "novt", "disable: unknown flavour 'novt' (known: hvt, svt, lvt)"),
+        ("--kit", "nokit", "disable: kit nokit not found: "),
+    ],
+    ids=["jobs 0", "jobs -1", "unknown corner", "unknown flavour", "unknown kit"],
+)
+def test_bad_option_is_refused_in_one_line(option, value, message, tmp_path, capsys):
+    print(f"refuse {option} {value} before the tables are read")
+    arguments = {"--build": str(tmp_path), "--corner": CORNER, "--flavour": "hvt", option: value}
+    status = disable.main([word for pair in arguments.items() for word in pair])
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert status == 2 and "disable:" not in captured.out
+    assert len(captured.err.splitlines()) == 1 and captured.err.startswith(message)
+    assert not (tmp_path / "run").exists()
+
+
+def test_unset_pdk_root_is_refused_in_one_line(tmp_path, capsys, monkeypatch):
+    print("refuse a run with PDK_ROOT unset")
+    monkeypatch.delenv("PDK_ROOT")
+    status = disable.main(["--build", str(tmp_path), "--corner", CORNER, "--flavour", "hvt"])
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert status == 2 and "disable:" not in captured.out
+    assert captured.err.splitlines() == ["disable: PDK_ROOT is not set. Set it to the folder that holds sky130A, for example /opt/pdk"]
 
 
 # Simulation

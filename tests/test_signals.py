@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import os
 import re
+import shutil
 import signal
 import subprocess
 import sys
@@ -16,6 +17,8 @@ from wearpath import interrupts, mapping
 from wearpath.ngspice import Cache, cache_key
 
 ROOT = Path(__file__).resolve().parent.parent
+CORNER = "tt_025C_1v80"
+TABLES = ROOT / "build" / "tables" / CORNER / "hvt.json"
 MAPPING_LIBRARY = ROOT / "tests" / "cases" / "mapping_test.lib"
 
 # Poll at most this many times, 0.05 s apart
@@ -139,6 +142,17 @@ def check_nothing_left(build: Path, left: list[int], deck: str) -> None:
     assert not rejected.exists() or not any(rejected.iterdir())
 
 
+def built(tmp_path: Path, *sources: Path) -> Path:
+    """Copy files of the project's build into an empty build folder of the test, with no cache."""
+    build = tmp_path / "build"
+    for source in sources:
+        assert source.is_file(), f"{source} is missing; run make test first"
+        target = build / source.relative_to(ROOT / "build")
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(source, target)
+    return build
+
+
 @SIGNALS
 def test_signal_ends_every_ngspice_child(number, code, tmp_path):
     build = tmp_path / "build"
@@ -158,6 +172,28 @@ def test_signal_ends_every_ngspice_child(number, code, tmp_path):
         left = end_left(command, build)
     assert re.fullmatch(r"wearpath: interrupted by SIG(INT|TERM); ended [12] ngspice runs? and cached none of them", line)
     check_nothing_left(build, left, deck)
+
+
+@SIGNALS
+def test_signal_ends_the_disable_check(number, code, tmp_path):
+    build = built(tmp_path, TABLES)
+    print(f"start the disable check of the built tables, then send {signal.Signals(number).name}", flush=True)
+    command = subprocess.Popen(
+        [sys.executable, "-m", "wearpath.disable", "--build", str(build), "--corner", CORNER, "--flavour", "hvt",
+         "--jobs", "2"],
+        stdout=subprocess.DEVNULL,
+        stderr=subprocess.PIPE,
+        text=True,
+    )
+    try:
+        child, deck = first_ngspice(build, command)
+        print(f"  ngspice {child} is running; signalling the check", flush=True)
+        line = interrupt(command, number, code, "disable")
+    finally:
+        left = end_left(command, build)
+    assert line == f"disable: interrupted by {signal.Signals(number).name}; ended 1 ngspice run and cached none of them"
+    check_nothing_left(build, left, deck)
+    assert not (build / "disable").exists()
 
 
 @SIGNALS

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import sys
@@ -10,8 +9,9 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from wearpath import ageing, netlist, pending
+from wearpath import ageing, interrupts, netlist, pending
 from wearpath import decks
+from wearpath.cli import Parser, job_count, known_place
 from wearpath.decks import environment
 from wearpath.kit import Cell, InputError, Kit
 from wearpath.ngspice import SLEW_TOLERANCE, Job, Runner, SimulationError
@@ -403,16 +403,24 @@ def result_record(tables_sha256: str, corner: str, flavour: str, plans: list[Pla
     }
 
 
+@interrupts.command("disable", "cached none of them")
 def main(argv: list[str] | None = None) -> int:
     """Check every disable arc of the tables against a second simulation, and return 0 when all stand."""
-    parser = argparse.ArgumentParser(prog="wearpath.disable", description=__doc__)
+    parser = Parser(prog="wearpath.disable", description=__doc__, label="disable")
     parser.add_argument("--build", required=True, help="the build folder that holds tables/CORNER/FLAVOUR.json")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--flavour", required=True)
     parser.add_argument("--pending", help="the pending list, signoff/pending")
-    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--jobs", type=job_count, default=None, help="ngspice workers, at least 1")
     parser.add_argument("--kit", default="sky130A")
     args = parser.parse_args(argv)
+
+    # Refuse an unknown kit, corner or flavour before the tables are read
+    try:
+        known_place(args.kit, args.corner, args.flavour)
+    except InputError as problem:
+        parser.error(str(problem))
+
     started = time.monotonic()
     build = Path(args.build)
 
@@ -427,7 +435,7 @@ def main(argv: list[str] | None = None) -> int:
         plans = [plan_check(kit, args.corner, args.flavour, *found) for found in three_state_arcs(record)]
     except (InputError, pending.PendingError, KeyError, TypeError, ValueError) as problem:
         print(f"disable: FAIL {problem}", flush=True)
-        return 1
+        return 2
     print(
         f"disable: {args.flavour} at {args.corner}, tables {tables_sha256[:12]}, {len(plans)} three-state cells, "
         f"pull {RESISTANCE_OHM / 1e3:g} kOhm, step {STEP_SECONDS * 1e12:g} ps",
