@@ -487,7 +487,7 @@ The two criteria measure different things. The stack-current delay ends when the
 Signoff's load of Z tables
 --------------------------
 
-``signoff`` loads each Z table at its index as the external load, so its runs count Z's capacitance twice and its ebufn_2 items miss. Those items stand under ``tool:`` rows of the pending list that say what was seen. ``python -m wearpath.index_load`` (``make index-load``) stands in for them. It reads every failed arcs item of a three-state cell in both of signoff's reports, simulates that point with the item's edge, state and age at the index less Z's capacitance, in a deck four times finer than the grid's, and holds the table's own bilinear value to that run within 5 % or 2 ps. It fails on a miss of the project's own, on a missed item that no ``tool:`` row covers, on a ``tool:`` arcs row for a cell with no three-state output, and on a report that it cannot read. In the CI run on commit 133e9a3 all 49 missed items, 9 fresh and 40 aged, stood, the worst at 0.22 of its bound. The check's decks come from the characteriser's own template, so ``tests/test_index_load_check.py`` also simulates A to Z in a deck written by hand, at the middle slew and the lightest index with a capacitor of the index less Z's capacitance. In a pytest run on the tables of that CI run (SHA-256 ``ec1a4a787cce``) the table gave 127.140 ps and the hand deck 127.137 ps at 0.2823 ns and 3.675 fF, against a bound of 1 % or 0.5 ps.
+``signoff`` loads each Z table at its index as the external load, so its runs count Z's capacitance twice and its ebufn_2 items miss. Those items stand under ``tool:`` rows of the pending list that say what was seen. ``python -m wearpath.index_load`` (``make index-load``) stands in for them. It reads every failed arcs item of a three-state cell in both of signoff's reports, simulates that point with the item's edge, state and age at the index less Z's capacitance, in a deck four times finer than the grid's, and holds the table's own bilinear value to that run within 5 % or 2 ps. It fails on a miss of the project's own, on a missed item that no ``tool:`` row covers, on a ``tool:`` arcs row for a cell with no three-state output, and when the reports hold no missed item of a three-state cell, so that it checked nothing. Before any deck runs it refuses a report that is missing, empty or named twice, an item that it cannot read or that two reports hold, a number that does not read as a finite number, and an item whose load is at or below Z's capacitance, which would leave a negative external load. It writes its result by rename. In the CI run on commit 133e9a3 all 49 missed items, 9 fresh and 40 aged, stood, the worst at 0.22 of its bound. The check's decks come from the characteriser's own template, so ``tests/test_index_load_check.py`` also simulates A to Z in a deck written by hand, at the middle slew and the lightest index with a capacitor of the index less Z's capacitance. In a pytest run on the tables of that CI run (SHA-256 ``ec1a4a787cce``) the table gave 127.140 ps and the hand deck 127.137 ps at 0.2823 ns and 3.675 fF, against a bound of 1 % or 0.5 ps.
 
 Sensitivity tables
 ------------------

@@ -193,3 +193,230 @@ def test_tool_row_on_a_plain_cell_fails():
     rows = TOOL_ROWS + [("fresh:arcs:sky130_fd_sc_hd__inv_1/*", "tool: anything")]
     problems = index_load.tool_row_problems(rows, {"sky130_fd_sc_hd__ebufn_2"})
     assert problems == ["fresh:arcs:sky130_fd_sc_hd__inv_1/* is a 'tool:' row on a cell with no three-state output"]
+
+
+# Command
+
+TABLES = ROOT / "build" / "tables" / BASE / "hvt.json"
+CHECK_RESULT = ROOT / "build" / "sensitivity" / BASE / "hvt" / "check" / "result.json"
+
+# Give a passing ebufn_2 item and a missed inv_1 item, neither of which the check simulates, as test inputs
+PASSED = {**DELAY, "status": "pass"}
+PLAIN = {**DELAY, "name": "sky130_fd_sc_hd__inv_1/tt_025C_1v80/delay/A-Y/rise"}
+
+
+@pytest.fixture
+def build(tmp_path) -> Path:
+    """Copy the built tables and the sensitivity check's result into a build folder with no cache."""
+    folder = tmp_path / "build"
+    for source in (TABLES, CHECK_RESULT):
+        assert source.is_file(), f"{source} is missing; run make test first"
+        target = folder / source.relative_to(ROOT / "build")
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_bytes(source.read_bytes())
+    return folder
+
+
+def report_file(folder: Path, items, name: str = "report.json") -> Path:
+    """Write a signoff report that holds the given arcs items."""
+    path = folder / name
+    path.write_text(json.dumps({"checks": {"arcs": {"items": items}}}))
+    return path
+
+
+def run_check(build: Path, arguments: list, capsys) -> tuple[int, str, str]:
+    """Run the command on the build folder and give its exit code, stdout and stderr."""
+    status = index_load.main([str(word) for word in arguments] + ["--build", str(build)])
+    captured = capsys.readouterr()
+    print(f"  exit {status}\n  stdout: {captured.out.strip()}\n  stderr: {captured.err.strip()}", flush=True)
+    return status, captured.out, captured.err
+
+
+def refusal(build: Path, arguments: list, capsys) -> str:
+    """Run the command, expect a refusal in one line before any deck runs, and give that line."""
+    status, out, err = run_check(build, arguments, capsys)
+    assert status == 2
+    assert "Traceback" not in err
+    lines = err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("index load: ")
+    assert "index load:" not in out
+    assert not (build / "run").exists() and not (build / "index_load").exists()
+    return lines[0]
+
+
+def test_load_below_z_is_refused(build, tmp_path, capsys):
+    print("refuse an item at 0.5 fF, below Z's own capacitance, naming the report and the item", flush=True)
+    item = {**DELAY, "text": DELAY["text"].replace("load 18.93 fF", "load 0.5 fF")}
+    report = report_file(tmp_path, [item])
+    line = refusal(build, [report], capsys)
+    assert line.startswith(f"index load: {report}: {DELAY['name']}: the load 0.5 fF is at or below Z's own capacitance")
+
+
+def test_load_at_z_is_refused_and_just_past_it_is_taken():
+    print("refuse an item at exactly Z's capacitance, and take one just past it", flush=True)
+    record, _ = ageing.read_tables(TABLES)
+    cell = index_load.three_state_cells(record)["sky130_fd_sc_hd__ebufn_2"]
+    offset = cell["outputs"][0]["load_offset"]
+    ages = {ageing.FRESH: ageing.Shifts(0.0, 0.0)}
+    at = index_load.parse_item(DELAY, BASE, "report.json")
+    at.load_pf = offset
+    with pytest.raises(IndexLoadError, match="at or below Z's own capacitance"):
+        index_load.resolve(record, [at], ages)
+    past = index_load.parse_item(DELAY, BASE, "report.json")
+    past.load_pf = offset * (1 + 1e-9)
+    resolved = index_load.resolve(record, [past], ages)
+    print(f"  Z's capacitance {offset * 1000:g} fF; just past it the table gives {past.table_ps:.2f} ps", flush=True)
+    assert [found[0] for found in resolved] == [past]
+
+
+def test_missing_report_is_refused(build, tmp_path, capsys):
+    print("refuse a report that does not exist", flush=True)
+    missing = tmp_path / "none.json"
+    line = refusal(build, [missing], capsys)
+    assert line.startswith(f"index load: {missing}: cannot read")
+
+
+@pytest.mark.parametrize("text", ["", json.dumps({"checks": {"arcs": {"items": []}}})], ids=["empty file", "no items"])
+def test_empty_report_is_refused(text, build, tmp_path, capsys):
+    print(f"refuse a report of {text!r}", flush=True)
+    report = tmp_path / "report.json"
+    report.write_text(text)
+    line = refusal(build, [report], capsys)
+    assert line.startswith(f"index load: {report}: ")
+
+
+def test_report_named_twice_is_refused(build, tmp_path, capsys):
+    print("refuse one report named twice", flush=True)
+    report = report_file(tmp_path, [DELAY])
+    line = refusal(build, [report, report], capsys)
+    assert line == f"index load: the report {report} is named twice"
+
+
+def test_copied_report_is_refused(build, tmp_path, capsys):
+    print("refuse two reports that hold the same missed item", flush=True)
+    first = report_file(tmp_path, [DELAY], "first.json")
+    second = report_file(tmp_path, [DELAY], "second.json")
+    line = refusal(build, [first, second], capsys)
+    assert line == f"index load: {second}: {DELAY['name']} is also in {first}, so it would count twice"
+
+
+@pytest.mark.parametrize(
+    "entry, expected",
+    [
+        ({"status": "fail", "text": DELAY["text"]}, "arcs item 1 has the name None, not a non-empty string"),
+        ({**DELAY, "name": 5}, "arcs item 1 has the name 5, not a non-empty string"),
+        ({**DELAY, "name": ""}, "arcs item 1 has the name '', not a non-empty string"),
+        ("not an item", "arcs item 1 is a str, not an object"),
+        ({"name": DELAY["name"], "text": DELAY["text"]}, f"{DELAY['name']} has the status None, not a string"),
+    ],
+    ids=["no name", "number as name", "empty name", "not an object", "no status"],
+)
+def test_unreadable_item_is_refused(entry, expected, build, tmp_path, capsys):
+    print(f"refuse the report whose second item is {entry!r}", flush=True)
+    report = report_file(tmp_path, [PASSED, entry])
+    line = refusal(build, [report], capsys)
+    assert line == f"index load: {report}: {expected}"
+
+
+def test_check_of_nothing_fails(build, tmp_path, capsys):
+    print("fail a report whose only missed item is on a cell without a three-state output", flush=True)
+    report = report_file(tmp_path, [PASSED, PLAIN])
+    stale = build / "index_load" / BASE / "hvt" / "result.json"
+    stale.parent.mkdir(parents=True)
+    stale.write_text('{"items": []}\n')
+    status, out, err = run_check(build, [report], capsys)
+    assert status == 1 and err == ""
+    assert out.splitlines()[-1] == (
+        "index load: FAIL the reports hold no missed item of sky130_fd_sc_hd__ebufn_2, so the check checked nothing "
+        "and wrote no result"
+    )
+    assert not stale.exists() and not (build / "run").exists()
+
+
+def test_result_is_written_by_rename(tmp_path, monkeypatch):
+    print("write a result, then break the next write halfway and keep the first whole", flush=True)
+    path = tmp_path / "result.json"
+    index_load.write_result(path, "ab" * 32, [item(101.0, 100.0, "first")])
+    written = path.read_text()
+    assert [found["name"] for found in json.loads(written)["items"]] == ["first"]
+    assert list(tmp_path.iterdir()) == [path]
+
+    original = Path.write_text
+
+    def write_half(self, text, *args, **kwargs):
+        original(self, text[: len(text) // 2], *args, **kwargs)
+        raise OSError("no space left on the device")
+
+    monkeypatch.setattr(Path, "write_text", write_half)
+    with pytest.raises(OSError):
+        index_load.write_result(path, "cd" * 32, [item(101.0, 100.0, "second")])
+    assert path.read_text() == written
+
+
+@pytest.mark.parametrize(
+    "arguments, expected",
+    [
+        (["--jobs", "0"], "index load: argument --jobs: must be at least 1, not 0"),
+        (["--jobs", "-1"], "index load: argument --jobs: must be at least 1, not -1"),
+        (["--kit", "nokit"], "index load: kit nokit not found: "),
+        (["--corner", "tt_nocorner"], "index load: unknown corner 'tt_nocorner' (known: "),
+        (["--flavour", "novt"], "index load: unknown flavour 'novt' (known: hvt, svt, lvt)"),
+    ],
+    ids=["jobs 0", "jobs -1", "unknown kit", "unknown corner", "unknown flavour"],
+)
+def test_bad_option_is_refused(arguments, expected, build, tmp_path, capsys):
+    print(f"refuse {' '.join(arguments)}", flush=True)
+    report = report_file(tmp_path, [DELAY])
+    line = refusal(build, [report, *arguments], capsys)
+    assert line.startswith(expected)
+
+
+def test_unset_pdk_root_is_refused(build, tmp_path, capsys, monkeypatch):
+    print("refuse a run with PDK_ROOT unset", flush=True)
+    monkeypatch.delenv("PDK_ROOT")
+    line = refusal(build, [report_file(tmp_path, [DELAY])], capsys)
+    assert line == "index load: PDK_ROOT is not set. Set it to the folder that holds sky130A, for example /opt/pdk"
+
+
+@pytest.mark.parametrize(
+    "old, new, what",
+    [
+        ("load 18.93 fF", "load . fF", "load '.'"),
+        ("slew 539.6 ps", "slew 1e999 ps", "slew 1e999"),
+        ("slew 539.6 ps", "slew 0 ps", "slew 0 ps"),
+    ],
+    ids=["dot", "overflow", "zero slew"],
+)
+def test_number_that_does_not_read_is_refused(old, new, what, build, tmp_path, capsys):
+    print(f"refuse an item whose text gives {new}", flush=True)
+    report = report_file(tmp_path, [{**DELAY, "text": DELAY["text"].replace(old, new)}])
+    line = refusal(build, [report], capsys)
+    assert line.startswith(f"index load: {report}: {DELAY['name']}: the {what} is not")
+
+
+def test_shifts_that_are_strings_are_refused(build, tmp_path, capsys):
+    print("refuse a sensitivity result whose nbti shifts are strings", flush=True)
+    path = build / CHECK_RESULT.relative_to(ROOT / "build")
+    result = json.loads(path.read_text())
+    result["shifts_mv"]["nbti"] = ["0", "40"]
+    path.write_text(json.dumps(result))
+    line = refusal(build, [report_file(tmp_path, [DELAY])], capsys)
+    assert line == f"index load: {path}: shifts_mv of nbti is ['0', '40'], not two finite numbers in mV"
+
+
+@pytest.mark.parametrize("share", [0.0, 0.5], ids=["empty", "truncated"])
+def test_unreadable_check_result_is_refused(share, build, tmp_path, capsys):
+    print(f"refuse a sensitivity result cut to {share:.0%} of its length", flush=True)
+    path = build / CHECK_RESULT.relative_to(ROOT / "build")
+    text = path.read_text()
+    path.write_text(text[: int(len(text) * share)])
+    line = refusal(build, [report_file(tmp_path, [DELAY])], capsys)
+    assert line.startswith(f"index load: {path}: the sensitivity check result is garbled (")
+
+
+def test_report_without_arcs_check_names_the_file(build, tmp_path, capsys):
+    print("refuse a report with no arcs check, naming it", flush=True)
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {"liberty": {}}}))
+    line = refusal(build, [report], capsys)
+    assert line == f"index load: {report}: the report has no arcs check with items"

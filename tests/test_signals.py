@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
@@ -19,6 +20,7 @@ from wearpath.ngspice import Cache, cache_key
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_025C_1v80"
 TABLES = ROOT / "build" / "tables" / CORNER / "hvt.json"
+CHECK_RESULT = ROOT / "build" / "sensitivity" / CORNER / "hvt" / "check" / "result.json"
 MAPPING_LIBRARY = ROOT / "tests" / "cases" / "mapping_test.lib"
 
 # Poll at most this many times, 0.05 s apart
@@ -28,6 +30,13 @@ POLLS = 1200
 SIGNALS = pytest.mark.parametrize(
     "number, code", [(signal.SIGINT, 130), (signal.SIGTERM, 143)], ids=["SIGINT", "SIGTERM"]
 )
+
+# Give one missed ebufn_2 item in the form that signoff writes it, as a test input
+MISSED_ITEM = {
+    "name": "sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/A-Z@!TE_B/rise/between",
+    "status": "fail",
+    "text": "the table gives 280.1 ps at slew 539.6 ps (a straight ramp), load 18.93 fF; ngspice 306.5 ps",
+}
 
 # Run the mapping check with one project file replaced by a named pipe, which the tool
 # that reads it waits on until the check ends it
@@ -194,6 +203,30 @@ def test_signal_ends_the_disable_check(number, code, tmp_path):
     assert line == f"disable: interrupted by {signal.Signals(number).name}; ended 1 ngspice run and cached none of them"
     check_nothing_left(build, left, deck)
     assert not (build / "disable").exists()
+
+
+@SIGNALS
+def test_signal_ends_the_index_load_check(number, code, tmp_path):
+    build = built(tmp_path, TABLES, CHECK_RESULT)
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {"arcs": {"items": [MISSED_ITEM]}}}))
+    print(f"start the index load check of one missed item, then send {signal.Signals(number).name}", flush=True)
+    command = subprocess.Popen(
+        [sys.executable, "-m", "wearpath.index_load", str(report), "--build", str(build), "--corner", CORNER,
+         "--flavour", "hvt", "--jobs", "2"],
+        stdout=subprocess.DEVNULL,
+        stderr=subprocess.PIPE,
+        text=True,
+    )
+    try:
+        child, deck = first_ngspice(build, command)
+        print(f"  ngspice {child} is running; signalling the check", flush=True)
+        line = interrupt(command, number, code, "index load")
+    finally:
+        left = end_left(command, build)
+    assert line == f"index load: interrupted by {signal.Signals(number).name}; ended 1 ngspice run and cached none of them"
+    check_nothing_left(build, left, deck)
+    assert not (build / "index_load").exists()
 
 
 @SIGNALS

@@ -2,19 +2,20 @@
 
 from __future__ import annotations
 
-import argparse
 import json
+import math
 import re
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from wearpath import ageing, decks, pending
+from wearpath import ageing, decks, interrupts, pending
 from wearpath.characterize import ArcWork, Characterizer, table_kinds
-from wearpath.kit import InputError, Kit
+from wearpath.cli import Parser, job_count, known_place
+from wearpath.kit import InputError
 from wearpath.ngspice import Job, MeasureFailed, Runner, SimulationError
-from wearpath.sensitivity import STEP_DIVISOR
+from wearpath.sensitivity import STEP_DIVISOR, read_result
 
 # Bound the table's error by 5 % of the direct run or 2 ps, whichever is larger, the specification's arc limits
 BOUND_PERCENT = 5.0
@@ -49,6 +50,7 @@ class Item:
     signoff_table_ps: float
     table_ps: float = 0.0
     direct_ps: float = 0.0
+    report: str = "the report"
 
     @property
     def error_ps(self) -> float:
@@ -95,47 +97,84 @@ def signoff_arc(arc: dict) -> str:
     return f"{label}~disable"
 
 
-def parse_item(entry: dict, base: str) -> Item:
-    """Read one of signoff's arc items, refusing a name or text that does not parse."""
+def number(text: str, what: str, place: str) -> float:
+    """Read one finite number of an item's text, refusing such as '.' and '1e999'."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise IndexLoadError(f"{place}: the {what} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise IndexLoadError(f"{place}: the {what} {text} is not a finite number")
+    return value
+
+
+def parse_item(entry: dict, base: str, where: str = "the report") -> Item:
+    """Read one of signoff's arc items, refusing a name, text or number that does not parse."""
     try:
         name, text = entry["name"], entry["text"]
     except (KeyError, TypeError):
-        raise IndexLoadError(f"an arcs item lacks its name or text: {entry!r}") from None
+        raise IndexLoadError(f"{where}: an arcs item lacks its name or text: {entry!r}") from None
+    if not isinstance(name, str) or not isinstance(text, str):
+        raise IndexLoadError(f"{where}: an arcs item's name or text is not a string: {entry!r}")
     found = ITEM.fullmatch(name)
     numbers = TEXT.search(text)
     if found is None or numbers is None:
-        raise IndexLoadError(f"cannot read the item {name}: {text}")
+        raise IndexLoadError(f"{where}: cannot read the item {name}: {text}")
+
+    # Read the numbers and the age
+    place = f"{where}: {name}"
+    slew_ps = number(numbers["slew"], "slew", place)
+    load_ff = number(numbers["load"], "load", place)
+    table_ps = number(numbers["table"], "table value", place)
+    if not slew_ps > 0:
+        raise IndexLoadError(f"{place}: the slew {slew_ps:g} ps is not positive")
+    try:
+        age = age_of(found["corner"], base)
+    except IndexLoadError as problem:
+        raise IndexLoadError(f"{place}: {problem}") from None
+
     arc, _, when = found["arc"].partition("@")
     kind = "cell" if found["kind"] == "delay" else "transition"
     table = f"cell_{found['edge']}" if kind == "cell" else f"{found['edge']}_transition"
     return Item(
         name=name,
         cell=found["cell"],
-        age=age_of(found["corner"], base),
+        age=age,
         arc=arc,
         when=when,
         table=table,
-        slew_ns=float(numbers["slew"]) / 1000.0,
-        load_pf=float(numbers["load"]) / 1000.0,
-        signoff_table_ps=float(numbers["table"]),
+        slew_ns=slew_ps / 1000.0,
+        load_pf=load_ff / 1000.0,
+        signoff_table_ps=table_ps,
+        report=where,
     )
 
 
-def missed_items(report: dict, cells: set[str], base: str) -> list[Item]:
-    """Give every failed arcs item of the three-state cells named, refusing a report without its arcs check."""
+def missed_items(report: dict, cells: set[str], base: str, where: str = "the report") -> list[Item]:
+    """Give every failed arcs item of the three-state cells named, refusing a report without arcs items or with one it cannot read."""
     try:
         items = report["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
-        raise IndexLoadError("the report has no arcs check with items") from None
+        raise IndexLoadError(f"{where}: the report has no arcs check with items") from None
     if not isinstance(items, list):
-        raise IndexLoadError("the report's arcs items are not a list")
+        raise IndexLoadError(f"{where}: the report's arcs items are not a list")
+    if not items:
+        raise IndexLoadError(f"{where}: the report's arcs check holds no items")
+
+    # Read every item's name and status, naming an item without a name by its place
     found = []
-    for entry in items:
-        if not isinstance(entry, dict) or entry.get("status") == "pass":
+    for position, entry in enumerate(items):
+        place = f"{where}: arcs item {position}"
+        if not isinstance(entry, dict):
+            raise IndexLoadError(f"{place} is a {type(entry).__name__}, not an object")
+        name, status = entry.get("name"), entry.get("status")
+        if not isinstance(name, str) or not name:
+            raise IndexLoadError(f"{place} has the name {name!r}, not a non-empty string")
+        if not isinstance(status, str):
+            raise IndexLoadError(f"{where}: {name} has the status {status!r}, not a string")
+        if status == "pass" or name.split("/")[0] not in cells:
             continue
-        if str(entry.get("name", "")).split("/")[0] not in cells:
-            continue
-        found.append(parse_item(entry, base))
+        found.append(parse_item(entry, base, where))
     return found
 
 
@@ -193,18 +232,56 @@ def find_arc(cell: dict, item: Item) -> tuple[dict, int]:
         for index, state in enumerate(arc["states"]):
             if state["when"] == item.when:
                 return arc, index
-    raise IndexLoadError(f"{item.name}: {cell['name']} has no such arc and state in the tables")
+    raise IndexLoadError(f"{item.report}: {item.name}: {cell['name']} has no such arc and state in the tables")
 
 
 def table_value(record: dict, cell: dict, arc: dict, state: int, item: Item, shifts: ageing.Shifts) -> float:
     """Read the written table at the item's point in ps, as OpenSTA interpolates it."""
     tables = ageing.aged_tables(record, cell, arc, state, shifts)
     if item.table not in tables:
-        raise IndexLoadError(f"{item.name}: the tables have no {item.table}")
+        raise IndexLoadError(f"{item.report}: {item.name}: the tables have no {item.table}")
     return tables[item.table].at(item.slew_ns, item.load_pf) * 1000.0
 
 
-def direct_runs(characterizer: Characterizer, record: dict, items: list[Item], ages: dict[str, ageing.Shifts]) -> None:
+def age_shifts(result: dict, where: Path) -> dict[str, ageing.Shifts]:
+    """Give each age's shifts from the sensitivity check's result, refusing a pair that is not two finite numbers."""
+    ages = {ageing.FRESH: ageing.Shifts(0.0, 0.0)}
+    given = result["shifts_mv"]
+    for name in ageing.AGES:
+        pair = given.get(name) if isinstance(given, dict) else None
+        numbers = isinstance(pair, list) and len(pair) == 2 and all(
+            isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) for value in pair
+        )
+        if not numbers:
+            raise IndexLoadError(f"{where}: shifts_mv of {name} is {pair!r}, not two finite numbers in mV")
+        ages[name] = ageing.Shifts(float(pair[0]), float(pair[1]))
+    return ages
+
+
+def resolve(record: dict, items: list[Item], ages: dict[str, ageing.Shifts]) -> list[tuple[Item, dict, int]]:
+    """Find each item's arc and state and read its table value, refusing a load that leaves no external load."""
+    cells = three_state_cells(record)
+    found = []
+    for item in items:
+        cell = cells[item.cell]
+        arc, state = find_arc(cell, item)
+
+        # Refuse a load at or below the output's own capacitance, whose deck would hold a negative CLOAD
+        output = next((output for output in cell["outputs"] if output["name"] == arc["output"]), {})
+        offset = output.get("load_offset")
+        if offset is None:
+            raise IndexLoadError(f"{item.report}: {item.name}: {cell['name']} output {arc['output']} has no load_offset")
+        if not item.load_pf > offset:
+            raise IndexLoadError(
+                f"{item.report}: {item.name}: the load {item.load_pf * 1000:g} fF is at or below {arc['output']}'s own "
+                f"capacitance of {offset * 1000:g} fF, so no external load is left to simulate"
+            )
+        item.table_ps = table_value(record, cell, arc, state, item, ages[item.age])
+        found.append((item, arc, state))
+    return found
+
+
+def direct_runs(characterizer: Characterizer, record: dict, resolved: list[tuple[Item, dict, int]], ages: dict[str, ageing.Shifts]) -> None:
     """Simulate every item at its slew and its index less the output's own capacitance, in its age's shifts.
 
     The items of one arc and age share a deck, since loading the models costs
@@ -212,10 +289,7 @@ def direct_runs(characterizer: Characterizer, record: dict, items: list[Item], a
     """
     cells = three_state_cells(record)
     groups: dict[tuple[str, str, str], list[tuple[Item, dict, int]]] = {}
-    for item in items:
-        cell = cells[item.cell]
-        arc, state = find_arc(cell, item)
-        item.table_ps = table_value(record, cell, arc, state, item, ages[item.age])
+    for item, arc, state in resolved:
         groups.setdefault((item.cell, ageing.arc_label(arc), item.age), []).append((item, arc, state))
 
     # Describe one deck an arc and age
@@ -251,52 +325,131 @@ def direct_runs(characterizer: Characterizer, record: dict, items: list[Item], a
             item.direct_ps = work.value(item.slew_ns, item.load_pf, state, item.age, quantity) * 1000.0
 
 
-def main(argv: list[str] | None = None) -> int:
-    """Run the check on signoff's reports and print one line an item."""
-    parser = argparse.ArgumentParser(
+@dataclass
+class Inputs:
+    """Everything the check reads before any deck runs."""
+
+    record: dict
+    digest: str
+    cells: dict[str, dict]
+    ages: dict[str, ageing.Shifts]
+    items: list[Item]
+    resolved: list[tuple[Item, dict, int]]
+    rows: list[tuple[str, str]] | None
+
+
+def read_inputs(build: Path, corner: str, flavour: str, reports: list[str], listing: str | None) -> Inputs:
+    """Read the tables, the sensitivity check's shifts, the reports and the pending list, refusing any that cannot be read."""
+    # Read the tables and their three-state cells
+    path = build / "tables" / corner / f"{flavour}.json"
+    record, digest = ageing.read_tables(path)
+    if (record["flavour"], record["corner"]) != (flavour, corner):
+        raise IndexLoadError(f"{path} holds {record['flavour']} at {record['corner']}, not {flavour} at {corner}")
+    try:
+        cells = three_state_cells(record)
+    except IndexLoadError as problem:
+        raise IndexLoadError(f"{path}: {problem}") from None
+
+    # Read each age's shifts from the sensitivity check made on these tables
+    checked = build / "sensitivity" / corner / flavour / "check" / "result.json"
+    result = read_result(checked)
+    if result["tables_sha256"] != digest:
+        raise IndexLoadError(f"{checked}: the sensitivity check read other tables than {path}, so its shifts may not fit")
+    ages = age_shifts(result, checked)
+
+    # Read the missed items, refusing one that two reports or one report hold twice
+    items = []
+    seen: dict[str, str] = {}
+    for report in reports:
+        for item in missed_items(read_report(Path(report)), set(cells), corner, report):
+            if item.name in seen:
+                raise IndexLoadError(f"{report}: {item.name} is also in {seen[item.name]}, so it would count twice")
+            seen[item.name] = report
+            items.append(item)
+    resolved = resolve(record, items, ages)
+    try:
+        rows = pending.read_rows(Path(listing)) if listing else None
+    except pending.PendingError as problem:
+        raise IndexLoadError(str(problem)) from None
+    return Inputs(record, digest, cells, ages, items, resolved, rows)
+
+
+def write_result(path: Path, digest: str, items: list[Item]) -> None:
+    """Write the result by rename, so that a reader never finds half of it."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    found = [{**vars(item), "error_ps": item.error_ps, "bound_ps": item.bound_ps, "passed": item.passed} for item in items]
+    partial.write_text(json.dumps({"tables_sha256": digest, "items": found}, indent=1) + "\n")
+    partial.replace(path)
+
+
+def parser() -> Parser:
+    """Describe the command line."""
+    command = Parser(
         prog="python -m wearpath.index_load",
         description="Check each missed signoff item of a three-state output by a direct run at its index less the output's own capacitance.",
+        label="index load",
     )
-    parser.add_argument("reports", nargs="+", metavar="REPORT", help="signoff report.json files")
-    parser.add_argument("--build", default="build", metavar="DIR")
-    parser.add_argument("--corner", default="tt_025C_1v80", metavar="NAME")
-    parser.add_argument("--flavour", default="hvt", metavar="NAME")
-    parser.add_argument("--kit", default="sky130A", metavar="NAME")
-    parser.add_argument("--jobs", type=int, default=None, metavar="N")
-    parser.add_argument("--pending", metavar="FILE", help="the pending list, which must hold a 'tool:' row for each missed item")
-    args = parser.parse_args(argv)
+    command.add_argument("reports", nargs="+", metavar="REPORT", help="signoff report.json files, each named once")
+    command.add_argument("--build", default="build", metavar="DIR", help="build folder (default build)")
+    command.add_argument("--corner", default="tt_025C_1v80", metavar="NAME", help="kit corner (default tt_025C_1v80)")
+    command.add_argument("--flavour", default="hvt", metavar="NAME", help="threshold flavour (default hvt)")
+    command.add_argument("--kit", default="sky130A", metavar="NAME", help="process kit folder under $PDK_ROOT (default sky130A)")
+    command.add_argument("--jobs", type=job_count, default=None, metavar="N", help="ngspice workers, at least 1")
+    command.add_argument("--pending", metavar="FILE", help="the pending list, which must hold a 'tool:' row for each missed item")
+    return command
+
+
+@interrupts.command("index load", "cached none of them")
+def main(argv: list[str] | None = None) -> int:
+    """Run the check on signoff's reports and print one line an item."""
+    command = parser()
+    args = command.parse_args(argv)
     started = time.monotonic()
+    build = Path(args.build)
+
+    # Refuse an unknown kit, corner or flavour and a report named twice
     try:
-        build = Path(args.build)
-        record, digest = ageing.read_tables(build / "tables" / args.corner / f"{args.flavour}.json")
-        cells = three_state_cells(record)
-        result = json.loads((build / "sensitivity" / args.corner / args.flavour / "check" / "result.json").read_text())
-        if result["tables_sha256"] != digest:
-            raise IndexLoadError("the sensitivity check read other tables than those in the build, so its shifts may not fit")
-        ages = {ageing.FRESH: ageing.Shifts(0.0, 0.0)}
-        ages.update({name: ageing.Shifts(*result["shifts_mv"][name]) for name in ageing.AGES})
-        items = []
-        for report in args.reports:
-            items += missed_items(read_report(report), set(cells), args.corner)
-        rows = pending.read_rows(Path(args.pending)) if args.pending else None
-    except (InputError, OSError, KeyError, TypeError, json.JSONDecodeError, pending.PendingError) as problem:
-        print(f"index load: FAIL {problem}", flush=True)
-        return 1
+        kit = known_place(args.kit, args.corner, args.flavour)
+    except InputError as problem:
+        command.error(str(problem))
+    named = [Path(report).resolve() for report in args.reports]
+    for report, path in zip(args.reports, named):
+        if named.count(path) > 1:
+            command.error(f"the report {report} is named twice")
+
+    # Read every input before any deck runs
+    try:
+        inputs = read_inputs(build, args.corner, args.flavour, args.reports, args.pending)
+    except InputError as problem:
+        print(f"index load: {problem}", file=sys.stderr, flush=True)
+        return 2
+    items, cells = inputs.items, inputs.cells
     print(f"index load: {len(items)} missed items of {', '.join(sorted(cells))} in {len(args.reports)} reports", flush=True)
-    problems = tool_row_problems(rows or [], set(cells))
+    problems = tool_row_problems(inputs.rows or [], set(cells))
+
+    # Fail a check that has nothing to check, and leave no earlier result that could pass for this one
+    path = build / "index_load" / args.corner / args.flavour / "result.json"
     if not items:
+        path.unlink(missing_ok=True)
         for problem in problems:
             print(f"index load: FAIL {problem}", flush=True)
-        print(f"index load: nothing to check, {time.monotonic() - started:.0f} s", flush=True)
-        return 1 if problems else 0
+        print(
+            f"index load: FAIL the reports hold no missed item of {', '.join(sorted(cells))}, so the check checked "
+            f"nothing and wrote no result",
+            flush=True,
+        )
+        return 1
 
     # Simulate each item at its index less the output's own capacitance
-    kit = Kit(args.kit)
     try:
         with Runner(build, args.jobs) as runner:
             characterizer = Characterizer(kit, args.flavour, args.corner, runner, build)
-            direct_runs(characterizer, record, items, ages)
-    except (InputError, SimulationError) as problem:
+            direct_runs(characterizer, inputs.record, inputs.resolved, inputs.ages)
+    except InputError as problem:
+        print(f"index load: {problem}", file=sys.stderr, flush=True)
+        return 2
+    except SimulationError as problem:
         print(f"index load: FAIL {problem}", flush=True)
         return 1
 
@@ -309,7 +462,7 @@ def main(argv: list[str] | None = None) -> int:
             f"{item.bound_ps:.2f} ps, {verdict}",
             flush=True,
         )
-    unheld = item_problems(items, rows)
+    unheld = item_problems(items, inputs.rows)
     problems += unheld
     for problem in problems:
         print(f"index load: FAIL {problem}", flush=True)
@@ -320,16 +473,8 @@ def main(argv: list[str] | None = None) -> int:
         f"{len(items) - len(unheld)} of {len(items)} items stand; {time.monotonic() - started:.0f} s",
         flush=True,
     )
-    folder = build / "index_load" / args.corner / args.flavour
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "result.json").write_text(
-        json.dumps(
-            {"tables_sha256": digest, "items": [{**vars(item), "error_ps": item.error_ps, "bound_ps": item.bound_ps,
-                                                  "passed": item.passed} for item in items]},
-            indent=1,
-        )
-        + "\n"
-    )
+    write_result(path, inputs.digest, items)
+    print(f"index load: wrote {path}", flush=True)
     return 1 if failed else 0
 
 
