@@ -111,11 +111,11 @@ wearpath age --stress STRESS.toml --lifetime 10y
 
 `sensitivity` and `age` read the tables that `characterize` wrote for the same `--flavour` and `--corner`, and both need `--stress` and `--lifetime`. Run `sensitivity` first. It simulates its check points and writes the sensitivity tables of the arcs that meet the joint-shift acceptance. With `--pending FILE` it fails when a miss has no row of exactly its key in that list, `arc:sensitivity/CELLNAME/PIN-OUT` for a miss at a 50 mV pair and `arc:AGE/CELLNAME/PIN-OUT` for a miss at an age's shifts. A second `sensitivity` into the same build folder prints that it waits for the first and starts when the first has written its result. `age` then writes the libraries, the derates and the aged netlists without any simulation, all ages as one set. It refuses to run on a check made with another stress file or lifetime, or one that read other tables than those in the build.
 
-`python -m wearpath.disable --pending signoff/pending` is the disable check (`make disable`). It reads the tables of `--flavour` and `--corner` in `--build`, simulates each disable arc's second simulation and writes `disable/CORNER/FLAVOUR/result.json`. It exits with 0 when both edges agree or when the pending list holds the row `disable:CELL` for a disagreement, and with 1 when a disagreement has no row, when the row stands though both edges agree, or when the check cannot run.
+`python -m wearpath.disable --pending signoff/pending` is the disable check (`make disable`). It reads the tables of `--flavour` and `--corner` in `--build`, simulates each disable arc's second simulation and writes `disable/CORNER/FLAVOUR/result.json`. A disagreement passes only when the pending list holds the row `disable:CELL`, and the row must go once both edges agree.
 
-`python -m wearpath.index_load REPORT ... --pending signoff/pending` is the index load check (`make index-load`). It reads both of signoff's reports after `make signoff`, simulates each failed item of a three-state cell at its index less the output's own capacitance and writes `index_load/CORNER/FLAVOUR/result.json`. It exits with 1 when one of those items misses in the project's own run, when a missed item has no `tool:` row, or when a report, the tables or the sensitivity check's result cannot be read.
+`python -m wearpath.index_load REPORT ... --pending signoff/pending` is the index load check (`make index-load`). It reads both of signoff's reports after `make signoff`, simulates each failed item of a three-state cell at its index less the output's own capacitance and writes `index_load/CORNER/FLAVOUR/result.json`. Each missed item must stand in that run and under a `tool:` row of the pending list. A load at or below the output's own capacitance leaves no external load to simulate, so the check refuses it.
 
-`python -m wearpath.mapping LIB ... --output DIR` is the mapping check. `make mapping` runs it on the fresh and the three aged libraries and writes its report to `build/mapping/report.txt`. It exits with 0 when every library passes, 1 when one fails and 2 when a library file, `sta` or `yosys` is missing.
+`python -m wearpath.mapping LIB ... --output DIR` is the mapping check. `make mapping` runs it on the fresh and the three aged libraries and writes its report to `build/mapping/report.txt`.
 
 The stress file is TOML, with one table per device model that the flavour uses. Method, section Stress file, lists its keys. wearpath ships no stress values, and `tests/cases/stress_test.toml` is a test input, not sky130 data. You give the lifetime with a unit of `s`, `h`, `d` or `y`, as in `10y`, `1000h` or `3600s`.
 
@@ -131,23 +131,30 @@ You can give each of them before or after the stage name, so `wearpath --jobs 2 
 
 `characterize` measures each three-state output's own capacitance first, in a deck of its own, since the output's load index starts from it.
 
-| exit code | meaning |
-|---|---|
-| 0 | The stage succeeded. An arc rejected on its own, by a failed measurement or an unsettled point, is left out of the library and listed, and the stage still ends with 0. |
-| 1 | A simulation or check failed. This covers a deck rejected for any reason other than a failed measurement or an unsettled point, ngspice missing from PATH, a run in which no cell could be modelled, a shift that missed its step in `wearpath vth`, an arc that misses the sensitivity check with no row in the pending list, and an age from which every cell is left out. |
-| 2 | The command refused its input. |
-| 130 | SIGINT interrupted the run. |
-| 143 | SIGTERM interrupted the run. |
+Each command exits with these codes.
 
-A refused input is always one line that starts with `wearpath: `, never a traceback. The command refuses an unknown kit, cell, corner or flavour, a stress file or lifetime that Method, section Stress file, rejects (a mean shift at or above the supply among them), missing or garbled tables, a flavour with no tables in the build (the message names the command that makes them), a pending list that cannot be read, a check result that is missing, garbled, of the wrong shape or made for other inputs, an unset `PDK_ROOT`, a `--jobs` that is zero, negative or not a whole number, an option given twice with different values, a cell named twice in `--cells`, a build folder or cache folder that cannot be written, and any other argument error.
+| command | 0 | 1 | 2 |
+|---|---|---|---|
+| `wearpath` | The stage succeeded. | A simulation or check failed. | The command refused its input. |
+| `python -m wearpath.disable` | Every disable arc agrees, or its disagreement stands under its row. | A disagreement has no row, a row stands though both edges agree, or a deck failed. | The check refused an option, the tables or the pending list. |
+| `python -m wearpath.index_load` | Every missed item stands. | An item misses in the project's own run or has no `tool:` row, a `tool:` row names a cell with no three-state output, the reports hold no missed item of a three-state cell, or a deck failed. | The check refused an option, a report, an item in it, the tables or the sensitivity check's result. |
+| `python -m wearpath.mapping` | Every library passed. | A library failed, or a project file is missing. | The check refused an option, a library file or output folder that it cannot use, or a tool missing from PATH. |
+| `python -m wearpath.pending` | Every row may stand, and every rejected arc has one. | A row may not stand, a rejected arc has no row, or a list cannot be read. | An argument was wrong. |
 
-On SIGINT or SIGTERM the command kills its own ngspice runs at once, leaves the queued decks unstarted and caches nothing from the interrupted decks. It then prints one line and exits with 130 or 143.
+The first four exit with 130 after SIGINT and 143 after SIGTERM. `wearpath.pending` starts no tool and keeps Python's own handling of signals.
+
+For `wearpath`, an arc rejected on its own, by a failed measurement or an unsettled point, is left out of the library and listed, and the stage still ends with 0. Exit 1 covers a deck rejected for any other reason, ngspice missing from PATH, a run in which no cell could be modelled, a shift that missed its step in `wearpath vth`, an arc that misses the sensitivity check with no row in the pending list, and an age from which every cell is left out.
+
+A refused input is always one line that starts with `wearpath: `, never a traceback. The command refuses an unknown kit, cell, corner or flavour, a stress file or lifetime that Method, section Stress file, rejects (a mean shift at or above the supply among them), missing or garbled tables, a flavour with no tables in the build (the message names the command that makes them), a pending list that cannot be read, a check result that is missing, garbled, of the wrong shape or made for other inputs, an unset `PDK_ROOT`, a `--jobs` that is zero, negative or not a whole number, an option given twice with different values, a cell named twice in `--cells`, a build folder or cache folder that cannot be written, and any other argument error. The disable, index load and mapping checks also refuse in one line, which names the file, item or option, before any tool runs. The disable and index load checks refuse an unknown kit, corner or flavour and an unset `PDK_ROOT` as `wearpath` does.
+
+On SIGINT or SIGTERM each of the first four commands kills the ngspice, `sta` or `yosys` runs that it started at once, with any process that they started, and leaves the queued decks unstarted. It caches nothing from the interrupted decks and removes its run folder. It then prints one line and exits with 130 or 143.
 
 ```
 wearpath: interrupted by SIGTERM; ended 2 ngspice runs and cached none of them
+mapping: interrupted by SIGINT; ended 1 yosys run and wrote no report
 ```
 
-ngspice runs in its own session, so Ctrl-C in a terminal reaches only `wearpath`, which then ends its children itself. SIGKILL cannot be caught, so after it you end the ngspice runs yourself and remove the run folder.
+Each tool runs in its own session, so Ctrl-C in a terminal reaches only the command, which then ends its children itself. SIGKILL cannot be caught, so after it you end the tool runs yourself and remove the run folder.
 
 ## Outputs
 
