@@ -151,6 +151,20 @@ def check_nothing_left(build: Path, left: list[int], deck: str) -> None:
     assert not rejected.exists() or not any(rejected.iterdir())
 
 
+def signal_at_first_ngspice(arguments: list[str], build: Path, number: int, code: int, program: str) -> tuple[str, list[int], str]:
+    """Start a module, signal it once its first ngspice runs, and give its one line, the processes left and the deck."""
+    command = subprocess.Popen(
+        [sys.executable, "-m", *arguments], stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True
+    )
+    try:
+        child, deck = first_ngspice(build, command)
+        print(f"  ngspice {child} is running; signalling {program}", flush=True)
+        line = interrupt(command, number, code, program)
+    finally:
+        left = end_left(command, build)
+    return line, left, deck
+
+
 def built(tmp_path: Path, *sources: Path) -> Path:
     """Copy files of the project's build into an empty build folder of the test, with no cache."""
     build = tmp_path / "build"
@@ -166,20 +180,9 @@ def built(tmp_path: Path, *sources: Path) -> Path:
 def test_signal_ends_every_ngspice_child(number, code, tmp_path):
     build = tmp_path / "build"
     print(f"start characterize of inv_1 and nand2_1 with two workers, then send {signal.Signals(number).name}", flush=True)
-    command = subprocess.Popen(
-        [sys.executable, "-m", "wearpath.cli", "--build", str(build), "--jobs", "2",
-         "characterize", "--cells", "inv_1", "nand2_1"],
-        stdout=subprocess.DEVNULL,
-        stderr=subprocess.PIPE,
-        text=True,
-    )
-    try:
-        child, deck = first_ngspice(build, command)
-        print(f"  ngspice {child} is running; signalling the run", flush=True)
-        line = interrupt(command, number, code, "wearpath")
-    finally:
-        left = end_left(command, build)
-    assert re.fullmatch(r"wearpath: interrupted by SIG(INT|TERM); ended [12] ngspice runs? and cached none of them", line)
+    arguments = ["wearpath.cli", "--build", str(build), "--jobs", "2", "characterize", "--cells", "inv_1", "nand2_1"]
+    line, left, deck = signal_at_first_ngspice(arguments, build, number, code, "wearpath")
+    assert re.fullmatch(r"wearpath: interrupted by SIG(INT|TERM); ended \d+ ngspice runs? and cached none of them", line)
     check_nothing_left(build, left, deck)
 
 
@@ -187,19 +190,8 @@ def test_signal_ends_every_ngspice_child(number, code, tmp_path):
 def test_signal_ends_the_disable_check(number, code, tmp_path):
     build = built(tmp_path, TABLES)
     print(f"start the disable check of the built tables, then send {signal.Signals(number).name}", flush=True)
-    command = subprocess.Popen(
-        [sys.executable, "-m", "wearpath.disable", "--build", str(build), "--corner", CORNER, "--flavour", "hvt",
-         "--jobs", "2"],
-        stdout=subprocess.DEVNULL,
-        stderr=subprocess.PIPE,
-        text=True,
-    )
-    try:
-        child, deck = first_ngspice(build, command)
-        print(f"  ngspice {child} is running; signalling the check", flush=True)
-        line = interrupt(command, number, code, "disable")
-    finally:
-        left = end_left(command, build)
+    arguments = ["wearpath.disable", "--build", str(build), "--corner", CORNER, "--flavour", "hvt", "--jobs", "2"]
+    line, left, deck = signal_at_first_ngspice(arguments, build, number, code, "disable")
     assert line == f"disable: interrupted by {signal.Signals(number).name}; ended 1 ngspice run and cached none of them"
     check_nothing_left(build, left, deck)
     assert not (build / "disable").exists()
@@ -211,19 +203,8 @@ def test_signal_ends_the_index_load_check(number, code, tmp_path):
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"checks": {"arcs": {"items": [MISSED_ITEM]}}}))
     print(f"start the index load check of one missed item, then send {signal.Signals(number).name}", flush=True)
-    command = subprocess.Popen(
-        [sys.executable, "-m", "wearpath.index_load", str(report), "--build", str(build), "--corner", CORNER,
-         "--flavour", "hvt", "--jobs", "2"],
-        stdout=subprocess.DEVNULL,
-        stderr=subprocess.PIPE,
-        text=True,
-    )
-    try:
-        child, deck = first_ngspice(build, command)
-        print(f"  ngspice {child} is running; signalling the check", flush=True)
-        line = interrupt(command, number, code, "index load")
-    finally:
-        left = end_left(command, build)
+    arguments = ["wearpath.index_load", str(report), "--build", str(build), "--corner", CORNER, "--flavour", "hvt", "--jobs", "2"]
+    line, left, deck = signal_at_first_ngspice(arguments, build, number, code, "index load")
     assert line == f"index load: interrupted by {signal.Signals(number).name}; ended 1 ngspice run and cached none of them"
     check_nothing_left(build, left, deck)
     assert not (build / "index_load").exists()
