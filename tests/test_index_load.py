@@ -211,8 +211,25 @@ def allowance(value: float) -> float:
     return FLOAT_SHARE * abs(value) + 0.5 * 10.0**-DIGITS
 
 
+def edge_marks(library: Path, cell_name: str, output: str) -> set[str]:
+    """Give the delay calculation edges that the library's groups on the output give, 0Z and 1Z only with a disable group."""
+    marks = {"^", "v", "Z0", "Z1"}
+    if "three_state_disable" in library_cell_text(library, cell_name):
+        marks |= {"0Z", "1Z"}
+    return marks
+
+
+def library_cell_text(library: Path, cell_name: str) -> str:
+    """Give the text of one cell group of a library, up to the next cell."""
+    text = library.read_text()
+    start = text.index(f'cell ("{cell_name}")')
+    end = text.find("cell (", start + 1)
+    return text[start:] if end < 0 else text[start:end]
+
+
 def load_problems(
-    total: float, pin: float, delay_loads: dict[str, set[float]], external: float, capacitance: str, index: float
+    total: float, pin: float, delay_loads: dict[str, set[float]], external: float, capacitance: str, index: float,
+    marks: set[str] = frozenset({"^", "v", "Z0", "Z1", "0Z", "1Z"}),
 ) -> list[str]:
     """Name each way in which OpenSTA's loads miss the external load plus the written output capacitance."""
     problems = []
@@ -226,8 +243,7 @@ def load_problems(
         problems.append(f"the net total is {total:.9f} pF, expected {expected:.9f} pF")
 
     # Hold every edge of every arc to the same load
-    marks = {edge.split()[-1] for edge in delay_loads}
-    missing = {"^", "v", "Z0", "Z1", "0Z", "1Z"} - marks
+    missing = set(marks) - {edge.split()[-1] for edge in delay_loads}
     if missing:
         problems.append(f"report_dcalc lacks the edges {', '.join(sorted(missing))}")
     for edge, values in sorted(delay_loads.items()):
@@ -253,7 +269,7 @@ def check_load(tmp_path: Path, index: float, what: str) -> None:
     print(f"  sta net total {total:.9f} pF, driver pin {pin:.9f} pF", flush=True)
     print(f"  expected {external + float(capacitance):.9f} pF, index {index} pF", flush=True)
     print(f"  {len(delay_loads)} delay calculation edges: {', '.join(sorted(delay_loads))}", flush=True)
-    assert load_problems(total, pin, delay_loads, external, capacitance, index) == []
+    assert load_problems(total, pin, delay_loads, external, capacitance, index, edge_marks(LIBRARY, cell["name"], output["name"])) == []
 
 
 def test_first_index_point(tmp_path):
@@ -406,7 +422,8 @@ def test_every_age_looks_z_up_at_its_simulated_load(tmp_path, written_libraries,
         # Ask OpenSTA and hold its load to the written index point
         total, pin, delay_loads = loads_in_sta(tmp_path, library, cell, output["name"], external)
         print(f"  sta net total {total:.9f} pF, driver pin {pin:.9f} pF", flush=True)
-        assert load_problems(total, pin, delay_loads, external, capacitance, float(written)) == []
+        marks = edge_marks(library, cell["name"], output["name"])
+        assert load_problems(total, pin, delay_loads, external, capacitance, float(written), marks) == []
 
 
 @pytest.mark.parametrize("age", AGES)

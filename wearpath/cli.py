@@ -7,15 +7,15 @@ import fcntl
 import json
 import os
 import shlex
-import signal
 import sys
 import tempfile
 import time
 from contextlib import contextmanager
 from pathlib import Path
 
+from wearpath import interrupts
 from wearpath.kit import InputError
-from wearpath.ngspice import CHILDREN, Interrupted, SimulationError, available_cores
+from wearpath.ngspice import SimulationError, available_cores
 from wearpath.outputs import OutputSet
 
 # Name the options of both command and stage
@@ -24,10 +24,14 @@ DEFAULTS = {"kit": "sky130A", "build": "build"}
 
 
 class Parser(argparse.ArgumentParser):
-    """An argument parser that refuses in one line."""
+    """An argument parser that refuses in one line, which begins with the command's label."""
+
+    def __init__(self, *args, label: str = "wearpath", **options):
+        super().__init__(*args, **options)
+        self.label = label
 
     def error(self, message: str) -> None:
-        print(f"wearpath: {message}", file=sys.stderr)
+        print(f"{self.label}: {message}", file=sys.stderr)
         raise SystemExit(2)
 
 
@@ -65,6 +69,17 @@ def add_place(parser: argparse.ArgumentParser) -> None:
     parser.add_argument(
         "--corner", metavar="NAME", default="tt_025C_1v80", help="kit corner (default tt_025C_1v80)"
     )
+
+
+def known_place(kit_name: str, corner: str, flavour_name: str):
+    """Give the kit, refusing an unset PDK_ROOT and an unknown kit, corner or flavour."""
+    from wearpath.kit import Kit
+    from wearpath.netlist import flavour
+
+    flavour(flavour_name)
+    kit = Kit(kit_name)
+    kit.liberty_path(corner)
+    return kit
 
 
 def merge_shared(args: argparse.Namespace) -> None:
@@ -456,13 +471,6 @@ def parse(argv: list[str] | None = None) -> argparse.Namespace:
     return args
 
 
-def stop(number: int, frame) -> None:
-    """End every ngspice child at once and unwind the command."""
-    if CHILDREN.stopping is not None:
-        return
-    raise Interrupted(number, CHILDREN.end_all(number))
-
-
 def run_stage(args: argparse.Namespace) -> int:
     """Run one parsed stage, and give 0 on success, 1 for a failed simulation and 2 for a refused input."""
     try:
@@ -473,31 +481,20 @@ def run_stage(args: argparse.Namespace) -> int:
     except SimulationError as problem:
         print(f"wearpath: simulation failed: {problem}", file=sys.stderr)
         return 1
-    except Interrupted as problem:
-        runs = "run" if problem.ended == 1 else "runs"
-        print(f"wearpath: {problem}; ended {problem.ended} ngspice {runs} and cached none of them", file=sys.stderr)
-        return 128 + problem.number
     except OSError as problem:
         print(f"wearpath: {problem.strerror or problem}: {problem.filename}", file=sys.stderr)
         return 1
 
 
+@interrupts.command("wearpath", "cached none of them")
 def main(argv: list[str] | None = None) -> int:
-    """Run one stage with its signal handlers, and give its exit code."""
-    CHILDREN.reset()
-    handlers = {number: signal.signal(number, stop) for number in (signal.SIGINT, signal.SIGTERM)}
+    """Run one stage under the shared signal handler, and give its exit code."""
     try:
-        try:
-            args = parse(argv)
-        except SystemExit as ended:
-            return ended.code if isinstance(ended.code, int) else 0
-        except InputError as problem:
-            print(f"wearpath: {problem}", file=sys.stderr)
-            return 2
-        return run_stage(args)
-    finally:
-        for number, handler in handlers.items():
-            signal.signal(number, handler)
+        args = parse(argv)
+    except InputError as problem:
+        print(f"wearpath: {problem}", file=sys.stderr)
+        return 2
+    return run_stage(args)
 
 
 if __name__ == "__main__":

@@ -43,13 +43,13 @@ In the CI run on commit 4edcd66 (see Budget), 13 of the 18 hvt arcs of the CI sa
 
 fa_1 stands outside the CI sample (see Budget). In the CI run on commit c8d9108, which still held it, all six of its arcs met the joint-shift acceptance and the check at every age's shifts, so it stood in all four libraries, and 19 of the 24 arcs of the eight cells met the acceptance. In `signoff` runs on that build, all 195 of fa_1's fresh items and all 585 of its aged items passed, and the kit median of the eight cells was 16.362 %. Method, sections Non-unate arcs and Cost of mux2i_2 and fa_1, gives the details.
 
-ebufn_2 carries three groups on Z: A to Z with `when : "!TE_B"`, the TE_B to Z enable arc and the TE_B to Z disable arc. Its Z tables index the whole net, as the kit's do, so each point simulates an external load of the index less Z's own capacitance of 3.1751 fF. `signoff` does not simulate disable arcs, so `make disable` checks them against a second simulation through a 100 kOhm pull. The two criteria disagree, and `disable:ebufn_2` stands on the pending list with the measured disagreement. `signoff` loads each Z table at its index as the external load, so its ebufn_2 items miss and stand under `tool:` rows. `make index-load` then holds each of those items to the project's own direct run at the index less Z's capacitance. Method, sections Three-state outputs, Disable delay and Signoff's load of Z tables, gives the details.
+ebufn_2 carries two groups on Z in every library: A to Z with `when : "!TE_B"` and the TE_B to Z enable arc. Its Z tables index the whole net, as the kit's do, so each point simulates an external load of the index less Z's own capacitance of 3.1751 fF, and each aged library moves the index by the change of Z's capacitance at its age. The disable delay is timed at a Z held 20 % of the swing from its driven level, to the current into Z falling for good to 5 % of its value before the edge. Each disable table must lie within the specification's plain 25 % of the kit's in median, and a second simulation must agree at one point. ebufn_2's disable arc meets the second simulation but lies 27.5 % from the kit on `cell_rise`, the best of the nine candidate conventions, so it is left out of every library and stands on the pending list with its medians. `signoff` loads each Z table at its index as the external load, so its ebufn_2 items miss and stand under `tool:` rows. `make index-load` then holds each of those items to the project's own direct run at the index less that age's Z capacitance. Method, sections Three-state outputs, Disable delay and Signoff's load of Z tables, gives the details.
 
 mux2i_2's select S reaches Y rising or falling as A0 and A1 stand, and each input of fa_1 reaches SUM in both senses, so these arcs are non-unate. Each side state gets a group of its own with its own `when`, `sdf_cond` and `timing_sense`, and the group without `when` is `non_unate` and holds, table by table, the slowest state of either sense. fa_1 has two outputs, COUT and SUM. Each output has its own arcs and the load range of its own tables in the kit, and each input takes the largest capacitance over the arcs of both outputs. Method, section Arcs and side states, says how these groups relate to the kit's.
 
-Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output (for ebufn_2, A to Z with TE_B held low, and both enable and disable edges from TE_B), and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. For fa_1, which has two outputs, every input is asked for a path to each. In the CI run on commit 4edcd66 all four libraries passed, the nbti and bti ones without mux2i_2, and in the run on commit c8d9108 the four libraries with fa_1 passed too. In both runs ABC mapped the adder onto 20 inv_1 and 28 nand2_1 alone, so the adder does not time the new cells, and the pin path check does. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
+Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output (for ebufn_2, A to Z with TE_B held low, the enable edge from TE_B, and the disable edge where the library writes one), and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. For fa_1, which has two outputs, every input is asked for a path to each. In the CI run on commit 4edcd66 all four libraries passed, the nbti and bti ones without mux2i_2, and in the run on commit c8d9108 the four libraries with fa_1 passed too. In both runs ABC mapped the adder onto 20 inv_1 and 28 nand2_1 alone, so the adder does not time the new cells, and the pin path check does. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
 
-Everything else stands on `signoff/pending`, which is the one list of open items. It holds fa_1, which the CI sample leaves out, mux2i_2 in the nbti and bti libraries, the svt and lvt flavours, the disable check's disagreement, signoff's ebufn_2 items, the arcs that miss the joint-shift acceptance, the early and late ages, the paths, the local spread, the planted faults not built yet, the Dask scheduler and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
+Everything else stands on `signoff/pending`, which is the one list of open items. It holds fa_1, which the CI sample leaves out, mux2i_2 in the nbti and bti libraries, the svt and lvt flavours, ebufn_2's disable arc, signoff's ebufn_2 items, the arcs that miss the joint-shift acceptance, the early and late ages, the paths, the local spread, the planted faults not built yet, the Dask scheduler and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
 
 ## Requirements
 
@@ -111,11 +111,11 @@ wearpath age --stress STRESS.toml --lifetime 10y
 
 `sensitivity` and `age` read the tables that `characterize` wrote for the same `--flavour` and `--corner`, and both need `--stress` and `--lifetime`. Run `sensitivity` first. It simulates its check points and writes the sensitivity tables of the arcs that meet the joint-shift acceptance. With `--pending FILE` it fails when a miss has no row of exactly its key in that list, `arc:sensitivity/CELLNAME/PIN-OUT` for a miss at a 50 mV pair and `arc:AGE/CELLNAME/PIN-OUT` for a miss at an age's shifts. A second `sensitivity` into the same build folder prints that it waits for the first and starts when the first has written its result. `age` then writes the libraries, the derates and the aged netlists without any simulation, all ages as one set. It refuses to run on a check made with another stress file or lifetime, or one that read other tables than those in the build.
 
-`python -m wearpath.disable --pending signoff/pending` is the disable check (`make disable`). It reads the tables of `--flavour` and `--corner` in `--build`, simulates each disable arc's second simulation and writes `disable/CORNER/FLAVOUR/result.json`. It exits with 0 when both edges agree or when the pending list holds the row `disable:CELL` for a disagreement, and with 1 when a disagreement has no row, when the row stands though both edges agree, or when the check cannot run.
+`python -m wearpath.disable --pending signoff/pending` is the disable check (`make disable`). It reads the tables of `--flavour` and `--corner` in `--build`, takes each disable table's median error against the kit's, runs each disable arc's second simulation and writes `disable/CORNER/FLAVOUR/result.json`. An arc that misses either must be left out of the tables' libraries and stand on the pending list as `arc:CELLNAME/TE_B-Z-disable`, and an arc that meets both must stand in them.
 
-`python -m wearpath.index_load REPORT ... --pending signoff/pending` is the index load check (`make index-load`). It reads both of signoff's reports after `make signoff`, simulates each failed item of a three-state cell at its index less the output's own capacitance and writes `index_load/CORNER/FLAVOUR/result.json`. It exits with 1 when one of those items misses in the project's own run, when a missed item has no `tool:` row, or when a report, the tables or the sensitivity check's result cannot be read.
+`python -m wearpath.index_load REPORT ... --pending signoff/pending` is the index load check (`make index-load`). It reads both of signoff's reports after `make signoff`, simulates each failed item of a three-state cell at its index less the output's own capacitance and writes `index_load/CORNER/FLAVOUR/result.json`. Each missed item must stand in that run and under a `tool:` row of the pending list. A load at or below the output's own capacitance leaves no external load to simulate, so the check refuses it.
 
-`python -m wearpath.mapping LIB ... --output DIR` is the mapping check. `make mapping` runs it on the fresh and the three aged libraries and writes its report to `build/mapping/report.txt`. It exits with 0 when every library passes, 1 when one fails and 2 when a library file, `sta` or `yosys` is missing.
+`python -m wearpath.mapping LIB ... --output DIR` is the mapping check. `make mapping` runs it on the fresh and the three aged libraries and writes its report to `build/mapping/report.txt`.
 
 The stress file is TOML, with one table per device model that the flavour uses. Method, section Stress file, lists its keys. wearpath ships no stress values, and `tests/cases/stress_test.toml` is a test input, not sky130 data. You give the lifetime with a unit of `s`, `h`, `d` or `y`, as in `10y`, `1000h` or `3600s`.
 
@@ -131,23 +131,30 @@ You can give each of them before or after the stage name, so `wearpath --jobs 2 
 
 `characterize` measures each three-state output's own capacitance first, in a deck of its own, since the output's load index starts from it.
 
-| exit code | meaning |
-|---|---|
-| 0 | The stage succeeded. An arc rejected on its own, by a failed measurement or an unsettled point, is left out of the library and listed, and the stage still ends with 0. |
-| 1 | A simulation or check failed. This covers a deck rejected for any reason other than a failed measurement or an unsettled point, ngspice missing from PATH, a run in which no cell could be modelled, a shift that missed its step in `wearpath vth`, an arc that misses the sensitivity check with no row in the pending list, and an age from which every cell is left out. |
-| 2 | The command refused its input. |
-| 130 | SIGINT interrupted the run. |
-| 143 | SIGTERM interrupted the run. |
+Each command exits with these codes.
 
-A refused input is always one line that starts with `wearpath: `, never a traceback. The command refuses an unknown kit, cell, corner or flavour, a stress file or lifetime that Method, section Stress file, rejects (a mean shift at or above the supply among them), missing or garbled tables, a flavour with no tables in the build (the message names the command that makes them), a pending list that cannot be read, a check result that is missing, garbled, of the wrong shape or made for other inputs, an unset `PDK_ROOT`, a `--jobs` that is zero, negative or not a whole number, an option given twice with different values, a cell named twice in `--cells`, a build folder or cache folder that cannot be written, and any other argument error.
+| command | 0 | 1 | 2 |
+|---|---|---|---|
+| `wearpath` | The stage succeeded. | A simulation or check failed. | The command refused its input. |
+| `python -m wearpath.disable` | Every disable arc meets both gates and stands in the library, or misses and is left out under its row. | An arc misses but stands in the library, meets both but is left out, or is left out with no row, or a deck failed. | The check refused an option, the tables or the pending list. |
+| `python -m wearpath.index_load` | Every missed item stands. | An item misses in the project's own run or has no `tool:` row, a `tool:` row names a cell with no three-state output, the reports hold no missed item of a three-state cell, or a deck failed. | The check refused an option, a report, an item in it, the tables or the sensitivity check's result. |
+| `python -m wearpath.mapping` | Every library passed. | A library failed, or a project file is missing. | The check refused an option, a library file or output folder that it cannot use, or a tool missing from PATH. |
+| `python -m wearpath.pending` | Every row may stand, and every rejected arc has one. | A row may not stand, a rejected arc has no row, or a list cannot be read. | An argument was wrong. |
 
-On SIGINT or SIGTERM the command kills its own ngspice runs at once, leaves the queued decks unstarted and caches nothing from the interrupted decks. It then prints one line and exits with 130 or 143.
+The first four exit with 130 after SIGINT and 143 after SIGTERM. `wearpath.pending` starts no tool and keeps Python's own handling of signals.
+
+For `wearpath`, an arc rejected on its own, by a failed measurement or an unsettled point, is left out of the library and listed, and the stage still ends with 0. Exit 1 covers a deck rejected for any other reason, ngspice missing from PATH, a run in which no cell could be modelled, a shift that missed its step in `wearpath vth`, an arc that misses the sensitivity check with no row in the pending list, and an age from which every cell is left out.
+
+A refused input is always one line that starts with `wearpath: `, never a traceback. The command refuses an unknown kit, cell, corner or flavour, a stress file or lifetime that Method, section Stress file, rejects (a mean shift at or above the supply among them), missing or garbled tables, a flavour with no tables in the build (the message names the command that makes them), a pending list that cannot be read, a check result that is missing, garbled, of the wrong shape or made for other inputs, an unset `PDK_ROOT`, a `--jobs` that is zero, negative or not a whole number, an option given twice with different values, a cell named twice in `--cells`, a build folder or cache folder that cannot be written, and any other argument error. The disable, index load and mapping checks also refuse in one line, which names the file, item or option, before any tool runs. The disable and index load checks refuse an unknown kit, corner or flavour and an unset `PDK_ROOT` as `wearpath` does.
+
+On SIGINT or SIGTERM each of the first four commands kills the ngspice, `sta` or `yosys` runs that it started at once, with any process that they started, and leaves the queued decks unstarted. It caches nothing from the interrupted decks and removes its run folder. It then prints one line and exits with 130 or 143.
 
 ```
 wearpath: interrupted by SIGTERM; ended 2 ngspice runs and cached none of them
+mapping: interrupted by SIGINT; ended 1 yosys run and wrote no report
 ```
 
-ngspice runs in its own session, so Ctrl-C in a terminal reaches only `wearpath`, which then ends its children itself. SIGKILL cannot be caught, so after it you end the ngspice runs yourself and remove the run folder.
+Each tool runs in its own session, so Ctrl-C in a terminal reaches only the command, which then ends its children itself. SIGKILL cannot be caught, so after it you end the tool runs yourself and remove the run folder.
 
 ## Outputs
 
@@ -171,7 +178,7 @@ All paths are under the build folder. The table shows them at tt_025C_1v80 and h
 | `.outputs.lock` | `characterize`, `sensitivity`, `age` | the lock under which each stage writes its outputs as one set |
 | `.staging-SUFFIX/` | `characterize`, `sensitivity`, `age` | a stage's outputs while they are written, before they are renamed into place together |
 | `mapping/report.txt` | the mapping check | each library's cells, pins checked, mapped cells and worst arrival of the adder, with its tool logs in a folder per library |
-| `disable/tt_025C_1v80/hvt/result.json` | the disable check | each disable arc's point, both edges' stored and second-simulation delays, the correction, the disagreement and the SHA-256 of the tables it read |
+| `disable/tt_025C_1v80/hvt/result.json` | the disable check | each disable arc's medians against the kit, its point, both edges' stored and second-simulation delays, whether the library holds it and the SHA-256 of the tables it read |
 | `index_load/tt_025C_1v80/hvt/result.json` | the index load check | each missed signoff item of a three-state cell with the table's value, the direct run and the error |
 | `vth/tt_025C_1v80/hvt.csv` | `vth` | the threshold of each device at each shift and its error from the step |
 | `cache/` | both | parsed rows of every clean deck, by deck hash |
@@ -244,7 +251,7 @@ The last line that `signoff` prints is the verdict.
 | `SIGNOFF OPEN` | Every failure stands on `signoff/pending`. |
 | `SIGNOFF FAIL` | Something failed that the pending list does not hold. |
 
-Both configurations list all 24 cells of the design (eight cells at hvt, svt and lvt), so every cell not built yet shows as missing and stands on the pending list. `signoff` does not simulate disable arcs and loads each ebufn_2 table at its index as the external load, though the index holds Z's own capacitance. Its ebufn_2 items therefore stand under the `tool:` rows `fresh:arcs:sky130_fd_sc_hd__ebufn_2/*` and `aged:arcs:sky130_fd_sc_hd__ebufn_2/*`, and the index load check holds each of them to the project's own direct run. Both include the locked `signoff/wearpath.limits.toml`, which is copied unchanged from the project's locked files and holds the accuracy limits. Never edit the limits file.
+Both configurations list all 24 cells of the design (eight cells at hvt, svt and lvt), so every cell not built yet shows as missing and stands on the pending list. `signoff` does not simulate disable arcs, which the disable check judges, and loads each ebufn_2 table at its index as the external load, though the index holds Z's own capacitance. Its ebufn_2 items therefore stand under the `tool:` rows `fresh:arcs:sky130_fd_sc_hd__ebufn_2/*` and `aged:arcs:sky130_fd_sc_hd__ebufn_2/*`, and the index load check holds each of them to the project's own direct run. Both include the locked `signoff/wearpath.limits.toml`, which is copied unchanged from the project's locked files and holds the accuracy limits. Never edit the limits file.
 
 | configuration | corners | netlists that `signoff` simulates |
 |---|---|---|
