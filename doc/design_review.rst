@@ -209,7 +209,16 @@ The third review ran the checks on a clean clone as a user would. Each case is f
    * - nbti and bti wrote Z at 3.1054 fF on an index built from the fresh 3.1751 fF, so OpenSTA looked every aged Z table up 0.07 fF off the simulated point.
      - Each age's Z tables index the net with that age's own Z capacitance. The external loads stay those of the fresh grid, the index moves by the change of Z's capacitance, and Z's ``max_capacitance`` moves with it.
      - ``test_every_age_looks_z_up_at_its_simulated_load`` and ``test_every_age_limits_z_at_the_same_external_load`` in ``tests/test_index_load.py``, ``test_each_age_indexes_z_with_its_own_capacitance`` and ``test_aged_z_lookup_lands_on_the_simulated_external_load`` in ``tests/test_library_writer.py``, and ``test_z_check_decks_load_each_age_as_its_own_index_stands_for`` in ``tests/test_sensitivity_check.py``
-SIGNALS_ROWS
+   * - SIGTERM to ``python -m wearpath.disable`` or ``wearpath.index_load`` ended Python at once with exit 143 and no word, and left ngspice running with parent 1 and its run folder behind. SIGINT waited 9 to 12 s for running decks, cached the interrupted decks' rows and ended in a traceback. SIGTERM that landed while ``wearpath.mapping`` parsed a library was caught as an unreadable library, and the check wrote a report of one failed library.
+     - Every module that starts ngspice, OpenSTA or Yosys runs under one shared handler, which ends each tool's whole session, caches nothing from an interrupted deck, removes the run folder, prints one line and exits with 130 or 143. The interruption is no ``Exception``, so no catch of an unreadable library can take it.
+     - ``test_signal_ends_the_disable_check``, ``test_signal_ends_the_index_load_check``, ``test_signal_ends_the_mapping_tools``, ``test_sigterm_while_mapping_parses_a_library_is_no_failure`` and ``test_signal_while_a_tool_starts_ends_that_tool`` in ``tests/test_signals.py``
+   * - ``index_load`` with an item whose load lay below Z's capacitance wrote a negative ``CLOAD``, and ngspice never ended. A report with no items passed with exit 0 and left the old result, items with a missing or non-string name were dropped without a word, and a report given twice counted its items twice.
+     - A load at or below that age's Z capacitance, a missing, empty or repeated report and an item that cannot be read each fail with one line that names the file and item, before any deck runs. A check that checked nothing fails. The result is written by rename.
+     - ``test_load_below_z_is_refused``, ``test_load_at_z_is_refused_and_just_past_it_is_taken``, ``test_missing_report_is_refused``, ``test_empty_report_is_refused``, ``test_report_named_twice_is_refused``, ``test_copied_report_is_refused``, ``test_unreadable_item_is_refused``, ``test_check_of_nothing_fails`` and ``test_result_is_written_by_rename`` in ``tests/test_index_load_check.py``
+   * - ``--jobs 0`` and ``-1`` in the disable and index load checks, ``--kit nokit`` and an unset ``PDK_ROOT`` in the index load check, a report number of ``.`` or ``1e999`` and a sensitivity result whose shifts are strings each ended in a traceback. An empty or cut ``result.json`` and a report without an arcs check gave messages that named no file.
+     - Each is one line that names the file or option, with exit 2, before any deck runs. An unknown corner or flavour says so. The user guide gives each command's exit codes in one table.
+     - ``test_bad_option_is_refused_in_one_line`` and ``test_unset_pdk_root_is_refused_in_one_line``, with ``test_bad_option_is_refused``, ``test_unset_pdk_root_is_refused``, ``test_number_that_does_not_read_is_refused``, ``test_shifts_that_are_strings_are_refused``, ``test_unreadable_check_result_is_refused`` and ``test_report_without_arcs_check_names_the_file`` in ``tests/test_index_load_check.py``
+
 The same review drew 336 points at random from the four libraries and compared 1344 values with no miss. The worst was fresh nand2_1 A-Y ``cell_fall`` at 1.32 ns and 11.2 fF, the library giving 252.5 ps against 261.7 ps simulated, 0.70 of the bound. These figures are the review's. The project did not repeat that draw.
 
 Cases of the review of the aged libraries
