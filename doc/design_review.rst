@@ -191,7 +191,7 @@ The review of the third change read the plan to time the disable delay at a held
 Cases of the third review
 -------------------------
 
-The third review ran the checks on a clean clone as a user would. Each case is fixed, and the test named beside it stays in the suite. Tests of ``tests/test_disable.py`` are named with that file, and tests of other files with theirs.
+The third review ran the checks on a clean clone as a user would. Each case is fixed, and the test named beside it stays in the suite. A test named without its file is in ``tests/test_disable.py``.
 
 .. list-table::
    :header-rows: 1
