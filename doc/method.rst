@@ -483,7 +483,7 @@ Since the source holds Z, the load cannot change the delay. Each slew is simulat
 Conventions
 ~~~~~~~~~~~
 
-The held level and the share are conventions that the kit does not state. The candidates were fixed before the comparison, held levels of 5, 10 and 20 % of the swing and shares of 1, 5 and 10 % of the current, and one candidate serves both edges, the one whose worse table lies closer to the kit. ``tools/disable_conventions.py`` simulates each candidate at the kit's seven slews, fresh, and takes the median of \|own - kit\| / \|kit\| over the 49 grid points of each of the kit's two disable tables, reading its own table as OpenSTA reads it. Its run on commit 6175995 gave these medians.
+The held level and the share are conventions that the kit does not state. The candidates were fixed before the comparison, held levels of 5, 10 and 20 % of the swing and shares of 1, 5 and 10 % of the current, and one candidate serves both edges, the one whose worse table lies closer to the kit. ``tools/disable_conventions.py`` simulates each candidate at the kit's seven slews, fresh, and takes the median of \|own - kit\| / \|kit\| over the 49 grid points of each of the kit's two disable tables, reading its own table as OpenSTA reads it. Its run on commit b6b5cca gave these medians.
 
 ==========  ======  ====================  ====================  ==========
 held level  share   ``cell_rise`` median  ``cell_fall`` median  worse
@@ -499,7 +499,7 @@ held level  share   ``cell_rise`` median  ``cell_fall`` median  worse
 20 %        10 %    37.3 %                47.2 %                47.2 %
 ==========  ======  ====================  ====================  ==========
 
-A held level of 20 % with a share of 5 % has the smaller worse median, 27.5 % on ``cell_rise``, and the deck uses it. No candidate meets the specification's plain-netlist 25 % on both tables. A small share follows the kit's ``cell_rise`` and a large one its ``cell_fall``. The kit's 0 to Z delay grows with the input slew to 157 ps at 1.5 ns. The chosen candidate's peaks at 88.5 ps near 0.43 ns and falls to 65.6 ps at 1.5 ns, where it lies furthest from the kit. The kit's 1 to Z delay turns negative at slow inputs, -60.9 ps at 1.5 ns, which among the candidates only a share of 10 % gives.
+A held level of 20 % with a share of 5 % has the smaller worse median, 27.5 % on ``cell_rise``, and the deck uses it. No candidate meets the specification's plain-netlist 25 % on both tables. A small share follows the kit's ``cell_rise`` and a large one its ``cell_fall``. The kit's 0 to Z delay grows with the input slew to 157 ps at 1.5 ns. In the tables of the CI run on commit b6b5cca the chosen candidate's peaks at 88.5 ps at 0.4286 ns and falls to 65.6 ps at 1.5 ns, where it lies furthest from the kit. The kit's 1 to Z delay turns negative at slow inputs, -60.9 ps at 1.5 ns, which among the candidates only a share of 10 % gives.
 
 Gates
 ~~~~~
@@ -511,13 +511,13 @@ After refinement the characteriser judges each disable arc twice, and an arc tha
 
 ``python -m wearpath.disable`` (``make disable``) repeats both gates on the tables file after the build and writes ``disable/CORNER/FLAVOUR/result.json``. It fails when an arc in the library misses, when an arc left out meets both gates, or when an arc left out has no row in the pending list.
 
-In the run on commit 6175995 with ebufn_2 alone, ebufn_2's disable arc met the second simulation, 65.162 ps against 65.147 ps on ``cell_rise`` and 33.740 ps against 33.740 ps on ``cell_fall`` at 0.1225 ns and 3.675 fF, and missed the kit median with 27.5 % on ``cell_rise`` and 5.8 % on ``cell_fall``. It is therefore left out of all four libraries, and ``arc:sky130_fd_sc_hd__ebufn_2/TE_B-Z-disable`` stands on the pending list with those medians. The first and last load index gave identical values at every slew.
+In the CI run on commit b6b5cca, ebufn_2's disable arc met the second simulation, 65.162 ps against 65.147 ps on ``cell_rise`` and 33.740 ps against 33.740 ps on ``cell_fall`` at 0.1225 ns and 3.675 fF, and missed the kit median with 27.5 % on ``cell_rise`` and 5.8 % on ``cell_fall``. It is therefore left out of all four libraries, and ``arc:sky130_fd_sc_hd__ebufn_2/TE_B-Z-disable`` stands on the pending list with those medians. The first and last load index agreed within the characteriser's 0.001 ps at every slew and condition.
 
-At a share of 5 % the 1 to Z delay is uneven at fast inputs, 39.2 ps at 0.023 ns, 29.3 ps at 0.035 ns, 44.5 ps at 0.053 ns and 65.4 ps at 0.081 ns in that run, since the current after the edge hovers near 5 % of its value before it and the last fall moves between ripples. Refinement stops at 12 slews there, with misses of up to 38.65 allowances in the changes of ``cell_fall``. No library carries these tables, and the sensitivity check passes over an arc that is left out.
+At a share of 5 % the 1 to Z delay is uneven at fast inputs, 39.2 ps at 0.023 ns, 29.3 ps at 0.035 ns, 44.5 ps at 0.053 ns and 65.4 ps at 0.081 ns in that run. Why it jumps between neighbouring slews was not probed. Refinement stops at 12 slews there, with misses of up to 38.65 allowances in the changes of ``cell_fall``. No library carries these tables, and the sensitivity check passes over an arc that is left out.
 
 The disable transitions are the kit's scalar zero, so a library does not model the slew of a net after its driver is disabled.
 
-The first method, the current of the stack's rail fingers falling to 10 % under a 100 kOhm pull, is not used. The edge's feedthrough into the stack's inner node carried the pull's current, so that criterion fired before the rail device turned off. It wrote -7 to -32 ps at fast inputs, and its median errors against the kit were 61 % on ``cell_rise`` and 127 % on ``cell_fall``.
+The first method, the current of the stack's rail fingers falling to 10 % under a 100 kOhm pull, is not used. The edge's feedthrough into the stack's inner node carried the pull's current, so that criterion fired before the rail device turned off. It wrote -7 to -32 ps at fast inputs, and at review its median errors against the kit were 60.8 % on ``cell_rise`` and 126.8 % on ``cell_fall``.
 
 Signoff's load of Z tables
 --------------------------

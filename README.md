@@ -31,7 +31,7 @@ Besides the libraries, the build runs the threshold-shift check for the two hvt 
 
 The sensitivity check judges each aged library at the shifts that it carries. A cell with an arc that misses there is left out of that age's library whole and stands on the pending list with the arc's measured error. The check also judges alpha and beta at the shift pairs (50, 50), (10, 50) and (50, 10) mV, the specification's joint-shift acceptance. An arc that misses there is left out of the sensitivity tables and stands on the pending list as `arc:sensitivity/CELLNAME/PIN-OUT` with its error. It is never counted as met.
 
-In the CI run on commit 4edcd66 (see Budget), 13 of the 18 hvt arcs of the CI sample meet the joint-shift acceptance. The table names the five that miss it, each with its worst comparison. buf_8, o2bb2ai_1 and ebufn_2 miss at (50, 50) mV through an NMOS-PMOS interaction that a sum of alpha and beta cannot hold, and pass at the shifts of every age. mux2i_2's A0-Y and A1-Y miss at (10, 50) mV and at the nbti and bti shifts, on `cell_rise` in their last load interval, 44.1 to 108 fF, which refinement could not split at its cap of 12 points per axis. A `tools/converged_point.py` run gives the same miss with converged alpha and beta and 0.22 of the bound with alpha and beta simulated at the point itself, so the miss lies in the bilinear interpolation of beta over that interval and not in step noise (Method, section Sensitivity check). mux2i_2 is therefore left out of the nbti and bti libraries and stands in the fresh and pbti ones, and every other cell stands in every aged library. nor4_1 D-Y and o2bb2ai_1 B1-Y missed before only through step noise in the stored changes, and o2bb2ai_1 A2_N-Y passed only through it (Method, sections Crossings and Sensitivity check).
+In the CI run on commit b6b5cca (see Budget), 12 of the 17 hvt arcs that the CI sample's libraries carry meet the joint-shift acceptance. ebufn_2's disable arc is left out of every library and not judged. The table names the five that miss it, each with its worst comparison. buf_8, o2bb2ai_1 and ebufn_2 miss at (50, 50) mV through an NMOS-PMOS interaction that a sum of alpha and beta cannot hold, and pass at the shifts of every age. mux2i_2's A0-Y and A1-Y miss at (10, 50) mV and at the nbti and bti shifts, on `cell_rise` in their last load interval, 44.1 to 108 fF, which refinement could not split at its cap of 12 points per axis. A `tools/converged_point.py` run gives the same miss with converged alpha and beta and 0.22 of the bound with alpha and beta simulated at the point itself, so the miss lies in the bilinear interpolation of beta over that interval and not in step noise (Method, section Sensitivity check). mux2i_2 is therefore left out of the nbti and bti libraries and stands in the fresh and pbti ones, and every other cell stands in every aged library. nor4_1 D-Y and o2bb2ai_1 B1-Y missed before only through step noise in the stored changes, and o2bb2ai_1 A2_N-Y passed only through it (Method, sections Crossings and Sensitivity check).
 
 | arc | table and state | point | pair (mV) | error on the simulated change | share of the bound |
 |---|---|---|---|---|---|
@@ -264,27 +264,27 @@ The committed samples `lib/samples/sky130_fd_sc_hd__inv_1.lib` and `lib/samples/
 
 ## Budget
 
-CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit c28b8ab with an empty HOME, on 2026-12-21, while no other run of the project used the machine. The run on commit 4edcd66, whose code is the same, took 31.9 minutes while other runs used other cores during its first 15 minutes. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end. pytest also lists its 15 slowest tests.
+CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit b6b5cca with an empty HOME, on 2026-12-21, while no other run of the project used the machine. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end. pytest also lists its 15 slowest tests.
 
 | stage | minutes | peak memory of its largest process |
 |---|---|---|
-| setup | 0.7 | 148 MiB |
-| characterize | 15.7 | 304 MiB |
-| vth | 0.2 | 101 MiB |
-| sensitivity | 2.0 | 110 MiB |
-| age | 0.1 | 110 MiB |
-| disable | 0.2 | 100 MiB |
+| setup | 1.1 | 148 MiB |
+| characterize | 17.1 | 322 MiB |
+| vth | 0.2 | 105 MiB |
+| sensitivity | 1.8 | 111 MiB |
+| age | 0.0 | 112 MiB |
+| disable | 0.0 | 101 MiB |
 | mapping | 0.1 | 71 MiB |
-| pytest | 11.9 | 212 MiB |
+| pytest | 12.7 | 214 MiB |
 | signoff-fresh | 0.2 | 359 MiB |
-| signoff-aged | 0.8 | 121 MiB |
-| index-load | 0.6 | 109 MiB |
+| signoff-aged | 0.7 | 123 MiB |
+| index-load | 0.5 | 110 MiB |
 | pending | 0.0 | 12 MiB |
-| total | 32.6 | 359 MiB |
+| total | 34.5 | 359 MiB |
 
 The CI sample leaves fa_1 out. With it, the same command on a clean clone of commit c8d9108 took 43.0 minutes to characterise the eight cells, 4.5 for the sensitivity check and 13.0 for pytest, and its stage lines add up to 62.3 minutes by the end of pytest, where a test failed that commit 4edcd66 mends. CI would then have passed the 60-minute limit as well as this budget. fa_1's 18 arc states on 28 transistors cost five times the CPU of mux2i_2 (Method, section Cost of mux2i_2 and fa_1). The method was made cheaper first. Each edge's window now ends five transitions after its guessed output crossing, which took fa_1's retries from 3317 rows to 104. The step is a tenth of the output transition instead of a fourteenth, which ran fa_1's first-round deck at 0.76 of the CPU. The step test takes its first guesses from the build's tables, where its first pass at the rule had taken 274 s for buf_8 alone in a pytest run on commit 73d37fa, and pytest runs one worker per core. fa_1 was left out of the sample only after these. `make library` builds it with the other seven cells, the step test and `tests/test_full_adder.py` still run fa_1's decks in CI, and the run on commit c8d9108 gives its accuracy (section What is built now). Its rows in `signoff/pending` stand until the CI sample holds it again.
 
-The previous budget, from the same command on a clean clone of commit 133e9a3, gave 12.2 minutes for characterize, 1.4 for sensitivity, 12.9 for pytest and 29.2 in all, for the six cells before mux2i_2 and fa_1. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine.
+The previous budget, from the same command on a clean clone of commit c28b8ab, gave 15.7 minutes for characterize, 2.0 for sensitivity, 11.9 for pytest and 32.6 in all, with the disable arc timed by its earlier method. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine.
 
 When a stage grows past its line, the sample narrows before any bound or grid is eased.
 
