@@ -48,7 +48,7 @@ QUANTITIES = ("delay_first", "delay_second", "transition_first", "transition_sec
 INDEX_ABOVE_OUTPUT_PF = 0.0005
 
 # Hold a disable delay's first and last load index within this of each other, in ns. The held output
-# makes the delay independent of the load, and the two came out identical when this was set.
+# makes the delay independent of the load, so any larger gap means the deck does not hold it.
 DISABLE_FLAT_NS = 1e-6
 
 # Guess these of a new point, in the order that a deck's guesses take
