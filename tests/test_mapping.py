@@ -543,15 +543,6 @@ def test_netlist_reader_refuses_garbled_netlists(tmp_path):
     assert mapping.read_mapped(path, cells) == (3, ["2 of 3 cells are not cells of the library: $_XOR_ (2)"])
 
 
-def test_tool_endings():
-    print("name a signal and an exit code", flush=True)
-    assert mapping.ending(mapping.ToolRun("yosys", "", -11)) == "yosys ended by signal SIGSEGV"
-    run = mapping.ToolRun("yosys", "ok\nERROR: ABC failed with status B\n", 1)
-    assert mapping.ending(run) == "yosys ended with exit code 1, after: ERROR: ABC failed with status B"
-    assert mapping.ending(mapping.ToolRun("sta", "", 3)) == "sta ended with exit code 3, with no error line"
-    assert mapping.ending(mapping.ToolRun("sta", "", 0)) is None
-
-
 def test_folder_names_tell_libraries_apart():
     print("name the folders of the four built libraries", flush=True)
     paths = [Path(f"/work/build/lib/{age}/tt_025C_1v80/wearpath_hvt.lib") for age in ("fresh", "nbti", "pbti", "bti")]

@@ -8,8 +8,6 @@ import math
 import os
 import re
 import shutil
-import signal
-import subprocess
 import sys
 from collections import Counter
 from dataclasses import dataclass, field
@@ -18,6 +16,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from wearpath import interrupts
+from wearpath.tools import UNSAFE, complaints, ending, quoted, run_sta, run_tool, tcl_word, tool_line
 
 ROOT = Path(__file__).resolve().parent.parent
 PIN_PATHS_SCRIPT = ROOT / "sta" / "pin_paths.tcl"
@@ -57,7 +56,6 @@ BUS_GROUPS = ("bus", "bundle")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 FUNCTION_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 ENABLE_PIN = re.compile(r"(!?)([A-Za-z_][A-Za-z0-9_]*)('?)\Z")
-UNSAFE = re.compile(r'[{}\\"\n\r]')
 
 # Name the files of one library's check, which each run clears first
 OUTPUT_FILES = (
@@ -156,15 +154,6 @@ class PinCheck:
             return f"pin {self.pin} {EDGE_WORDS[self.start]} (three_state_disable)"
         held = " and ".join(f"{pin} at {level}" for pin, level in sorted(self.held.items()))
         return f"pin {self.pin} with {held}" if held else f"pin {self.pin}"
-
-
-@dataclass
-class ToolRun:
-    """A finished tool run, with its merged output and exit code."""
-
-    tool: str
-    output: str
-    returncode: int
 
 
 @dataclass
@@ -360,80 +349,6 @@ def tcl_check(check: PinCheck) -> str:
     """Write one pin check as the Tcl list that pin_paths.tcl reads."""
     held = " ".join(f"{check.instance}_{pin} {level}" for pin, level in sorted(check.held.items()))
     return f"{{{check.source} {check.target} {check.start} {{{held}}}}}"
-
-
-def tcl_word(path: Path | str) -> str:
-    """Quote a path as one Tcl word."""
-    text = str(path)
-    if UNSAFE.search(text):
-        raise ValueError(f"{text!r} holds a brace, backslash, quote or line break")
-    return "{" + text + "}"
-
-
-def quoted(path: Path | str) -> str:
-    """Quote a path as one Yosys script word."""
-    text = str(path)
-    if UNSAFE.search(text):
-        raise ValueError(f"{text!r} holds a brace, backslash, quote or line break")
-    return f'"{text}"'
-
-
-def run_tool(command: list[str], log: Path, cwd: Path, env: dict[str, str] | None = None) -> ToolRun:
-    """Run a tool in its own session with its output in a log.
-
-    No time limit is set, since the project's limits are counts. The shared
-    signal handler ends the tool's whole session on SIGINT or SIGTERM.
-    """
-    tool = Path(command[0]).name
-    with log.open("w") as handle:
-        process = interrupts.CHILDREN.start(
-            command, tool=tool, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT
-        )
-        try:
-            process.wait()
-        finally:
-            # End the whole session, as Yosys runs ABC as a child process
-            if process.poll() is None:
-                try:
-                    os.killpg(process.pid, signal.SIGKILL)
-                except ProcessLookupError:
-                    pass
-                process.wait()
-            interrupts.CHILDREN.finished(process)
-    output = log.read_text(errors="replace")
-    return ToolRun(tool, output, process.returncode)
-
-
-def first_error(output: str) -> str:
-    """Give the first error line of a tool's output."""
-    for line in output.splitlines():
-        if line.startswith(("ERROR", "Error")):
-            return line.strip()
-    return ""
-
-
-def ending(run: ToolRun) -> str | None:
-    """Describe a run that did not end cleanly, or give None."""
-    if run.returncode < 0:
-        try:
-            name = signal.Signals(-run.returncode).name
-        except ValueError:
-            name = str(-run.returncode)
-        return f"{run.tool} ended by signal {name}"
-    if run.returncode > 0:
-        error = first_error(run.output)
-        after = f", after: {error}" if error else ", with no error line"
-        return f"{run.tool} ended with exit code {run.returncode}{after}"
-    return None
-
-
-def tool_line(tool: str, line: str) -> str | None:
-    """Name a warning or error line of a tool, or give None."""
-    if line.startswith(("Warning", "WARNING")):
-        return f"{tool} warned: {line.strip()}"
-    if line.startswith(("Error", "ERROR")):
-        return f"{tool} error: {line.strip()}"
-    return None
 
 
 def number_or_none(text: str) -> float | None:
@@ -694,7 +609,7 @@ def check_pin_paths(
     )
 
     # Run OpenSTA and read its report
-    run = run_tool([sta, "-no_init", "-no_splash", "-exit", str(script)], folder / "pin_paths.log", folder)
+    run = run_sta(script, folder / "pin_paths.log", folder, sta)
     problem = ending(run)
     if problem:
         return 0, [problem], []
@@ -738,11 +653,10 @@ def check_mapping(
     problem = ending(run)
     if problem:
         return None, [problem]
-    warnings = [tool_line("yosys", line) for line in run.output.splitlines()]
     count, failures = read_mapped(mapped_json, names, three_state)
     if not mapped.is_file():
         failures.append(f"yosys wrote no netlist {mapped.name}")
-    return count, [warning for warning in warnings if warning] + failures
+    return count, complaints(run) + failures
 
 
 def check_timing(library: Path, folder: Path, mapped: int | None, sta: str) -> tuple[float | None, list[str]]:
@@ -758,7 +672,7 @@ def check_timing(library: Path, folder: Path, mapped: int | None, sta: str) -> t
     )
 
     # Run OpenSTA and read its report
-    run = run_tool([sta, "-no_init", "-no_splash", "-exit", str(script)], folder / "time_mapped.log", folder)
+    run = run_sta(script, folder / "time_mapped.log", folder, sta)
     problem = ending(run)
     if problem:
         return None, [problem]
