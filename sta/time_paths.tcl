@@ -36,7 +36,7 @@ foreach through $throughs {
 }
 lappend options -${sink_edge}_to [get_ports $sink]
 
-# Report the path with its input pins, for max and for min. The path has no clock.
+# Report the unclocked path with its input pins, max and min
 foreach delay {max min} {
     puts "begin path $delay"
     report_checks -unconstrained -path_delay $delay {*}$options -format full -fields {input_pin} -digits 6
