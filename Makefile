@@ -17,7 +17,7 @@ TEST_STRESS = tests/cases/stress_test.toml
 # Report each stage's seconds and the peak memory of its largest process.
 MEASURE = /usr/bin/time -f "budget: $@ %e s, peak %M KiB"
 
-.PHONY: setup library characterize vth aged sensitivity age disable mapping pytest index-load signoff signoff-fresh signoff-aged pending test report clean
+.PHONY: setup library characterize vth aged sensitivity age disable mapping paths pytest index-load signoff signoff-fresh signoff-aged pending test report clean
 
 # Make the virtual environment with the project and its dependencies.
 setup: .venv/.installed
@@ -58,6 +58,10 @@ disable: setup
 mapping: setup
 	$(MEASURE) $(PYTHON) -m wearpath.mapping $(foreach age,fresh nbti pbti bti,build/lib/$(age)/$(CORNER)/wearpath_hvt.lib) --output build/mapping
 
+# Time each path in OpenSTA on the fresh and aged libraries, replay it in ngspice at every age and judge the two
+paths: setup
+	$(MEASURE) $(PYTHON) -m wearpath.path_check --build build --corner $(CORNER) --flavour hvt --pending signoff/pending --jobs $(JOBS)
+
 vth: setup
 	$(MEASURE) $(WEARPATH) vth --flavour hvt --corner $(CORNER) --jobs $(JOBS)
 
@@ -82,7 +86,7 @@ pending: setup
 	$(MEASURE) $(PYTHON) -m wearpath.pending signoff/pending --rejected $(LIBRARY)/rejected_hvt.txt build/sensitivity/$(CORNER)/hvt/check/left_out.txt
 
 # Build the CI sample, then run every test and check.
-test: characterize vth aged disable mapping pytest signoff index-load pending
+test: characterize vth aged disable mapping paths pytest signoff index-load pending
 
 # Write the accuracy, derate and sensitivity pages from the last build and signoff run; RUN names that run.
 report: setup
@@ -90,6 +94,7 @@ report: setup
 	$(PYTHON) -m wearpath.report build/signoff/aged/report.json --run "$(RUN)" --index-load build/index_load/$(CORNER)/hvt/result.json --output doc/results/aged_$(CORNER)_hvt.rst
 	$(PYTHON) -m wearpath.pages derates --build build --corner $(CORNER) --flavour hvt --run "$(RUN)" --output doc/results/derates_$(CORNER)_hvt.rst
 	$(PYTHON) -m wearpath.pages sensitivity --build build --corner $(CORNER) --flavour hvt --run "$(RUN)" --output doc/results/sensitivity_$(CORNER)_hvt.rst
+	$(PYTHON) -m wearpath.pages paths --build build --corner $(CORNER) --flavour hvt --run "$(RUN)" --output doc/results/paths_$(CORNER)_hvt.rst
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ Each finding gives the failing case, its severity, the fix and where it stands.
      - OpenSTA adds Z's own pin capacitance to its net load, so ebufn_2 tables that take the index as external load count it twice.
      - high
      - Simulate the index minus Z's capacitance, and start the index at Z's capacitance plus 0.5 fF.
-     - Built (Method, section Three-state outputs). ``tests/test_index_load.py`` holds OpenSTA's load of an ebufn_2 driver equal to the external load plus Z's capacitance. The path P2 stands as ``paths:P2-enable``.
+     - Built (Method, section Three-state outputs). ``tests/test_index_load.py`` holds OpenSTA's load of an ebufn_2 driver equal to the external load plus Z's capacitance. P2 is built, and ``tests/test_timing.py`` holds OpenSTA's load of its Z net to the SPEF plus the pin capacitances, Z's own included, at every age (Method, section Paths).
    * - 3
      - P4's min delay taken from the replays fails a correct fresh hold or passes a wrong aged one when OpenSTA sits a few percent off.
      - high
@@ -176,12 +176,12 @@ The review of the third change read the plan to time the disable delay at a held
      - A chain through buf_8, nor4_1, mux2i_2, fa_1 A to SUM and ebufn_2 timed 1127.5 ps in OpenSTA and 939.0 ps after ``write_sdf`` and ``read_sdf``, since OpenSTA writes a pin pair's IOPATHs in reverse library order and applies an unconditional IOPATH to every arc of the pair. ``write_sdf`` at three decimals moved a min arrival by 0.34 ps, and ``report_checks -format json`` prints four significant digits.
      - high
      - The library writer places every per-state group ahead of the group without ``when`` of its pin pair. SDF is written at ``-digits 6``, and arrivals are read from a text report at ``-digits 6``. The SDF holds no disable arc.
-     - The writer's order is built and held by ``test_group_without_when_takes_the_slowest_aged_state`` in ``tests/test_ageing.py``, which wants the groups with ``when`` first. The SDF round trip is not built yet and stands as ``paths:sdf``.
+     - The writer's order is built and held by ``test_group_without_when_takes_the_slowest_aged_state`` in ``tests/test_ageing.py``, which wants the groups with ``when`` first. The SDF round trip is built for P2 and holds the arrival within 0.1 ps at every age, with every arc annotated once the enable arc's IOPATH takes the six-value form (Method, section Paths). The chain through fa_1 A to SUM waits for P1, which stands as ``paths:P1-mixed``.
    * - 24
      - P2's min analysis took TE_B rising through the disable arc, 145.6 ps, or Z falling through the enable arc, 230.1 ps, where the replay's edge is 258.7 ps. A disable arc left out in one age moves the min path by 84 to 113 ps.
      - high
      - Each path is reported by its named edges on every stage, for max and min. Disable arcs take no part in the path checks.
-     - Not built yet. The paths stand as ``paths:P1-mixed`` and ``paths:P2-enable``. ebufn_2's disable arc is now left out of every library alike (finding 25), so no age differs from another by it.
+     - Built for P2, which is reported by its named edges for max and min at every age, and ``tests/test_timing.py`` holds each reported arc's timing type and edges to the stage's, with a swapped edge failing. No library writes a disable arc (finding 25). P1 stands as ``paths:P1-mixed``.
    * - 25
      - With a 10 % share the held-output disable delay misses the kit by about 31 % on ``cell_rise`` and 27 to 33 % on ``cell_fall`` in median, and the one kit median over all tables hides 98 disable points among about 13700. The kit's disable tables are not flat in load at the first index.
      - medium

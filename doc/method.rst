@@ -623,6 +623,47 @@ ebufn_2's enable arc misses the same way, at 1.19 times the bound on its cell_fa
 Before the changes of section Crossings the stored alpha of buf_8's rise_transition differed from the converged one by up to +0.086 ps per mV, and nor4_1 D-Y and o2bb2ai_1 B1-Y missed the acceptance by 1.17 and 1.11 times the bound with their stored tables while converged alpha and beta gave 0.92 and 0.73 (the same tool, on the tables of commit 30de99a, SHA-256 ``e4fe7de1df8c``). With the tables of commit 93525b0 the check itself gives them 0.92 and 0.73.
 
 
+Paths
+-----
+
+A path is a chain of the library's cells that OpenSTA times on the library of each age and that ngspice replays from the kit's transistors at the same age. ``wearpath/paths.py`` describes each path, and ``python paths/generate.py`` writes its structural Verilog, its SDC and its SPEF into ``paths/`` from that description. Each written file's first line names the generator, and ``tests/test_path_files.py`` regenerates them and compares. The SPEF gives every net a resistor of 20 ohm and a capacitor of 0.8 fF for each pin other than its driver. A net of several drivers meets at a hub node. ``python -m wearpath.path_check`` (``make paths``) runs both sides and judges them.
+
+P2 is built. P1, which runs through fa_1 and mux2i_2, is not, since fa_1 lies outside the CI sample and mux2i_2 is left out of the nbti and bti libraries. It stands as ``paths:P1-mixed``.
+
+=========  ========  =================  ==============================================  ==========================
+stage      cell      arc                held side inputs and state                       edges
+=========  ========  =================  ==============================================  ==========================
+u1         nand2_1   A to Y             B at 1, the arc's one state                      A falls, Y rises
+u2         inv_1     A to Y             none                                             A rises, Y falls
+u3         ebufn_2   TE_B to Z, enable  A at 1                                           TE_B falls, Z rises
+u4         ebufn_2   none               TE_B at 1, so Z is held off, and A at 0          none
+=========  ========  =================  ==============================================  ==========================
+
+P2's source ``in`` has an input transition of 0.1 ns, and its sink ``out``, the net that u3 and u4 share, carries 10 fF. The SDC holds every side input with ``set_case_analysis``.
+
+OpenSTA
+~~~~~~~
+
+``sta/time_paths.tcl`` reads one age's library, the netlist, the SPEF and the SDC, and reports the path by its named edges on every stage (``-fall_from``, ``-rise_through`` or ``-fall_through`` on each stage's input, ``-rise_to``), for max and for min, as a text report at ``-digits 6``. ``wearpath/timing.py`` reads it and holds three things.
+
+* Every arc on the path has the timing type and the edges of its stage, read with ``report_edges``.
+* Each driver's net load in ``report_net`` equals the SPEF's capacitance plus the library's pin capacitances of its loads and the sink's load, and for Z the driver's own pin capacitance too, within 0.1 fF.
+* The SDF written with ``write_sdf -digits 6`` and read back in a new session gives the same arrival within 0.1 ps, and annotates every arc of the path.
+
+OpenSTA 3.1.0 writes an enable arc's Z1 and Z0 delays in the rise and fall places of a two-value IOPATH, and its reader takes only the 01 and 10 places of such an IOPATH. The enable arc would therefore come back unannotated and be timed from the library again. The project moves those two values to the fourth and sixth places of the six-value form (01, 10, 0Z, Z1, 1Z, Z0) before the SDF is read back, so the written SDF annotates every arc. ``tests/test_timing.py`` plants 1 ps on the enable IOPATH between the sessions and finds the arrival moved. No library writes a disable arc (section Disable delay), so the SDF holds none. The SDF holds the delays of the paths' case analysis, which is what it is valid for.
+
+Replay
+~~~~~~
+
+``decks/path.sp.j2`` builds the path from the kit's cell subcircuits with a DC source in series with every gate, the SPEF's resistors and capacitors, the SDC's ramp (0.1 ns from 20 to 80 %) and load, and the held side inputs. One deck holds every age in its control loop and shifts every NMOS gate source by the age's NMOS shift and every PMOS one by its PMOS shift, as the aged libraries were written (section Aged libraries). It steps by at most 0.2 ps with the arc decks' truncation factor, and measures the path from the source to the sink and every stage from its input pin to its output pin at the header's thresholds. Z has no driver until u3 is enabled, so the deck holds the sink at 0 V through the operating point and lets it go 10 ps before the edge, as the enable deck does. A failed ``meas``, a stage that ends away from the rail of its edge, or a source ramp more than 0.5 % off its transition fails the path.
+
+Checks
+~~~~~~
+
+OpenSTA's arrival must lie within 10 % of the replay's at every age, for max and for min. Its change from fresh must equal the replay's within a third of the replay's change or 2 ps, whichever is larger, so that a missing, doubled or wrong-signed ageing fails where the 10 % would hide it. ``tests/test_replay.py`` replays P2 with every shift doubled and finds the nbti and bti changes miss, while pbti's change of 0.64 ps lies within the 2 ps floor either way. It also holds the replay's nand2_1 stage to the fresh library's ``cell_rise`` at the stage's own input slew and load by hand, 76.770 ps against 77.856 ps within 5 %, where ``cell_fall`` gives 54.987 ps. A path that misses fails ``make paths``, since an accuracy gate never stands on the pending list. The check also fails while a row stands for a path or SDF round trip that passes.
+
+Stage boundaries move between OpenSTA and the replay where a stage drives ebufn_2's TE_B. In a trial on the tables of the CI run on commit b6b5cca, OpenSTA gave u2 35.249 ps and u3 160.713 ps, and the replay 31.185 ps and 165.746 ps, while the whole path agreed within 0.14 ps. OpenSTA loads u2 by TE_B's fall capacitance, and the replay by the gate itself, whose charge moves as ebufn_2's inner nodes switch. The checks judge the whole path.
+
 Liberty header
 --------------
 

@@ -267,3 +267,109 @@ def test_doubled_ageing_fails_the_change_rule(replayed, tmp_path):
               f"{'pass' if change.passed else 'miss'}")
     missed = {change.age for change in judged if not change.passed}
     assert {"nbti", "bti"} <= missed
+
+
+# Verdicts, command and page
+
+
+class Timed:
+    """Stand in for OpenSTA's timing of one library."""
+
+    def __init__(self, max_ps: float, min_ps: float, problems=(), unannotated=()):
+        self.arrival_ps = {"max": max_ps, "min": min_ps}
+        self.sdf_arrival_ps = {"max": max_ps, "min": min_ps}
+        self.problems = list(problems)
+        self.unannotated = list(unannotated)
+
+
+class Replayed:
+    def __init__(self, path_ps: float):
+        self.path_ps = path_ps
+        self.stage_ps = [path_ps]
+        self.stage_slew_ps = [100.0]
+
+
+def test_verdict_and_stale_rows():
+    print("judge a passing path, then one whose SDF left an arc unannotated, against the rows that stand")
+    rows = [("paths:P2-enable", "not built yet"), ("paths:sdf", "not built yet")]
+    good = path_check.judge(paths.P2, "paths:P2-enable", {"fresh": Timed(274.5, 274.0), "nbti": Timed(287.9, 287.7)},
+                            {"fresh": Replayed(274.4), "nbti": Replayed(288.4)})
+    assert good.passed
+    assert path_check.stale_rows([good], rows) == ["paths:P2-enable passes, so its row must go", "paths:sdf passes, so its row must go"]
+    assert path_check.stale_rows([good], None) == []
+    bad = path_check.judge(paths.P2, "paths:P2-enable", {"fresh": Timed(274.5, 274.0, unannotated=["u3/TE_B -> u3/Z"]),
+                                                         "nbti": Timed(287.9, 287.7)},
+                           {"fresh": Replayed(274.4), "nbti": Replayed(288.4)})
+    assert not bad.passed and bad.problems == ["fresh: the SDF leaves u3/TE_B -> u3/Z unannotated"]
+    assert path_check.stale_rows([bad], rows) == []
+
+
+def test_verdict_fails_on_a_doubled_change():
+    print("fail a path whose OpenSTA change is twice the replay's")
+    found = path_check.judge(paths.P2, "paths:P2-enable", {"fresh": Timed(274.0, 274.0), "nbti": Timed(302.0, 302.0)},
+                             {"fresh": Replayed(274.0), "nbti": Replayed(288.0)})
+    assert all(item.passed for item in found.arrivals) and not found.passed
+
+
+@pytest.mark.parametrize("arguments, expected", [(["--jobs", "0"], "--jobs"), (["--corner", "nokit_corner"], "nokit_corner")])
+def test_bad_option_is_refused(arguments, expected, tmp_path, capsys):
+    print(f"refuse {' '.join(arguments)} in one line with exit 2")
+    assert path_check.main(["--build", str(tmp_path), *arguments]) == 2
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and expected in error[0]
+
+
+def test_build_without_tables_is_refused(tmp_path, capsys):
+    print("refuse a build folder with no tables, naming the file")
+    assert path_check.main(["--build", str(tmp_path)]) == 2
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "tables" in error[0] and "Traceback" not in error[0]
+
+
+def made_up_result() -> dict:
+    arrival = {"age": "fresh", "analysis": "max", "sta_ps": 274.5, "replay_ps": 274.4, "error_ps": 0.1, "bound_ps": 27.44, "result": "pass"}
+    aged = {"age": "nbti", "analysis": "max", "sta_ps": 287.9, "replay_ps": 288.4, "error_ps": -0.5, "bound_ps": 28.84, "result": "pass"}
+    change = {"age": "nbti", "analysis": "max", "sta_ps": 13.4, "replay_ps": 14.0, "error_ps": -0.6, "bound_ps": 4.67, "result": "pass"}
+    return {"shifts_mv": {"fresh": [0.0, 0.0], "nbti": [0.0, 40.0]}, "arrival_percent": 10.0, "change_floor_ps": 2.0,
+            "paths": {"p2": {"key": "paths:P2-enable", "title": "P2 enable", "arrivals": [arrival, aged], "changes": [change],
+                             "sdf": [{"age": "fresh", "analysis": "max", "sta_ps": 274.5, "sdf_ps": 274.5}], "problems": [], "result": "pass"}}}
+
+
+def test_paths_page_gives_each_arrival_and_change(tmp_path):
+    print("write the path page from a made-up result and find the nbti row with its change")
+    import json
+
+    from wearpath import pages
+
+    build = tmp_path / "build"
+    result = build / "paths" / "tt_025C_1v80" / "hvt" / "result.json"
+    result.parent.mkdir(parents=True)
+    result.write_text(json.dumps(made_up_result()))
+    output = tmp_path / "paths.rst"
+    assert pages.main(["paths", "--build", str(build), "--run", "a made-up run", "--output", str(output)]) == 0
+    text = output.read_text()
+    assert "P2 enable, passes" in text and "     - 287.900\n     - 288.400\n     - -0.17\n     - +13.400\n     - +14.000" in text
+
+
+@pytest.mark.parametrize("spoil", ["missing", "not json", "no arrivals", "no paths"])
+def test_paths_page_refuses_a_garbled_result(tmp_path, spoil, capsys):
+    print(f"refuse a path result that is {spoil}")
+    import json
+
+    from wearpath import pages
+
+    build = tmp_path / "build"
+    result = build / "paths" / "tt_025C_1v80" / "hvt" / "result.json"
+    result.parent.mkdir(parents=True)
+    found = made_up_result()
+    if spoil == "not json":
+        result.write_text("{ not json")
+    elif spoil == "no arrivals":
+        del found["paths"]["p2"]["arrivals"]
+        result.write_text(json.dumps(found))
+    elif spoil == "no paths":
+        found["paths"] = {}
+        result.write_text(json.dumps(found))
+    output = tmp_path / "paths.rst"
+    assert pages.main(["paths", "--build", str(build), "--run", "a made-up run", "--output", str(output)]) == 1
+    assert not output.exists()

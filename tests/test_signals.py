@@ -211,6 +211,18 @@ def test_signal_ends_the_index_load_check(number, code, tmp_path):
 
 
 @SIGNALS
+def test_signal_ends_the_path_check(number, code, tmp_path):
+    libraries = [ROOT / "build" / "lib" / age / CORNER / "wearpath_hvt.lib" for age in ("fresh", "nbti", "pbti", "bti")]
+    build = built(tmp_path, TABLES, CHECK_RESULT, *libraries)
+    print(f"start the path check of the built libraries, then send {signal.Signals(number).name} during its replay", flush=True)
+    arguments = ["wearpath.path_check", "--build", str(build), "--corner", CORNER, "--flavour", "hvt", "--jobs", "2"]
+    line, left, deck = signal_at_first_ngspice(arguments, build, number, code, "paths")
+    assert line == f"paths: interrupted by {signal.Signals(number).name}; ended 1 ngspice run and 0 sta runs and cached none of them"
+    check_nothing_left(build, left, deck)
+    assert not (build / "paths" / CORNER / "hvt" / "result.json").exists()
+
+
+@SIGNALS
 @pytest.mark.parametrize(
     "tool, held", [("sta", "PIN_PATHS_SCRIPT"), ("yosys", "ADDER")], ids=["sta", "yosys"]
 )

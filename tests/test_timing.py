@@ -614,14 +614,6 @@ def test_p2_on_every_library(timed):
             assert [arc.timing_type for arc in result.arcs[delay]] == [stage.timing_type for stage in P2.stages]
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason=(
-        "OpenSTA 3.1.0 writes the enable arc's Z1 and Z0 delays in the rise and fall places of a two-value "
-        "IOPATH, and its reader takes only the 01 and 10 places of such an IOPATH, so u3 TE_B to Z comes back "
-        "unannotated and the second session times it from the library"
-    ),
-)
 def test_the_sdf_annotates_every_arc_of_p2(timed):
     for age, result in timed.items():
         print(f"{age}: arcs that the SDF left out: {result.unannotated}", flush=True)
@@ -706,3 +698,58 @@ def test_an_unsafe_folder_fails(tmp_path):
     print("time P2 into a folder whose name holds a brace", flush=True)
     with pytest.raises(TimingError, match="holds a brace"):
         timing.time_path(P2, LIBRARIES["fresh"], tmp_path / "run{1}")
+
+
+SDF_CELLS = """  (CELLTYPE "sky130_fd_sc_hd__inv_1")
+  (INSTANCE u2)
+    (IOPATH A Y (0.051631::0.056982) (0.034851::0.035249))
+  (CELLTYPE "sky130_fd_sc_hd__ebufn_2")
+  (INSTANCE u3)
+    (COND TE_B == 1'b0
+     (IOPATH A Z (0.182690::0.182690) (0.134063::0.134063)))
+    (IOPATH TE_B Z (0.160609::0.160713) (0.106901::0.106990))
+"""
+ENABLE = {("sky130_fd_sc_hd__ebufn_2", "TE_B", "Z")}
+
+
+def test_enable_iopath_takes_the_six_value_form():
+    print("move the enable arc's two delays to the Z1 and Z0 places and leave every other IOPATH", flush=True)
+    text, count = timing.six_value_enables(SDF_CELLS, ENABLE, "t.sdf")
+    assert count == 1
+    assert "    (IOPATH TE_B Z () () () (0.160609::0.160713) () (0.106901::0.106990))\n" in text
+    assert text.replace("() () () (0.160609::0.160713) () (0.106901::0.106990)", "(0.160609::0.160713) (0.106901::0.106990)") == SDF_CELLS
+
+
+def test_enable_iopath_of_another_cell_or_pin_is_left():
+    print("leave the IOPATHs of a pin pair or cell that the library does not enable", flush=True)
+    for pairs in ({("sky130_fd_sc_hd__ebufn_2", "A", "Z")}, {("sky130_fd_sc_hd__ebufn_4", "TE_B", "Z")}, set()):
+        text, count = timing.six_value_enables(SDF_CELLS, pairs, "t.sdf")
+        assert count == (1 if ("sky130_fd_sc_hd__ebufn_2", "A", "Z") in pairs else 0)
+        if not count:
+            assert text == SDF_CELLS
+
+
+def test_enable_iopath_with_more_values_fails():
+    print("refuse an enable IOPATH that already holds more than two values", flush=True)
+    text = SDF_CELLS.replace("(IOPATH TE_B Z (0.160609::0.160713) (0.106901::0.106990))",
+                             "(IOPATH TE_B Z (0.1) (0.1) (0.1) (0.16) (0.1) (0.10))")
+    with pytest.raises(timing.TimingError, match="more than two values"):
+        timing.six_value_enables(text, ENABLE, "t.sdf")
+
+
+def test_a_planted_enable_delay_moves_the_arrival(tmp_path, monkeypatch):
+    print("add 1 ps to u3's enable IOPATH in the SDF between the sessions", flush=True)
+    original = timing.session
+
+    def planting(path, library, folder, sources, mode, sta):
+        if mode == "read":
+            sdf = folder / "p2.sdf"
+            text = sdf.read_text()
+            assert text.count("(0.160609::0.160713) () (0.106901::0.106990)") == 1
+            sdf.write_text(text.replace("(0.160609::0.160713) () (0.106901::0.106990)", "(0.161609::0.161713) () (0.106901::0.106990)"))
+        return original(path, library, folder, sources, mode, sta)
+
+    monkeypatch.setattr(timing, "session", planting)
+    result = timing.time_path(P2, LIBRARIES["fresh"], tmp_path / "run")
+    print(f"  {result.problems}", flush=True)
+    assert result.problems and all("after the SDF round trip" in problem for problem in result.problems)

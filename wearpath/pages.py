@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import csv
+import json
 import math
 import shlex
 import sys
@@ -615,6 +616,69 @@ def sensitivity_page(args: argparse.Namespace) -> str:
     return render_sensitivity(tables, checks, folder, checks_path, command, args.corner, args.flavour, args.run)
 
 
+def read_paths(path: Path) -> dict:
+    """Read the path check's result, refusing a missing or garbled file or a path without its figures."""
+    try:
+        found = json.loads(Path(path).read_text())
+        for name, entry in found["paths"].items():
+            for item in entry["arrivals"] + entry["changes"]:
+                for key in ("age", "analysis", "sta_ps", "replay_ps", "error_ps", "bound_ps", "result"):
+                    item[key]
+            for item in entry["sdf"]:
+                item["sta_ps"], item["sdf_ps"]
+            entry["result"], entry["key"], entry["title"]
+    except OSError as problem:
+        raise InputError(f"{path}: cannot read the path check's result ({problem.strerror or problem}); run make paths first") from None
+    except (UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError, AttributeError) as problem:
+        raise InputError(f"{path}: the path check's result is garbled ({problem})") from None
+    if not found["paths"]:
+        raise InputError(f"{path}: the path check's result holds no path")
+    return found
+
+
+def render_paths(found: dict, path: Path, command: str, corner: str, flavour: str, run: str) -> str:
+    """Write the path page as reStructuredText."""
+    lines = title(f"Timed paths at {corner}, {flavour}")
+    lines += generated(command, f"the path check's result ``{path}``", run)
+    shifts = ", ".join(f"{age} ({nmos:.2f}, {pmos:.2f}) mV" for age, (nmos, pmos) in found["shifts_mv"].items())
+    lines += [
+        "Each path is timed in OpenSTA on the library of each age, by its named edges, and replayed in ngspice from the "
+        "kit's transistors with every device shifted as that age shifts it. The ages shift the NMOS and the PMOS by "
+        f"{shifts}. OpenSTA must lie within {found['arrival_percent']:g} % of the replay, and its change from fresh "
+        f"within a third of the replay's change or {found['change_floor_ps']:g} ps, whichever is larger.",
+        "",
+    ]
+    for name, entry in found["paths"].items():
+        lines += heading(f"{entry['title']}, {'passes' if entry['result'] == 'pass' else 'misses'}")
+        changes = {(item["age"], item["analysis"]): item for item in entry["changes"]}
+        sdf = {(item["age"], item["analysis"]): item for item in entry["sdf"]}
+        rows = []
+        for item in entry["arrivals"]:
+            change = changes.get((item["age"], item["analysis"]))
+            after = sdf.get((item["age"], item["analysis"]))
+            rows.append([
+                item["age"], item["analysis"], f"{item['sta_ps']:.3f}", f"{item['replay_ps']:.3f}",
+                f"{100.0 * item['error_ps'] / item['replay_ps']:+.2f}",
+                "" if change is None else f"{change['sta_ps']:+.3f}", "" if change is None else f"{change['replay_ps']:+.3f}",
+                "" if after is None else f"{after['sdf_ps']:.3f}",
+            ])
+        lines += list_table(
+            ["age", "analysis", "OpenSTA (ps)", "replay (ps)", "error (%)", "OpenSTA change (ps)", "replay change (ps)",
+             "OpenSTA after the SDF (ps)"],
+            rows,
+        )
+        lines.append("")
+        for problem in entry.get("problems", []):
+            lines += [f"Problem: {problem}", ""]
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def paths_page(args: argparse.Namespace) -> str:
+    path = args.build / "paths" / args.corner / args.flavour / "result.json"
+    command = command_text("paths", args.build, args.corner, args.flavour)
+    return render_paths(read_paths(path), path, command, args.corner, args.flavour, args.run)
+
+
 def main(argv: list[str] | None = None) -> int:
     """Write a result page from the build's CSVs."""
     parser = argparse.ArgumentParser(prog="python -m wearpath.pages", description=__doc__)
@@ -622,6 +686,7 @@ def main(argv: list[str] | None = None) -> int:
     for name, make, text in (
         ("derates", derates_page, "the derates of the nbti, pbti and bti libraries"),
         ("sensitivity", sensitivity_page, "alpha and beta, and the sensitivity check"),
+        ("paths", paths_page, "each timed path against its replay at every age"),
     ):
         page = pages.add_parser(name, help=text)
         page.add_argument("--build", type=Path, default=Path("build"))

@@ -165,6 +165,7 @@ def record(verdicts: list[Verdict], replays: dict, ages: dict, tables_sha256: st
     for verdict in verdicts:
         paths[verdict.path] = {
             "key": verdict.key,
+            "title": PATHS[verdict.path].title,
             "arrivals": [
                 {"age": item.age, "analysis": item.analysis, "sta_ps": item.sta_ps, "replay_ps": item.replay_ps,
                  "error_ps": item.error_ps, "bound_ps": item.bound_ps, "result": "pass" if item.passed else "miss"}

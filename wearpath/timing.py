@@ -87,6 +87,13 @@ ANNOTATION_LINES = (
 )
 
 # Read SPEF
+# Read the SDF cell types and two-value IOPATHs that the enable rewrite touches
+CELLTYPE = re.compile(r'^\s*\(CELLTYPE "([^"]+)"\)\s*$')
+IOPATH = re.compile(
+    r"^(?P<indent>\s*)\(IOPATH (?P<input>\S+) (?P<output>\S+) (?P<rise>\([^()]*\)) (?P<fall>\([^()]*\))"
+    r"(?P<more>(?: \([^()]*\))*)\)(?P<close>\)*)\s*$"
+)
+
 SPEF_UNIT = re.compile(r"^\*([CR])_UNIT\s+(\S+)\s+(\S+)$")
 SPEF_NET = re.compile(rf"^\*D_NET\s+(\S+)\s+({NUMBER})$")
 SPEF_CAP = re.compile(rf"^\d+\s+(\S+)\s+({NUMBER})$")
@@ -522,6 +529,58 @@ def read_spef(path: Path) -> dict[str, float]:
     return totals
 
 
+def enable_pairs(library: Path, cells: set[str]) -> set[tuple[str, str, str]]:
+    """Give each cell, input and output of the named cells that the library joins by a three_state_enable group."""
+    try:
+        parsed = parse_liberty(library.read_text())
+    except OSError as problem:
+        raise TimingError(f"cannot read the library {library}: {problem.strerror or problem}") from None
+    except Exception as problem:
+        # liberty-parser raises errors of several kinds on a garbled file
+        text = str(problem).strip()
+        raise TimingError(f"liberty-parser cannot read {library} ({text.splitlines()[0] if text else type(problem).__name__})") from None
+    found = set()
+    for group in parsed.get_groups("cell"):
+        cell = str(group.args[0]).strip('"') if group.args else ""
+        if cell not in cells:
+            continue
+        for pin in group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                kind = str(timing.get("timing_type") or "").strip('"')
+                if kind.startswith("three_state_enable"):
+                    found.add((cell, str(timing.get("related_pin")).strip('"'), str(pin.args[0]).strip('"')))
+    return found
+
+
+def six_value_enables(text: str, pairs: set[tuple[str, str, str]], where: str) -> tuple[str, int]:
+    """Rewrite each two-value IOPATH of an enable arc into the six-value form, giving the text and the count.
+
+    OpenSTA 3.1.0 writes an enable arc's Z1 and Z0 delays in the rise and fall
+    places of a two-value IOPATH, and its reader takes only the 01 and 10
+    places of such an IOPATH, so the arc would come back unannotated. SDF's
+    six places are 01, 10, 0Z, Z1, 1Z and Z0, so the two values move to the
+    fourth and sixth places.
+    """
+    lines = []
+    count = 0
+    cell = None
+    for number_, line in enumerate(text.splitlines(), start=1):
+        celltype = CELLTYPE.match(line)
+        if celltype:
+            cell = celltype.group(1)
+        iopath = IOPATH.match(line)
+        if iopath and (cell, iopath.group("input"), iopath.group("output")) in pairs:
+            if iopath.group("more"):
+                raise TimingError(f"{where} line {number_}: the enable IOPATH of {cell} has more than two values: {line.strip()}")
+            line = (
+                f"{iopath.group('indent')}(IOPATH {iopath.group('input')} {iopath.group('output')} () () () "
+                f"{iopath.group('rise')} () {iopath.group('fall')}){iopath.group('close')}"
+            )
+            count += 1
+        lines.append(line)
+    return "\n".join(lines) + "\n", count
+
+
 def read_pins(library: Path, cells: set[str]) -> dict[tuple[str, str], tuple[float, float] | None]:
     """Read the rise and fall capacitance of every pin of the named cells, None where an output gives none."""
     try:
@@ -824,6 +883,14 @@ def time_path(path: TimedPath, library: Path, folder: Path, sources: Path = SOUR
     problems += load_problems(loads)
     if not sdf.is_file():
         raise TimingError(f"OpenSTA wrote no SDF {sdf}")
+
+    # Put each enable arc's delays where OpenSTA's reader takes them
+    pairs = enable_pairs(library, {instance.full_cell for instance in path.instances})
+    enables = sum(1 for instance in path.instances for cell, _, _ in pairs if cell == instance.full_cell)
+    text, count = six_value_enables(sdf.read_text(), pairs, str(sdf))
+    if count != enables:
+        raise TimingError(f"{sdf} holds {count} enable IOPATHs where the netlist's cells have {enables} enable arcs")
+    sdf.write_text(text)
 
     # Read the SDF back in a new session
     say(f"{path.name} on {library}: reading the SDF back")

@@ -49,7 +49,9 @@ mux2i_2's select S reaches Y rising or falling as A0 and A1 stand, and each inpu
 
 Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output (for ebufn_2, A to Z with TE_B held low, the enable edge from TE_B, and the disable edge where the library writes one), and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. For fa_1, which has two outputs, every input is asked for a path to each. In the CI run on commit 4edcd66 all four libraries passed, the nbti and bti ones without mux2i_2, and in the run on commit c8d9108 the four libraries with fa_1 passed too. In both runs ABC mapped the adder onto 20 inv_1 and 28 nand2_1 alone, so the adder does not time the new cells, and the pin path check does. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
 
-Everything else stands on `signoff/pending`, which is the one list of open items. It holds fa_1, which the CI sample leaves out, mux2i_2 in the nbti and bti libraries, the svt and lvt flavours, ebufn_2's disable arc, signoff's ebufn_2 items, the arcs that miss the joint-shift acceptance, the early and late ages, the paths, the local spread, the planted faults not built yet, the Dask scheduler and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
+The path P2 (nand2_1, inv_1, then ebufn_2's enable arc onto a net that a second ebufn_2 shares while held off) is timed in OpenSTA on the fresh, nbti, pbti and bti libraries and replayed in ngspice from the kit's transistors at the same shifts. OpenSTA must lie within 10 % of the replay and its change from fresh within a third of the replay's change or 2 ps. OpenSTA reads the project's Verilog, SPEF, SDC and SDF of P2 with no warning, and the SDF round trip gives the same arrival within 0.1 ps. The results page `doc/results/paths_tt_025C_1v80_hvt.rst` gives each arrival and change of a named run, and Method, section Paths, gives the details. P1 waits for fa_1 in the CI sample and for mux2i_2 in the nbti and bti libraries.
+
+Everything else stands on `signoff/pending`, which is the one list of open items. It holds fa_1, which the CI sample leaves out, mux2i_2 in the nbti and bti libraries, the svt and lvt flavours, ebufn_2's disable arc, signoff's ebufn_2 items, the arcs that miss the joint-shift acceptance, the early and late ages, the paths P1, P3 and P4, the local spread, the planted faults not built yet, the Dask scheduler and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
 
 ## Requirements
 
@@ -78,7 +80,7 @@ export PDK_ROOT=/opt/pdk
 | command | what it does |
 |---|---|
 | `make library` | The main job. It characterises the cells in `CELLS` at every flavour in `FLAVOURS` and writes the library, the one-cell samples, the sensitivity CSVs, the grid summary and the rejected-arc list (see Outputs). When you name a stress file in `STRESS`, it also runs the sensitivity check and writes the aged libraries at `LIFETIME`. |
-| `make test` | Builds the CI sample (the cells in `SAMPLE` at hvt, every cell but fa_1), runs the threshold-shift check, the sensitivity check and the age stage with the test input `tests/cases/stress_test.toml` at 10 years, the disable check, the mapping check on the four libraries, pytest with one worker per core in `JOBS`, `signoff run signoff/fresh.toml`, `signoff run signoff/aged.toml`, the index load check and the pending-list check, and fails when any of them fails. |
+| `make test` | Builds the CI sample (the cells in `SAMPLE` at hvt, every cell but fa_1), runs the threshold-shift check, the sensitivity check and the age stage with the test input `tests/cases/stress_test.toml` at 10 years, the disable check, the mapping check on the four libraries, the path check, pytest with one worker per core in `JOBS`, `signoff run signoff/fresh.toml`, `signoff run signoff/aged.toml`, the index load check and the pending-list check, and fails when any of them fails. |
 
 `make library` on the five cells at hvt, with no stress file, took 8.6 minutes on two cores, with a peak of 181 MiB in its largest process. That was `taskset -c 2,3 make library` on a clean clone of commit 5929c65 with an empty build folder and an empty HOME, on 2026-12-20, on a machine that ran about three times slower that day than for the previous figure of 2.5 minutes. Each further flavour in `FLAVOURS` adds a run of its own.
 
@@ -115,6 +117,10 @@ wearpath age --stress STRESS.toml --lifetime 10y
 
 `python -m wearpath.index_load REPORT ... --pending signoff/pending` is the index load check (`make index-load`). It reads both of signoff's reports after `make signoff`, simulates each failed item of a three-state cell at its index less the output's own capacitance and writes `index_load/CORNER/FLAVOUR/result.json`. Each missed item must stand in that run and under a `tool:` row of the pending list. A load at or below the output's own capacitance leaves no external load to simulate, so the check refuses it.
 
+`python -m wearpath.path_check --pending signoff/pending` is the path check (`make paths`). It times each path of `wearpath/paths.py` in OpenSTA on the fresh and aged libraries of `--flavour` and `--corner` in `--build`, replays it in ngspice at every age in one deck, and writes `paths/CORNER/FLAVOUR/result.json`. It fails when a path misses, and when the pending list still holds the row of a path or of the SDF round trip that passes.
+
+You can time your own netlist against an aged library as the path check does. Read the library of the age, `build/lib/AGE/tt_025C_1v80/wearpath_hvt.lib`, with `read_liberty`, then `read_verilog`, `link_design`, `read_spef` and `read_sdc`, and report with `report_checks` at `-digits 6`. Name the edges of the path with `-rise_from` or `-fall_from`, `-rise_through` or `-fall_through` and `-rise_to` or `-fall_to`, since OpenSTA otherwise may take another edge, and hold side inputs with `set_case_analysis`. An ebufn_2 enable arc in an SDF from `write_sdf` comes back unannotated unless you move its two values to the six-value form, as Method, section Paths, says.
+
 `python -m wearpath.mapping LIB ... --output DIR` is the mapping check. `make mapping` runs it on the fresh and the three aged libraries and writes its report to `build/mapping/report.txt`.
 
 The stress file is TOML, with one table per device model that the flavour uses. Method, section Stress file, lists its keys. wearpath ships no stress values, and `tests/cases/stress_test.toml` is a test input, not sky130 data. You give the lifetime with a unit of `s`, `h`, `d` or `y`, as in `10y`, `1000h` or `3600s`.
@@ -138,16 +144,17 @@ Each command exits with these codes.
 | `wearpath` | The stage succeeded. | A simulation or check failed. | The command refused its input. |
 | `python -m wearpath.disable` | Every disable arc meets both gates and stands in the library, or misses and is left out under its row. | An arc misses but stands in the library, meets both but is left out, or is left out with no row, or a deck failed. | The check refused an option, the tables or the pending list. |
 | `python -m wearpath.index_load` | Every missed item stands. | An item misses in the project's own run or has no `tool:` row, a `tool:` row names a cell with no three-state output, the reports hold no missed item of a three-state cell, or a deck failed. | The check refused an option, a report, an item in it, the tables or the sensitivity check's result. |
+| `python -m wearpath.path_check` | Every path meets its checks at every age, and no row stands for one that passes. | A path or its SDF round trip misses, a row stands for one that passes, or a tool run failed. | The check refused an option, the tables, the sensitivity check's result, a library or the pending list. |
 | `python -m wearpath.mapping` | Every library passed. | A library failed, or a project file is missing. | The check refused an option, a library file or output folder that it cannot use, or a tool missing from PATH. |
 | `python -m wearpath.pending` | Every row may stand, and every rejected arc has one. | A row may not stand, a rejected arc has no row, or a list cannot be read. | An argument was wrong. |
 
-The first four exit with 130 after SIGINT and 143 after SIGTERM. `wearpath.pending` starts no tool and keeps Python's own handling of signals.
+Every command but `wearpath.pending` exits with 130 after SIGINT and 143 after SIGTERM. `wearpath.pending` starts no tool and keeps Python's own handling of signals.
 
 For `wearpath`, an arc rejected on its own, by a failed measurement or an unsettled point, is left out of the library and listed, and the stage still ends with 0. Exit 1 covers a deck rejected for any other reason, ngspice missing from PATH, a run in which no cell could be modelled, a shift that missed its step in `wearpath vth`, an arc that misses the sensitivity check with no row in the pending list, and an age from which every cell is left out.
 
-A refused input is always one line that starts with `wearpath: `, never a traceback. The command refuses an unknown kit, cell, corner or flavour, a stress file or lifetime that Method, section Stress file, rejects (a mean shift at or above the supply among them), missing or garbled tables, a flavour with no tables in the build (the message names the command that makes them), a pending list that cannot be read, a check result that is missing, garbled, of the wrong shape or made for other inputs, an unset `PDK_ROOT`, a `--jobs` that is zero, negative or not a whole number, an option given twice with different values, a cell named twice in `--cells`, a build folder or cache folder that cannot be written, and any other argument error. The disable, index load and mapping checks also refuse in one line, which names the file, item or option, before any tool runs. The disable and index load checks refuse an unknown kit, corner or flavour and an unset `PDK_ROOT` as `wearpath` does.
+A refused input is always one line that starts with `wearpath: `, never a traceback. The command refuses an unknown kit, cell, corner or flavour, a stress file or lifetime that Method, section Stress file, rejects (a mean shift at or above the supply among them), missing or garbled tables, a flavour with no tables in the build (the message names the command that makes them), a pending list that cannot be read, a check result that is missing, garbled, of the wrong shape or made for other inputs, an unset `PDK_ROOT`, a `--jobs` that is zero, negative or not a whole number, an option given twice with different values, a cell named twice in `--cells`, a build folder or cache folder that cannot be written, and any other argument error. The disable, index load, path and mapping checks also refuse in one line, which names the file, item or option, before any tool runs. The disable and index load checks refuse an unknown kit, corner or flavour and an unset `PDK_ROOT` as `wearpath` does.
 
-On SIGINT or SIGTERM each of the first four commands kills the ngspice, `sta` or `yosys` runs that it started at once, with any process that they started, and leaves the queued decks unstarted. It caches nothing from the interrupted decks and removes its run folder. It then prints one line and exits with 130 or 143.
+On SIGINT or SIGTERM each of these commands kills the ngspice, `sta` or `yosys` runs that it started at once, with any process that they started, and leaves the queued decks unstarted. It caches nothing from the interrupted decks and removes its run folder. It then prints one line and exits with 130 or 143.
 
 ```
 wearpath: interrupted by SIGTERM; ended 2 ngspice runs and cached none of them
@@ -177,6 +184,8 @@ All paths are under the build folder. The table shows them at tt_025C_1v80 and h
 | `aged/tt_025C_1v80_AGE/CELLNAME.sp` | `age` | each cell's netlist with its gate sources at the shifts of AGE, which `signoff` simulates |
 | `.outputs.lock` | `characterize`, `sensitivity`, `age` | the lock under which each stage writes its outputs as one set |
 | `.staging-SUFFIX/` | `characterize`, `sensitivity`, `age` | a stage's outputs while they are written, before they are renamed into place together |
+| `paths/tt_025C_1v80/hvt/result.json` | the path check | each path's OpenSTA and replay arrival and change at every age, max and min, the arrivals after the SDF round trip, the replay's stage delays and slews, and the SHA-256 of the tables |
+| `paths/tt_025C_1v80/hvt/AGE/` | the path check | each age's OpenSTA scripts, logs and SDF |
 | `mapping/report.txt` | the mapping check | each library's cells, pins checked, mapped cells and worst arrival of the adder, with its tool logs in a folder per library |
 | `disable/tt_025C_1v80/hvt/result.json` | the disable check | each disable arc's medians against the kit, its point, both edges' stored and second-simulation delays, whether the library holds it and the SHA-256 of the tables it read |
 | `index_load/tt_025C_1v80/hvt/result.json` | the index load check | each missed signoff item of a three-state cell with the table's value, the direct run and the error |
