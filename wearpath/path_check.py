@@ -32,8 +32,8 @@ class PathCheckError(InputError):
 
 
 @dataclass(frozen=True)
-class Arrival:
-    """OpenSTA's arrival against the replay's, at one age and analysis, in ps."""
+class Figure:
+    """OpenSTA's figure against the replay's, at one age and analysis, in ps."""
 
     age: str
     analysis: str
@@ -43,44 +43,34 @@ class Arrival:
     @property
     def error_ps(self) -> float:
         return self.sta_ps - self.replay_ps
+
+    @property
+    def bound_ps(self) -> float:
+        raise NotImplementedError
+
+    @property
+    def ratio(self) -> float:
+        return abs(self.error_ps) / self.bound_ps
+
+    @property
+    def passed(self) -> bool:
+        return abs(self.error_ps) <= self.bound_ps
+
+
+class Arrival(Figure):
+    """OpenSTA's arrival against the replay's, bounded by 10 % of the replay's."""
 
     @property
     def bound_ps(self) -> float:
         return ARRIVAL_PERCENT / 100.0 * abs(self.replay_ps)
 
-    @property
-    def ratio(self) -> float:
-        return abs(self.error_ps) / self.bound_ps
 
-    @property
-    def passed(self) -> bool:
-        return abs(self.error_ps) <= self.bound_ps
-
-
-@dataclass(frozen=True)
-class Change:
-    """OpenSTA's change from fresh against the replay's, at one age and analysis, in ps."""
-
-    age: str
-    analysis: str
-    sta_ps: float
-    replay_ps: float
-
-    @property
-    def error_ps(self) -> float:
-        return self.sta_ps - self.replay_ps
+class Change(Figure):
+    """OpenSTA's change from fresh against the replay's, bounded by a third of the replay's or 2 ps."""
 
     @property
     def bound_ps(self) -> float:
         return max(CHANGE_SHARE * abs(self.replay_ps), CHANGE_FLOOR_PS)
-
-    @property
-    def ratio(self) -> float:
-        return abs(self.error_ps) / self.bound_ps
-
-    @property
-    def passed(self) -> bool:
-        return abs(self.error_ps) <= self.bound_ps
 
 
 def finite(value, what: str) -> float:
