@@ -639,7 +639,7 @@ u3         ebufn_2   TE_B to Z, enable  A at 1                                  
 u4         ebufn_2   none               TE_B at 1, so Z is held off, and A at 0          none
 =========  ========  =================  ==============================================  ==========================
 
-P2's source ``in`` has an input transition of 0.1 ns, and its sink ``out``, the net that u3 and u4 share, carries 10 fF. The SDC holds every side input with ``set_case_analysis``.
+P2's source ``in`` has an input transition of 0.1 ns, and its sink ``out``, the net that u3 and u4 share, carries 10 fF. The SDC holds every side input with ``set_case_analysis``. P2 is timed on its falling source edge alone, since the rising one reaches Z through the disable arc, which takes no part in the path checks.
 
 OpenSTA
 ~~~~~~~
@@ -662,7 +662,7 @@ Checks
 
 OpenSTA's arrival must lie within 10 % of the replay's at every age, for max and for min. Its change from fresh must equal the replay's within a third of the replay's change or 2 ps, whichever is larger, so that a missing, doubled or wrong-signed ageing fails where the 10 % would hide it. ``tests/test_replay.py`` replays P2 with every shift doubled and finds the nbti and bti changes miss, while pbti's change of 0.64 ps lies within the 2 ps floor either way. It also holds the replay's nand2_1 stage to the fresh library's ``cell_rise`` at the stage's own input slew and load by hand, 76.770 ps against 77.856 ps within 5 %, where ``cell_fall`` gives 54.987 ps. A path that misses fails ``make paths``, since an accuracy gate never stands on the pending list. The check also fails while a row stands for a path or SDF round trip that passes.
 
-Stage boundaries move between OpenSTA and the replay where a stage drives ebufn_2's TE_B. In a trial on the tables of the CI run on commit b6b5cca, OpenSTA gave u2 35.249 ps and u3 160.713 ps, and the replay 31.185 ps and 165.746 ps, while the whole path agreed within 0.14 ps. OpenSTA loads u2 by TE_B's fall capacitance, and the replay by the gate itself, whose charge moves as ebufn_2's inner nodes switch. The checks judge the whole path.
+Stage boundaries move between OpenSTA and the replay where a stage drives ebufn_2's TE_B. In a trial on the tables of the CI run on commit b6b5cca, OpenSTA gave u2 35.249 ps and u3 160.713 ps, and the replay 31.185 ps and 165.746 ps, while the whole path agreed within 0.14 ps. OpenSTA loads u2 by TE_B's fall capacitance, and the replay by the gate itself. Where the 4 ps between the two stages go was not probed. The checks judge the whole path.
 
 Liberty header
 --------------

@@ -49,7 +49,7 @@ mux2i_2's select S reaches Y rising or falling as A0 and A1 stand, and each inpu
 
 Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output (for ebufn_2, A to Z with TE_B held low, the enable edge from TE_B, and the disable edge where the library writes one), and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. For fa_1, which has two outputs, every input is asked for a path to each. In the CI run on commit 4edcd66 all four libraries passed, the nbti and bti ones without mux2i_2, and in the run on commit c8d9108 the four libraries with fa_1 passed too. In both runs ABC mapped the adder onto 20 inv_1 and 28 nand2_1 alone, so the adder does not time the new cells, and the pin path check does. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
 
-The path P2 (nand2_1, inv_1, then ebufn_2's enable arc onto a net that a second ebufn_2 shares while held off) is timed in OpenSTA on the fresh, nbti, pbti and bti libraries and replayed in ngspice from the kit's transistors at the same shifts. OpenSTA must lie within 10 % of the replay and its change from fresh within a third of the replay's change or 2 ps. OpenSTA reads the project's Verilog, SPEF, SDC and SDF of P2 with no warning, and the SDF round trip gives the same arrival within 0.1 ps. The results page `doc/results/paths_tt_025C_1v80_hvt.rst` gives each arrival and change of a named run, and Method, section Paths, gives the details. P1 waits for fa_1 in the CI sample and for mux2i_2 in the nbti and bti libraries.
+The path P2 (nand2_1, inv_1, then ebufn_2's enable arc onto a net that a second ebufn_2 shares while held off) is timed in OpenSTA on the fresh, nbti, pbti and bti libraries and replayed in ngspice from the kit's transistors at the same shifts. OpenSTA must lie within 10 % of the replay and its change from fresh within a third of the replay's change or 2 ps. OpenSTA reads the project's Verilog, SPEF, SDC and SDF of P2 with no warning, and the SDF round trip gives the same arrival within 0.1 ps. In the CI run on commit 992d192, OpenSTA lay within 0.26 % of the replay at every age for max and min, its changes from fresh within 0.76 ps of the replay's, and the SDF round trip within 0.001 ps. The results page `doc/results/paths_tt_025C_1v80_hvt.rst` gives each arrival and change, and Method, section Paths, gives the details. P1 waits for fa_1 in the CI sample and for mux2i_2 in the nbti and bti libraries.
 
 Everything else stands on `signoff/pending`, which is the one list of open items. It holds fa_1, which the CI sample leaves out, mux2i_2 in the nbti and bti libraries, the svt and lvt flavours, ebufn_2's disable arc, signoff's ebufn_2 items, the arcs that miss the joint-shift acceptance, the early and late ages, the paths P1, P3 and P4, the local spread, the planted faults not built yet, the Dask scheduler and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
 
@@ -273,27 +273,30 @@ The committed samples `lib/samples/sky130_fd_sc_hd__inv_1.lib` and `lib/samples/
 
 ## Budget
 
-CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit b6b5cca with an empty HOME, on 2026-12-21, while no other run of the project used the machine. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end. pytest also lists its 15 slowest tests.
+CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit 992d192 with an empty HOME, on 2026-12-21, while no other run of the project used the machine. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end. pytest also lists its 15 slowest tests.
 
 | stage | minutes | peak memory of its largest process |
 |---|---|---|
-| setup | 1.1 | 148 MiB |
-| characterize | 17.1 | 322 MiB |
+| setup | 1.1 | 149 MiB |
+| characterize | 17.9 | 306 MiB |
 | vth | 0.2 | 105 MiB |
-| sensitivity | 1.8 | 111 MiB |
-| age | 0.0 | 112 MiB |
+| sensitivity | 2.2 | 111 MiB |
+| age | 0.1 | 112 MiB |
 | disable | 0.0 | 101 MiB |
 | mapping | 0.1 | 71 MiB |
-| pytest | 12.7 | 214 MiB |
-| signoff-fresh | 0.2 | 359 MiB |
-| signoff-aged | 0.7 | 123 MiB |
-| index-load | 0.5 | 110 MiB |
-| pending | 0.0 | 12 MiB |
-| total | 34.5 | 359 MiB |
+| paths | 0.6 | 104 MiB |
+| pytest | 18.4 | 208 MiB |
+| signoff-fresh | 0.3 | 360 MiB |
+| signoff-aged | 1.1 | 122 MiB |
+| index-load | 0.9 | 110 MiB |
+| pending | 0.0 | 11 MiB |
+| total | 43.1 | 360 MiB |
+
+The machine ran slower during that run than during the run on commit b6b5cca, which took 34.5 minutes without the path check. The step test's set-up, which is the same in both, took 894 s against 618 s, and the nor4_1 capacitance test's 154 s against 105 s. The path check and its tests add about two minutes of their own. The margin is thin, so the next cut is the step test's reference runs (issue 21, Also), which take the largest share of pytest.
 
 The CI sample leaves fa_1 out. With it, the same command on a clean clone of commit c8d9108 took 43.0 minutes to characterise the eight cells, 4.5 for the sensitivity check and 13.0 for pytest, and its stage lines add up to 62.3 minutes by the end of pytest, where a test failed that commit 4edcd66 mends. CI would then have passed the 60-minute limit as well as this budget. fa_1's 18 arc states on 28 transistors cost five times the CPU of mux2i_2 (Method, section Cost of mux2i_2 and fa_1). The method was made cheaper first. Each edge's window now ends five transitions after its guessed output crossing, which took fa_1's retries from 3317 rows to 104. The step is a tenth of the output transition instead of a fourteenth, which ran fa_1's first-round deck at 0.76 of the CPU. The step test takes its first guesses from the build's tables, where its first pass at the rule had taken 274 s for buf_8 alone in a pytest run on commit 73d37fa, and pytest runs one worker per core. fa_1 was left out of the sample only after these. `make library` builds it with the other seven cells, the step test and `tests/test_full_adder.py` still run fa_1's decks in CI, and the run on commit c8d9108 gives its accuracy (section What is built now). Its rows in `signoff/pending` stand until the CI sample holds it again.
 
-The previous budget, from the same command on a clean clone of commit c28b8ab, gave 15.7 minutes for characterize, 2.0 for sensitivity, 11.9 for pytest and 32.6 in all, with the disable arc timed by its earlier method. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine.
+The budget before the path check, from the same command on a clean clone of commit b6b5cca, gave 17.1 minutes for characterize, 1.8 for sensitivity, 12.7 for pytest and 34.5 in all. The one before that, on commit c28b8ab, gave 32.6 minutes in all, with the disable arc timed by its earlier method. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine.
 
 When a stage grows past its line, the sample narrows before any bound or grid is eased.
 
@@ -303,4 +306,4 @@ When a stage grows past its line, the sample narrows before any bound or grid is
 |---|---|---|
 | Method | `doc/method.rst` | the method as built, and the rules that later parts must follow |
 | Design review | `doc/design_review.rst` | the findings of the design review and the cases of the second review of the plan, with the fix of each and the test or pending row that stands for it |
-| results pages | `doc/results/` | the fresh and aged accuracy against ngspice from the reports of both `signoff` runs, the derates of each age, and alpha, beta and the sensitivity check's worst error per arc. `make report RUN="..."` writes all four from the last build, and each page names its run. |
+| results pages | `doc/results/` | the fresh and aged accuracy against ngspice from the reports of both `signoff` runs, the derates of each age, alpha, beta and the sensitivity check's worst error per arc, and each timed path against its replay. `make report RUN="..."` writes all five from the last build, and each page names its run. |
