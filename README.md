@@ -273,26 +273,26 @@ The committed samples `lib/samples/sky130_fd_sc_hd__inv_1.lib` and `lib/samples/
 
 ## Budget
 
-CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit 992d192 with an empty HOME, on 2026-12-21, while no other run of the project used the machine. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end. pytest also lists its 15 slowest tests.
+CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit 2e458a8 with an empty HOME, on 2026-12-21, while no other run of the project used the machine. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end. pytest also lists its 15 slowest tests.
 
 | stage | minutes | peak memory of its largest process |
 |---|---|---|
-| setup | 1.1 | 149 MiB |
-| characterize | 17.9 | 306 MiB |
+| setup | 1.1 | 148 MiB |
+| characterize | 22.0 | 308 MiB |
 | vth | 0.2 | 105 MiB |
-| sensitivity | 2.2 | 111 MiB |
+| sensitivity | 2.3 | 111 MiB |
 | age | 0.1 | 112 MiB |
 | disable | 0.0 | 101 MiB |
 | mapping | 0.1 | 71 MiB |
-| paths | 0.6 | 104 MiB |
-| pytest | 18.4 | 208 MiB |
+| paths | 0.5 | 104 MiB |
+| pytest | 18.6 | 213 MiB |
 | signoff-fresh | 0.3 | 360 MiB |
 | signoff-aged | 1.1 | 122 MiB |
-| index-load | 0.9 | 110 MiB |
-| pending | 0.0 | 11 MiB |
-| total | 43.1 | 360 MiB |
+| index-load | 0.8 | 110 MiB |
+| pending | 0.0 | 12 MiB |
+| total | 47.2 | 360 MiB |
 
-The machine ran slower during that run than during the run on commit b6b5cca, which took 34.5 minutes without the path check. The step test's set-up, which is the same in both, took 894 s against 618 s, and the nor4_1 capacitance test's 154 s against 105 s. The path check and its tests add about two minutes of their own. The margin is thin, so the next cut is the step test's reference runs (issue 21, Also), which take the largest share of pytest.
+That run went past the 45-minute budget, though it stayed within the 60-minute limit. The machine ran it slower than the runs before it. Its characterise stage ran the same decks as the run on commit 4c7e774, whose code differs only by the path check, in 1318 s against 879 s, a ratio of 1.50. The run on commit 992d192, with the same code as 2e458a8, took 43.1 minutes, and the run on commit 4c7e774 took 33.2. The path check and its tests add about two minutes of their own. The step test's set-up took 915 s of pytest here, so its reference runs are the next cut (issue 21, Also). The budget holds again only once that cut or a quieter machine brings the total back under 45 minutes.
 
 The CI sample leaves fa_1 out. With it, the same command on a clean clone of commit c8d9108 took 43.0 minutes to characterise the eight cells, 4.5 for the sensitivity check and 13.0 for pytest, and its stage lines add up to 62.3 minutes by the end of pytest, where a test failed that commit 4edcd66 mends. CI would then have passed the 60-minute limit as well as this budget. fa_1's 18 arc states on 28 transistors cost five times the CPU of mux2i_2 (Method, section Cost of mux2i_2 and fa_1). The method was made cheaper first. Each edge's window now ends five transitions after its guessed output crossing, which took fa_1's retries from 3317 rows to 104. The step is a tenth of the output transition instead of a fourteenth, which ran fa_1's first-round deck at 0.76 of the CPU. The step test takes its first guesses from the build's tables, where its first pass at the rule had taken 274 s for buf_8 alone in a pytest run on commit 73d37fa, and pytest runs one worker per core. fa_1 was left out of the sample only after these. `make library` builds it with the other seven cells, the step test and `tests/test_full_adder.py` still run fa_1's decks in CI, and the run on commit c8d9108 gives its accuracy (section What is built now). Its rows in `signoff/pending` stand until the CI sample holds it again.
 
