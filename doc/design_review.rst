@@ -340,6 +340,9 @@ These cases came up while the first cells were built. Each is fixed or stands on
    * - fa_1's SUM output crosses through two stages, about 300 ps after a fast input edge of 17 ps. The window closed five transitions after the ramp's end, before the output moved, so the edge ran again with a window four times as long. In the first-round deck of fa_1 A-SUM, 446 of 2040 edges ran a second time.
      - The window closes five transitions after the guessed output crossing, and no sooner than the ramp's end. The same deck then took 17 extra tries and 0.80 of the CPU, with the same values (Method, section Step and window).
      - fa_1 A-SUM in ``tests/test_step.py``, and ``tests/test_full_adder.py``
-   * - mux2i_2's A0 to Y and A1 to Y miss the sensitivity check at the nbti shifts (0, 40) mV by 1.39 times the bound on ``cell_rise`` at 1.136 ns and 59.45 fF. The point lies in the last load interval, 44.1 to 108 fF, whose midpoint misses 3.45 allowances in the grid summary and which refinement could not split at 12 points per axis. Converged alpha and beta taken bilinearly from the four nodes miss by the same share, and alpha and beta simulated at the point itself give 0.22 of the bound, so the miss lies in the interpolation of beta over that interval and not in step noise.
-     - None in the grid, whose allowance and cap stay as they are. mux2i_2 is left out of the nbti and bti libraries, and the arcs stand on the pending list with their errors.
+   * - mux2i_2's A0 to Y and A1 to Y missed the sensitivity check at the nbti shifts (0, 40) mV by 1.39 times the bound on ``cell_rise`` at 1.136 ns and 59.45 fF. The point lay in the last load interval, 44.1 to 108 fF, whose midpoint missed 3.45 allowances in the grid summary and which refinement could not split at 12 points per axis. Converged alpha and beta taken bilinearly from the four nodes missed by the same share, and alpha and beta simulated at the point itself gave 0.22 of the bound, so the miss lay in the interpolation of beta over that interval and not in step noise.
+     - The grid's splits for the specification's bound now split that interval (Method, section Grid), and mux2i_2 meets the check and stands in every library.
      - the sensitivity check, and ``tools/converged_point.py`` (Method, section Sensitivity check)
+   * - inv_1 ``cell_fall`` at 1.244 ns and 14.82 fF read 5.44 % fast, in a load interval that refinement left whole at 12 points.
+     - Centres above 0.75 of the specification's bound split first, up to 24 points per axis.
+     - ``tests/test_between_points.py``

@@ -329,110 +329,125 @@ Grid
 
 Each axis starts with 7 points spaced geometrically over the kit's index range for that cell, the smallest to the largest index value of its timing tables. Axis values are rounded to 4 significant digits, so the index written in the Liberty is the point that was simulated.
 
-Each round simulates every cell centre of the grid in the three conditions, at the geometric midpoint of its slew interval and of its load interval. It compares both delays and both transitions of every state with the bilinear value of the four corners, the fresh value and, in each shifted condition, its change from fresh. A centre misses when the difference exceeds 2 % of the simulated value or change, or 0.8 ps, whichever is larger. The changes are what alpha and beta interpolate. On the first grids they missed where the fresh values did not, in the last load interval of inv_1 and nand2_1, and the sensitivity check then missed there by up to 5 ps. The 0.8 ps floor is the same share of ``signoff``'s 2 ps as 2 % is of its 5 %. Where a centre misses, both of its intervals are split at their midpoints, worst first, up to 12 points per axis. Rounds continue until no arc's grid grows. A grid that stops at 12 points with a miss left is noted in ``grids_hvt.txt`` and in a comment above the cell in the Liberty. The note names the midpoint of each interval left unsplit and its worst miss as a multiple of the allowance, over the fresh values and the changes, with the table and condition of that miss, as in ``in the fresh cell_fall`` or ``in the pmos50 change of rise_transition``.
+Each round simulates every cell centre of the grid in the three conditions, at the geometric midpoint of its slew interval and of its load interval, and compares both delays and both transitions of every state with the bilinear value of the four corners. It judges each centre twice.
 
-Grids before and after the noise was cancelled
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first judgment is the specification's bound between points, 5 % of the simulated value or 2 ps, whichever is larger. It covers every value that a library with shifts up to 50 mV writes. These are the fresh value, the value in nmos50 and in pmos50, and the joint value, which is the fresh value plus both changes. Every aged table of the first-order model at shifts from 0 to 50 mV is a blend of these four, so its interpolation error is the same blend of theirs. Where a centre misses by more than 0.75 of the bound, both of its intervals are split at their midpoints, worst first, up to 24 points per axis. The share leaves a quarter of the bound for the point of a grid cell that misses most, which need not be its centre, and for the table's step error.
 
-The table gives each arc's final grid and its worst miss left in a fresh value and in a change, in allowances, before and after the changes of section Crossings. Before is the characterise stage of commit 30de99a with the summary code of this change, from the same simulations, and after is that of commit 93525b0. The five cells took 16230 rows before and 16149 after.
+The second judgment is refinement's own finer aim, the allowance of 2 % of the simulated value or change, or 0.8 ps, whichever is larger. It compares the fresh value and, in each shifted condition, its change from fresh, which is what alpha and beta interpolate. On the first grids the changes missed where the fresh values did not, in the last load interval of inv_1 and nand2_1, and the sensitivity check then missed there by up to 5 ps. The 0.8 ps floor is the same share of ``signoff``'s 2 ps as 2 % is of its 5 %. Where a centre misses the allowance, both of its intervals are split, worst first, while the axis has fewer than 12 points.
+
+The bound's splits come first in each round and count towards the 12 points, since the bound is the specification's and the allowance only refinement's aim. An interval whose centre threatens the bound is therefore never left unsplit for want of room. The cost falls on the changes: where the bound's splits take the room, an interval that only the allowance wants stays whole (section Sensitivity check gives the case of nand2_1 A-Y). Rounds continue until no arc's grid grows.
+
+An arc whose axis reaches 24 points with a centre still above 0.75 of the bound is left out, with the worst such centre as its measured error. Its cell is left out of the library with it, since OpenSTA drops every path through a pin that has no arc. A disable arc is the exception, since TE_B still reaches Z through the enable arc, and its cell keeps its other groups (section Disable delay). The grid summary ``grids_hvt.txt`` gives each arc's worst centre against the bound, with its slew, load, table and value. A grid that stops at 12 points with a miss of the allowance left is noted there and in a comment above the cell in the Liberty. The note names the midpoint of each interval left unsplit and its worst miss as a multiple of the allowance, over the fresh values and the changes, with the table and condition of that miss, as in ``in the fresh cell_fall`` or ``in the pmos50 change of rise_transition``.
+
+Grids of the CI sample
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives each arc's final grid, its worst centre as a share of the bound with the value where it lies, and its worst miss of the allowance left, in allowances. The figures come from the characterise stage of the CI run on commit RUNCOMMIT.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 26 12 14 26 22
 
    * - arc
-     - grid before
-     - fresh before
-     - change before
-     - grid after
-     - fresh after
-     - change after
+     - grid
+     - worst centre
+     - where
+     - allowance left
    * - nor4_1 A-Y
-     - 12x12
-     - 1.18
-     - 1.81
-     - 12x12
-     - 1.18
-     - 1.58
+     - 11x13
+     - 0.41
+     - the pmos50 cell_fall
+     - none
    * - nor4_1 B-Y
-     - 12x12
-     - none
-     - 1.93
-     - 12x12
-     - 1.23
-     - 1.53
+     - 12x13
+     - 0.50
+     - the pmos50 cell_fall
+     - 1.16
    * - nor4_1 C-Y
-     - 12x12
-     - 1.25
-     - 1.98
-     - 12x12
-     - 1.44
-     - 1.91
+     - 12x13
+     - 0.69
+     - the pmos50 cell_fall
+     - 1.90
    * - nor4_1 D-Y
-     - 12x12
-     - none
-     - 2.59
-     - 12x12
-     - none
-     - 2.90
+     - 12x15
+     - 0.52
+     - the pmos50 cell_fall
+     - 3.03
    * - o2bb2ai_1 A1_N-Y
-     - 9x12
-     - none
-     - none
-     - 9x11
-     - none
+     - 10x11
+     - 0.27
+     - the pmos50 cell_rise
      - none
    * - o2bb2ai_1 A2_N-Y
      - 10x12
-     - none
-     - none
-     - 10x12
-     - none
+     - 0.36
+     - the pmos50 cell_rise
      - none
    * - o2bb2ai_1 B1-Y
      - 12x12
-     - none
-     - 3.75
-     - 12x12
-     - none
-     - 3.39
+     - 0.41
+     - the pmos50 cell_fall
+     - 2.27
    * - o2bb2ai_1 B2-Y
      - 12x12
-     - 1.16
-     - 3.59
-     - 12x12
-     - 1.15
-     - 3.07
+     - 0.52
+     - the pmos50 cell_fall
+     - 2.99
    * - buf_8 A-X
-     - 12x12
-     - 4.78
-     - 5.30
-     - 12x12
-     - 2.49
-     - none
+     - 13x21
+     - 0.66
+     - the pmos50 cell_rise
+     - 1.36
    * - inv_1 A-Y
-     - 12x12
-     - 2.51
-     - 3.84
-     - 12x12
-     - 2.53
-     - 3.78
+     - 13x16
+     - 0.58
+     - the joint cell_fall
+     - 3.38
    * - nand2_1 A-Y
-     - 12x12
-     - 1.85
-     - 3.96
-     - 12x12
-     - 1.87
-     - 3.67
+     - 13x13
+     - 0.54
+     - the pmos50 cell_fall
+     - 4.49
    * - nand2_1 B-Y
      - 12x12
-     - 1.10
-     - 3.15
+     - 0.52
+     - the pmos50 cell_fall
+     - 2.75
+   * - ebufn_2 A-Z
+     - 10x10
+     - 0.27
+     - the pmos50 cell_rise
+     - none
+   * - ebufn_2 TE_B-Z-enable
      - 12x12
-     - 1.07
-     - 2.73
+     - 0.34
+     - the nmos50 cell_rise
+     - 1.24
+   * - ebufn_2 TE_B-Z-disable
+     - 24x2
+     - 15.21
+     - the joint cell_fall
+     - 38.41
+   * - mux2i_2 A0-Y
+     - 12x13
+     - 0.69
+     - the pmos50 cell_fall
+     - 3.39
+   * - mux2i_2 A1-Y
+     - 12x13
+     - 0.70
+     - the pmos50 cell_fall
+     - 3.39
+   * - mux2i_2 S-Y
+     - 12x13
+     - 0.30
+     - the pmos50 cell_fall
+     - 1.42
 
-Ten of the twelve arcs still stop at 12 points per axis, so refinement does not stop only where the fresh values need it. buf_8 lost every miss in its changes, and its worst fresh miss fell from 4.78 to 2.49, since the straight-line crossings had also moved its fresh values. Most misses left lie in the pmos50 change of rise_transition at slow inputs, and they belong to the cells. In trial runs that are not kept, three such centres and their four corners were simulated at a two-thousandth of the output transition, and the changes missed their bilinear value by as much as at a fourteenth: 3.36 allowances for o2bb2ai_1 B1-Y at 1.351 ns and 21.64 fF, 2.89 for nor4_1 D-Y at 0.3478 ns and 1.223 fF, and 3.75 for inv_1 at 1.217 ns and 32.5 fF. At inv_1's centre the converged change is +2.40 ps where its corners give +5.40 ps. The allowance and the cap stay as they are, and these misses stay in ``grids_hvt.txt``.
+Every written arc's centres lie at or below 0.70 of the bound, mux2i_2 A1-Y's being the highest. ebufn_2's disable arc reaches 24 slews with centres up to 15.21 times the bound, since its delay jumps between neighbouring fast slews (section Disable delay). It is left out of every library. Most misses of the allowance left lie in the changes at slow inputs, and they belong to the cells. In trial runs that are not kept, three such centres and their four corners were simulated at a two-thousandth of the output transition, and the changes missed their bilinear value by as much as at a fourteenth: 3.36 allowances for o2bb2ai_1 B1-Y at 1.351 ns and 21.64 fF, 2.89 for nor4_1 D-Y at 0.3478 ns and 1.223 fF, and 3.75 for inv_1 at 1.217 ns and 32.5 fF. At inv_1's centre the converged change is +2.40 ps where its corners give +5.40 ps. The allowance and its cap of 12 points stay as they are.
+
+``tests/test_between_points.py`` holds inv_1's ``cell_fall`` at 1.244 ns and 14.82 fF, in the middle of a slow slew interval, to a direct run in a deck written by hand, at every age. Before the bound's splits, that point lay in the load interval 9.521 to 25.42 fF, which refinement had left whole at its cap of 12 points. The fresh table then read it 5.44 % fast, 1.09 of the bound, and the nbti table 5.62 % fast. In the CI run on commit RUNCOMMIT the test reads it RESULTSTEXT.
+
 
 Capacitance
 -----------
@@ -616,9 +631,13 @@ Where the model misses, the cause is the model itself. At the slowest inputs the
 
 The stored alpha and beta of both arcs lie within 0.0016 ps per mV of the converged ones at the nodes, which is worth 0.08 ps at 50 mV, and the stored model misses by the same share as the converged one. Halving the step moved no fresh value of either point by more than 0.06 ps and no (50, 50) change by more than 0.001 ps. The commands were ``python tools/converged_point.py --cell buf_8 --arc A-X --point 2 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` and the same with ``--cell o2bb2ai_1 --arc A2_N-Y --slew 1.136 --load 0.05749``. Both arcs miss the joint-shift acceptance through the physics of the cell, so they stay on the pending list whatever the step. o2bb2ai_1 A2_N-Y passed the check before the changes of section Crossings only through step noise. At the same point the tables of commit 30de99a gave it 0.92 of the bound, where the converged model gives 1.05 (the same tool with ``--tables`` naming those tables).
 
-mux2i_2's A0-Y and A1-Y miss another way. In the CI run on commit c8d9108 both miss at 1.12 of the bound at (10, 50) mV and 1.39 at the nbti shifts (0, 40) mV, on ``cell_rise`` at 1.136 ns and 59.45 fF. ``python tools/converged_point.py --cell mux2i_2 --arc A0-Y --slew 1.136 --load 0.05945 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` on that run's tables (SHA-256 ``bc8ee9d4bdec``) gives the converged model 1.40 at nbti and 1.13 at (10, 50) mV, with stored alpha and beta within 0.0015 ps per mV of the converged ones and an NMOS-PMOS interaction of +0.45 ps. With alpha and beta simulated at the point itself the same pairs give 0.22 and 0.02 of the bound. The miss therefore lies in the bilinear interpolation of beta between the nodes. The point lies in the last load interval, 44.1 to 108 fF, whose midpoint misses 3.45 allowances in the grid summary, and refinement reached its 12 points per axis without splitting that interval.
+On the grid of the CI run on commit RUNCOMMIT, buf_8's last check point lies at 4.587 ns and 1.797 pF, where every age passes, the worst pbti at 0.91 of the bound. At 4.587 ns and 2.998 pF, which no check point reaches, the pbti model of ``cell_fall`` misses: the change is +2.64 ps, the model from that run's tables gives BUFMODEL ps, and the share is BUFSHARE of the bound, 1.05 with alpha and beta simulated at the point itself (``tools/converged_point.py --cell buf_8 --arc A-X --slew 4.587 --load 2.998`` with the same options as above). The first-order model misses there, since the NMOS change grows much faster than the shift at a slow input and a heavy load. buf_8 stands in the pbti library, which the check passes at its own points, with this miss.
 
-ebufn_2's enable arc misses the same way, at 1.19 times the bound on its cell_fall at 1.305 ns, 0.08639 pF and (50, 50) mV in the CI run on commit 133e9a3. ``python tools/converged_point.py --cell ebufn_2 --arc TE_B-Z-enable --slew 1.305 --load 0.08639 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` on the same tables (SHA-256 ``ec1a4a787cce``) gives the converged model 1.20 of the bound with an interaction of +3.36 ps, stored alpha and beta within 0.0015 ps per mV of the converged ones, and every aged pair within 0.44 of the bound. The tool loads a three-state output by the index less its own capacitance, as its tables were made. The disable arc meets the acceptance at 0.61 of the bound with its own delay measure, and ebufn_2's A to Z arc at 0.62.
+nand2_1 A-Y misses another way. In the CI run on commit RUNCOMMIT it misses at 1.43 of the bound on ``fall_transition`` in state ``B`` at 1.305 ns, 87.39 fF and (50, 50) mV, and at 1.35 at (50, 10) mV. ``python tools/converged_point.py --cell nand2_1 --arc A-Y --slew 1.305 --load 0.08739 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` on that run's tables (SHA-256 ``TABLESSHA``) gives the converged model 1.43, with stored alpha and beta within 0.0022 ps per mV of the converged ones and an NMOS-PMOS interaction of -0.11 ps. With alpha and beta simulated at the point itself the same pairs give 0.06 and 0.01 of the bound. The miss therefore lies in the bilinear interpolation of alpha between the nodes. Across the last load interval, 63.29 to 166.6 fF, alpha of ``fall_transition`` runs from 0.14 to 1.25 ps per mV. The interval's midpoint misses 4.49 allowances in the grid summary, and refinement left it whole once the bound's splits had taken the room of the 12 points (section Grid). Every age passes at that point.
+
+mux2i_2's A0-Y and A1-Y meet the check. Their last load interval, 44.1 to 108 fF, where the bilinear interpolation of beta once missed at the nbti shifts by 1.39 times the bound, is now split for the bound. In the CI run on commit RUNCOMMIT they lie at 0.64 of the bound at the 50 mV pairs and at 0.59 at nbti.
+
+ebufn_2's enable arc misses as buf_8 and o2bb2ai_1 do, at 1.19 times the bound on its cell_fall at 1.305 ns, 0.08639 pF and (50, 50) mV in the CI run on commit 133e9a3. ``python tools/converged_point.py --cell ebufn_2 --arc TE_B-Z-enable --slew 1.305 --load 0.08639 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` on the same tables (SHA-256 ``ec1a4a787cce``) gives the converged model 1.20 of the bound with an interaction of +3.36 ps, stored alpha and beta within 0.0015 ps per mV of the converged ones, and every aged pair within 0.44 of the bound. The tool loads a three-state output by the index less its own capacitance, as its tables were made. The disable arc meets the acceptance at 0.61 of the bound with its own delay measure, and ebufn_2's A to Z arc at 0.62.
 
 Before the changes of section Crossings the stored alpha of buf_8's rise_transition differed from the converged one by up to +0.086 ps per mV, and nor4_1 D-Y and o2bb2ai_1 B1-Y missed the acceptance by 1.17 and 1.11 times the bound with their stored tables while converged alpha and beta gave 0.92 and 0.73 (the same tool, on the tables of commit 30de99a, SHA-256 ``e4fe7de1df8c``). With the tables of commit 93525b0 the check itself gives them 0.92 and 0.73.
 
@@ -628,7 +647,7 @@ Paths
 
 A path is a chain of the library's cells that OpenSTA times on the library of each age and that ngspice replays from the kit's transistors at the same age. ``wearpath/paths.py`` describes each path, and ``python paths/generate.py`` writes its structural Verilog, its SDC and its SPEF into ``paths/`` from that description. Each written file's first line names the generator, and ``tests/test_path_files.py`` regenerates them and compares. The SPEF gives every net a resistor of 20 ohm and a capacitor of 0.8 fF for each pin other than its driver. A net of several drivers meets at a hub node. ``python -m wearpath.path_check`` (``make paths``) runs both sides and judges them.
 
-P2 is built. P1, which runs through fa_1 and mux2i_2, is not, since fa_1 lies outside the CI sample and mux2i_2 is left out of the nbti and bti libraries. It stands as ``paths:P1-mixed``.
+P2 is built. P1, which runs through fa_1, is not, since fa_1 lies outside the CI sample. It stands as ``paths:P1-mixed``.
 
 =========  ========  =================  ==============================================  ==========================
 stage      cell      arc                held side inputs and state                       edges

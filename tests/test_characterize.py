@@ -8,6 +8,8 @@ import pytest
 from wearpath import ageing, decks
 from wearpath.arcs import Arc, SideState
 from wearpath.characterize import (
+    BOUND_AXIS_POINTS,
+    BOUND_SHARE_AT_CENTRE,
     FIRST_ROW_POINTS,
     MAX_AXIS_POINTS,
     QUANTITIES,
@@ -16,6 +18,7 @@ from wearpath.characterize import (
     geometric_axis,
     midpoints,
     refine,
+    worst_centre_text,
 )
 from wearpath.kit import Cell, Kit, Pin, Transistor
 from wearpath.ngspice import MeasureFailed, Runner, SimulationError
@@ -324,6 +327,121 @@ def test_miss_of_a_small_change_takes_the_floor(miss_ps, grows):
     assert refine(work) == grows
 
 
+@pytest.mark.parametrize("share, grows", [(0.038, True), (0.037, False)])
+def test_bound_miss_splits_past_the_cap(share, grows):
+    print(f"refine a 12 x 12 table whose centre misses by {share:.1%}, {share / 0.05:.2f} of the bound", flush=True)
+    work = work_with(MAX_AXIS_POINTS, MAX_AXIS_POINTS)
+    slews, loads = list(work.slews), list(work.loads)
+    fill(work, exact)
+    missed(work, 4, 7, "delay_first", share)
+    assert refine(work) == grows
+    print(f"  note: {work.note or 'none'}", flush=True)
+    if grows:
+        assert work.slews == sorted(slews + [midpoints(slews)[4]])
+        assert work.loads == sorted(loads + [midpoints(loads)[7]])
+        assert work.note == ""
+    else:
+        assert work.slews == slews and work.loads == loads
+        assert f"slew {midpoints(slews)[4]:g} misses" in work.note
+    print(f"  {worst_centre_text(work)}", flush=True)
+    assert work.worst_centre[0] == pytest.approx(share / 0.05, rel=1e-6)
+
+
+@pytest.mark.parametrize("miss_ps, grows", [(1.55, True), (1.45, False)])
+def test_bound_floor_past_the_cap(miss_ps, grows):
+    print(f"refine a 12 x 12 table of about 5 ps whose centre misses by {miss_ps} ps against the 2 ps floor", flush=True)
+    work = work_with(MAX_AXIS_POINTS, MAX_AXIS_POINTS)
+    fill(work, small)
+    centre = (midpoints(work.slews)[1], midpoints(work.loads)[0])
+    bilinear_value = work.points[centre][(0, "fresh")]["transition_first"]
+    set_centre(work, 1, 0, "transition_first", bilinear_value + miss_ps / 1000.0)
+    assert refine(work) == grows
+    print(f"  {worst_centre_text(work)}", flush=True)
+    assert work.worst_centre[0] == pytest.approx(miss_ps / 2.0, rel=0.02)
+
+
+@pytest.mark.parametrize("pmos_miss_ps, grows", [(4.5, True), (-4.5, False)], ids=["same sense", "opposite sense"])
+def test_joint_value_is_judged_by_the_bound(pmos_miss_ps, grows):
+    print(f"refine a 12 x 12 table whose nmos50 change misses by +3.8 ps and pmos50 change by {pmos_miss_ps:+} ps at one centre",
+          flush=True)
+    work = work_with(MAX_AXIS_POINTS, MAX_AXIS_POINTS)
+    fill(work, exact)
+    centre = (midpoints(work.slews)[0], midpoints(work.loads)[0])
+    work.points[centre][(0, "nmos50")]["delay_first"] += 3.8 / 1000.0
+    work.points[centre][(0, "pmos50")]["delay_first"] += pmos_miss_ps / 1000.0
+
+    # Show that each shifted value alone lies within the share, so that only the joint value can split
+    values = {c: work.points[centre][(0, c)]["delay_first"] * 1000.0 for c in ("fresh", "nmos50", "pmos50")}
+    for condition, miss in (("nmos50", 3.8), ("pmos50", abs(pmos_miss_ps))):
+        assert miss / max(0.05 * values[condition], 2.0) < BOUND_SHARE_AT_CENTRE
+    assert refine(work) == grows
+    print(f"  {worst_centre_text(work)}", flush=True)
+    assert work.worst_centre[3] == ("the joint cell_fall" if grows else "the nmos50 cell_fall")
+
+
+def test_bound_limit_holds_an_axis_at_its_limit():
+    print(f"refine a {BOUND_AXIS_POINTS} x 12 table whose centre misses by 5 %", flush=True)
+    work = work_with(BOUND_AXIS_POINTS, MAX_AXIS_POINTS)
+    slews, loads = list(work.slews), list(work.loads)
+    fill(work, exact)
+    missed(work, 9, 3, "delay_second", 0.05)
+    assert refine(work)
+    assert work.slews == slews
+    assert work.loads == sorted(loads + [midpoints(loads)[3]])
+    print(f"  left: {work.bound_miss}", flush=True)
+    assert work.bound_miss.endswith(f"in 1 interval, the worst slew {midpoints(slews)[9]:g} misses 1.00 of the bound in the fresh cell_rise")
+    assert f"load {midpoints(loads)[3]:g}" not in work.bound_miss
+
+
+@pytest.mark.parametrize("worse", [2, 8])
+def test_last_place_at_the_limit_goes_to_the_worst_miss(worse):
+    print(f"refine a {BOUND_AXIS_POINTS - 1}-point slew axis with bound misses at intervals 2 and 8, worse at {worse}", flush=True)
+    work = work_with(BOUND_AXIS_POINTS - 1, 3)
+    slews = list(work.slews)
+    fill(work, exact)
+    for index in (2, 8):
+        missed(work, index, 0, "delay_first", 0.05 if index == worse else 0.045)
+    other = 8 if worse == 2 else 2
+    assert refine(work)
+    assert work.slews == sorted(slews + [midpoints(slews)[worse]])
+    print(f"  left: {work.bound_miss}", flush=True)
+    assert f"slew {midpoints(slews)[other]:g} " in work.bound_miss
+    assert f"slew {midpoints(slews)[worse]:g} " not in work.bound_miss
+
+
+@pytest.mark.parametrize("worse", [2, 8])
+def test_miss_left_at_the_limit_names_the_worst(worse):
+    print(f"refine a {BOUND_AXIS_POINTS}-point slew axis with bound misses at intervals 2 and 8, worse at {worse}", flush=True)
+    work = work_with(BOUND_AXIS_POINTS, 3)
+    slews = list(work.slews)
+    fill(work, exact)
+    for index in (2, 8):
+        missed(work, index, 0, "delay_first", 0.05 if index == worse else 0.045)
+    refine(work)
+    print(f"  left: {work.bound_miss}", flush=True)
+    assert work.slews == slews
+    assert f"in 2 intervals, the worst slew {midpoints(slews)[worse]:g} misses 1.00 of the bound" in work.bound_miss
+
+
+@pytest.mark.parametrize("worse", [(1, 2), (3, 5)])
+def test_worst_centre_is_the_larger_miss(worse):
+    print(f"refine a table with centre misses of 3 % and 3.5 %, the larger at cell {worse}", flush=True)
+    work = work_with(MAX_AXIS_POINTS, MAX_AXIS_POINTS)
+    fill(work, exact)
+    for cell in ((1, 2), (3, 5)):
+        missed(work, *cell, "transition_first", 0.035 if cell == worse else 0.03)
+    refine(work)
+    print(f"  {worst_centre_text(work)}", flush=True)
+    share, slew, load, where = work.worst_centre
+    assert (slew, load) == (midpoints(work.slews)[worse[0]], midpoints(work.loads)[worse[1]])
+    assert where == "the fresh fall_transition"
+
+
+def test_worst_centre_text_of_a_grid_not_refined():
+    print("describe the worst centre of a grid that no round judged", flush=True)
+    assert worst_centre_text(work_with(3, 3)) == "no centre judged"
+
+
 # Name the table that each quantity of a negative-unate state fills.
 NEGATIVE_TABLES = {
     "delay_first": "cell_fall",
@@ -595,6 +713,23 @@ FIRST_POINTS, SECOND_POINTS = 300.0, 500.0
 def characterizer(tmp_path_factory):
     build = tmp_path_factory.mktemp("store")
     return Characterizer(Kit(), "hvt", CORNER, Runner(build, 1), build)
+
+
+@pytest.mark.parametrize("timing_type, left_out", [("combinational", True), ("three_state_disable", False)])
+def test_bound_miss_leaves_the_cell_out_unless_the_arc_is_a_disable_arc(characterizer, timing_type, left_out):
+    print(f"ask whether a cell whose {timing_type} arc misses the bound at the limit can be modelled", flush=True)
+    arc = one_state_arc()
+    arc.timing_type = timing_type
+    work = work_with(3, 3, arc)
+    fill(work, exact)
+    work.centre = (work.slews[1], work.loads[1])
+    work.bound_miss = "interpolation misses more than 0.75 of the bound at 24 points per axis in 1 interval, the worst slew 0.1 misses 1.10 of the bound"
+    problem = characterizer.unmodelled(work.cell, [work])
+    print(f"  {problem or 'modelled'}", flush=True)
+    if left_out:
+        assert problem == f"{work.cell.name} A-Y: {work.bound_miss}"
+    else:
+        assert "interpolation" not in problem
 
 
 def made_up_transistors(count: int) -> list[Transistor]:

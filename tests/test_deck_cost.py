@@ -16,7 +16,7 @@ SCRIPT = ROOT / "tools" / "deck_cost.py"
 # Run the script on a 2 by 2 grid with no refinement, to keep the run to one deck
 SMALL_GRID = (
     "import sys; sys.path.insert(0, 'tools'); import deck_cost; from wearpath import characterize; "
-    "characterize.GRID_POINTS = 2; characterize.MAX_AXIS_POINTS = 2; "
+    "characterize.GRID_POINTS = 2; characterize.MAX_AXIS_POINTS = 2; characterize.BOUND_SHARE_AT_CENTRE = float('inf'); "
     "sys.exit(deck_cost.main(sys.argv[1:]))"
 )
 

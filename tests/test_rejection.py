@@ -37,6 +37,7 @@ class FailingRunner(Runner):
 def small_grid(monkeypatch):
     monkeypatch.setattr(characterize, "GRID_POINTS", 2)
     monkeypatch.setattr(characterize, "MAX_AXIS_POINTS", 2)
+    monkeypatch.setattr(characterize, "BOUND_SHARE_AT_CENTRE", float("inf"))
 
 
 def test_failed_measurement_rejects_only_its_arc(tmp_path, small_grid):

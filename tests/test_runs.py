@@ -18,7 +18,7 @@ TABLES = Path("tables") / CORNER
 # Run the command on a 2 by 2 grid with no refinement, to keep each run to a few decks
 SMALL_GRID = (
     "import sys; from wearpath import characterize, cli; "
-    "characterize.GRID_POINTS = 2; characterize.MAX_AXIS_POINTS = 2; "
+    "characterize.GRID_POINTS = 2; characterize.MAX_AXIS_POINTS = 2; characterize.BOUND_SHARE_AT_CENTRE = float('inf'); "
     "sys.exit(cli.main(sys.argv[1:]))"
 )
 

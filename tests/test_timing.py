@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import dataclasses
+import re
 import shutil
 from pathlib import Path
 
@@ -620,6 +621,36 @@ def test_the_sdf_annotates_every_arc_of_p2(timed):
     assert all(not result.unannotated for result in timed.values())
 
 
+def add_picosecond(text: str, instance: str, pins: str, place: int) -> str:
+    """Add 1 ps to both values of one place of an instance's IOPATH, refusing an SDF without that place."""
+    found = re.search(rf"(\(INSTANCE {instance}\)(?:(?!\(CELL).)*?\(IOPATH {pins} )([^\n]*)", text, re.S)
+    assert found, f"the SDF has no IOPATH {pins} of {instance}"
+    head, tail = found.group(1), found.group(2)
+    values = re.findall(r"\(([^()]*)\)", tail)
+    assert len(values) > place and values[place], f"IOPATH {pins} of {instance} has no values in place {place}: {tail}"
+    moved = "::".join(f"{float(value) + 0.001:.6f}" for value in values[place].split("::"))
+    print(f"  {instance} IOPATH {pins} place {place}: {values[place]} becomes {moved}", flush=True)
+    values[place] = moved
+    rebuilt = " ".join(f"({value})" for value in values) + ")" * (tail.count(")") - tail.count("("))
+    return text[:found.start()] + head + rebuilt + text[found.end():]
+
+
+def test_add_picosecond_moves_one_place_alone():
+    print("add 1 ps to place 1 of an IOPATH of u2 and to place 3 of u3's six-value IOPATH", flush=True)
+    text = (
+        ' (CELL\n  (INSTANCE u2)\n  (DELAY\n   (ABSOLUTE\n    (IOPATH A Y (0.051647::0.056992) (0.034922::0.035328))\n   )\n  )\n )\n'
+        ' (CELL\n  (INSTANCE u3)\n  (DELAY\n   (ABSOLUTE\n    (IOPATH TE_B Z () () () (0.160579::0.160683) () (0.106876::0.106964))\n   )\n  )\n )\n'
+    )
+    moved = add_picosecond(text, "u2", "A Y", 1)
+    assert "(IOPATH A Y (0.051647::0.056992) (0.035922::0.036328))" in moved
+    moved = add_picosecond(moved, "u3", "TE_B Z", 3)
+    assert "(IOPATH TE_B Z () () () (0.161579::0.161683) () (0.106876::0.106964))" in moved
+    with pytest.raises(AssertionError, match="no values in place 4"):
+        add_picosecond(text, "u3", "TE_B Z", 4)
+    with pytest.raises(AssertionError, match="no IOPATH"):
+        add_picosecond(text, "u4", "A Z", 0)
+
+
 def test_a_planted_sdf_delay_moves_the_arrival(tmp_path, monkeypatch):
     print("add 1 ps to u2's falling IOPATH in the SDF between the sessions", flush=True)
     original = timing.session
@@ -627,9 +658,7 @@ def test_a_planted_sdf_delay_moves_the_arrival(tmp_path, monkeypatch):
     def planting(path, library, folder, sources, mode, sta):
         if mode == "read":
             sdf = folder / "p2.sdf"
-            text = sdf.read_text()
-            assert text.count("(0.034851::0.035249)") == 1
-            sdf.write_text(text.replace("(0.034851::0.035249)", "(0.035851::0.036249)"))
+            sdf.write_text(add_picosecond(sdf.read_text(), "u2", "A Y", 1))
         return original(path, library, folder, sources, mode, sta)
 
     monkeypatch.setattr(timing, "session", planting)
@@ -744,9 +773,7 @@ def test_a_planted_enable_delay_moves_the_arrival(tmp_path, monkeypatch):
     def planting(path, library, folder, sources, mode, sta):
         if mode == "read":
             sdf = folder / "p2.sdf"
-            text = sdf.read_text()
-            assert text.count("(0.160609::0.160713) () (0.106901::0.106990)") == 1
-            sdf.write_text(text.replace("(0.160609::0.160713) () (0.106901::0.106990)", "(0.161609::0.161713) () (0.106901::0.106990)"))
+            sdf.write_text(add_picosecond(sdf.read_text(), "u3", "TE_B Z", 3))
         return original(path, library, folder, sources, mode, sta)
 
     monkeypatch.setattr(timing, "session", planting)

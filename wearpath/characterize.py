@@ -24,6 +24,15 @@ REFINE_PERCENT = 2.0
 # Floor the allowance at 0.8 ps, the same share of signoff's 2 ps floor as 2 % is of its 5 %.
 REFINE_FLOOR_NS = 0.0008
 
+# Hold the values between points to the specification's bound, 5 % or 2 ps, whichever is larger
+BOUND_PERCENT = 5.0
+BOUND_FLOOR_NS = 0.002
+# Split an interval, past the cap too, while a centre misses more than this share of the bound. The centre
+# is not always the worst point of its grid cell, and the table carries its step error besides.
+BOUND_SHARE_AT_CENTRE = 0.75
+# Stop splitting for the bound at this many points per axis, and leave out a cell that still misses
+BOUND_AXIS_POINTS = 24
+
 # Hold every stored change within 1 % of a converged second simulation's or 0.25 ps, whichever is
 # larger, at the grid nodes around the points where the sensitivity check once missed through step
 # noise and around buf_8's worst point. Only these nodes are simulated to that end (Method, section Crossings).
@@ -97,6 +106,10 @@ class ArcWork:
     index_loads: list[float] = field(default_factory=list)
     # Say why an arc whose tables are kept for its input capacitance is left out of every library
     left_out: str = ""
+    # Keep the worst centre against the specification's bound as its share, slew, load and table,
+    # and say where the bound is still missed at the limit
+    worst_centre: tuple[float, float, float, str] = (0.0, 0.0, 0.0, "")
+    bound_miss: str = ""
 
     @property
     def label(self) -> str:
@@ -181,6 +194,12 @@ def miss_ratio(predicted: float, simulated: float) -> float:
     return abs(predicted - simulated) / allowed
 
 
+def bound_share(predicted: float, simulated: float) -> float:
+    """Compare an interpolated value with the simulated one, as a share of the specification's bound."""
+    allowed = max(BOUND_PERCENT / 100.0 * abs(simulated), BOUND_FLOOR_NS)
+    return abs(predicted - simulated) / allowed
+
+
 def quantities(timing_type: str = "combinational") -> tuple[str, ...]:
     """Name the quantities that an arc of this type measures; a disable edge has a delay alone."""
     return QUANTITIES[:2] if timing_type == "three_state_disable" else QUANTITIES
@@ -212,74 +231,130 @@ def missed_table(sense: str, quantity: str, condition: str, timing_type: str = "
     return f"the {condition} change of {kinds[quantity]}"
 
 
+def written_table(sense: str, quantity: str, condition: str, timing_type: str = "combinational") -> str:
+    """Name the table and condition of a written value, as the fresh cell_rise or the joint cell_rise."""
+    return f"the {condition} {table_kinds(sense, timing_type)[quantity]}"
+
+
+def worst_centre_text(work: ArcWork) -> str:
+    """Say where the worst centre of the final grid lies against the bound."""
+    share, slew, load, where = work.worst_centre
+    if not where:
+        return "no centre judged"
+    return (
+        f"the worst centre, at {slew:g} ns and {load:g} pF, lies at {share:.2f} of the bound of "
+        f"{BOUND_PERCENT:g} % or {BOUND_FLOOR_NS * 1e3:g} ps in {where}"
+    )
+
+
 def refine(work: ArcWork) -> bool:
     """Split the intervals around every cell centre that bilinear interpolation misses.
 
-    Each centre is simulated fresh and compared with the bilinear value of its
-    four corners, in every side state, for both delays and both transitions. A
-    miss splits both of its intervals, worst first, up to 12 points per axis.
-    Returns True when the grid grew.
+    Each centre is simulated in the three conditions and compared with the
+    bilinear value of its four corners, in every side state, for both delays and
+    both transitions. A miss of three quarters of the specification's bound by
+    a value that a library can write splits both intervals, worst first, up to
+    24 points per axis. A miss of the allowance by the fresh value or by a
+    change then splits them, worst first, while the axis has fewer than 12
+    points. Returns True when the grid grew.
     """
     slews, loads = work.slews, work.loads
     work.simulated_slews, work.simulated_loads = list(slews), list(loads)
     slew_mids, load_mids = midpoints(slews), midpoints(loads)
-    slew_worst = [0.0] * len(slew_mids)
-    load_worst = [0.0] * len(load_mids)
-    slew_what = [""] * len(slew_mids)
-    load_what = [""] * len(load_mids)
+    worst = {"slew": [0.0] * len(slew_mids), "load": [0.0] * len(load_mids)}
+    what = {"slew": [""] * len(slew_mids), "load": [""] * len(load_mids)}
+    bound = {"slew": [0.0] * len(slew_mids), "load": [0.0] * len(load_mids)}
+    bound_what = {"slew": [""] * len(slew_mids), "load": [""] * len(load_mids)}
+    worst_centre = (0.0, 0.0, 0.0, "")
 
     # Compare every centre with its bilinear value
     for i, slew_middle in enumerate(slew_mids):
         x = (slew_middle - slews[i]) / (slews[i + 1] - slews[i])
         for k, load_middle in enumerate(load_mids):
             y = (load_middle - loads[k]) / (loads[k + 1] - loads[k])
+
+            def blend(f):
+                return (
+                    (1 - x) * (1 - y) * f(slews[i], loads[k])
+                    + x * (1 - y) * f(slews[i + 1], loads[k])
+                    + (1 - x) * y * f(slews[i], loads[k + 1])
+                    + x * y * f(slews[i + 1], loads[k + 1])
+                )
+
             for state in range(len(work.arc.states)):
+                sense = work.arc.states[state].sense
                 for quantity in work.quantities:
-                    for condition in decks.CONDITIONS:
-                        def f(s, l):
-                            value = work.value(s, l, state, condition[0], quantity)
-                            if condition is not decks.FRESH:
-                                value -= work.value(s, l, state, decks.FRESH[0], quantity)
-                            return value
+                    def fresh(s, l):
+                        return work.value(s, l, state, decks.FRESH[0], quantity)
 
-                        predicted = (
-                            (1 - x) * (1 - y) * f(slews[i], loads[k])
-                            + x * (1 - y) * f(slews[i + 1], loads[k])
-                            + (1 - x) * y * f(slews[i], loads[k + 1])
-                            + x * y * f(slews[i + 1], loads[k + 1])
-                        )
-                        ratio = miss_ratio(predicted, f(slew_middle, load_middle))
-                        what = missed_table(work.arc.states[state].sense, quantity, condition[0], work.arc.timing_type)
-                        if ratio > slew_worst[i]:
-                            slew_worst[i], slew_what[i] = ratio, what
-                        if ratio > load_worst[k]:
-                            load_worst[k], load_what[k] = ratio, what
+                    def change(condition):
+                        return lambda s, l: work.value(s, l, state, condition, quantity) - fresh(s, l)
 
-    # Split missed intervals, worst first, within the cap
+                    # Judge the fresh value and each change by the allowance
+                    judged = [(decks.FRESH[0], fresh)] + [(c[0], change(c[0])) for c in decks.CONDITIONS[1:]]
+                    for condition, f in judged:
+                        ratio = miss_ratio(blend(f), f(slew_middle, load_middle))
+                        where = missed_table(sense, quantity, condition, work.arc.timing_type)
+                        for axis, index in (("slew", i), ("load", k)):
+                            if ratio > worst[axis][index]:
+                                worst[axis][index], what[axis][index] = ratio, where
+
+                    # Judge by the bound each value that a library with shifts up to 50 mV can write, as
+                    # every aged value is a blend of the fresh, nmos50, pmos50 and joint values
+                    shifted = [change(c[0]) for c in decks.CONDITIONS[1:]]
+                    written = [(decks.FRESH[0], fresh)]
+                    written += [(c[0], lambda s, l, d=d: fresh(s, l) + d(s, l)) for c, d in zip(decks.CONDITIONS[1:], shifted)]
+                    written += [("joint", lambda s, l: fresh(s, l) + sum(d(s, l) for d in shifted))]
+                    for condition, f in written:
+                        share = bound_share(blend(f), f(slew_middle, load_middle))
+                        where = written_table(sense, quantity, condition, work.arc.timing_type)
+                        if share > worst_centre[0]:
+                            worst_centre = (share, slew_middle, load_middle, where)
+                        for axis, index in (("slew", i), ("load", k)):
+                            if share > bound[axis][index]:
+                                bound[axis][index], bound_what[axis][index] = share, where
+
+    # Split the intervals that miss the bound, worst first, then those that miss the allowance within the cap.
+    # The bound comes first, since it is the specification's and the allowance only the refinement's aim.
     grew = False
-    left = []
-    for axis, mids, worst, whats, name in (
-        (work.slews, slew_mids, slew_worst, slew_what, "slew"), (work.loads, load_mids, load_worst, load_what, "load")
-    ):
+    left, over = [], []
+    for axis, mids, name in ((work.slews, slew_mids, "slew"), (work.loads, load_mids, "load")):
         # Keep the first and last load alone where the tables are written on another index
         if axis is work.loads and work.index_loads:
             continue
-        room = MAX_AXIS_POINTS - len(axis)
-        for index in sorted((j for j, ratio in enumerate(worst) if ratio > 1.0), key=lambda j: -worst[j]):
-            if room <= 0:
-                left.append(f"{name} {mids[index]:g} misses {worst[index]:.2f} times its allowance in {whats[index]}")
+        added = set()
+        for index in sorted((j for j, share in enumerate(bound[name]) if share > BOUND_SHARE_AT_CENTRE), key=lambda j: -bound[name][j]):
+            if len(axis) >= BOUND_AXIS_POINTS:
+                over.append((bound[name][index], f"{name} {mids[index]:g} misses {bound[name][index]:.2f} of the bound in {bound_what[name][index]}"))
                 continue
             axis.append(mids[index])
-            room -= 1
-            grew = True
+            added.add(index)
+        for index in sorted((j for j, ratio in enumerate(worst[name]) if ratio > 1.0), key=lambda j: -worst[name][j]):
+            if index in added:
+                continue
+            if len(axis) >= MAX_AXIS_POINTS:
+                left.append(f"{name} {mids[index]:g} misses {worst[name][index]:.2f} times its allowance in {what[name][index]}")
+                continue
+            axis.append(mids[index])
+            added.add(index)
+        grew = grew or bool(added)
         axis.sort()
+
+    # Note the misses left, and keep the worst centre against the bound
+    work.worst_centre = worst_centre
+    work.note = ""
     if left:
         work.note = (
-            f"refinement stopped at {MAX_AXIS_POINTS} points per axis, with an allowance of "
-            f"{REFINE_PERCENT:g} % or {REFINE_FLOOR_NS * 1e3:g} ps: " + "; ".join(left)
+            f"refinement by the allowance of {REFINE_PERCENT:g} % or {REFINE_FLOOR_NS * 1e3:g} ps stopped at "
+            f"{MAX_AXIS_POINTS} points per axis: " + "; ".join(left)
         )
-    else:
-        work.note = ""
+    work.bound_miss = ""
+    if over:
+        work.bound_miss = (
+            f"interpolation misses more than {BOUND_SHARE_AT_CENTRE:g} of the bound of {BOUND_PERCENT:g} % or "
+            f"{BOUND_FLOOR_NS * 1e3:g} ps at {BOUND_AXIS_POINTS} points per axis in {len(over)} "
+            f"interval{'s' if len(over) > 1 else ''}, the worst {max(over)[1]}"
+        )
     return grew
 
 
@@ -655,6 +730,12 @@ class Characterizer:
         # Judge each disable arc against the kit's tables and a second simulation
         self.judge_disable(works)
 
+        # Leave out each arc whose values still miss the bound between points
+        for work in works:
+            if work.bound_miss and not work.rejected:
+                work.left_out = f"{work.left_out}; {work.bound_miss}" if work.left_out else f"left out of every library, since {work.bound_miss}"
+                print(f"characterize: {work.label} {work.left_out}", flush=True)
+
         # Leave out cells that cannot be modelled
         self.left_out = {}
         for cell in cells:
@@ -710,7 +791,14 @@ class Characterizer:
                 print(f"characterize: {work.label} {work.left_out}", flush=True)
 
     def unmodelled(self, cell: Cell, works: list[ArcWork]) -> str:
-        """Say why a cell cannot be modelled, or give an empty text: every pin needs a rise and a fall capacitance."""
+        """Say why a cell cannot be modelled, or give an empty text.
+
+        Every pin needs a rise and a fall capacitance, and every arc's values
+        must meet the bound between points.
+        """
+        for work in works:
+            if work.bound_miss and not work.rejected and work.arc.kind != "disable":
+                return f"{cell.name} {work.arc.label}: {work.bound_miss}"
         for pin in cell.inputs:
             found = [[], []]
             for work in works:

@@ -120,7 +120,7 @@ def output_lock(build: Path):
 def characterize(args: argparse.Namespace) -> int:
     """Characterise cells fresh, and write their Liberty and their tables in the fresh and shifted conditions."""
     from wearpath import ageing
-    from wearpath.characterize import Characterizer
+    from wearpath.characterize import Characterizer, worst_centre_text
     from wearpath.kit import Kit
     from wearpath.liberty import write_library
     from wearpath.netlist import flavour
@@ -182,7 +182,9 @@ def characterize(args: argparse.Namespace) -> int:
         # Summarise the grids
         with outputs.path(report).open("w") as stream:
             for work in works:
-                state = "rejected" if work.rejected else f"{len(work.slews)}x{len(work.loads)} after {work.rounds} rounds"
+                state = "rejected" if work.rejected else (
+                    f"{len(work.slews)}x{len(work.loads)} after {work.rounds} rounds; {worst_centre_text(work)}"
+                )
                 stream.write(f"{work.label}: {state}{'; ' + work.note if work.note else ''}\n")
         outputs.commit()
 

@@ -31,27 +31,26 @@ Besides the libraries, the build runs the threshold-shift check for the two hvt 
 
 The sensitivity check judges each aged library at the shifts that it carries. A cell with an arc that misses there is left out of that age's library whole and stands on the pending list with the arc's measured error. The check also judges alpha and beta at the shift pairs (50, 50), (10, 50) and (50, 10) mV, the specification's joint-shift acceptance. An arc that misses there is left out of the sensitivity tables and stands on the pending list as `arc:sensitivity/CELLNAME/PIN-OUT` with its error. It is never counted as met.
 
-In the CI run on commit b6b5cca (see Budget), 12 of the 17 hvt arcs that the CI sample's libraries carry meet the joint-shift acceptance. ebufn_2's disable arc is left out of every library and not judged. The table names the five that miss it, each with its worst comparison. buf_8, o2bb2ai_1 and ebufn_2 miss at (50, 50) mV through an NMOS-PMOS interaction that a sum of alpha and beta cannot hold, and pass at the shifts of every age. mux2i_2's A0-Y and A1-Y miss at (10, 50) mV and at the nbti and bti shifts, on `cell_rise` in their last load interval, 44.1 to 108 fF, which refinement could not split at its cap of 12 points per axis. A `tools/converged_point.py` run gives the same miss with converged alpha and beta and 0.22 of the bound with alpha and beta simulated at the point itself, so the miss lies in the bilinear interpolation of beta over that interval and not in step noise (Method, section Sensitivity check). mux2i_2 is therefore left out of the nbti and bti libraries and stands in the fresh and pbti ones, and every other cell stands in every aged library. nor4_1 D-Y and o2bb2ai_1 B1-Y missed before only through step noise in the stored changes, and o2bb2ai_1 A2_N-Y passed only through it (Method, sections Crossings and Sensitivity check).
+In the CI run on commit RUNCOMMIT (see Budget), 13 of the 17 hvt arcs that the CI sample's libraries carry meet the joint-shift acceptance. ebufn_2's disable arc is left out of every library and not judged. The table names the four that miss it, each with its worst comparison. buf_8, o2bb2ai_1 and ebufn_2 miss at (50, 50) mV through an NMOS-PMOS interaction that a sum of alpha and beta cannot hold. nand2_1 A-Y misses at (50, 50) and (50, 10) mV in its last load interval, 63.29 to 166.6 fF, where alpha bends and which refinement left whole. A `tools/converged_point.py` run gives the same miss with converged alpha and beta and 0.06 of the bound with alpha and beta simulated at the point itself, so the miss lies in the bilinear interpolation of alpha over that interval and not in step noise (Method, section Sensitivity check). Every arc meets the check at the shifts of every age, so every cell stands in every aged library. nor4_1 D-Y and o2bb2ai_1 B1-Y missed before only through step noise in the stored changes, and o2bb2ai_1 A2_N-Y passed only through it (Method, sections Crossings and Sensitivity check).
 
 | arc | table and state | point | pair (mV) | error on the simulated change | share of the bound |
 |---|---|---|---|---|---|
-| buf_8 A-X | cell_fall | 4.207 ns, 2.998 pF | (50, 50) | -12.346 ps on 174.614 ps | 1.41 |
+| buf_8 A-X | cell_fall | 4.587 ns, 1.797 pF | (50, 50) | -12.969 ps on 151.070 ps | 1.72 |
 | o2bb2ai_1 A2_N-Y | cell_fall, `A1_N&B1&B2` | 1.136 ns, 0.05749 pF | (50, 50) | -2.859 ps on 54.585 ps | 1.05 |
 | ebufn_2 TE_B-Z-enable | cell_fall | 1.305 ns, 0.08639 pF | (50, 50) | -3.462 ps on 57.917 ps | 1.20 |
-| mux2i_2 A0-Y | cell_rise, `!A1&!S` | 1.136 ns, 0.05945 pF | nbti (0, 40) | +3.459 ps on 49.766 ps | 1.39 |
-| mux2i_2 A1-Y | cell_rise, `!A0&S` | 1.136 ns, 0.05945 pF | nbti (0, 40) | +3.452 ps on 49.763 ps | 1.39 |
+| nand2_1 A-Y | fall_transition, `B` | 1.305 ns, 0.08739 pF | (50, 50) | +2.853 ps on 16.545 ps | 1.43 |
 
 fa_1 stands outside the CI sample (see Budget). In the CI run on commit c8d9108, which still held it, all six of its arcs met the joint-shift acceptance and the check at every age's shifts, so it stood in all four libraries, and 19 of the 24 arcs of the eight cells met the acceptance. In `signoff` runs on that build, all 195 of fa_1's fresh items and all 585 of its aged items passed, and the kit median of the eight cells was 16.362 %. Method, sections Non-unate arcs and Cost of mux2i_2 and fa_1, gives the details.
 
-ebufn_2 carries two groups on Z in every library: A to Z with `when : "!TE_B"` and the TE_B to Z enable arc. Its Z tables index the whole net, as the kit's do, so each point simulates an external load of the index less Z's own capacitance of 3.1751 fF, and each aged library moves the index by the change of Z's capacitance at its age. The disable delay is timed at a Z held 20 % of the swing from its driven level, to the current into Z falling for good to 5 % of its value before the edge. Each disable table must lie within the specification's plain 25 % of the kit's in median, and a second simulation must agree at one point. ebufn_2's disable arc meets the second simulation but lies 27.5 % from the kit on `cell_rise`, the best of the nine candidate conventions, so it is left out of every library and stands on the pending list with its medians. `signoff` loads each Z table at its index as the external load, so its ebufn_2 items miss and stand under `tool:` rows. `make index-load` then holds each of those items to the project's own direct run at the index less that age's Z capacitance. Method, sections Three-state outputs, Disable delay and Signoff's load of Z tables, gives the details.
+ebufn_2 carries two groups on Z in every library: A to Z with `when : "!TE_B"` and the TE_B to Z enable arc. Its Z tables index the whole net, as the kit's do, so each point simulates an external load of the index less Z's own capacitance of 3.1751 fF, and each aged library moves the index by the change of Z's capacitance at its age. The disable delay is timed at a Z held 20 % of the swing from its driven level, to the current into Z falling for good to 5 % of its value before the edge. Each disable table must lie within the specification's plain 25 % of the kit's in median, and a second simulation must agree at one point. ebufn_2's disable arc meets the second simulation but lies 27.5 % from the kit on `cell_rise`, the best of the nine candidate conventions, so it is left out of every library and stands on the pending list with its medians. Its delay also jumps between neighbouring fast slews, so its tables miss the bound between points even at 24 slews (Method, section Grid). `signoff` loads each Z table at its index as the external load, so its ebufn_2 items miss and stand under `tool:` rows. `make index-load` then holds each of those items to the project's own direct run at the index less that age's Z capacitance. Method, sections Three-state outputs, Disable delay and Signoff's load of Z tables, gives the details.
 
 mux2i_2's select S reaches Y rising or falling as A0 and A1 stand, and each input of fa_1 reaches SUM in both senses, so these arcs are non-unate. Each side state gets a group of its own with its own `when`, `sdf_cond` and `timing_sense`, and the group without `when` is `non_unate` and holds, table by table, the slowest state of either sense. fa_1 has two outputs, COUT and SUM. Each output has its own arcs and the load range of its own tables in the kit, and each input takes the largest capacitance over the arcs of both outputs. Method, section Arcs and side states, says how these groups relate to the kit's.
 
-Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output (for ebufn_2, A to Z with TE_B held low, the enable edge from TE_B, and the disable edge where the library writes one), and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. For fa_1, which has two outputs, every input is asked for a path to each. In the CI run on commit 4edcd66 all four libraries passed, the nbti and bti ones without mux2i_2, and in the run on commit c8d9108 the four libraries with fa_1 passed too. In both runs ABC mapped the adder onto 20 inv_1 and 28 nand2_1 alone, so the adder does not time the new cells, and the pin path check does. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
+Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output (for ebufn_2, A to Z with TE_B held low, the enable edge from TE_B, and the disable edge where the library writes one), and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. For fa_1, which has two outputs, every input is asked for a path to each. In the CI run on commit RUNCOMMIT all four libraries passed with all seven cells of the sample, and in the run on commit c8d9108 the four libraries with fa_1 passed too. In both runs ABC mapped the adder onto 20 inv_1 and 28 nand2_1 alone, so the adder does not time the new cells, and the pin path check does. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
 
-The path P2 (nand2_1, inv_1, then ebufn_2's enable arc onto a net that a second ebufn_2 shares while held off) is timed in OpenSTA on the fresh, nbti, pbti and bti libraries and replayed in ngspice from the kit's transistors at the same shifts. OpenSTA must lie within 10 % of the replay and its change from fresh within a third of the replay's change or 2 ps. OpenSTA reads the project's Verilog, SPEF, SDC and SDF of P2 with no warning, and the SDF round trip gives the same arrival within 0.1 ps. In the CI run on commit 992d192, OpenSTA lay within 0.26 % of the replay at every age for max and min, its changes from fresh within 0.76 ps of the replay's, and the SDF round trip within 0.001 ps. The results page `doc/results/paths_tt_025C_1v80_hvt.rst` gives each arrival and change, and Method, section Paths, gives the details. P1 waits for fa_1 in the CI sample and for mux2i_2 in the nbti and bti libraries.
+The path P2 (nand2_1, inv_1, then ebufn_2's enable arc onto a net that a second ebufn_2 shares while held off) is timed in OpenSTA on the fresh, nbti, pbti and bti libraries and replayed in ngspice from the kit's transistors at the same shifts. OpenSTA must lie within 10 % of the replay and its change from fresh within a third of the replay's change or 2 ps. OpenSTA reads the project's Verilog, SPEF, SDC and SDF of P2 with no warning, and the SDF round trip gives the same arrival within 0.1 ps. In the CI run on commit 992d192, OpenSTA lay within 0.26 % of the replay at every age for max and min, its changes from fresh within 0.76 ps of the replay's, and the SDF round trip within 0.001 ps. The results page `doc/results/paths_tt_025C_1v80_hvt.rst` gives each arrival and change, and Method, section Paths, gives the details. P1 waits for fa_1 in the CI sample.
 
-Everything else stands on `signoff/pending`, which is the one list of open items. It holds fa_1, which the CI sample leaves out, mux2i_2 in the nbti and bti libraries, the svt and lvt flavours, ebufn_2's disable arc, signoff's ebufn_2 items, the arcs that miss the joint-shift acceptance, the early and late ages, the paths P1, P3 and P4, the local spread, the planted faults not built yet, the Dask scheduler and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
+Everything else stands on `signoff/pending`, which is the one list of open items. It holds fa_1, which the CI sample leaves out, the svt and lvt flavours, ebufn_2's disable arc, signoff's ebufn_2 items, the arcs that miss the joint-shift acceptance, the early and late ages, the paths P1, P3 and P4, the local spread, the planted faults not built yet, the Dask scheduler and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
 
 ## Requirements
 
@@ -171,7 +170,7 @@ All paths are under the build folder. The table shows them at tt_025C_1v80 and h
 |---|---|---|
 | `lib/fresh/tt_025C_1v80/wearpath_hvt.lib` | `characterize` | the library of every characterised cell |
 | `lib/fresh/tt_025C_1v80/cells/CELLNAME.lib` | `characterize` | one library per cell, as a sample |
-| `lib/fresh/tt_025C_1v80/grids_hvt.txt` | `characterize` | each arc's final grid, its refinement rounds and any miss left where an axis reached its limit |
+| `lib/fresh/tt_025C_1v80/grids_hvt.txt` | `characterize` | each arc's final grid, its refinement rounds, its worst cell centre against the specification's bound and any miss of the allowance left where an axis reached 12 points |
 | `lib/fresh/tt_025C_1v80/rejected_hvt.txt` | `characterize` | each rejected arc with its reason, one row each in the pending list's form |
 | `sensitivity/tt_025C_1v80/hvt/CELLNAME.csv` | `sensitivity` | fresh value, alpha and beta in ps per mV at every grid point of every arc, state and table, for the arcs that meet the joint-shift acceptance |
 | `tables/tt_025C_1v80/hvt.json` | `characterize` | every modelled arc's tables and capacitances in the three conditions, which `sensitivity` and `age` read |
@@ -204,13 +203,21 @@ A deck that ngspice did not run cleanly is rejected. That covers an error line, 
 
 ### Reading the grid summary
 
-Each line of `grids_hvt.txt` gives an arc, its final grid of slews by loads and its refinement rounds, as in `inv_1 A-Y: 12x12 after R rounds`. A rejected arc shows `rejected` in place of its grid. Where refinement stopped with a miss left, the line goes on in this form.
+Each line of `grids_hvt.txt` gives an arc, its final grid of slews by loads, its refinement rounds and its worst cell centre against the specification's bound, as in the line below. A rejected arc shows `rejected` in place of its grid and its centre.
 
 ```
-refinement stopped at 12 points per axis, with an allowance of 2 % or 0.8 ps: slew S misses N times its allowance in WHERE; load L misses N times its allowance in WHERE
+inv_1 A-Y: 13x16 after 3 rounds; the worst centre, at S ns and L pF, lies at N of the bound of 5 % or 2 ps in WHERE
 ```
 
-Each refinement round simulates the centre of every grid cell and compares it with the bilinear value of the four corners. The allowance is 2 % of the simulated value or 0.8 ps, whichever is larger. Each entry names an axis and the midpoint of one of its intervals, S in ns and L in pF. N is the worst miss, in allowances, of the centres on that interval, over every side state, both delays and both transitions, in the fresh values and in their changes in each shifted condition. WHERE names the table and condition of that miss, as in `the fresh cell_fall` or `the pmos50 change of rise_transition`. That axis already had 12 points, or reached 12 in the same round, so the interval was not split. Only misses above 1 are listed (1.00 is a rounded value just above 1), so each entry is a miss left in the table. The same text stands in a comment above the cell in the library and in its sample.
+Each refinement round simulates the centre of every grid cell and compares it with the bilinear value of the four corners. N is the worst miss of the final grid's centres as a share of 5 % of the simulated value or 2 ps, whichever is larger, over every side state, both delays and both transitions. It covers every value that a library with shifts up to 50 mV writes, so WHERE names the table and one of four values, as in `the fresh cell_fall`, `the pmos50 cell_fall` or `the joint cell_fall`. The joint value is the fresh value plus both changes. Refinement splits every interval whose centre lies above 0.75 of the bound, so N stays at or below 0.75 unless the arc is left out (Method, section Grid).
+
+Where refinement by its own finer allowance stopped with a miss left, the line goes on in this form.
+
+```
+refinement by the allowance of 2 % or 0.8 ps stopped at 12 points per axis: slew S misses N times its allowance in WHERE; load L misses N times its allowance in WHERE
+```
+
+The allowance is 2 % of the simulated value or 0.8 ps, whichever is larger. Each entry names an axis and the midpoint of one of its intervals, S in ns and L in pF. N is the worst miss, in allowances, of the centres on that interval, in the fresh values and in their changes in each shifted condition. WHERE names the table and condition of that miss, as in `the fresh cell_fall` or `the pmos50 change of rise_transition`. That axis already had 12 points, or reached 12 in the same round, so the interval was not split for the allowance. Only misses above 1 are listed (1.00 is a rounded value just above 1), so each entry is a miss of the allowance left in the table. The same text stands in a comment above the cell in the library and in its sample.
 
 ## Measuring the cost of a cell
 
