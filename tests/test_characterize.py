@@ -228,35 +228,47 @@ def test_cap_names_the_worse_of_a_fresh_miss_and_a_change_miss(larger):
     assert f"load {midpoints(work.loads)[9]:g} misses" in work.note
 
 
-def test_cap_holds_one_axis_and_grows_the_other():
-    print("refine a 12 x 3 table with a 2.1 % miss", flush=True)
-    work = work_with(MAX_AXIS_POINTS, 3)
+@pytest.mark.parametrize("limit, loads_count, share, left", [
+    (MAX_AXIS_POINTS, 3, 0.021, "note"),
+    (BOUND_AXIS_POINTS, MAX_AXIS_POINTS, 0.05, "bound_miss"),
+], ids=["allowance", "bound"])
+def test_limit_holds_one_axis_and_grows_the_other(limit, loads_count, share, left):
+    print(f"refine a {limit} x {loads_count} table with a {share:.1%} miss", flush=True)
+    work = work_with(limit, loads_count)
     slews, loads = list(work.slews), list(work.loads)
     fill(work, exact)
-    missed(work, 4, 1, "delay_first", 0.021)
+    missed(work, 4, 1, "delay_first", share)
     assert refine(work)
     assert work.slews == slews
     assert work.loads == sorted(loads + [midpoints(loads)[1]])
-    print(f"  note: {work.note}", flush=True)
-    assert f"slew {midpoints(slews)[4]:g} " in work.note
-    assert f"load {midpoints(loads)[1]:g} " not in work.note
+    text = getattr(work, left)
+    print(f"  left: {text}", flush=True)
+    assert f"slew {midpoints(slews)[4]:g} " in text
+    assert f"load {midpoints(loads)[1]:g} " not in text
+    if left == "bound_miss":
+        assert text.endswith(f"in 1 interval, the worst slew {midpoints(slews)[4]:g} misses 1.00 of the bound in the fresh cell_fall")
 
 
 @pytest.mark.parametrize("worse", [2, 8])
-def test_last_place_goes_to_the_worst_miss(worse):
-    print(f"refine an 11-point slew axis with misses at intervals 2 and 8, worse at {worse}", flush=True)
-    work = work_with(MAX_AXIS_POINTS - 1, 3)
+@pytest.mark.parametrize("limit, shares, left", [
+    (MAX_AXIS_POINTS, (0.03, 0.025), "note"),
+    (BOUND_AXIS_POINTS, (0.05, 0.045), "bound_miss"),
+], ids=["allowance", "bound"])
+def test_last_place_goes_to_the_worst_miss(worse, limit, shares, left):
+    print(f"refine a {limit - 1}-point slew axis with misses at intervals 2 and 8, worse at {worse}", flush=True)
+    work = work_with(limit - 1, 3)
     slews = list(work.slews)
     fill(work, exact)
     for index in (2, 8):
-        missed(work, index, 0, "delay_first", 0.03 if index == worse else 0.025)
+        missed(work, index, 0, "delay_first", shares[0] if index == worse else shares[1])
     other = 8 if worse == 2 else 2
     assert refine(work)
-    assert len(work.slews) == MAX_AXIS_POINTS
+    assert len(work.slews) == limit
     assert work.slews == sorted(slews + [midpoints(slews)[worse]])
-    print(f"  note: {work.note}", flush=True)
-    assert f"slew {midpoints(slews)[other]:g} " in work.note
-    assert f"slew {midpoints(slews)[worse]:g} " not in work.note
+    text = getattr(work, left)
+    print(f"  left: {text}", flush=True)
+    assert f"slew {midpoints(slews)[other]:g} " in text
+    assert f"slew {midpoints(slews)[worse]:g} " not in text
 
 
 def test_missing_centre_fails():
@@ -377,36 +389,6 @@ def test_joint_value_is_judged_by_the_bound(pmos_miss_ps, grows):
     assert refine(work) == grows
     print(f"  {worst_centre_text(work)}", flush=True)
     assert work.worst_centre[3] == ("the joint cell_fall" if grows else "the nmos50 cell_fall")
-
-
-def test_bound_limit_holds_an_axis_at_its_limit():
-    print(f"refine a {BOUND_AXIS_POINTS} x 12 table whose centre misses by 5 %", flush=True)
-    work = work_with(BOUND_AXIS_POINTS, MAX_AXIS_POINTS)
-    slews, loads = list(work.slews), list(work.loads)
-    fill(work, exact)
-    missed(work, 9, 3, "delay_second", 0.05)
-    assert refine(work)
-    assert work.slews == slews
-    assert work.loads == sorted(loads + [midpoints(loads)[3]])
-    print(f"  left: {work.bound_miss}", flush=True)
-    assert work.bound_miss.endswith(f"in 1 interval, the worst slew {midpoints(slews)[9]:g} misses 1.00 of the bound in the fresh cell_rise")
-    assert f"load {midpoints(loads)[3]:g}" not in work.bound_miss
-
-
-@pytest.mark.parametrize("worse", [2, 8])
-def test_last_place_at_the_limit_goes_to_the_worst_miss(worse):
-    print(f"refine a {BOUND_AXIS_POINTS - 1}-point slew axis with bound misses at intervals 2 and 8, worse at {worse}", flush=True)
-    work = work_with(BOUND_AXIS_POINTS - 1, 3)
-    slews = list(work.slews)
-    fill(work, exact)
-    for index in (2, 8):
-        missed(work, index, 0, "delay_first", 0.05 if index == worse else 0.045)
-    other = 8 if worse == 2 else 2
-    assert refine(work)
-    assert work.slews == sorted(slews + [midpoints(slews)[worse]])
-    print(f"  left: {work.bound_miss}", flush=True)
-    assert f"slew {midpoints(slews)[other]:g} " in work.bound_miss
-    assert f"slew {midpoints(slews)[worse]:g} " not in work.bound_miss
 
 
 @pytest.mark.parametrize("worse", [2, 8])

@@ -314,8 +314,8 @@ def refine(work: ArcWork) -> bool:
                             if share > bound[axis][index]:
                                 bound[axis][index], bound_what[axis][index] = share, where
 
-    # Split the intervals that miss the bound, worst first, then those that miss the allowance within the cap.
-    # The bound comes first, since it is the specification's and the allowance only the refinement's aim.
+    # Split the bound's misses, then the allowance's, worst first
+    # The bound comes first, since it is the specification's and the allowance only refinement's aim.
     grew = False
     left, over = [], []
     for axis, mids, name in ((work.slews, slew_mids, "slew"), (work.loads, load_mids, "load")):
