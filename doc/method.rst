@@ -342,7 +342,7 @@ An arc whose axis reaches 24 points with a centre still above 0.75 of the bound 
 Grids of the CI sample
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The table gives each arc's final grid, its worst centre as a share of the bound with the value where it lies, and its worst miss of the allowance left, in allowances. The figures come from the characterise stage of the CI run on commit RUNCOMMIT.
+The table gives each arc's final grid, its worst centre as a share of the bound with the value where it lies, and its worst miss of the allowance left, in allowances. The figures come from the characterise stage of the CI run on commit 6168c6e.
 
 .. list-table::
    :header-rows: 1
@@ -446,7 +446,7 @@ The table gives each arc's final grid, its worst centre as a share of the bound 
 
 Every written arc's centres lie at or below 0.70 of the bound, mux2i_2 A1-Y's being the highest. ebufn_2's disable arc reaches 24 slews with centres up to 15.21 times the bound, since its delay jumps between neighbouring fast slews (section Disable delay). It is left out of every library. Most misses of the allowance left lie in the changes at slow inputs, and they belong to the cells. In trial runs that are not kept, three such centres and their four corners were simulated at a two-thousandth of the output transition, and the changes missed their bilinear value by as much as at a fourteenth: 3.36 allowances for o2bb2ai_1 B1-Y at 1.351 ns and 21.64 fF, 2.89 for nor4_1 D-Y at 0.3478 ns and 1.223 fF, and 3.75 for inv_1 at 1.217 ns and 32.5 fF. At inv_1's centre the converged change is +2.40 ps where its corners give +5.40 ps. The allowance and its cap of 12 points stay as they are.
 
-``tests/test_between_points.py`` holds inv_1's ``cell_fall`` at 1.244 ns and 14.82 fF, in the middle of a slow slew interval, to a direct run in a deck written by hand, at every age. Before the bound's splits, that point lay in the load interval 9.521 to 25.42 fF, which refinement had left whole at its cap of 12 points. The fresh table then read it 5.44 % fast, 1.09 of the bound, and the nbti table 5.62 % fast. In the CI run on commit RUNCOMMIT the test reads it RESULTSTEXT.
+``tests/test_between_points.py`` holds inv_1's ``cell_fall`` at 1.244 ns and 14.82 fF, in the middle of a slow slew interval, to a direct run in a deck written by hand, at every age. In the CI run on commit 6168c6e every age's table lay within 0.11 of the bound there, the fresh one at 238.806 ps against 240.080 ps.
 
 
 Capacitance
@@ -631,11 +631,11 @@ Where the model misses, the cause is the model itself. At the slowest inputs the
 
 The stored alpha and beta of both arcs lie within 0.0016 ps per mV of the converged ones at the nodes, which is worth 0.08 ps at 50 mV, and the stored model misses by the same share as the converged one. Halving the step moved no fresh value of either point by more than 0.06 ps and no (50, 50) change by more than 0.001 ps. The commands were ``python tools/converged_point.py --cell buf_8 --arc A-X --point 2 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` and the same with ``--cell o2bb2ai_1 --arc A2_N-Y --slew 1.136 --load 0.05749``. Both arcs miss the joint-shift acceptance through the physics of the cell, so they stay on the pending list whatever the step. o2bb2ai_1 A2_N-Y passed the check before the changes of section Crossings only through step noise. At the same point the tables of commit 30de99a gave it 0.92 of the bound, where the converged model gives 1.05 (the same tool with ``--tables`` naming those tables).
 
-On the grid of the CI run on commit RUNCOMMIT, buf_8's last check point lies at 4.587 ns and 1.797 pF, where every age passes, the worst pbti at 0.91 of the bound. At 4.587 ns and 2.998 pF, which no check point reaches, the pbti model of ``cell_fall`` misses: the change is +2.64 ps, the model from that run's tables gives BUFMODEL ps, and the share is BUFSHARE of the bound, 1.05 with alpha and beta simulated at the point itself (``tools/converged_point.py --cell buf_8 --arc A-X --slew 4.587 --load 2.998`` with the same options as above). The first-order model misses there, since the NMOS change grows much faster than the shift at a slow input and a heavy load. buf_8 stands in the pbti library, which the check passes at its own points, with this miss.
+On the grid of the CI run on commit 6168c6e, buf_8's last check point lies at 4.587 ns and 1.797 pF, where every age passes, the worst pbti at 0.91 of the bound. At 4.587 ns and 2.998 pF, which no check point reaches, the pbti model of ``cell_fall`` misses. The change is +2.64 ps where the model from that run's tables gives +4.75 ps, 1.05 of the bound, and alpha and beta simulated at the point itself give the same share (``tools/converged_point.py --cell buf_8 --arc A-X --slew 4.587 --load 2.998`` with the same options as above). The first-order model misses there, since the NMOS change grows much faster than the shift at a slow input and a heavy load. buf_8 stands in the pbti library, which the check passes at its own points, with this miss.
 
-nand2_1 A-Y misses another way. In the CI run on commit RUNCOMMIT it misses at 1.43 of the bound on ``fall_transition`` in state ``B`` at 1.305 ns, 87.39 fF and (50, 50) mV, and at 1.35 at (50, 10) mV. ``python tools/converged_point.py --cell nand2_1 --arc A-Y --slew 1.305 --load 0.08739 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` on that run's tables (SHA-256 ``TABLESSHA``) gives the converged model 1.43, with stored alpha and beta within 0.0022 ps per mV of the converged ones and an NMOS-PMOS interaction of -0.11 ps. With alpha and beta simulated at the point itself the same pairs give 0.06 and 0.01 of the bound. The miss therefore lies in the bilinear interpolation of alpha between the nodes. Across the last load interval, 63.29 to 166.6 fF, alpha of ``fall_transition`` runs from 0.14 to 1.25 ps per mV. The interval's midpoint misses 4.49 allowances in the grid summary, and refinement left it whole once the bound's splits had taken the room of the 12 points (section Grid). Every age passes at that point.
+nand2_1 A-Y misses another way. In the CI run on commit 6168c6e it misses at 1.43 of the bound on ``fall_transition`` in state ``B`` at 1.305 ns, 87.39 fF and (50, 50) mV, and at 1.35 at (50, 10) mV. ``python tools/converged_point.py --cell nand2_1 --arc A-Y --slew 1.305 --load 0.08739 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` on that run's tables (SHA-256 ``7c3d28d166ec``) gives the converged model 1.43, with stored alpha and beta within 0.0022 ps per mV of the converged ones and an NMOS-PMOS interaction of -0.11 ps. With alpha and beta simulated at the point itself the same pairs give 0.06 and 0.01 of the bound. The miss therefore lies in the bilinear interpolation of alpha between the nodes. Across the last load interval, 63.29 to 166.6 fF, alpha of ``fall_transition`` runs from 0.14 to 1.25 ps per mV. The interval's midpoint misses 4.49 allowances in the grid summary, and refinement left it whole once the bound's splits had taken the room of the 12 points (section Grid). Every age passes at that point.
 
-mux2i_2's A0-Y and A1-Y meet the check. Their last load interval, 44.1 to 108 fF, where the bilinear interpolation of beta once missed at the nbti shifts by 1.39 times the bound, is now split for the bound. In the CI run on commit RUNCOMMIT they lie at 0.64 of the bound at the 50 mV pairs and at 0.59 at nbti.
+mux2i_2's A0-Y and A1-Y meet the check. Their last load interval, 44.1 to 108 fF, where the bilinear interpolation of beta once missed at the nbti shifts by 1.39 times the bound, is now split for the bound. In the CI run on commit 6168c6e they lie at 0.64 of the bound at the 50 mV pairs and at 0.59 at nbti.
 
 ebufn_2's enable arc misses as buf_8 and o2bb2ai_1 do, at 1.19 times the bound on its cell_fall at 1.305 ns, 0.08639 pF and (50, 50) mV in the CI run on commit 133e9a3. ``python tools/converged_point.py --cell ebufn_2 --arc TE_B-Z-enable --slew 1.305 --load 0.08639 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` on the same tables (SHA-256 ``ec1a4a787cce``) gives the converged model 1.20 of the bound with an interaction of +3.36 ps, stored alpha and beta within 0.0015 ps per mV of the converged ones, and every aged pair within 0.44 of the bound. The tool loads a three-state output by the index less its own capacitance, as its tables were made. The disable arc meets the acceptance at 0.61 of the bound with its own delay measure, and ebufn_2's A to Z arc at 0.62.
 

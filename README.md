@@ -31,7 +31,7 @@ Besides the libraries, the build runs the threshold-shift check for the two hvt 
 
 The sensitivity check judges each aged library at the shifts that it carries. A cell with an arc that misses there is left out of that age's library whole and stands on the pending list with the arc's measured error. The check also judges alpha and beta at the shift pairs (50, 50), (10, 50) and (50, 10) mV, the specification's joint-shift acceptance. An arc that misses there is left out of the sensitivity tables and stands on the pending list as `arc:sensitivity/CELLNAME/PIN-OUT` with its error. It is never counted as met.
 
-In the CI run on commit RUNCOMMIT (see Budget), 13 of the 17 hvt arcs that the CI sample's libraries carry meet the joint-shift acceptance. ebufn_2's disable arc is left out of every library and not judged. The table names the four that miss it, each with its worst comparison. buf_8, o2bb2ai_1 and ebufn_2 miss at (50, 50) mV through an NMOS-PMOS interaction that a sum of alpha and beta cannot hold. nand2_1 A-Y misses at (50, 50) and (50, 10) mV in its last load interval, 63.29 to 166.6 fF, where alpha bends and which refinement left whole. A `tools/converged_point.py` run gives the same miss with converged alpha and beta and 0.06 of the bound with alpha and beta simulated at the point itself, so the miss lies in the bilinear interpolation of alpha over that interval and not in step noise (Method, section Sensitivity check). Every arc meets the check at the shifts of every age, so every cell stands in every aged library. nor4_1 D-Y and o2bb2ai_1 B1-Y missed before only through step noise in the stored changes, and o2bb2ai_1 A2_N-Y passed only through it (Method, sections Crossings and Sensitivity check).
+In the CI run on commit 6168c6e (see Budget), 13 of the 17 hvt arcs that the CI sample's libraries carry meet the joint-shift acceptance. ebufn_2's disable arc is left out of every library and not judged. The table names the four that miss it, each with its worst comparison. buf_8, o2bb2ai_1 and ebufn_2 miss at (50, 50) mV through an NMOS-PMOS interaction that a sum of alpha and beta cannot hold. nand2_1 A-Y misses at (50, 50) and (50, 10) mV in its last load interval, 63.29 to 166.6 fF, where alpha bends and which refinement left whole. A `tools/converged_point.py` run gives the same miss with converged alpha and beta and 0.06 of the bound with alpha and beta simulated at the point itself, so the miss lies in the bilinear interpolation of alpha over that interval and not in step noise (Method, section Sensitivity check). Every arc meets the check at the shifts of every age, so every cell stands in every aged library. nor4_1 D-Y and o2bb2ai_1 B1-Y missed before only through step noise in the stored changes, and o2bb2ai_1 A2_N-Y passed only through it (Method, sections Crossings and Sensitivity check).
 
 | arc | table and state | point | pair (mV) | error on the simulated change | share of the bound |
 |---|---|---|---|---|---|
@@ -46,9 +46,9 @@ ebufn_2 carries two groups on Z in every library: A to Z with `when : "!TE_B"` a
 
 mux2i_2's select S reaches Y rising or falling as A0 and A1 stand, and each input of fa_1 reaches SUM in both senses, so these arcs are non-unate. Each side state gets a group of its own with its own `when`, `sdf_cond` and `timing_sense`, and the group without `when` is `non_unate` and holds, table by table, the slowest state of either sense. fa_1 has two outputs, COUT and SUM. Each output has its own arcs and the load range of its own tables in the kit, and each input takes the largest capacitance over the arcs of both outputs. Method, section Arcs and side states, says how these groups relate to the kit's.
 
-Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output (for ebufn_2, A to Z with TE_B held low, the enable edge from TE_B, and the disable edge where the library writes one), and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. For fa_1, which has two outputs, every input is asked for a path to each. In the CI run on commit RUNCOMMIT all four libraries passed with all seven cells of the sample, and in the run on commit c8d9108 the four libraries with fa_1 passed too. In both runs ABC mapped the adder onto 20 inv_1 and 28 nand2_1 alone, so the adder does not time the new cells, and the pin path check does. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
+Every library written, fresh and aged, then goes through the mapping check. OpenSTA must find a rising and a falling path from every input pin of every cell to its output (for ebufn_2, A to Z with TE_B held low, the enable edge from TE_B, and the disable edge where the library writes one), and Yosys must map the 4-bit adder `paths/adder4.v` onto the library with ABC, which OpenSTA then times. For fa_1, which has two outputs, every input is asked for a path to each. In the CI run on commit 6168c6e all four libraries passed with all seven cells of the sample, and in the run on commit c8d9108 the four libraries with fa_1 passed too. In both runs ABC mapped the adder onto 20 inv_1 and 28 nand2_1 alone, so the adder does not time the new cells, and the pin path check does. The results pages under `doc/results/` give the derates and the sensitivity check of a named run.
 
-The path P2 (nand2_1, inv_1, then ebufn_2's enable arc onto a net that a second ebufn_2 shares while held off) is timed in OpenSTA on the fresh, nbti, pbti and bti libraries and replayed in ngspice from the kit's transistors at the same shifts. OpenSTA must lie within 10 % of the replay and its change from fresh within a third of the replay's change or 2 ps. OpenSTA reads the project's Verilog, SPEF, SDC and SDF of P2 with no warning, and the SDF round trip gives the same arrival within 0.1 ps. In the CI run on commit 992d192, OpenSTA lay within 0.26 % of the replay at every age for max and min, its changes from fresh within 0.76 ps of the replay's, and the SDF round trip within 0.001 ps. The results page `doc/results/paths_tt_025C_1v80_hvt.rst` gives each arrival and change, and Method, section Paths, gives the details. P1 waits for fa_1 in the CI sample.
+The path P2 (nand2_1, inv_1, then ebufn_2's enable arc onto a net that a second ebufn_2 shares while held off) is timed in OpenSTA on the fresh, nbti, pbti and bti libraries and replayed in ngspice from the kit's transistors at the same shifts. OpenSTA must lie within 10 % of the replay and its change from fresh within a third of the replay's change or 2 ps. OpenSTA reads the project's Verilog, SPEF, SDC and SDF of P2 with no warning, and the SDF round trip gives the same arrival within 0.1 ps. In the CI run on commit 6168c6e, OpenSTA lay within 0.24 % of the replay at every age for max and min, its changes from fresh within 0.75 ps of the replay's, and the SDF round trip within 0.001 ps. The results page `doc/results/paths_tt_025C_1v80_hvt.rst` gives each arrival and change, and Method, section Paths, gives the details. P1 waits for fa_1 in the CI sample.
 
 Everything else stands on `signoff/pending`, which is the one list of open items. It holds fa_1, which the CI sample leaves out, the svt and lvt flavours, ebufn_2's disable arc, signoff's ebufn_2 items, the arcs that miss the joint-shift acceptance, the early and late ages, the paths P1, P3 and P4, the local spread, the planted faults not built yet, the Dask scheduler and release 2. CI prints the list and fails when a row names an accuracy check or when a rejected or left-out arc has no row.
 
@@ -280,30 +280,30 @@ The committed samples `lib/samples/sky130_fd_sc_hd__inv_1.lib` and `lib/samples/
 
 ## Budget
 
-CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit 2e458a8 with an empty HOME, on 2026-12-21, while no other run of the project used the machine. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end. pytest also lists its 15 slowest tests.
+CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit 6168c6e with an empty HOME, on 2026-12-21, while other runs of the project used only the machine's other cores. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end. pytest also lists its 15 slowest tests.
 
 | stage | minutes | peak memory of its largest process |
 |---|---|---|
-| setup | 1.1 | 148 MiB |
-| characterize | 22.0 | 308 MiB |
+| setup | 0.8 | 148 MiB |
+| characterize | 15.3 | 322 MiB |
 | vth | 0.2 | 105 MiB |
-| sensitivity | 2.3 | 111 MiB |
-| age | 0.1 | 112 MiB |
+| sensitivity | 1.5 | 111 MiB |
+| age | 0.1 | 115 MiB |
 | disable | 0.0 | 101 MiB |
 | mapping | 0.1 | 71 MiB |
-| paths | 0.5 | 104 MiB |
-| pytest | 18.6 | 213 MiB |
-| signoff-fresh | 0.3 | 360 MiB |
-| signoff-aged | 1.1 | 122 MiB |
-| index-load | 0.8 | 110 MiB |
-| pending | 0.0 | 12 MiB |
-| total | 47.2 | 360 MiB |
+| paths | 0.4 | 104 MiB |
+| pytest | 11.2 | 223 MiB |
+| signoff-fresh | 0.2 | 359 MiB |
+| signoff-aged | 0.9 | 123 MiB |
+| index-load | 0.7 | 110 MiB |
+| pending | 0.0 | 11 MiB |
+| total | 31.3 | 359 MiB |
 
-That run went past the 45-minute budget, though it stayed within the 60-minute limit. The machine ran it slower than the runs before it. Its characterise stage ran the same decks as the run on commit 4c7e774, whose code differs only by the path check, in 1318 s against 879 s, a ratio of 1.50. The run on commit 992d192, with the same code as 2e458a8, took 43.1 minutes, and the run on commit 4c7e774 took 33.2. The path check and its tests add about two minutes of their own. The step test's set-up took 915 s of pytest here, so its reference runs are the next cut (issue 21, Also). The budget holds again only once that cut or a quieter machine brings the total back under 45 minutes.
+The grid's splits for the specification's bound (Method, section Grid) took the characterise stage from 22999 rows to 25540, a ratio of 1.11, in runs of the same sample on one machine. The machine ran this CI run faster than the run on commit 2e458a8, which took 47.2 minutes in all and 22.0 for characterize with the earlier grids. The run on commit 4c7e774, with the earlier grids, took 33.2 minutes. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine. The step test's set-up is the largest part of pytest, so its reference runs are the next cut if the total nears 45 minutes again.
 
 The CI sample leaves fa_1 out. With it, the same command on a clean clone of commit c8d9108 took 43.0 minutes to characterise the eight cells, 4.5 for the sensitivity check and 13.0 for pytest, and its stage lines add up to 62.3 minutes by the end of pytest, where a test failed that commit 4edcd66 mends. CI would then have passed the 60-minute limit as well as this budget. fa_1's 18 arc states on 28 transistors cost five times the CPU of mux2i_2 (Method, section Cost of mux2i_2 and fa_1). The method was made cheaper first. Each edge's window now ends five transitions after its guessed output crossing, which took fa_1's retries from 3317 rows to 104. The step is a tenth of the output transition instead of a fourteenth, which ran fa_1's first-round deck at 0.76 of the CPU. The step test takes its first guesses from the build's tables, where its first pass at the rule had taken 274 s for buf_8 alone in a pytest run on commit 73d37fa, and pytest runs one worker per core. fa_1 was left out of the sample only after these. `make library` builds it with the other seven cells, the step test and `tests/test_full_adder.py` still run fa_1's decks in CI, and the run on commit c8d9108 gives its accuracy (section What is built now). Its rows in `signoff/pending` stand until the CI sample holds it again.
 
-The budget before the path check, from the same command on a clean clone of commit b6b5cca, gave 17.1 minutes for characterize, 1.8 for sensitivity, 12.7 for pytest and 34.5 in all. The one before that, on commit c28b8ab, gave 32.6 minutes in all, with the disable arc timed by its earlier method. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine.
+The budget before the path check, from the same command on a clean clone of commit b6b5cca, gave 17.1 minutes for characterize, 1.8 for sensitivity, 12.7 for pytest and 34.5 in all.
 
 When a stage grows past its line, the sample narrows before any bound or grid is eased.
 
