@@ -1,0 +1,157 @@
+"""Joint-shift acceptance at a slow input and a light load"""
+
+from __future__ import annotations
+
+import csv
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wearpath.kit import Kit
+from wearpath.netlist import subcircuit
+from wearpath.ngspice import Job, Runner, SimulationError
+from wearpath.pending import read_rows
+from wearpath.table import Table
+
+CORNER = "tt_025C_1v80"
+ROOT = Path(__file__).resolve().parent.parent
+SENSITIVITY = ROOT / "build" / "sensitivity" / CORNER / "hvt"
+PENDING = ROOT / "signoff" / "pending"
+
+# Hold the model's change to the simulated one within the specification's 5 % of the change or 2 ps
+BOUND_SHARE = 0.05
+BOUND_FLOOR_PS = 2.0
+
+# Shift every NMOS and every PMOS by 50 mV, the joint pair of the acceptance
+JOINT_MV = 50.0
+
+# Take inv_1 A-Y a third into its last slew interval and at a light load, where the tables of
+# commit 05a9970 give a model change of +19.01 ps against a simulated +22.63 ps on cell_rise
+CELL = "sky130_fd_sc_hd__inv_1"
+ARC = ("A", "Y")
+POINT = (1.244, 0.0006585)
+
+# Step the runs by at most 0.5 ps
+MAXIMUM_STEP_PS = 0.5
+
+# Drive A by one straight ramp from the operating point and load Y by a plain capacitor. The deck is
+# written here by hand, apart from the characteriser's template and its crossings.
+HAND_DECK = """* direct run of inv_1 A to Y, A {edge}, {condition}
+.lib "{library}" tt
+.temp {temperature}
+{subcircuit}
+VPWR vpwr 0 {vdd}
+VA in 0 pwl(0 {start} 20p {start} {ramp_end} {end})
+XDUT {ports} sky130_fd_sc_hd__inv_1
+CLOAD out 0 {load}
+.control
+set num_threads=1
+tran {step} {stop} 0 {step}
+meas tran delay trig v(in) val={middle} {edge}=1 targ v(out) val={middle} {output_edge}=1
+echo ROW delay=$&delay
+.endc
+.end
+"""
+
+NODES = {"A": "in", "Y": "out", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+
+
+def sensitivity_tables(path: Path, pin: str, output: str, kind: str) -> tuple[Table, Table] | None:
+    """Read alpha and beta of one table of an arc from a sensitivity CSV, or None where the arc is not there."""
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no sensitivity CSV; run make characterize and make aged first")
+    with path.open(newline="") as stream:
+        rows = [row for row in csv.DictReader(stream)
+                if row["related_pin"] == pin and row["output"] == output and row["table"] == kind and not row["when"]]
+    if not rows:
+        return None
+
+    # Place every row on its grid node, refusing a grid with a node missing
+    slews = sorted({float(row["slew_ns"]) for row in rows})
+    loads = sorted({float(row["load_pf"]) for row in rows})
+    if len(rows) != len(slews) * len(loads):
+        raise ValueError(f"{path}: {pin}-{output} {kind} has {len(rows)} rows for a {len(slews)} by {len(loads)} grid")
+    alpha, beta = np.zeros((len(slews), len(loads))), np.zeros((len(slews), len(loads)))
+    for row in rows:
+        node = slews.index(float(row["slew_ns"])), loads.index(float(row["load_pf"]))
+        alpha[node], beta[node] = float(row["alpha_ps_per_mv"]), float(row["beta_ps_per_mv"])
+    return Table(slews, loads, alpha), Table(slews, loads, beta)
+
+
+def test_reader_refuses_a_missing_csv_and_a_torn_grid(tmp_path):
+    print("read alpha and beta from a CSV that is not there and from one with a node missing", flush=True)
+    with pytest.raises(FileNotFoundError, match="no sensitivity CSV"):
+        sensitivity_tables(tmp_path / "nokit.csv", "A", "Y", "cell_rise")
+    torn = tmp_path / "torn.csv"
+    header = "related_pin,output,timing_type,when,table,slew_ns,load_pf,fresh_ns,alpha_ps_per_mv,beta_ps_per_mv\n"
+    body = "".join(f"A,Y,combinational,,cell_rise,{s},{l},0.1,0.5,0.4\n" for s, l in ((0.01, 0.001), (0.01, 0.002), (0.02, 0.001)))
+    torn.write_text(header + body)
+    with pytest.raises(ValueError, match="3 rows for a 2 by 2 grid"):
+        sensitivity_tables(torn, "A", "Y", "cell_rise")
+
+
+def test_reader_blends_alpha_and_beta_of_unequal_corners(tmp_path):
+    print("read a 2 by 2 CSV whose corners all differ and take alpha and beta a third into each axis", flush=True)
+    path = tmp_path / "square.csv"
+    corners = {(0.1, 0.001): (1.0, 5.0), (0.1, 0.004): (2.0, 7.0), (0.4, 0.001): (3.0, 11.0), (0.4, 0.004): (5.0, 13.0)}
+    header = "related_pin,output,timing_type,when,table,slew_ns,load_pf,fresh_ns,alpha_ps_per_mv,beta_ps_per_mv\n"
+    path.write_text(header + "".join(f"A,Y,combinational,,cell_fall,{s},{l},0.1,{a},{b}\n" for (s, l), (a, b) in corners.items()))
+    alpha, beta = sensitivity_tables(path, "A", "Y", "cell_fall")
+    assert alpha.at(0.2, 0.002) == pytest.approx((2 / 3) * (2 / 3) * 1.0 + (1 / 3) * (2 / 3) * 3.0 + (2 / 3) * (1 / 3) * 2.0 + (1 / 9) * 5.0)
+    assert beta.at(0.2, 0.002) == pytest.approx((2 / 3) * (2 / 3) * 5.0 + (1 / 3) * (2 / 3) * 11.0 + (2 / 3) * (1 / 3) * 7.0 + (1 / 9) * 13.0)
+    assert sensitivity_tables(path, "A", "Y", "cell_rise") is None
+
+
+def test_joint_shift_at_a_slow_input_and_a_light_load(tmp_path):
+    slew, load = POINT
+    print(f"simulate inv_1 A-Y at {slew:g} ns, {load:g} pF fresh and at ({JOINT_MV:g}, {JOINT_MV:g}) mV, "
+          "and hold the change to the sensitivity CSV's model while the arc stands there", flush=True)
+    path = SENSITIVITY / f"{CELL}.csv"
+    found = {kind: sensitivity_tables(path, *ARC, kind) for kind in ("cell_rise", "cell_fall")}
+
+    # Hold an arc that the tables leave out to its row on the pending list
+    if all(tables is None for tables in found.values()):
+        key = f"arc:sensitivity/{CELL}/{ARC[0]}-{ARC[1]}"
+        rows = dict(read_rows(PENDING))
+        print(f"  {CELL} {ARC[0]}-{ARC[1]} is not in {path.name}; {key}: {rows.get(key, 'no row')}", flush=True)
+        assert key in rows
+        return
+    assert all(tables is not None for tables in found.values()), "the CSV holds one delay table of the arc but not the other"
+
+    # Write one deck a condition and input edge, a 20 to 80 % slew being 0.6 of the ramp
+    kit = Kit()
+    header = kit.header(CORNER)
+    vdd = header.voltage
+    cell = kit.cell("inv_1", CORNER)
+    ramp = slew * 1e-9 / 0.6
+    jobs, keys = [], []
+    for condition, volts in (("fresh", {}), ("joint", {t.name: JOINT_MV / 1000.0 for t in cell.transistors})):
+        for edge, output_edge, start, end in (("rise", "fall", 0.0, vdd), ("fall", "rise", vdd, 0.0)):
+            text = HAND_DECK.format(
+                edge=edge, condition=condition, library=kit.model_library, temperature=f"{header.temperature:g}",
+                subcircuit=subcircuit(cell, "hvt", volts).strip(), vdd=vdd, start=f"{start:g}", end=f"{end:g}",
+                ramp_end=f"{20e-12 + ramp:.6g}", ports=" ".join(NODES[port] for port in cell.ports),
+                load=f"{load * 1e-12:.6g}", step=f"{MAXIMUM_STEP_PS}p", stop=f"{20e-12 + 2 * ramp + 2e-9:.6g}",
+                middle=f"{vdd / 2:.6g}", output_edge=output_edge,
+            )
+            jobs.append(Job(f"inv_1 joint shift {condition} A {edge}", text, 1))
+            keys.append((condition, f"cell_{output_edge}"))
+    with Runner(tmp_path / "direct", 2) as runner:
+        results = runner.run(jobs)
+    delays = {}
+    for key, rows in zip(keys, results):
+        assert not isinstance(rows, SimulationError), str(rows)
+        delays[key] = rows[0]["delay"] * 1e12
+
+    # Hold each delay table's model to the simulated change
+    misses = []
+    for kind, (alpha, beta) in found.items():
+        change = delays[("joint", kind)] - delays[("fresh", kind)]
+        model = (alpha.at(slew, load) + beta.at(slew, load)) * JOINT_MV
+        bound = max(BOUND_SHARE * abs(change), BOUND_FLOOR_PS)
+        print(f"  {kind}: simulated change {change:+.3f} ps, model {model:+.3f} ps, error {model - change:+.3f} ps, "
+              f"{abs(model - change) / bound:.2f} of the bound", flush=True)
+        if abs(model - change) > bound:
+            misses.append(f"{kind}: model {model:+.3f} ps against {change:+.3f} ps")
+    assert not misses, f"{CELL} {ARC[0]}-{ARC[1]} stands in the sensitivity tables but misses: " + "; ".join(misses)
