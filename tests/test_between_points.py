@@ -10,10 +10,11 @@ from liberty.parser import parse_liberty
 
 from wearpath import ageing
 from wearpath.kit import Kit
-from wearpath.netlist import subcircuit
 from wearpath.ngspice import Job, Runner, SimulationError
 from wearpath.stress import parse_lifetime, read_stress
 from wearpath.table import Table
+
+from inverter_deck import inverter_deck
 
 CORNER = "tt_025C_1v80"
 BUILD = Path(__file__).resolve().parent.parent / "build"
@@ -30,31 +31,6 @@ POINTS = (
     ("inv_1", "cell_fall", 1.244, 0.01482),
 )
 AGES = ("fresh", "nbti", "pbti", "bti")
-
-# Step the direct run by at most 0.5 ps, which moved no delay here by more than 0.001 ps against 0.25 ps
-MAXIMUM_STEP_PS = 0.5
-
-# Drive A by one straight ramp from the operating point and load Y by a plain capacitor. The deck is
-# written here by hand, apart from the characteriser's template and its crossings.
-HAND_DECK = """* direct run of inv_1 A to Y, A {edge}, {age}
-.lib "{library}" tt
-.temp {temperature}
-{subcircuit}
-VPWR vpwr 0 {vdd}
-VA in 0 pwl(0 {start} 20p {start} {ramp_end} {end})
-XDUT {ports} sky130_fd_sc_hd__inv_1
-CLOAD out 0 {load}
-.control
-set num_threads=1
-tran {step} {stop} 0 {step}
-meas tran delay trig v(in) val={middle} {edge}=1 targ v(out) val={middle} {output_edge}=1
-echo ROW delay=$&delay
-.endc
-.end
-"""
-
-NODES = {"A": "in", "Y": "out", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
-
 
 def library_table(path: Path, cell: str, pin: str, kind: str) -> Table:
     """Read the table of one kind from the group without when of a pin, refusing a missing one."""
@@ -102,27 +78,16 @@ def test_table_between_points_matches_a_direct_run(tmp_path, base, kind, slew, l
     print(f"simulate {base} {kind} at {slew:g} ns, {load:g} pF directly at every age, and read the libraries there", flush=True)
     kit = Kit()
     header = kit.header(CORNER)
-    vdd = header.voltage
     cell = kit.cell(base, CORNER)
     full_name = f"sky130_fd_sc_hd__{base}"
 
-    # Write one deck an age, A rising for cell_fall, a 20 to 80 % slew being 0.6 of the ramp
-    edge, output_edge = ("rise", "fall") if kind == "cell_fall" else ("fall", "rise")
-    start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-    ramp = slew * 1e-9 / 0.6
+    # Write one deck an age
     jobs = []
     for age in AGES:
         volts = shifts_of(age, cell)
         shown = ", ".join(f"{name} {value * 1000:.3f} mV" for name, value in sorted(volts.items())) or "no shift"
         print(f"  {age}: {shown}", flush=True)
-        text = HAND_DECK.format(
-            edge=edge, age=age, library=kit.model_library, temperature=f"{header.temperature:g}",
-            subcircuit=subcircuit(cell, "hvt", volts).strip(), vdd=vdd, start=f"{start:g}", end=f"{end:g}",
-            ramp_end=f"{20e-12 + ramp:.6g}", ports=" ".join(NODES[port] for port in cell.ports),
-            load=f"{load * 1e-12:.6g}", step=f"{MAXIMUM_STEP_PS}p", stop=f"{20e-12 + 2 * ramp + 2e-9:.6g}",
-            middle=f"{vdd / 2:.6g}", output_edge=output_edge,
-        )
-        jobs.append(Job(f"{base} direct run {age}", text, 1))
+        jobs.append(Job(f"{base} direct run {age}", inverter_deck(kit, header, cell, age, volts, slew, load, kind), 1))
     with Runner(tmp_path / "direct", 2) as runner:
         results = runner.run(jobs)
 

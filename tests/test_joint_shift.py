@@ -9,10 +9,11 @@ import numpy as np
 import pytest
 
 from wearpath.kit import Kit
-from wearpath.netlist import subcircuit
 from wearpath.ngspice import Job, Runner, SimulationError
 from wearpath.pending import read_rows
 from wearpath.table import Table
+
+from inverter_deck import inverter_deck
 
 CORNER = "tt_025C_1v80"
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,31 +32,6 @@ JOINT_MV = 50.0
 CELL = "sky130_fd_sc_hd__inv_1"
 ARC = ("A", "Y")
 POINT = (1.244, 0.0006585)
-
-# Step the runs by at most 0.5 ps
-MAXIMUM_STEP_PS = 0.5
-
-# Drive A by one straight ramp from the operating point and load Y by a plain capacitor. The deck is
-# written here by hand, apart from the characteriser's template and its crossings.
-HAND_DECK = """* direct run of inv_1 A to Y, A {edge}, {condition}
-.lib "{library}" tt
-.temp {temperature}
-{subcircuit}
-VPWR vpwr 0 {vdd}
-VA in 0 pwl(0 {start} 20p {start} {ramp_end} {end})
-XDUT {ports} sky130_fd_sc_hd__inv_1
-CLOAD out 0 {load}
-.control
-set num_threads=1
-tran {step} {stop} 0 {step}
-meas tran delay trig v(in) val={middle} {edge}=1 targ v(out) val={middle} {output_edge}=1
-echo ROW delay=$&delay
-.endc
-.end
-"""
-
-NODES = {"A": "in", "Y": "out", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
-
 
 def sensitivity_tables(path: Path, pin: str, output: str, kind: str) -> tuple[Table, Table] | None:
     """Read alpha and beta of one table of an arc from a sensitivity CSV, or None where the arc is not there."""
@@ -119,24 +95,15 @@ def test_joint_shift_at_a_slow_input_and_a_light_load(tmp_path):
         return
     assert all(tables is not None for tables in found.values()), "the CSV holds one delay table of the arc but not the other"
 
-    # Write one deck a condition and input edge, a 20 to 80 % slew being 0.6 of the ramp
+    # Write one deck a condition and delay table
     kit = Kit()
     header = kit.header(CORNER)
-    vdd = header.voltage
     cell = kit.cell("inv_1", CORNER)
-    ramp = slew * 1e-9 / 0.6
     jobs, keys = [], []
     for condition, volts in (("fresh", {}), ("joint", {t.name: JOINT_MV / 1000.0 for t in cell.transistors})):
-        for edge, output_edge, start, end in (("rise", "fall", 0.0, vdd), ("fall", "rise", vdd, 0.0)):
-            text = HAND_DECK.format(
-                edge=edge, condition=condition, library=kit.model_library, temperature=f"{header.temperature:g}",
-                subcircuit=subcircuit(cell, "hvt", volts).strip(), vdd=vdd, start=f"{start:g}", end=f"{end:g}",
-                ramp_end=f"{20e-12 + ramp:.6g}", ports=" ".join(NODES[port] for port in cell.ports),
-                load=f"{load * 1e-12:.6g}", step=f"{MAXIMUM_STEP_PS}p", stop=f"{20e-12 + 2 * ramp + 2e-9:.6g}",
-                middle=f"{vdd / 2:.6g}", output_edge=output_edge,
-            )
-            jobs.append(Job(f"inv_1 joint shift {condition} A {edge}", text, 1))
-            keys.append((condition, f"cell_{output_edge}"))
+        for kind in found:
+            jobs.append(Job(f"inv_1 joint shift {condition} {kind}", inverter_deck(kit, header, cell, condition, volts, slew, load, kind), 1))
+            keys.append((condition, kind))
     with Runner(tmp_path / "direct", 2) as runner:
         results = runner.run(jobs)
     delays = {}
