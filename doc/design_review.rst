@@ -346,3 +346,6 @@ These cases came up while the first cells were built. Each is fixed or stands on
    * - inv_1 ``cell_fall`` at 1.244 ns and 14.82 fF read 5.44 % fast, in a load interval that refinement left whole at 12 points.
      - Centres above 0.75 of the specification's bound split first, up to 24 points per axis.
      - ``tests/test_between_points.py``
+   * - The check's points lay on the diagonal, so no slow input met a light load, where inv_1 A-Y's model misses by 1.87 times the bound.
+     - The 50 mV pairs are judged at both off-diagonal corners too.
+     - ``tests/test_joint_shift.py``

@@ -129,6 +129,28 @@ def test_entries_of_shifted_points_alone():
     assert deck.row_count == 2 * 4
 
 
+@pytest.mark.parametrize("leading", [1, 2, 3])
+def test_entries_of_leading_points_run_in_the_first_conditions_alone(leading):
+    print(f"list the entries of a deck whose leading points run in the first {leading} of 3 conditions", flush=True)
+    every = [(MIDDLE, MEDIUM)]
+    corners = [(SLOW, LIGHT), (FAST, HEAVY)]
+    deck = made_up_deck(every, leading_points=corners + every, leading_conditions=leading)
+    entries = deck.entries()
+    print(f"  {entries}", flush=True)
+    for index in range(3):
+        block = [point for condition, point in entries if condition == index]
+        assert block == sorted(every + corners) if index < leading else block == every
+    assert deck.row_count == 2 * (3 + 2 * leading)
+
+
+@pytest.mark.parametrize("leading", [0, 4])
+def test_leading_points_past_the_conditions_fail(leading):
+    print(f"list the entries of a deck whose leading points run in {leading} of 3 conditions", flush=True)
+    deck = made_up_deck([(MIDDLE, MEDIUM)], leading_points=[(SLOW, LIGHT)], leading_conditions=leading)
+    with pytest.raises(ValueError, match=f"run in {leading} of 3 conditions"):
+        deck.entries()
+
+
 # Check the neighbours of each entry
 
 

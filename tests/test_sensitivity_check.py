@@ -23,6 +23,7 @@ from wearpath.sensitivity import (
     axis_points,
     check_points,
     conditions,
+    corner_points,
     left_out_cells,
     listing,
     misses,
@@ -126,6 +127,77 @@ def test_check_points():
     spoiled = dict(arc, simulated=arc["simulated"] + [list(points[1])])
     with pytest.raises(CheckError):
         check_points(spoiled)
+
+
+def test_corner_points_pair_the_slowest_slew_with_the_lightest_load():
+    """Take the two corners off the diagonal and refuse a corner simulated before."""
+    arc = {"related_pin": "A", "output": "Y", "timing_type": "combinational", "slews": CUBES,
+           "loads": [0.0005, 0.004, 0.0135, 0.032, 0.0625], "simulated": []}
+    slews, loads = axis_points(arc["slews"]), axis_points(arc["loads"])
+    print("corner_points: slowest with lightest, fastest with heaviest")
+    points = corner_points(arc)
+    print(f"  {points}")
+    assert points == [(slews[-1], loads[0]), (slews[0], loads[-1])]
+    assert [value for point in points for value in point] == pytest.approx([0.08, 0.001, 0.002, 0.04], rel=1e-9)
+    assert not set(points) & set(check_points(arc))
+
+    # Refuse a corner held in simulated
+    print("corner_points: simulated corner refused")
+    with pytest.raises(CheckError, match="was simulated before"):
+        corner_points(dict(arc, simulated=[list(points[0])]))
+
+
+def test_corner_points_of_a_one_interval_axis():
+    print("corner_points: a 2-point slew axis, whose one point the diagonal holds at every load")
+    arc = {"related_pin": "A", "output": "Y", "slews": [0.01, 0.08], "loads": CUBES, "simulated": []}
+    points = corner_points(arc)
+    print(f"  {points}")
+    assert points == []
+    arc = {"related_pin": "A", "output": "Y", "slews": CUBES, "loads": [0.001, 0.008], "simulated": []}
+    points = corner_points(arc)
+    print(f"  a 2-point load axis: {points}")
+    assert points == []
+
+
+def test_check_deck_runs_the_corners_at_the_50_mv_pairs_alone(tmp_path):
+    print(f"build the check's deck of inv_1 A-Y from {RECORD.relative_to(ROOT)}", flush=True)
+    assert RECORD.is_file(), f"{RECORD} is missing; run characterize with inv_1 first"
+    record, _ = ageing.read_tables(RECORD)
+    cell = next(cell for cell in record["cells"] if cell["cell"] == "inv_1")
+    arc = cell["arcs"][0]
+    characterizer = Characterizer(Kit(), record["flavour"], record["corner"], None, tmp_path)
+    check = SensitivityCheck(characterizer, record, AGES)
+    _, deck = check.deck(cell, arc)
+    names = [name for name, *_ in deck.conditions]
+    blocks = {name: {point for index, point in deck.entries() if names[index] == name} for name in names}
+    for name in names:
+        print(f"  {name}: {sorted(blocks[name])}", flush=True)
+    diagonal, corners = set(check_points(arc)), set(corner_points(arc))
+    assert len(corners) == 2
+    for name in ("fresh", "n50p50", "n10p50", "n50p10"):
+        assert blocks[name] == diagonal | corners
+    for name in ageing.AGES:
+        assert blocks[name] == diagonal
+
+
+def test_built_check_judges_the_ages_on_the_diagonal_alone():
+    comparisons = ROOT / "build" / "sensitivity" / CORNER / "hvt" / "check" / "comparisons.csv"
+    print(f"read the pairs that {comparisons.relative_to(ROOT)} judges at each point of inv_1 A-Y", flush=True)
+    assert RECORD.is_file() and comparisons.is_file(), "run characterize and the sensitivity check first"
+    record, _ = ageing.read_tables(RECORD)
+    arc = next(cell for cell in record["cells"] if cell["cell"] == "inv_1")["arcs"][0]
+    found = {}
+    for row in read_comparisons(comparisons):
+        if row["cell"] == "sky130_fd_sc_hd__inv_1" and row["arc"] == "A-Y":
+            found.setdefault((round(row["slew_ns"], 9), round(row["load_pf"], 12)), set()).add(row["pair"])
+    for point, pairs in sorted(found.items()):
+        print(f"  {point}: {sorted(pairs)}", flush=True)
+    pairs = {"n50p50", "n10p50", "n50p10"}
+    for slew, load in check_points(arc):
+        assert found[(round(slew, 9), round(load, 12))] == pairs | set(ageing.AGES)
+    for slew, load in corner_points(arc):
+        assert found[(round(slew, 9), round(load, 12))] == pairs
+    assert len(found) == 5
 
 
 # Give a simulated change, a model error and whether it passes

@@ -110,6 +110,9 @@ class ArcDeck:
     fresh_points: list[tuple[float, float]] = field(default_factory=list)
     # Run these in every condition but the first
     shifted_points: list[tuple[float, float]] = field(default_factory=list)
+    # Run these in the first leading_conditions conditions alone
+    leading_points: list[tuple[float, float]] = field(default_factory=list)
+    leading_conditions: int = 0
     # Guess transitions and delays in ns, by (state, condition, point)
     guesses: dict[tuple[int, int, tuple[float, float]], tuple[float, float, float, float]] = field(default_factory=dict)
     # Measure the input charge here, in every condition
@@ -137,12 +140,20 @@ class ArcDeck:
 
     def entries(self) -> list[tuple[int, tuple[float, float]]]:
         """List (condition index, point) in the deck's run order, condition by condition."""
+        if self.leading_points and not 1 <= self.leading_conditions <= len(self.conditions):
+            raise ValueError(
+                f"leading points of {self.cell_name} {self.related_pin} run in {self.leading_conditions} of "
+                f"{len(self.conditions)} conditions"
+            )
         every = set(self.points)
         fresh_only = set(self.fresh_points) - every
         shifted_only = set(self.shifted_points) - every
+        leading_only = set(self.leading_points) - every
         found = []
         for index in range(len(self.conditions)):
             block = every | (fresh_only if index == 0 else shifted_only)
+            if index < self.leading_conditions:
+                block = block | leading_only
             found += [(index, point) for point in sorted(block)]
         return found
 

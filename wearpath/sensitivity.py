@@ -105,6 +105,25 @@ def check_points(arc: dict) -> list[tuple[float, float]]:
     slews, loads = axis_points(arc["slews"]), axis_points(arc["loads"])
     count = max(len(slews), len(loads))
     points = [(slews[min(k, len(slews) - 1)], loads[min(k, len(loads) - 1)]) for k in range(count)]
+    return unseen(arc, points)
+
+
+def corner_points(arc: dict) -> list[tuple[float, float]]:
+    """Give the off-diagonal corners, the slowest slew point with the lightest load point and the fastest with the heaviest.
+
+    The diagonal pairs slow inputs with heavy loads only, where a slow input
+    into a light load switches the output as the input crosses the gate's
+    threshold, which the two polarities move apart. A corner that the diagonal
+    holds already is left out.
+    """
+    slews, loads = axis_points(arc["slews"]), axis_points(arc["loads"])
+    diagonal = set(check_points(arc))
+    points = [point for point in ((slews[-1], loads[0]), (slews[0], loads[-1])) if point not in diagonal]
+    return unseen(arc, list(dict.fromkeys(points)))
+
+
+def unseen(arc: dict, points: list[tuple[float, float]]) -> list[tuple[float, float]]:
+    """Refuse any point that the grid, a centre or refinement simulated before."""
     simulated = {tuple(point) for point in arc["simulated"]}
     for point in points:
         if point in simulated:
@@ -183,6 +202,16 @@ class SensitivityCheck:
                 )
         return found
 
+    def deck(self, cell_record: dict, arc_record: dict) -> tuple[ArcWork, decks.ArcDeck]:
+        """Describe an arc's check deck: the diagonal in every condition and the corners at the 50 mV pairs alone."""
+        work = self.work(cell_record, arc_record)
+        deck = self.characterizer.deck(
+            work, check_points(arc_record), self.conditions, step_divisor=STEP_DIVISOR,
+            leading_points=corner_points(arc_record), leading_conditions=1 + len(PAIRS_MV),
+        )
+        deck.guesses = self.guesses(arc_record, deck)
+        return work, deck
+
     def run_all(self) -> list[Comparison]:
         """Simulate every arc's check points and compare each change with the model."""
         pending = []
@@ -191,13 +220,14 @@ class SensitivityCheck:
                 # Skip an arc that no library writes
                 if arc_record.get("left_out"):
                     continue
-                work = self.work(cell_record, arc_record)
-                points = check_points(arc_record)
-                deck = self.characterizer.deck(work, points, self.conditions, step_divisor=STEP_DIVISOR)
-                deck.guesses = self.guesses(arc_record, deck)
+                work, deck = self.deck(cell_record, arc_record)
                 label = f"{work.label} sensitivity check"
                 pending.append((cell_record, arc_record, work, deck, Job(label, decks.render(deck), deck.row_count)))
-        print(f"sensitivity: {len(pending)} decks, {len(self.conditions)} conditions, 3 points each", flush=True)
+        print(
+            f"sensitivity: {len(pending)} decks, {len(self.conditions)} conditions on the diagonal's 3 points, "
+            f"and the 50 mV pairs alone on the 2 corners off it",
+            flush=True,
+        )
 
         # Simulate, and stop on any failure, since a check that cannot run fails
         results = self.characterizer.runner.run([job for *_, job in pending])
@@ -220,9 +250,11 @@ class SensitivityCheck:
             kinds = table_kinds(state, arc_record)
             for quantity, kind in kinds.items():
                 alpha, beta = ageing.sensitivities(self.record, cell_record, arc_record, index, kind)
-                for point in check_points(arc_record):
+                judged = [(point, self.conditions[1:]) for point in check_points(arc_record)]
+                judged += [(point, self.conditions[1:1 + len(PAIRS_MV)]) for point in corner_points(arc_record)]
+                for point, shifted in judged:
                     fresh = work.value(*point, index, decks.FRESH[0], quantity)
-                    for name, dvn, dvp in self.conditions[1:]:
+                    for name, dvn, dvp in shifted:
                         simulated = (work.value(*point, index, name, quantity) - fresh) * 1000.0
                         model = (alpha.at(*point) * dvn * 1000.0 + beta.at(*point) * dvp * 1000.0) * 1000.0
                         found.append(

@@ -29,18 +29,29 @@ Besides the libraries, the build runs the threshold-shift check for the two hvt 
 | pbti | every NMOS by the mean shift of its model | `build/lib/pbti/tt_025C_1v80/wearpath_hvt.lib` |
 | bti | every device by the mean shift of its model | `build/lib/bti/tt_025C_1v80/wearpath_hvt.lib` |
 
-The sensitivity check judges each aged library at the shifts that it carries. A cell with an arc that misses there is left out of that age's library whole and stands on the pending list with the arc's measured error. The check also judges alpha and beta at the shift pairs (50, 50), (10, 50) and (50, 10) mV, the specification's joint-shift acceptance. An arc that misses there is left out of the sensitivity tables and stands on the pending list as `arc:sensitivity/CELLNAME/PIN-OUT` with its error. It is never counted as met.
+The sensitivity check judges each aged library at the shifts that it carries. A cell with an arc that misses there is left out of that age's library whole and stands on the pending list with the arc's measured error. The check also judges alpha and beta at the shift pairs (50, 50), (10, 50) and (50, 10) mV, the specification's joint-shift acceptance. It judges the ages at three points on the grid's diagonal, and the 50 mV pairs at those and at the two corners off it, a slow input with a light load and a fast input with a heavy load (Method, section Sensitivity check). An arc that misses there is left out of the sensitivity tables and stands on the pending list as `arc:sensitivity/CELLNAME/PIN-OUT` with its error. It is never counted as met.
 
-In the CI run on commit 6168c6e (see Budget), 13 of the 17 hvt arcs that the CI sample's libraries carry meet the joint-shift acceptance. ebufn_2's disable arc is left out of every library and not judged. The table names the four that miss it, each with its worst comparison. buf_8, o2bb2ai_1 and ebufn_2 miss at (50, 50) mV through an NMOS-PMOS interaction that a sum of alpha and beta cannot hold. nand2_1 A-Y misses at (50, 50) and (50, 10) mV in its last load interval, 63.29 to 166.6 fF, where alpha bends and which refinement left whole. A `tools/converged_point.py` run gives the same miss with converged alpha and beta and 0.06 of the bound with alpha and beta simulated at the point itself, so the miss lies in the bilinear interpolation of alpha over that interval and not in step noise (Method, section Sensitivity check). Every arc meets the check at the shifts of every age, so every cell stands in every aged library. nor4_1 D-Y and o2bb2ai_1 B1-Y missed before only through step noise in the stored changes, and o2bb2ai_1 A2_N-Y passed only through it (Method, sections Crossings and Sensitivity check).
+In the CI run on commit RUN30 (see Budget), 2 of the 17 hvt arcs that the CI sample's libraries carry meet the joint-shift acceptance, nor4_1 A-Y and B-Y, at 0.78 and 0.79 of the bound. ebufn_2's disable arc is left out of every library and not judged. The table names the 15 that miss it, each with its worst comparison. Every worst miss lies at (50, 50) mV at the corner of a slow input and a light load. There the output switches as the input crosses the gate's threshold, which the NMOS shift moves one way and the PMOS shift the other, so their effects do not add. On the diagonal, buf_8, o2bb2ai_1 A2_N-Y and ebufn_2's enable arc also miss, at 1.72, 1.05 and 1.20 of the bound, through an NMOS-PMOS interaction at heavy loads, and nand2_1 A-Y, at 1.43, through the bilinear interpolation of alpha over its last load interval (Method, section Sensitivity check). Every arc meets the check at the shifts of every age, so every cell stands in every aged library. The check judges the ages on the diagonal alone.
 
 | arc | table and state | point | pair (mV) | error on the simulated change | share of the bound |
 |---|---|---|---|---|---|
-| buf_8 A-X | cell_fall | 4.587 ns, 1.797 pF | (50, 50) | -12.969 ps on 151.070 ps | 1.72 |
-| o2bb2ai_1 A2_N-Y | cell_fall, `A1_N&B1&B2` | 1.136 ns, 0.05749 pF | (50, 50) | -2.859 ps on 54.585 ps | 1.05 |
-| ebufn_2 TE_B-Z-enable | cell_fall | 1.305 ns, 0.08639 pF | (50, 50) | -3.462 ps on 57.917 ps | 1.20 |
-| nand2_1 A-Y | fall_transition, `B` | 1.305 ns, 0.08739 pF | (50, 50) | +2.853 ps on 16.545 ps | 1.43 |
+| nor4_1 C-Y | cell_rise, `!A&!B&!D` | 1.136 ns, 0.0005634 pF | (50, 50) | -5.117 ps on 49.706 ps | 2.06 |
+| nor4_1 D-Y | cell_rise, `!A&!B&!C` | 1.305 ns, 0.0005634 pF | (50, 50) | -4.346 ps on 28.121 ps | 2.17 |
+| o2bb2ai_1 A1_N-Y | cell_fall, `A2_N&B1&B2` | 1.136 ns, 0.0005749 pF | (50, 50) | -2.899 ps on 42.282 ps | 1.37 |
+| o2bb2ai_1 A2_N-Y | cell_fall, `A1_N&B1&B2` | 1.136 ns, 0.0005749 pF | (50, 50) | -3.178 ps on 39.565 ps | 1.59 |
+| o2bb2ai_1 B1-Y | cell_rise, `!A1_N&!A2_N&!B2` | 1.305 ns, 0.0005749 pF | (50, 50) | -4.235 ps on 51.873 ps | 1.63 |
+| o2bb2ai_1 B2-Y | cell_rise, `!A1_N&A2_N&!B1` | 1.305 ns, 0.0005749 pF | (50, 50) | -3.794 ps on 34.781 ps | 1.90 |
+| buf_8 A-X | cell_fall | 4.587 ns, 0.0005682 pF | (50, 50) | -13.551 ps on 100.175 ps | 2.71 |
+| inv_1 A-Y | cell_rise | 1.305 ns, 0.0005889 pF | (50, 50) | -3.740 ps on 22.002 ps | 1.87 |
+| nand2_1 A-Y | cell_rise, `B` | 1.305 ns, 0.0005876 pF | (50, 50) | -3.441 ps on 26.408 ps | 1.72 |
+| nand2_1 B-Y | cell_rise, `A` | 1.305 ns, 0.0005876 pF | (50, 50) | -3.546 ps on 34.396 ps | 1.77 |
+| ebufn_2 A-Z | cell_fall, `!TE_B` | 1.136 ns, 0.004056 pF | (50, 50) | -2.595 ps on 47.673 ps | 1.09 |
+| ebufn_2 TE_B-Z-enable | cell_fall | 1.305 ns, 0.004056 pF | (50, 50) | -3.958 ps on 41.884 ps | 1.89 |
+| mux2i_2 A0-Y | cell_rise, `!A1&!S` | 1.136 ns, 0.0005805 pF | (50, 50) | -3.552 ps on 22.243 ps | 1.78 |
+| mux2i_2 A1-Y | cell_rise, `!A0&S` | 1.136 ns, 0.0005805 pF | (50, 50) | -3.549 ps on 22.244 ps | 1.77 |
+| mux2i_2 S-Y | cell_rise, `!A0&A1` | 1.305 ns, 0.0005805 pF | (50, 50) | -4.370 ps on 51.052 ps | 1.71 |
 
-fa_1 stands outside the CI sample (see Budget). In the CI run on commit c8d9108, which still held it, all six of its arcs met the joint-shift acceptance and the check at every age's shifts, so it stood in all four libraries, and 19 of the 24 arcs of the eight cells met the acceptance. In `signoff` runs on that build, all 195 of fa_1's fresh items and all 585 of its aged items passed, and the kit median of the eight cells was 16.362 %. Method, sections Non-unate arcs and Cost of mux2i_2 and fa_1, gives the details.
+fa_1 stands outside the CI sample (see Budget). In the CI run on commit c8d9108, which still held it, all six of its arcs met the joint-shift acceptance and the check at every age's shifts, so it stood in all four libraries. That check took its points on the diagonal alone, and fa_1 has not been checked at the corners since, so this guide gives no count of its arcs that meet the acceptance. In `signoff` runs on that build, all 195 of fa_1's fresh items and all 585 of its aged items passed, and the kit median of the eight cells was 16.362 %. Method, sections Non-unate arcs and Cost of mux2i_2 and fa_1, gives the details.
 
 ebufn_2 carries two groups on Z in every library: A to Z with `when : "!TE_B"` and the TE_B to Z enable arc. Its Z tables index the whole net, as the kit's do, so each point simulates an external load of the index less Z's own capacitance of 3.1751 fF, and each aged library moves the index by the change of Z's capacitance at its age. The disable delay is timed at a Z held 20 % of the swing from its driven level, to the current into Z falling for good to 5 % of its value before the edge. Each disable table must lie within the specification's plain 25 % of the kit's in median, and a second simulation must agree at one point. ebufn_2's disable arc meets the second simulation but lies 27.5 % from the kit on `cell_rise`, the best of the nine candidate conventions, so it is left out of every library and stands on the pending list with its medians. Its delay also jumps between neighbouring fast slews, so its tables miss the bound between points even at 24 slews (Method, section Grid). `signoff` loads each Z table at its index as the external load, so its ebufn_2 items miss and stand under `tool:` rows. `make index-load` then holds each of those items to the project's own direct run at the index less that age's Z capacitance. Method, sections Three-state outputs, Disable delay and Signoff's load of Z tables, gives the details.
 
@@ -274,7 +285,7 @@ Both configurations list all 24 cells of the design (eight cells at hvt, svt and
 | `signoff/fresh.toml` | `tt_025C_1v80` with the fresh library | the kit's cells |
 | `signoff/aged.toml` | `tt_025C_1v80_nbti`, `tt_025C_1v80_pbti` and `tt_025C_1v80_bti`, each with its aged library | the aged netlists under `build/aged/` |
 
-The aged corners carry shifted thresholds, so each sets `unlike_kit` with its reason and is not compared with the kit's tables. `signoff/aged.toml` also plants the fault `alpha_beta_swapped`. Its patch `tests/faults/alpha_beta_swapped.patch` swaps alpha and beta on one o2bb2ai_1 arc and state in a copy of the project, and its command `make aged` must then fail with the sensitivity check's line, on the cached build, with no deck of the characterise stage run again.
+The aged corners carry shifted thresholds, so each sets `unlike_kit` with its reason and is not compared with the kit's tables. `signoff/aged.toml` also plants the fault `alpha_beta_swapped`. Its patch `tests/faults/alpha_beta_swapped.patch` swaps alpha and beta on one o2bb2ai_1 arc and state in a copy of the project, and its command `make aged` must then fail with the sensitivity check's line for the nbti shifts, on the cached build, with no deck of the characterise stage run again. B2-Y misses the joint-shift acceptance on its own and stands on the pending list for it, so the swap is caught at the ages' shifts.
 
 The committed samples `lib/samples/sky130_fd_sc_hd__inv_1.lib` and `lib/samples/sky130_fd_sc_hd__nand2_1.lib` are held to the build by the `[[rebuilt]]` entries of `signoff/fresh.toml`. Sign-off compares them with the samples under `lib/fresh/tt_025C_1v80/cells/`, so run it on a build that includes inv_1 and nand2_1.
 
