@@ -16,6 +16,7 @@ from wearpath.characterize import (
     ArcWork,
     Characterizer,
     geometric_axis,
+    leave_out_bound_misses,
     midpoints,
     refine,
     worst_centre_text,
@@ -712,6 +713,21 @@ def test_bound_miss_leaves_the_cell_out_unless_the_arc_is_a_disable_arc(characte
         assert problem == f"{work.cell.name} A-Y: {work.bound_miss}"
     else:
         assert "interpolation" not in problem
+
+
+def test_bound_miss_leaves_the_arc_out_with_any_reason_it_had():
+    print("leave out a clean arc, an arc left out before, a rejected arc and an arc that meets the bound", flush=True)
+    works = [work_with(3, 3) for _ in range(4)]
+    miss = "interpolation misses more than 0.75 of the bound at 24 points per axis in 1 interval, the worst slew 0.1"
+    works[0].bound_miss = miss
+    works[1].bound_miss, works[1].left_out = miss, "left out of every library, since its median error is 27.5 %"
+    works[2].bound_miss, works[2].rejected = miss, "measurement failed"
+    leave_out_bound_misses(works)
+    for work in works:
+        print(f"  left out: {work.left_out or 'no'}", flush=True)
+    assert works[0].left_out == f"left out of every library, since {miss}"
+    assert works[1].left_out == f"left out of every library, since its median error is 27.5 %; {miss}"
+    assert works[2].left_out == "" and works[3].left_out == ""
 
 
 def made_up_transistors(count: int) -> list[Transistor]:

@@ -358,6 +358,14 @@ def refine(work: ArcWork) -> bool:
     return grew
 
 
+def leave_out_bound_misses(works: list[ArcWork]) -> None:
+    """Leave out every arc that is not rejected and still misses the bound, keeping a reason it had already."""
+    for work in works:
+        if work.bound_miss and not work.rejected:
+            work.left_out = f"{work.left_out}; {work.bound_miss}" if work.left_out else f"left out of every library, since {work.bound_miss}"
+            print(f"characterize: {work.label} {work.left_out}", flush=True)
+
+
 def disable_load_dependence(work: ArcWork, conditions=decks.CONDITIONS) -> str:
     """Say where a disable delay differs between the first and last load, or give an empty text."""
     first, last = work.loads[0], work.loads[-1]
@@ -731,10 +739,7 @@ class Characterizer:
         self.judge_disable(works)
 
         # Leave out each arc whose values still miss the bound between points
-        for work in works:
-            if work.bound_miss and not work.rejected:
-                work.left_out = f"{work.left_out}; {work.bound_miss}" if work.left_out else f"left out of every library, since {work.bound_miss}"
-                print(f"characterize: {work.label} {work.left_out}", flush=True)
+        leave_out_bound_misses(works)
 
         # Leave out cells that cannot be modelled
         self.left_out = {}
