@@ -349,3 +349,6 @@ These cases came up while the first cells were built. Each is fixed or stands on
    * - The check's points lay on the diagonal, so no slow input met a light load, where inv_1 A-Y's model misses by 1.87 times the bound.
      - The 50 mV pairs are judged at both off-diagonal corners too.
      - ``tests/test_joint_shift.py``
+   * - fa_1 CIN-SUM, outside the CI sample, missed the joint-shift acceptance at the corners by 1.04 times the bound with no pending row, so ``make library`` wrote no aged library.
+     - The arc stands on the pending list.
+     - ``make library``

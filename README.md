@@ -31,7 +31,7 @@ Besides the libraries, the build runs the threshold-shift check for the two hvt 
 
 The sensitivity check judges each aged library at the shifts that it carries. A cell with an arc that misses there is left out of that age's library whole and stands on the pending list with the arc's measured error. The check also judges alpha and beta at the shift pairs (50, 50), (10, 50) and (50, 10) mV, the specification's joint-shift acceptance. It judges the ages at three points on the grid's diagonal, and the 50 mV pairs at those and at the two corners off it, a slow input with a light load and a fast input with a heavy load (Method, section Sensitivity check). An arc that misses there is left out of the sensitivity tables and stands on the pending list as `arc:sensitivity/CELLNAME/PIN-OUT` with its error. It is never counted as met.
 
-In the CI run on commit 591b5a8 (see Budget), 2 of the 17 hvt arcs that the CI sample's libraries carry meet the joint-shift acceptance, nor4_1 A-Y and B-Y, at 0.78 and 0.79 of the bound. ebufn_2's disable arc is left out of every library and not judged. The table names the 15 that miss it, each with its worst comparison. Every worst miss lies at (50, 50) mV at the corner of a slow input and a light load. There the output switches as the input crosses the gate's threshold, which the NMOS shift moves one way and the PMOS shift the other, so their effects do not add. On the diagonal, buf_8, o2bb2ai_1 A2_N-Y and ebufn_2's enable arc also miss, at 1.72, 1.05 and 1.20 of the bound, through an NMOS-PMOS interaction at heavy loads, and nand2_1 A-Y, at 1.43, through the bilinear interpolation of alpha over its last load interval (Method, section Sensitivity check). Every arc meets the check at the shifts of every age, so every cell stands in every aged library. The check judges the ages on the diagonal alone.
+In the CI run on commit 591b5a8 (see Budget), 2 of the 17 hvt arcs that the CI sample's libraries carry meet the joint-shift acceptance, nor4_1 A-Y and B-Y, at 0.78 and 0.79 of the bound. ebufn_2's disable arc is left out of every library and not judged. The table names the 15 that miss it, each with its worst comparison, and in its last row fa_1 CIN-SUM, which the `make library` run below adds. Every worst miss lies at (50, 50) mV at the corner of a slow input and a light load. There the output switches as the input crosses the gate's threshold, which the NMOS shift moves one way and the PMOS shift the other, so their effects do not add. On the diagonal, buf_8, o2bb2ai_1 A2_N-Y and ebufn_2's enable arc also miss, at 1.72, 1.05 and 1.20 of the bound, through an NMOS-PMOS interaction at heavy loads, and nand2_1 A-Y, at 1.43, through the bilinear interpolation of alpha over its last load interval (Method, section Sensitivity check). Every arc meets the check at the shifts of every age, so every cell stands in every aged library. The check judges the ages on the diagonal alone.
 
 | arc | table and state | point | pair (mV) | error on the simulated change | share of the bound |
 |---|---|---|---|---|---|
@@ -50,8 +50,9 @@ In the CI run on commit 591b5a8 (see Budget), 2 of the 17 hvt arcs that the CI s
 | mux2i_2 A0-Y | cell_rise, `!A1&!S` | 1.136 ns, 0.0005805 pF | (50, 50) | -3.552 ps on 22.243 ps | 1.78 |
 | mux2i_2 A1-Y | cell_rise, `!A0&S` | 1.136 ns, 0.0005805 pF | (50, 50) | -3.549 ps on 22.244 ps | 1.77 |
 | mux2i_2 S-Y | cell_rise, `!A0&A1` | 1.305 ns, 0.0005805 pF | (50, 50) | -4.370 ps on 51.052 ps | 1.71 |
+| fa_1 CIN-SUM | cell_fall, `!A&!B` | 1.136 ns, 0.0005865 pF | (50, 50) | -2.963 ps on 56.788 ps | 1.04 |
 
-fa_1 stands outside the CI sample (see Budget). In the CI run on commit c8d9108, which still held it, all six of its arcs met the joint-shift acceptance and the check at every age's shifts, so it stood in all four libraries. That check took its points on the diagonal alone, and fa_1 has not been checked at the corners since, so this guide gives no count of its arcs that meet the acceptance. In `signoff` runs on that build, all 195 of fa_1's fresh items and all 585 of its aged items passed, and the kit median of the eight cells was 16.362 %. Method, sections Non-unate arcs and Cost of mux2i_2 and fa_1, gives the details.
+fa_1 stands outside the CI sample (see Budget). The user guide's example, `make library STRESS=tests/cases/stress_test.toml LIFETIME=10y` on the eight cells, ran on commit b5230e1. There 5 of fa_1's 6 arcs meet the joint-shift acceptance, at 0.52 to 0.96 of the bound, and fa_1 CIN-SUM misses it at 1.04, as the table gives. Every fa_1 arc meets the check at the shifts of every age, at 0.37 of the bound or less, so fa_1 stands in all four libraries. The run gave the other 15 misses of the table with the same figures as the CI run, so 7 of its 23 arcs meet the acceptance. In `signoff` runs on the build of the CI run on commit c8d9108, which still held fa_1, all 195 of fa_1's fresh items and all 585 of its aged items passed, and the kit median of the eight cells was 16.362 %. Method, sections Non-unate arcs and Cost of mux2i_2 and fa_1, gives the details.
 
 ebufn_2 carries two groups on Z in every library: A to Z with `when : "!TE_B"` and the TE_B to Z enable arc. Its Z tables index the whole net, as the kit's do, so each point simulates an external load of the index less Z's own capacitance of 3.1751 fF, and each aged library moves the index by the change of Z's capacitance at its age. The disable delay is timed at a Z held 20 % of the swing from its driven level, to the current into Z falling for good to 5 % of its value before the edge. Each disable table must lie within the specification's plain 25 % of the kit's in median, and a second simulation must agree at one point. ebufn_2's disable arc meets the second simulation but lies 27.5 % from the kit on `cell_rise`, the best of the nine candidate conventions, so it is left out of every library and stands on the pending list with its medians. Its delay also jumps between neighbouring fast slews, so its tables miss the bound between points even at 24 slews (Method, section Grid). `signoff` loads each Z table at its index as the external load, so its ebufn_2 items miss and stand under `tool:` rows. `make index-load` then holds each of those items to the project's own direct run at the index less that age's Z capacitance. Method, sections Three-state outputs, Disable delay and Signoff's load of Z tables, gives the details.
 
