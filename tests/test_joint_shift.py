@@ -3,17 +3,23 @@
 from __future__ import annotations
 
 import csv
+import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from wearpath import ageing
+from wearpath import sensitivity as check
+from wearpath.characterize import Characterizer
 from wearpath.kit import Kit
+from wearpath.netlist import subcircuit
 from wearpath.ngspice import Job, Runner, SimulationError
 from wearpath.pending import read_rows
+from wearpath.stress import parse_lifetime, read_stress
 from wearpath.table import Table
 
-from inverter_deck import inverter_deck
+from inverter_deck import MAXIMUM_STEP_PS, inverter_deck
 
 CORNER = "tt_025C_1v80"
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,13 +39,46 @@ CELL = "sky130_fd_sc_hd__inv_1"
 ARC = ("A", "Y")
 POINT = (1.244, 0.0006585)
 
-def sensitivity_tables(path: Path, pin: str, output: str, kind: str) -> tuple[Table, Table] | None:
-    """Read alpha and beta of one table of an arc from a sensitivity CSV, or None where the arc is not there."""
+# Take fa_1 CIN-COUT in state A&!B most of the way into its last slew interval, 0.988 to 1.5 ns, at a
+# light load, where the tables of commit b5230e1 give a model change of +58.392 ps against a simulated
+# +61.724 ps on cell_fall. fa_1 lies outside the CI sample, so its tables come from a fixture.
+FULL_ADDER = "sky130_fd_sc_hd__fa_1"
+FULL_ADDER_ARC = ("CIN", "COUT")
+FULL_ADDER_STATE = "A&!B"
+FULL_ADDER_POINT = (1.398, 0.0005614)
+FULL_ADDER_TABLES = ROOT / "tests" / "cases" / "fa_1_cin_cout_hvt.json"
+STRESS = ROOT / "tests" / "cases" / "stress_test.toml"
+LIFETIME = "10y"
+
+# Hold A high and B low, so that COUT follows CIN, drive CIN by one straight ramp from its operating
+# point and load COUT by a plain capacitor with SUM open. The deck is written here by hand, apart from
+# the netlist's gate sources, which carry the shift.
+FULL_ADDER_DECK = """* direct run of fa_1 CIN to COUT, A&!B, CIN {edge}, {condition}
+.lib "{library}" tt
+.temp {temperature}
+{subcircuit}
+VPWR vpwr 0 {vdd}
+VCIN in 0 pwl(0 {start} 20p {start} {ramp_end} {end})
+XDUT {ports} sky130_fd_sc_hd__fa_1
+CLOAD out 0 {load}
+.control
+set num_threads=1
+tran {step} {stop} 0 {step}
+meas tran delay trig v(in) val={middle} {edge}=1 targ v(out) val={middle} {edge}=1
+echo ROW delay=$&delay
+.endc
+.end
+"""
+
+FULL_ADDER_NODES = {"A": "vpwr", "B": "0", "CIN": "in", "COUT": "out", "SUM": "sum", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+
+def sensitivity_tables(path: Path, pin: str, output: str, kind: str, when: str = "") -> tuple[Table, Table] | None:
+    """Read alpha and beta of one table of an arc's state from a sensitivity CSV, or None where the arc is not there."""
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no sensitivity CSV; run make characterize and make aged first")
     with path.open(newline="") as stream:
         rows = [row for row in csv.DictReader(stream)
-                if row["related_pin"] == pin and row["output"] == output and row["table"] == kind and not row["when"]]
+                if row["related_pin"] == pin and row["output"] == output and row["table"] == kind and row["when"] == when]
     if not rows:
         return None
 
@@ -77,6 +116,20 @@ def test_reader_blends_alpha_and_beta_of_unequal_corners(tmp_path):
     assert alpha.at(0.2, 0.002) == pytest.approx((2 / 3) * (2 / 3) * 1.0 + (1 / 3) * (2 / 3) * 3.0 + (2 / 3) * (1 / 3) * 2.0 + (1 / 9) * 5.0)
     assert beta.at(0.2, 0.002) == pytest.approx((2 / 3) * (2 / 3) * 5.0 + (1 / 3) * (2 / 3) * 11.0 + (2 / 3) * (1 / 3) * 7.0 + (1 / 9) * 13.0)
     assert sensitivity_tables(path, "A", "Y", "cell_rise") is None
+
+
+def test_reader_takes_one_state_of_two(tmp_path):
+    print("read a CSV that holds two states of unequal alpha and beta, and take each state apart", flush=True)
+    path = tmp_path / "states.csv"
+    header = "related_pin,output,timing_type,when,table,slew_ns,load_pf,fresh_ns,alpha_ps_per_mv,beta_ps_per_mv\n"
+    nodes = ((0.1, 0.001), (0.1, 0.004), (0.4, 0.001), (0.4, 0.004))
+    body = "".join(f"CIN,COUT,combinational,{when},cell_fall,{s},{l},0.1,{a},{b}\n"
+                   for when, a, b in (("A&!B", 1.0, 2.0), ("!A&B", 3.0, 5.0)) for s, l in nodes)
+    path.write_text(header + body)
+    for when, expected in (("A&!B", (1.0, 2.0)), ("!A&B", (3.0, 5.0))):
+        alpha, beta = sensitivity_tables(path, "CIN", "COUT", "cell_fall", when)
+        assert (alpha.at(0.2, 0.002), beta.at(0.2, 0.002)) == pytest.approx(expected)
+    assert sensitivity_tables(path, "CIN", "COUT", "cell_fall") is None
 
 
 def test_joint_shift_at_a_slow_input_and_a_light_load(tmp_path):
@@ -122,3 +175,81 @@ def test_joint_shift_at_a_slow_input_and_a_light_load(tmp_path):
         if abs(model - change) > bound:
             misses.append(f"{kind}: model {model:+.3f} ps against {change:+.3f} ps")
     assert not misses, f"{CELL} {ARC[0]}-{ARC[1]} stands in the sensitivity tables but misses: " + "; ".join(misses)
+
+
+def full_adder_deck(kit, header, cell, condition: str, volts: dict[str, float], slew: float, load: float, kind: str) -> str:
+    """Write the deck of one delay table's edge of CIN to COUT, a 20 to 80 % slew being 0.6 of the ramp.
+
+    COUT follows CIN in state A&!B, so a falling CIN gives cell_fall.
+    """
+    vdd = header.voltage
+    edge, start, end = ("fall", vdd, 0.0) if kind == "cell_fall" else ("rise", 0.0, vdd)
+    ramp = slew * 1e-9 / 0.6
+    return FULL_ADDER_DECK.format(
+        edge=edge, condition=condition, library=kit.model_library, temperature=f"{header.temperature:g}",
+        subcircuit=subcircuit(cell, "hvt", volts).strip(), vdd=vdd, start=f"{start:g}", end=f"{end:g}",
+        ramp_end=f"{20e-12 + ramp:.6g}", ports=" ".join(FULL_ADDER_NODES[port] for port in cell.ports),
+        load=f"{load * 1e-12:.6g}", step=f"{MAXIMUM_STEP_PS}p", stop=f"{20e-12 + 2 * ramp + 2e-9:.6g}",
+        middle=f"{vdd / 2:.6g}",
+    )
+
+
+def checked_tables(kit, record: dict, folder: Path) -> Path:
+    """Run the sensitivity check on the record's arcs and write the cell's CSV as the stage writes it."""
+    header = kit.header(record["corner"])
+    models = ageing.polarity_models(record)
+    stress, seconds = read_stress(STRESS), parse_lifetime(LIFETIME)
+    ages = {name: ageing.age_shifts(name, models, stress, seconds, header.voltage * 1000.0) for name in ageing.AGES}
+    with Runner(folder, 2) as runner:
+        characterizer = Characterizer(kit, record["flavour"], record["corner"], runner, folder)
+        comparisons = check.SensitivityCheck(characterizer, record, ages).run_all()
+    missed = check.misses(check.summarise(comparisons))
+    for key, why in missed[check.SENSITIVITY].items():
+        print(f"  the check leaves {key} out of the sensitivity tables: {why}", flush=True)
+    rows = check.table_rows(record, set(missed[check.SENSITIVITY]))
+    path = folder / f"{FULL_ADDER}.csv"
+    check.write_table_rows(rows[FULL_ADDER], path)
+    return path
+
+
+def test_full_adder_joint_shift_near_the_slowest_slew(tmp_path):
+    slew, load = FULL_ADDER_POINT
+    print(f"check fa_1 CIN-COUT from {FULL_ADDER_TABLES.relative_to(ROOT)}, then simulate {FULL_ADDER_STATE} at {slew:g} ns, "
+          f"{load:g} pF fresh and at ({JOINT_MV:g}, {JOINT_MV:g}) mV, and hold the change to the CSV's model while the arc "
+          "stands there", flush=True)
+    fixture = json.loads(FULL_ADDER_TABLES.read_text())
+    print(f"  fixture: {fixture['generated']}", flush=True)
+    record = {key: fixture[key] for key in ("flavour", "corner", "command", "conditions", "cells")}
+    kit = Kit()
+    path = checked_tables(kit, record, tmp_path / "check")
+    found = sensitivity_tables(path, *FULL_ADDER_ARC, "cell_fall", FULL_ADDER_STATE)
+
+    # Hold an arc that the check leaves out to its row on the pending list
+    if found is None:
+        key = f"arc:sensitivity/{FULL_ADDER}/{FULL_ADDER_ARC[0]}-{FULL_ADDER_ARC[1]}"
+        rows = dict(read_rows(PENDING))
+        print(f"  fa_1 CIN-COUT is not in the CSV; {key}: {rows.get(key, 'no row')}", flush=True)
+        assert key in rows
+        return
+    alpha, beta = found
+
+    # Simulate the point fresh and at the joint shift
+    header = kit.header(CORNER)
+    cell = kit.cell("fa_1", CORNER)
+    jobs = [
+        Job(f"fa_1 joint shift {condition}", full_adder_deck(kit, header, cell, condition, volts, slew, load, "cell_fall"), 1)
+        for condition, volts in (("fresh", {}), ("joint", {t.name: JOINT_MV / 1000.0 for t in cell.transistors}))
+    ]
+    with Runner(tmp_path / "direct", 2) as runner:
+        results = runner.run(jobs)
+    for rows in results:
+        assert not isinstance(rows, SimulationError), str(rows)
+    fresh, joint = (rows[0]["delay"] * 1e12 for rows in results)
+
+    # Hold the model to the simulated change
+    change = joint - fresh
+    model = (alpha.at(slew, load) + beta.at(slew, load)) * JOINT_MV
+    bound = max(BOUND_SHARE * abs(change), BOUND_FLOOR_PS)
+    print(f"  cell_fall: fresh {fresh:.3f} ps, simulated change {change:+.3f} ps, model {model:+.3f} ps, "
+          f"error {model - change:+.3f} ps, {abs(model - change) / bound:.2f} of the bound", flush=True)
+    assert abs(model - change) <= bound, f"fa_1 CIN-COUT stands in the sensitivity tables but misses: model {model:+.3f} ps against {change:+.3f} ps"
