@@ -24,6 +24,7 @@ from wearpath.sensitivity import (
     check_points,
     conditions,
     corner_points,
+    last_interval_points,
     left_out_cells,
     listing,
     misses,
@@ -129,34 +130,46 @@ def test_check_points():
         check_points(spoiled)
 
 
-def test_corner_points_pair_the_slowest_slew_with_the_lightest_load():
-    """Take the two corners off the diagonal and refuse a corner simulated before."""
+def test_last_interval_points():
+    print("last_interval_points: a third and two thirds into the last interval, geometrically", flush=True)
+    points = last_interval_points(CUBES)
+    print(f"  {points}")
+    assert points == pytest.approx([0.08, 0.1], rel=1e-9)
+    assert CUBES[-2] < points[0] < points[1] < CUBES[-1]
+    assert last_interval_points([0.01, 0.08]) == pytest.approx([0.02, 0.04], rel=1e-9)
+    with pytest.raises(CheckError, match="no interval"):
+        last_interval_points([0.01])
+
+
+def test_corner_points_pair_the_slow_slews_with_the_lightest_load():
+    """Take the corners off the diagonal and refuse a corner simulated before."""
     arc = {"related_pin": "A", "output": "Y", "timing_type": "combinational", "slews": CUBES,
            "loads": [0.0005, 0.004, 0.0135, 0.032, 0.0625], "simulated": []}
     slews, loads = axis_points(arc["slews"]), axis_points(arc["loads"])
-    print("corner_points: slowest with lightest, fastest with heaviest")
+    print("corner_points: a third and two thirds into the last slew interval with lightest, fastest with heaviest")
     points = corner_points(arc)
     print(f"  {points}")
-    assert points == [(slews[-1], loads[0]), (slews[0], loads[-1])]
-    assert [value for point in points for value in point] == pytest.approx([0.08, 0.001, 0.002, 0.04], rel=1e-9)
+    assert points == [(slews[-1], loads[0]), (last_interval_points(CUBES)[1], loads[0]), (slews[0], loads[-1])]
+    assert [value for point in points for value in point] == pytest.approx([0.08, 0.001, 0.1, 0.001, 0.002, 0.04], rel=1e-9)
     assert not set(points) & set(check_points(arc))
 
     # Refuse a corner held in simulated
     print("corner_points: simulated corner refused")
-    with pytest.raises(CheckError, match="was simulated before"):
-        corner_points(dict(arc, simulated=[list(points[0])]))
+    for point in points:
+        with pytest.raises(CheckError, match="was simulated before"):
+            corner_points(dict(arc, simulated=[list(point)]))
 
 
 def test_corner_points_of_a_one_interval_axis():
-    print("corner_points: a 2-point slew axis, whose one point the diagonal holds at every load")
+    print("corner_points: a 2-point slew axis, whose third the diagonal holds at every load")
     arc = {"related_pin": "A", "output": "Y", "slews": [0.01, 0.08], "loads": CUBES, "simulated": []}
     points = corner_points(arc)
     print(f"  {points}")
-    assert points == []
+    assert len(points) == 1 and points[0] == pytest.approx((0.04, 0.002), rel=1e-9)
     arc = {"related_pin": "A", "output": "Y", "slews": CUBES, "loads": [0.001, 0.008], "simulated": []}
     points = corner_points(arc)
     print(f"  a 2-point load axis: {points}")
-    assert points == []
+    assert len(points) == 1 and points[0] == pytest.approx((0.1, 0.002), rel=1e-9)
 
 
 def test_check_deck_runs_the_corners_at_the_50_mv_pairs_alone(tmp_path):
@@ -173,7 +186,7 @@ def test_check_deck_runs_the_corners_at_the_50_mv_pairs_alone(tmp_path):
     for name in names:
         print(f"  {name}: {sorted(blocks[name])}", flush=True)
     diagonal, corners = set(check_points(arc)), set(corner_points(arc))
-    assert len(corners) == 2
+    assert len(corners) == 3
     for name in ("fresh", "n50p50", "n10p50", "n50p10"):
         assert blocks[name] == diagonal | corners
     for name in ageing.AGES:
@@ -197,7 +210,7 @@ def test_built_check_judges_the_ages_on_the_diagonal_alone():
         assert found[(round(slew, 9), round(load, 12))] == pairs | set(ageing.AGES)
     for slew, load in corner_points(arc):
         assert found[(round(slew, 9), round(load, 12))] == pairs
-    assert len(found) == 5
+    assert len(found) == 6
 
 
 # Give a simulated change, a model error and whether it passes

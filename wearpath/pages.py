@@ -488,9 +488,10 @@ def render_sensitivity(tables: dict[str, tuple[Path, list[dict]]], checks: list[
     lines += [
         f"The sensitivity check, in ``{checks_path}``, simulates each arc at points between the grid points. "
         "Three lie on the grid's diagonal, a third of the way into the first, a middle and the last interval of each "
-        "axis, and two at the corners off it, a slow input with a light load and a fast input with a heavy load. It "
+        "axis. Three lie at the corners off it, two slow inputs a third and two thirds of the way into the last slew "
+        "interval with the light load of the diagonal's first point, and a fast input with a heavy load. It "
         f"shifts the devices by the pairs {joined(SENSITIVITY_PAIRS)}, which name the NMOS and the PMOS shift in mV, at "
-        "all five points, and by the mean shifts of each age on the diagonal alone. It compares each simulated change "
+        "each of these points, and by the mean shifts of each age on the diagonal alone. It compares each simulated change "
         "with the change that alpha and beta "
         f"give. The bound on the error of each comparison is {sensitivity.BOUND_PERCENT:g} % of the simulated change "
         f"or {sensitivity.BOUND_FLOOR_PS:g} ps, whichever is larger. An arc meets the joint-shift acceptance when "

@@ -30,6 +30,10 @@ BOUND_FLOOR_PS = 2.0
 # Place each check point this share of the way into its interval, geometrically
 FRACTION = 1.0 / 3.0
 
+# Reach two thirds into the last slew interval at the lightest load as well, since the NMOS-PMOS
+# interaction at a slow input and a light load grows towards the slowest slew.
+SLOW_FRACTIONS = (FRACTION, 2.0 / 3.0)
+
 # Step the check's edges by a fifty-sixth of the output transition, since a change of a few ps at a slow
 # input moved by up to 0.45 ps between a fourteenth and a fifty-sixth.
 STEP_DIVISOR = 56
@@ -96,6 +100,14 @@ def axis_points(axis: list[float]) -> list[float]:
     return [rounded(axis[k] * (axis[k + 1] / axis[k]) ** FRACTION) for k in chosen]
 
 
+def last_interval_points(axis: list[float]) -> list[float]:
+    """Place one point each share of SLOW_FRACTIONS of the way into the last interval, geometrically."""
+    if len(axis) < 2:
+        raise CheckError(f"an axis of {len(axis)} points has no interval")
+    low, high = axis[-2], axis[-1]
+    return [rounded(low * (high / low) ** fraction) for fraction in SLOW_FRACTIONS]
+
+
 def check_points(arc: dict) -> list[tuple[float, float]]:
     """Pair the slew and load points on the diagonal, refusing any point that was simulated before.
 
@@ -109,16 +121,18 @@ def check_points(arc: dict) -> list[tuple[float, float]]:
 
 
 def corner_points(arc: dict) -> list[tuple[float, float]]:
-    """Give the off-diagonal corners, the slowest slew point with the lightest load point and the fastest with the heaviest.
+    """Give the corners off the diagonal, the slow slews with the lightest load and the fastest slew with the heaviest.
 
     The diagonal pairs slow inputs with heavy loads only, where a slow input
     into a light load switches the output as the input crosses the gate's
-    threshold, which the two polarities move apart. A corner that the diagonal
+    threshold, which the two polarities move apart. The slow points lie a third
+    and two thirds into the last slew interval. A corner that the diagonal
     holds already is left out.
     """
     slews, loads = axis_points(arc["slews"]), axis_points(arc["loads"])
     diagonal = set(check_points(arc))
-    points = [point for point in ((slews[-1], loads[0]), (slews[0], loads[-1])) if point not in diagonal]
+    candidates = [(slew, loads[0]) for slew in last_interval_points(arc["slews"])] + [(slews[0], loads[-1])]
+    points = [point for point in candidates if point not in diagonal]
     return unseen(arc, list(dict.fromkeys(points)))
 
 
@@ -225,7 +239,7 @@ class SensitivityCheck:
                 pending.append((cell_record, arc_record, work, deck, Job(label, decks.render(deck), deck.row_count)))
         print(
             f"sensitivity: {len(pending)} decks, {len(self.conditions)} conditions on the diagonal's 3 points, "
-            f"and the 50 mV pairs alone on the 2 corners off it",
+            f"and the 50 mV pairs alone on the slow, light and the fast, heavy corners off it",
             flush=True,
         )
 
