@@ -14,7 +14,7 @@ from wearpath.ngspice import Job, Runner, SimulationError
 from wearpath.stress import parse_lifetime, read_stress
 from wearpath.table import Table
 
-from inverter_deck import inverter_deck
+from direct_deck import inverter_deck
 
 CORNER = "tt_025C_1v80"
 BUILD = Path(__file__).resolve().parent.parent / "build"

@@ -13,13 +13,12 @@ from wearpath import ageing
 from wearpath import sensitivity as check
 from wearpath.characterize import Characterizer
 from wearpath.kit import Kit
-from wearpath.netlist import subcircuit
 from wearpath.ngspice import Job, Runner, SimulationError
 from wearpath.pending import read_rows
 from wearpath.stress import parse_lifetime, read_stress
 from wearpath.table import Table
 
-from inverter_deck import MAXIMUM_STEP_PS, inverter_deck
+from direct_deck import direct_deck, inverter_deck
 
 CORNER = "tt_025C_1v80"
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,27 +49,9 @@ FULL_ADDER_TABLES = ROOT / "tests" / "cases" / "fa_1_cin_cout_hvt.json"
 STRESS = ROOT / "tests" / "cases" / "stress_test.toml"
 LIFETIME = "10y"
 
-# Hold A high and B low, so that COUT follows CIN, drive CIN by one straight ramp from its operating
-# point and load COUT by a plain capacitor with SUM open. The deck is written here by hand, apart from
-# the netlist's gate sources, which carry the shift.
-FULL_ADDER_DECK = """* direct run of fa_1 CIN to COUT, A&!B, CIN {edge}, {condition}
-.lib "{library}" tt
-.temp {temperature}
-{subcircuit}
-VPWR vpwr 0 {vdd}
-VCIN in 0 pwl(0 {start} 20p {start} {ramp_end} {end})
-XDUT {ports} sky130_fd_sc_hd__fa_1
-CLOAD out 0 {load}
-.control
-set num_threads=1
-tran {step} {stop} 0 {step}
-meas tran delay trig v(in) val={middle} {edge}=1 targ v(out) val={middle} {edge}=1
-echo ROW delay=$&delay
-.endc
-.end
-"""
-
+# Hold A high and B low, so that COUT follows CIN, and leave SUM open
 FULL_ADDER_NODES = {"A": "vpwr", "B": "0", "CIN": "in", "COUT": "out", "SUM": "sum", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+
 
 def sensitivity_tables(path: Path, pin: str, output: str, kind: str, when: str = "") -> tuple[Table, Table] | None:
     """Read alpha and beta of one table of an arc's state from a sensitivity CSV, or None where the arc is not there."""
@@ -177,23 +158,6 @@ def test_joint_shift_at_a_slow_input_and_a_light_load(tmp_path):
     assert not misses, f"{CELL} {ARC[0]}-{ARC[1]} stands in the sensitivity tables but misses: " + "; ".join(misses)
 
 
-def full_adder_deck(kit, header, cell, condition: str, volts: dict[str, float], slew: float, load: float, kind: str) -> str:
-    """Write the deck of one delay table's edge of CIN to COUT, a 20 to 80 % slew being 0.6 of the ramp.
-
-    COUT follows CIN in state A&!B, so a falling CIN gives cell_fall.
-    """
-    vdd = header.voltage
-    edge, start, end = ("fall", vdd, 0.0) if kind == "cell_fall" else ("rise", 0.0, vdd)
-    ramp = slew * 1e-9 / 0.6
-    return FULL_ADDER_DECK.format(
-        edge=edge, condition=condition, library=kit.model_library, temperature=f"{header.temperature:g}",
-        subcircuit=subcircuit(cell, "hvt", volts).strip(), vdd=vdd, start=f"{start:g}", end=f"{end:g}",
-        ramp_end=f"{20e-12 + ramp:.6g}", ports=" ".join(FULL_ADDER_NODES[port] for port in cell.ports),
-        load=f"{load * 1e-12:.6g}", step=f"{MAXIMUM_STEP_PS}p", stop=f"{20e-12 + 2 * ramp + 2e-9:.6g}",
-        middle=f"{vdd / 2:.6g}",
-    )
-
-
 def checked_tables(kit, record: dict, folder: Path) -> Path:
     """Run the sensitivity check on the record's arcs and write the cell's CSV as the stage writes it."""
     header = kit.header(record["corner"])
@@ -237,7 +201,7 @@ def test_full_adder_joint_shift_near_the_slowest_slew(tmp_path):
     header = kit.header(CORNER)
     cell = kit.cell("fa_1", CORNER)
     jobs = [
-        Job(f"fa_1 joint shift {condition}", full_adder_deck(kit, header, cell, condition, volts, slew, load, "cell_fall"), 1)
+        Job(f"fa_1 joint shift {condition}", direct_deck(kit, header, cell, FULL_ADDER_NODES, condition, volts, slew, load, "fall", "fall"), 1)
         for condition, volts in (("fresh", {}), ("joint", {t.name: JOINT_MV / 1000.0 for t in cell.transistors}))
     ]
     with Runner(tmp_path / "direct", 2) as runner:
