@@ -352,3 +352,6 @@ These cases came up while the first cells were built. Each is fixed or stands on
    * - fa_1 CIN-SUM, outside the CI sample, missed the joint-shift acceptance at the corners by 1.04 times the bound with no pending row, so ``make library`` wrote no aged library.
      - The arc stands on the pending list.
      - ``make library``
+   * - The light corner's one point lay a third into the last slew interval, where fa_1 CIN-COUT passed at 0.96 of the bound, but it missed nearer the slowest slew at 1.08.
+     - A second point lies two thirds in.
+     - ``tests/test_joint_shift.py``

@@ -585,9 +585,9 @@ The age stage reads the tables and the check's result under the build folder's o
 Sensitivity check
 -----------------
 
-``wearpath sensitivity`` checks alpha and beta, and each written age, against ngspice at points that no grid, centre or refinement simulated. On each axis of an arc it takes the point one third of the way, geometrically, into the first, the middle and the last interval. It pairs them on the diagonal, first with first, middle with middle and last with last, and simulates every state there fresh and in six shifted conditions. It adds the two corners off the diagonal, the last slew point with the first load point and the first slew point with the last load point, and simulates them fresh and at the three 50 mV pairs alone. For every state, table and condition, the simulated change from fresh must equal alpha dVn plus beta dVp, each interpolated bilinearly, within 5 % of the simulated change or 2 ps, whichever is larger. That is the specification's bound for this check.
+``wearpath sensitivity`` checks alpha and beta, and each written age, against ngspice at points that no grid, centre or refinement simulated. On each axis of an arc it takes the point one third of the way, geometrically, into the first, the middle and the last interval. It pairs them on the diagonal, first with first, middle with middle and last with last, and simulates every state there fresh and in six shifted conditions. It adds three corners off the diagonal and simulates them fresh and at the three 50 mV pairs alone. Two pair the first load point with slews one third and two thirds of the way, geometrically, into the last slew interval, and one pairs the first slew point with the last load point. A corner that the diagonal holds already, as on an axis of one interval, is not taken twice. For every state, table and condition, the simulated change from fresh must equal alpha dVn plus beta dVp, each interpolated bilinearly, within 5 % of the simulated change or 2 ps, whichever is larger. That is the specification's bound for this check.
 
-The diagonal pairs slow inputs only with heavy loads. At a slow input and a light load the output switches as the input crosses the gate's switching threshold, which the NMOS shift moves one way and the PMOS shift the other, so their effects on the delay do not add, and that corner is where the joint-shift acceptance misses most. The ages are judged on the diagonal alone.
+The diagonal pairs slow inputs only with heavy loads. At a slow input and a light load the output switches as the input crosses the gate's switching threshold, which the NMOS shift moves one way and the PMOS shift the other, so their effects on the delay do not add, and that corner is where the joint-shift acceptance misses most. The interaction grows towards the slowest slew, so the light corner takes a second point two thirds into the last slew interval. On fa_1 CIN-COUT, whose last slew interval runs from 0.988 to 1.5 ns, ``cell_fall`` in state ``A&!B`` at (50, 50) mV and 0.5866 fF lies at 0.96 of the bound a third of the way in (1.136 ns) and at 1.07 two thirds of the way in (1.305 ns), in the ``make library`` run on commit 0e2b187 (user guide, section What is built now). fa_1 lies outside the CI sample, so ``tests/test_joint_shift.py`` runs the check on that arc's tables in ``tests/cases/fa_1_cin_cout_hvt.json``. While the check keeps the arc, the test holds it at 1.398 ns and 0.5614 fF to a direct run of its own, and once the check leaves it out, to its row on the pending list. The ages are judged on the diagonal alone.
 
 =====================================  ======================  ========================================================
 condition (dVn, dVp)                   points                  what a miss leaves out
@@ -604,7 +604,7 @@ The check's decks step each edge by a fifty-sixth of its output transition, four
 
 The check holds a lock on its folder while it runs. A second check into the same build folder prints that it waits for the process that holds it, and starts when that one has written its result. The check reads the tables once under that lock and records the SHA-256 of those bytes, so a characterise run that ends meanwhile cannot stamp the result with its own tables. It writes the comparisons to ``build/sensitivity/CORNER/FLAVOUR/check/comparisons.csv``, its result to ``result.json``, the sensitivity CSVs and ``left_out.txt`` as one set. ``left_out.txt`` lists each miss in the pending list's form, ``arc:sensitivity/CELLNAME/PIN-OUT`` for the 50 mV pairs and ``arc:AGE/CELLNAME/PIN-OUT`` for an age, each with its worst miss. The check fails when a miss has no row of exactly that key in the pending list that you give with ``--pending``, so a new miss always fails and a known one stands on the list with its measured error.
 
-Where the model misses, the cause is mostly the model itself. At the slowest inputs the change of a rising transition grows faster than the shift, so a 10 mV shift moves it by less than a fifth of the 50 mV change that beta is taken from. The shifts of the two polarities interact, at heavy loads and most at a slow input into a light load, which a sum of alpha and beta cannot hold. In the CI run on commit 591b5a8 every arc but nor4_1 A-Y and B-Y misses the acceptance at the slow, light corner, by 1.09 to 2.71 times the bound. ``python tools/converged_point.py --cell inv_1 --arc A-Y --slew 1.305 --load 0.0005889 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` on that run's tables (SHA-256 ``7c3d28d166ec``) gives inv_1's ``cell_rise`` there a change of -21.01 ps at (50, 0) mV, +39.41 ps at (0, 50) mV and +22.00 ps at (50, 50) mV. The interaction is +3.60 ps, 1.80 of the bound, and alpha and beta simulated at the point itself miss by 1.80 too, so no grid could mend it. Each arc that misses stands on ``signoff/pending`` with its error, and the sensitivity page under ``doc/results`` counts the arcs that meet the joint-shift acceptance and names every miss from the run that it names.
+Where the model misses, the cause is mostly the model itself. At the slowest inputs the change of a rising transition grows faster than the shift, so a 10 mV shift moves it by less than a fifth of the 50 mV change that beta is taken from. The shifts of the two polarities interact, at heavy loads and most at a slow input into a light load, which a sum of alpha and beta cannot hold. In the ``make library`` run of the eight cells on commit 0e2b187 every arc but nor4_1 A-Y and B-Y and fa_1 A-COUT, B-COUT, A-SUM and B-SUM misses the acceptance at the slow, light corner, by 1.07 to 2.77 times the bound, each at the point two thirds into the last slew interval. In the CI run on commit 591b5a8, whose check took the light corner a third of the way in alone, the misses of the seven sample cells lay at 1.09 to 2.71 times the bound. ``python tools/converged_point.py --cell inv_1 --arc A-Y --slew 1.305 --load 0.0005889 --step-divisor 2000 --stress tests/cases/stress_test.toml --lifetime 10y`` on that run's tables (SHA-256 ``7c3d28d166ec``) gives inv_1's ``cell_rise`` there a change of -21.01 ps at (50, 0) mV, +39.41 ps at (0, 50) mV and +22.00 ps at (50, 50) mV. The interaction is +3.60 ps, 1.80 of the bound, and alpha and beta simulated at the point itself miss by 1.80 too, so no grid could mend it. Each arc that misses stands on ``signoff/pending`` with its error, and the sensitivity page under ``doc/results`` counts the arcs that meet the joint-shift acceptance and names every miss from the run that it names.
 
 ``tools/converged_point.py`` tells the two causes apart at one check point. It simulates the four grid nodes around the point and the point itself at a step of a two-thousandth of the output transition, forms converged alpha and beta at the nodes, and compares the model that they give with the simulated change at every pair and age. It also reruns the point at a four-thousandth. Run on the hvt tables that ``make characterize`` writes at commit 93525b0 (SHA-256 ``aae377f2cfaa``) with the test stress file at 10 years, it gives these figures for the two arcs that miss.
 

@@ -29,30 +29,31 @@ Besides the libraries, the build runs the threshold-shift check for the two hvt 
 | pbti | every NMOS by the mean shift of its model | `build/lib/pbti/tt_025C_1v80/wearpath_hvt.lib` |
 | bti | every device by the mean shift of its model | `build/lib/bti/tt_025C_1v80/wearpath_hvt.lib` |
 
-The sensitivity check judges each aged library at the shifts that it carries. A cell with an arc that misses there is left out of that age's library whole and stands on the pending list with the arc's measured error. The check also judges alpha and beta at the shift pairs (50, 50), (10, 50) and (50, 10) mV, the specification's joint-shift acceptance. It judges the ages at three points on the grid's diagonal, and the 50 mV pairs at those and at the two corners off it, a slow input with a light load and a fast input with a heavy load (Method, section Sensitivity check). An arc that misses there is left out of the sensitivity tables and stands on the pending list as `arc:sensitivity/CELLNAME/PIN-OUT` with its error. It is never counted as met.
+The sensitivity check judges each aged library at the shifts that it carries. A cell with an arc that misses there is left out of that age's library whole and stands on the pending list with the arc's measured error. The check also judges alpha and beta at the shift pairs (50, 50), (10, 50) and (50, 10) mV, the specification's joint-shift acceptance. It judges the ages at three points on the grid's diagonal. It judges the 50 mV pairs at those and at three corners off it, two slow inputs a third and two thirds of the way into the last slew interval with a light load, and a fast input with a heavy load (Method, section Sensitivity check). An arc that misses there is left out of the sensitivity tables and stands on the pending list as `arc:sensitivity/CELLNAME/PIN-OUT` with its error. It is never counted as met.
 
-In the CI run on commit 591b5a8 (see Budget), 2 of the 17 hvt arcs that the CI sample's libraries carry meet the joint-shift acceptance, nor4_1 A-Y and B-Y, at 0.78 and 0.79 of the bound. ebufn_2's disable arc is left out of every library and not judged. The table names the 15 that miss it, each with its worst comparison, and in its last row fa_1 CIN-SUM, which the `make library` run below adds. Every worst miss lies at (50, 50) mV at the corner of a slow input and a light load. There the output switches as the input crosses the gate's threshold, which the NMOS shift moves one way and the PMOS shift the other, so their effects do not add. On the diagonal, buf_8, o2bb2ai_1 A2_N-Y and ebufn_2's enable arc also miss, at 1.72, 1.05 and 1.20 of the bound, through an NMOS-PMOS interaction at heavy loads, and nand2_1 A-Y, at 1.43, through the bilinear interpolation of alpha over its last load interval (Method, section Sensitivity check). Every arc meets the check at the shifts of every age, so every cell stands in every aged library. The check judges the ages on the diagonal alone.
+The user guide's example, `make library STRESS=tests/cases/stress_test.toml LIFETIME=10y` on the eight cells, ran on commit 0e2b187. There 6 of the 23 hvt arcs that the libraries carry meet the joint-shift acceptance, nor4_1 A-Y and B-Y at 0.78 and 0.93 of the bound, and fa_1 A-COUT, B-COUT, A-SUM and B-SUM at 0.81, 0.99, 0.64 and 0.89. ebufn_2's disable arc is left out of every library and not judged. The table names the 17 that miss it, each with its worst comparison. Every worst miss lies at (50, 50) mV at a slow input and a light load, two thirds of the way into the last slew interval. There the output switches as the input crosses the gate's threshold, which the NMOS shift moves one way and the PMOS shift the other, so their effects do not add. On the diagonal, buf_8, o2bb2ai_1 A2_N-Y and ebufn_2's enable arc also miss, at 1.72, 1.05 and 1.20 of the bound, through an NMOS-PMOS interaction at heavy loads, and nand2_1 A-Y, at 1.43, through the bilinear interpolation of alpha over its last load interval (Method, section Sensitivity check). Every arc meets the check at the shifts of every age, so every cell stands in every aged library. The check judges the ages on the diagonal alone.
 
 | arc | table and state | point | pair (mV) | error on the simulated change | share of the bound |
 |---|---|---|---|---|---|
-| nor4_1 C-Y | cell_rise, `!A&!B&!D` | 1.136 ns, 0.0005634 pF | (50, 50) | -5.117 ps on 49.706 ps | 2.06 |
-| nor4_1 D-Y | cell_rise, `!A&!B&!C` | 1.305 ns, 0.0005634 pF | (50, 50) | -4.346 ps on 28.121 ps | 2.17 |
-| o2bb2ai_1 A1_N-Y | cell_fall, `A2_N&B1&B2` | 1.136 ns, 0.0005749 pF | (50, 50) | -2.899 ps on 42.282 ps | 1.37 |
-| o2bb2ai_1 A2_N-Y | cell_fall, `A1_N&B1&B2` | 1.136 ns, 0.0005749 pF | (50, 50) | -3.178 ps on 39.565 ps | 1.59 |
-| o2bb2ai_1 B1-Y | cell_rise, `!A1_N&!A2_N&!B2` | 1.305 ns, 0.0005749 pF | (50, 50) | -4.235 ps on 51.873 ps | 1.63 |
-| o2bb2ai_1 B2-Y | cell_rise, `!A1_N&A2_N&!B1` | 1.305 ns, 0.0005749 pF | (50, 50) | -3.794 ps on 34.781 ps | 1.90 |
-| buf_8 A-X | cell_fall | 4.587 ns, 0.0005682 pF | (50, 50) | -13.551 ps on 100.175 ps | 2.71 |
-| inv_1 A-Y | cell_rise | 1.305 ns, 0.0005889 pF | (50, 50) | -3.740 ps on 22.002 ps | 1.87 |
-| nand2_1 A-Y | cell_rise, `B` | 1.305 ns, 0.0005876 pF | (50, 50) | -3.441 ps on 26.408 ps | 1.72 |
-| nand2_1 B-Y | cell_rise, `A` | 1.305 ns, 0.0005876 pF | (50, 50) | -3.546 ps on 34.396 ps | 1.77 |
-| ebufn_2 A-Z | cell_fall, `!TE_B` | 1.136 ns, 0.004056 pF | (50, 50) | -2.595 ps on 47.673 ps | 1.09 |
-| ebufn_2 TE_B-Z-enable | cell_fall | 1.305 ns, 0.004056 pF | (50, 50) | -3.958 ps on 41.884 ps | 1.89 |
-| mux2i_2 A0-Y | cell_rise, `!A1&!S` | 1.136 ns, 0.0005805 pF | (50, 50) | -3.552 ps on 22.243 ps | 1.78 |
-| mux2i_2 A1-Y | cell_rise, `!A0&S` | 1.136 ns, 0.0005805 pF | (50, 50) | -3.549 ps on 22.244 ps | 1.77 |
-| mux2i_2 S-Y | cell_rise, `!A0&A1` | 1.305 ns, 0.0005805 pF | (50, 50) | -4.370 ps on 51.052 ps | 1.71 |
-| fa_1 CIN-SUM | cell_fall, `!A&!B` | 1.136 ns, 0.0005865 pF | (50, 50) | -2.963 ps on 56.788 ps | 1.04 |
+| nor4_1 C-Y | cell_rise, `!A&!B&!D` | 1.305 ns, 0.0005634 pF | (50, 50) | -6.680 ps on 52.310 ps | 2.55 |
+| nor4_1 D-Y | cell_rise, `!A&!B&!C` | 1.399 ns, 0.0005634 pF | (50, 50) | -4.691 ps on 28.391 ps | 2.35 |
+| o2bb2ai_1 A1_N-Y | cell_fall, `A2_N&B1&B2` | 1.305 ns, 0.0005749 pF | (50, 50) | -3.553 ps on 46.404 ps | 1.53 |
+| o2bb2ai_1 A2_N-Y | cell_fall, `A1_N&B1&B2` | 1.305 ns, 0.0005749 pF | (50, 50) | -3.769 ps on 42.882 ps | 1.76 |
+| o2bb2ai_1 B1-Y | cell_rise, `!A1_N&A2_N&!B2` | 1.399 ns, 0.0005749 pF | (50, 50) | -4.780 ps on 53.900 ps | 1.77 |
+| o2bb2ai_1 B2-Y | cell_rise, `!A1_N&A2_N&!B1` | 1.399 ns, 0.0005749 pF | (50, 50) | -4.117 ps on 35.871 ps | 2.06 |
+| buf_8 A-X | cell_fall | 4.789 ns, 0.0005682 pF | (50, 50) | -14.075 ps on 101.710 ps | 2.77 |
+| inv_1 A-Y | cell_rise | 1.399 ns, 0.0005889 pF | (50, 50) | -3.943 ps on 22.331 ps | 1.97 |
+| nand2_1 A-Y | cell_rise, `B` | 1.399 ns, 0.0005876 pF | (50, 50) | -3.635 ps on 27.091 ps | 1.82 |
+| nand2_1 B-Y | cell_rise, `A` | 1.399 ns, 0.0005876 pF | (50, 50) | -3.855 ps on 35.646 ps | 1.93 |
+| ebufn_2 A-Z | cell_fall, `!TE_B` | 1.305 ns, 0.004056 pF | (50, 50) | -3.206 ps on 52.695 ps | 1.22 |
+| ebufn_2 TE_B-Z-enable | cell_fall | 1.399 ns, 0.004056 pF | (50, 50) | -4.293 ps on 43.289 ps | 1.98 |
+| mux2i_2 A0-Y | cell_rise, `!A1&!S` | 1.305 ns, 0.0005805 pF | (50, 50) | -4.013 ps on 22.849 ps | 2.01 |
+| mux2i_2 A1-Y | cell_rise, `!A0&S` | 1.305 ns, 0.0005805 pF | (50, 50) | -4.009 ps on 22.851 ps | 2.00 |
+| mux2i_2 S-Y | cell_rise, `!A0&A1` | 1.399 ns, 0.0005805 pF | (50, 50) | -4.985 ps on 52.875 ps | 1.89 |
+| fa_1 CIN-COUT | cell_fall, `A&!B` | 1.305 ns, 0.0005866 pF | (50, 50) | -3.169 ps on 59.036 ps | 1.07 |
+| fa_1 CIN-SUM | cell_fall, `!A&!B` | 1.305 ns, 0.0005865 pF | (50, 50) | -3.559 ps on 62.266 ps | 1.14 |
 
-fa_1 stands outside the CI sample (see Budget). The user guide's example, `make library STRESS=tests/cases/stress_test.toml LIFETIME=10y` on the eight cells, ran on commit b5230e1. There 5 of fa_1's 6 arcs meet the joint-shift acceptance, at 0.52 to 0.96 of the bound, and fa_1 CIN-SUM misses it at 1.04, as the table gives. Every fa_1 arc meets the check at the shifts of every age, at 0.37 of the bound or less, so fa_1 stands in all four libraries. The run gave the other 15 misses of the table with the same figures as the CI run, so 7 of its 23 arcs meet the acceptance. In `signoff` runs on the build of the CI run on commit c8d9108, which still held fa_1, all 195 of fa_1's fresh items and all 585 of its aged items passed, and the kit median of the eight cells was 16.362 %. Method, sections Non-unate arcs and Cost of mux2i_2 and fa_1, gives the details.
+fa_1 stands outside the CI sample (see Budget), and the run above holds it. Of its 6 arcs, 4 meet the joint-shift acceptance, and CIN-COUT and CIN-SUM miss it, as the table gives. Every fa_1 arc meets the check at the shifts of every age, at 0.37 of the bound or less, so fa_1 stands in all four libraries. In `signoff` runs on the build of the CI run on commit c8d9108, which still held fa_1, all 195 of fa_1's fresh items and all 585 of its aged items passed, and the kit median of the eight cells was 16.362 %. Method, sections Non-unate arcs and Cost of mux2i_2 and fa_1, gives the details.
 
 ebufn_2 carries two groups on Z in every library: A to Z with `when : "!TE_B"` and the TE_B to Z enable arc. Its Z tables index the whole net, as the kit's do, so each point simulates an external load of the index less Z's own capacitance of 3.1751 fF, and each aged library moves the index by the change of Z's capacitance at its age. The disable delay is timed at a Z held 20 % of the swing from its driven level, to the current into Z falling for good to 5 % of its value before the edge. Each disable table must lie within the specification's plain 25 % of the kit's in median, and a second simulation must agree at one point. ebufn_2's disable arc meets the second simulation but lies 27.5 % from the kit on `cell_rise`, the best of the nine candidate conventions, so it is left out of every library and stands on the pending list with its medians. Its delay also jumps between neighbouring fast slews, so its tables miss the bound between points even at 24 slews (Method, section Grid). `signoff` loads each Z table at its index as the external load, so its ebufn_2 items miss and stand under `tool:` rows. `make index-load` then holds each of those items to the project's own direct run at the index less that age's Z capacitance. Method, sections Three-state outputs, Disable delay and Signoff's load of Z tables, gives the details.
 
