@@ -203,6 +203,17 @@ def sensitivity(build: Path, *extra: str, lifetime: str = LIFETIME, stress: Path
     return cli.main(["sensitivity", "--build", str(build), "--stress", str(stress), "--lifetime", lifetime, *extra])
 
 
+def listed_miss(folder: Path) -> Path:
+    """Write a pending list that holds inv_1 A-Y's miss of the joint-shift acceptance on the 2 by 2 grid.
+
+    The check's slow, light corner lies two thirds into the one slew interval
+    of that grid, where its tables miss by more than the bound.
+    """
+    path = folder / "pending"
+    path.write_text("arc:sensitivity/sky130_fd_sc_hd__inv_1/A-Y  the 2 by 2 grid of these tests misses the joint-shift acceptance\n")
+    return path
+
+
 def outputs(build: Path) -> dict[str, bytes]:
     """Give every file that the age stage writes, by its path in the build."""
     found = {}
@@ -290,7 +301,7 @@ def test_age_refuses_tables_replaced_while_the_check_ran(inverter, tmp_path, cap
 
     monkeypatch.setattr(Runner, "run", replace_then_run)
     print("check inv_1 while its tables are replaced", flush=True)
-    assert sensitivity(copy) == 0
+    assert sensitivity(copy, "--pending", str(listed_miss(tmp_path))) == 0
     result = json.loads((copy / "sensitivity" / CORNER / "hvt" / "check" / "result.json").read_text())
     assert result["tables_sha256"] == hashlib.sha256(read).hexdigest()
     assert result["tables_sha256"] != hashlib.sha256(path.read_bytes()).hexdigest()
@@ -329,7 +340,7 @@ def test_second_check_waits_for_the_first(inverter, tmp_path, capsys, monkeypatc
         return original(runner, jobs)
 
     monkeypatch.setattr(Runner, "run", held_run)
-    arguments = ["sensitivity", "--build", str(copy), "--stress", str(STRESS), "--lifetime", LIFETIME]
+    arguments = ["sensitivity", "--build", str(copy), "--stress", str(STRESS), "--lifetime", LIFETIME, "--pending", str(listed_miss(tmp_path))]
     statuses = {}
 
     def run_check(name):
