@@ -31,7 +31,7 @@ Besides the libraries, the build runs the threshold-shift check for the two hvt 
 
 The sensitivity check judges each aged library at the shifts that it carries. A cell with an arc that misses there is left out of that age's library whole and stands on the pending list with the arc's measured error. The check also judges alpha and beta at the shift pairs (50, 50), (10, 50) and (50, 10) mV, the specification's joint-shift acceptance. It judges the ages at three points on the grid's diagonal. It judges the 50 mV pairs at those and at three corners off it, two slow inputs a third and two thirds of the way into the last slew interval with a light load, and a fast input with a heavy load (Method, section Sensitivity check). An arc that misses there is left out of the sensitivity tables and stands on the pending list as `arc:sensitivity/CELLNAME/PIN-OUT` with its error. It is never counted as met.
 
-The user guide's example, `make library STRESS=tests/cases/stress_test.toml LIFETIME=10y` on the eight cells, ran on commit 0e2b187. There 6 of the 23 hvt arcs that the libraries carry meet the joint-shift acceptance, nor4_1 A-Y and B-Y at 0.78 and 0.93 of the bound, and fa_1 A-COUT, B-COUT, A-SUM and B-SUM at 0.81, 0.99, 0.64 and 0.89. ebufn_2's disable arc is left out of every library and not judged. The table names the 17 that miss it, each with its worst comparison. Every worst miss lies at (50, 50) mV at a slow input and a light load, two thirds of the way into the last slew interval. There the output switches as the input crosses the gate's threshold, which the NMOS shift moves one way and the PMOS shift the other, so their effects do not add. On the diagonal, buf_8, o2bb2ai_1 A2_N-Y and ebufn_2's enable arc also miss, at 1.72, 1.05 and 1.20 of the bound, through an NMOS-PMOS interaction at heavy loads, and nand2_1 A-Y, at 1.43, through the bilinear interpolation of alpha over its last load interval (Method, section Sensitivity check). Every arc meets the check at the shifts of every age, so every cell stands in every aged library. The check judges the ages on the diagonal alone.
+The user guide's example, `make library STRESS=tests/cases/stress_test.toml LIFETIME=10y` on the eight cells, ran on commit 0e2b187. There 6 of the 23 hvt arcs that the libraries carry meet the joint-shift acceptance, nor4_1 A-Y and B-Y at 0.78 and 0.93 of the bound, and fa_1 A-COUT, B-COUT, A-SUM and B-SUM at 0.81, 0.99, 0.64 and 0.89. ebufn_2's disable arc is left out of every library and not judged. The table names the 17 that miss it, each with its worst comparison. Every worst miss lies at (50, 50) mV at a slow input and a light load, two thirds of the way into the last slew interval. There the output switches as the input crosses the gate's threshold, which the NMOS shift moves one way and the PMOS shift the other, so their effects do not add. On the diagonal, buf_8, o2bb2ai_1 A2_N-Y and ebufn_2's enable arc also miss, at 1.72, 1.05 and 1.20 of the bound, through an NMOS-PMOS interaction at heavy loads, and nand2_1 A-Y, at 1.43, through the bilinear interpolation of alpha over its last load interval (Method, section Sensitivity check). Every arc meets the check at the shifts of every age, so every cell stands in every aged library. The check judges the ages on the diagonal alone. In the CI run on commit fdcb1d5 (see Budget), the check of the CI sample's seven cells gave the same 15 misses with the same figures, and nor4_1 A-Y and B-Y met the acceptance at 0.78 and 0.93, so 2 of its 17 arcs meet it.
 
 | arc | table and state | point | pair (mV) | error on the simulated change | share of the bound |
 |---|---|---|---|---|---|
@@ -293,26 +293,26 @@ The committed samples `lib/samples/sky130_fd_sc_hd__inv_1.lib` and `lib/samples/
 
 ## Budget
 
-CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit 591b5a8 with an empty HOME, on 2026-12-21, while other runs of the project used only the machine's other cores. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end. pytest also lists its 15 slowest tests.
+CI must end within 45 minutes on two cores. The table gives each stage of `make test` with its minutes and peak memory. The figures come from `taskset -c 0,1 bash .ci/run` with `CI=true` on a clean clone of commit fdcb1d5 with an empty HOME, on 2026-12-21, while other runs of the project used only the machine's other cores. Each make stage prints its own line that starts with `budget:`, which gives its seconds and the peak memory of its largest process. The total is the time that `.ci/run` printed, from its start to its end. pytest also lists its 15 slowest tests.
 
 | stage | minutes | peak memory of its largest process |
 |---|---|---|
-| setup | 0.7 | 148 MiB |
-| characterize | 15.5 | 314 MiB |
-| vth | 0.2 | 105 MiB |
-| sensitivity | 2.0 | 112 MiB |
+| setup | 0.5 | 148 MiB |
+| characterize | 10.7 | 312 MiB |
+| vth | 0.1 | 105 MiB |
+| sensitivity | 1.7 | 113 MiB |
 | age | 0.0 | 115 MiB |
 | disable | 0.0 | 101 MiB |
 | mapping | 0.0 | 71 MiB |
-| paths | 0.3 | 105 MiB |
-| pytest | 11.3 | 215 MiB |
+| paths | 0.3 | 104 MiB |
+| pytest | 8.5 | 208 MiB |
 | signoff-fresh | 0.2 | 359 MiB |
-| signoff-aged | 0.8 | 121 MiB |
-| index-load | 0.5 | 110 MiB |
+| signoff-aged | 0.6 | 122 MiB |
+| index-load | 0.4 | 110 MiB |
 | pending | 0.0 | 11 MiB |
-| total | 31.7 | 359 MiB |
+| total | 23.0 | 359 MiB |
 
-The sensitivity check's corners (Method, section Sensitivity check) took its comparisons from 2016 to 2688 and its stage from 82.5 s in the CI run on commit 05a9970 to 121.9 s in this one, a ratio of 1.48, on the same machine one after the other. The grid's splits for the specification's bound (Method, section Grid) took the characterise stage from 22999 rows to 25540, a ratio of 1.11, in runs of the same sample on one machine. The machine ran this CI run faster than the run on commit 2e458a8, which took 47.2 minutes in all and 22.0 for characterize with the earlier grids. The run on commit 4c7e774, with the earlier grids, took 33.2 minutes. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine. The step test's set-up is the largest part of pytest, so its reference runs are the next cut if the total nears 45 minutes again.
+The sensitivity check's corners (Method, section Sensitivity check) took its comparisons from 2016 to 2688 and its stage from 82.5 s in the CI run on commit 05a9970 to 121.9 s in the CI run on commit 591b5a8, a ratio of 1.48, on the same machine one after the other. The second slow point took the comparisons from 2688 to 3024. On the eight cells of `make library`, with six cores and the same tables, the stage took 73 s before it and 103 s with it, a ratio of 1.41, in two runs one after the other. The grid's splits for the specification's bound (Method, section Grid) took the characterise stage from 22999 rows to 25540, a ratio of 1.11, in runs of the same sample on one machine. The characterise stage ran the same decks in 10.7 minutes here and 15.5 in the run on commit 591b5a8, so the machine, not the project, made most of the difference between their totals of 23.0 and 31.7 minutes. The machine ran the CI run on commit 591b5a8 faster than the run on commit 2e458a8, which took 47.2 minutes in all and 22.0 for characterize with the earlier grids. The run on commit 4c7e774, with the earlier grids, took 33.2 minutes. Timings on this machine drift from run to run, so compare budget figures only between runs made back to back on one machine. The step test's set-up is the largest part of pytest, so its reference runs are the next cut if the total nears 45 minutes again.
 
 The CI sample leaves fa_1 out. With it, the same command on a clean clone of commit c8d9108 took 43.0 minutes to characterise the eight cells, 4.5 for the sensitivity check and 13.0 for pytest, and its stage lines add up to 62.3 minutes by the end of pytest, where a test failed that commit 4edcd66 mends. CI would then have passed the 60-minute limit as well as this budget. fa_1's 18 arc states on 28 transistors cost five times the CPU of mux2i_2 (Method, section Cost of mux2i_2 and fa_1). The method was made cheaper first. Each edge's window now ends five transitions after its guessed output crossing, which took fa_1's retries from 3317 rows to 104. The step is a tenth of the output transition instead of a fourteenth, which ran fa_1's first-round deck at 0.76 of the CPU. The step test takes its first guesses from the build's tables, where its first pass at the rule had taken 274 s for buf_8 alone in a pytest run on commit 73d37fa, and pytest runs one worker per core. fa_1 was left out of the sample only after these. `make library` builds it with the other seven cells, the step test and `tests/test_full_adder.py` still run fa_1's decks in CI, and the run on commit c8d9108 gives its accuracy (section What is built now). Its rows in `signoff/pending` stand until the CI sample holds it again.
 
